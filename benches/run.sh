@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# Run one bench deck at one corner: benches/run.sh BENCH.sp CORNER RUNDIR
+set -euo pipefail
+bench=$1 corner=$2 rundir=$3
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$rundir"
+
+# models: the signoff header when signoff runs us, else our own corner file
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  header=$SIGNOFF_HEADER
+else
+  header=$rundir/header.spice
+  sed "s#\$PDK_ROOT#${PDK_ROOT:?PDK_ROOT is not set}#g" "$root/benches/corners/$corner.spice" > "$header"
+fi
+
+# cells: the signoff netlist, else every block under spice/
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+  # signoff lists leaf cells only, so the top level comes from the tree
+  cells=$rundir/cells.spice
+  cat "$SIGNOFF_NETLIST" > "$cells"
+  [ -f "$root/spice/rx_top.sp" ] && cat "$root/spice/rx_top.sp" >> "$cells"
+else
+  cells=$rundir/cells.spice
+  cat "$root"/spice/*.sp > "$cells"
+fi
+
+deck=$rundir/$(basename "$bench")
+{
+  head -n 1 "$bench"
+  echo ".include $header"
+  echo ".include $cells"
+  tail -n +2 "$bench" | sed "s#\$ROOT#$root#g"
+} > "$deck"
+
+cd "$rundir"
+if ! ngspice -b "$(basename "$deck")" > "$(basename "$deck" .sp).log" 2>&1; then
+  echo "run.sh: ngspice failed on $bench at $corner, see $rundir/$(basename "$deck" .sp).log" >&2
+  exit 1
+fi
+if grep -Eiq '^(error|.*fatal)|could not find a valid modelname|singular matrix|timestep too small' "$(basename "$deck" .sp).log"; then
+  echo "run.sh: ngspice reported an error on $bench at $corner, see $rundir/$(basename "$deck" .sp).log" >&2
+  exit 1
+fi
+cat "$(basename "$deck" .sp).log"
