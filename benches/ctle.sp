@@ -1,0 +1,69 @@
+Jaspra CTLE small-signal response from the pads
+
+* supplies: pads and vcm on one source, CTLE and bias on another
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+
+* 100 ohm differential source, board coupling capacitors
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+rsp sp spc 50
+rsn sn snc 50
+ccp spc inp 100n
+ccn snc inn 100n
+
+* front end
+xesdp inp vdda 0 esd
+xesdn inn vdda 0 esd
+xterm inp inn vcm 0 term
+xvcm vcm vdda 0 vcm
+iiref vddc iref 20u
+vpd pd 0 0
+vcal cal_en 0 0
+xbias iref pd nbias cmref vddc 0 ctle_bias
+xctle inp inn outp outn vcm cal_en nbias vddc 0 ctle
+
+* eight slicer inputs and the eye-node wire estimate per side
+clp outp 0 80f
+cln outn 0 80f
+cwp outp 0 40f
+cwn outn 0 40f
+
+.control
+set num_threads=1
+op
+let cm = (v(outp) + v(outn)) / 2
+let supply = -i(vddc) * 1000
+let cmerr = (v(cmref) - cm) * 1000
+echo "ctle_out_cm_v = $&cm"
+echo "ctle_supply_ma = $&supply"
+echo "cmref_error_mv = $&cmerr"
+
+* eye-node common mode with cal_en asserted, pads at rest
+let vdd_now = v(vddc)
+alter vcal dc = $&vdd_now
+op
+let cm_cal = (v(outp) + v(outn)) / 2
+let shift = (cm_cal - op1.cm) * 1000
+echo "ctle_cal_cm_shift_mv = $&shift"
+alter vcal dc = 0
+
+* gain from the pads to the eye nodes
+ac dec 50 1e6 10e9
+let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+let peak = vecmax(gain)
+
+* a failed meas keeps the value set before it, so 999 marks a failure
+let ctle_dc_gain_db = 999
+let ctle_gain_1ghz_db = 999
+meas ac ctle_dc_gain_db find gain at=1e6
+meas ac ctle_gain_1ghz_db find gain at=1e9
+meas ac ctle_f3db_hz when gain=peak-3 fall=1
+if ctle_dc_gain_db < 900 & ctle_gain_1ghz_db < 900
+  let peaking = ctle_gain_1ghz_db - ctle_dc_gain_db
+  echo "ctle_peak_db = $&peaking"
+else
+  echo "ctle_peak_db not measured"
+end
+.endc
+.end

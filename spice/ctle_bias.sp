@@ -1,0 +1,49 @@
+* CTLE bias: reference diode, power-down and output common-mode replica
+.subckt ctle_bias iref pd nbias cmref vdd vss
+
+* power-down inverter
+* small: drives two switch gates, static
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference diode
+* 2/1, one finger: the DAC mirrors nbias assuming exactly this device at 20 uA
+xref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2 um: passes 20 uA with the gate at vdd and the source at 0.87 V
+xpass iref pdb nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* In power-down the bench current is sunk at iref and nbias is held at vss.
+* minimum size: 20 uA at a few mV
+xoffi iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 x 16 um, 0.53 pF: holds nbias against the tail and DAC drains
+xnbdecap nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* bias line to the CTLE and DAC, wire estimate
+cwnb nbias vss 50f
+
+* replica tail reference
+* the CTLE reference at half scale: two rg strips in series, two units, 40 uA
+* 10 um: half the CTLE's switch for half the current
+xgsw rgtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrg1 rgtop rgmid vss sky130_fd_pr__res_high_po w=0.69 l=24.4
+xrg2 rgmid gen vss sky130_fd_pr__res_high_po w=0.69 l=24.4
+xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+* minimum size: holds the replica off in power-down
+xgoff gen pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* one-eighth CTLE half circuit
+* four of the CTLE's 800 ohm load strips in series: 3.2 kohm, so cmref has a 3 kohm source
+xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
+xrc4 rc3 cmref vss sky130_fd_pr__res_high_po w=5.73 l=12.85
+* 540 ohm puts the replica gate 87 mV below cmref, where the CTLE pair sits at vcm
+xrx cmref repg vss sky130_fd_pr__res_high_po w=5.73 l=8.2
+* 10 um: one eighth of the pair
+xrep repg repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 3.75 um: one eighth of the steering switch
+xrsw srep pdb trep vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08
+* 8 units at 20 uA: one eighth of a tail
+xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+* line to the DAC mid tap, wire estimate
+cwcm cmref vss 50f
+.ends ctle_bias
