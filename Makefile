@@ -1,4 +1,6 @@
 # Jaspra build: measurement library, programs and unit tests
+SHELL    := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 BUILD    ?= build/bin
@@ -33,3 +35,9 @@ test: $(BUILD)/unit_tests
 
 clean:
 	rm -rf build/bin
+
+# transistor lane at typical, outside the sign-off tool
+.PHONY: lane
+lane: $(BUILD)/rxbench
+	@mkdir -p build/lane/typical
+	$(BUILD)/rxbench lane --corner typical --dir build/lane/typical | tee build/lane/typical/rxbench.out

@@ -15,16 +15,17 @@ fi
 
 # cells: the signoff netlist, else every block under spice/
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  # signoff lists leaf cells only, so the top level comes from the tree
+  # signoff lists leaf cells only, so the levels above come from the tree
   cells=$rundir/cells.spice
-  cat "$SIGNOFF_NETLIST" > "$cells"
-  [ -f "$root/spice/rx_top.sp" ] && cat "$root/spice/rx_top.sp" >> "$cells"
+  cat "$SIGNOFF_NETLIST" "$root/spice/afe.sp" "$root/spice/rx_top.sp" > "$cells"
 else
   cells=$rundir/cells.spice
   cat "$root"/spice/*.sp > "$cells"
 fi
 
-deck=$rundir/$(basename "$bench")
+stem=$(basename "$bench" .sp)
+deck=$rundir/$stem.run.sp
+log=$stem.log
 {
   head -n 1 "$bench"
   echo ".include $header"
@@ -33,12 +34,12 @@ deck=$rundir/$(basename "$bench")
 } > "$deck"
 
 cd "$rundir"
-if ! ngspice -b "$(basename "$deck")" > "$(basename "$deck" .sp).log" 2>&1; then
-  echo "run.sh: ngspice failed on $bench at $corner, see $rundir/$(basename "$deck" .sp).log" >&2
+if ! ngspice -b "$stem.run.sp" > "$log" 2>&1; then
+  echo "run.sh: ngspice failed on $bench at $corner, see $rundir/$log" >&2
   exit 1
 fi
-if grep -Eiq '^(error|.*fatal)|could not find a valid modelname|singular matrix|timestep too small' "$(basename "$deck" .sp).log"; then
-  echo "run.sh: ngspice reported an error on $bench at $corner, see $rundir/$(basename "$deck" .sp).log" >&2
+if grep -Eq 'Error:|[Ff]atal|could not find a valid modelname|singular matrix|[Tt]imestep too small' "$log"; then
+  echo "run.sh: ngspice reported an error on $bench at $corner, see $rundir/$log" >&2
   exit 1
 fi
-cat "$(basename "$deck" .sp).log"
+cat "$log"

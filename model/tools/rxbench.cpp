@@ -1,0 +1,506 @@
+// Lane bench: block benches, stand-in codes, the transistor lane and its comparison
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "compare.hpp"
+#include "eye.hpp"
+#include "pam4.hpp"
+#include "prbs.hpp"
+#include "pwl.hpp"
+#include "spice.hpp"
+#include "waveform.hpp"
+
+namespace fs = std::filesystem;
+using namespace jaspra;
+
+namespace {
+
+constexpr double ui = 500e-12;
+constexpr double clock_period = 2 * ui;
+constexpr double bit_rate = 2 / ui;
+constexpr double lead_in = 10e-9;
+constexpr int compare_count = 127;
+constexpr int pi_codes = 64;
+constexpr int dac_codes = 32;
+
+// The bench phases are the interpolator bench's: ck0 crosses vdd/2 rising at
+// 125 ps and every nanosecond after.
+constexpr double ck0_first_edge = 125e-12;
+
+struct Setup {
+    fs::path root;
+    fs::path dir;
+    std::string corner;
+    double vdd = 1.8;
+    int symbols = 200;
+};
+
+struct Codes {
+    int pi = 0;
+    int dac = 0;
+    double sample_delay = 0;   // pulse peak after the start of its symbol
+    double outer_level = 0;    // volts at the eye nodes
+    double phase_error = 0;    // chosen sampling instant minus the pulse peak
+    double threshold = 0;      // volts between vtp and vtn at the chosen code
+};
+
+std::string two_digits(int value) {
+    char text[8];
+    std::snprintf(text, sizeof text, "%02d", value);
+    return text;
+}
+
+double child_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+// run.sh adds the corner's models and the cells, then runs ngspice in its
+// own folder; its log is <deck>.log there
+std::map<std::string, double> run_deck(const Setup& setup, const fs::path& deck, const std::string& name) {
+    fs::path folder = setup.dir / name;
+    fs::create_directories(folder);
+    std::string command = "'" + (setup.root / "benches/run.sh").string() + "' '" + deck.string() + "' " +
+                          setup.corner + " '" + folder.string() + "' > '" + (folder / "run.out").string() +
+                          "' 2>&1";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error(name + ": simulation failed, see " + (folder / "run.out").string());
+    fs::path log = folder / (deck.stem().string() + ".log");
+    std::string error = first_error_line(read_text(log.string()));
+    if (!error.empty()) throw std::runtime_error(name + ": " + error);
+    return read_figures(log.string());
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw std::runtime_error("cannot write " + path.string());
+}
+
+// Interpolator code c drives slice s at c + 16 s. Input A is ph0 in
+// quadrants 0 and 3, B is ph90 in quadrants 0 and 1, and the thermometer
+// counts units on B up in even quadrants and down in odd ones.
+std::vector<int> interpolator_controls(int code) {
+    std::vector<int> select, weight;
+    for (int slice = 0; slice < 4; ++slice) {
+        int slice_code = (code + 16 * slice) % pi_codes;
+        int quadrant = slice_code / 16, fine = slice_code % 16;
+        bool a0 = quadrant == 0 || quadrant == 3;
+        bool b90 = quadrant == 0 || quadrant == 1;
+        select.insert(select.end(), {a0, !a0, b90, !b90});
+        int on_b = quadrant % 2 == 0 ? fine : 16 - fine;
+        for (int unit = 0; unit < 16; ++unit) weight.push_back(unit < on_b);
+    }
+    select.insert(select.end(), weight.begin(), weight.end());
+    return select;
+}
+
+std::string level_net(int bit) { return bit ? "vdd" : "0"; }
+
+// rx_top instance: interpolator controls, DAC code, trims at zero, cal_en, pd
+std::string receiver_instance(const Codes& codes, bool cal_en) {
+    std::ostringstream line;
+    line << "xrx inp inn ck0 ck90 ck180 ck270 iref";
+    for (int bit : interpolator_controls(codes.pi)) line << " " << level_net(bit);
+    for (int bit = 0; bit < 5; ++bit) line << " " << level_net((codes.dac >> bit) & 1);
+    for (int trim = 0; trim < 8 * 6; ++trim) line << " 0";
+    line << " " << level_net(cal_en) << " 0";
+    for (int bit = 0; bit < 24; ++bit) line << " dout" << bit;
+    for (int bit = 0; bit < 8; ++bit) line << " eout" << bit;
+    line << " clk250 vdd 0 rx_top\n";
+
+    std::string text = line.str(), wrapped;
+    std::size_t column = 0;
+    for (std::size_t i = 0; i < text.size(); ++i) {
+        if (text[i] == ' ' && column > 90) {
+            wrapped += "\n+";
+            column = 1;
+        }
+        wrapped += text[i];
+        ++column;
+    }
+    return wrapped;
+}
+
+// Pads and front end alone, with the eye nodes loaded by eight slicers held in
+// reset; a full rx_top costs minutes of netlist expansion for a deck this short
+std::string front_end(bool cal_en) {
+    std::ostringstream deck;
+    deck << "xesdp inp vdd 0 esd\n"
+         << "xesdn inn vdd 0 esd\n"
+         << "xafe inp inn ep en iref 0 " << level_net(cal_en) << " cmref nbias vdd 0 afe\n"
+         << "cwire_ep ep 0 40f\n"
+         << "cwire_en en 0 40f\n";
+    for (int slicer = 0; slicer < 8; ++slicer)
+        deck << "xs" << slicer << " ep en cmref cmref 0 q" << slicer << " qb" << slicer
+             << " 0 0 0 0 0 0 vdd 0 slicer\n";
+    return deck.str();
+}
+
+// Supplies, bench phases, channel and the receivers of both aggressor lanes
+std::string lane_surroundings(bool clocks_run) {
+    std::ostringstream deck;
+    deck << ".include $ROOT/channel/channel.sp\n"
+         << ".include tx.spice\n\n"
+         << "* supplies and bench reference\n"
+         << "vsup vdd 0 {vdd}\n"
+         << "vref refsup 0 {vdd}\n"
+         << "iiref refsup iref 20u\n\n";
+
+    deck << "* bench phases, 1 GHz, 50 ps edges, 50 ohm\n";
+    if (clocks_run) {
+        deck << "vck0 s0 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)\n"
+             << "vck90 s90 0 pulse(0 {vdd} 350p 50p 50p 450p 1n)\n"
+             << "vck180 s180 0 pulse({vdd} 0 100p 50p 50p 450p 1n)\n"
+             << "vck270 s270 0 pulse({vdd} 0 350p 50p 50p 450p 1n)\n";
+    } else {
+        for (const char* phase : {"0", "90", "180", "270"}) deck << "vck" << phase << " s" << phase << " 0 0\n";
+    }
+    for (const char* phase : {"0", "90", "180", "270"})
+        deck << "rck" << phase << " s" << phase << " ck" << phase << " 50\n";
+
+    deck << "\n* channel: victim and neighbour a from the far end, neighbour b from the near end\n"
+         << "xch tx_vp tx_vn inp inn tx_ap tx_an a_rxp a_rxn b_rxp b_rxn tx_bp tx_bn channel\n\n"
+         << "* aggressor receivers, 50 ohm a side with a 200 fF pad\n"
+         << "vagg aggcm 0 1.2\n";
+    for (const char* lane : {"a", "b"})
+        for (const char* side : {"p", "n"})
+            deck << "r" << lane << side << " " << lane << "_rx" << side << " aggcm 50\n"
+                 << "c" << lane << side << " " << lane << "_rx" << side << " 0 200f\n";
+    return deck.str();
+}
+
+std::string logic_loads() {
+    std::ostringstream deck;
+    deck << "\n* logic inputs\n";
+    for (int bit = 0; bit < 24; ++bit) deck << "cdout" << bit << " dout" << bit << " 0 5f\n";
+    for (int bit = 0; bit < 8; ++bit) deck << "ceout" << bit << " eout" << bit << " 0 5f\n";
+    deck << "cclk250 clk250 0 20f\n";
+    return deck.str();
+}
+
+std::vector<int> victim_levels(int count) {
+    return gray_pam4(prbs(7, 0x7f, 2 * static_cast<std::size_t>(count)));
+}
+
+void write_transmitters(const fs::path& path, const std::vector<int>& victim, bool aggressors_run) {
+    std::ostringstream out;
+    Transmitter tx;
+    tx.lead_in_s = lead_in;
+    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, victim);
+    std::size_t count = victim.size();
+    std::vector<int> far = gray_pam4(prbs(9, 0x1ff, 2 * count));
+    std::vector<int> near = gray_pam4(prbs(11, 0x7ff, 2 * count));
+    if (!aggressors_run) {
+        // a quiet aggressor still needs a level; the lead-in value holds through a run longer than the deck
+        Transmitter quiet = tx;
+        quiet.lead_in_s = 1;
+        write_transmitter(out, "tx_a", "tx_ap", "tx_an", quiet, {1});
+        write_transmitter(out, "tx_b", "tx_bp", "tx_bn", quiet, {1});
+    } else {
+        write_transmitter(out, "tx_a", "tx_ap", "tx_an", tx, far);
+        write_transmitter(out, "tx_b", "tx_bp", "tx_bn", tx, near);
+    }
+    write_file(path, out.str());
+}
+
+// Step response at the eye nodes, all blocks as transistors, clocks stopped.
+// The single-symbol pulse is the step less the step one UI later.
+void measure_pulse(const Setup& setup, Codes& codes) {
+    fs::path folder = setup.dir / "pulse";
+    fs::create_directories(folder);
+    write_transmitters(folder / "tx.spice", std::vector<int>(24, 3), false);
+
+    std::ostringstream deck;
+    deck << "jaspra eye-node step response\n"
+         << lane_surroundings(false) << "\n* receiver front end\n"
+         << front_end(false) << "\n.tran 2p " << lead_in + 8e-9 << "\n"
+         << ".control\nset num_threads=1\nrun\n"
+         << "let eye = v(ep) - v(en)\n"
+         << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << (folder / "step.txt").string() << " eye\n"
+         << ".endc\n.end\n";
+    write_file(folder / "pulse.sp", deck.str());
+    run_deck(setup, folder / "pulse.sp", "pulse");
+
+    Waveform step = read_wrdata((folder / "step.txt").string());
+    double baseline = mean(step, "eye", lead_in - 2e-9, lead_in);
+    double best = -1e9, best_time = 0;
+    for (double t = lead_in; t < lead_in + 6e-9; t += 1e-12) {
+        double pulse = value_at(step, "eye", t) - value_at(step, "eye", t - ui);
+        if (t - ui < lead_in) pulse = value_at(step, "eye", t) - baseline;
+        if (pulse > best) {
+            best = pulse;
+            best_time = t;
+        }
+    }
+    if (best <= 0) throw std::runtime_error("pulse: no positive response at the eye nodes");
+    codes.outer_level = best;
+    codes.sample_delay = best_time - lead_in;
+}
+
+// Interpolator code whose ck0 edge lands on the pulse peak of even symbols
+void choose_pi_code(const Setup& setup, Codes& codes) {
+    auto figures = run_deck(setup, setup.root / "benches/pi.sp", "pi");
+    double best = 1e9;
+    for (int code = 0; code < pi_codes; ++code) {
+        double delay = figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12;
+        double error = std::remainder(ck0_first_edge + delay - lead_in - codes.sample_delay, clock_period);
+        if (std::fabs(error) < std::fabs(best)) {
+            best = error;
+            codes.pi = code;
+        }
+    }
+    codes.phase_error = best;
+}
+
+// DAC code nearest two thirds of the outer level
+void choose_dac_code(const Setup& setup, Codes& codes) {
+    auto figures = run_deck(setup, setup.root / "benches/dac.sp", "dac");
+    double target = 2.0 / 3.0 * codes.outer_level, best = 1e9;
+    for (int code = 0; code < dac_codes; ++code) {
+        double threshold = figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3;
+        if (std::fabs(threshold - target) < best) {
+            best = std::fabs(threshold - target);
+            codes.dac = code;
+            codes.threshold = threshold;
+        }
+    }
+}
+
+// cal_en asserted while the victim and both aggressors transmit: the eye
+// nodes must carry no data (design review, finding R5)
+double calibration_leak(const Setup& setup) {
+    fs::path folder = setup.dir / "calibration";
+    fs::create_directories(folder);
+    write_transmitters(folder / "tx.spice", victim_levels(40), true);
+
+    std::ostringstream deck;
+    deck << "jaspra eye nodes with cal_en asserted\n"
+         << lane_surroundings(false) << "\n* receiver front end\n"
+         << front_end(true) << "\n.tran 5p " << lead_in + 20e-9 << "\n"
+         << ".control\nset num_threads=1\nrun\n"
+         << "let eye = v(ep) - v(en)\n"
+         << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << (folder / "cal.txt").string() << " eye\n"
+         << ".endc\n.end\n";
+    write_file(folder / "calibration.sp", deck.str());
+    run_deck(setup, folder / "calibration.sp", "calibration");
+
+    Waveform wave = read_wrdata((folder / "cal.txt").string());
+    const auto& time = wave.column("time");
+    const auto& eye = wave.column("eye");
+    double low = 1e9, high = -1e9;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < lead_in + 2e-9) continue;
+        low = std::min(low, eye[i]);
+        high = std::max(high, eye[i]);
+    }
+    if (high < low) throw std::runtime_error("calibration: no samples after the lead-in");
+    return high - low;
+}
+
+struct LaneResult {
+    Alignment alignment{};
+    Eyes eyes{};
+    double baseline = 0;
+    double energy_per_bit = 0;
+    double supply_current = 0;
+    double cpu_seconds = 0;
+    int bubbles = 0;
+    int first_compared = 0;
+    int eye_samples = 0;
+};
+
+LaneResult run_lane(const Setup& setup, const Codes& codes) {
+    fs::path folder = setup.dir / "lane";
+    fs::create_directories(folder);
+    std::vector<int> sent = victim_levels(setup.symbols);
+    write_transmitters(folder / "tx.spice", sent, true);
+    double stop = lead_in + setup.symbols * ui;
+
+    std::ostringstream deck;
+    deck << "jaspra lane, PRBS7 PAM4 with both aggressors\n"
+         << lane_surroundings(true) << "\n* receiver\n"
+         << receiver_instance(codes, false) << logic_loads() << "\n"
+         << "* KLU and a 20 ps ceiling on the step halve the run time; edges still set the step\n"
+         << ".options klu\n.tran 5p " << stop << " 0 20p\n"
+         << ".control\nset num_threads=1\nrun\n"
+         << "let eye = v(xrx.ep) - v(xrx.en)\n"
+         << "let supply = -i(vsup)\n";
+    std::string vectors = "eye supply clk250";
+    for (const char* phase : {"0", "90", "180", "270"}) {
+        deck << "let ck" << phase << "b = v(xrx.ck" << phase << "b)\n";
+        vectors += std::string(" ck") + phase + "b";
+    }
+    for (int bit = 0; bit < 24; ++bit) vectors += " dout" + std::to_string(bit);
+    for (int bit = 0; bit < 8; ++bit) vectors += " eout" + std::to_string(bit);
+    deck << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << (folder / "lane.txt").string() << " " << vectors << "\n"
+         << ".endc\n.end\n";
+    write_file(folder / "lane.sp", deck.str());
+
+    double cpu_before = child_cpu_seconds();
+    run_deck(setup, folder / "lane.sp", "lane");
+    LaneResult result;
+    result.cpu_seconds = child_cpu_seconds() - cpu_before;
+    std::printf("lane_cpu_s = %.0f\n", result.cpu_seconds);
+    std::fflush(stdout);
+
+    Waveform wave = read_wrdata((folder / "lane.txt").string());
+    double half = setup.vdd / 2;
+    result.baseline = mean(wave, "eye", 2e-9, lead_in);
+
+    // words at clk250 rising edges, sampled just before the edge
+    std::vector<int> received;
+    double t = lead_in - 4e-9;
+    while (true) {
+        double edge;
+        try {
+            edge = crossing_time(wave, "clk250", half, true, t);
+        } catch (const std::runtime_error&) {
+            break;
+        }
+        t = edge + 100e-12;
+        for (int symbol = 0; symbol < 8; ++symbol) {
+            auto bit = [&](int index) { return value_at(wave, "dout" + std::to_string(index), edge - 20e-12) > half; };
+            try {
+                received.push_back(level_from_thermometer(bit(3 * symbol + 2), bit(3 * symbol + 1), bit(3 * symbol)));
+            } catch (const ThermometerBubble&) {
+                received.push_back(0);
+                ++result.bubbles;
+            }
+        }
+    }
+    if (received.size() > sent.size()) received.resize(sent.size());
+    int max_shift = std::min(static_cast<int>(received.size()) - compare_count, 64);
+    if (max_shift < 1) throw std::runtime_error("lane: only " + std::to_string(received.size()) + " symbols received");
+
+    // the last compare_count received symbols against sent[i - shift]
+    result.alignment = align_and_count(received, sent, compare_count, max_shift);
+    result.first_compared = static_cast<int>(received.size()) - compare_count - result.alignment.shift;
+    double window_start = lead_in + result.first_compared * ui;
+    double window_stop = window_start + compare_count * ui;
+
+    // eyes at the data slicers' own clock edges
+    std::vector<double> samples;
+    std::vector<int> levels;
+    for (const char* clock : {"ck0b", "ck180b"}) {
+        double after = window_start - ui;
+        while (true) {
+            double edge;
+            try {
+                edge = crossing_time(wave, clock, half, true, after);
+            } catch (const std::runtime_error&) {
+                break;
+            }
+            after = edge + 100e-12;
+            long symbol = std::lround((edge - lead_in - codes.sample_delay) / ui);
+            if (symbol < result.first_compared) continue;
+            if (symbol >= result.first_compared + compare_count) break;
+            samples.push_back(value_at(wave, "eye", edge));
+            levels.push_back(sent[symbol]);
+        }
+    }
+    result.eyes = vertical_eyes(samples, levels);
+
+    // folded eye for the plot, two UI wide, ck0 sampling instant at zero
+    std::ofstream fold(folder / "eye_fold.txt");
+    fold << "phase_ps eye_mv\n";
+    double reference = crossing_time(wave, "ck0b", half, true, window_start);
+    const auto& time = wave.column("time");
+    const auto& eye = wave.column("eye");
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < window_start || time[i] > window_stop) continue;
+        double phase = std::fmod(time[i] - reference + 9 * clock_period + ui, clock_period) - ui;
+        fold << phase * 1e12 << " " << eye[i] * 1e3 << "\n";
+    }
+    if (!fold) throw std::runtime_error("lane: cannot write the folded eye");
+    result.eye_samples = static_cast<int>(samples.size());
+
+    result.supply_current = mean(wave, "supply", window_start, window_stop);
+    result.energy_per_bit = setup.vdd * result.supply_current / bit_rate;
+    return result;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        std::string mode = argc > 1 ? argv[1] : "";
+        if (mode != "lane") throw std::runtime_error("usage: rxbench lane [--corner NAME] [--dir FOLDER]");
+
+        Setup setup;
+        setup.root = fs::current_path();
+        const char* corner = std::getenv("SIGNOFF_CORNER");
+        const char* dir = std::getenv("SIGNOFF_DIR");
+        const char* vdd = std::getenv("SIGNOFF_VDD");
+        setup.corner = corner ? corner : "typical";
+        setup.dir = dir ? dir : "build/lane/typical";
+        if (vdd) setup.vdd = std::stod(vdd);
+        for (int i = 2; i + 1 < argc; i += 2) {
+            std::string option = argv[i];
+            if (option == "--corner") setup.corner = argv[i + 1];
+            else if (option == "--dir") setup.dir = argv[i + 1];
+            else if (option == "--symbols") setup.symbols = std::stoi(argv[i + 1]);
+            else throw std::runtime_error("unknown option " + option);
+        }
+        if (!corner && !vdd) {
+            std::map<std::string, double> supply = {{"typical", 1.8}, {"slow", 1.71}, {"slow_cold", 1.71}, {"fast", 1.89}};
+            if (!supply.count(setup.corner)) throw std::runtime_error("unknown corner " + setup.corner);
+            setup.vdd = supply[setup.corner];
+        }
+        setup.dir = fs::absolute(setup.dir);
+        fs::create_directories(setup.dir);
+
+        Codes codes;
+        measure_pulse(setup, codes);
+        choose_pi_code(setup, codes);
+        choose_dac_code(setup, codes);
+        std::printf("outer_level_mv = %.2f\n", codes.outer_level * 1e3);
+        std::printf("pulse_peak_ps = %.1f\n", codes.sample_delay * 1e12);
+        std::printf("pi_code = %d\n", codes.pi);
+        std::printf("sample_phase_error_ps = %.1f\n", codes.phase_error * 1e12);
+        std::printf("dac_code = %d\n", codes.dac);
+        std::printf("threshold_mv = %.2f\n", codes.threshold * 1e3);
+        std::fflush(stdout);
+
+        std::printf("cal_eye_pp_mv = %.2f\n", calibration_leak(setup) * 1e3);
+        std::fflush(stdout);
+
+        LaneResult lane = run_lane(setup, codes);
+        std::printf("baseline_mv = %.3f\n", lane.baseline * 1e3);
+        std::printf("symbol_errors = %d\n", lane.alignment.errors);
+        std::printf("symbols_compared = %d\n", lane.alignment.compared);
+        std::printf("alignment_runner_up_errors = %d\n", lane.alignment.runner_up_errors);
+        std::printf("alignment_shift = %d\n", lane.alignment.shift);
+        std::printf("first_compared_symbol = %d\n", lane.first_compared);
+        std::printf("thermometer_bubbles = %d\n", lane.bubbles);
+        std::printf("eye_upper_mv = %.2f\n", lane.eyes.upper * 1e3);
+        std::printf("eye_middle_mv = %.2f\n", lane.eyes.middle * 1e3);
+        std::printf("eye_lower_mv = %.2f\n", lane.eyes.lower * 1e3);
+        std::printf("eye_min_mv = %.2f\n", lane.eyes.worst * 1e3);
+        std::printf("eye_samples = %d\n", lane.eye_samples);
+        std::printf("supply_ma = %.3f\n", lane.supply_current * 1e3);
+        std::printf("energy_pj_per_bit = %.3f\n", lane.energy_per_bit * 1e12);
+
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "rxbench: %s\n", error.what());
+        return 1;
+    }
+}
