@@ -41,3 +41,16 @@ clean:
 lane: $(BUILD)/rxbench
 	@mkdir -p build/lane/typical
 	$(BUILD)/rxbench lane --corner typical --dir build/lane/typical | tee build/lane/typical/rxbench.out
+
+# channel: AC figures against their targets, then the pulse against the FFT of S21
+.PHONY: channel
+channel: $(BUILD)/pulse_check
+	@mkdir -p build/channel
+	benches/run.sh benches/channel_ac.sp typical build/channel/ac > build/channel/ac.log
+	awk -F' *= *' '$$1 == "channel_il_db" {il = $$2; n++} $$1 == "channel_next_db" {next_db = $$2; n++} \
+	  $$1 == "channel_fext_db" {fext = $$2; n++} \
+	  END {printf "channel_il_db = %s\nchannel_next_db = %s\nchannel_fext_db = %s\n", il, next_db, fext; \
+	       exit !(n == 3 && il >= 9.5 && il <= 10.5 && next_db >= -36 && next_db <= -34 && fext >= -33 && fext <= -31)}' \
+	  build/channel/ac.log
+	benches/run.sh benches/channel_pulse.sp typical build/channel/pulse > build/channel/pulse.log
+	$(BUILD)/pulse_check build/channel/pulse/channel_pulse_tran.txt build/channel/pulse/channel_pulse_ac.txt

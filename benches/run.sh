@@ -4,6 +4,7 @@ set -euo pipefail
 bench=$1 corner=$2 rundir=$3
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$rundir"
+rundir=$(cd "$rundir" && pwd)
 
 # models: the signoff header when signoff runs us, else our own corner file
 if [ -n "${SIGNOFF_HEADER:-}" ]; then

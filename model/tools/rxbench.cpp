@@ -109,7 +109,10 @@ std::vector<int> interpolator_controls(int code) {
     return select;
 }
 
-std::string level_net(int bit) { return bit ? "vdd" : "0"; }
+// The supply net is never called vdd in these decks. ngspice 45 turns a node
+// named like a parameter into "{vdd}" on an instance line of more than about
+// 130 nodes, which left rx_top unpowered.
+std::string level_net(int bit) { return bit ? "vpwr" : "0"; }
 
 // rx_top instance: interpolator controls, DAC code, trims at zero, cal_en, pd
 std::string receiver_instance(const Codes& codes, bool cal_en) {
@@ -121,7 +124,7 @@ std::string receiver_instance(const Codes& codes, bool cal_en) {
     line << " " << level_net(cal_en) << " 0";
     for (int bit = 0; bit < 24; ++bit) line << " dout" << bit;
     for (int bit = 0; bit < 8; ++bit) line << " eout" << bit;
-    line << " clk250 vdd 0 rx_top\n";
+    line << " clk250 vpwr 0 rx_top\n";
 
     std::string text = line.str(), wrapped;
     std::size_t column = 0;
@@ -140,14 +143,14 @@ std::string receiver_instance(const Codes& codes, bool cal_en) {
 // reset; a full rx_top costs minutes of netlist expansion for a deck this short
 std::string front_end(bool cal_en) {
     std::ostringstream deck;
-    deck << "xesdp inp vdd 0 esd\n"
-         << "xesdn inn vdd 0 esd\n"
-         << "xafe inp inn ep en iref 0 " << level_net(cal_en) << " cmref nbias vdd 0 afe\n"
+    deck << "xesdp inp vpwr 0 esd\n"
+         << "xesdn inn vpwr 0 esd\n"
+         << "xafe inp inn ep en iref 0 " << level_net(cal_en) << " cmref nbias vpwr 0 afe\n"
          << "cwire_ep ep 0 40f\n"
          << "cwire_en en 0 40f\n";
     for (int slicer = 0; slicer < 8; ++slicer)
         deck << "xs" << slicer << " ep en cmref cmref 0 q" << slicer << " qb" << slicer
-             << " 0 0 0 0 0 0 vdd 0 slicer\n";
+             << " 0 0 0 0 0 0 vpwr 0 slicer\n";
     return deck.str();
 }
 
@@ -157,7 +160,7 @@ std::string lane_surroundings(bool clocks_run) {
     deck << ".include $ROOT/channel/channel.sp\n"
          << ".include tx.spice\n\n"
          << "* supplies and bench reference\n"
-         << "vsup vdd 0 {vdd}\n"
+         << "vsup vpwr 0 {vdd}\n"
          << "vref refsup 0 {vdd}\n"
          << "iiref refsup iref 20u\n\n";
 
@@ -337,8 +340,9 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     deck << "jaspra lane, PRBS7 PAM4 with both aggressors\n"
          << lane_surroundings(true) << "\n* receiver\n"
          << receiver_instance(codes, false) << logic_loads() << "\n"
-         << "* KLU and a 20 ps ceiling on the step halve the run time; edges still set the step\n"
-         << ".options klu\n.tran 5p " << stop << " 0 20p\n"
+         << "* KLU and a 20 ps ceiling on the step halve the run time, and the 1 Tohm shunts\n"
+         << "* let the operating point converge at slow\n"
+         << ".options klu rshunt=1e12\n.tran 5p " << stop << " 0 20p\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(xrx.ep) - v(xrx.en)\n"
          << "let supply = -i(vsup)\n";
