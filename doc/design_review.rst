@@ -61,7 +61,7 @@ The plan was read before any design work by reviewers who had only the specifica
      - A code step across a quadrant boundary changes the one-hot quadrant and the weight at once, from standard cells with no timing against the 1 GHz phases. The slice can sit at the wrong end of the quadrant for a moment or emit a runt pulse that slips a divider.
      - serious
      - The weights are ordered so that at every boundary only the phase input that carries no weight is switched (selection of A and B inputs with a thermometer that counts up in even quadrants and down in odd ones). Retiming the controls in each slice goes with the logic.
-     - ``benches/pi_step.sp`` steps a transistor slice through all 64 codes both ways with the controls skewed both ways. Control retiming is pending.
+     - ``benches/pi_step.sp`` steps a transistor slice through all 64 codes both ways with the controls skewed 200 ps both ways. It saw no runt pulse at any corner (shortest pulse 385 ps), but with the weights ahead of the selection one period lands up to 3.6 steps off at a boundary, so the update order (weights first into codes 0, 16, 32 and 48, selection first out of them) belongs to the control retiming, which is pending.
    * - S2
      - The logic drives pd, which stops clk250, its only clock, so it can never release pd again. First power-up has the same loop.
      - serious
