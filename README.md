@@ -17,11 +17,34 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-Every figure below names the run that made it. All of them are schematic-level ngspice simulations of the transistor lane (no block is drawn yet); none comes from the model, which is not built yet.
+All figures come from `signoff run signoff/jaspra.toml` on commit e7483c2 (the run that CI makes), one lane of 200 symbols a corner, 127 of them compared. They are schematic-level ngspice simulations of the transistor lane with estimated wire loads (no block is drawn yet), and none comes from the model, which is not built yet.
 
-RESULTS_TABLE
+| Row of the specification | Limit | typical | slow | slow_cold | fast | Status |
+|---|---|---|---|---|---|---|
+| `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | met |
+| `lane_corners`: symbol errors at every corner | 0 | 0 | 1 | 8 | 0 | open |
+| `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | 127 | 127 | met |
+| `eye`: worst of three vertical eyes | ≥ 40 mV | 24.0 | 28.7 | 6.5 | 32.7 | open |
+| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 4.26 | | | | met |
+| `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 26.8 | 19.4 | 22.4 | 20.7 | met |
 
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run.
+The three eyes at typical are 24.0 mV (upper), 56.4 mV (middle) and 45.7 mV (lower). The lane codes come from a written stand-in rule (`doc/lane.md`) until the logic trains them: interpolator code 4, 63, 60 and 8 and DAC code 15, 15, 17 and 15 at typical, slow, slow_cold and fast. The mean eye-node differential over the lead-in is below 0.01 mV at every corner (finding R6), and with `cal_en` asserted while data and both aggressors run, 0.06 mV peak-to-peak is left at the eye nodes at worst (finding R5).
+
+A 20-symbol lane at slow, timed before the symbol count was fixed, took 273 CPU-seconds in the lane transient and 8 minutes for the whole bench. With 200 symbols the lane transient took 793, 704, 790 and 1,087 CPU-seconds at typical, slow, slow_cold and fast, about 210 s of which is netlist expansion, and the four corners ran in parallel in 23 minutes. The bench's time-out is 45 minutes.
+
+| Block figure, typical | Value | Bench |
+|---|---|---|
+| channel loss, NEXT, FEXT at 1 GHz | 10.0 dB, -35.0 dB, -32.0 dB | `benches/channel_ac.sp` |
+| channel pulse against the FFT of S21 | 0.03 mV worst difference | `benches/channel_pulse.sp`, `pulse_check` |
+| CTLE DC gain, peaking at 1 GHz | -2.4 dB, 9.7 dB | `benches/ctle.sp` |
+| slicer trim range, LSB, decision time | ±72.8 mV, 2.35 mV, 227 ps | `benches/slicer.sp` |
+| DAC LSB, full scale | 14.0 mV, 435 mV | `benches/dac.sp` |
+| interpolator step, INL, DNL | 15.6 ps, 0.19, 0.09 steps | `benches/pi.sp` |
+| demultiplexer bit errors, retiming margin | 0 of 320, 1.64 ns | `benches/demux.sp` |
+
+Each block note under `doc/blocks/` gives these at every corner, with what was not run.
+
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The logic, the model, the layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the four planted faults are not built yet, so every row of the model, offset, logic and flow benches is open, and the stretch rows `lock_time` and `aggressor_cost` are not measured. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Sign-off
 
@@ -31,12 +54,13 @@ The project's sign-off is the `signoff` command that is installed on the machine
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the programs and runs the transistor lane at typical, printing its results (about LANE_MINUTES CPU-minutes) |
+| `make lane` | builds the programs and runs the transistor lane at typical, printing its results (about 18 CPU-minutes) |
 | `make test` | builds and runs the unit tests of the measurement code |
+| `make channel` | checks the channel's loss and crosstalk at 1 GHz and its pulse against the FFT of S21 |
 | `signoff sim signoff/jaspra.toml lane --corner typical` | the same lane run inside the sign-off tool |
 | `signoff run signoff/jaspra.toml` | the whole sign-off, every bench at every corner |
 
-Both `make` commands need g++, make, ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+Both `make` commands need g++, make, ngspice 45 and the sky130A PDK under `$PDK_ROOT`. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`); CI does not draw them.
 
 ## Layout of the tree
 
