@@ -124,6 +124,18 @@ double crossing_time(const Waveform& wave, const std::string& name, double level
                                        " s");
 }
 
+std::vector<double> rising_edges(const Waveform& wave, const std::string& name, double level, double from, double to) {
+    const auto& time = checked_time(wave);
+    const auto& values = wave.column(name);
+    std::vector<double> edges;
+    for (std::size_t i = 0; i + 1 < time.size(); ++i) {
+        if (!(values[i] < level && values[i + 1] >= level)) continue;
+        double t = time[i] + (level - values[i]) / (values[i + 1] - values[i]) * (time[i + 1] - time[i]);
+        if (t >= from && t <= to) edges.push_back(t);
+    }
+    return edges;
+}
+
 double mean(const Waveform& wave, const std::string& name, double from, double to) {
     const auto& time = checked_time(wave);
     if (!(from < to)) throw failure("mean", "empty interval for " + name);

@@ -23,6 +23,9 @@ double value_at(const Waveform& wave, const std::string& name, double t);
 // First crossing of level later than after, interpolated
 double crossing_time(const Waveform& wave, const std::string& name, double level, bool rising, double after);
 
+// Every rising crossing of level in [from, to]; the column must exist
+std::vector<double> rising_edges(const Waveform& wave, const std::string& name, double level, double from, double to);
+
 // Time-weighted mean over [from, to]
 double mean(const Waveform& wave, const std::string& name, double from, double to);
 

@@ -16,6 +16,7 @@
 
 #include "compare.hpp"
 #include "eye.hpp"
+#include "lane.hpp"
 #include "pam4.hpp"
 #include "prbs.hpp"
 #include "pwl.hpp"
@@ -89,24 +90,6 @@ void write_file(const fs::path& path, const std::string& text) {
     std::ofstream out(path);
     out << text;
     if (!out) throw std::runtime_error("cannot write " + path.string());
-}
-
-// Interpolator code c drives slice s at c + 16 s. Input A is ph0 in
-// quadrants 0 and 3, B is ph90 in quadrants 0 and 1, and the thermometer
-// counts units on B up in even quadrants and down in odd ones.
-std::vector<int> interpolator_controls(int code) {
-    std::vector<int> select, weight;
-    for (int slice = 0; slice < 4; ++slice) {
-        int slice_code = (code + 16 * slice) % pi_codes;
-        int quadrant = slice_code / 16, fine = slice_code % 16;
-        bool a0 = quadrant == 0 || quadrant == 3;
-        bool b90 = quadrant == 0 || quadrant == 1;
-        select.insert(select.end(), {a0, !a0, b90, !b90});
-        int on_b = quadrant % 2 == 0 ? fine : 16 - fine;
-        for (int unit = 0; unit < 16; ++unit) weight.push_back(unit < on_b);
-    }
-    select.insert(select.end(), weight.begin(), weight.end());
-    return select;
 }
 
 // The supply net is never called vdd in these decks. ngspice 45 turns a node
@@ -221,90 +204,62 @@ void write_transmitters(const fs::path& path, const std::vector<int>& victim, bo
     write_file(path, out.str());
 }
 
-// Step response at the eye nodes, all blocks as transistors, clocks stopped.
-// The single-symbol pulse is the step less the step one UI later.
-void measure_pulse(const Setup& setup, Codes& codes) {
-    fs::path folder = setup.dir / "pulse";
+// Channel, pads, afe and the slicer load with clocks stopped; returns the
+// eye-node differential
+Waveform run_front_end(const Setup& setup, const std::string& name, const std::string& title,
+                       const std::vector<int>& victim, bool aggressors_run, bool cal_en, double stop) {
+    fs::path folder = setup.dir / name;
     fs::create_directories(folder);
-    write_transmitters(folder / "tx.spice", std::vector<int>(24, 3), false);
+    write_transmitters(folder / "tx.spice", victim, aggressors_run);
 
     std::ostringstream deck;
-    deck << "jaspra eye-node step response\n"
+    deck << title << "\n"
          << lane_surroundings(false) << "\n* receiver front end\n"
-         << front_end(false) << "\n.tran 2p " << lead_in + 8e-9 << "\n"
+         << front_end(cal_en) << "\n.tran 2p " << stop << "\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(ep) - v(en)\n"
          << "set wr_singlescale\nset wr_vecnames\n"
-         << "wrdata " << (folder / "step.txt").string() << " eye\n"
+         << "wrdata " << (folder / "eye.txt").string() << " eye\n"
          << ".endc\n.end\n";
-    write_file(folder / "pulse.sp", deck.str());
-    run_deck(setup, folder / "pulse.sp", "pulse");
+    write_file(folder / (name + ".sp"), deck.str());
+    run_deck(setup, folder / (name + ".sp"), name);
+    return read_wrdata((folder / "eye.txt").string());
+}
 
-    Waveform step = read_wrdata((folder / "step.txt").string());
-    double baseline = mean(step, "eye", lead_in - 2e-9, lead_in);
-    double best = -1e9, best_time = 0;
-    for (double t = lead_in; t < lead_in + 6e-9; t += 1e-12) {
-        double pulse = value_at(step, "eye", t) - value_at(step, "eye", t - ui);
-        if (t - ui < lead_in) pulse = value_at(step, "eye", t) - baseline;
-        if (pulse > best) {
-            best = pulse;
-            best_time = t;
-        }
-    }
-    if (best <= 0) throw std::runtime_error("pulse: no positive response at the eye nodes");
-    codes.outer_level = best;
-    codes.sample_delay = best_time - lead_in;
+// Step response at the eye nodes; the pulse peak gives the outer level and
+// the sampling delay
+void measure_pulse(const Setup& setup, Codes& codes) {
+    Waveform step = run_front_end(setup, "pulse", "jaspra eye-node step response", std::vector<int>(24, 3), false,
+                                  false, lead_in + 8e-9);
+    PulsePeak peak = pulse_peak(step, "eye", lead_in, ui, 6e-9);
+    codes.outer_level = peak.height;
+    codes.sample_delay = peak.delay;
 }
 
 // Interpolator code whose ck0 edge lands on the pulse peak of even symbols
 void choose_pi_code(const Setup& setup, Codes& codes) {
     auto figures = run_deck(setup, setup.root / "benches/pi.sp", "pi");
-    double best = 1e9;
-    for (int code = 0; code < pi_codes; ++code) {
-        double delay = figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12;
-        double error = std::remainder(ck0_first_edge + delay - lead_in - codes.sample_delay, clock_period);
-        if (std::fabs(error) < std::fabs(best)) {
-            best = error;
-            codes.pi = code;
-        }
-    }
-    codes.phase_error = best;
+    std::vector<double> delays;
+    for (int code = 0; code < pi_codes; ++code) delays.push_back(figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12);
+    PhaseChoice choice = nearest_phase_code(delays, ck0_first_edge, lead_in + codes.sample_delay, clock_period);
+    codes.pi = choice.code;
+    codes.phase_error = choice.error;
 }
 
 // DAC code nearest two thirds of the outer level
 void choose_dac_code(const Setup& setup, Codes& codes) {
     auto figures = run_deck(setup, setup.root / "benches/dac.sp", "dac");
-    double target = 2.0 / 3.0 * codes.outer_level, best = 1e9;
-    for (int code = 0; code < dac_codes; ++code) {
-        double threshold = figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3;
-        if (std::fabs(threshold - target) < best) {
-            best = std::fabs(threshold - target);
-            codes.dac = code;
-            codes.threshold = threshold;
-        }
-    }
+    std::vector<double> thresholds;
+    for (int code = 0; code < dac_codes; ++code) thresholds.push_back(figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3);
+    codes.dac = nearest_code(thresholds, 2.0 / 3.0 * codes.outer_level);
+    codes.threshold = thresholds[codes.dac];
 }
 
 // cal_en asserted while the victim and both aggressors transmit: the eye
 // nodes must carry no data (design review, finding R5)
 double calibration_leak(const Setup& setup) {
-    fs::path folder = setup.dir / "calibration";
-    fs::create_directories(folder);
-    write_transmitters(folder / "tx.spice", victim_levels(40), true);
-
-    std::ostringstream deck;
-    deck << "jaspra eye nodes with cal_en asserted\n"
-         << lane_surroundings(false) << "\n* receiver front end\n"
-         << front_end(true) << "\n.tran 5p " << lead_in + 20e-9 << "\n"
-         << ".control\nset num_threads=1\nrun\n"
-         << "let eye = v(ep) - v(en)\n"
-         << "set wr_singlescale\nset wr_vecnames\n"
-         << "wrdata " << (folder / "cal.txt").string() << " eye\n"
-         << ".endc\n.end\n";
-    write_file(folder / "calibration.sp", deck.str());
-    run_deck(setup, folder / "calibration.sp", "calibration");
-
-    Waveform wave = read_wrdata((folder / "cal.txt").string());
+    Waveform wave = run_front_end(setup, "calibration", "jaspra eye nodes with cal_en asserted", victim_levels(40),
+                                  true, true, lead_in + 20e-9);
     const auto& time = wave.column("time");
     const auto& eye = wave.column("eye");
     double low = 1e9, high = -1e9;
@@ -369,27 +324,9 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     double half = setup.vdd / 2;
     result.baseline = mean(wave, "eye", 2e-9, lead_in);
 
-    // words at clk250 rising edges, sampled just before the edge
-    std::vector<int> received;
-    double t = lead_in - 4e-9;
-    while (true) {
-        double edge;
-        try {
-            edge = crossing_time(wave, "clk250", half, true, t);
-        } catch (const std::runtime_error&) {
-            break;
-        }
-        t = edge + 100e-12;
-        for (int symbol = 0; symbol < 8; ++symbol) {
-            auto bit = [&](int index) { return value_at(wave, "dout" + std::to_string(index), edge - 20e-12) > half; };
-            try {
-                received.push_back(level_from_thermometer(bit(3 * symbol + 2), bit(3 * symbol + 1), bit(3 * symbol)));
-            } catch (const ThermometerBubble&) {
-                received.push_back(0);
-                ++result.bubbles;
-            }
-        }
-    }
+    Words words = read_words(wave, half, lead_in - 4e-9);
+    std::vector<int> received = words.levels;
+    result.bubbles = words.bubbles;
     if (received.size() > sent.size()) received.resize(sent.size());
     int max_shift = std::min(static_cast<int>(received.size()) - compare_count, 64);
     if (max_shift < 1) throw std::runtime_error("lane: only " + std::to_string(received.size()) + " symbols received");
@@ -404,18 +341,9 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     std::vector<double> samples;
     std::vector<int> levels;
     for (const char* clock : {"ck0b", "ck180b"}) {
-        double after = window_start - ui;
-        while (true) {
-            double edge;
-            try {
-                edge = crossing_time(wave, clock, half, true, after);
-            } catch (const std::runtime_error&) {
-                break;
-            }
-            after = edge + 100e-12;
+        for (double edge : rising_edges(wave, clock, half, window_start - ui, window_stop + 2 * ui)) {
             long symbol = std::lround((edge - lead_in - codes.sample_delay) / ui);
-            if (symbol < result.first_compared) continue;
-            if (symbol >= result.first_compared + compare_count) break;
+            if (symbol < result.first_compared || symbol >= result.first_compared + compare_count) continue;
             samples.push_back(value_at(wave, "eye", edge));
             levels.push_back(sent[symbol]);
         }

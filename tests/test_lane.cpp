@@ -1,0 +1,181 @@
+// Known answers for the lane bench measurements
+#include <cmath>
+
+#include "check.hpp"
+#include "lane.hpp"
+
+using namespace jaspra;
+
+namespace {
+
+constexpr double ui = 500e-12;
+
+// First-order step of height A starting at t0 on a 0.5 ps grid
+Waveform exponential_step(double height, double t0, double tau, double offset) {
+    Waveform wave;
+    wave.names = {"time", "eye"};
+    wave.columns.resize(2);
+    for (double t = 0; t <= 12e-9; t += 0.5e-12) {
+        wave.columns[0].push_back(t);
+        wave.columns[1].push_back(offset + (t > t0 ? height * (1 - std::exp(-(t - t0) / tau)) : 0.0));
+    }
+    return wave;
+}
+
+// Sixteen units of phase, 0 to 360 degrees, from the select and weight bits of one slice
+double slice_phase(const std::vector<int>& controls, int slice) {
+    const int* select = &controls[4 * slice];
+    double a = select[0] ? 0 : 180, b = select[2] ? 90 : 270;
+    int on_b = 0;
+    for (int unit = 0; unit < 16; ++unit) on_b += controls[16 + 16 * slice + unit];
+    if (a == 0 && b == 270) a = 360;
+    return ((16 - on_b) * a + on_b * b) / 16.0;
+}
+
+// clk250 rising at 4 and 8 ns; each word's bits settle 100 ps after its edge
+Waveform two_words(const std::vector<int>& first, const std::vector<int>& second) {
+    Waveform wave;
+    wave.names = {"time", "clk250"};
+    for (int bit = 0; bit < 24; ++bit) wave.names.push_back("dout" + std::to_string(bit));
+    wave.columns.resize(wave.names.size());
+
+    auto bits_of = [](int level) {
+        if (level == 3) return std::vector<int>{1, 1, 1};
+        if (level == 1) return std::vector<int>{0, 1, 1};
+        if (level == -1) return std::vector<int>{0, 0, 1};
+        if (level == -3) return std::vector<int>{0, 0, 0};
+        return std::vector<int>{1, 0, 1};  // bubble
+    };
+    for (double t = 0; t <= 10e-9; t += 10e-12) {
+        wave.columns[0].push_back(t);
+        double phase = std::fmod(t, 4e-9);
+        wave.columns[1].push_back(phase >= 2e-9 && phase < 4e-9 - 1e-15 ? 0.0 : 1.8);
+        const std::vector<int>& word = t < 4.1e-9 ? first : second;
+        for (int symbol = 0; symbol < 8; ++symbol) {
+            auto bits = bits_of(word[symbol]);
+            wave.columns[1 + 3 * symbol + 1].push_back(1.8 * bits[2]);  // lower
+            wave.columns[1 + 3 * symbol + 2].push_back(1.8 * bits[1]);  // middle
+            wave.columns[1 + 3 * symbol + 3].push_back(1.8 * bits[0]);  // upper
+        }
+    }
+    return wave;
+}
+
+}  // namespace
+
+TEST(pulse_peak_of_first_order_step) {
+    // tau = UI: the pulse peaks one UI after the step at A (1 - 1/e)
+    PulsePeak peak = pulse_peak(exponential_step(0.3, 10e-9, ui, 0.0), "eye", 10e-9, ui, 1.5e-9);
+    CHECK_NEAR(peak.height, 0.3 * (1 - std::exp(-1.0)), 0.3e-3);
+    CHECK_NEAR(peak.delay, ui, 2e-12);
+}
+
+TEST(pulse_peak_ignores_a_standing_offset) {
+    PulsePeak peak = pulse_peak(exponential_step(0.3, 10e-9, 2 * ui, 0.25), "eye", 10e-9, ui, 1.5e-9);
+    CHECK_NEAR(peak.height, 0.3 * (1 - std::exp(-0.5)), 0.3e-3);
+    CHECK_NEAR(peak.delay, ui, 2e-12);
+}
+
+TEST(pulse_peak_rejects_falling_step_and_bad_span) {
+    CHECK_THROWS(pulse_peak(exponential_step(-0.3, 10e-9, ui, 0.0), "eye", 10e-9, ui, 1.5e-9));
+    CHECK_THROWS(pulse_peak(exponential_step(0.3, 10e-9, ui, 0.0), "eye", 10e-9, ui, 0.2e-9));
+    CHECK_THROWS(pulse_peak(exponential_step(0.3, 10e-9, ui, 0.0), "missing", 10e-9, ui, 1.5e-9));
+}
+
+TEST(phase_code_lands_on_target_modulo_period) {
+    std::vector<double> delays;
+    for (int code = 0; code < 64; ++code) delays.push_back(500e-12 + code * 15.625e-12);
+
+    // 625 + 15.625 c = 751 (mod 1000) gives c = 8, 1 ps early
+    PhaseChoice choice = nearest_phase_code(delays, 125e-12, 10e-9 + 1751e-12, 1e-9);
+    CHECK(choice.code == 8);
+    CHECK_NEAR(choice.error, -1e-12, 1e-15);
+
+    // across the wrap: 625 + 15.625 c = 1600 gives c = 62, 6.25 ps early
+    choice = nearest_phase_code(delays, 125e-12, 600e-12, 1e-9);
+    CHECK(choice.code == 62);
+    CHECK_NEAR(choice.error, -6.25e-12, 1e-15);
+}
+
+TEST(phase_code_picks_smaller_error_in_either_order) {
+    // code errors of +3 ps and -2 ps
+    PhaseChoice choice = nearest_phase_code({103e-12, 98e-12}, 0, 100e-12, 1e-9);
+    CHECK(choice.code == 1);
+    CHECK_NEAR(choice.error, -2e-12, 1e-15);
+    choice = nearest_phase_code({98e-12, 103e-12}, 0, 100e-12, 1e-9);
+    CHECK(choice.code == 0);
+    CHECK_THROWS(nearest_phase_code({}, 0, 0, 1e-9));
+    CHECK_THROWS(nearest_phase_code({NAN}, 0, 0, 1e-9));
+}
+
+TEST(threshold_code_nearest_two_thirds) {
+    std::vector<double> thresholds;
+    for (int code = 0; code < 32; ++code) thresholds.push_back(code * 14.02e-3);
+    CHECK(nearest_code(thresholds, 2.0 / 3.0 * 315.38e-3) == 15);
+    CHECK(nearest_code({0.20, 0.23}, 0.22) == 1);
+    CHECK(nearest_code({0.23, 0.20}, 0.22) == 0);
+    CHECK_THROWS(nearest_code({}, 0.1));
+}
+
+TEST(interpolator_controls_give_code_times_step) {
+    for (int code = 0; code < 64; ++code) {
+        std::vector<int> controls = interpolator_controls(code);
+        CHECK(controls.size() == 80u);
+        for (int slice = 0; slice < 4; ++slice) {
+            const int* select = &controls[4 * slice];
+            CHECK(select[0] + select[1] == 1);
+            CHECK(select[2] + select[3] == 1);
+            double expected = std::fmod((code + 16 * slice) % 64 * 5.625, 360.0);
+            double phase = std::fmod(slice_phase(controls, slice), 360.0);
+            CHECK_NEAR(phase, expected, 1e-9);
+        }
+    }
+}
+
+TEST(interpolator_boundary_switches_only_unweighted_input) {
+    // 15 to 16: B stays on ph90 and A moves from ph0 to ph180 with no unit on it
+    std::vector<int> before = interpolator_controls(15), after = interpolator_controls(16);
+    CHECK(before[0] == 1 && after[1] == 1);
+    CHECK(before[2] == 1 && after[2] == 1);
+    int on_b = 0;
+    for (int unit = 0; unit < 16; ++unit) on_b += after[16 + unit];
+    CHECK(on_b == 16);
+    CHECK_THROWS(interpolator_controls(64));
+    CHECK_THROWS(interpolator_controls(-1));
+}
+
+TEST(words_decode_oldest_symbol_first) {
+    std::vector<int> first = {3, 1, -1, -3, 3, -3, 1, -1};
+    std::vector<int> second = {-1, 1, -3, 3, -3, -1, 1, 3};
+    Words words = read_words(two_words(first, second), 0.9, 1e-9);
+    CHECK(words.levels.size() == 16u);
+    CHECK(words.bubbles == 0);
+    for (int symbol = 0; symbol < 8; ++symbol) {
+        CHECK(words.levels[symbol] == first[symbol]);
+        CHECK(words.levels[8 + symbol] == second[symbol]);
+    }
+}
+
+TEST(words_count_bubbles_and_need_every_bit) {
+    std::vector<int> first = {3, 0, -1, -3, 3, -3, 1, -1};
+    Words words = read_words(two_words(first, first), 0.9, 1e-9);
+    CHECK(words.bubbles == 2);
+    CHECK(words.levels[1] == 0);
+
+    Waveform wave = two_words(first, first);
+    wave.names.pop_back();
+    wave.columns.pop_back();
+    CHECK_THROWS(read_words(wave, 0.9, 1e-9));
+}
+
+TEST(rising_edges_found_and_falling_ignored) {
+    Waveform wave;
+    wave.names = {"time", "clock"};
+    wave.columns = {{0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9}, {0, 1.8, 1.8, 0, 0, 1.8}};
+    std::vector<double> edges = rising_edges(wave, "clock", 0.9, 0, 5e-9);
+    CHECK(edges.size() == 2u);
+    CHECK_NEAR(edges[0], 0.5e-9, 1e-15);
+    CHECK_NEAR(edges[1], 4.5e-9, 1e-15);
+    CHECK(rising_edges(wave, "clock", 0.9, 1e-9, 5e-9).size() == 1u);
+    CHECK_THROWS(rising_edges(wave, "none", 0.9, 0, 5e-9));
+}
