@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had only the specification and the plan, and who worked concrete cases through it by hand and at update level. A second reading of the plan added cases S1 to S5. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The plan was read before any design work by reviewers who had only the specifica
      - Each selected phase is slowed to a 300 to 400 ps ramp before the weighted units, and the edge is restored after the mixing node.
      - Interpolator bench (``benches/pi.sp``) prints phase per code, INL and DNL, and runs inside bench ``lane`` at every corner.
    * - R9
-     - The lane's CPU time is about twice the plan's, and a fault on a lane row would rerun four lanes.
+     - The lane's CPU time is about twice the first estimate, and a fault on a lane row would rerun four lanes.
      - moderate
      - A 20-symbol lane was timed at slow before the symbol count was fixed, and the bench's minutes were set from it. Faults go on short benches only.
      - CPU time in the README.
