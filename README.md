@@ -44,6 +44,10 @@ A 20-symbol lane at slow, timed before the symbol count was fixed, took 273 CPU-
 
 Each block note under `doc/blocks/` gives these at every corner, with what was not run.
 
+The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`, and the eye nodes of the typical lane, folded over two UI about the ck0 sampling edge with the three thresholds, in `doc/plots/lane_eye_typical.png` (from `rxbench lane` at typical on the same commit, schematic). The eye plot shows that the pulse-peak rule samples ahead of the eye centre, which costs eye height until the logic trains the interpolator code.
+
+The lane was built from the transistor blocks directly. It was not first closed with behavioural blocks, so there is no `benches/behavioural/` lane.
+
 Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The logic, the model, the layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the four planted faults are not built yet, so every row of the model, offset, logic and flow benches is open, and the stretch rows `lock_time` and `aggressor_cost` are not measured. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Sign-off
