@@ -341,7 +341,7 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     std::vector<double> samples;
     std::vector<int> levels;
     for (const char* clock : {"ck0b", "ck180b"}) {
-        for (double edge : rising_edges(wave, clock, half, window_start - ui, window_stop + 2 * ui)) {
+        for (double edge : rising_edges(wave, clock, half, window_start, wave.column("time").back())) {
             long symbol = std::lround((edge - lead_in - codes.sample_delay) / ui);
             if (symbol < result.first_compared || symbol >= result.first_compared + compare_count) continue;
             samples.push_back(value_at(wave, "eye", edge));
