@@ -17,7 +17,7 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-All figures come from `signoff run signoff/jaspra.toml` on commit e7483c2 (the run that CI makes), one lane of 200 symbols a corner, 127 of them compared. They are schematic-level ngspice simulations of the transistor lane with estimated wire loads (no block is drawn yet), and none comes from the model, which is not built yet.
+All figures come from `signoff run signoff/jaspra.toml` (the run that CI makes) on commit e7483c2, and the run on f1d538e gave the same figures, one lane of 200 symbols a corner, 127 of them compared. They are schematic-level ngspice simulations of the transistor lane with estimated wire loads (no block is drawn yet), and none comes from the model, which is not built yet.
 
 | Row of the specification | Limit | typical | slow | slow_cold | fast | Status |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ All figures come from `signoff run signoff/jaspra.toml` on commit e7483c2 (the r
 
 The three eyes at typical are 24.0 mV (upper), 56.4 mV (middle) and 45.7 mV (lower). The lane codes come from a written stand-in rule (`doc/lane.md`) until the logic trains them: interpolator code 4, 63, 60 and 8 and DAC code 15, 15, 17 and 15 at typical, slow, slow_cold and fast. The mean eye-node differential over the lead-in is below 0.01 mV at every corner (finding R6), and with `cal_en` asserted while data and both aggressors run, 0.06 mV peak-to-peak is left at the eye nodes at worst (finding R5).
 
-A 20-symbol lane at slow, timed before the symbol count was fixed, took 273 CPU-seconds in the lane transient and 8 minutes for the whole bench. With 200 symbols the lane transient took 793, 704, 790 and 1,087 CPU-seconds at typical, slow, slow_cold and fast, about 210 s of which is netlist expansion, and the four corners ran in parallel in 23 minutes. The bench's time-out is 45 minutes.
+A 20-symbol lane at slow, timed before the symbol count was fixed, took 273 CPU-seconds in the lane transient and 8 minutes for the whole bench. With 200 symbols the lane transient took 793, 704, 790 and 1,087 CPU-seconds at typical, slow, slow_cold and fast, about 210 s of which is netlist expansion, and the four corners ran in parallel in 20 to 32 minutes over three whole runs. The bench's time-out is 45 minutes.
 
 | Block figure, typical | Value | Bench |
 |---|---|---|
