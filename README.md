@@ -50,6 +50,25 @@ The lane was built from the transistor blocks directly. It was not first closed 
 
 Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The logic, the model, the layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the four planted faults are not built yet, so every row of the model, offset, logic and flow benches is open, and the stretch rows `lock_time` and `aggressor_cost` are not measured. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
+## Ports of rx_top
+
+| Port | Dir | Meaning |
+|---|---|---|
+| inp, inn | in | pads |
+| vdd, vss | supply | 1.8 V, one domain |
+| ck0, ck90, ck180, ck270 | in | bench phases, 1 GHz CMOS |
+| iref | in | bench reference current, 20 µA into the pin |
+| pi_sel[4s+3:4s] | in | slice s: b270, b90, a180, a0. Input A is ph0 (a0) or ph180 (a180), input B is ph90 (b90) or ph270 (b270), exactly one of each pair high |
+| pi_wt[16s+15:16s] | in | slice s: thermometer of the units that mix input B |
+| dac_code[4:0] | in | outer threshold magnitude, vtp - vtn = code × LSB |
+| trimN_5, trimN_4..trimN_0 | in | slicer N trim: sign, then magnitude (N = 0 to 7: u0, m0, l0, u180, m180, l180, e90, e270) |
+| cal_en | in | steers the CTLE tails into the dummy pair |
+| pd | in | powers down the CTLE, bias, DAC and interpolators; vcm and the termination stay on |
+| dout[23:0], eout[7:0] | out | eight symbols a word, s0 the oldest: dout[3i+2], dout[3i+1], dout[3i] are the upper, middle and lower decisions of symbol i, and eout[i] is the edge between symbols i and i+1 |
+| clk250 | out | word clock, the logic samples on its rising edge |
+
+Slice s runs at code c + 16 s. Code c has quadrant q = c div 16 and fine step f = c mod 16: input A is ph0 in quadrants 0 and 3, input B is ph90 in quadrants 0 and 1, and f units mix B in even quadrants and 16 - f in odd ones. A quadrant change therefore switches only the input that carries no weight. `interpolator_controls` in `model/lib/lane.cpp` is this map, with its tests.
+
 ## Sign-off
 
 The project's sign-off is the `signoff` command that is installed on the machine (read `signoff help`). The project needs it, and it is not part of this repository. `signoff run signoff/jaspra.toml` runs the benches at the four corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
