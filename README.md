@@ -32,6 +32,8 @@ The three eyes at typical are 24.0 mV (upper), 56.4 mV (middle) and 45.7 mV (low
 
 A 20-symbol lane at slow, timed before the symbol count was fixed, took 273 CPU-seconds in the lane transient and 8 minutes for the whole bench. With 200 symbols the lane transient took 793, 704, 790 and 1,087 CPU-seconds at typical, slow, slow_cold and fast, about 210 s of which is netlist expansion, and the four corners ran in parallel in 20 to 32 minutes over three whole runs. The bench's time-out is 45 minutes.
 
+The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
+
 | Block figure, typical | Value | Bench |
 |---|---|---|
 | channel loss, NEXT, FEXT at 1 GHz | 10.0 dB, -35.0 dB, -32.0 dB | `benches/channel_ac.sp` |
