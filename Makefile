@@ -5,30 +5,30 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 BUILD    ?= build/bin
 
-LIB_SRC  := $(wildcard model/lib/*.cpp)
-LIB_OBJ  := $(patsubst model/lib/%.cpp,$(BUILD)/obj/%.o,$(LIB_SRC))
+LIB_SRC  := $(wildcard measure/lib/*.cpp)
+LIB_OBJ  := $(patsubst measure/lib/%.cpp,$(BUILD)/obj/%.o,$(LIB_SRC))
 TEST_SRC := $(wildcard tests/test_*.cpp) tests/main.cpp
-PROGRAMS := $(patsubst %.cpp,$(BUILD)/%,$(notdir $(wildcard model/tools/*.cpp channel/*.cpp)))
+PROGRAMS := $(patsubst %.cpp,$(BUILD)/%,$(notdir $(wildcard tools/*.cpp channel/*.cpp)))
 
 .PHONY: all test clean
 all: $(PROGRAMS) $(BUILD)/unit_tests
 
-$(BUILD)/obj/%.o: model/lib/%.cpp model/lib/*.hpp
+$(BUILD)/obj/%.o: measure/lib/%.cpp measure/lib/*.hpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel/lib -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Imeasure/lib -c $< -o $@
 
 $(BUILD)/libjaspra.a: $(LIB_OBJ)
 	@mkdir -p $(dir $@)
 	ar rcs $@ $^
 
-$(BUILD)/%: model/tools/%.cpp $(BUILD)/libjaspra.a model/lib/*.hpp
-	$(CXX) $(CXXFLAGS) -Imodel/lib $< $(BUILD)/libjaspra.a -o $@
+$(BUILD)/%: tools/%.cpp $(BUILD)/libjaspra.a measure/lib/*.hpp
+	$(CXX) $(CXXFLAGS) -Imeasure/lib $< $(BUILD)/libjaspra.a -o $@
 
-$(BUILD)/%: channel/%.cpp $(BUILD)/libjaspra.a model/lib/*.hpp
-	$(CXX) $(CXXFLAGS) -Imodel/lib $< $(BUILD)/libjaspra.a -o $@
+$(BUILD)/%: channel/%.cpp $(BUILD)/libjaspra.a measure/lib/*.hpp
+	$(CXX) $(CXXFLAGS) -Imeasure/lib $< $(BUILD)/libjaspra.a -o $@
 
-$(BUILD)/unit_tests: $(TEST_SRC) $(BUILD)/libjaspra.a tests/check.hpp model/lib/*.hpp
-	$(CXX) $(CXXFLAGS) -Imodel/lib -Itests $(TEST_SRC) $(BUILD)/libjaspra.a -o $@
+$(BUILD)/unit_tests: $(TEST_SRC) $(BUILD)/libjaspra.a tests/check.hpp measure/lib/*.hpp
+	$(CXX) $(CXXFLAGS) -Imeasure/lib -Itests $(TEST_SRC) $(BUILD)/libjaspra.a -o $@
 
 test: $(BUILD)/unit_tests
 	$(BUILD)/unit_tests

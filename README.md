@@ -69,7 +69,7 @@ Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints aft
 | dout[23:0], eout[7:0] | out | eight symbols a word, s0 the oldest: dout[3i+2], dout[3i+1], dout[3i] are the upper, middle and lower decisions of symbol i, and eout[i] is the edge between symbols i and i+1 |
 | clk250 | out | word clock, the logic samples on its rising edge |
 
-Slice s runs at code c + 16 s. Code c has quadrant q = c div 16 and fine step f = c mod 16: input A is ph0 in quadrants 0 and 3, input B is ph90 in quadrants 0 and 1, and f units mix B in even quadrants and 16 - f in odd ones. A quadrant change therefore switches only the input that carries no weight. `interpolator_controls` in `model/lib/lane.cpp` is this map, with its tests.
+Slice s runs at code c + 16 s. Code c has quadrant q = c div 16 and fine step f = c mod 16: input A is ph0 in quadrants 0 and 3, input B is ph90 in quadrants 0 and 1, and f units mix B in even quadrants and 16 - f in odd ones. A quadrant change therefore switches only the input that carries no weight. `interpolator_controls` in `measure/lib/lane.cpp` is this map, with its tests.
 
 ## Sign-off
 
@@ -94,7 +94,9 @@ Both `make` commands need g++, make, ngspice 45 and the sky130A PDK under `$PDK_
 | `spice/` | one subcircuit a block, and `rx_top` |
 | `channel/` | the coupled RLGC channel and its pulse check |
 | `benches/` | block benches, the return-loss deck and the bench runner |
-| `model/` | the measurement library and the lane bench program (`rxbench`) |
+| `measure/` | the measurement library: waveforms, eyes, PRBS, PAM4, transmitter PWL, ngspice logs |
+| `tools/` | the bench programs (`rxbench`, `txgen`) |
+| `model/` | the symbol-by-symbol model around the Verilated logic |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block notes, the design review, design failures and plots |

@@ -1,6 +1,6 @@
 # Lane bench
 
-Bench `lane` runs the whole receiver on transistors. One program, `rxbench` (`model/tools/rxbench.cpp`), does it at one corner: it measures the blocks that the codes depend on, picks the codes, runs the lane with both aggressors, and compares the symbols that come out of the demultiplexer with those that were sent. Under `signoff` it takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
+Bench `lane` runs the whole receiver on transistors. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner: it measures the blocks that the codes depend on, picks the codes, runs the lane with both aggressors, and compares the symbols that come out of the demultiplexer with those that were sent. Under `signoff` it takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
 
 ## Steps
 
