@@ -54,3 +54,6 @@ channel: $(BUILD)/pulse_check
 	  build/channel/ac.log
 	benches/run.sh benches/channel_pulse.sp typical build/channel/pulse > build/channel/pulse.log
 	$(BUILD)/pulse_check build/channel/pulse/channel_pulse_tran.txt build/channel/pulse/channel_pulse_ac.txt
+
+# logic and model each keep their own rules
+-include rtl/rtl.mk model/model.mk
