@@ -69,7 +69,6 @@ xdm_m180 q_m180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout4 dout10 dout16
 xdm_l180 q_l180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout3 dout9 dout15 dout21 vdd vss demux
 xdm_e90 q_e90 div2_90 div2b_90 div4_90 div4b_90 clk250 eout0 eout2 eout4 eout6 vdd vss demux
 xdm_e270 q_e270 div2_270 div2b_270 div4_270 div4b_270 clk250 eout1 eout3 eout5 eout7 vdd vss demux
-cwire_clk250 clk250 vss 30f
 cwire_dout0 dout0 vss 10f
 cwire_dout1 dout1 vss 10f
 cwire_dout2 dout2 vss 10f

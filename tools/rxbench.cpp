@@ -16,6 +16,7 @@
 
 #include "compare.hpp"
 #include "eye.hpp"
+#include "interpolator.hpp"
 #include "lane.hpp"
 #include "pam4.hpp"
 #include "prbs.hpp"

@@ -44,22 +44,6 @@ int nearest_code(const std::vector<double>& values, double target) {
     return best;
 }
 
-std::vector<int> interpolator_controls(int code) {
-    if (code < 0 || code > 63) throw std::runtime_error("interpolator_controls: code out of range");
-    std::vector<int> select, weight;
-    for (int slice = 0; slice < 4; ++slice) {
-        int slice_code = (code + 16 * slice) % 64;
-        int quadrant = slice_code / 16, fine = slice_code % 16;
-        bool a0 = quadrant == 0 || quadrant == 3;
-        bool b90 = quadrant == 0 || quadrant == 1;
-        select.insert(select.end(), {a0, !a0, b90, !b90});
-        int on_b = quadrant % 2 == 0 ? fine : 16 - fine;
-        for (int unit = 0; unit < 16; ++unit) weight.push_back(unit < on_b);
-    }
-    select.insert(select.end(), weight.begin(), weight.end());
-    return select;
-}
-
 Words read_words(const Waveform& wave, double threshold, double from) {
     Words words;
     const auto& time = wave.column("time");

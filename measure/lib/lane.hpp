@@ -26,13 +26,6 @@ PhaseChoice nearest_phase_code(const std::vector<double>& delays, double first_e
 // Index of the value nearest target
 int nearest_code(const std::vector<double>& values, double target);
 
-// pi_sel (a0 a180 b90 b270 for each slice) then pi_wt (16 for each slice),
-// slice s at code + 16 s. A is ph0 in quadrants 0 and 3, B is ph90 in
-// quadrants 0 and 1, and the units on B count up in even quadrants and
-// down in odd ones, so a quadrant change only switches an input that
-// carries no weight.
-std::vector<int> interpolator_controls(int code);
-
 // Symbols of the 32-bit words at every clk250 rising edge after from,
 // sampled 20 ps before the edge; s0 is the oldest of each word and its
 // thermometer is dout2 (upper), dout1, dout0 (lower). A bubble gives
