@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "compare.hpp"
+#include "decks.hpp"
 #include "eye.hpp"
 #include "interpolator.hpp"
 #include "lane.hpp"
@@ -71,138 +72,9 @@ double child_cpu_seconds() {
            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-// run.sh adds the corner's models and the cells, then runs ngspice in its
-// own folder; its log is <deck>.log there
-std::map<std::string, double> run_deck(const Setup& setup, const fs::path& deck, const std::string& name) {
-    fs::path folder = setup.dir / name;
-    fs::create_directories(folder);
-    std::string command = "'" + (setup.root / "benches/run.sh").string() + "' '" + deck.string() + "' " +
-                          setup.corner + " '" + folder.string() + "' > '" + (folder / "run.out").string() +
-                          "' 2>&1";
-    if (std::system(command.c_str()) != 0)
-        throw std::runtime_error(name + ": simulation failed, see " + (folder / "run.out").string());
-    fs::path log = folder / (deck.stem().string() + ".log");
-    std::string error = first_error_line(read_text(log.string()));
-    if (!error.empty()) throw std::runtime_error(name + ": " + error);
-    return read_figures(log.string());
-}
-
-void write_file(const fs::path& path, const std::string& text) {
-    std::ofstream out(path);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path.string());
-}
-
-// The supply net is never called vdd in these decks. ngspice 45 turns a node
-// named like a parameter into "{vdd}" on an instance line of more than about
-// 130 nodes, which left rx_top unpowered.
-std::string level_net(int bit) { return bit ? "vpwr" : "0"; }
-
-// rx_top instance: interpolator controls, DAC code, trims at zero, cal_en, pd
-std::string receiver_instance(const Codes& codes, bool cal_en) {
-    std::ostringstream line;
-    line << "xrx inp inn ck0 ck90 ck180 ck270 iref";
-    for (int bit : interpolator_controls(codes.pi)) line << " " << level_net(bit);
-    for (int bit = 0; bit < 5; ++bit) line << " " << level_net((codes.dac >> bit) & 1);
-    for (int trim = 0; trim < 8 * 6; ++trim) line << " 0";
-    line << " " << level_net(cal_en) << " 0";
-    for (int bit = 0; bit < 24; ++bit) line << " dout" << bit;
-    for (int bit = 0; bit < 8; ++bit) line << " eout" << bit;
-    line << " clk250 vpwr 0 rx_top\n";
-
-    std::string text = line.str(), wrapped;
-    std::size_t column = 0;
-    for (std::size_t i = 0; i < text.size(); ++i) {
-        if (text[i] == ' ' && column > 90) {
-            wrapped += "\n+";
-            column = 1;
-        }
-        wrapped += text[i];
-        ++column;
-    }
-    return wrapped;
-}
-
-// Pads and front end alone, with the eye nodes loaded by eight slicers held in
-// reset; a full rx_top costs minutes of netlist expansion for a deck this short
-std::string front_end(bool cal_en) {
-    std::ostringstream deck;
-    deck << "xesdp inp vpwr 0 esd\n"
-         << "xesdn inn vpwr 0 esd\n"
-         << "xafe inp inn ep en iref 0 " << level_net(cal_en) << " cmref nbias vpwr 0 afe\n"
-         << "cwire_ep ep 0 40f\n"
-         << "cwire_en en 0 40f\n";
-    for (int slicer = 0; slicer < 8; ++slicer)
-        deck << "xs" << slicer << " ep en cmref cmref 0 q" << slicer << " qb" << slicer
-             << " 0 0 0 0 0 0 vpwr 0 slicer\n";
-    return deck.str();
-}
-
-// Supplies, bench phases, channel and the receivers of both aggressor lanes
-std::string lane_surroundings(bool clocks_run) {
-    std::ostringstream deck;
-    deck << ".include $ROOT/channel/channel.sp\n"
-         << ".include tx.spice\n\n"
-         << "* supplies and bench reference\n"
-         << "vsup vpwr 0 {vdd}\n"
-         << "vref refsup 0 {vdd}\n"
-         << "iiref refsup iref 20u\n\n";
-
-    deck << "* bench phases, 1 GHz, 50 ps edges, 50 ohm\n";
-    if (clocks_run) {
-        deck << "vck0 s0 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)\n"
-             << "vck90 s90 0 pulse(0 {vdd} 350p 50p 50p 450p 1n)\n"
-             << "vck180 s180 0 pulse({vdd} 0 100p 50p 50p 450p 1n)\n"
-             << "vck270 s270 0 pulse({vdd} 0 350p 50p 50p 450p 1n)\n";
-    } else {
-        for (const char* phase : {"0", "90", "180", "270"}) deck << "vck" << phase << " s" << phase << " 0 0\n";
-    }
-    for (const char* phase : {"0", "90", "180", "270"})
-        deck << "rck" << phase << " s" << phase << " ck" << phase << " 50\n";
-
-    deck << "\n* channel: victim and neighbour a from the far end, neighbour b from the near end\n"
-         << "xch tx_vp tx_vn inp inn tx_ap tx_an a_rxp a_rxn b_rxp b_rxn tx_bp tx_bn channel\n\n"
-         << "* aggressor receivers, 50 ohm a side with a 200 fF pad\n"
-         << "vagg aggcm 0 1.2\n";
-    for (const char* lane : {"a", "b"})
-        for (const char* side : {"p", "n"})
-            deck << "r" << lane << side << " " << lane << "_rx" << side << " aggcm 50\n"
-                 << "c" << lane << side << " " << lane << "_rx" << side << " 0 200f\n";
-    return deck.str();
-}
-
-std::string logic_loads() {
-    std::ostringstream deck;
-    deck << "\n* logic inputs\n";
-    for (int bit = 0; bit < 24; ++bit) deck << "cdout" << bit << " dout" << bit << " 0 5f\n";
-    for (int bit = 0; bit < 8; ++bit) deck << "ceout" << bit << " eout" << bit << " 0 5f\n";
-    deck << "cclk250 clk250 0 20f\n";
-    return deck.str();
-}
-
-std::vector<int> victim_levels(int count) {
-    return gray_pam4(prbs(7, 0x7f, 2 * static_cast<std::size_t>(count)));
-}
-
-void write_transmitters(const fs::path& path, const std::vector<int>& victim, bool aggressors_run) {
-    std::ostringstream out;
-    Transmitter tx;
-    tx.lead_in_s = lead_in;
-    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, victim);
-    std::size_t count = victim.size();
-    std::vector<int> far = gray_pam4(prbs(9, 0x1ff, 2 * count));
-    std::vector<int> near = gray_pam4(prbs(11, 0x7ff, 2 * count));
-    if (!aggressors_run) {
-        // a quiet aggressor still needs a level; the lead-in value holds through a run longer than the deck
-        Transmitter quiet = tx;
-        quiet.lead_in_s = 1;
-        write_transmitter(out, "tx_a", "tx_ap", "tx_an", quiet, {1});
-        write_transmitter(out, "tx_b", "tx_bp", "tx_bn", quiet, {1});
-    } else {
-        write_transmitter(out, "tx_a", "tx_ap", "tx_an", tx, far);
-        write_transmitter(out, "tx_b", "tx_bp", "tx_bn", tx, near);
-    }
-    write_file(path, out.str());
+std::map<std::string, double> run_bench(const Setup& setup, const fs::path& deck, const std::string& name,
+                                        const std::vector<std::string>& outputs = {}, double stop = 0) {
+    return run_deck(deck, DeckRun{setup.root, setup.corner, setup.dir / name, outputs, stop});
 }
 
 // Channel, pads, afe and the slicer load with clocks stopped; returns the
@@ -211,19 +83,20 @@ Waveform run_front_end(const Setup& setup, const std::string& name, const std::s
                        const std::vector<int>& victim, bool aggressors_run, bool cal_en, double stop) {
     fs::path folder = setup.dir / name;
     fs::create_directories(folder);
-    write_transmitters(folder / "tx.spice", victim, aggressors_run);
+    write_text(folder / "tx.spice",
+               transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet, 0));
 
     std::ostringstream deck;
     deck << title << "\n"
-         << lane_surroundings(false) << "\n* receiver front end\n"
-         << front_end(cal_en) << "\n.tran 2p " << stop << "\n"
+         << lane_surroundings(Surroundings{setup.root, false, false}) << "\n* receiver front end\n"
+         << front_end(cal_en, chip_rails) << "\n.tran 2p " << stop << "\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(ep) - v(en)\n"
          << "set wr_singlescale\nset wr_vecnames\n"
          << "wrdata " << (folder / "eye.txt").string() << " eye\n"
          << ".endc\n.end\n";
-    write_file(folder / (name + ".sp"), deck.str());
-    run_deck(setup, folder / (name + ".sp"), name);
+    write_text(folder / (name + ".sp"), deck.str());
+    run_bench(setup, folder / (name + ".sp"), name, {"eye.txt"}, stop);
     return read_wrdata((folder / "eye.txt").string());
 }
 
@@ -239,7 +112,7 @@ void measure_pulse(const Setup& setup, Codes& codes) {
 
 // Interpolator code whose ck0 edge lands on the pulse peak of even symbols
 void choose_pi_code(const Setup& setup, Codes& codes) {
-    auto figures = run_deck(setup, setup.root / "benches/pi.sp", "pi");
+    auto figures = run_bench(setup, setup.root / "benches/pi.sp", "pi");
     std::vector<double> delays;
     for (int code = 0; code < pi_codes; ++code) delays.push_back(figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12);
     PhaseChoice choice = nearest_phase_code(delays, ck0_first_edge, lead_in + codes.sample_delay, clock_period);
@@ -249,7 +122,7 @@ void choose_pi_code(const Setup& setup, Codes& codes) {
 
 // DAC code nearest two thirds of the outer level
 void choose_dac_code(const Setup& setup, Codes& codes) {
-    auto figures = run_deck(setup, setup.root / "benches/dac.sp", "dac");
+    auto figures = run_bench(setup, setup.root / "benches/dac.sp", "dac");
     std::vector<double> thresholds;
     for (int code = 0; code < dac_codes; ++code) thresholds.push_back(figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3);
     codes.dac = nearest_code(thresholds, 2.0 / 3.0 * codes.outer_level);
@@ -289,13 +162,14 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     fs::path folder = setup.dir / "lane";
     fs::create_directories(folder);
     std::vector<int> sent = victim_levels(setup.symbols);
-    write_transmitters(folder / "tx.spice", sent, true);
+    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, 0));
     double stop = lead_in + setup.symbols * ui;
 
     std::ostringstream deck;
     deck << "jaspra lane, PRBS7 PAM4 with both aggressors\n"
-         << lane_surroundings(true) << "\n* receiver\n"
-         << receiver_instance(codes, false) << logic_loads() << "\n"
+         << lane_surroundings(Surroundings{setup.root, true, true}) << "\n* receiver\n"
+         << receiver_instance(ReceiverSettings{interpolator_controls(codes.pi), codes.dac, {}, false, false, false})
+         << logic_loads(false) << "\n"
          << "* KLU and a 20 ps ceiling on the step halve the run time, and the 1 Tohm shunts\n"
          << "* let the operating point converge at slow\n"
          << ".options klu rshunt=1e12\n.tran 5p " << stop << " 0 20p\n"
@@ -312,10 +186,10 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     deck << "set wr_singlescale\nset wr_vecnames\n"
          << "wrdata " << (folder / "lane.txt").string() << " " << vectors << "\n"
          << ".endc\n.end\n";
-    write_file(folder / "lane.sp", deck.str());
+    write_text(folder / "lane.sp", deck.str());
 
     double cpu_before = child_cpu_seconds();
-    run_deck(setup, folder / "lane.sp", "lane");
+    run_bench(setup, folder / "lane.sp", "lane", {"lane.txt"}, stop);
     LaneResult result;
     result.cpu_seconds = child_cpu_seconds() - cpu_before;
     std::printf("lane_cpu_s = %.0f\n", result.cpu_seconds);

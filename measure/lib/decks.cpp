@@ -1,0 +1,259 @@
+#include "decks.hpp"
+
+#include <sys/wait.h>
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "pam4.hpp"
+#include "prbs.hpp"
+#include "pwl.hpp"
+#include "spice.hpp"
+
+namespace fs = std::filesystem;
+
+namespace jaspra {
+
+const Rails board_rails{"vpwr", "0"};
+const Rails chip_rails{"vpwr_rx", "vgnd_rx"};
+
+namespace {
+
+const char* const phases[] = {"0", "90", "180", "270"};
+
+std::string quoted(const std::string& text) {
+    std::string result = "'";
+    for (char c : text) result += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return result + "'";
+}
+
+std::string level_net(int bit, const Rails& rails) { return bit ? rails.supply : rails.ground; }
+
+// ngspice continuation lines, so that no line grows past about 100 columns
+std::string wrapped(const std::string& line) {
+    std::string text;
+    std::size_t column = 0;
+    for (char c : line) {
+        if (c == ' ' && column > 90) {
+            text += "\n+";
+            column = 1;
+        }
+        text += c;
+        ++column;
+    }
+    return text;
+}
+
+std::vector<int> pattern(int order, uint32_t seed, std::size_t count) {
+    return gray_pam4(prbs(order, seed, 2 * count));
+}
+
+}  // namespace
+
+std::vector<int> victim_levels(std::size_t count) { return pattern(7, 0x7f, count); }
+std::vector<int> far_aggressor_levels(std::size_t count) { return pattern(9, 0x1ff, count); }
+std::vector<int> near_aggressor_levels(std::size_t count) { return pattern(11, 0x7ff, count); }
+
+std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, double aggressor_delay_s,
+                         double lead_in_s) {
+    if (victim.empty()) throw std::runtime_error("transmitters: no victim symbols");
+    if (!(aggressor_delay_s >= 0) || !std::isfinite(aggressor_delay_s))
+        throw std::runtime_error("transmitters: aggressor delay must be zero or positive");
+
+    std::ostringstream out;
+    Transmitter tx;
+    tx.lead_in_s = lead_in_s;
+    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, victim);
+
+    if (aggressors == Aggressors::quiet) {
+        // A lead-in of one second holds the common mode through any run.
+        Transmitter quiet = tx;
+        quiet.lead_in_s = 1;
+        write_transmitter(out, "tx_a", "tx_ap", "tx_an", quiet, {1});
+        write_transmitter(out, "tx_b", "tx_bp", "tx_bn", quiet, {1});
+        return out.str();
+    }
+
+    Transmitter delayed = tx;
+    delayed.lead_in_s = lead_in_s + aggressor_delay_s;
+    out << "* aggressors " << aggressor_delay_s * 1e12 << " ps behind the victim\n";
+    write_transmitter(out, "tx_a", "tx_ap", "tx_an", delayed, far_aggressor_levels(victim.size()));
+    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", delayed, near_aggressor_levels(victim.size()));
+    return out.str();
+}
+
+std::string lane_surroundings(const Surroundings& surroundings) {
+    std::ostringstream deck;
+    deck << ".include $ROOT/channel/channel.sp\n"
+         << ".include " << surroundings.transmitters_file << "\n\n";
+
+    deck << "* supply and bench reference\n"
+         << "vsup vpwr 0 {vdd}\n"
+         << "vref refsup 0 {vdd}\n"
+         << "iiref refsup iref 20u\n";
+    if (surroundings.package) {
+        if (fs::exists(surroundings.root / "benches/package.sp")) {
+            deck << ".include $ROOT/benches/package.sp\n"
+                 << "xpkg vpwr 0 vpwr_pad vgnd_rx package\n";
+        } else {
+            deck << "\n* package: two bond wires a supply, 1 nH and 0.1 ohm each, 1 pF a pad\n";
+            for (const char* wire : {"1", "2"}) {
+                deck << "rbond_vdd" << wire << " vpwr bond_vdd" << wire << " 0.1\n"
+                     << "lbond_vdd" << wire << " bond_vdd" << wire << " vpwr_pad 1n\n"
+                     << "rbond_vss" << wire << " 0 bond_vss" << wire << " 0.1\n"
+                     << "lbond_vss" << wire << " bond_vss" << wire << " vgnd_rx 1n\n";
+            }
+            deck << "cpad_vdd vpwr_pad 0 1p\n"
+                 << "cpad_vss vgnd_rx 0 1p\n";
+        }
+        deck << "vsense_rx vpwr_pad vpwr_rx 0\n";
+    } else {
+        deck << "vsense_rx vpwr vpwr_rx 0\n"
+             << "vsense_gnd vgnd_rx 0 0\n";
+    }
+
+    deck << "\n* bench phases, 1 GHz, 50 ps edges, 50 ohm\n";
+    if (surroundings.clocks_run) {
+        deck << "vck0 s0 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)\n"
+             << "vck90 s90 0 pulse(0 {vdd} 350p 50p 50p 450p 1n)\n"
+             << "vck180 s180 0 pulse({vdd} 0 100p 50p 50p 450p 1n)\n"
+             << "vck270 s270 0 pulse({vdd} 0 350p 50p 50p 450p 1n)\n";
+    } else {
+        for (const char* phase : phases) deck << "vck" << phase << " s" << phase << " 0 0\n";
+    }
+    for (const char* phase : phases) deck << "rck" << phase << " s" << phase << " ck" << phase << " 50\n";
+
+    deck << "\n* channel: victim and neighbour a from the far end, neighbour b from the near end\n"
+         << "xch tx_vp tx_vn inp inn tx_ap tx_an a_rxp a_rxn b_rxp b_rxn tx_bp tx_bn channel\n\n"
+         << "* aggressor receivers, 50 ohm a side with a 200 fF pad\n"
+         << "vagg aggcm 0 1.2\n";
+    for (const char* lane : {"a", "b"})
+        for (const char* side : {"p", "n"})
+            deck << "r" << lane << side << " " << lane << "_rx" << side << " aggcm 50\n"
+                 << "c" << lane << side << " " << lane << "_rx" << side << " 0 200f\n";
+    return deck.str();
+}
+
+std::string front_end(bool cal_en, const Rails& rails) {
+    const std::string& supply = rails.supply;
+    const std::string& ground = rails.ground;
+    std::ostringstream deck;
+    deck << "xesdp inp " << supply << " " << ground << " esd\n"
+         << "xesdn inn " << supply << " " << ground << " esd\n"
+         << "xafe inp inn ep en iref " << ground << " " << level_net(cal_en, rails) << " cmref nbias " << supply
+         << " " << ground << " afe\n"
+         << "cwire_ep ep " << ground << " 40f\n"
+         << "cwire_en en " << ground << " 40f\n";
+    for (int slicer = 0; slicer < 8; ++slicer) {
+        deck << "xs" << slicer << " ep en cmref cmref " << ground << " q" << slicer << " qb" << slicer;
+        for (int bit = 0; bit < 6; ++bit) deck << " " << ground;
+        deck << " " << supply << " " << ground << " slicer\n";
+    }
+    return deck.str();
+}
+
+int trim_port_value(int signed_code) {
+    if (signed_code < -31 || signed_code > 31)
+        throw std::runtime_error("trim code " + std::to_string(signed_code) + " is outside -31 to +31");
+    return signed_code > 0 ? 32 + signed_code : -signed_code;
+}
+
+std::string receiver_instance(const ReceiverSettings& settings, const Rails& rails) {
+    std::size_t controls = settings.interpolator.size();
+    if (controls != 72 && controls != 80)
+        throw std::runtime_error("receiver_instance: " + std::to_string(controls) +
+                                 " interpolator controls, rx_top takes 72 or 80");
+    if (settings.dac_code < 0 || settings.dac_code > 31)
+        throw std::runtime_error("receiver_instance: DAC code " + std::to_string(settings.dac_code) +
+                                 " is outside 0 to 31");
+
+    std::ostringstream line;
+    line << "xrx inp inn ck0 ck90 ck180 ck270 iref";
+    for (int level : settings.interpolator) {
+        if (level != 0 && level != 1) throw std::runtime_error("receiver_instance: interpolator control is not 0 or 1");
+        line << " " << level_net(level, rails);
+    }
+    for (int bit = 0; bit < 5; ++bit) line << " " << level_net((settings.dac_code >> bit) & 1, rails);
+    for (int trim : settings.trims) {
+        if (trim < 0 || trim > 63)
+            throw std::runtime_error("receiver_instance: trim port value " + std::to_string(trim) +
+                                     " is not six bits");
+        for (int bit = 0; bit < 6; ++bit) line << " " << level_net((trim >> bit) & 1, rails);
+    }
+    line << " " << level_net(settings.cal_en, rails) << " " << level_net(settings.pd, rails);
+    for (int bit = 0; bit < 24; ++bit) line << " dout" << bit;
+    for (int bit = 0; bit < 8; ++bit) line << " eout" << bit;
+    line << " clk250";
+    if (settings.cm_ok_port) line << " cm_ok";
+    line << " " << rails.supply << " " << rails.ground << " rx_top";
+    return wrapped(line.str()) + "\n";
+}
+
+std::string logic_loads(bool cm_ok_port, const Rails& rails) {
+    std::ostringstream deck;
+    deck << "\n* logic inputs\n";
+    for (int bit = 0; bit < 24; ++bit) deck << "cdout" << bit << " dout" << bit << " " << rails.ground << " 5f\n";
+    for (int bit = 0; bit < 8; ++bit) deck << "ceout" << bit << " eout" << bit << " " << rails.ground << " 5f\n";
+    deck << "cclk250 clk250 " << rails.ground << " 20f\n";
+    if (cm_ok_port) deck << "ccm_ok cm_ok " << rails.ground << " 5f\n";
+    return deck.str();
+}
+
+std::string window_past_end(const std::string& log_text, double stop_s) {
+    std::istringstream lines(log_text);
+    for (std::string line; std::getline(lines, line);) {
+        auto from = line.find("from=");
+        auto to = line.find("to=", from == std::string::npos ? 0 : from);
+        if (from == std::string::npos || to == std::string::npos) continue;
+        char* end = nullptr;
+        double start = std::strtod(line.c_str() + from + 5, &end);
+        double finish = std::strtod(line.c_str() + to + 3, &end);
+        if (!(start < finish)) return line;
+        if (stop_s > 0 && finish >= stop_s * (1 - 1e-9)) return line;
+    }
+    return "";
+}
+
+std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run) {
+    if (!fs::is_regular_file(deck)) throw std::runtime_error("run_deck: no deck " + deck.string());
+    fs::create_directories(run.folder);
+    fs::path log = run.folder / (deck.stem().string() + ".log");
+    fs::path out = run.folder / "run.out";
+    std::string name = run.folder.filename().string();
+
+    fs::remove(log);
+    fs::remove(out);
+    for (const auto& output : run.outputs) fs::remove(run.folder / output);
+
+    std::string command = quoted((run.root / "benches/run.sh").string()) + " " + quoted(deck.string()) + " " +
+                          quoted(run.corner) + " " + quoted(run.folder.string()) + " > " + quoted(out.string()) +
+                          " 2>&1";
+    int status = std::system(command.c_str());
+    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error(name + ": simulation failed, see " + out.string());
+
+    std::string text = read_text(log.string());
+    std::string error = first_error_line(text);
+    if (!error.empty()) throw std::runtime_error(name + ": " + error);
+    if (text.find("No such file") != std::string::npos)
+        throw std::runtime_error(name + ": ngspice could not write an output, see " + log.string());
+    std::string window = window_past_end(text, run.stop_s);
+    if (!window.empty()) throw std::runtime_error(name + ": measurement window past the end of the run: " + window);
+    for (const auto& output : run.outputs)
+        if (!fs::is_regular_file(run.folder / output))
+            throw std::runtime_error(name + ": the run did not write " + output);
+    return parse_figures(text, log.string());
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file) throw std::runtime_error("cannot write " + path.string());
+}
+
+}  // namespace jaspra

@@ -1,0 +1,98 @@
+// Deck writers and the deck runner shared by the lane bench and the model
+#pragma once
+#include <array>
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace jaspra {
+
+constexpr double lane_ui = 500e-12;
+constexpr double lane_lead_in = 10e-9;
+
+// Node names of one supply domain. The supply net is never called vdd:
+// ngspice 45 turns a node named like a parameter into "{vdd}" on an instance
+// line of more than about 130 nodes, which left rx_top unpowered.
+struct Rails {
+    std::string supply;
+    std::string ground;
+};
+extern const Rails board_rails;  // vpwr and 0, straight from the bench source
+extern const Rails chip_rails;   // vpwr_rx and vgnd_rx, behind the package
+
+// Transmitter patterns: Gray PAM4 of PRBS7 (seed 0x7f), PRBS9 (0x1ff) and
+// PRBS11 (0x7ff), two bits a symbol
+std::vector<int> victim_levels(std::size_t count);
+std::vector<int> far_aggressor_levels(std::size_t count);
+std::vector<int> near_aggressor_levels(std::size_t count);
+
+// Include file with the three bench transmitters (tx_v, tx_a, tx_b). Every
+// transmitter holds its common mode through the lead-in. Running aggressors
+// send as many symbols as the victim and both start aggressor_delay_s after
+// it. Quiet aggressors hold the common mode for the whole run.
+enum class Aggressors { quiet, running };
+std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, double aggressor_delay_s,
+                         double lead_in_s = lane_lead_in);
+
+// Channel, supplies, bench phases and both aggressor receivers. The
+// transmitters come from transmitters_file in the run folder. With the
+// package, chip_rails sit behind two 1 nH, 0.1 ohm bond wires a supply with
+// 1 pF a pad (benches/package.sp when the tree has it), and a 0 V source
+// vsense_rx carries exactly the supply current of rx_top. Without it, the
+// chip rails are the board rails.
+struct Surroundings {
+    std::filesystem::path root;  // project root, to look for benches/package.sp
+    bool clocks_run = true;
+    bool package = true;
+    std::string transmitters_file = "tx.spice";
+};
+std::string lane_surroundings(const Surroundings& surroundings);
+
+// Pads and afe with the eye nodes (ep, en) loaded by eight slicers held in
+// reset, for short front-end decks without rx_top
+std::string front_end(bool cal_en, const Rails& rails = board_rails);
+
+// Six-bit trim port value for a signed trim code: +k is sign bit 1 and
+// magnitude k, -k is sign bit 0 and magnitude k. Throws beyond +-31.
+int trim_port_value(int signed_code);
+
+// rx_top instance xrx. interpolator holds interpolator_controls(code), in
+// rx_top's port order (72 or 80 levels). trims are six-bit port values
+// (bit 5 the sign), slicer N = 0..7 as u0 m0 l0 u180 m180 l180 e90 e270.
+// Control levels are tied to the given rails. Outputs are dout0..23,
+// eout0..7, clk250 and, with cm_ok_port, cm_ok after clk250.
+struct ReceiverSettings {
+    std::vector<int> interpolator;
+    int dac_code = 0;
+    std::array<int, 8> trims{};
+    bool cal_en = false;
+    bool pd = false;
+    bool cm_ok_port = false;
+};
+std::string receiver_instance(const ReceiverSettings& settings, const Rails& rails = chip_rails);
+
+// Input capacitance of the logic on every rx_top output
+std::string logic_loads(bool cm_ok_port, const Rails& rails = chip_rails);
+
+// Runs deck through benches/run.sh at corner in folder and returns the
+// figures of its log (<deck stem>.log). The log and every listed output are
+// deleted first and every output must exist afterwards. Fails on a non-zero
+// exit, an error line, "No such file" in the log, or a meas window that is
+// empty or reaches stop_s (where ngspice clips it silently); stop_s = 0
+// skips the last check.
+struct DeckRun {
+    std::filesystem::path root;
+    std::string corner;
+    std::filesystem::path folder;
+    std::vector<std::string> outputs;
+    double stop_s = 0;
+};
+std::map<std::string, double> run_deck(const std::filesystem::path& deck, const DeckRun& run);
+
+// First meas line whose window is empty or reaches stop_s; empty if none
+std::string window_past_end(const std::string& log_text, double stop_s);
+
+void write_text(const std::filesystem::path& path, const std::string& text);
+
+}  // namespace jaspra

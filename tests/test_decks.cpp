@@ -1,0 +1,230 @@
+// Known answers for the shared deck writers and the deck runner
+#include <algorithm>
+#include <cstdlib>
+#include <functional>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "decks.hpp"
+#include "interpolator.hpp"
+
+using namespace jaspra;
+namespace fs = std::filesystem;
+
+namespace {
+
+std::vector<std::string> words_of(const std::string& text) {
+    std::string joined = text;
+    for (std::size_t at; (at = joined.find("\n+")) != std::string::npos;) joined.replace(at, 2, " ");
+    std::istringstream stream(joined);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;) words.push_back(word);
+    return words;
+}
+
+// Times of the PWL points of source name in a transmitter include file
+std::vector<double> pwl_times(const std::string& text, const std::string& name) {
+    auto start = text.find("V" + name + " ");
+    if (start == std::string::npos) throw std::runtime_error("no source " + name);
+    auto open = text.find("PWL(", start), close = text.find(')', open);
+    auto values = words_of(text.substr(open + 4, close - open - 4));
+    std::vector<double> times;
+    for (std::size_t i = 0; i + 1 < values.size(); i += 2)
+        if (values[i] != "+") times.push_back(std::stod(values[i]));
+    return times;
+}
+
+std::string error_of(const std::function<void()>& body) {
+    try {
+        body();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// A project root whose benches/run.sh is a stand-in: it copies the deck's
+// canned log into the run folder, writes the outputs named in the deck's
+// second line and exits with the code in its third
+struct FakeRoot {
+    fs::path path;
+    FakeRoot() {
+        std::string pattern = (fs::temp_directory_path() / "jaspra_decks_XXXXXX").string();
+        if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a scratch folder");
+        path = pattern;
+        fs::create_directories(path / "benches");
+        std::ofstream script(path / "benches/run.sh");
+        script << "#!/bin/sh\n"
+               << "deck=$1 rundir=$3\n"
+               << "mkdir -p \"$rundir\"\n"
+               << "stem=$(basename \"$deck\" .sp)\n"
+               << "sed -n '4,$p' \"$deck\" > \"$rundir/$stem.log\"\n"
+               << "for output in $(sed -n 2p \"$deck\"); do echo data > \"$rundir/$output\"; done\n"
+               << "exit $(sed -n 3p \"$deck\")\n";
+        script.close();
+        fs::permissions(path / "benches/run.sh", fs::perms::owner_all);
+    }
+    ~FakeRoot() { fs::remove_all(path); }
+
+    fs::path deck(const std::string& outputs, int exit_code, const std::string& log) {
+        fs::path file = path / "case.sp";
+        std::ofstream(file) << "case\n" << outputs << "\n" << exit_code << "\n" << log;
+        return file;
+    }
+};
+
+}  // namespace
+
+TEST(decks_trim_port_is_sign_magnitude) {
+    CHECK(trim_port_value(5) == 37);
+    CHECK(trim_port_value(-5) == 5);
+    CHECK(trim_port_value(0) == 0);
+    CHECK(trim_port_value(31) == 63);
+    CHECK(trim_port_value(-31) == 31);
+    CHECK_THROWS(trim_port_value(32));
+    CHECK_THROWS(trim_port_value(-32));
+}
+
+TEST(decks_receiver_ports_in_order) {
+    ReceiverSettings settings;
+    settings.interpolator = interpolator_controls(9);
+    settings.dac_code = 5;
+    settings.trims = {0, 0, trim_port_value(3), 0, 0, 0, 0, trim_port_value(-2)};
+    settings.cal_en = true;
+    auto words = words_of(receiver_instance(settings));
+
+    std::size_t controls = settings.interpolator.size();
+    CHECK(words.size() == 2 + 7 + controls + 5 + 48 + 2 + 33 + 2);
+    CHECK(words.front() == "xrx" && words.back() == "rx_top");
+    CHECK(words[7] == "iref");
+    for (std::size_t i = 0; i < controls; ++i)
+        CHECK(words[8 + i] == (settings.interpolator[i] ? "vpwr_rx" : "vgnd_rx"));
+
+    // DAC code 5, lsb first
+    std::size_t dac = 8 + controls;
+    CHECK(words[dac] == "vpwr_rx" && words[dac + 1] == "vgnd_rx" && words[dac + 2] == "vpwr_rx");
+    CHECK(words[dac + 3] == "vgnd_rx" && words[dac + 4] == "vgnd_rx");
+
+    // slicer 2 at +3: bits 0 and 1 and the sign; slicer 7 at -2: bit 1 alone
+    std::size_t trims = dac + 5;
+    std::vector<std::string> l0(words.begin() + trims + 12, words.begin() + trims + 18);
+    CHECK((l0 == std::vector<std::string>{"vpwr_rx", "vpwr_rx", "vgnd_rx", "vgnd_rx", "vgnd_rx", "vpwr_rx"}));
+    std::vector<std::string> e270(words.begin() + trims + 42, words.begin() + trims + 48);
+    CHECK((e270 == std::vector<std::string>{"vgnd_rx", "vpwr_rx", "vgnd_rx", "vgnd_rx", "vgnd_rx", "vgnd_rx"}));
+
+    CHECK(words[trims + 48] == "vpwr_rx");  // cal_en
+    CHECK(words[trims + 49] == "vgnd_rx");  // pd
+    CHECK(words[trims + 50] == "dout0");
+    CHECK(words[trims + 82] == "clk250");
+    CHECK(words[trims + 83] == "vpwr_rx");
+}
+
+TEST(decks_receiver_cm_ok_follows_clk250) {
+    ReceiverSettings settings;
+    settings.interpolator = interpolator_controls(0);
+    settings.cm_ok_port = true;
+    auto words = words_of(receiver_instance(settings, board_rails));
+    auto clk250 = std::find(words.begin(), words.end(), "clk250");
+    CHECK(clk250 != words.end() && clk250[1] == "cm_ok" && clk250[2] == "vpwr" && clk250[3] == "0");
+    CHECK(contains(logic_loads(true), "ccm_ok cm_ok vgnd_rx"));
+    CHECK(!contains(logic_loads(false), "cm_ok"));
+}
+
+TEST(decks_receiver_rejects_bad_settings) {
+    ReceiverSettings settings;
+    settings.interpolator = std::vector<int>(72, 0);
+    CHECK(!receiver_instance(settings).empty());
+    settings.interpolator = std::vector<int>(71, 0);
+    CHECK_THROWS(receiver_instance(settings));
+    settings.interpolator = std::vector<int>(72, 2);
+    CHECK_THROWS(receiver_instance(settings));
+    settings.interpolator = std::vector<int>(80, 0);
+    settings.dac_code = 32;
+    CHECK_THROWS(receiver_instance(settings));
+    settings.dac_code = 0;
+    settings.trims[3] = 64;
+    CHECK_THROWS(receiver_instance(settings));
+}
+
+TEST(decks_aggressors_start_after_their_delay) {
+    std::vector<int> victim = victim_levels(8);
+    std::string text = transmitters(victim, Aggressors::running, 125e-12, 10e-9);
+
+    // every level differs from the common mode, so each first ramp starts at its own lead-in
+    CHECK_NEAR(pwl_times(text, "tx_v_p")[1], 10e-9, 1e-18);
+    CHECK_NEAR(pwl_times(text, "tx_a_p")[1], 10.125e-9, 1e-18);
+    CHECK_NEAR(pwl_times(text, "tx_b_n")[1], 10.125e-9, 1e-18);
+    CHECK_NEAR(pwl_times(text, "tx_a_p").back(), 10.125e-9 + 8 * 500e-12, 1e-18);
+
+    std::string zero = transmitters(victim, Aggressors::running, 0, 10e-9);
+    CHECK_NEAR(pwl_times(zero, "tx_a_p")[1], 10e-9, 1e-18);
+
+    CHECK_THROWS(transmitters(victim, Aggressors::running, -1e-12));
+    CHECK_THROWS(transmitters({}, Aggressors::running, 0));
+}
+
+TEST(decks_quiet_aggressors_hold_the_common_mode) {
+    std::string text = transmitters(victim_levels(8), Aggressors::quiet, 0);
+    CHECK(pwl_times(text, "tx_a_p")[1] >= 1.0);
+    CHECK(pwl_times(text, "tx_b_p")[1] >= 1.0);
+}
+
+TEST(decks_patterns_are_the_stated_prbs) {
+    // PRBS7 from 0x7f starts 0000 0010, so Gray 00 00 00 10 gives -3 -3 -3 +3
+    auto victim = victim_levels(4);
+    CHECK((victim == std::vector<int>{-3, -3, -3, 3}));
+    CHECK(far_aggressor_levels(20).size() == 20u);
+    CHECK(near_aggressor_levels(20) != far_aggressor_levels(20));
+}
+
+TEST(decks_surroundings_package_and_rails) {
+    std::string packaged = lane_surroundings(Surroundings{fs::path("/nonexistent"), true, true});
+    CHECK(contains(packaged, "lbond_vdd1 bond_vdd1 vpwr_pad 1n"));
+    CHECK(contains(packaged, "lbond_vss2 bond_vss2 vgnd_rx 1n"));
+    CHECK(contains(packaged, "rbond_vdd2 vpwr bond_vdd2 0.1"));
+    CHECK(contains(packaged, "cpad_vdd vpwr_pad 0 1p"));
+    CHECK(contains(packaged, "vsense_rx vpwr_pad vpwr_rx 0"));
+    CHECK(contains(packaged, "pulse(0 {vdd} 100p"));
+
+    std::string direct = lane_surroundings(Surroundings{fs::path("/nonexistent"), false, false});
+    CHECK(!contains(direct, "bond"));
+    CHECK(contains(direct, "vsense_rx vpwr vpwr_rx 0"));
+    CHECK(contains(direct, "vck0 s0 0 0"));
+}
+
+TEST(decks_window_past_end_found) {
+    CHECK(window_past_end("vav = 5e-01 from=  5.0e-09 to=  8.0e-09\n", 10e-9).empty());
+    CHECK(!window_past_end("vav = 5e-01 from=  5.0e-09 to=  1.0e-08\n", 10e-9).empty());
+    CHECK(!window_past_end("ok = 1\nvav = 0 from=  1.2e-08 to=  1.0e-08\n", 0).empty());
+    CHECK(window_past_end("vmx = 0 at= 0\n", 10e-9).empty());
+}
+
+TEST(decks_runner_deletes_and_checks_outputs) {
+    FakeRoot root;
+    fs::path folder = root.path / "run";
+    DeckRun run{root.path, "typical", folder, {"eye.txt"}, 10e-9};
+
+    auto figures = run_deck(root.deck("eye.txt", 0, "x = 2\n"), run);
+    CHECK(figures.at("x") == 2);
+
+    // an old output from an earlier run must not be read again
+    std::string error = error_of([&] { run_deck(root.deck("", 0, "x = 2\n"), run); });
+    CHECK(contains(error, "did not write eye.txt"));
+    CHECK(!fs::exists(folder / "eye.txt"));
+
+    error = error_of([&] { run_deck(root.deck("eye.txt", 1, "x = 2\n"), run); });
+    CHECK(contains(error, "simulation failed"));
+    error = error_of([&] { run_deck(root.deck("eye.txt", 0, "/x/eye.txt: No such file or directory\n"), run); });
+    CHECK(contains(error, "could not write"));
+    error = error_of([&] { run_deck(root.deck("eye.txt", 0, "v = 0 from= 1.2e-08 to= 1e-08\n"), run); });
+    CHECK(contains(error, "window"));
+    error = error_of([&] { run_deck(root.deck("eye.txt", 0, "error: bad node\n"), run); });
+    CHECK(contains(error, "bad node"));
+    CHECK_THROWS(run_deck(root.path / "missing.sp", run));
+}
