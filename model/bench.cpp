@@ -1,0 +1,410 @@
+#include "bench.hpp"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <memory>
+#include <stdexcept>
+
+#include "controls.hpp"
+#include "decks.hpp"
+#include "jitter.hpp"
+#include "logic.hpp"
+#include "loop.hpp"
+#include "measures.hpp"
+#include "receiver.hpp"
+
+namespace jaspra::model {
+
+namespace {
+
+constexpr long long lock_limit = 50000;        // cycles, 200 us from the release of pd
+constexpr long long dwell_cycles = 8192;       // tracking after lock, for the dwell code
+constexpr long long ppm_symbols = 1000000;
+constexpr long long settle_cycles = 2048;
+constexpr long long limit_cycle_cycles = 8192;
+constexpr long long noise_cycles = 16384;
+constexpr long long noise_judge_after = 3072;  // lock may fall at the end of the second window after data stops
+constexpr double sj_peak_to_peak = 0.1 * ui;
+
+// Tracking gains at reset, in steps per update (registers 0x06 and 0x07)
+constexpr double track_kp = 6144.0 / 65536;
+constexpr double track_ki = 32.0 / 65536;
+
+// Both paths counted through rx_logic and the model's pipeline, from the
+// middle of the four-cycle decimation window to the first new sample
+constexpr LoopTiming timing{32, 74, 74};
+
+double cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+struct Patterns {
+    Pattern victim, far, near;
+};
+
+Patterns prbs_patterns() {
+    return {{victim_levels(127), true}, {far_aggressor_levels(511), true}, {near_aggressor_levels(2047), true}};
+}
+
+// One wake-up of the logic on one analog lane
+class Session {
+public:
+    Session(const Parameters& parameters, const Conditions& conditions, const Patterns& patterns)
+        : logic_(make_rx_logic()),
+          lane_(parameters, conditions, patterns.victim, patterns.far, patterns.near),
+          receiver_(*logic_, lane_) {
+        receiver_.wake_up();
+    }
+
+    // Cycles from the release of pd to lock, or -1
+    long long until_lock(long long limit) {
+        while (receiver_.cycles() < limit) {
+            if (receiver_.cycle().lock) return receiver_.cycles();
+        }
+        return -1;
+    }
+
+    Receiver& receiver() { return receiver_; }
+    Lane& lane() { return lane_; }
+
+private:
+    std::unique_ptr<Logic> logic_;
+    Lane lane_;
+    Receiver receiver_;
+};
+
+// Slice 0 is the ck0 slice, which the code map names
+int ck0_code(const Receiver& receiver) { return receiver.controls().slice_code[0]; }
+
+void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+// Symbol errors and lock losses over count symbols after lock
+struct LongRun {
+    long long symbols = 0;
+    long long errors = 0;
+    int lock_losses = 0;
+    bool locked = false;
+};
+
+LongRun run_ppm(const Parameters& parameters, double ppm, double aggressor_delay, uint64_t seed, long long count) {
+    Conditions conditions;
+    conditions.ppm = ppm;
+    conditions.aggressor_delay = aggressor_delay;
+    conditions.seed = seed;
+    Patterns patterns = prbs_patterns();
+    Session session(parameters, conditions, patterns);
+    LongRun result;
+    if (session.until_lock(lock_limit) < 0) return result;
+    result.locked = true;
+
+    SymbolChecker checker(patterns.victim.levels);
+    LockWatch watch;
+    watch.add(true);
+    Receiver& receiver = session.receiver();
+    while (checker.compared() < count) {
+        const LogicOutputs& out = receiver.cycle();
+        watch.add(out.lock);
+        if (out.word_valid)
+            for (int level : word_levels(out.word)) checker.add(level);
+        if (receiver.cycles() > lock_limit + 4 * count) throw std::runtime_error("model: ppm run never aligned");
+    }
+    result.symbols = checker.compared();
+    result.errors = checker.errors();
+    result.lock_losses = watch.losses();
+    return result;
+}
+
+// Lock asserted on a noise-only input, from wake-up or after training
+bool noise_locks(const Parameters& parameters, double ctle_offset, bool after_training, uint64_t seed) {
+    Parameters quiet = parameters;
+    quiet.ctle_offset = ctle_offset;
+    Conditions conditions;
+    conditions.seed = seed;
+    conditions.victim_on = after_training;
+    conditions.aggressors_on = after_training;
+    Session session(quiet, conditions, prbs_patterns());
+    Receiver& receiver = session.receiver();
+
+    if (after_training) {
+        if (session.until_lock(lock_limit) < 0) throw std::runtime_error("model: no lock before the noise-only case");
+        session.lane().conditions().victim_on = false;
+        session.lane().conditions().aggressors_on = false;
+    }
+    long long start = receiver.cycles();
+    bool asserted = false;
+    while (receiver.cycles() < start + noise_cycles) {
+        bool lock = receiver.cycle().lock;
+        if (lock && (!after_training || receiver.cycles() >= start + noise_judge_after)) asserted = true;
+    }
+    return asserted;
+}
+
+// Sampling phase of the ck0 slice in interpolator steps, and the unwrapped code
+struct Trace {
+    std::vector<int> codes;
+    std::vector<double> phases;
+};
+
+Trace trace(Receiver& receiver, long long cycles) {
+    Trace result;
+    for (long long i = 0; i < cycles; ++i) {
+        receiver.cycle();
+        result.codes.push_back(ck0_code(receiver));
+        result.phases.push_back(receiver.lane().slice_delay(0));
+    }
+    return result;
+}
+
+JitterRun jitter_run(const Parameters& parameters, double frequency, uint64_t seed) {
+    Session session(parameters, Conditions{}, prbs_patterns());
+    session.lane().conditions().seed = seed;
+    if (session.until_lock(lock_limit) < 0) throw std::runtime_error("model: no lock before the jitter run");
+    Receiver& receiver = session.receiver();
+    for (long long i = 0; i < settle_cycles; ++i) receiver.cycle();
+
+    // the sine starts at the next window, and the trace covers one period of
+    // settling and four of measurement
+    double period_cycles = 1 / (frequency * 8 * ui);
+    long long settle = static_cast<long long>(std::ceil(period_cycles));
+    long long record = static_cast<long long>(std::ceil(4 * period_cycles)) + 8;
+    Conditions& conditions = session.lane().conditions();
+    long long first_period = 4 * (receiver.cycles() + 1);
+    conditions.sj_start = parameters.ck0_first_edge + first_period * clock_period;
+    conditions.sj_amplitude = sj_peak_to_peak / 2;
+    conditions.sj_frequency = frequency;
+    for (long long i = 0; i < settle; ++i) receiver.cycle();
+
+    JitterRun run;
+    run.frequency_hz = frequency;
+    run.amplitude_steps = conditions.sj_amplitude / pi_step;
+    run.interval_ui = 8;
+    run.start_ui = (4 * (receiver.cycles() - 1) * clock_period + parameters.ck0_first_edge +
+                    receiver.lane().slice_delay(0) - conditions.sj_start) / ui;
+    for (long long i = 0; i < record; ++i) {
+        receiver.cycle();
+        run.phase.push_back(receiver.lane().slice_delay(0) / pi_step);
+    }
+    return run;
+}
+
+// ck0 sampling phase after the launch of the symbol it samples
+double trained_phase(const Parameters& parameters, int pi_code) {
+    Lane lane(parameters, Conditions{}, {}, {}, {});
+    lane.set_codes({pi_code, (pi_code + 16) % 64, (pi_code + 32) % 64, (pi_code + 48) % 64});
+    double t = lane.sample_time(0, 0);
+    return t - lane.symbol_at(t) * ui;
+}
+
+double worst_eye(const Parameters& parameters, int pi_code, const Conditions& conditions, const Patterns& patterns,
+                 long long first, long long count) {
+    Lane lane(parameters, conditions, patterns.victim, patterns.far, patterns.near);
+    EyeSamples samples = data_samples(lane, pi_code, first, count);
+    return vertical_eyes(samples.values, samples.levels).worst;
+}
+
+}  // namespace
+
+TrainedCodes train(const Parameters& parameters, double aggressor_delay) {
+    Conditions conditions;
+    conditions.aggressor_delay = aggressor_delay;
+    Session session(parameters, conditions, prbs_patterns());
+    long long lock = session.until_lock(lock_limit);
+    if (lock < 0) throw std::runtime_error("model: the logic did not lock within 200 us");
+
+    Receiver& receiver = session.receiver();
+    std::vector<int> codes;
+    for (long long i = 0; i < dwell_cycles; ++i) {
+        if (!receiver.cycle().lock) throw std::runtime_error("model: lock lost while training");
+        codes.push_back(ck0_code(receiver));
+    }
+
+    TrainedCodes trained;
+    trained.pi_code = dwell_code(codes);
+    trained.dac_code = receiver.controls().dac_code;
+    trained.trims = receiver.controls().trim;
+    trained.lock_time = lock * 4 * clock_period;
+    return trained;
+}
+
+Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const std::vector<int>& victim,
+                const std::vector<int>& far, const std::vector<int>& near, long long first, long long count) {
+    if (first < 0 || first + count > static_cast<long long>(victim.size()))
+        throw std::runtime_error("model: eye symbols lie outside the victim pattern");
+    Conditions conditions;
+    conditions.noise = false;
+    conditions.aggressor_delay = aggressor_delay;
+    Lane lane(parameters, conditions, {victim, false}, {far, false}, {near, false});
+    EyeSamples samples = data_samples(lane, pi_code, first, count);
+    return vertical_eyes(samples.values, samples.levels);
+}
+
+DelaySweep sweep_aggressor_delay(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
+                                 const std::vector<int>& far, const std::vector<int>& near, long long first,
+                                 long long count) {
+    DelaySweep sweep;
+    for (int step = 0; step < 64; ++step) {
+        double delay = step * ui / 64;
+        double eye = model_eyes(parameters, pi_code, delay, victim, far, near, first, count).worst;
+        if (step == 0 || eye < sweep.worst_eye) {
+            sweep.worst_eye = eye;
+            sweep.worst_delay = delay;
+        }
+        if (step == 0 || eye > sweep.best_eye) sweep.best_eye = eye;
+    }
+    return sweep;
+}
+
+int run_model_bench(const BenchSetup& setup) {
+    BlockRun block{setup.root, setup.dir, setup.corner};
+    Assumptions assumptions;
+    BlockTimes times;
+    Parameters parameters = measure_parameters(block, assumptions, &times);
+    print("model_block_cpu_s", times.slicer + times.dac + times.pi + times.pulses + times.noise);
+    print("model_pulses_cpu_s", times.pulses);
+    print("model_noise_cpu_s", times.noise);
+    std::fflush(stdout);
+    return run_model_figures(parameters);
+}
+
+int run_model_figures(const Parameters& parameters) {
+    // stated noise and jitter
+    double noise_rms = std::hypot(parameters.ctle_noise_rms, parameters.slicer_noise_rms);
+    print("noise_ctle_mv", parameters.ctle_noise_rms * 1e3);
+    print("noise_slicer_mv", parameters.slicer_noise_rms * 1e3);
+    print("noise_rms_mv", noise_rms * 1e3);
+    print("jitter_rms_ps", parameters.jitter_rms * 1e12);
+    print("ctle_offset_mv", parameters.ctle_offset * 1e3);
+    int failures = 0;
+    double start = cpu_seconds();
+
+    // wake-up and training
+    TrainedCodes trained;
+    bool locked = true;
+    try {
+        trained = train(parameters);
+        print("lock_time_us", trained.lock_time * 1e6);
+        print("trained_pi_code", trained.pi_code);
+        print("trained_dac_code", trained.dac_code);
+        for (int n = 0; n < slicer_count; ++n) {
+            char name[32];
+            std::snprintf(name, sizeof name, "trained_trim_%d", n);
+            print(name, trained.trims[n]);
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "model: %s\n", error.what());
+        locked = false;
+        ++failures;
+    }
+    print("model_training_cpu_s", cpu_seconds() - start);
+    std::fflush(stdout);
+
+    double worst_delay = 0;
+    if (locked) {
+        // cursors, outer level and the DAC's reach at the trained phase
+        double phase = trained_phase(parameters, trained.pi_code);
+        Cursors h = cursors_at(parameters.victim, phase);
+        print("trained_phase_ps", phase * 1e12);
+        print("h_minus1_mv", h.pre * 1e3);
+        print("h0_mv", h.main * 1e3);
+        print("h1_mv", h.post1 * 1e3);
+        print("h2_mv", h.post2 * 1e3);
+        print("h1_over_h0_pct", 100 * h.post1 / h.main);
+        print("outer_level_mv", h.main * 1e3);
+        print("dac_full_scale_over_level", parameters.dac_volts[dac_codes - 1] / h.main);
+
+        // aggressors: worst delay against the quiet neighbours, noise free
+        start = cpu_seconds();
+        Patterns patterns = prbs_patterns();
+        Conditions clean;
+        clean.noise = false;
+        clean.aggressors_on = false;
+        double quiet_eye = worst_eye(parameters, trained.pi_code, clean, patterns, 0, 4094);
+        clean.aggressors_on = true;
+        double worst = 1e9;
+        for (int step = 0; step < 64; ++step) {
+            clean.aggressor_delay = step * ui / 64;
+            double eye = worst_eye(parameters, trained.pi_code, clean, patterns, 0, 4094);
+            if (eye < worst) {
+                worst = eye;
+                worst_delay = clean.aggressor_delay;
+            }
+        }
+        print("eye_quiet_mv", quiet_eye * 1e3);
+        print("eye_aggressors_mv", worst * 1e3);
+        print("aggressor_delay_ps", worst_delay * 1e12);
+        print("aggressor_cost_pct", 100 * (1 - worst / quiet_eye));
+        print("model_eye_cpu_s", cpu_seconds() - start);
+        std::fflush(stdout);
+    }
+
+    // +-300 ppm for a million symbols each after lock
+    start = cpu_seconds();
+    long long errors = 0, fewest_symbols = -1;
+    int lock_losses = 0;
+    for (double ppm : {300.0, -300.0}) {
+        LongRun run = run_ppm(parameters, ppm, worst_delay, ppm > 0 ? 11 : 12, ppm_symbols);
+        if (!run.locked) {
+            std::fprintf(stderr, "model: no lock at %+.0f ppm\n", ppm);
+            ++failures;
+            continue;
+        }
+        errors += run.errors;
+        lock_losses += run.lock_losses;
+        fewest_symbols = fewest_symbols < 0 ? run.symbols : std::min(fewest_symbols, run.symbols);
+        std::printf("ppm_%s_errors = %lld\n", ppm > 0 ? "plus" : "minus", run.errors);
+    }
+    if (fewest_symbols >= 0) {
+        print("ppm_symbol_errors", static_cast<double>(errors));
+        print("ppm_lock_losses", lock_losses);
+        print("ppm_symbols", static_cast<double>(fewest_symbols));
+    }
+    print("model_ppm_cpu_s", cpu_seconds() - start);
+    std::fflush(stdout);
+
+    // noise-free limit cycle on the rounded code, and its prediction
+    start = cpu_seconds();
+    {
+        Conditions quiet;
+        quiet.noise = false;
+        Session session(parameters, quiet, prbs_patterns());
+        if (session.until_lock(lock_limit) < 0) {
+            std::fprintf(stderr, "model: no lock in the noise-free run\n");
+            ++failures;
+        } else {
+            trace(session.receiver(), settle_cycles);
+            Trace cycle = trace(session.receiver(), limit_cycle_cycles);
+            LimitCyclePrediction prediction = predict_limit_cycle({track_kp, track_ki}, timing);
+            print("limit_cycle_steps", code_half_range(cycle.codes));
+            print("limit_cycle_phase_steps", phase_half_range_steps(cycle.phases));
+            print("limit_cycle_predicted_steps", prediction.peak_steps + 0.5);
+        }
+    }
+
+    // noise-only input, residual offsets of both signs, from wake-up and after training
+    int asserted = 0;
+    uint64_t seed = 21;
+    for (double sign : {1.0, -1.0})
+        for (bool after_training : {false, true})
+            asserted += noise_locks(parameters, sign * parameters.ctle_offset, after_training, seed++);
+    print("noise_lock_asserted", asserted);
+    print("model_limit_noise_cpu_s", cpu_seconds() - start);
+    std::fflush(stdout);
+
+    // jitter transfer at 0.1 UIpp
+    start = cpu_seconds();
+    std::vector<JitterRun> runs;
+    seed = 31;
+    for (double frequency : log_frequencies(0.3e6, 20e6, 7)) runs.push_back(jitter_run(parameters, frequency, seed++));
+    print("jtf_peaking_db", jtf_peaking_db(runs));
+    print("model_jtf_cpu_s", cpu_seconds() - start);
+    std::fflush(stdout);
+
+    return failures == 0 ? 0 : 1;
+}
+
+}  // namespace jaspra::model

@@ -1,0 +1,54 @@
+// Bench model, and the model's part of bench lane
+#pragma once
+#include <array>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "analog.hpp"
+#include "blocks.hpp"
+#include "eye.hpp"
+
+namespace jaspra::model {
+
+struct BenchSetup {
+    std::filesystem::path root;
+    std::filesystem::path dir;
+    std::string corner;
+};
+
+// Block benches at the corner, then every model figure, printed as
+// name = number. Returns the exit status of the bench.
+int run_model_bench(const BenchSetup& setup);
+
+// The model's figures from parameters already measured
+int run_model_figures(const Parameters& parameters);
+
+// Codes that the logic trains on the model at the corner: the code at
+// which the tracking loop dwells most, the DAC code and the eight trims
+// (signed, slicer order u0 m0 l0 u180 m180 l180 e90 e270)
+struct TrainedCodes {
+    int pi_code = 0;
+    int dac_code = 0;
+    std::array<int, slicer_count> trims{};
+    double lock_time = 0;
+};
+TrainedCodes train(const Parameters& parameters, double aggressor_delay = 0);
+
+// Aggressor delay in [0, UI) that leaves the smallest worst eye at the
+// trained code, by shifting the aggressor pulses in steps of 1/64 UI
+struct DelaySweep {
+    double worst_delay = 0;
+    double worst_eye = 0;
+    double best_eye = 0;
+};
+DelaySweep sweep_aggressor_delay(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
+                                 const std::vector<int>& far, const std::vector<int>& near, long long first,
+                                 long long count);
+
+// Noise-free vertical eyes (volts) of the model on finite patterns that
+// start at time zero, over victim symbols first .. first + count - 1
+Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const std::vector<int>& victim,
+                const std::vector<int>& far, const std::vector<int>& near, long long first, long long count);
+
+}  // namespace jaspra::model

@@ -1,0 +1,197 @@
+#include "blocks.hpp"
+
+#include <sys/resource.h>
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "decks.hpp"
+#include "pwl.hpp"
+#include "spice.hpp"
+#include "waveform.hpp"
+
+namespace fs = std::filesystem;
+
+namespace jaspra::model {
+
+namespace {
+
+// Steps of the three transmitters, one after the other, each settled before the next
+constexpr double victim_launch = 10e-9;
+constexpr double far_launch = 17.5e-9;
+constexpr double near_launch = 25e-9;
+constexpr double pulse_span = 7e-9;
+constexpr double pulse_stop = 32.5e-9;
+
+double child_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+std::string two_digits(int value) {
+    char text[8];
+    std::snprintf(text, sizeof text, "%02d", value);
+    return text;
+}
+
+std::map<std::string, double> run(const BlockRun& block, const fs::path& deck, const std::string& name,
+                                  std::vector<std::string> outputs, double stop, double* seconds) {
+    DeckRun deck_run;
+    deck_run.root = block.root;
+    deck_run.corner = block.corner;
+    deck_run.folder = block.folder / name;
+    deck_run.outputs = std::move(outputs);
+    deck_run.stop_s = stop;
+    fs::create_directories(deck_run.folder);
+    double before = child_cpu_seconds();
+    auto figures = run_deck(deck, deck_run);
+    if (seconds) *seconds += child_cpu_seconds() - before;
+    return figures;
+}
+
+std::string step_transmitters() {
+    std::ostringstream out;
+    Transmitter tx;
+    tx.lead_in_s = victim_launch;
+    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, std::vector<int>(60, 3));
+    tx.lead_in_s = far_launch;
+    write_transmitter(out, "tx_a", "tx_ap", "tx_an", tx, std::vector<int>(40, 3));
+    tx.lead_in_s = near_launch;
+    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", tx, std::vector<int>(20, 3));
+    return out.str();
+}
+
+// Quiet transmitters as DC sources at their common mode, the victim's p side
+// also the .noise input
+std::string quiet_transmitters() {
+    std::ostringstream out;
+    for (const char* lane : {"v", "a", "b"})
+        for (const char* side : {"p", "n"}) {
+            bool input = lane[0] == 'v' && side[0] == 'p';
+            out << "Vtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " 0 dc 0.9"
+                << (input ? " ac 1" : "") << "\n"
+                << "Rtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " tx_" << lane << side
+                << " 50\n";
+        }
+    return out.str();
+}
+
+std::string front_end_deck(const BlockRun& block, const std::string& title) {
+    Surroundings surroundings;
+    surroundings.root = block.root;
+    surroundings.clocks_run = false;
+    surroundings.package = false;
+    std::ostringstream deck;
+    deck << title << "\n" << lane_surroundings(surroundings) << "\n* receiver front end\n" << front_end(false);
+    return deck.str();
+}
+
+// Steps of all three lanes in one transient. A pulse is the step less
+// itself one UI later, so the settled level of an earlier lane cancels.
+void measure_pulses(const BlockRun& block, Parameters& parameters, double* seconds) {
+    fs::path folder = block.folder / "pulses";
+    fs::create_directories(folder);
+    write_text(folder / "tx.spice", step_transmitters());
+    fs::path table = folder / "eye.txt";
+
+    std::ostringstream deck;
+    deck << front_end_deck(block, "jaspra eye-node steps of the victim and both aggressors") << "\n"
+         << "* KLU with shunts and a 10 ps ceiling, as in the lane\n"
+         << ".options klu rshunt=1e12\n.tran 5p " << pulse_stop << " 0 10p\n"
+         << ".control\nset num_threads=1\nrun\n"
+         << "let eye = v(ep) - v(en)\n"
+         << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << table.string() << " eye\n"
+         << ".endc\n.end\n";
+    write_text(folder / "pulses.sp", deck.str());
+    run(block, folder / "pulses.sp", "pulses", {table.string()}, 0, seconds);
+
+    Waveform wave = read_wrdata(table.string());
+    const auto& time = wave.column("time");
+    const auto& eye = wave.column("eye");
+    parameters.victim = pulse_from_step(time, eye, victim_launch, pulse_span);
+    parameters.far = pulse_from_step(time, eye, far_launch, pulse_span);
+    parameters.near = pulse_from_step(time, eye, near_launch, pulse_span);
+}
+
+// CTLE output noise over the whole front end, with KLU off because it breaks .noise
+void measure_noise(const BlockRun& block, Parameters& parameters, double* seconds) {
+    fs::path folder = block.folder / "noise";
+    fs::create_directories(folder);
+    write_text(folder / "tx.spice", quiet_transmitters());
+
+    std::ostringstream deck;
+    deck << front_end_deck(block, "jaspra eye-node noise") << "\n"
+         << ".control\nset num_threads=1\n"
+         << "noise v(ep,en) vtx_v_p dec 20 1meg 10g\n"
+         << "setplot noise2\n"
+         << "let ctle_noise_uv = 1e6*onoise_total\n"
+         << "echo \"ctle_noise_uv = $&ctle_noise_uv\"\n"
+         << ".endc\n.end\n";
+    write_text(folder / "noise.sp", deck.str());
+    auto figures = run(block, folder / "noise.sp", "noise", {}, 0, seconds);
+    parameters.ctle_noise_rms = figure(figures, "ctle_noise_uv") * 1e-6;
+    if (!(parameters.ctle_noise_rms > 0 && parameters.ctle_noise_rms < 20e-3))
+        throw std::runtime_error("noise: CTLE output noise is not between 0 and 20 mV rms");
+}
+
+}  // namespace
+
+void read_slicer(const std::map<std::string, double>& figures, Parameters& parameters) {
+    double offset = figure(figures, "slicer_offset_mv") * 1e-3;
+    double up = figure(figures, "slicer_trim_pos_mv") * 1e-3;
+    double down = figure(figures, "slicer_trim_neg_mv") * 1e-3;
+    double at_150 = figure(figures, "slicer_threshold_150_mv") * 1e-3;
+    parameters.trim_up = (up - offset) / 31;
+    parameters.trim_down = (offset - down) / 31;
+    parameters.threshold_gain = (at_150 - offset) / 0.150;
+    if (!(parameters.trim_up > 0.2e-3 && parameters.trim_up < 10e-3) ||
+        !(parameters.trim_down > 0.2e-3 && parameters.trim_down < 10e-3))
+        throw std::runtime_error("slicer: trim step is not between 0.2 and 10 mV for both signs");
+    if (!(parameters.threshold_gain > 0.5 && parameters.threshold_gain < 2))
+        throw std::runtime_error("slicer: threshold gain is not between 0.5 and 2");
+    parameters.offset.fill(offset);
+}
+
+void read_dac(const std::map<std::string, double>& figures, Parameters& parameters) {
+    for (int code = 0; code < dac_codes; ++code) {
+        parameters.dac_volts[code] = figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3;
+        if (code > 0 && !(parameters.dac_volts[code] > parameters.dac_volts[code - 1]))
+            throw std::runtime_error("dac: threshold does not rise at code " + std::to_string(code));
+    }
+}
+
+void read_pi(const std::map<std::string, double>& figures, Parameters& parameters) {
+    for (int code = 0; code < pi_codes; ++code) {
+        parameters.pi_delay[code] = figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12;
+        if (code > 0 && !(parameters.pi_delay[code] > parameters.pi_delay[code - 1]))
+            throw std::runtime_error("pi: delay does not rise at code " + std::to_string(code));
+    }
+    double span = parameters.pi_delay[63] - parameters.pi_delay[0];
+    if (!(span > 0.9 * clock_period && span < clock_period))
+        throw std::runtime_error("pi: the 64 codes do not span one clock period");
+}
+
+Parameters measure_parameters(const BlockRun& block, const Assumptions& assumptions, BlockTimes* times) {
+    BlockTimes local;
+    BlockTimes& t = times ? *times : local;
+    Parameters parameters;
+    parameters.corner = block.corner;
+
+    read_slicer(run(block, block.root / "benches/slicer.sp", "slicer", {}, 0, &t.slicer), parameters);
+    read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);
+    read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
+    measure_pulses(block, parameters, &t.pulses);
+    measure_noise(block, parameters, &t.noise);
+
+    for (int n = 0; n < slicer_count; ++n) parameters.offset[n] += assumptions.mismatch[n];
+    parameters.slicer_noise_rms = assumptions.slicer_noise_rms;
+    parameters.jitter_rms = assumptions.jitter_rms;
+    parameters.ctle_offset = assumptions.ctle_offset;
+    return parameters;
+}
+
+}  // namespace jaspra::model

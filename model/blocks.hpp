@@ -1,0 +1,38 @@
+// Block benches at one corner, read into the model's parameters
+#pragma once
+#include <filesystem>
+#include <map>
+#include <string>
+
+#include "analog.hpp"
+
+namespace jaspra::model {
+
+// Stated noise, jitter and offsets; every rate the model prints assumes these
+struct Assumptions {
+    double slicer_noise_rms = 1.0e-3;
+    double jitter_rms = 2.0e-12;
+    double ctle_offset = 2.0e-3;
+    // raw offsets of the eight slicers on top of the bench's own, a fixed draw at 12 mV sigma
+    std::array<double, slicer_count> mismatch{9.4e-3, -13.1e-3, 4.2e-3, -6.7e-3, 16.8e-3, -2.5e-3, 11.3e-3, -19.2e-3};
+};
+
+struct BlockRun {
+    std::filesystem::path root;
+    std::filesystem::path folder;
+    std::string corner;
+};
+
+// CPU seconds of each block bench, for the bench's own report
+struct BlockTimes {
+    double pulses = 0, noise = 0, slicer = 0, dac = 0, pi = 0;
+};
+
+// The pieces, each from its own deck, so tests can feed them from files
+void read_slicer(const std::map<std::string, double>& figures, Parameters& parameters);
+void read_dac(const std::map<std::string, double>& figures, Parameters& parameters);
+void read_pi(const std::map<std::string, double>& figures, Parameters& parameters);
+
+Parameters measure_parameters(const BlockRun& run, const Assumptions& assumptions, BlockTimes* times = nullptr);
+
+}  // namespace jaspra::model
