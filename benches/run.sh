@@ -39,7 +39,7 @@ if ! ngspice -b "$stem.run.sp" > "$log" 2>&1; then
   echo "run.sh: ngspice failed on $bench at $corner, see $rundir/$log" >&2
   exit 1
 fi
-if grep -Eq 'Error:|[Ff]atal|could not find a valid modelname|singular matrix|[Tt]imestep too small' "$log"; then
+if grep -Eq '[Ee]rror:|[Ff]atal|could not find a valid modelname|singular matrix|[Tt]imestep too small|No such file' "$log"; then
   echo "run.sh: ngspice reported an error on $bench at $corner, see $rundir/$log" >&2
   exit 1
 fi

@@ -77,3 +77,22 @@ TEST(compare_rejects_short_or_garbled_input) {
     CHECK_THROWS(align_and_count(sent, sent, 20, 0));
     CHECK_THROWS(align_and_count({}, {}, 1, 1));
 }
+
+TEST(compare_every_symbol_finds_the_shift) {
+    std::vector<int> sent = {3, -1, 1, -3, -3, 1, 3, -1, 1, 3, -3, -1};
+    std::vector<int> received = {0, 1, -1, 1};
+    received.insert(received.end(), sent.begin(), sent.end());
+    received.insert(received.end(), {1, -3, 3});
+    received[4 + 6] = 1;  // one error, symbol 6
+
+    Alignment alignment = align_every_symbol(received, sent);
+    CHECK(alignment.shift == 4);
+    CHECK(alignment.errors == 1);
+    CHECK(alignment.compared == 12);
+    CHECK(alignment.runner_up_errors > 1);
+
+    // one shift only: the run ended too early for a runner-up
+    std::vector<int> short_run(received.begin() + 4, received.begin() + 16);
+    CHECK_THROWS(align_every_symbol(short_run, sent));
+    CHECK_THROWS(align_every_symbol(received, {}));
+}

@@ -143,3 +143,131 @@ TEST(rising_edges_found_and_falling_ignored) {
     CHECK(rising_edges(wave, "clock", 0.9, 1e-9, 5e-9).size() == 1u);
     CHECK_THROWS(rising_edges(wave, "none", 0.9, 0, 5e-9));
 }
+
+namespace {
+
+// Eye node at a known value for each symbol, clocks rising at the pulse
+// peaks of even (ck0b) and odd (ck180b) symbols
+Waveform sampled_lane(const std::vector<int>& sent, double peak_delay, double clock_offset) {
+    Waveform wave;
+    wave.names = {"time", "eye", "ck0b", "ck180b"};
+    wave.columns.resize(4);
+    double first = 10e-9;
+    for (double t = 0; t <= first + (sent.size() + 4) * ui; t += 5e-12) {
+        wave.columns[0].push_back(t);
+        long symbol = std::lround(std::floor((t - first - peak_delay + ui / 2) / ui));
+        int level = symbol >= 0 && symbol < static_cast<long>(sent.size()) ? sent[symbol] : 0;
+        wave.columns[1].push_back(0.1 * level + 0.001 * (symbol % 3));
+        double phase = std::fmod(t - first - peak_delay - clock_offset + 100 * ui, 2 * ui);
+        wave.columns[2].push_back(phase < ui ? 1.8 : 0.0);
+        wave.columns[3].push_back(phase < ui ? 0.0 : 1.8);
+    }
+    return wave;
+}
+
+}  // namespace
+
+TEST(eye_gathers_one_sample_a_symbol) {
+    std::vector<int> sent = {3, -1, 1, -3, -3, 1, 3, -1, 1, 3};
+    EyeSamples samples = gather_eye(sampled_lane(sent, 720e-12, 0), {"ck0b", "ck180b"}, 0.9, "eye", 10e-9,
+                                    720e-12, ui, sent);
+    CHECK(samples.values.size() == sent.size());
+    for (std::size_t i = 0; i < samples.values.size(); ++i) {
+        int level = samples.levels[i];
+        CHECK(std::fabs(samples.values[i] - 0.1 * level) < 0.0025);
+    }
+    // ck0b edges give the even symbols first, in order
+    CHECK(samples.levels[0] == 3 && samples.levels[1] == 1 && samples.levels[5] == -1);
+}
+
+TEST(eye_gathering_fails_on_a_missing_or_doubled_sample) {
+    std::vector<int> sent = {3, -1, 1, -3, -3, 1, 3, -1, 1, 3};
+    Waveform wave = sampled_lane(sent, 720e-12, 0);
+    // one clock alone leaves every odd symbol without a sample
+    CHECK_THROWS(gather_eye(wave, {"ck0b"}, 0.9, "eye", 10e-9, 720e-12, ui, sent));
+    // the same clock twice samples every even symbol twice
+    CHECK_THROWS(gather_eye(wave, {"ck0b", "ck0b"}, 0.9, "eye", 10e-9, 720e-12, ui, sent));
+    CHECK_THROWS(gather_eye(wave, {"ck0b", "missing"}, 0.9, "eye", 10e-9, 720e-12, ui, sent));
+    // a run that stops before the last symbol is sampled
+    std::vector<int> longer = sent;
+    longer.resize(sent.size() + 8, 1);
+    CHECK_THROWS(gather_eye(wave, {"ck0b", "ck180b"}, 0.9, "eye", 10e-9, 720e-12, ui, longer));
+}
+
+TEST(threshold_margins_known_answer) {
+    // levels at -0.30, -0.10, +0.10, +0.30 with spreads that differ on every side
+    std::vector<double> samples = {0.28, 0.33, 0.12, 0.07, -0.09, -0.13, -0.31, -0.26};
+    std::vector<int> levels = {3, 3, 1, 1, -1, -1, -3, -3};
+    Margins margins = threshold_margins(samples, levels, 0.2);
+    CHECK_NEAR(margins.upper.above, 0.08, 1e-12);
+    CHECK_NEAR(margins.upper.below, 0.08, 1e-12);
+    CHECK_NEAR(margins.middle.above, 0.07, 1e-12);
+    CHECK_NEAR(margins.middle.below, 0.09, 1e-12);
+    CHECK_NEAR(margins.lower.above, 0.07, 1e-12);
+    CHECK_NEAR(margins.lower.below, 0.06, 1e-12);
+
+    // a +1 read above the upper threshold gives a negative margin below it
+    samples[2] = 0.21;
+    CHECK_NEAR(threshold_margins(samples, levels, 0.2).upper.below, -0.01, 1e-12);
+
+    CHECK_THROWS(threshold_margins(samples, {3, 3, 1}, 0.2));
+    CHECK_THROWS(threshold_margins({0.3, 0.1}, {3, 1}, 0.2));
+    CHECK_THROWS(threshold_margins({0.3, 0.1, -0.3}, {3, 2, -3}, 0.2));
+}
+
+TEST(baseline_and_peak_to_peak) {
+    Waveform wave;
+    wave.names = {"time", "eye"};
+    wave.columns.resize(2);
+    for (double t = 0; t <= 20e-9; t += 10e-12) {
+        wave.columns[0].push_back(t);
+        double value = t < 1e-9 ? 0.05 : t < 10e-9 ? 0.3e-3 : 0.2 * std::sin(2e9 * M_PI * t) + 0.1;
+        wave.columns[1].push_back(value);
+    }
+    CHECK_NEAR(lead_in_baseline(wave, "eye", 10e-9), 0.3e-3, 1e-6);
+    CHECK_NEAR(peak_to_peak(wave, "eye", 12e-9, 19.9e-9), 0.4, 1e-3);
+    CHECK_NEAR(peak_to_peak(wave, "eye", 2e-9, 9e-9), 0.0, 1e-12);
+    CHECK_THROWS(lead_in_baseline(wave, "eye", 1e-9));
+    CHECK_THROWS(peak_to_peak(wave, "eye", 12e-9, 21e-9));
+    CHECK_THROWS(peak_to_peak(wave, "eye", 12e-9, 11e-9));
+}
+
+namespace {
+
+// 1.8 V rail, a supply current, and a 1 GHz clock input that takes in 0.2 pC
+// on each rising edge and gives it back on each falling one
+Waveform powered(double supply_amps) {
+    Waveform wave;
+    wave.names = {"time", "rail", "isupply", "ick", "iref_in"};
+    wave.columns.resize(5);
+    for (double t = 0; t <= 20e-9; t += 1e-12) {
+        double phase = std::fmod(t, 1e-9);
+        double clock = phase < 100e-12 ? 2e-3 : phase >= 500e-12 && phase < 600e-12 ? -2e-3 : 0.0;
+        wave.columns[0].push_back(t);
+        wave.columns[1].push_back(1.8);
+        wave.columns[2].push_back(supply_amps);
+        wave.columns[3].push_back(clock);
+        wave.columns[4].push_back(20e-6);
+    }
+    return wave;
+}
+
+}  // namespace
+
+TEST(energy_known_answers) {
+    // 5 mA at 1.8 V over 4 Gb/s
+    CHECK_NEAR(energy_per_bit(powered(5e-3), "rail", "isupply", {}, 2e-9, 18e-9, 4e9), 2.25e-12, 1e-16);
+
+    // the clock adds 0.2 pC a nanosecond at 1.8 V (0.09 pJ/bit), iref 20 uA (0.009 pJ/bit)
+    double with_inputs = energy_per_bit(powered(5e-3), "rail", "isupply", {"ick", "iref_in"}, 2e-9, 18e-9, 4e9);
+    CHECK_NEAR(with_inputs, 2.25e-12 + 0.09e-12 + 0.009e-12, 2e-16);
+
+    // the rail voltage comes from the waveform
+    Waveform low = powered(5e-3);
+    for (double& volts : low.columns[1]) volts = 1.71;
+    CHECK_NEAR(energy_per_bit(low, "rail", "isupply", {}, 2e-9, 18e-9, 4e9), 2.1375e-12, 1e-16);
+
+    CHECK_THROWS(energy_per_bit(powered(-5e-3), "rail", "isupply", {}, 2e-9, 18e-9, 4e9));
+    CHECK_THROWS(energy_per_bit(powered(5e-3), "rail", "isupply", {}, 2e-9, 21e-9, 4e9));
+    CHECK_THROWS(energy_per_bit(powered(5e-3), "rail", "isupply", {"missing"}, 2e-9, 18e-9, 4e9));
+}

@@ -2,6 +2,7 @@
 #include <sys/resource.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -9,6 +10,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -34,7 +36,10 @@ constexpr double ui = 500e-12;
 constexpr double clock_period = 2 * ui;
 constexpr double bit_rate = 2 / ui;
 constexpr double lead_in = 10e-9;
-constexpr int compare_count = 127;
+constexpr int minimum_compared = 127;
+
+// Sampling to demultiplexer output, plus one word and two symbols of margin
+constexpr int latency_symbols = 30 + 8 + 2;
 constexpr int pi_codes = 64;
 constexpr int dac_codes = 32;
 
@@ -46,17 +51,21 @@ struct Setup {
     fs::path root;
     fs::path dir;
     std::string corner;
-    double vdd = 1.8;
-    int symbols = 200;
+    int symbols = minimum_compared;
+    double aggressor_delay = 0;
+    std::optional<int> pi_code;
+    std::optional<int> dac_code;
+    std::optional<std::array<int, 8>> trims;
 };
 
 struct Codes {
     int pi = 0;
     int dac = 0;
-    double sample_delay = 0;   // pulse peak after the start of its symbol
-    double outer_level = 0;    // volts at the eye nodes
-    double phase_error = 0;    // chosen sampling instant minus the pulse peak
-    double threshold = 0;      // volts between vtp and vtn at the chosen code
+    std::array<int, 8> trims{};  // signed trim codes
+    double sample_delay = 0;     // pulse peak after the start of its symbol
+    double outer_level = 0;      // volts at the eye nodes
+    double phase_error = 0;      // chosen sampling instant minus the pulse peak
+    double threshold = 0;        // volts between vtp and vtn at the chosen code
 };
 
 std::string two_digits(int value) {
@@ -72,6 +81,13 @@ double child_cpu_seconds() {
            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
+void print(const char* name, double value, const char* format = "%.3f") {
+    std::printf("%s = ", name);
+    std::printf(format, value);
+    std::printf("\n");
+    std::fflush(stdout);
+}
+
 std::map<std::string, double> run_bench(const Setup& setup, const fs::path& deck, const std::string& name,
                                         const std::vector<std::string>& outputs = {}, double stop = 0) {
     return run_deck(deck, DeckRun{setup.root, setup.corner, setup.dir / name, outputs, stop});
@@ -80,11 +96,12 @@ std::map<std::string, double> run_bench(const Setup& setup, const fs::path& deck
 // Channel, pads, afe and the slicer load with clocks stopped; returns the
 // eye-node differential
 Waveform run_front_end(const Setup& setup, const std::string& name, const std::string& title,
-                       const std::vector<int>& victim, bool aggressors_run, bool cal_en, double stop) {
+                       const std::vector<int>& victim, bool aggressors_run, bool cal_en, double stop,
+                       double aggressor_delay = 0) {
     fs::path folder = setup.dir / name;
     fs::create_directories(folder);
     write_text(folder / "tx.spice",
-               transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet, 0));
+               transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet, aggressor_delay));
 
     std::ostringstream deck;
     deck << title << "\n"
@@ -110,22 +127,31 @@ void measure_pulse(const Setup& setup, Codes& codes) {
     codes.sample_delay = peak.delay;
 }
 
-// Interpolator code whose ck0 edge lands on the pulse peak of even symbols
+// Stand-in rule: the code whose ck0 edge lands on the pulse peak of even
+// symbols. A given code keeps its own phase error for the record.
 void choose_pi_code(const Setup& setup, Codes& codes) {
     auto figures = run_bench(setup, setup.root / "benches/pi.sp", "pi");
     std::vector<double> delays;
-    for (int code = 0; code < pi_codes; ++code) delays.push_back(figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12);
-    PhaseChoice choice = nearest_phase_code(delays, ck0_first_edge, lead_in + codes.sample_delay, clock_period);
+    for (int code = 0; code < pi_codes; ++code)
+        delays.push_back(figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12);
+    double target = lead_in + codes.sample_delay;
+    if (setup.pi_code) {
+        codes.pi = *setup.pi_code;
+        codes.phase_error = std::remainder(ck0_first_edge + delays[codes.pi] - target, clock_period);
+        return;
+    }
+    PhaseChoice choice = nearest_phase_code(delays, ck0_first_edge, target, clock_period);
     codes.pi = choice.code;
     codes.phase_error = choice.error;
 }
 
-// DAC code nearest two thirds of the outer level
+// Stand-in rule: the DAC code nearest two thirds of the outer level
 void choose_dac_code(const Setup& setup, Codes& codes) {
     auto figures = run_bench(setup, setup.root / "benches/dac.sp", "dac");
     std::vector<double> thresholds;
-    for (int code = 0; code < dac_codes; ++code) thresholds.push_back(figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3);
-    codes.dac = nearest_code(thresholds, 2.0 / 3.0 * codes.outer_level);
+    for (int code = 0; code < dac_codes; ++code)
+        thresholds.push_back(figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3);
+    codes.dac = setup.dac_code ? *setup.dac_code : nearest_code(thresholds, 2.0 / 3.0 * codes.outer_level);
     codes.threshold = thresholds[codes.dac];
 }
 
@@ -133,28 +159,21 @@ void choose_dac_code(const Setup& setup, Codes& codes) {
 // nodes must carry no data (design review, finding R5)
 double calibration_leak(const Setup& setup) {
     Waveform wave = run_front_end(setup, "calibration", "jaspra eye nodes with cal_en asserted", victim_levels(40),
-                                  true, true, lead_in + 20e-9);
-    const auto& time = wave.column("time");
-    const auto& eye = wave.column("eye");
-    double low = 1e9, high = -1e9;
-    for (std::size_t i = 0; i < time.size(); ++i) {
-        if (time[i] < lead_in + 2e-9) continue;
-        low = std::min(low, eye[i]);
-        high = std::max(high, eye[i]);
-    }
-    if (high < low) throw std::runtime_error("calibration: no samples after the lead-in");
-    return high - low;
+                                  true, true, lead_in + 20e-9, setup.aggressor_delay);
+    return peak_to_peak(wave, "eye", lead_in + 2e-9, wave.column("time").back());
 }
 
 struct LaneResult {
     Alignment alignment{};
     Eyes eyes{};
+    Margins margins{};
     double baseline = 0;
     double energy_per_bit = 0;
     double supply_current = 0;
+    double supply_ripple = 0;
+    double stop = 0;
     double cpu_seconds = 0;
     int bubbles = 0;
-    int first_compared = 0;
     int eye_samples = 0;
 };
 
@@ -162,68 +181,64 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     fs::path folder = setup.dir / "lane";
     fs::create_directories(folder);
     std::vector<int> sent = victim_levels(setup.symbols);
-    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, 0));
-    double stop = lead_in + setup.symbols * ui;
+    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, setup.aggressor_delay));
+
+    LaneResult result;
+    result.stop = lead_in + codes.sample_delay + (setup.symbols + latency_symbols) * ui;
+
+    ReceiverSettings receiver;
+    receiver.interpolator = interpolator_controls(codes.pi);
+    receiver.dac_code = codes.dac;
+    for (int slicer = 0; slicer < 8; ++slicer) receiver.trims[slicer] = trim_port_value(codes.trims[slicer]);
 
     std::ostringstream deck;
     deck << "jaspra lane, PRBS7 PAM4 with both aggressors\n"
          << lane_surroundings(Surroundings{setup.root, true, true}) << "\n* receiver\n"
-         << receiver_instance(ReceiverSettings{interpolator_controls(codes.pi), codes.dac, {}, false, false, false})
-         << logic_loads(false) << "\n"
+         << receiver_instance(receiver) << logic_loads(receiver.cm_ok_port) << "\n"
          << "* KLU and a 20 ps ceiling on the step halve the run time, and the 1 Tohm shunts\n"
          << "* let the operating point converge at slow\n"
-         << ".options klu rshunt=1e12\n.tran 5p " << stop << " 0 20p\n"
+         << ".options klu rshunt=1e12\n.tran 5p " << result.stop << " 0 20p\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(xrx.ep) - v(xrx.en)\n"
-         << "let supply = -i(vsup)\n";
-    std::string vectors = "eye supply clk250";
+         << "let rail = v(vpwr_rx) - v(vgnd_rx)\n"
+         << "let isupply = i(vsense_rx)\n"
+         << "let iref_in = -i(vref)\n";
+    std::string vectors = "eye rail isupply iref_in clk250";
     for (const char* phase : {"0", "90", "180", "270"}) {
-        deck << "let ck" << phase << "b = v(xrx.ck" << phase << "b)\n";
-        vectors += std::string(" ck") + phase + "b";
+        deck << "let ck" << phase << "b = v(xrx.ck" << phase << "b)\n"
+             << "let ick" << phase << " = -i(vck" << phase << ")\n";
+        vectors += std::string(" ck") + phase + "b ick" + phase;
     }
     for (int bit = 0; bit < 24; ++bit) vectors += " dout" + std::to_string(bit);
-    for (int bit = 0; bit < 8; ++bit) vectors += " eout" + std::to_string(bit);
     deck << "set wr_singlescale\nset wr_vecnames\n"
          << "wrdata " << (folder / "lane.txt").string() << " " << vectors << "\n"
          << ".endc\n.end\n";
     write_text(folder / "lane.sp", deck.str());
 
     double cpu_before = child_cpu_seconds();
-    run_bench(setup, folder / "lane.sp", "lane", {"lane.txt"}, stop);
-    LaneResult result;
+    run_bench(setup, folder / "lane.sp", "lane", {"lane.txt"}, result.stop);
     result.cpu_seconds = child_cpu_seconds() - cpu_before;
-    std::printf("lane_cpu_s = %.0f\n", result.cpu_seconds);
-    std::fflush(stdout);
+    print("lane_cpu_s", result.cpu_seconds, "%.0f");
 
     Waveform wave = read_wrdata((folder / "lane.txt").string());
-    double half = setup.vdd / 2;
-    result.baseline = mean(wave, "eye", 2e-9, lead_in);
+    double half = mean(wave, "rail", 2e-9, lead_in) / 2;
+    result.baseline = lead_in_baseline(wave, "eye", lead_in);
 
+    // every sent symbol must have left the demultiplexer before the stop
     Words words = read_words(wave, half, lead_in - 4e-9);
-    std::vector<int> received = words.levels;
-    result.bubbles = words.bubbles;
-    if (received.size() > sent.size()) received.resize(sent.size());
-    int max_shift = std::min(static_cast<int>(received.size()) - compare_count, 64);
-    if (max_shift < 1) throw std::runtime_error("lane: only " + std::to_string(received.size()) + " symbols received");
+    result.alignment = align_every_symbol(words.levels, sent);
+    for (std::size_t k = 0; k < sent.size(); ++k)
+        if (words.levels[k + result.alignment.shift] == 0) ++result.bubbles;
 
-    // the last compare_count received symbols against sent[i - shift]
-    result.alignment = align_and_count(received, sent, compare_count, max_shift);
-    result.first_compared = static_cast<int>(received.size()) - compare_count - result.alignment.shift;
-    double window_start = lead_in + result.first_compared * ui;
-    double window_stop = window_start + compare_count * ui;
+    // eye and margins at the data slicers' own clock edges, one sample a symbol
+    EyeSamples samples = gather_eye(wave, {"ck0b", "ck180b"}, half, "eye", lead_in, codes.sample_delay, ui, sent);
+    result.eyes = vertical_eyes(samples.values, samples.levels);
+    result.margins = threshold_margins(samples.values, samples.levels, codes.threshold);
+    result.eye_samples = static_cast<int>(samples.values.size());
 
-    // eyes at the data slicers' own clock edges
-    std::vector<double> samples;
-    std::vector<int> levels;
-    for (const char* clock : {"ck0b", "ck180b"}) {
-        for (double edge : rising_edges(wave, clock, half, window_start, wave.column("time").back())) {
-            long symbol = std::lround((edge - lead_in - codes.sample_delay) / ui);
-            if (symbol < result.first_compared || symbol >= result.first_compared + compare_count) continue;
-            samples.push_back(value_at(wave, "eye", edge));
-            levels.push_back(sent[symbol]);
-        }
-    }
-    result.eyes = vertical_eyes(samples, levels);
+    // window of the compared symbols' pulse peaks
+    double window_start = lead_in + codes.sample_delay - ui / 2;
+    double window_stop = window_start + setup.symbols * ui;
 
     // folded eye for the plot, two UI wide, ck0 sampling instant at zero
     std::ofstream fold(folder / "eye_fold.txt");
@@ -237,74 +252,146 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
         fold << phase * 1e12 << " " << eye[i] * 1e3 << "\n";
     }
     if (!fold) throw std::runtime_error("lane: cannot write the folded eye");
-    result.eye_samples = static_cast<int>(samples.size());
 
-    result.supply_current = mean(wave, "supply", window_start, window_stop);
-    result.energy_per_bit = setup.vdd * result.supply_current / bit_rate;
+    result.supply_current = mean(wave, "isupply", window_start, window_stop);
+    result.supply_ripple = peak_to_peak(wave, "rail", window_start, window_stop);
+    result.energy_per_bit = energy_per_bit(wave, "rail", "isupply", {"ick0", "ick90", "ick180", "ick270", "iref_in"},
+                                           window_start, window_stop, bit_rate);
     return result;
+}
+
+int parse_integer(const std::string& option, const std::string& text) {
+    std::size_t used = 0;
+    int value = 0;
+    try {
+        value = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size()) throw std::runtime_error(option + " needs an integer, got '" + text + "'");
+    return value;
+}
+
+double parse_number(const std::string& option, const std::string& text) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw std::runtime_error(option + " needs a number, got '" + text + "'");
+    return value;
+}
+
+std::array<int, 8> parse_trims(const std::string& text) {
+    std::array<int, 8> trims{};
+    std::istringstream fields(text);
+    std::string field;
+    int count = 0;
+    while (std::getline(fields, field, ',')) {
+        if (count == 8) throw std::runtime_error("--trims takes eight codes");
+        trims[count] = parse_integer("--trims", field);
+        trim_port_value(trims[count]);
+        ++count;
+    }
+    if (count != 8) throw std::runtime_error("--trims takes eight codes, u0 m0 l0 u180 m180 l180 e90 e270");
+    return trims;
+}
+
+const char* usage =
+    "usage: rxbench lane [--corner NAME] [--dir FOLDER] [--symbols N] [--aggressor-delay-ps T]\n"
+    "                    [--pi-code N] [--dac-code N] [--trims t0,...,t7]";
+
+Setup parse_setup(int argc, char** argv) {
+    std::string mode = argc > 1 ? argv[1] : "";
+    if (mode != "lane") throw std::runtime_error(usage);
+
+    Setup setup;
+    setup.root = fs::current_path();
+    const char* corner = std::getenv("SIGNOFF_CORNER");
+    const char* dir = std::getenv("SIGNOFF_DIR");
+    setup.corner = corner ? corner : "typical";
+    setup.dir = dir ? dir : "build/lane/typical";
+    for (int i = 2; i < argc; i += 2) {
+        std::string option = argv[i];
+        if (i + 1 >= argc) throw std::runtime_error(option + " needs a value");
+        std::string value = argv[i + 1];
+        if (option == "--corner") setup.corner = value;
+        else if (option == "--dir") setup.dir = value;
+        else if (option == "--symbols") setup.symbols = parse_integer(option, value);
+        else if (option == "--aggressor-delay-ps") setup.aggressor_delay = parse_number(option, value) * 1e-12;
+        else if (option == "--pi-code") setup.pi_code = parse_integer(option, value);
+        else if (option == "--dac-code") setup.dac_code = parse_integer(option, value);
+        else if (option == "--trims") setup.trims = parse_trims(value);
+        else throw std::runtime_error("unknown option " + option + "\n" + usage);
+    }
+    if (setup.symbols < minimum_compared)
+        throw std::runtime_error("--symbols must be at least " + std::to_string(minimum_compared));
+    if (setup.aggressor_delay < 0 || setup.aggressor_delay > ui)
+        throw std::runtime_error("--aggressor-delay-ps must lie within one UI, 0 to 500");
+    if (setup.pi_code && (*setup.pi_code < 0 || *setup.pi_code >= pi_codes))
+        throw std::runtime_error("--pi-code must lie in 0 to 63");
+    if (setup.dac_code && (*setup.dac_code < 0 || *setup.dac_code >= dac_codes))
+        throw std::runtime_error("--dac-code must lie in 0 to 31");
+    if (!fs::exists(setup.root / "benches/corners" / (setup.corner + ".spice")) && !std::getenv("SIGNOFF_HEADER"))
+        throw std::runtime_error("unknown corner " + setup.corner);
+    setup.dir = fs::absolute(setup.dir);
+    fs::create_directories(setup.dir);
+    return setup;
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
-        std::string mode = argc > 1 ? argv[1] : "";
-        if (mode != "lane") throw std::runtime_error("usage: rxbench lane [--corner NAME] [--dir FOLDER]");
-
-        Setup setup;
-        setup.root = fs::current_path();
-        const char* corner = std::getenv("SIGNOFF_CORNER");
-        const char* dir = std::getenv("SIGNOFF_DIR");
-        const char* vdd = std::getenv("SIGNOFF_VDD");
-        setup.corner = corner ? corner : "typical";
-        setup.dir = dir ? dir : "build/lane/typical";
-        if (vdd) setup.vdd = std::stod(vdd);
-        for (int i = 2; i + 1 < argc; i += 2) {
-            std::string option = argv[i];
-            if (option == "--corner") setup.corner = argv[i + 1];
-            else if (option == "--dir") setup.dir = argv[i + 1];
-            else if (option == "--symbols") setup.symbols = std::stoi(argv[i + 1]);
-            else throw std::runtime_error("unknown option " + option);
-        }
-        if (!corner && !vdd) {
-            std::map<std::string, double> supply = {{"typical", 1.8}, {"slow", 1.71}, {"slow_cold", 1.71}, {"fast", 1.89}};
-            if (!supply.count(setup.corner)) throw std::runtime_error("unknown corner " + setup.corner);
-            setup.vdd = supply[setup.corner];
-        }
-        setup.dir = fs::absolute(setup.dir);
-        fs::create_directories(setup.dir);
+        Setup setup = parse_setup(argc, argv);
+        print("aggressor_delay_ps", setup.aggressor_delay * 1e12, "%.1f");
 
         Codes codes;
         measure_pulse(setup, codes);
         choose_pi_code(setup, codes);
         choose_dac_code(setup, codes);
-        std::printf("outer_level_mv = %.2f\n", codes.outer_level * 1e3);
-        std::printf("pulse_peak_ps = %.1f\n", codes.sample_delay * 1e12);
-        std::printf("pi_code = %d\n", codes.pi);
-        std::printf("sample_phase_error_ps = %.1f\n", codes.phase_error * 1e12);
-        std::printf("dac_code = %d\n", codes.dac);
-        std::printf("threshold_mv = %.2f\n", codes.threshold * 1e3);
-        std::fflush(stdout);
+        if (setup.trims) codes.trims = *setup.trims;
+        print("outer_level_mv", codes.outer_level * 1e3, "%.2f");
+        print("pulse_peak_ps", codes.sample_delay * 1e12, "%.1f");
 
-        std::printf("cal_eye_pp_mv = %.2f\n", calibration_leak(setup) * 1e3);
-        std::fflush(stdout);
+        // codes from the stand-in rule carry its name, so that no one takes them for trained codes
+        print(setup.pi_code ? "pi_code" : "standin_pi_code", codes.pi, "%.0f");
+        print("sample_phase_error_ps", codes.phase_error * 1e12, "%.1f");
+        print(setup.dac_code ? "dac_code" : "standin_dac_code", codes.dac, "%.0f");
+        print("threshold_mv", codes.threshold * 1e3, "%.2f");
+        const char* slicers[8] = {"u0", "m0", "l0", "u180", "m180", "l180", "e90", "e270"};
+        for (int slicer = 0; slicer < 8; ++slicer) {
+            std::string name = std::string(setup.trims ? "trim_" : "standin_trim_") + slicers[slicer];
+            print(name.c_str(), codes.trims[slicer], "%.0f");
+        }
+
+        print("cal_eye_pp_mv", calibration_leak(setup) * 1e3, "%.2f");
 
         LaneResult lane = run_lane(setup, codes);
-        std::printf("baseline_mv = %.3f\n", lane.baseline * 1e3);
-        std::printf("symbol_errors = %d\n", lane.alignment.errors);
-        std::printf("symbols_compared = %d\n", lane.alignment.compared);
-        std::printf("alignment_runner_up_errors = %d\n", lane.alignment.runner_up_errors);
-        std::printf("alignment_shift = %d\n", lane.alignment.shift);
-        std::printf("first_compared_symbol = %d\n", lane.first_compared);
-        std::printf("thermometer_bubbles = %d\n", lane.bubbles);
-        std::printf("eye_upper_mv = %.2f\n", lane.eyes.upper * 1e3);
-        std::printf("eye_middle_mv = %.2f\n", lane.eyes.middle * 1e3);
-        std::printf("eye_lower_mv = %.2f\n", lane.eyes.lower * 1e3);
-        std::printf("eye_min_mv = %.2f\n", lane.eyes.worst * 1e3);
-        std::printf("eye_samples = %d\n", lane.eye_samples);
-        std::printf("supply_ma = %.3f\n", lane.supply_current * 1e3);
-        std::printf("energy_pj_per_bit = %.3f\n", lane.energy_per_bit * 1e12);
-
+        print("lane_stop_ns", lane.stop * 1e9, "%.2f");
+        print("baseline_mv", lane.baseline * 1e3);
+        print("symbol_errors", lane.alignment.errors, "%.0f");
+        print("symbols_compared", lane.alignment.compared, "%.0f");
+        print("alignment_runner_up_errors", lane.alignment.runner_up_errors, "%.0f");
+        print("alignment_shift", lane.alignment.shift, "%.0f");
+        print("thermometer_bubbles", lane.bubbles, "%.0f");
+        print("eye_upper_mv", lane.eyes.upper * 1e3, "%.2f");
+        print("eye_middle_mv", lane.eyes.middle * 1e3, "%.2f");
+        print("eye_lower_mv", lane.eyes.lower * 1e3, "%.2f");
+        print("eye_min_mv", lane.eyes.worst * 1e3, "%.2f");
+        print("eye_samples", lane.eye_samples, "%.0f");
+        print("margin_upper_above_mv", lane.margins.upper.above * 1e3, "%.2f");
+        print("margin_upper_below_mv", lane.margins.upper.below * 1e3, "%.2f");
+        print("margin_middle_above_mv", lane.margins.middle.above * 1e3, "%.2f");
+        print("margin_middle_below_mv", lane.margins.middle.below * 1e3, "%.2f");
+        print("margin_lower_above_mv", lane.margins.lower.above * 1e3, "%.2f");
+        print("margin_lower_below_mv", lane.margins.lower.below * 1e3, "%.2f");
+        print("supply_ma", lane.supply_current * 1e3);
+        print("supply_ripple_mv", lane.supply_ripple * 1e3, "%.2f");
+        print("energy_pj_per_bit", lane.energy_per_bit * 1e12);
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "rxbench: %s\n", error.what());

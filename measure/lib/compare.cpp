@@ -38,4 +38,30 @@ Alignment align_and_count(const std::vector<int>& received, const std::vector<in
     return best;
 }
 
+Alignment align_every_symbol(const std::vector<int>& received, const std::vector<int>& sent) {
+    long received_count = static_cast<long>(received.size());
+    long sent_count = static_cast<long>(sent.size());
+    if (sent_count < 1) throw std::runtime_error("compare: nothing sent");
+    if (received_count - sent_count < 1)
+        throw std::runtime_error("compare: " + std::to_string(received_count) + " received symbols are too few for " +
+                                 std::to_string(sent_count) + " sent at two alignments");
+
+    int compared = static_cast<int>(sent_count);
+    Alignment best{0, std::numeric_limits<int>::max(), compared, std::numeric_limits<int>::max()};
+    for (long shift = 0; shift + sent_count <= received_count; ++shift) {
+        int errors = 0;
+        for (long k = 0; k < sent_count; ++k)
+            if (received[k + shift] != sent[k]) ++errors;
+
+        if (errors < best.errors) {
+            best.runner_up_errors = best.errors;
+            best.errors = errors;
+            best.shift = static_cast<int>(shift);
+        } else if (errors < best.runner_up_errors) {
+            best.runner_up_errors = errors;
+        }
+    }
+    return best;
+}
+
 }  // namespace jaspra

@@ -22,4 +22,10 @@ struct Alignment {
 Alignment align_and_count(const std::vector<int>& received, const std::vector<int>& sent, int compare_count,
                           int max_shift);
 
+// Every sent symbol against received[k + shift], for every shift from 0 to
+// received.size() - sent.size(), with the same choice and runner-up as
+// above. Throws unless at least two shifts fit, so that a run too short to
+// deliver the last symbol fails instead of comparing fewer.
+Alignment align_every_symbol(const std::vector<int>& received, const std::vector<int>& sent);
+
 }  // namespace jaspra

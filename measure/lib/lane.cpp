@@ -1,7 +1,9 @@
 // Lane bench measurements
 #include "lane.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 #include "pam4.hpp"
@@ -60,6 +62,104 @@ Words read_words(const Waveform& wave, double threshold, double from) {
         }
     }
     return words;
+}
+
+EyeSamples gather_eye(const Waveform& wave, const std::vector<std::string>& clocks, double clock_threshold,
+                      const std::string& eye, double first_symbol, double peak_delay, double ui,
+                      const std::vector<int>& sent) {
+    if (!(ui > 0) || sent.empty()) throw std::runtime_error("gather_eye: no UI or no symbols");
+    const auto& time = wave.column("time");
+    std::vector<int> count(sent.size(), 0);
+    EyeSamples samples;
+    for (const auto& clock : clocks) {
+        for (double edge : rising_edges(wave, clock, clock_threshold, time.front(), time.back())) {
+            long symbol = std::lround((edge - first_symbol - peak_delay) / ui);
+            if (symbol < 0 || symbol >= static_cast<long>(sent.size())) continue;
+            ++count[symbol];
+            samples.values.push_back(value_at(wave, eye, edge));
+            samples.levels.push_back(sent[symbol]);
+        }
+    }
+    for (std::size_t symbol = 0; symbol < sent.size(); ++symbol)
+        if (count[symbol] != 1)
+            throw std::runtime_error("gather_eye: symbol " + std::to_string(symbol) + " has " +
+                                     std::to_string(count[symbol]) + " samples, not one");
+    return samples;
+}
+
+Margins threshold_margins(const std::vector<double>& samples, const std::vector<int>& levels, double threshold) {
+    if (samples.size() != levels.size() || samples.empty())
+        throw std::runtime_error("threshold_margins: samples and levels differ in number or are empty");
+    if (!std::isfinite(threshold)) throw std::runtime_error("threshold_margins: threshold is not a number");
+
+    // decision level d splits the levels at split: above are those greater than split
+    auto margin = [&](double decision, int split) {
+        Margin result{std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+        for (std::size_t i = 0; i < samples.size(); ++i) {
+            int level = levels[i];
+            if (level != -3 && level != -1 && level != 1 && level != 3)
+                throw std::runtime_error("threshold_margins: " + std::to_string(level) + " is not a PAM4 level");
+            if (!std::isfinite(samples[i])) throw std::runtime_error("threshold_margins: sample is not finite");
+            if (level > split) result.above = std::min(result.above, samples[i] - decision);
+            else result.below = std::min(result.below, decision - samples[i]);
+        }
+        if (std::isinf(result.above) || std::isinf(result.below))
+            throw std::runtime_error("threshold_margins: a decision level has no samples on one side");
+        return result;
+    };
+    return {margin(threshold, 2), margin(0, 0), margin(-threshold, -2)};
+}
+
+double lead_in_baseline(const Waveform& wave, const std::string& name, double lead_in) {
+    constexpr double settle = 2e-9;
+    if (!(lead_in > settle)) throw std::runtime_error("lead_in_baseline: lead-in shorter than the 2 ns settling");
+    return mean(wave, name, settle, lead_in);
+}
+
+double peak_to_peak(const Waveform& wave, const std::string& name, double from, double to) {
+    const auto& time = wave.column("time");
+    if (!(from < to) || from < time.front() || to > time.back())
+        throw std::runtime_error("peak_to_peak: window of " + name + " lies outside the run");
+    const auto& values = wave.column(name);
+    double low = std::min(value_at(wave, name, from), value_at(wave, name, to));
+    double high = std::max(value_at(wave, name, from), value_at(wave, name, to));
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < from || time[i] > to) continue;
+        low = std::min(low, values[i]);
+        high = std::max(high, values[i]);
+    }
+    return high - low;
+}
+
+double energy_per_bit(const Waveform& wave, const std::string& rail, const std::string& supply_current,
+                      const std::vector<std::string>& input_currents, double from, double to, double bit_rate) {
+    const auto& time = wave.column("time");
+    if (!(from < to) || from < time.front() || to > time.back())
+        throw std::runtime_error("energy_per_bit: window lies outside the run");
+    if (!(bit_rate > 0)) throw std::runtime_error("energy_per_bit: bit rate must be positive");
+    if (!(mean(wave, supply_current, from, to) > 0))
+        throw std::runtime_error("energy_per_bit: mean supply current is not positive, check its sign");
+
+    const auto& volts = wave.column(rail);
+    const auto& supply = wave.column(supply_current);
+    std::vector<const std::vector<double>*> inputs;
+    for (const auto& name : input_currents) inputs.push_back(&wave.column(name));
+
+    // power at each point, then the trapezoid rule on segments clipped to the window
+    std::vector<double> power(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        double current = supply[i];
+        for (const auto* input : inputs) current += std::max((*input)[i], 0.0);
+        power[i] = volts[i] * current;
+    }
+    double energy = 0;
+    for (std::size_t i = 0; i + 1 < time.size(); ++i) {
+        double a = std::max(from, time[i]), b = std::min(to, time[i + 1]);
+        if (!(b > a)) continue;
+        double slope = (power[i + 1] - power[i]) / (time[i + 1] - time[i]);
+        energy += 0.5 * (2 * power[i] + slope * (a - time[i] + b - time[i])) * (b - a);
+    }
+    return energy / ((to - from) * bit_rate);
 }
 
 }  // namespace jaspra
