@@ -151,13 +151,15 @@ module rx_logic
   assign state = sequencer_state;
 
   // Analog controls; dac_code must be 0 while the slicers calibrate
+  always_ff @(posedge clk250 or negedge core_rst_n)
+    if (!core_rst_n) cal_en <= 1'b0;
+    else             cal_en <= cal_enable;
+
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       dac_code <= '0;
       trim     <= '0;
-      cal_en   <= 1'b0;
     end else begin
-      cal_en   <= cal_enable;
       dac_code <= cal_enable ? 5'd0 : force_analog ? forced_dac : search_code;
       trim     <= force_analog && !cal_enable ? forced_trim : cal_trim;
     end
