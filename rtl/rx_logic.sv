@@ -48,6 +48,7 @@ module rx_logic
   logic [19:0] power_up_timeout, lock_timeout;
   logic [15:0] acquire_cycles, track_cycles;
   logic [8:0]  search_cycles;
+  logic [7:0]  search_settle;
 
   logic [3:0]  early, late, symmetric_early, symmetric_late;
   logic [3:0]  positive_total, positive_miss, negative_total, negative_miss;
@@ -134,7 +135,7 @@ module rx_logic
 
   rx_threshold_search u_threshold_search (
     .clk(clk250), .rst_n(core_rst_n), .start(search_start),
-    .cycles(search_cycles), .upper_ones,
+    .cycles(search_cycles), .settle_cycles(search_settle), .upper_ones,
     .dac_code(search_code), .crossing, .count_above, .count_below,
     .done(search_done), .failed(search_failed)
   );
@@ -169,7 +170,7 @@ module rx_logic
     .restart, .clear_counters, .hold_code, .force_code, .force_analog,
     .forced_code, .forced_dac, .forced_trim,
     .acquire_kp, .acquire_ki, .track_kp, .track_ki,
-    .power_up_timeout, .acquire_cycles, .search_cycles, .track_cycles, .lock_timeout,
+    .power_up_timeout, .acquire_cycles, .search_cycles, .search_settle, .track_cycles, .lock_timeout,
     .status_word({8'd0, cal_flagged, window_ok, cal_en, prbs_sync, lock, state, status}),
     .phase_word({2'd0, pi_code, 2'd0, phase}),
     .integral_word(32'(integral)),

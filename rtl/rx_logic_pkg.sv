@@ -61,6 +61,7 @@ package rx_logic_pkg;
   localparam logic [19:0] DEFAULT_POWER_UP_TIMEOUT = 20'd500000;  // 2 ms
   localparam logic [15:0] DEFAULT_ACQUIRE_CYCLES   = 16'd512;
   localparam logic [11:0] DEFAULT_SEARCH_DECISIONS = 12'd256;
+  localparam logic [7:0]  DEFAULT_SEARCH_SETTLE    = 8'd32;   // 128 ns after each one-step DAC change
   localparam logic [15:0] DEFAULT_TRACK_CYCLES     = 16'd256;
   localparam logic [19:0] DEFAULT_LOCK_TIMEOUT     = 20'd8192;
 

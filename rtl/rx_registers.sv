@@ -25,6 +25,7 @@ module rx_registers
   output logic [19:0] power_up_timeout,
   output logic [15:0] acquire_cycles,
   output logic [8:0]  search_cycles,
+  output logic [7:0]  search_settle,
   output logic [15:0] track_cycles,
   output logic [19:0] lock_timeout,
 
@@ -66,6 +67,7 @@ module rx_registers
       power_up_timeout <= DEFAULT_POWER_UP_TIMEOUT;
       acquire_cycles   <= DEFAULT_ACQUIRE_CYCLES;
       search_decisions <= DEFAULT_SEARCH_DECISIONS;
+      search_settle    <= DEFAULT_SEARCH_SETTLE;
       track_cycles     <= DEFAULT_TRACK_CYCLES;
       lock_timeout     <= DEFAULT_LOCK_TIMEOUT;
       scratch          <= '0;
@@ -91,7 +93,7 @@ module rx_registers
           REG_TRACK_KI:         track_ki           <= reg_wdata[15:0];
           REG_POWER_UP_TIMEOUT: power_up_timeout   <= reg_wdata[19:0];
           REG_ACQUIRE_CYCLES:   acquire_cycles     <= reg_wdata[15:0];
-          REG_SEARCH_DECISIONS: search_decisions   <= reg_wdata[11:0];
+          REG_SEARCH_DECISIONS: {search_settle, search_decisions} <= {reg_wdata[23:16], reg_wdata[11:0]};
           REG_TRACK_CYCLES:     track_cycles       <= reg_wdata[15:0];
           REG_LOCK_TIMEOUT:     lock_timeout       <= reg_wdata[19:0];
           REG_SCRATCH:          scratch            <= reg_wdata;
@@ -114,7 +116,7 @@ module rx_registers
         REG_TRACK_KI:         reg_rdata <= {16'd0, track_ki};
         REG_POWER_UP_TIMEOUT: reg_rdata <= {12'd0, power_up_timeout};
         REG_ACQUIRE_CYCLES:   reg_rdata <= {16'd0, acquire_cycles};
-        REG_SEARCH_DECISIONS: reg_rdata <= {20'd0, search_decisions};
+        REG_SEARCH_DECISIONS: reg_rdata <= {8'd0, search_settle, 4'd0, search_decisions};
         REG_TRACK_CYCLES:     reg_rdata <= {16'd0, track_cycles};
         REG_LOCK_TIMEOUT:     reg_rdata <= {12'd0, lock_timeout};
         REG_SCRATCH:          reg_rdata <= scratch;

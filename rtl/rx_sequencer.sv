@@ -35,7 +35,7 @@ module rx_sequencer
   output state_t      state
 );
 
-  // Calibration takes 6 x 24 cycles, and a full sweep 32 x (8 + 512) with the largest count
+  // Calibration takes 6 x 25 cycles, and a full sweep 32 x (256 + 512) at the largest settings
   localparam logic [19:0] CALIBRATE_TIMEOUT = 20'd1023;
   localparam logic [19:0] SEARCH_TIMEOUT    = 20'd32767;
 

@@ -11,6 +11,7 @@ module rx_threshold_search (
   input  logic        rst_n,
   input  logic        start,
   input  logic [8:0]  cycles,
+  input  logic [7:0]  settle_cycles,
   input  logic [3:0]  upper_ones,
   output logic [4:0]  dac_code,
   output logic [4:0]  crossing,
@@ -20,13 +21,10 @@ module rx_threshold_search (
   output logic        failed
 );
 
-  // DAC settling plus demultiplexer latency and input register, with margin
-  localparam logic [3:0] SETTLE_CYCLES = 4'd8;
-
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, EVALUATE, MULTIPLY, ROUND, DIVIDE, FINISH} phase_t;
 
   phase_t      phase;
-  logic [3:0]  settle;
+  logic [7:0]  settle;
   logic [8:0]  cycle;
   logic [11:0] count;
   logic [11:0] share;
@@ -71,8 +69,8 @@ module rx_threshold_search (
           end
 
         SETTLE: begin
-          settle <= settle + 4'd1;
-          if (settle == SETTLE_CYCLES - 4'd1) begin
+          settle <= settle + 8'd1;
+          if (settle >= settle_cycles) begin
             phase <= COUNT;
             cycle <= '0;
             count <= '0;

@@ -218,6 +218,7 @@ module tb_power_down;
     end
     wait_state(ST_LOCKED, 20000, taken);
     check(state == ST_LOCKED && lock, "locks again after pd in every step");
+    $display("wake_cycles = %0d", taken);
 
     // Power-up time-out
     write_register(REG_POWER_UP_TIMEOUT, 32'd1000);

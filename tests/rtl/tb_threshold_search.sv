@@ -7,6 +7,7 @@ module tb_threshold_search;
   logic        rst_n;
   logic        start = 1'b0;
   logic [8:0]  cycles = 9'd32;
+  logic [7:0]  settle_cycles = 8'd8;
   logic [3:0]  upper_ones = '0;
   logic [4:0]  dac_code;
   logic [4:0]  crossing;
