@@ -91,7 +91,7 @@ The split by polarity keeps lock low on a quiet line with small offsets of one s
 
 ## pd and reset
 
-rst_n clears everything asynchronously, the register block included. pd clears the sequencer, lock, status, cal_en, the calibration, the threshold search, the lock detector and the loop's integral and decimator asynchronously, because clk250 stops within a few nanoseconds of it. Its release passes a two-stage synchroniser, so the sequence resumes from the common-mode wait on the third clk250 edge. The register block, the phase accumulator, the interpolator controls, dac_code and the trims keep their values under pd. cm_ok passes its own two-stage synchroniser.
+rst_n clears everything asynchronously, the register block included. pd clears the sequencer, lock, status, cal_en, the calibration, the threshold search, the lock detector and the loop's integral and decimator asynchronously, because clk250 stops within a few nanoseconds of it. Its release passes a two-stage synchroniser, so the sequence resumes from the common-mode wait within three clk250 edges. The register block, the phase accumulator, the interpolator controls, dac_code and the trims keep their values under pd. cm_ok passes its own two-stage synchroniser.
 
 ## Registers
 
