@@ -105,4 +105,36 @@ void write_transmitter(std::ostream& out, const std::string& name, const std::st
     if (!out) throw std::runtime_error("pwl: write failed for " + name);
 }
 
+void write_logic_source(std::ostream& out, const std::string& element, const std::string& node,
+                        const std::vector<int>& bits, double start_s, double period_s, double edge_s,
+                        const std::string& high, const std::string& delay) {
+    check_identifier(element, "source name");
+    check_identifier(node, "node");
+    if (high.empty() || delay.empty()) throw std::runtime_error("pwl: high level and delay must be given");
+    if (bits.empty()) throw std::runtime_error("pwl: no bits for " + element);
+    if (!(start_s >= 0) || !(period_s > 0) || !(edge_s > 0) || !(edge_s < period_s))
+        throw std::runtime_error("pwl: start, period and edge must be positive and the edge shorter than a bit");
+    for (int bit : bits)
+        if (bit != 0 && bit != 1) throw std::runtime_error("pwl: " + std::to_string(bit) + " is not a bit");
+
+    auto level = [&](int bit) { return bit ? high : std::string("0"); };
+    std::vector<std::string> points{"0 " + level(bits[0])};
+    for (std::size_t k = 1; k < bits.size(); ++k) {
+        if (bits[k] == bits[k - 1]) continue;
+        double edge_start = start_s + k * period_s;
+        points.push_back(number(edge_start) + " " + level(bits[k - 1]));
+        points.push_back(number(edge_start + edge_s) + " " + level(bits[k]));
+    }
+    points.push_back(number(start_s + bits.size() * period_s) + " " + level(bits.back()));
+
+    out << "V" << element << " " << node << " 0 PWL(\n";
+    for (std::size_t i = 0; i < points.size(); i += 4) {
+        out << "+";
+        for (std::size_t j = i; j < points.size() && j < i + 4; ++j) out << " " << points[j];
+        out << "\n";
+    }
+    out << "+ ) td=" << delay << "\n";
+    if (!out) throw std::runtime_error("pwl: write failed for " + element);
+}
+
 }  // namespace jaspra

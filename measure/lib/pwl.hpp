@@ -33,4 +33,12 @@ double symbol_centre_s(const Transmitter& tx, std::size_t k);
 void write_transmitter(std::ostream& out, const std::string& name, const std::string& node_p,
                        const std::string& node_n, const Transmitter& tx, const std::vector<int>& levels);
 
+// Single-ended logic source V<element> from node to ground. Bit k holds
+// from start + k period, and each change is a linear edge of edge_s at the
+// start of its bit. Before start the source sits at bits[0]. high is written
+// as given, for example "{vdd}", and delay becomes the PWL td.
+void write_logic_source(std::ostream& out, const std::string& element, const std::string& node,
+                        const std::vector<int>& bits, double start_s, double period_s, double edge_s,
+                        const std::string& high, const std::string& delay);
+
 }  // namespace jaspra
