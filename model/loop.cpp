@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <random>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -63,6 +64,16 @@ double input_phase(const LoopInput& input, long t) {
         phase += input.jitter_amplitude_steps * std::sin(2 * M_PI * input.jitter_frequency_hz * ui_seconds * double(t));
     return phase;
 }
+
+// Box-Muller on the generator's own bits, so a seed gives the same run on every library
+struct Gaussian {
+    std::mt19937 bits;
+    explicit Gaussian(unsigned seed) : bits(seed) {}
+    double operator()() {
+        double u = (bits() + 0.5) / 4294967296.0, v = (bits() + 0.5) / 4294967296.0;
+        return std::sqrt(-2 * std::log(u)) * std::cos(2 * M_PI * v);
+    }
+};
 
 long nearest_code(const LoopConfig& config, double phase) {
     long guess = std::lround(phase);
@@ -170,6 +181,7 @@ LoopRun run_loop(const LoopConfig& config, const LoopInput& input, const LoopSta
     const int window = config.timing.update_ui;
     const long landing_ui = window / 2 + config.timing.proportional_ui;
     LoopState state = start;
+    Gaussian noise(input.seed);
 
     LoopRun run;
     run.code.reserve(updates);
@@ -190,6 +202,7 @@ LoopRun run_loop(const LoopConfig& config, const LoopInput& input, const LoopSta
             }
             double theta = input_phase(input, t);
             double error = theta - state.sample_phase;
+            if (input.random_jitter_steps > 0) error += input.random_jitter_steps * noise();
             votes += config.detector == Detector::sign ? sign(error) : error;
             run.sample_phase.push_back(state.sample_phase);
             run.input_phase.push_back(theta);
@@ -305,19 +318,20 @@ FrequencyHold hold_frequency(const LoopConfig& acquisition, const LoopConfig& tr
 // Update-level jitter transfer
 
 std::vector<JitterPoint> loop_jitter_sweep(const LoopConfig& config, const std::vector<double>& frequencies_hz,
-                                           double amplitude_steps, double offset_steps) {
+                                           double amplitude_steps, double offset_steps, double random_jitter_steps) {
     std::vector<JitterPoint> sweep;
     const int window = config.timing.update_ui;
     for (double f : frequencies_hz) {
         require(std::isfinite(f) && f > 0, "sweep frequency must be positive");
         double period_updates = 1.0 / (f * window * ui_seconds);
         long settle = std::max(2000L, long(std::ceil(3 * period_updates)));
-        long record = std::max(4000L, long(std::ceil(6 * period_updates)));
+        long record = std::max(16000L, long(std::ceil(6 * period_updates)));
 
         LoopInput input;
         input.offset_steps = offset_steps;
         input.jitter_amplitude_steps = amplitude_steps;
         input.jitter_frequency_hz = f;
+        input.random_jitter_steps = random_jitter_steps;
         LoopRun run = run_loop(config, input, rest_state(config, offset_steps), settle + record);
 
         JitterRun trace{f, amplitude_steps, double(settle * window), 1.0,
@@ -325,6 +339,37 @@ std::vector<JitterPoint> loop_jitter_sweep(const LoopConfig& config, const std::
         sweep.push_back({f, std::abs(jitter_transfer(trace))});
     }
     return sweep;
+}
+
+// Gain figures
+
+GainFigures evaluate_gains(const LoopConfig& acquisition, const LoopConfig& tracking,
+                           const std::vector<double>& frequencies_hz, const std::vector<double>& offsets_steps,
+                           double amplitude_steps, double random_jitter_steps) {
+    require(!offsets_steps.empty(), "no input offsets");
+    GainFigures figures;
+    figures.prediction = predict_limit_cycle(tracking.gains, tracking.timing);
+    figures.limit_cycle = worst_limit_cycle(tracking, 8, 2000, 2000);
+
+    figures.peaking_db = -INFINITY;
+    for (double offset : offsets_steps) {
+        auto sweep = loop_jitter_sweep(tracking, frequencies_hz, amplitude_steps, offset, random_jitter_steps);
+        double db = jitter_peaking_db(sweep);
+        if (db > figures.peaking_db) {
+            figures.peaking_db = db;
+            figures.peaking_hz = std::max_element(sweep.begin(), sweep.end(), [](const auto& a, const auto& b) {
+                                     return a.magnitude < b.magnitude;
+                                 })->frequency_hz;
+        }
+    }
+
+    figures.linear = transfer_peak(tracking.gains, tracking.timing, sinusoid_detector_gain(amplitude_steps), 1e4,
+                                   3e7, 600);
+
+    // One million symbols at each end of the range, held within a quarter of a UI
+    figures.hold_late = hold_frequency(acquisition, tracking, 300, 1000, 1000000, steps_per_ui / 4.0);
+    figures.hold_early = hold_frequency(acquisition, tracking, -300, 1000, 1000000, steps_per_ui / 4.0);
+    return figures;
 }
 
 }  // namespace jaspra

@@ -77,11 +77,15 @@ struct LoopConfig {
 
 // Input phase in steps: offset, frequency offset and sinusoidal jitter.
 // A positive ppm makes the input later every UI, so the code must rise.
+// Random jitter is a Gaussian on every edge sample, from a fixed seed, and
+// is left out of the recorded input phase.
 struct LoopInput {
     double offset_steps = 0.5;
     double ppm = 0;
     double jitter_amplitude_steps = 0;
     double jitter_frequency_hz = 0;
+    double random_jitter_steps = 0;
+    unsigned seed = 1;
 };
 
 // Loop registers, with the decisions still on their way into the integral
@@ -152,8 +156,25 @@ FrequencyHold hold_frequency(const LoopConfig& acquisition, const LoopConfig& tr
 
 // Update-level jitter transfer at each frequency, from rest at offset_steps
 std::vector<JitterPoint> loop_jitter_sweep(const LoopConfig& config, const std::vector<double>& frequencies_hz,
-                                           double amplitude_steps, double offset_steps);
+                                           double amplitude_steps, double offset_steps,
+                                           double random_jitter_steps = 0);
 
 std::vector<double> log_frequencies(double low_hz, double high_hz, int points);
+
+// Figures of one set of tracking gains. Peaking is the worst over the input
+// offsets, at amplitude_steps, and the frequency hold starts from rest with
+// the acquisition gains.
+struct GainFigures {
+    LimitCyclePrediction prediction;
+    LimitCycle limit_cycle;
+    double peaking_db;
+    double peaking_hz;
+    TransferPeak linear;
+    FrequencyHold hold_late;
+    FrequencyHold hold_early;
+};
+GainFigures evaluate_gains(const LoopConfig& acquisition, const LoopConfig& tracking,
+                           const std::vector<double>& frequencies_hz, const std::vector<double>& offsets_steps,
+                           double amplitude_steps, double random_jitter_steps);
 
 }  // namespace jaspra

@@ -266,3 +266,26 @@ TEST(loop_saturated_integral_loses_300_ppm) {
     CHECK(!hold.held);
     CHECK(hold.peak_error_steps > 100);
 }
+
+// Random jitter
+
+TEST(loop_random_jitter_is_seeded_and_dithers_the_code) {
+    LoopConfig config;
+    config.gains = {0.125, 1.0 / 4096};
+    LoopInput input;
+    input.offset_steps = 10.3;
+    input.random_jitter_steps = 1.0;
+
+    LoopRun first = run_loop(config, input, rest_state(config, 10.3), 20000);
+    LoopRun again = run_loop(config, input, rest_state(config, 10.3), 20000);
+    CHECK(first.code == again.code);
+    input.seed = 2;
+    CHECK(run_loop(config, input, rest_state(config, 10.3), 20000).code != first.code);
+
+    // Dithered, the mean phase settles near the input. The window's sign is
+    // not linear in the error, so it balances 0.13 step late here.
+    double sum = 0;
+    for (std::size_t i = 2000 * 32; i < first.sample_phase.size(); ++i) sum += first.sample_phase[i];
+    CHECK_NEAR(sum / (first.sample_phase.size() - 2000 * 32), 10.43, 0.03);
+    CHECK_NEAR(first.input_phase.back(), 10.3, 1e-12);
+}
