@@ -48,7 +48,7 @@ The simulated figure is the largest distance of the sampling phase from the inpu
 
 Acquisition keeps Kp = 3/8 step and Ki = 2^-8 step per update. For tracking we choose **Kp = 3/32 step (2^-4 + 2^-5) and Ki = 2^-12 step per update**.
 
-The jitter transfer is measured at 0.1 UIpp (1.6 steps amplitude) at 24 frequencies from 50 kHz to 10 MHz, worst over eight input phases spread over the circle. Noise-free, the rounded code quantizes a 1.6-step sine so coarsely that its fundamental at 50 kHz ranged from -1.9 to +0.9 dB of the input with the typical phase table and Kp = 1/8, depending only on where the input sat between codes. Peaking is therefore measured with 0.5 step (7.8 ps) rms of random jitter on every edge sample, which dithers the code. The frequency hold runs the acquisition gains for 1,000 updates from rest and then the tracking gains for 10^6 symbols, and counts as held while the sampling phase stays within a quarter UI (8 steps) of the input.
+The jitter transfer is measured at 0.1 UIpp (1.6 steps amplitude) at 24 frequencies from 50 kHz to 10 MHz, worst over eight input phases spread over the circle. Noise-free, the rounded code quantizes a 1.6-step sine so coarsely that its fundamental at 50 kHz ranged from -1.9 to +0.9 dB of the input with the typical phase table, Kp = 1/8 and Ki = 2^-12, depending only on where the input sat between codes. Peaking is therefore measured with 0.5 step (7.8 ps) rms of random jitter on every edge sample, which dithers the code. The frequency hold runs the acquisition gains for 1,000 updates from rest and then the tracking gains for 10^6 symbols, and counts as held while the sampling phase stays within a quarter UI (8 steps) of the input.
 
 | Tracking gains | Phase per code | Limit cycle, predicted | Limit cycle, simulated | Period, simulated | Peaking at 0.1 UIpp | Linear H peaking, bandwidth | ±300 ppm, worst error |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ The jitter transfer is measured at 0.1 UIpp (1.6 steps amplitude) at 24 frequenc
 
 Limit cycles and errors are in steps and periods in updates. The phase tables are the 64 delays that `benches/pi.sp` printed at typical and slow_cold (schematic, with the bench's 125 fF clock-buffer load rather than the lane's real load), converted at 15.625 ps a step. Their INL is 0.19 and 0.68 steps and their DNL 0.09 and 0.32 steps. The integral register carried 0.3072 step per update at +300 ppm and -0.3072 at -300 ppm in every run, and every run held. The two ideal-code rows were measured noise-free only.
 
-Kp = 3/32 with Ki = 2^-12 meets the 0.7 dB budget at typical but not at slow_cold, where it reaches 0.79 dB (the specification's limit is 1 dB). Kp = 1/8 reaches 1.04 dB at slow_cold, so the larger tracking gains were not pursued. The noise-free limit cycle stays within the ±1.5 step budget at both corners. The slow_cold excess comes from the interpolator's INL against a 1.6-step amplitude, and the symbol model must confirm it at every corner with its own noise and jitter.
+Kp = 3/32 with Ki = 2^-12 meets the 0.7 dB budget at typical but not at slow_cold, where it reaches 0.79 dB (the specification's limit is 1 dB). Kp = 1/8 reaches 1.04 dB at slow_cold, so the larger tracking gains were not pursued. The noise-free limit cycle stays within the ±1.5 step budget at both corners. We expect the slow_cold excess to come from the interpolator's INL (0.68 steps) against a 1.6-step amplitude, but this was not isolated, and the symbol model must settle it at every corner with its own noise and jitter.
 
 ## Measuring the jitter transfer
 
