@@ -22,8 +22,10 @@ Waveform exponential_step(double height, double t0, double tau, double offset) {
     return wave;
 }
 
-// Sixteen units of phase, 0 to 360 degrees, from the select and weight bits of one slice
-// clk250 rising at 4 and 8 ns; each word's bits settle 100 ps after its edge
+// clk250 rising at 4 and 8 ns. The first word holds from 3.85 to 4.005 ns
+// and the second from 7.85 to 8.005 ns, with a bubble pattern in between, so
+// only a sample taken within 150 ps before the edge and 5 ps after it reads
+// both words.
 Waveform two_words(const std::vector<int>& first, const std::vector<int>& second) {
     Waveform wave;
     wave.names = {"time", "clk250"};
@@ -37,11 +39,14 @@ Waveform two_words(const std::vector<int>& first, const std::vector<int>& second
         if (level == -3) return std::vector<int>{0, 0, 0};
         return std::vector<int>{1, 0, 1};  // bubble
     };
-    for (double t = 0; t <= 10e-9; t += 10e-12) {
+    const std::vector<int> garbage(8, 0);
+    for (double t = 0; t <= 10e-9; t += 1e-12) {
         wave.columns[0].push_back(t);
-        double phase = std::fmod(t, 4e-9);
-        wave.columns[1].push_back(phase >= 2e-9 && phase < 4e-9 - 1e-15 ? 0.0 : 1.8);
-        const std::vector<int>& word = t < 4.1e-9 ? first : second;
+        double phase = std::fmod(t + 1e-15, 4e-9);
+        wave.columns[1].push_back(phase >= 2e-9 ? 0.0 : 1.8);
+        bool first_valid = t >= 3.85e-9 && t < 4.005e-9;
+        bool second_valid = t >= 7.85e-9 && t < 8.005e-9;
+        const std::vector<int>& word = first_valid ? first : second_valid ? second : garbage;
         for (int symbol = 0; symbol < 8; ++symbol) {
             auto bits = bits_of(word[symbol]);
             wave.columns[1 + 3 * symbol + 1].push_back(1.8 * bits[2]);  // lower
@@ -65,6 +70,13 @@ TEST(pulse_peak_ignores_a_standing_offset) {
     PulsePeak peak = pulse_peak(exponential_step(0.3, 10e-9, 2 * ui, 0.25), "eye", 10e-9, ui, 1.5e-9);
     CHECK_NEAR(peak.height, 0.3 * (1 - std::exp(-0.5)), 0.3e-3);
     CHECK_NEAR(peak.delay, ui, 2e-12);
+}
+
+TEST(pulse_peak_of_a_delayed_step) {
+    // the step starts 180 ps after the symbol, so its pulse peaks 680 ps after the symbol
+    PulsePeak peak = pulse_peak(exponential_step(0.3, 10.18e-9, ui, 0.0), "eye", 10e-9, ui, 1.5e-9);
+    CHECK_NEAR(peak.height, 0.3 * (1 - std::exp(-1.0)), 0.3e-3);
+    CHECK_NEAR(peak.delay, 680e-12, 2e-12);
 }
 
 TEST(pulse_peak_rejects_falling_step_and_bad_span) {

@@ -92,13 +92,20 @@ xdm_e270 q_e270 div2_270 div2b_270 div4_270 div4b_270 clk250 eout1 eout3 eout5 e
 
 ## Bench
 
-`benches/demux.sp` drives the eight slicer outputs with seeded random bits (one pattern for each slicer) through two-inverter drivers, each bit changing 300 ps after the rising edge of its buffered clock, and the four clocks from 50 Ω sources with 50 ps edges through two-inverter drivers with 30 fF of slicer load. Every output carries 15 fF and clk250 50 fF. The run is 60 ns long. From 16 ns on, every bit of every word is read 1 ns after each clk250 edge and again 0.2 ns before the next, and both must equal the driven bit. The word boundary is found from dout0 to dout2 alone, and the other 29 bits are then checked against it, so a domain in a wrong phase shows up as errors. Setup and hold are the shortest times between a clk250 edge and a change at the input of any retiming flop, both taken at half the supply, and the flops' own setup and hold times (up to about 60 ps and 20 ps at typical and slow) are not subtracted. The inner margin is the worst setup or hold at the first stage, the hold latches and the divider hand-overs. Latency runs from the ck0 slicer clock edge of s0 to the clk250 edge after which the word is on dout, and the logic captures the word one clk250 period (8 UI) later.
+`benches/demux.sp` drives the eight slicer outputs through two-inverter drivers, each bit changing 300 ps after the rising edge of its buffered clock, and the four clocks from 50 Ω sources with 50 ps edges through two-inverter drivers with 30 fF of slicer load. Every output carries 15 fF and clk250 50 fF. The run is 60 ns long. From 16 ns on, every bit of every word is read 1 ns after each clk250 edge and again 0.2 ns before the next, and both must equal the driven bit. The word boundary is found from dout0 to dout2 alone, and the other 29 bits are then checked against it, so a domain in a wrong phase shows up as errors. Setup and hold are the shortest times between a clk250 edge and a change at the input of any retiming flop, both taken at half the supply, and the flops' own setup and hold times (up to about 60 ps and 20 ps at typical and slow) are not subtracted. The inner margin is the worst setup or hold at the first stage, the hold latches and the divider hand-overs. Latency runs from the ck0 slicer clock edge of s0 to the clk250 edge after which the word is on dout, and the logic captures the word one clk250 period (8 UI) later.
+
+The stimulus and the expected bits are not written in the deck. `build/bin/demuxgen --dir RUNDIR` writes them into the run folder (`demux_stimulus.spice` and `demux_expected.ctl`) with the project's PRBS and PWL code, and the deck includes both. The data slicers see Gray PAM4 of PRBS7 from seed 0x7f as thermometer codes (even symbols on the ck0 slicers, odd ones on ck180), and the edge slicers see PRBS9 from seed 0x1ff. The setup and hold checks of the first stage, the hold latches and the divider hand-overs are one table of 46 rows (reference clock, data node, period) in the control block. To run the bench at one corner, from the project root:
+
+```
+build/bin/demuxgen --dir build/demux/typical
+benches/run.sh benches/demux.sp typical build/demux/typical
+```
 
 `.param phase` moves the whole clock set, with its slicer data, against the start of the run, and `skew90`, `skew180` and `skew270` move one clock and its data against the others. Since clk250 and the divided clocks come from the same clocks as the data, moving the interpolator moves the retiming with them. The runs at a quarter and a half period confirm this, with the same margins to within about 10 ps.
 
 ## Results
 
-All numbers are schematic-level simulations of `benches/demux.sp`, run from `/work/main` with `benches/run.sh benches/demux.sp CORNER RUNDIR`.
+All numbers are schematic-level simulations of `benches/demux.sp`, run from the project root with `benches/run.sh benches/demux.sp CORNER RUNDIR`. The table below was made with the earlier hand-written stimulus (seeded random bits, one pattern a slicer).
 
 | Figure | typical | slow | slow_cold | fast | Target |
 |---|---|---|---|---|---|
@@ -112,6 +119,8 @@ All numbers are schematic-level simulations of `benches/demux.sp`, run from `/wo
 | demux_slicer_delay_ps (as driven) | 301 | 301 | 309 | 303 | 300 |
 | demux_mosfets | 1044 | 1044 | 1044 | 1044 | about 1500 |
 | CPU time of the run (s) | 165 | 147 | 167 | 184 | |
+
+With the generated PRBS stimulus the bench was run again at typical only. It gives 0 bit errors of 320, 1640 ps of setup and 1670 ps of hold at the retiming flops, 1368 µW, a latency of 14.8 UI and a slicer delay of 301 ps, as before. The inner margin came out at 346 ps, which is the first-stage setup alone, against 117 ps with the old stimulus. The cause has not been found yet, so the inner margin of the generated bench is not yet trusted.
 
 Runs of the same bench with other settings:
 
