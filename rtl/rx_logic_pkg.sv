@@ -57,7 +57,7 @@ package rx_logic_pkg;
   localparam logic [17:0] DEFAULT_ACQUIRE_KP = 18'd24576;   // 3/8 step
   localparam logic [15:0] DEFAULT_ACQUIRE_KI = 16'd256;     // 2^-8 step
   localparam logic [17:0] DEFAULT_TRACK_KP   = 18'd6144;    // 3/32 step
-  localparam logic [15:0] DEFAULT_TRACK_KI   = 16'd32;      // 2^-11 step
+  localparam logic [15:0] DEFAULT_TRACK_KI   = 16'd16;      // 2^-12 step
   localparam logic [19:0] DEFAULT_POWER_UP_TIMEOUT = 20'd500000;  // 2 ms
   localparam logic [15:0] DEFAULT_ACQUIRE_CYCLES   = 16'd512;
   localparam logic [11:0] DEFAULT_SEARCH_DECISIONS = 12'd256;

@@ -38,7 +38,7 @@ Votes (early minus late) are summed over four cycles (32 UI), and the sign of th
 | Gear | Used in | Kp | Ki |
 |---|---|---|---|
 | acquisition | acquire, threshold search | 3/8 step (24576) | 2^-8 step (256) |
-| tracking | track, lock window, locked | 3/32 step (6144) | 2^-11 step (32) |
+| tracking | track, lock window, locked | 3/32 step (6144) | 2^-12 step (16) |
 
 The tracking defaults are placeholders until the model's jitter transfer picks them from the range of the design review (Kp 3/32 to 3/16, Ki 2^-10 to 2^-13).
 
@@ -106,7 +106,7 @@ Addresses are in words. Writes take effect on the edge where reg_write is high. 
 | 0x04 | ACQUIRE_KP | rw | 17:0 (24576) |
 | 0x05 | ACQUIRE_KI | rw | 15:0 (256) |
 | 0x06 | TRACK_KP | rw | 17:0 (6144) |
-| 0x07 | TRACK_KI | rw | 15:0 (32) |
+| 0x07 | TRACK_KI | rw | 15:0 (16) |
 | 0x08 | POWER_UP_TIMEOUT | rw | 19:0 cycles (500,000) |
 | 0x09 | ACQUIRE_CYCLES | rw | 15:0 (512) |
 | 0x0A | SEARCH_DECISIONS | rw | 11:0 decisions a code (256), 23:16 settling cycles a code (32) |
