@@ -57,3 +57,10 @@ channel: $(BUILD)/pulse_check
 
 # logic and model each keep their own rules
 -include rtl/rtl.mk model/model.mk
+
+# demultiplexer bench at typical, stimulus generated from stated seeds
+.PHONY: demux
+demux: $(BUILD)/demuxgen
+	@mkdir -p build/demux/typical
+	$(BUILD)/demuxgen --dir build/demux/typical
+	benches/run.sh benches/demux.sp typical build/demux/typical | tee build/demux/typical/demux.out
