@@ -19,7 +19,7 @@ The LSB follows the segment resistance over the corners (11.96 mV at fast to 16.
 
 ### Switch trees
 
-vtp and vtn each have a five-level binary tree of transmission gates, with c0 at the leaves and c4 at the output. The DAC makes its own complements of the code bits. The gates carry no DC current, so the tree adds no error at DC, and their size (4/0.15 µm for both devices) is set by speed. The vtn taps lie between about 0.95 and 1.28 V, where the nfet has little gate drive above its body-raised threshold and the pfet has a Vsg close to its own threshold. Minimum gates left a full-scale step settling for more than 1 µs at slow_cold (`doc/failures/dac-switch-settling.md`). The vtp tree is made as wide as the vtn tree so that both outputs see the same source impedance. With unequal trees, the common-mode kickback of the slicers turned into a differential error of several mV.
+vtp and vtn each have a five-level binary tree of transmission gates (`dac_tree`, 31 `dac_select` cells), with c0 at the leaves and c4 at the output. The DAC makes its own complements of the code bits (`dac_inverter`). The gates carry no DC current, so the tree adds no error at DC, and their size (4/0.15 µm for both devices) is set by speed. The vtn taps lie between about 0.95 and 1.28 V, where the nfet has little gate drive above its body-raised threshold and the pfet has a Vsg close to its own threshold. Minimum gates left a full-scale step settling for more than 1 µs at slow_cold (`doc/failures/dac-switch-settling.md`). The vtp tree is the same cell, so both outputs see the same source impedance. With unequal trees, the common-mode kickback of the slicers turned into a differential error of several mV. The ladder segments are `dac_segment` cells. The netlist was regrouped into these cells without changing a device, and the static bench of the time gave the same 42 figures, to the printed digit, before and after at typical.
 
 A full-scale code step settles to half an LSB within 96 ns at typical and 387 ns at slow_cold. The logic should therefore wait at least 0.5 µs after a code change before it counts slicer decisions. The c0 input is loaded by about 0.2 pF of switch gates and c4 by about 16 fF.
 
@@ -47,25 +47,37 @@ The upper slicers take refp = vtp and refn = vtn, the lower slicers take them cr
 
 ## Results
 
-`benches/dac.sp` holds nbias with a 20 µA bench current into a 2/1 µm diode, feeds cmref from 1.28 V through 3 kΩ, loads vtp and vtn with 20 fF and vmid with 80 fF of MIM, and steps through all 32 codes as DC points. It then steps the code between 0 and 31 for the settling time and finally removes the reference current. `benches/dac_kick.sp` puts four slicers (upper and lower, on two opposite 1 GHz clocks from 50 Ω sources with 50 ps edges through inverters) on vtp and vtn at code 14 and drives their eye inputs with a seeded PAM4 pattern (±300 and ±100 mV). Its operating point has every slicer in reset, and it runs for 40 ns. All 160 decisions at typical were correct.
+`benches/dac.sp` takes nbias and cmref from the real `ctle_bias` (20 µA into iref, pd low), with a 0 V source in the cmref line to read the DAC's share of the replica current. It loads vtp, vtn and vmid with the eight slicers as they are connected in rx_top (vtp and vtn on the upper pair and, crossed, on the lower pair, vmid on both threshold inputs of the middle and edge slicers), their clocks held low and their eye inputs on cmref through 350 Ω with the 40 fF eye-node wire estimate. The code bits are DC levels through 1 kΩ, one operating point a code. A full-scale step from 31 to 0 at 10 ns and back at 610 ns (100 ps edges) gives the settling time, and pd high gives the power-down current. `benches/dac_kick.sp` puts four slicers (upper and lower, on two opposite 1 GHz clocks from 50 Ω sources with 50 ps edges through inverters) on vtp and vtn at code 14 and drives their eye inputs with a seeded PAM4 pattern (±300 and ±100 mV). Its operating point has every slicer in reset, and it runs for 40 ns.
+
+The mid error is vmid minus cmref at the DAC, so it shows the switch only. The DAC's cmref current, times the replica's 3 kΩ source, moves cmref itself (0.3 mV at 0.1 µA).
 
 | Figure | Bench | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| LSB (least squares), mV | dac | 14.02 | 16.23 | 15.18 | 11.96 |
-| Full scale, code 31, mV | dac | 434.6 | 503.1 | 470.6 | 370.6 |
-| INL, DNL, LSB | dac | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| vmid - 1.28 V, worst code, mV | dac | 0.30 | 0.37 | 0.76 | 0.27 |
-| cmref current, µA | dac | 0.10 | 0.12 | 0.25 | 0.09 |
-| Top headroom, mV | dac | 304 | 180 | 197 | 425 |
-| Supply current, µA | dac | 37.1 | 36.4 | 36.3 | 37.5 |
-| Supply current with nbias at vss, nA | dac | 0.15 | 11.3 | 0.12 | 0.17 |
-| Full-scale settling to 0.5 LSB, ns | dac | 96 | 109 | 387 | 79 |
+| LSB (least squares), mV | dac | 14.06 | 15.85 | | |
+| Full scale, code 31, mV | dac | 435.9 | 491.5 | | |
+| INL, DNL, LSB | dac | < 0.001 | < 0.001 | | |
+| vmid - cmref, worst code, mV | dac | < 0.001 | < 0.001 | | |
+| cmref from ctle_bias, V | dac | 1.293 | 1.231 | | |
+| cmref current, µA | dac | 0.11 | 0.02 | | |
+| Top headroom, mV | dac | 290 | 233 | | |
+| Supply current, µA | dac | 37.2 | 35.6 | | |
+| Supply current with pd high, nA | dac | 1.9 | 37 | | |
+| Full-scale settling to 0.5 LSB, ns | dac | 94 | 110 | | |
+
+The earlier bench, which fed cmref from a fixed 1.28 V through 3 kΩ and loaded the outputs with MIM stand-ins, gave these at the four corners:
+
+| Figure | Bench | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| LSB (least squares), mV | dac, fixed cmref | 14.02 | 16.23 | 15.18 | 11.96 |
+| Full scale, code 31, mV | dac, fixed cmref | 434.6 | 503.1 | 470.6 | 370.6 |
+| Top headroom, mV | dac, fixed cmref | 304 | 180 | 197 | 425 |
+| Full-scale settling to 0.5 LSB, ns | dac, fixed cmref | 96 | 109 | 387 | 79 |
 | Peak kickback on vtp - vtn, mV | dac_kick | 3.7 | 4.0 | 4.0 | 3.2 |
 | Mean shift of vtp - vtn, 20 to 40 ns, mV | dac_kick | 0.8 | 0.5 | 2.7 | 1.1 |
 
-The INL and DNL come from ideal matching, since no mismatch was simulated. With the bench's fixed 1.28 V on cmref, the top headroom at slow is 180 mV, short of 200 mV (`doc/failures/dac-headroom.md`). With the present ctle_bias on cmref it is 233 mV at slow and 256 mV at slow_cold, because the replica sits at 1.23 V and 1.26 V there. The pfet source holds its current at 180 mV, as the cmref current at slow shows.
+With the real replica the top headroom at slow is 233 mV, which meets the 200 mV budget, because ctle_bias puts cmref at 1.231 V there rather than the 1.28 V of the earlier bench. Moving the eye-node common mode down to 1.15 to 1.22 V at slow, as the common-mode budget asks, will raise it further. The present bench was run at typical and slow only, so the slow_cold and fast columns are still missing (`doc/failures/dac-headroom.md`).
 
-Each corner of `dac` takes 14 to 20 CPU-seconds (most of it the 2 µs settling transient), and each corner of `dac_kick` 24 to 32 CPU-seconds.
+The INL and DNL come from ideal matching, since no mismatch was simulated. The present bench takes about 3 CPU-minutes a corner, most of it in the settling transient with the eight slicers on the outputs. `dac_kick` takes 24 to 32 CPU-seconds a corner and was not rerun with the larger slicers.
 
 ## Not run
 
