@@ -11,9 +11,8 @@ std::vector<int> interpolator_controls(int code) {
     for (int slice = 0; slice < 4; ++slice) {
         int slice_code = (code + 16 * slice) % 64;
         int quadrant = slice_code / 16, fine = slice_code % 16;
-        bool a0 = quadrant == 0 || quadrant == 3;
-        bool b90 = quadrant == 0 || quadrant == 1;
-        select.insert(select.end(), {a0, !a0, b90, !b90});
+        select.push_back(quadrant == 1 || quadrant == 2);
+        select.push_back(quadrant == 2 || quadrant == 3);
         int on_b = quadrant % 2 == 0 ? fine : 16 - fine;
         for (int unit = 0; unit < 16; ++unit) weight.push_back(unit < on_b);
     }
