@@ -18,10 +18,12 @@ namespace jaspra::model {
 
 namespace {
 
-// Steps of the three transmitters, one after the other, each settled before the next
-constexpr double victim_launch = 10e-9;
-constexpr double far_launch = 17.5e-9;
-constexpr double near_launch = 25e-9;
+// Steps of the three transmitters, one after the other. The aggressors go
+// first because their tails die out within a few UI, while the victim's
+// low-frequency tail still moves by about 1.5 mV a UI after 7 ns.
+constexpr double far_launch = 10e-9;
+constexpr double near_launch = 17.5e-9;
+constexpr double victim_launch = 25e-9;
 constexpr double pulse_span = 7e-9;
 constexpr double pulse_stop = 32.5e-9;
 
@@ -56,11 +58,11 @@ std::string step_transmitters() {
     std::ostringstream out;
     Transmitter tx;
     tx.lead_in_s = victim_launch;
-    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, std::vector<int>(60, 3));
+    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, std::vector<int>(20, 3));
     tx.lead_in_s = far_launch;
-    write_transmitter(out, "tx_a", "tx_ap", "tx_an", tx, std::vector<int>(40, 3));
+    write_transmitter(out, "tx_a", "tx_ap", "tx_an", tx, std::vector<int>(50, 3));
     tx.lead_in_s = near_launch;
-    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", tx, std::vector<int>(20, 3));
+    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", tx, std::vector<int>(35, 3));
     return out.str();
 }
 

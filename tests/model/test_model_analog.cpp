@@ -1,0 +1,243 @@
+// Known answers for the eye-node and slicer model
+#include <algorithm>
+#include <cmath>
+
+#include "analog.hpp"
+#include "bench.hpp"
+#include "blocks.hpp"
+#include "check.hpp"
+#include "decks.hpp"
+#include "measures.hpp"
+#include "spice.hpp"
+
+using namespace jaspra;
+using namespace jaspra::model;
+
+namespace {
+
+// Pulse of height volts for exactly one UI after a flight delay, on the
+// 1/64 UI grid
+Pulse rectangle(double volts, double flight) {
+    Pulse pulse;
+    pulse.step = ui / 64;
+    int begin = static_cast<int>(std::lround(flight / pulse.step));
+    for (int i = 0; i <= begin + 64 + 64; ++i) pulse.volts.push_back(i >= begin && i < begin + 64 ? volts : 0.0);
+    return pulse;
+}
+
+// Interpolator that lands code c exactly c steps after ck0, slicers without
+// offset, a 10 mV DAC step and a 2 mV trim step
+Parameters ideal(double flight = 100e-12) {
+    Parameters p;
+    p.victim = rectangle(0.3, flight);
+    for (int c = 0; c < pi_codes; ++c) p.pi_delay[c] = c * pi_step;
+    for (int c = 0; c < dac_codes; ++c) p.dac_volts[c] = c * 0.01;
+    p.trim_up = p.trim_down = 2e-3;
+    p.ck0_first_edge = 0;
+    return p;
+}
+
+Conditions quiet() {
+    Conditions c;
+    c.noise = false;
+    c.aggressors_on = false;
+    return c;
+}
+
+std::map<std::string, double> figures_of(const std::string& path) { return parse_figures(read_text(path), path); }
+
+}  // namespace
+
+TEST(model_pulse_interpolates_and_ends) {
+    Pulse pulse;
+    pulse.start = 1e-9;
+    pulse.step = 10e-12;
+    pulse.volts = {0.0, 1.0, 3.0};
+    CHECK_NEAR(pulse.at(1e-9 + 5e-12), 0.5, 1e-12);
+    CHECK_NEAR(pulse.at(1e-9 + 15e-12), 2.0, 1e-12);
+    CHECK_NEAR(pulse.at(0.99e-9), 0.0, 1e-12);
+    CHECK_NEAR(pulse.at(1e-9 + 21e-12), 0.0, 1e-12);
+}
+
+TEST(model_pulse_from_a_first_order_step) {
+    // tau = UI: the pulse peaks one UI after launch at A (1 - 1/e), and two
+    // UI after launch it is A (1 - 1/e) / e
+    std::vector<double> time, volts;
+    double launch = 2e-9, height = 0.3;
+    for (double t = 0; t <= 8e-9; t += 1e-12) {
+        time.push_back(t);
+        volts.push_back(0.05 + (t > launch ? height * (1 - std::exp(-(t - launch) / ui)) : 0.0));
+    }
+    Pulse pulse = pulse_from_step(time, volts, launch, 4e-9);
+    double peak = height * (1 - std::exp(-1.0));
+    CHECK_NEAR(pulse.at(ui), peak, 1e-4);
+    CHECK_NEAR(pulse.at(2 * ui), peak / std::exp(1.0), 1e-4);
+    CHECK_NEAR(pulse.at(0), 0.0, 1e-9);
+
+    // garbled: time runs backwards, a value is not finite, the span runs out
+    std::vector<double> backwards = time;
+    std::swap(backwards[100], backwards[101]);
+    CHECK_THROWS(pulse_from_step(backwards, volts, launch, 4e-9));
+    std::vector<double> broken = volts;
+    broken[3000] = std::nan("");
+    CHECK_THROWS(pulse_from_step(time, broken, launch, 4e-9));
+    CHECK_THROWS(pulse_from_step(time, volts, launch, 7e-9));
+    CHECK_THROWS(pulse_from_step({}, {}, launch, 4e-9));
+}
+
+TEST(model_eye_of_a_rectangular_pulse) {
+    // each level sits at level/3 x 0.3 V, so every eye is 200 mV
+    std::vector<int> victim = victim_levels(127);
+    Parameters p = ideal();
+    Eyes eyes = model_eyes(p, 16, 0, victim, {}, {}, 4, 120);
+    CHECK_NEAR(eyes.upper, 0.2, 1e-9);
+    CHECK_NEAR(eyes.middle, 0.2, 1e-9);
+    CHECK_NEAR(eyes.lower, 0.2, 1e-9);
+
+    // a 20% post-cursor takes 2 x 60 mV from each eye
+    for (int i = 0; i < 64; ++i) p.victim.volts[static_cast<std::size_t>(std::lround(600e-12 / p.victim.step)) + i] = 0.06;
+    Eyes isi = model_eyes(p, 16, 0, victim, {}, {}, 4, 120);
+    CHECK_NEAR(isi.upper, 0.08, 1e-9);
+    CHECK_NEAR(isi.lower, 0.08, 1e-9);
+    CHECK_THROWS(model_eyes(p, 16, 0, victim, {}, {}, 100, 100));
+}
+
+TEST(model_lane_sums_cursors) {
+    // a +3 then a -1: at the second symbol's sample the first one's tail adds
+    Parameters p = ideal();
+    p.victim.volts.assign(p.victim.volts.size(), 0.0);
+    int main = static_cast<int>(std::lround((100e-12 + ui / 2) / p.victim.step));
+    p.victim.volts[main] = 0.3;
+    p.victim.volts[main + 64] = -0.06;
+    Lane lane(p, quiet(), {{3, -1}, false}, {}, {});
+    double t0 = main * p.victim.step;
+    CHECK_NEAR(lane.eye(t0), 0.3, 1e-9);
+    CHECK_NEAR(lane.eye(t0 + ui), -0.1 - 0.06, 1e-9);
+    CHECK(lane.symbol_at(t0 + ui) == 1);
+    CHECK(lane.level_at(t0 + ui) == -1);
+}
+
+TEST(model_frequency_offset_slides_the_input) {
+    // +500 ppm: after 1000 UI the input is half a UI later. The pulse is a
+    // triangle over one UI, so its peak lies half a UI after launch.
+    Parameters p = ideal(0);
+    for (int i = 0; i < 64; ++i) p.victim.volts[i] = 0.3 * (32 - std::abs(i - 32)) / 32;
+    Conditions c = quiet();
+    c.ppm = 500;
+    Lane lane(p, c, {victim_levels(127), true}, {}, {});
+    double t = 1000 * ui + ui / 4;
+    CHECK(lane.symbol_at(t) == 999);
+    Lane still(p, quiet(), {victim_levels(127), true}, {}, {});
+    CHECK(still.symbol_at(t) == 1000);
+}
+
+TEST(model_slices_and_the_wrap) {
+    Parameters p = ideal();
+    Lane lane(p, quiet(), {victim_levels(127), true}, {}, {});
+    lane.set_codes({10, 26, 42, 58});
+    CHECK_NEAR(lane.sample_time(3, 1) - lane.sample_time(3, 0), ui / 2, 1e-15);
+    CHECK_NEAR(lane.sample_time(3, 2) - lane.sample_time(3, 0), ui, 1e-15);
+    // 63 to 0 is one step later, not 63 earlier
+    lane.set_codes({63, 15, 31, 47});
+    double before = lane.slice_delay(0);
+    lane.set_codes({0, 16, 32, 48});
+    CHECK_NEAR(lane.slice_delay(0) - before, pi_step, 1e-15);
+    CHECK_THROWS(lane.set_codes({64, 0, 0, 0}));
+}
+
+TEST(model_slicer_thresholds_and_trim) {
+    Parameters p = ideal();
+    p.offset = {5e-3, -5e-3, 0, 0, 0, 0, 0, 0};
+    Lane lane(p, quiet(), {}, {}, {});
+    Controls c;
+    c.dac_code = 10;
+    CHECK_NEAR(lane.switching_point(u0, c), 0.105, 1e-12);
+    CHECK_NEAR(lane.switching_point(l0, c), -0.1, 1e-12);
+    CHECK_NEAR(lane.switching_point(m0, c), -5e-3, 1e-12);
+    // a positive trim raises the switching point, a negative one lowers it
+    c.trim[u0] = 3;
+    c.trim[m0] = -3;
+    CHECK_NEAR(lane.switching_point(u0, c), 0.111, 1e-12);
+    CHECK_NEAR(lane.switching_point(m0, c), -0.011, 1e-12);
+}
+
+TEST(model_window_bits) {
+    // a +1 at every symbol: lower and middle set, upper clear; edges read +1 too
+    Parameters p = ideal(0);
+    Lane lane(p, quiet(), {{1}, true}, {}, {});
+    Controls c;
+    c.dac_code = 15;
+    c.slice_code = {16, 32, 48, 0};
+    Window w = lane.window(40, c, c, 1);
+    uint32_t expected = 0;
+    for (int s = 0; s < 8; ++s) expected |= 0x3u << (3 * s);
+    CHECK(w.dout == expected);
+    CHECK(w.eout == 0xff);
+
+    // with cal_en the slicers see their offsets alone
+    p.offset = {-1e-3, -1e-3, -1e-3, 1e-3, 1e-3, 1e-3, -1e-3, 1e-3};
+    Lane calibrating(p, quiet(), {{1}, true}, {}, {});
+    c.cal_en = true;
+    c.dac_code = 0;
+    Window cal = calibrating.window(40, c, c, 1);
+    expected = 0;
+    for (int s = 0; s < 8; s += 2) expected |= 0x7u << (3 * s);
+    CHECK(cal.dout == expected);
+    CHECK(cal.eout == 0x55);
+}
+
+TEST(model_aggressor_sweep_finds_the_worst_delay) {
+    // a narrow aggressor pulse whose peak lands on the victim's sample only
+    // at one delay; the sweep must find it whichever aggressor carries it
+    Parameters p = ideal(0);
+    Pulse spike;
+    spike.step = ui / 64;
+    spike.volts.assign(3 * 64, 0.0);
+    for (int i = -2; i <= 2; ++i) spike.volts[64 + 40 + i] = 0.05 * (3 - std::abs(i)) / 3;
+    std::vector<int> victim = victim_levels(200);
+    std::vector<int> far = far_aggressor_levels(200), near = near_aggressor_levels(200);
+
+    // code 8 samples a quarter UI into every symbol
+    p.far = spike;
+    DelaySweep from_far = sweep_aggressor_delay(p, 8, victim, far, near, 8, 180);
+    p.far = Pulse{};
+    p.near = spike;
+    DelaySweep from_near = sweep_aggressor_delay(p, 8, victim, far, near, 8, 180);
+    for (const DelaySweep& sweep : {from_far, from_near}) {
+        // the spike peaks 104/64 UI after its launch and the sample lies 16/64
+        // UI into the victim's symbol: delay = (16 - 104) mod 64 = 40 steps
+        CHECK_NEAR(sweep.worst_delay, 40 * ui / 64, 1e-15);
+        CHECK_NEAR(sweep.best_eye, 0.2, 1e-9);
+        CHECK(sweep.worst_eye < 0.2 - 0.02);
+    }
+
+    // a second spike, larger and at another delay, takes over
+    p.far = spike;
+    for (auto& v : p.far.volts) v *= 2;
+    std::rotate(p.far.volts.begin(), p.far.volts.begin() + 10, p.far.volts.end());
+    DelaySweep both = sweep_aggressor_delay(p, 8, victim, far, near, 8, 180);
+    CHECK_NEAR(both.worst_delay, 50 * ui / 64, 1e-15);
+}
+
+TEST(model_block_figures) {
+    Parameters p;
+    read_slicer(figures_of("tests/cases/model_slicer.log"), p);
+    CHECK_NEAR(p.trim_up, (72.9e-3 - 0.1e-3) / 31, 1e-9);
+    CHECK_NEAR(p.trim_down, (0.1e-3 + 72.7e-3) / 31, 1e-9);
+    CHECK_NEAR(p.threshold_gain, (158.0e-3 - 0.1e-3) / 0.15, 1e-9);
+    CHECK_NEAR(p.offset[5], 0.1e-3, 1e-12);
+    read_dac(figures_of("tests/cases/model_dac.log"), p);
+    CHECK_NEAR(p.dac_volts[31], 0.4346, 1e-9);
+    read_pi(figures_of("tests/cases/model_pi.log"), p);
+    CHECK_NEAR(p.pi_delay[1] - p.pi_delay[0], 15.6e-12, 1e-15);
+
+    // a missing figure, a DAC that falls, an interpolator that turns back or
+    // covers two periods, a trim with the wrong sign
+    CHECK_THROWS(read_slicer(figures_of("tests/cases/model_slicer_missing.log"), p));
+    CHECK_THROWS(read_slicer(figures_of("tests/cases/model_slicer_swapped.log"), p));
+    CHECK_THROWS(read_dac(figures_of("tests/cases/model_dac_falling.log"), p));
+    CHECK_THROWS(read_pi(figures_of("tests/cases/model_pi_backwards.log"), p));
+    CHECK_THROWS(read_pi(figures_of("tests/cases/model_pi_double.log"), p));
+    CHECK_THROWS(figures_of("tests/cases/model_garbled.log"));
+    CHECK_THROWS(figures_of("tests/cases/model_no_such_file.log"));
+}
