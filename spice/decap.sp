@@ -1,0 +1,47 @@
+* Supply decoupling for rx_top, MOS capacitance with a damped bank against the package resonance
+
+* damped unit, 28 of them in parallel
+.subckt decap_unit vdd vss
+* 5.73/1 um, 129 ohm at typical: 28 in parallel give 4.6 ohm, near 0.64 sqrt(L / C) for 1 nH and 20 pF
+xr vdd gate vss sky130_fd_pr__res_high_po w=5.73 l=1
+* 6 x 20/4 um, 3.8 pF: L = 4 um keeps the channel time constant near 30 ps
+xm vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=6
+.ends decap_unit
+
+.subckt decap vdd vss
+
+* undamped bank, 20 pF
+* It holds the clock-buffer edges (225 fC in 50 ps) to about 11 mV. Alone with the package it would
+* ring near 1.1 GHz, and the damped bank, five times larger, takes that out.
+xfast vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32
+
+* damped bank, 106 pF behind 4.6 ohm
+xu0 vdd vss decap_unit
+xu1 vdd vss decap_unit
+xu2 vdd vss decap_unit
+xu3 vdd vss decap_unit
+xu4 vdd vss decap_unit
+xu5 vdd vss decap_unit
+xu6 vdd vss decap_unit
+xu7 vdd vss decap_unit
+xu8 vdd vss decap_unit
+xu9 vdd vss decap_unit
+xu10 vdd vss decap_unit
+xu11 vdd vss decap_unit
+xu12 vdd vss decap_unit
+xu13 vdd vss decap_unit
+xu14 vdd vss decap_unit
+xu15 vdd vss decap_unit
+xu16 vdd vss decap_unit
+xu17 vdd vss decap_unit
+xu18 vdd vss decap_unit
+xu19 vdd vss decap_unit
+xu20 vdd vss decap_unit
+xu21 vdd vss decap_unit
+xu22 vdd vss decap_unit
+xu23 vdd vss decap_unit
+xu24 vdd vss decap_unit
+xu25 vdd vss decap_unit
+xu26 vdd vss decap_unit
+xu27 vdd vss decap_unit
+.ends decap
