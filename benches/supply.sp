@@ -11,7 +11,7 @@ xdecap vdd_decap vss_chip decap
 
 * the rest of the lane
 * 3 pF and 18 mS are what an AC run of rx_top at typical with static clocks shows between its
-* supply pins (10 MHz to 3 GHz). The conductance also carries about 10 mA of DC.
+* supply pins (10 MHz to 3 GHz). The resistor stands for that small-signal conductance only.
 cown vdd_chip vss_chip 3p
 rown vdd_chip vss_chip 55
 
