@@ -53,16 +53,16 @@ The mid error is vmid minus cmref at the DAC, so it shows the switch only. The D
 
 | Figure | Bench | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| LSB (least squares), mV | dac | 14.06 | 15.85 | | |
-| Full scale, code 31, mV | dac | 435.9 | 491.5 | | |
-| INL, DNL, LSB | dac | < 0.001 | < 0.001 | | |
-| vmid - cmref, worst code, mV | dac | < 0.001 | < 0.001 | | |
-| cmref from ctle_bias, V | dac | 1.293 | 1.231 | | |
-| cmref current, µA | dac | 0.11 | 0.02 | | |
-| Top headroom, mV | dac | 290 | 233 | | |
-| Supply current, µA | dac | 37.2 | 35.6 | | |
-| Supply current with pd high, nA | dac | 1.9 | 37 | | |
-| Full-scale settling to 0.5 LSB, ns | dac | 94 | 110 | | |
+| LSB (least squares), mV | dac | 14.06 | 15.85 | 12.70 | |
+| Full scale, code 31, mV | dac | 435.9 | 491.5 | 393.7 | |
+| INL, DNL, LSB | dac | < 0.001 | < 0.001 | < 0.001 | |
+| vmid - cmref, worst code, mV | dac | < 0.001 | < 0.001 | < 0.001 | |
+| cmref from ctle_bias, V | dac | 1.293 | 1.231 | 1.258 | |
+| cmref current, µA | dac | 0.11 | 0.02 | 0.16 | |
+| Top headroom, mV | dac | 290 | 233 | 256 | |
+| Supply current, µA | dac | 37.2 | 35.6 | 30.3 | |
+| Supply current with pd high, nA | dac | 1.9 | 37 | 0.01 | |
+| Full-scale settling to 0.5 LSB, ns | dac | 94 | 110 | 314 | |
 
 The earlier bench, which fed cmref from a fixed 1.28 V through 3 kΩ and loaded the outputs with MIM stand-ins, gave these at the four corners:
 
@@ -75,7 +75,7 @@ The earlier bench, which fed cmref from a fixed 1.28 V through 3 kΩ and loaded 
 | Peak kickback on vtp - vtn, mV | dac_kick | 3.7 | 4.0 | 4.0 | 3.2 |
 | Mean shift of vtp - vtn, 20 to 40 ns, mV | dac_kick | 0.8 | 0.5 | 2.7 | 1.1 |
 
-With the real replica the top headroom at slow is 233 mV, which meets the 200 mV budget, because ctle_bias puts cmref at 1.231 V there rather than the 1.28 V of the earlier bench. Moving the eye-node common mode down to 1.15 to 1.22 V at slow, as the common-mode budget asks, will raise it further. The present bench was run at typical and slow only, so the slow_cold and fast columns are still missing (`doc/failures/dac-headroom.md`).
+With the real replica the top headroom at slow is 233 mV, which meets the 200 mV budget, because ctle_bias puts cmref at 1.231 V there rather than the 1.28 V of the earlier bench. Moving the eye-node common mode down to 1.15 to 1.22 V at slow, as the common-mode budget asks, will raise it further. The present bench was run at typical, slow and slow_cold, not at fast. At slow_cold the ladder carries about 17% less current than with the bench diode of the earlier bench (30.3 against 36.3 µA of supply), so the LSB is 12.7 mV rather than 15.2 mV. The cause has not been found yet, and the full scale there (394 mV) must still be checked against 1.2 L (`doc/failures/dac-headroom.md`).
 
 The INL and DNL come from ideal matching, since no mismatch was simulated. The present bench takes about 3 CPU-minutes a corner, most of it in the settling transient with the eight slicers on the outputs. `dac_kick` takes 24 to 32 CPU-seconds a corner and was not rerun with the larger slicers.
 
