@@ -14,6 +14,9 @@
 + dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17 dout18
 + dout19 dout20 dout21 dout22 dout23 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 clk250 vdd vss
 
+* supply decoupling
+xdecap vdd vss decap
+
 * pads and front end
 xesdp inp vdd vss esd
 xesdn inn vdd vss esd
