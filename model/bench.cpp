@@ -374,6 +374,7 @@ int run_model_figures(const Parameters& parameters) {
     {
         Conditions quiet;
         quiet.noise = false;
+        quiet.aggressors_on = false;
         Session session(parameters, quiet, prbs_patterns());
         if (session.until_lock(lock_limit) < 0) {
             std::fprintf(stderr, "model: no lock in the noise-free run\n");
@@ -381,10 +382,17 @@ int run_model_figures(const Parameters& parameters) {
         } else {
             trace(session.receiver(), settle_cycles);
             Trace cycle = trace(session.receiver(), limit_cycle_cycles);
-            LimitCyclePrediction prediction = predict_limit_cycle({track_kp, track_ki}, timing);
+            // prediction: the update-level loop with the rounded code and the
+            // measured phase per code, worst over input phases
+            LoopConfig config;
+            config.gains = {track_kp, track_ki};
+            config.timing = timing;
+            for (int code = 0; code < pi_codes; ++code)
+                config.phase_table.push_back((parameters.pi_delay[code] - parameters.pi_delay[0]) / pi_step);
+            LimitCycle predicted = worst_limit_cycle(config, 4, 512, 2048);
             print("limit_cycle_steps", code_half_range(cycle.codes));
             print("limit_cycle_phase_steps", phase_half_range_steps(cycle.phases));
-            print("limit_cycle_predicted_steps", prediction.peak_steps + 0.5);
+            print("limit_cycle_predicted_steps", predicted.peak_steps);
         }
     }
 
