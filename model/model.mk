@@ -15,7 +15,7 @@ MODEL_TEST_SRC := $(wildcard tests/model/test_*.cpp) tests/main.cpp
 
 .PHONY: model-test
 model-test: $(MODEL_BUILD)/model_tests
-	cd $(CURDIR) && $(MODEL_BUILD)/model_tests
+	$(MODEL_BUILD)/model_tests
 
 test: model-test
 
