@@ -7,7 +7,6 @@
 #include <exception>
 #include <filesystem>
 #include <functional>
-#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -32,6 +31,8 @@ constexpr uint8_t reg_scratch = 0x0F;
 constexpr uint8_t reg_status = 0x10;
 constexpr uint8_t reg_integral = 0x12;
 constexpr uint8_t reg_dac = 0x13;
+constexpr uint8_t reg_lock_positive = 0x17;
+constexpr uint8_t reg_lock_negative = 0x18;
 constexpr uint8_t reg_search = 0x19;
 constexpr uint8_t reg_prbs_errors = 0x1A;
 constexpr uint8_t reg_bubbles = 0x1B;
@@ -58,6 +59,8 @@ constexpr long long noise_cycles = 16384;
 constexpr long long noise_judge_after = 3072;  // two lock windows and the judgement after data stops
 
 // Tolerances
+// One step from the successive approximation, and half a step more when a
+// bit is decided within the noise of its 64 decisions
 constexpr double trim_residual_steps = 1.5;
 constexpr double phase_mean_steps = 1.5;
 constexpr double phase_peak_steps = 4;
@@ -505,7 +508,7 @@ void case_noise_only(Checks& checks) {
             for (long long i = 0; i < noise_cycles; ++i)
                 if (loop.cycle().lock && i >= noise_judge_after) asserted = true;
             checks.expect(!asserted, label + ", after training: lock asserted on noise");
-            uint32_t negative = loop.read_register(0x18), positive = loop.read_register(0x17);
+            uint32_t negative = loop.read_register(reg_lock_negative), positive = loop.read_register(reg_lock_positive);
             std::printf("noise after training, %s: positive %u (misses %u), negative %u (misses %u)\n",
                         label.c_str(), positive & 0x3FFF, positive >> 16, negative & 0x3FFF, negative >> 16);
         }
