@@ -22,10 +22,8 @@ cph180 ph180 0 74f
 cph270 ph270 0 74f
 
 * code controls, set per code below
-va0 a0 0 0
-va180 a180 0 0
-vb90 b90 0 0
-vb270 b270 0 0
+vsa sel_a 0 0
+vsb sel_b 0 0
 vw0 w0 0 0
 vw1 w1 0 0
 vw2 w2 0 0
@@ -44,7 +42,7 @@ vw14 w14 0 0
 vw15 w15 0 0
 vpd pd 0 0
 
-xpi ph0 ph90 ph180 ph270 a0 a180 b90 b270 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 pd ck vdd 0 pi_slice
+xpi ph0 ph90 ph180 ph270 sel_a sel_b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 pd ck vdd 0 pi_slice
 xbuf ck cko vdd 0 clkbuf
 
 * clkbuf load: 3 slicer clocks at 15 fF, demux and divider 30 fF, 50 fF wire estimate
@@ -76,10 +74,8 @@ while c < 64
   let nb = f + (q - 2*floor(q/2))*(16 - 2*f)
   let sa = atab[q]
   let sb = btab[q]
-  alter va0 dc = vddc*sa
-  alter va180 dc = vddc*(1 - sa)
-  alter vb90 dc = vddc*sb
-  alter vb270 dc = vddc*(1 - sb)
+  alter vsa dc = vddc*(1 - sa)
+  alter vsb dc = vddc*(1 - sb)
   let i = 0
   while i < 16
     if i < nb
@@ -146,8 +142,8 @@ if rampfall < 0
   let failed = failed + 1
 end
 if failed > 0
-  echo "error: pi bench lost the output edge at $&failed codes"
-  quit
+  echo "pi: output edge lost at $&failed codes"
+  quit 1
 end
 
 * power-down: output held low, supply current cut
@@ -156,8 +152,8 @@ tran 5p 2.85n
 meas tran pdout max v(cko) from=1.8n to=2.8n > /dev/null
 meas tran pdcurrent avg i(vsup) from=1.8n to=2.8n > /dev/null
 if pdout > 0.1*vddc
-  echo "error: pi_slice output toggles in power-down"
-  quit
+  echo "pi: output toggles in power-down"
+  quit 1
 end
 let const.pdpower = -pdcurrent*vddc*1e6
 destroy all
