@@ -1,18 +1,18 @@
 * Jaspra receiver lane, top level
-.subckt rx_top inp inn ck0 ck90 ck180 ck270 iref pi_sel0 pi_sel1 pi_sel2 pi_sel3 pi_sel4 pi_sel5
-+ pi_sel6 pi_sel7 pi_sel8 pi_sel9 pi_sel10 pi_sel11 pi_sel12 pi_sel13 pi_sel14 pi_sel15 pi_wt0
-+ pi_wt1 pi_wt2 pi_wt3 pi_wt4 pi_wt5 pi_wt6 pi_wt7 pi_wt8 pi_wt9 pi_wt10 pi_wt11 pi_wt12 pi_wt13
-+ pi_wt14 pi_wt15 pi_wt16 pi_wt17 pi_wt18 pi_wt19 pi_wt20 pi_wt21 pi_wt22 pi_wt23 pi_wt24 pi_wt25
-+ pi_wt26 pi_wt27 pi_wt28 pi_wt29 pi_wt30 pi_wt31 pi_wt32 pi_wt33 pi_wt34 pi_wt35 pi_wt36 pi_wt37
-+ pi_wt38 pi_wt39 pi_wt40 pi_wt41 pi_wt42 pi_wt43 pi_wt44 pi_wt45 pi_wt46 pi_wt47 pi_wt48 pi_wt49
-+ pi_wt50 pi_wt51 pi_wt52 pi_wt53 pi_wt54 pi_wt55 pi_wt56 pi_wt57 pi_wt58 pi_wt59 pi_wt60 pi_wt61
-+ pi_wt62 pi_wt63 dac_code0 dac_code1 dac_code2 dac_code3 dac_code4 trim0_0 trim0_1 trim0_2 trim0_3
-+ trim0_4 trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3
-+ trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3
-+ trim4_4 trim4_5 trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 trim6_0 trim6_1 trim6_2 trim6_3
-+ trim6_4 trim6_5 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 cal_en pd dout0 dout1 dout2 dout3
-+ dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17 dout18
-+ dout19 dout20 dout21 dout22 dout23 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 clk250 vdd vss
+.subckt rx_top inp inn ck0 ck90 ck180 ck270 iref pi_sel0 pi_sel1
++ pi_sel2 pi_sel3 pi_sel4 pi_sel5 pi_sel6 pi_sel7 pi_wt0 pi_wt1 pi_wt2 pi_wt3 pi_wt4 pi_wt5 pi_wt6
++ pi_wt7 pi_wt8 pi_wt9 pi_wt10 pi_wt11 pi_wt12 pi_wt13 pi_wt14 pi_wt15 pi_wt16 pi_wt17 pi_wt18
++ pi_wt19 pi_wt20 pi_wt21 pi_wt22 pi_wt23 pi_wt24 pi_wt25 pi_wt26 pi_wt27 pi_wt28 pi_wt29 pi_wt30
++ pi_wt31 pi_wt32 pi_wt33 pi_wt34 pi_wt35 pi_wt36 pi_wt37 pi_wt38 pi_wt39 pi_wt40 pi_wt41 pi_wt42
++ pi_wt43 pi_wt44 pi_wt45 pi_wt46 pi_wt47 pi_wt48 pi_wt49 pi_wt50 pi_wt51 pi_wt52 pi_wt53 pi_wt54
++ pi_wt55 pi_wt56 pi_wt57 pi_wt58 pi_wt59 pi_wt60 pi_wt61 pi_wt62 pi_wt63 dac_code0 dac_code1
++ dac_code2 dac_code3 dac_code4 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim1_0 trim1_1
++ trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim3_0 trim3_1
++ trim3_2 trim3_3 trim3_4 trim3_5 trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim5_0 trim5_1
++ trim5_2 trim5_3 trim5_4 trim5_5 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim7_0 trim7_1
++ trim7_2 trim7_3 trim7_4 trim7_5 cal_en pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
++ dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17 dout18 dout19 dout20 dout21 dout22
++ dout23 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 clk250 vdd vss
 
 * supply decoupling
 xdecap vdd vss decap
@@ -38,16 +38,16 @@ xs_e90 ep en vmid vmid ck90b q_e90 qb_e90 trim6_0 trim6_1 trim6_2 trim6_3 trim6_
 xs_e270 ep en vmid vmid ck270b q_e270 qb_e270 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd vss slicer
 
 * interpolators at codes c, c+16, c+32, c+48
-xpi0 ck0 ck90 ck180 ck270 pi_sel0 pi_sel1 pi_sel2 pi_sel3
+xpi0 ck0 ck90 ck180 ck270 pi_sel0 pi_sel1
 + pi_wt0 pi_wt1 pi_wt2 pi_wt3 pi_wt4 pi_wt5 pi_wt6 pi_wt7 pi_wt8 pi_wt9 pi_wt10 pi_wt11 pi_wt12 pi_wt13 pi_wt14 pi_wt15
 + pd ckpi0 vdd vss pi_slice
-xpi90 ck0 ck90 ck180 ck270 pi_sel4 pi_sel5 pi_sel6 pi_sel7
+xpi90 ck0 ck90 ck180 ck270 pi_sel2 pi_sel3
 + pi_wt16 pi_wt17 pi_wt18 pi_wt19 pi_wt20 pi_wt21 pi_wt22 pi_wt23 pi_wt24 pi_wt25 pi_wt26 pi_wt27 pi_wt28 pi_wt29 pi_wt30 pi_wt31
 + pd ckpi90 vdd vss pi_slice
-xpi180 ck0 ck90 ck180 ck270 pi_sel8 pi_sel9 pi_sel10 pi_sel11
+xpi180 ck0 ck90 ck180 ck270 pi_sel4 pi_sel5
 + pi_wt32 pi_wt33 pi_wt34 pi_wt35 pi_wt36 pi_wt37 pi_wt38 pi_wt39 pi_wt40 pi_wt41 pi_wt42 pi_wt43 pi_wt44 pi_wt45 pi_wt46 pi_wt47
 + pd ckpi180 vdd vss pi_slice
-xpi270 ck0 ck90 ck180 ck270 pi_sel12 pi_sel13 pi_sel14 pi_sel15
+xpi270 ck0 ck90 ck180 ck270 pi_sel6 pi_sel7
 + pi_wt48 pi_wt49 pi_wt50 pi_wt51 pi_wt52 pi_wt53 pi_wt54 pi_wt55 pi_wt56 pi_wt57 pi_wt58 pi_wt59 pi_wt60 pi_wt61 pi_wt62 pi_wt63
 + pd ckpi270 vdd vss pi_slice
 
