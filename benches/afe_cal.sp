@@ -4,8 +4,8 @@ vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
 
 * 1 GHz square wave, 800 mVppd into the matched load, around the pad common mode
-vsp sp 0 pulse({vdd*2/3-0.4} {vdd*2/3+0.4} 0.2n 40p 40p 460p 1n)
-vsn sn 0 pulse({vdd*2/3+0.4} {vdd*2/3-0.4} 0.2n 40p 40p 460p 1n)
+vsp sp 0 pulse({vdd*5/7-0.4} {vdd*5/7+0.4} 0.2n 40p 40p 460p 1n)
+vsn sn 0 pulse({vdd*5/7+0.4} {vdd*5/7-0.4} 0.2n 40p 40p 460p 1n)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -20,20 +20,26 @@ xvcm vcm vdda 0 vcm
 iiref vddc iref 20u
 vpd pd 0 0
 xbias iref pd nbias cmref vddc 0 ctle_bias
-xctle inp inn outp outn vcm cal_en nbias vddc 0 ctle
+xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
 
-* eight slicer inputs and the eye-node wire estimate per side
-clp outp 0 80f
-cln outn 0 80f
-cwp outp 0 40f
-cwn outn 0 40f
+* eye-node wire estimate and the eight slicers, clocks low
+cwire_ep ep 0 40f
+cwire_en en 0 40f
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
 
 .control
 set num_threads=1
 tran 2p 26n 0 5p
 linearize
-let eye = v(outp) - v(outn)
-let cm = (v(outp) + v(outn)) / 2
+let eye = v(ep) - v(en)
+let cm = (v(ep) + v(en)) / 2
 
 * windows: live data before cal_en (6-10 ns), calibration after it has settled (18-26 ns)
 let live = (time gt 6n) & (time lt 10n)

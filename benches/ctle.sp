@@ -21,18 +21,24 @@ iiref vddc iref 20u
 vpd pd 0 0
 vcal cal_en 0 0
 xbias iref pd nbias cmref vddc 0 ctle_bias
-xctle inp inn outp outn vcm cal_en nbias vddc 0 ctle
+xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
 
-* eight slicer inputs and the eye-node wire estimate per side
-clp outp 0 80f
-cln outn 0 80f
-cwp outp 0 40f
-cwn outn 0 40f
+* eye-node wire estimate and the eight slicers, clocks low
+cwire_ep ep 0 40f
+cwire_en en 0 40f
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
 
 .control
 set num_threads=1
 op
-let cm = (v(outp) + v(outn)) / 2
+let cm = (v(ep) + v(en)) / 2
 let supply = -i(vddc) * 1000
 let cmerr = (v(cmref) - cm) * 1000
 echo "ctle_out_cm_v = $&cm"
@@ -43,14 +49,14 @@ echo "cmref_error_mv = $&cmerr"
 let vdd_now = v(vddc)
 alter vcal dc = $&vdd_now
 op
-let cm_cal = (v(outp) + v(outn)) / 2
+let cm_cal = (v(ep) + v(en)) / 2
 let shift = (cm_cal - op1.cm) * 1000
 echo "ctle_cal_cm_shift_mv = $&shift"
 alter vcal dc = 0
 
 * gain from the pads to the eye nodes
 ac dec 50 1e6 10e9
-let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
+let gain = db(v(ep) - v(en)) - db(v(inp) - v(inn))
 let peak = vecmax(gain)
 
 * a failed meas keeps the value set before it, so 999 marks a failure

@@ -2,28 +2,30 @@
 .subckt ctle inp inn outp outn vcm cal_en nbias vdd vss
 
 * loads
-* two 800 ohm strips per side: 400 ohm drops 0.51 V at 1.29 mA, 5.73 um wide for current density
+* two 800 ohm strips per side: 400 ohm drops 0.54 V at 1.36 mA, 5.73 um wide for current density
 xrlp1 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrlp2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrln1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrln2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 
 * signal pair, drains crossed so that outp follows inp
-* 80 um: gm 15 mS at 1.26 mA, and a low vgs keeps the sources at 0.27 V or more for the tails (slow_cold)
+* 80 um: gm 15.6 mS at 1.36 mA with vdsat near 0.1 V, which the headroom at slow needs
 xm1 xa inp sa vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xm2 xb inn sb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * cascodes on calb
 * They are off during calibration, so the pads then reach the eye nodes only through an off device.
-* 40 um: vdsat 0.13 V with the drain at the eye node, half the pair width to keep eye-node junctions small
-xka outn calb xa vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 60 um: with the gate at vdd the cascode's vgs sets the pair's drain, and a wider device leaves it
+* higher. Wider still would load the eye nodes for a few mV more.
+xka outn calb xa vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * degeneration and zero
-* 850 ohm: gm RS/2 near 6 sets the DC gain to -2.4 dB
-xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=6.2
-* 18 x 18 um, 0.67 pF: zero at 280 MHz, 9.7 dB of peaking at 1 GHz with the output pole
-xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* 700 ohm: gm RS/2 near 5.5, DC gain -1.6 dB
+xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.1
+* 12 x 12 um, 0.30 pF: set from the channel pulse. It keeps h1 within 10% of h0 from slow_cold
+* (over-equalized) to fast (under-equalized), and 0.35 pF already fails at slow_cold.
+xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * dummy pair at vcm
 * 80 um: a copy of the signal pair, so the eye nodes keep their common mode during calibration
@@ -31,28 +33,28 @@ xm3 outn vcm da vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.5
 xm4 outp vcm db vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * tail steering
-* 30 um: 30 to 40 mV drop at 1.3 mA with the full supply on the gate
-xsa sa calb ta vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xsb sb calb tb vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xda da cal_en ta vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xdb db cal_en tb vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* small inverter: 0.25 pF of gates, switched only between modes
+* 60 um: 25 mV drop at 1.36 mA with the full supply on the gate, kept small for the tail headroom
+xsa sa calb ta vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsb sb calb tb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xda da cal_en ta vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xdb db cal_en tb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* small inverter: 0.3 pF of gates, switched only between modes
 xcalp calb cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcaln calb cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * split tails
-* 64 units of 4/1 per side at 20 uA each: vdsat 0.13 V at slow_cold, where the tails sit at 0.22 V
-xta ta gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=64
-xtb tb gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=64
+* 128 units of 4/1 per side at 10 uA each: vdsat 0.10 V at slow_cold and 0.16 V at slow
+xta ta gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128
+xtb tb gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128
 
 * tail reference
 * The reference carries (vdd - vgs)/rg through a res_high_po, so the load drop follows the poly corner
 * and the supply. A copy of nbias would not: the output common mode would leave 1.15 to 1.4 V at slow and fast.
-* 4 units at 80 uA: 1:16 to each tail
-xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-* 12 kohm: 80 uA at typical
+* 8 units at 85 uA: 1:16 to each tail
+xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+* 12 kohm
 xrg rgtop gen vss sky130_fd_pr__res_high_po w=0.69 l=24.4
-* 20 um: 12 mV drop at 80 uA, under 1.5 % of the reference
+* 20 um: 12 mV drop at 85 uA, under 1.5 % of the reference
 xgsw rgtop det vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * minimum size: holds the tails off in power-down
 xgoff gen det vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

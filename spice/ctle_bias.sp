@@ -21,29 +21,29 @@ xnbdecap nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cwnb nbias vss 50f
 
 * replica tail reference
-* the CTLE reference at half scale: two rg strips in series, two units, 40 uA
+* the CTLE reference at half scale: two rg strips in series, four units, 40 uA
 * 10 um: half the CTLE's switch for half the current
 xgsw rgtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrg1 rgtop rgmid vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrg2 rgmid gen vss sky130_fd_pr__res_high_po w=0.69 l=24.4
-xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 * minimum size: holds the replica off in power-down
 xgoff gen pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one-eighth CTLE half circuit
-* four of the CTLE's 800 ohm load strips in series: 3.2 kohm, so cmref has a 3 kohm source
+* three of the CTLE's 800 ohm load strips and a split fourth in series: 3.2 kohm, so cmref has a 3 kohm source
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
-xrc4 rc3 cmref vss sky130_fd_pr__res_high_po w=5.73 l=12.85
-* 540 ohm puts the replica gate 87 mV below cmref, where the CTLE pair sits at vcm
-xrx cmref repg vss sky130_fd_pr__res_high_po w=5.73 l=8.2
+xrc4 rc3 repg vss sky130_fd_pr__res_high_po w=5.73 l=8.92
+* 200 ohm: the replica gate sits 32 mV above cmref, as the CTLE pair's gates at vcm sit above the eye nodes
+xrc5 repg cmref vss sky130_fd_pr__res_high_po w=5.73 l=2.49
 * 10 um: one eighth of the pair
-xrep repg repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 3.75 um: one eighth of the steering switch
-xrsw srep pdb trep vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08
-* 8 units at 20 uA: one eighth of a tail
-xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xrep cmref repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 7.5 um: one eighth of the steering switch
+xrsw srep pdb trep vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* 16 units at 10 uA: one eighth of a tail
+xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 * line to the DAC mid tap, wire estimate
 cwcm cmref vss 50f
 .ends ctle_bias

@@ -1,0 +1,95 @@
+Jaspra CTLE headroom over the pad differential
+
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+
+* Pads held at vd/2 a side about the centre tap, where the board coupling
+* capacitors would keep their average
+vdiff vd 0 dc 0
+epad_p inp 0 vol = 'v(vcm) + v(vd) / 2'
+epad_n inn 0 vol = 'v(vcm) - v(vd) / 2'
+
+xesdp inp vdda 0 esd
+xesdn inn vdda 0 esd
+xterm inp inn vcm 0 term
+xvcm vcm vdda 0 vcm
+iiref vddc iref 20u
+vpd pd 0 0
+vcal cal_en 0 0
+xbias iref pd nbias cmref vddc 0 ctle_bias
+xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
+
+* eye-node wire estimate and the eight slicers, clocks low
+cwire_ep ep 0 40f
+cwire_en en 0 40f
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(vcm) v(ep) v(en) v(cmref) i(vddc)
+save @m.xctle.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xctle.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xctle.xta.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xta.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xctle.xtb.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xtb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xctle.xka.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xka.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xctle.xkb.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xkb.msky130_fd_pr__nfet_01v8[vdsat]
+dc vdiff -0.4 0.4 0.2
+
+let pad = (v(inp) - v(inn)) * 1000
+let m1 = (@m.xctle.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let m2 = (@m.xctle.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let ta = (@m.xctle.xta.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xta.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let tb = (@m.xctle.xtb.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xtb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let ka = (@m.xctle.xka.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xka.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let kb = (@m.xctle.xkb.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xkb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let eye = (v(ep) - v(en)) * 1000
+let cm = (v(ep) + v(en)) / 2
+let cmerr = (v(cmref) - cm) * 1000
+let supply = -i(vddc) * 1000
+
+* points 0, 2 and 4 of the sweep are -400, 0 and +400 mV at the pads
+if length(pad) <> 5
+  echo "ctle_dc: sweep has the wrong number of points"
+  quit 1
+end
+let names = vector(3)
+foreach point 0 2 4
+  let p = pad[$point]
+  let v1 = m1[$point]
+  let v2 = m2[$point]
+  let v3 = ta[$point]
+  let v4 = tb[$point]
+  let v5 = ka[$point]
+  let v6 = kb[$point]
+  let v7 = eye[$point]
+  let v8 = cm[$point]
+  let v9 = cmerr[$point]
+  echo "pad_mv = $&p: pair $&v1 $&v2, tails $&v3 $&v4, cascodes $&v5 $&v6 (vds - vdsat, mV); eye $&v7 mV, cm $&v8 V, cmref error $&v9 mV"
+end
+let worst_pair = min(vecmin(m1), vecmin(m2))
+let worst_tail = min(vecmin(ta), vecmin(tb))
+let worst_cascode = min(vecmin(ka), vecmin(kb))
+let vcm_v = v(vcm)[2]
+let cm_v = cm[2]
+let cmref_v = v(cmref)[2]
+let l_mv = eye[4]
+let gain_db = 20 * log10(eye[4] / pad[4])
+let ma = supply[2]
+echo "ctle_pair_margin_mv = $&worst_pair"
+echo "ctle_tail_margin_mv = $&worst_tail"
+echo "ctle_cascode_margin_mv = $&worst_cascode"
+echo "ctle_vcm_v = $&vcm_v"
+echo "ctle_out_cm_v = $&cm_v"
+echo "ctle_cmref_v = $&cmref_v"
+echo "ctle_outer_dc_mv = $&l_mv"
+echo "ctle_large_gain_db = $&gain_db"
+echo "ctle_supply_ma = $&ma"
+.endc
+.end
