@@ -65,8 +65,8 @@ struct Cursors {
 };
 Cursors cursors_at(const Pulse& pulse, double phase);
 
-// Vertical eyes (volts) of the data samples of a lane at a fixed code, noise
-// free, over symbols first .. first + count - 1 of the victim
+// Noise-free data samples of a lane at a fixed code, each with the level of
+// the victim symbol it belongs to, over symbols first .. first + count - 1
 struct EyeSamples {
     std::vector<double> values;
     std::vector<int> levels;

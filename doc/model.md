@@ -1,0 +1,115 @@
+# Symbol-by-symbol model
+
+The model replaces the analog lane by what its block benches measured at one corner, and clocks the Verilated `rx_logic` with it, eight symbols a clk250 cycle. The eye-node differential at each sampling instant is the sum of the victim's and both aggressors' pulse responses, each slicer compares it with its own switching point, and the decisions reach the logic as `dout` and `eout` two cycles later. The logic's `pi_sel`, `pi_wt`, `dac_code`, `trim` and `cal_en` go straight back into the lane. We use it for what the transistor lane cannot afford: wake-up and training, a million symbols at ±300 ppm, jitter transfer and a noise-only input. It also hands the lane bench its codes, the worst aggressor delay and a model eye to compare with the transistors.
+
+The code is in `model/` (the loop analysis in `model/loop.*` and `model/jitter.*` is separate), and `make model-test` builds the Verilated logic from `rtl/` under `build/model/` and runs the tests in `tests/model/`.
+
+## Parameters from the block benches
+
+Every parameter comes from a bench run by the same program at the same corner, through `benches/run.sh`, which takes the signoff header and netlist when signoff runs us.
+
+| Parameter | Bench | Figures |
+|---|---|---|
+| pulse responses of the victim, far-end aggressor a (PRBS9) and near-end aggressor b (PRBS11) | one transient of channel, pads, `afe` and eight slicers held in reset, clocks stopped | eye-node differential |
+| slicer offset, trim step for each sign, threshold gain | `benches/slicer.sp` | `slicer_offset_mv`, `slicer_trim_pos_mv`, `slicer_trim_neg_mv`, `slicer_threshold_150_mv` |
+| DAC volts per code | `benches/dac.sp` | `dac_v_code_00` to `dac_v_code_31` |
+| interpolator phase per code | `benches/pi.sp` | `pi_delay_ps_00` to `pi_delay_ps_63` |
+| CTLE output noise | `.noise` of the same front end, 1 MHz to 10 GHz, without KLU | `ctle_noise_uv` |
+
+The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 10 ns, aggressor b at 17.5 ns and the victim at 25 ns. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`).
+
+The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
+
+## Stated noise, jitter and offsets
+
+Every rate that the model prints assumes these values.
+
+| Quantity | Value | Applied |
+|---|---|---|
+| CTLE output noise | from `.noise` (0.59 mV rms at typical) | one Gaussian draw per sampling instant, shared by the slicers of that clock |
+| slicer noise | 1.0 mV rms | one draw per decision, independent |
+| random jitter | 2 ps rms | one draw per slice clock edge |
+| raw slicer offsets | +9.4, -13.1, +4.2, -6.7, +16.8, -2.5, +11.3, -19.2 mV (u0 m0 l0 u180 m180 l180 e90 e270), a fixed draw at the budget's 12 mV σ, on top of the bench's own offset | every slicer, with and without `cal_en` |
+| CTLE signal-pair offset | 2 mV, both signs in the noise-only case | only with `cal_en` low, so calibration never sees it |
+| cm_ok | high 100 ns after pd is released | warm wake-up, vcm kept charged under pd |
+
+The front end is taken as linear around its operating point, so pulses superpose. The aggressors run at the victim's frequency with one fixed delay. The DAC and the trims act at once, although the DAC bench gives 96 ns of settling at typical, because the threshold search holds each code for many cycles.
+
+## The symbol model
+
+With the transmitter's UI T = 500 ps × (1 + ppm × 10⁻⁶), sinusoidal jitter J(j) = A sin(2πf (jT₀ − t₀)) on the victim's launch times and an aggressor delay d, the eye-node differential at time t is
+
+```
+y(t) = Σj v(j)/3 · pv(t − jT − J(j)) + Σj a(j)/3 · pa(t − jT − d) + Σj b(j)/3 · pb(t − jT − d)
+```
+
+where v, a and b are the levels (±1, ±3) of the three lanes and p is each lane's response to one +3 symbol. The patterns repeat (127, 511 and 2047 symbols), or are finite and zero outside when the lane bench's own symbols are modelled.
+
+Slice s (0 to 3: ck0, ck90, ck180, ck270) samples in clock period m at `125 ps + m × 1 ns + u(s)`, where u(s) is the slice's delay for its decoded code. When a code changes, u moves by the shortest step of the delay table, so a move from code 63 to code 0 is one step later and not a whole period earlier. This is how a frequency offset is tracked over many turns of the code. The ck0 and ck180 slices give the even and odd data symbols and the ck90 and ck270 slices the edges between them, half a UI later.
+
+Slicer N decides `y + o + nc + nN > vN`, where o is the CTLE signal-pair offset, nc the CTLE noise and nN the slicer's own noise. Its switching point is
+
+```
+vN = offsetN + k × step(sign of k) ± g × Vdac(code)
+```
+
+with k the signed trim code (sign bit set is +k, which raises the switching point), `+` for the upper slicers, `−` for the lower ones and no threshold for the middle and edge slicers. With `cal_en` high the data and o drop out, and every slicer sees only its offset and noise.
+
+The code of each slice is decoded from its own `pi_sel` and `pi_wt` bits, never from `pi_code`, so the encoder is exercised. Weights that are not a thermometer stop the run.
+
+## Pipeline and path delays
+
+The window of eight symbols sampled in cycle k reaches `dout` and `eout` at the logic's edge k + 2, that is 16 UI after the window starts. Controls that the logic registers at edge k act from the second clock period of the window that starts at that edge, so its first 2 UI still run at the old code. The path delay is counted from the middle of the four-cycle decimation window to the first sample taken at the new phase.
+
+| Stage | UI |
+|---|---|
+| rest of the decimation window after its middle | 16 |
+| last window to `dout` (demultiplexer) | 8 |
+| input register to the detector's registered votes | 8 |
+| decimator decision (up, down) | 8 |
+| proportional step and integral register | 8 |
+| increment (step plus integral) | 8 |
+| phase register | 8 |
+| encoder register (`pi_sel`, `pi_wt`) | 8 |
+| slice takes the new code | 2 |
+| proportional path | 74 |
+
+The integral path is also 74 UI in this logic, because the integral register takes the new decision on the same edge as the step, and the increment that follows carries both. The architecture's first cut allowed 106 UI for it. The model's demultiplexer delay is an assumption of the model that has not yet been checked against the words of the transistor lane.
+
+## Bench figures
+
+Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches at typical (schematic, estimated wire loads), on commit 531f15b, with the stated noise and jitter above. No other corner has been run yet.
+
+| Figure | typical | Limit of the specification |
+|---|---|---|
+| `lock_time_us` | 13.5 | 20 (stretch) |
+| `ppm_symbol_errors` | 6,424 | 0 |
+| `ppm_lock_losses` | 0 | 0 |
+| `ppm_symbols` | 10⁶ at each sign | ≥ 10⁶ |
+| `jtf_peaking_db` | 0.20 | 1 |
+| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 2 |
+| `noise_lock_asserted` | 0 of 4 cases | 0 |
+| `aggressor_cost_pct` | 143 | 15 (stretch) |
+
+The trained codes are interpolator code 8, DAC code 13 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.1 mV, h0 = 298 mV, h1 = -44.0 mV (-14.8% of h0) and h2 = -6.4 mV, so L is 298 mV and the DAC's full scale is 1.46 L. The noise-free worst eye over 4,094 symbols is 84 mV with the aggressors quiet and -36 mV with them at their worst delay (211 ps), which is why every symbol error of the ±300 ppm runs comes from crosstalk. The ppm runs place the aggressors at that worst delay. The first post-cursor is outside the architecture's ±10% at this phase (design review, finding E1).
+
+The limit cycle is measured without noise and with the aggressors quiet, over 8,192 cycles after 2,048 of settling, on the decoded ck0 code. The prediction is the update-level loop of `model/loop.*` with the same gains (Kp = 3/32, Ki = 2^-11 step per update), both delays of 74 UI, the rounded code and the measured phase per code, worst over input phases. Jitter transfer uses 0.1 UIpp at seven frequencies from 0.3 to 20 MHz, with the stated noise on.
+
+The noise-only figure counts four cases: a CTLE offset of +2 and -2 mV, each from wake-up and after training. After training the data and aggressors stop, and lock must be low from the third lock window on.
+
+## Functions for the lane bench
+
+| Function | Returns |
+|---|---|
+| `measure_parameters` | the parameters above, from the block benches at the corner |
+| `train` | wake-up to lock with the aggressors at a given delay, then 8,192 cycles of tracking: the code at which the loop dwells most, the DAC code and the eight trims |
+| `sweep_aggressor_delay` | the aggressor delay in [0, UI) in steps of 1/64 UI that leaves the smallest worst eye at a code, from shifted pulses |
+| `model_eyes` | upper, middle, lower and worst vertical eyes, noise free, on the lane's own symbols at given codes and delay |
+
+## CPU time
+
+At typical the block benches took 30 s (slicer), 111 s (DAC), 335 s (interpolator), 59 s (pulses) and 15 s (noise), and the model itself about 22 s, 9.5 CPU-minutes in all. The model's share was 0.6 s for training, 2.9 s for the eyes and the aggressor sweep, 14 s for the two ppm runs, 1.4 s for the limit cycle and the noise-only cases and 2.6 s for jitter transfer. The interpolator bench, which also sweeps code steps, is most of it, and the bench as a whole is about twice its share of the sign-off's time.
+
+## Tests
+
+`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, eyes of a rectangular pulse with and without a 20% post-cursor, the aggressor sweep with the worst delay on either aggressor, slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that a noise-only input never locks, and that windows reach the logic two cycles late.
