@@ -5,27 +5,32 @@ Jaspra supply network: package, decap and the lane's switching load
 vboard vdd_board 0 {vdd}
 xpackage vdd_board 0 vdd_chip vss_chip package
 
-* 0 V source in series so the decap's own current can be read
+* 0 V sources so the decap and each switching group can be read
 vdecap vdd_chip vdd_decap 0
 xdecap vdd_decap vss_chip decap
+vclocks vdd_chip vdd_clocks 0
+vslicers vdd_chip vdd_slicers 0
+vdemux vdd_chip vdd_demux 0
 
-* the rest of the lane
-* 3 pF and 18 mS are what an AC run of rx_top at typical with static clocks shows between its
-* supply pins (10 MHz to 3 GHz). The resistor stands for that small-signal conductance only.
-cown vdd_chip vss_chip 3p
-rown vdd_chip vss_chip 55
+* the rest of rx_top
+* An AC run of rx_top at typical without the decap, clock buffers, slicers, divider and
+* demultiplexers, clocks static, shows 2.0 to 2.3 pF and 1.3 to 4.8 mS between its supply pins
+* from 100 MHz to 1 GHz: the CTLE, its bias, the DAC and the interpolators. We take 2.2 pF and
+* 400 ohm (2.5 mS, its value near 500 MHz). The resistor stands for that conductance only.
+xown vdd_chip vss_chip sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+xrown vdd_chip vss_chip vss_chip sky130_fd_pr__res_high_po w=5.73 l=6
 
-* the same package with a plain 126 pF decap, for comparison
+* the same package with a plain 240 pF MIM decap, for comparison
 xpackage_plain vdd_board 0 vdd_plain vss_plain package
-cplain vdd_plain vss_plain 126p
-cown_plain vdd_plain vss_plain 3p
-rown_plain vdd_plain vss_plain 55
+xplain vdd_plain vss_plain sky130_fd_pr__cap_mim_m3_1 w=346 l=346
+xown_plain vdd_plain vss_plain sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2
+xrown_plain vdd_plain vss_plain vss_plain sky130_fd_pr__res_high_po w=5.73 l=6
 
 * AC probes, 1 A into each chip supply
 iprobe vss_chip vdd_chip dc 0 ac 1
 iprobe_plain vss_plain vdd_plain dc 0 ac 1
 
-* clock phases from the interpolators, 50 ohm sources with 50 ps edges
+* bench phases, 50 ohm sources with 50 ps edges
 * ck0 and ck180 switch at the same instant, ck90 and ck270 250 ps later.
 vck0 ck0_source vss_chip pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
 vck90 ck90_source vss_chip pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
@@ -36,48 +41,59 @@ rck90 ck90_source ck90 50
 rck180 ck180_source ck180 50
 rck270 ck270_source ck270 50
 
-* the four clock buffers, on the divider, the demultiplexers, their slicers and 50 fF of wire
-xcb0 ck0 ck0b vdd_chip vss_chip clkbuf
-xcb90 ck90 ck90b vdd_chip vss_chip clkbuf
-xcb180 ck180 ck180b vdd_chip vss_chip clkbuf
-xcb270 ck270 ck270b vdd_chip vss_chip clkbuf
-* 115 fF: three slicer clock inputs and the wire
-xload0 ck0b vss_chip sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58
-xload180 ck180b vss_chip sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58
-* 72 fF: one slicer clock input and the wire
-xload90 ck90b vss_chip sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xload270 ck270b vss_chip sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* clock buffers and their wire
+xcb0 ck0 ck0b vdd_clocks vss_chip clkbuf
+xcb90 ck90 ck90b vdd_clocks vss_chip clkbuf
+xcb180 ck180 ck180b vdd_clocks vss_chip clkbuf
+xcb270 ck270 ck270b vdd_clocks vss_chip clkbuf
+cwire_ck0b ck0b vss_chip 50f
+cwire_ck90b ck90b vss_chip 50f
+cwire_ck180b ck180b vss_chip 50f
+cwire_ck270b ck270b vss_chip 50f
 
-* slicer outputs, 300 ps after their clock edge, four symbols high and four low
-* Every demultiplexer output then toggles on every clk250 edge, the most current the block can draw at once.
-vq_u0 q_source_u0 vss_chip pulse(0 {vdd} 0.50n 50p 50p 3.95n 8n)
-rq_u0 q_source_u0 q_u0 50
-vq_m0 q_source_m0 vss_chip pulse(0 {vdd} 0.50n 50p 50p 3.95n 8n)
-rq_m0 q_source_m0 q_m0 50
-vq_l0 q_source_l0 vss_chip pulse(0 {vdd} 0.50n 50p 50p 3.95n 8n)
-rq_l0 q_source_l0 q_l0 50
-vq_u180 q_source_u180 vss_chip pulse(0 {vdd} 1.00n 50p 50p 3.95n 8n)
-rq_u180 q_source_u180 q_u180 50
-vq_m180 q_source_m180 vss_chip pulse(0 {vdd} 1.00n 50p 50p 3.95n 8n)
-rq_m180 q_source_m180 q_m180 50
-vq_l180 q_source_l180 vss_chip pulse(0 {vdd} 1.00n 50p 50p 3.95n 8n)
-rq_l180 q_source_l180 q_l180 50
-vq_e90 q_source_e90 vss_chip pulse(0 {vdd} 0.75n 50p 50p 3.95n 8n)
-rq_e90 q_source_e90 q_e90 50
-vq_e270 q_source_e270 vss_chip pulse(0 {vdd} 1.25n 50p 50p 3.95n 8n)
-rq_e270 q_source_e270 q_e270 50
+* eye nodes, +-300 mV about 1.28 V from 350 ohm a side
+* Four symbols high and four low on every slicer: the data flips at 0.1 ns and every 4 ns,
+* between the ck270 and ck0 edges, so every demultiplexer output toggles on every clk250
+* edge. That is the most current the slicers and demultiplexers draw at once.
+veye_p eye_p_source vss_chip pulse(1.13 1.43 0.1n 40p 40p 3.96n 8n)
+veye_n eye_n_source vss_chip pulse(1.43 1.13 0.1n 40p 40p 3.96n 8n)
+reye_p eye_p_source ep 350
+reye_n eye_n_source en 350
+cwire_ep ep vss_chip 40f
+cwire_en en vss_chip 40f
+
+* thresholds at code 14 (+-100 mV) and the mid tap, with the DAC's output decap
+vtp_source vtp_dc vss_chip 1.38
+vtn_source vtn_dc vss_chip 1.18
+vmid_source vmid_dc vss_chip 1.28
+rvtp vtp_dc vtp 3k
+rvtn vtn_dc vtn 3k
+rvmid vmid_dc vmid 3k
+xcvtp vtp vss_chip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvtn vtn vss_chip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvmid vmid vss_chip sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* the eight slicers as in rx_top, trims at zero
+xs_u0 ep en vtp vtn ck0b q_u0 qb_u0 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_m0 ep en vmid vmid ck0b q_m0 qb_m0 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_l0 ep en vtn vtp ck0b q_l0 qb_l0 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_u180 ep en vtp vtn ck180b q_u180 qb_u180 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_m180 ep en vmid vmid ck180b q_m180 qb_m180 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_l180 ep en vtn vtp ck180b q_l180 qb_l180 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_e90 ep en vmid vmid ck90b q_e90 qb_e90 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
+xs_e270 ep en vmid vmid ck270b q_e270 qb_e270 vss_chip vss_chip vss_chip vss_chip vss_chip vss_chip vdd_slicers vss_chip slicer
 
 * divider and demultiplexers as in rx_top
 xdiv ck0b ck90b ck180b ck270b div2_0 div2b_0 div4_0 div4b_0 div2_90 div2b_90 div4_90 div4b_90
-+ div2_180 div2b_180 div4_180 div4b_180 div2_270 div2b_270 div4_270 div4b_270 clk250 vdd_chip vss_chip divider
-xdm_u0 q_u0 div2_0 div2b_0 div4_0 div4b_0 clk250 dout2 dout8 dout14 dout20 vdd_chip vss_chip demux
-xdm_m0 q_m0 div2_0 div2b_0 div4_0 div4b_0 clk250 dout1 dout7 dout13 dout19 vdd_chip vss_chip demux
-xdm_l0 q_l0 div2_0 div2b_0 div4_0 div4b_0 clk250 dout0 dout6 dout12 dout18 vdd_chip vss_chip demux
-xdm_u180 q_u180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout5 dout11 dout17 dout23 vdd_chip vss_chip demux
-xdm_m180 q_m180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout4 dout10 dout16 dout22 vdd_chip vss_chip demux
-xdm_l180 q_l180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout3 dout9 dout15 dout21 vdd_chip vss_chip demux
-xdm_e90 q_e90 div2_90 div2b_90 div4_90 div4b_90 clk250 eout0 eout2 eout4 eout6 vdd_chip vss_chip demux
-xdm_e270 q_e270 div2_270 div2b_270 div4_270 div4b_270 clk250 eout1 eout3 eout5 eout7 vdd_chip vss_chip demux
++ div2_180 div2b_180 div4_180 div4b_180 div2_270 div2b_270 div4_270 div4b_270 clk250 vdd_demux vss_chip divider
+xdm_u0 q_u0 div2_0 div2b_0 div4_0 div4b_0 clk250 dout2 dout8 dout14 dout20 vdd_demux vss_chip demux
+xdm_m0 q_m0 div2_0 div2b_0 div4_0 div4b_0 clk250 dout1 dout7 dout13 dout19 vdd_demux vss_chip demux
+xdm_l0 q_l0 div2_0 div2b_0 div4_0 div4b_0 clk250 dout0 dout6 dout12 dout18 vdd_demux vss_chip demux
+xdm_u180 q_u180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout5 dout11 dout17 dout23 vdd_demux vss_chip demux
+xdm_m180 q_m180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout4 dout10 dout16 dout22 vdd_demux vss_chip demux
+xdm_l180 q_l180 div2_180 div2b_180 div4_180 div4b_180 clk250 dout3 dout9 dout15 dout21 vdd_demux vss_chip demux
+xdm_e90 q_e90 div2_90 div2b_90 div4_90 div4b_90 clk250 eout0 eout2 eout4 eout6 vdd_demux vss_chip demux
+xdm_e270 q_e270 div2_270 div2b_270 div4_270 div4b_270 clk250 eout1 eout3 eout5 eout7 vdd_demux vss_chip demux
 cwire_dout0 dout0 vss_chip 10f
 cwire_dout1 dout1 vss_chip 10f
 cwire_dout2 dout2 vss_chip 10f
@@ -110,8 +126,6 @@ cwire_eout4 eout4 vss_chip 10f
 cwire_eout5 eout5 vss_chip 10f
 cwire_eout6 eout6 vss_chip 10f
 cwire_eout7 eout7 vss_chip 10f
-
-
 .control
 set num_threads=1
 
@@ -161,7 +175,7 @@ if end_time < 29.9e-9
   echo "supply bench: transient ended early"
   quit 1
 end
-linearize v(vdd_chip) v(vss_chip)
+linearize v(vdd_chip) v(vss_chip) i(vclocks) i(vslicers) i(vdemux)
 let rail = v(vdd_chip) - v(vss_chip)
 let window = time ge 14e-9
 let rail_high = vecmax(rail * window - 10 * (1 - window))
@@ -170,5 +184,19 @@ let supply_ripple_mv = 1000 * (rail_high - rail_low)
 let supply_mean_v = mean(rail * window) / mean(window)
 echo "supply_ripple_mv = $&supply_ripple_mv"
 echo "supply_mean_v = $&supply_mean_v"
+
+* mean and peak current of each switching group over the same window
+let supply_clocks_ma = 1000 * mean(i(vclocks) * window) / mean(window)
+let supply_clocks_peak_ma = 1000 * vecmax(i(vclocks) * window)
+let supply_slicers_ma = 1000 * mean(i(vslicers) * window) / mean(window)
+let supply_slicers_peak_ma = 1000 * vecmax(i(vslicers) * window)
+let supply_demux_ma = 1000 * mean(i(vdemux) * window) / mean(window)
+let supply_demux_peak_ma = 1000 * vecmax(i(vdemux) * window)
+echo "supply_clocks_ma = $&supply_clocks_ma"
+echo "supply_clocks_peak_ma = $&supply_clocks_peak_ma"
+echo "supply_slicers_ma = $&supply_slicers_ma"
+echo "supply_slicers_peak_ma = $&supply_slicers_peak_ma"
+echo "supply_demux_ma = $&supply_demux_ma"
+echo "supply_demux_peak_ma = $&supply_demux_peak_ma"
 .endc
 .end
