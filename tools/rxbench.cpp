@@ -1,4 +1,4 @@
-// Lane bench: block benches, stand-in codes, the transistor lane and its comparison
+// Benches model and lane: the model, then the transistor lane at the codes the logic trains on it
 #include <sys/resource.h>
 
 #include <algorithm>
@@ -8,7 +8,6 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <iostream>
 #include <map>
 #include <optional>
 #include <sstream>
@@ -16,15 +15,14 @@
 #include <string>
 #include <vector>
 
+#include "agreement.hpp"
+#include "bench.hpp"
+#include "blocks.hpp"
 #include "compare.hpp"
 #include "decks.hpp"
 #include "eye.hpp"
 #include "interpolator.hpp"
 #include "lane.hpp"
-#include "pam4.hpp"
-#include "prbs.hpp"
-#include "pwl.hpp"
-#include "spice.hpp"
 #include "waveform.hpp"
 
 namespace fs = std::filesystem;
@@ -43,16 +41,19 @@ constexpr int latency_symbols = 30 + 8 + 2;
 constexpr int pi_codes = 64;
 constexpr int dac_codes = 32;
 
-// The bench phases are the interpolator bench's: ck0 crosses vdd/2 rising at
-// 125 ps and every nanosecond after.
-constexpr double ck0_first_edge = 125e-12;
+// The worst aggressor delay depends on the code and the code on the delay
+// it trained at, so we train again until the delay repeats
+constexpr int training_rounds = 4;
+
+const char* slicer_names[8] = {"u0", "m0", "l0", "u180", "m180", "l180", "e90", "e270"};
 
 struct Setup {
+    std::string mode;
     fs::path root;
     fs::path dir;
     std::string corner;
     int symbols = minimum_compared;
-    double aggressor_delay = 0;
+    std::optional<double> aggressor_delay;
     std::optional<int> pi_code;
     std::optional<int> dac_code;
     std::optional<std::array<int, 8>> trims;
@@ -62,17 +63,10 @@ struct Codes {
     int pi = 0;
     int dac = 0;
     std::array<int, 8> trims{};  // signed trim codes
-    double sample_delay = 0;     // pulse peak after the start of its symbol
-    double outer_level = 0;      // volts at the eye nodes
-    double phase_error = 0;      // chosen sampling instant minus the pulse peak
-    double threshold = 0;        // volts between vtp and vtn at the chosen code
+    double aggressor_delay = 0;
+    double sample_delay = 0;     // victim pulse peak after the start of its symbol
+    double threshold = 0;        // volts between vtp and vtn at the DAC code
 };
-
-std::string two_digits(int value) {
-    char text[8];
-    std::snprintf(text, sizeof text, "%02d", value);
-    return text;
-}
 
 double child_cpu_seconds() {
     rusage usage{};
@@ -81,8 +75,15 @@ double child_cpu_seconds() {
            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-void print(const char* name, double value, const char* format = "%.3f") {
-    std::printf("%s = ", name);
+double own_cpu_seconds() {
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
+
+void print(const std::string& name, double value, const char* format = "%.3f") {
+    std::printf("%s = ", name.c_str());
     std::printf(format, value);
     std::printf("\n");
     std::fflush(stdout);
@@ -117,49 +118,78 @@ Waveform run_front_end(const Setup& setup, const std::string& name, const std::s
     return read_wrdata((folder / "eye.txt").string());
 }
 
-// Step response at the eye nodes; the pulse peak gives the outer level and
-// the sampling delay
-void measure_pulse(const Setup& setup, Codes& codes) {
-    Waveform step = run_front_end(setup, "pulse", "jaspra eye-node step response", std::vector<int>(24, 3), false,
-                                  false, lead_in + 8e-9);
-    PulsePeak peak = pulse_peak(step, "eye", lead_in, ui, 6e-9);
-    codes.outer_level = peak.height;
-    codes.sample_delay = peak.delay;
+// The schematic lane has no mismatch and no CTLE pair offset, so the model
+// of this lane leaves out the model bench's stated draw of both. Trims
+// trained against that draw would put offsets of up to 19 mV into slicers
+// that do not have them.
+model::Parameters lane_parameters(const Setup& setup) {
+    model::Assumptions assumptions;
+    assumptions.mismatch.fill(0);
+    assumptions.ctle_offset = 0;
+    model::BlockTimes times;
+    model::Parameters parameters =
+        model::measure_parameters(model::BlockRun{setup.root, setup.dir, setup.corner}, assumptions, &times);
+    print("block_cpu_s", times.slicer + times.dac + times.pi + times.pulses + times.noise, "%.0f");
+    print("slicer_cpu_s", times.slicer, "%.0f");
+    print("dac_cpu_s", times.dac, "%.0f");
+    print("pi_cpu_s", times.pi, "%.0f");
+    print("pulses_cpu_s", times.pulses, "%.0f");
+    print("noise_cpu_s", times.noise, "%.0f");
+    return parameters;
 }
 
-// Stand-in rule: the code whose ck0 edge lands on the pulse peak of even
-// symbols. A given code keeps its own phase error for the record.
-void choose_pi_code(const Setup& setup, Codes& codes) {
-    auto figures = run_bench(setup, setup.root / "benches/pi.sp", "pi");
-    std::vector<double> delays;
-    for (int code = 0; code < pi_codes; ++code)
-        delays.push_back(figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12);
-    double target = lead_in + codes.sample_delay;
-    if (setup.pi_code) {
-        codes.pi = *setup.pi_code;
-        codes.phase_error = std::remainder(ck0_first_edge + delays[codes.pi] - target, clock_period);
-        return;
+// Codes from the logic on the model, and the aggressor delay that leaves the
+// smallest model eye on the lane's own patterns at the lane's code
+Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
+    std::vector<int> victim = victim_levels(setup.symbols);
+    std::vector<int> far = far_aggressor_levels(setup.symbols);
+    std::vector<int> near = near_aggressor_levels(setup.symbols);
+    bool need_training = !(setup.pi_code && setup.dac_code && setup.trims);
+
+    Codes codes;
+    codes.aggressor_delay = setup.aggressor_delay.value_or(0);
+    double training = 0, sweeping = 0, lock_time = 0;
+    int round = 0;
+    while (true) {
+        ++round;
+        double start = own_cpu_seconds();
+        if (need_training) {
+            model::TrainedCodes trained = model::train(parameters, codes.aggressor_delay);
+            codes.pi = trained.pi_code;
+            codes.dac = trained.dac_code;
+            std::copy(trained.trims.begin(), trained.trims.end(), codes.trims.begin());
+            lock_time = trained.lock_time;
+        }
+        if (setup.pi_code) codes.pi = *setup.pi_code;
+        if (setup.dac_code) codes.dac = *setup.dac_code;
+        if (setup.trims) codes.trims = *setup.trims;
+        training += own_cpu_seconds() - start;
+        if (setup.aggressor_delay) break;
+
+        start = own_cpu_seconds();
+        model::DelaySweep sweep =
+            model::sweep_aggressor_delay(parameters, codes.pi, victim, far, near, 0, setup.symbols);
+        sweeping += own_cpu_seconds() - start;
+        bool repeated = std::fabs(sweep.worst_delay - codes.aggressor_delay) < 1e-13;
+        codes.aggressor_delay = sweep.worst_delay;
+        if (repeated || !need_training || round == training_rounds) break;
     }
-    PhaseChoice choice = nearest_phase_code(delays, ck0_first_edge, target, clock_period);
-    codes.pi = choice.code;
-    codes.phase_error = choice.error;
-}
+    if (need_training) print("model_lock_time_us", lock_time * 1e6, "%.2f");
+    print("training_rounds", round, "%.0f");
+    print("training_cpu_s", training, "%.1f");
+    print("sweep_cpu_s", sweeping, "%.1f");
 
-// Stand-in rule: the DAC code nearest two thirds of the outer level
-void choose_dac_code(const Setup& setup, Codes& codes) {
-    auto figures = run_bench(setup, setup.root / "benches/dac.sp", "dac");
-    std::vector<double> thresholds;
-    for (int code = 0; code < dac_codes; ++code)
-        thresholds.push_back(figure(figures, "dac_v_code_" + two_digits(code)) * 1e-3);
-    codes.dac = setup.dac_code ? *setup.dac_code : nearest_code(thresholds, 2.0 / 3.0 * codes.outer_level);
-    codes.threshold = thresholds[codes.dac];
+    const auto& pulse = parameters.victim;
+    codes.sample_delay = pulse_peak_time(pulse.volts, pulse.start, pulse.step);
+    codes.threshold = parameters.dac_volts.at(codes.dac);
+    return codes;
 }
 
 // cal_en asserted while the victim and both aggressors transmit: the eye
 // nodes must carry no data (design review, finding R5)
-double calibration_leak(const Setup& setup) {
+double calibration_leak(const Setup& setup, const Codes& codes) {
     Waveform wave = run_front_end(setup, "calibration", "jaspra eye nodes with cal_en asserted", victim_levels(40),
-                                  true, true, lead_in + 20e-9, setup.aggressor_delay);
+                                  true, true, lead_in + 20e-9, codes.aggressor_delay);
     return peak_to_peak(wave, "eye", lead_in + 2e-9, wave.column("time").back());
 }
 
@@ -181,7 +211,7 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     fs::path folder = setup.dir / "lane";
     fs::create_directories(folder);
     std::vector<int> sent = victim_levels(setup.symbols);
-    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, setup.aggressor_delay));
+    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, codes.aggressor_delay));
 
     LaneResult result;
     result.stop = lead_in + codes.sample_delay + (setup.symbols + latency_symbols) * ui;
@@ -301,45 +331,113 @@ std::array<int, 8> parse_trims(const std::string& text) {
 }
 
 const char* usage =
-    "usage: rxbench lane [--corner NAME] [--dir FOLDER] [--symbols N] [--aggressor-delay-ps T]\n"
+    "usage: rxbench model [--corner NAME] [--dir FOLDER]\n"
+    "       rxbench lane [--corner NAME] [--dir FOLDER] [--symbols N] [--aggressor-delay-ps T]\n"
     "                    [--pi-code N] [--dac-code N] [--trims t0,...,t7]";
 
 Setup parse_setup(int argc, char** argv) {
-    std::string mode = argc > 1 ? argv[1] : "";
-    if (mode != "lane") throw std::runtime_error(usage);
-
     Setup setup;
+    setup.mode = argc > 1 ? argv[1] : "";
+    if (setup.mode != "lane" && setup.mode != "model") throw std::runtime_error(usage);
+
     setup.root = fs::current_path();
     const char* corner = std::getenv("SIGNOFF_CORNER");
     const char* dir = std::getenv("SIGNOFF_DIR");
     setup.corner = corner ? corner : "typical";
-    setup.dir = dir ? dir : "build/lane/typical";
+    bool lane = setup.mode == "lane";
+    std::optional<fs::path> given_dir;
+    if (dir) given_dir = dir;
     for (int i = 2; i < argc; i += 2) {
         std::string option = argv[i];
         if (i + 1 >= argc) throw std::runtime_error(option + " needs a value");
         std::string value = argv[i + 1];
         if (option == "--corner") setup.corner = value;
-        else if (option == "--dir") setup.dir = value;
-        else if (option == "--symbols") setup.symbols = parse_integer(option, value);
-        else if (option == "--aggressor-delay-ps") setup.aggressor_delay = parse_number(option, value) * 1e-12;
-        else if (option == "--pi-code") setup.pi_code = parse_integer(option, value);
-        else if (option == "--dac-code") setup.dac_code = parse_integer(option, value);
-        else if (option == "--trims") setup.trims = parse_trims(value);
-        else throw std::runtime_error("unknown option " + option + "\n" + usage);
+        else if (option == "--dir") given_dir = value;
+        else if (lane && option == "--symbols") setup.symbols = parse_integer(option, value);
+        else if (lane && option == "--aggressor-delay-ps") setup.aggressor_delay = parse_number(option, value) * 1e-12;
+        else if (lane && option == "--pi-code") setup.pi_code = parse_integer(option, value);
+        else if (lane && option == "--dac-code") setup.dac_code = parse_integer(option, value);
+        else if (lane && option == "--trims") setup.trims = parse_trims(value);
+        else throw std::runtime_error("unknown option " + option + " for " + setup.mode + "\n" + usage);
     }
     if (setup.symbols < minimum_compared)
         throw std::runtime_error("--symbols must be at least " + std::to_string(minimum_compared));
-    if (setup.aggressor_delay < 0 || setup.aggressor_delay > ui)
-        throw std::runtime_error("--aggressor-delay-ps must lie within one UI, 0 to 500");
+    if (setup.aggressor_delay && !(*setup.aggressor_delay >= 0 && *setup.aggressor_delay < ui))
+        throw std::runtime_error("--aggressor-delay-ps must lie within one UI, 0 to below 500");
     if (setup.pi_code && (*setup.pi_code < 0 || *setup.pi_code >= pi_codes))
         throw std::runtime_error("--pi-code must lie in 0 to 63");
     if (setup.dac_code && (*setup.dac_code < 0 || *setup.dac_code >= dac_codes))
         throw std::runtime_error("--dac-code must lie in 0 to 31");
     if (!fs::exists(setup.root / "benches/corners" / (setup.corner + ".spice")) && !std::getenv("SIGNOFF_HEADER"))
         throw std::runtime_error("unknown corner " + setup.corner);
-    setup.dir = fs::absolute(setup.dir);
+    setup.dir = fs::absolute(given_dir.value_or(fs::path("build") / (lane ? "lane" : "model-bench") / setup.corner));
     fs::create_directories(setup.dir);
     return setup;
+}
+
+// Prints a code under its own name, or with the prefix override_ when the
+// command line set it, so that a design run is never taken for a trained one
+std::string code_name(const std::string& name, bool overridden) {
+    return overridden ? "override_" + name : name;
+}
+
+int run_lane_bench(const Setup& setup) {
+    model::Parameters parameters = lane_parameters(setup);
+    Codes codes = choose_codes(setup, parameters);
+
+    print(code_name("pi_code", setup.pi_code.has_value()), codes.pi, "%.0f");
+    print(code_name("dac_code", setup.dac_code.has_value()), codes.dac, "%.0f");
+    for (int slicer = 0; slicer < 8; ++slicer)
+        print(code_name(std::string("trim_") + slicer_names[slicer], setup.trims.has_value()), codes.trims[slicer],
+              "%.0f");
+    print(code_name("aggressor_delay_ps", setup.aggressor_delay.has_value()), codes.aggressor_delay * 1e12, "%.1f");
+    print("threshold_mv", codes.threshold * 1e3, "%.2f");
+    print("pulse_peak_mv", *std::max_element(parameters.victim.volts.begin(), parameters.victim.volts.end()) * 1e3,
+          "%.2f");
+    print("pulse_peak_ps", codes.sample_delay * 1e12, "%.1f");
+    double ck0_edge = parameters.ck0_first_edge + parameters.pi_delay.at(codes.pi);
+    print("sample_phase_error_ps", std::remainder(ck0_edge - codes.sample_delay, ui) * 1e12, "%.1f");
+
+    std::vector<int> victim = victim_levels(setup.symbols);
+    Eyes predicted = model::model_eyes(parameters, codes.pi, codes.aggressor_delay, victim,
+                                       far_aggressor_levels(setup.symbols), near_aggressor_levels(setup.symbols), 0,
+                                       setup.symbols);
+    print("model_eye_upper_mv", predicted.upper * 1e3, "%.2f");
+    print("model_eye_middle_mv", predicted.middle * 1e3, "%.2f");
+    print("model_eye_lower_mv", predicted.lower * 1e3, "%.2f");
+    print("model_eye_min_mv", predicted.worst * 1e3, "%.2f");
+
+    double cpu_before = child_cpu_seconds();
+    double leak = calibration_leak(setup, codes);
+    print("cal_eye_pp_mv", leak * 1e3, "%.2f");
+    print("calibration_cpu_s", child_cpu_seconds() - cpu_before, "%.0f");
+
+    LaneResult lane = run_lane(setup, codes);
+    print("lane_stop_ns", lane.stop * 1e9, "%.2f");
+    print("baseline_mv", lane.baseline * 1e3);
+    print("symbol_errors", lane.alignment.errors, "%.0f");
+    print("symbols_compared", lane.alignment.compared, "%.0f");
+    print("alignment_runner_up_errors", lane.alignment.runner_up_errors, "%.0f");
+    print("alignment_shift", lane.alignment.shift, "%.0f");
+    print("thermometer_bubbles", lane.bubbles, "%.0f");
+    print("eye_upper_mv", lane.eyes.upper * 1e3, "%.2f");
+    print("eye_middle_mv", lane.eyes.middle * 1e3, "%.2f");
+    print("eye_lower_mv", lane.eyes.lower * 1e3, "%.2f");
+    print("eye_min_mv", lane.eyes.worst * 1e3, "%.2f");
+    print("eye_samples", lane.eye_samples, "%.0f");
+    print("margin_upper_above_mv", lane.margins.upper.above * 1e3, "%.2f");
+    print("margin_upper_below_mv", lane.margins.upper.below * 1e3, "%.2f");
+    print("margin_middle_above_mv", lane.margins.middle.above * 1e3, "%.2f");
+    print("margin_middle_below_mv", lane.margins.middle.below * 1e3, "%.2f");
+    print("margin_lower_above_mv", lane.margins.lower.above * 1e3, "%.2f");
+    print("margin_lower_below_mv", lane.margins.lower.below * 1e3, "%.2f");
+    print("supply_ma", lane.supply_current * 1e3);
+    print("supply_ripple_mv", lane.supply_ripple * 1e3, "%.2f");
+    print("energy_pj_per_bit", lane.energy_per_bit * 1e12);
+
+    // last, so that a closed transistor eye still leaves every other figure
+    print("eye_model_error_pct", eye_model_error_pct(predicted.worst, lane.eyes.worst), "%.2f");
+    return 0;
 }
 
 }  // namespace
@@ -347,52 +445,8 @@ Setup parse_setup(int argc, char** argv) {
 int main(int argc, char** argv) {
     try {
         Setup setup = parse_setup(argc, argv);
-        print("aggressor_delay_ps", setup.aggressor_delay * 1e12, "%.1f");
-
-        Codes codes;
-        measure_pulse(setup, codes);
-        choose_pi_code(setup, codes);
-        choose_dac_code(setup, codes);
-        if (setup.trims) codes.trims = *setup.trims;
-        print("outer_level_mv", codes.outer_level * 1e3, "%.2f");
-        print("pulse_peak_ps", codes.sample_delay * 1e12, "%.1f");
-
-        // codes from the stand-in rule carry its name, so that no one takes them for trained codes
-        print(setup.pi_code ? "pi_code" : "standin_pi_code", codes.pi, "%.0f");
-        print("sample_phase_error_ps", codes.phase_error * 1e12, "%.1f");
-        print(setup.dac_code ? "dac_code" : "standin_dac_code", codes.dac, "%.0f");
-        print("threshold_mv", codes.threshold * 1e3, "%.2f");
-        const char* slicers[8] = {"u0", "m0", "l0", "u180", "m180", "l180", "e90", "e270"};
-        for (int slicer = 0; slicer < 8; ++slicer) {
-            std::string name = std::string(setup.trims ? "trim_" : "standin_trim_") + slicers[slicer];
-            print(name.c_str(), codes.trims[slicer], "%.0f");
-        }
-
-        print("cal_eye_pp_mv", calibration_leak(setup) * 1e3, "%.2f");
-
-        LaneResult lane = run_lane(setup, codes);
-        print("lane_stop_ns", lane.stop * 1e9, "%.2f");
-        print("baseline_mv", lane.baseline * 1e3);
-        print("symbol_errors", lane.alignment.errors, "%.0f");
-        print("symbols_compared", lane.alignment.compared, "%.0f");
-        print("alignment_runner_up_errors", lane.alignment.runner_up_errors, "%.0f");
-        print("alignment_shift", lane.alignment.shift, "%.0f");
-        print("thermometer_bubbles", lane.bubbles, "%.0f");
-        print("eye_upper_mv", lane.eyes.upper * 1e3, "%.2f");
-        print("eye_middle_mv", lane.eyes.middle * 1e3, "%.2f");
-        print("eye_lower_mv", lane.eyes.lower * 1e3, "%.2f");
-        print("eye_min_mv", lane.eyes.worst * 1e3, "%.2f");
-        print("eye_samples", lane.eye_samples, "%.0f");
-        print("margin_upper_above_mv", lane.margins.upper.above * 1e3, "%.2f");
-        print("margin_upper_below_mv", lane.margins.upper.below * 1e3, "%.2f");
-        print("margin_middle_above_mv", lane.margins.middle.above * 1e3, "%.2f");
-        print("margin_middle_below_mv", lane.margins.middle.below * 1e3, "%.2f");
-        print("margin_lower_above_mv", lane.margins.lower.above * 1e3, "%.2f");
-        print("margin_lower_below_mv", lane.margins.lower.below * 1e3, "%.2f");
-        print("supply_ma", lane.supply_current * 1e3);
-        print("supply_ripple_mv", lane.supply_ripple * 1e3, "%.2f");
-        print("energy_pj_per_bit", lane.energy_per_bit * 1e12);
-        return 0;
+        if (setup.mode == "model") return model::run_model_bench({setup.root, setup.dir, setup.corner});
+        return run_lane_bench(setup);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "rxbench: %s\n", error.what());
         return 1;
