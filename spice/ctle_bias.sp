@@ -31,12 +31,13 @@ xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xgoff gen pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one-eighth CTLE half circuit
-* three of the CTLE's 800 ohm load strips and a split fourth in series: 3.2 kohm, so cmref has a 3 kohm source
+* three of the CTLE's 800 ohm load strips and a split fourth in series, so cmref has a 3 kohm source.
+* The fourth is 35 ohm short of 800, which puts cmref on the eye-node common mode at typical.
 xrc1 vdd rc1 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrc4 rc3 repg vss sky130_fd_pr__res_high_po w=5.73 l=8.92
-* 200 ohm: the replica gate sits 32 mV above cmref, as the CTLE pair's gates at vcm sit above the eye nodes
+* 200 ohm: the replica gate sits 33 mV above cmref, as the CTLE pair's gates at vcm sit above the eye nodes
 xrc5 repg cmref vss sky130_fd_pr__res_high_po w=5.73 l=2.49
 * 10 um: one eighth of the pair
 xrep cmref repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,6 +1,6 @@
 # Analog front end
 
-The front end takes the AC-coupled pads to the eye nodes that feed all eight slicers. It is five subcircuits: `esd` on each pad, the 100 Ω termination `term`, its centre tap `vcm`, the CTLE `ctle` and its bias `ctle_bias`. Every figure below comes from schematic-level ngspice runs with junction areas and estimated wire loads, not from a layout.
+The front end takes the AC-coupled pads to the eye nodes that feed all eight slicers. It is five subcircuits: `esd` on each pad, the 100 Ω termination `term`, its centre tap `vcm`, the CTLE `ctle` and its bias `ctle_bias`. A sixth cell, `cm_window`, sits on the eye nodes and tells the logic when their common mode has settled. Every figure below comes from schematic-level ngspice runs with junction areas and estimated wire loads, not from a layout.
 
 ## Design
 
@@ -10,25 +10,37 @@ Each pad has two kit ESD diodes, 26 × 2 µm each (`sky130_fd_pr__diode_pw2nd_05
 
 The termination is six 300 Ω res_high_po strips per side, 5.73 µm wide so that each poly head is only 59 Ω. One side measures 50.0 Ω at typical, 59.3 Ω at slow and 42.0 Ω at fast, and this spread, not the pad capacitance, sets the worst return loss at slow and fast.
 
-The centre tap is three equal 2.1 kΩ strips, one above and two below the output, so it sits at exactly 2/3 vdd with a 1.4 kΩ Thevenin resistance and draws 0.29 mA (0.51 mW). It has no power-down. A 20 pF MIM decap (11 plates of 30 × 30 µm) holds it to 8 Ω at 1 GHz. Note that the differential return loss does not depend on this decap at all, because a balanced signal puts no current into the centre tap. The decap only sets the common-mode match: a common-mode copy of the rl deck gave 14 dB at 1 GHz and under 2 dB at 100 MHz. Holding the common mode at 10 MHz would take more than 1 nF, which is not worth the area.
+The centre tap is seven equal 980 Ω strips, two above the output and five below, so it sits at exactly 5/7 of vdd (1.286 V at typical, 1.221 V at 1.71 V). Its Thevenin resistance is 1.4 kΩ, as before, so the coupling capacitors still charge with a 0.29 ms time constant, and it draws 0.26 mA (0.47 mW). It has no power-down. A 20 pF MIM decap (11 plates of 30 × 30 µm) holds it to 8 Ω at 1 GHz. The differential return loss does not depend on this decap, because a balanced signal puts no current into the centre tap. The decap only sets the common-mode match.
+
+The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV differential at the pads took the tail under the low gate 33 to 50 mV into triode at slow_cold and slow. A higher vcm helps the tails but lifts the sources of the pair, whose drains are held by the cascodes at vdd minus a cascode vgs. At 0.8 of vdd the gates would sit 147 mV higher than at 5/7 at 1.71 V, while the high-side pair device has only 75 mV to spare at slow. The details are in `doc/failures/afe-ctle-headroom.md`.
 
 ### CTLE
 
-The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (850 Ω) and CS (0.67 pF, 18 × 18 µm) sit between the two sources and put the zero near 280 MHz. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.26 mA at typical, so the eye nodes sit 0.51 V below vdd. With gm near 15 mS, gm·RS/2 is about 6 and the DC gain is -2.4 dB. The high-frequency gain is gm·RL, which gives 9.7 dB of peaking at 1 GHz before the output pole (401 Ω into about 250 fF) rolls it off.
+The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (700 Ω) and CS (0.30 pF, 12 × 12 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB.
 
-The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would leave the 1.15 to 1.4 V window at both slow and fast (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into four 4/1 units, and 64 equal units per side mirror it (1:16). The load drop is then a resistor ratio times (vdd - vgs). For example, at slow the loads are 20% higher, the reference current is 20% lower, and the eye nodes still sit at 1.235 V. Because gm tracks the tail current, gm·RL and gm·RS stay nearly constant too, and the DC gain stays within -1.9 to -2.4 dB.
+We set RS and CS from the pulse at the eye nodes, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel, with h1 near -20% of h0 at typical (design review, case E1). The rule is that h1 must stay within ±10% of h0 at every phase where h0 is within 10% of its peak, because the logic trains the phase later. Over that span h1/h0 moves by about 0.1 on its own, so only a 0.2 window is left for the corners. The RC product of res_high_po and MIM spreads by about 1.7:1 from fast to slow_cold. The slow_cold corner over-equalizes at the pulse peak and the fast corner under-equalizes at early phases, and 0.30 pF puts the two at -0.097 and +0.095. A 0.35 pF CS already fails slow_cold (-0.119). We also tried RS = 600 Ω and 850 Ω with their matching CS, and neither left more room at both ends (`doc/failures/ctle-over-equalization.md`).
+
+The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would wander by more than the DAC headroom allows (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into eight 4/1 units, and 128 equal units per side mirror it (1:16, 10 µA a unit). The load drop is then a resistor ratio times (vdd - vgs), and the eye-node common mode stays at 0.69 to 0.72 of vdd over the corners. The tail units were doubled in number against the first cut, so their vdsat falls to 0.10 V at slow_cold and 0.16 V at slow.
 
 nbias still switches the CTLE. A detector (a 2/1 nfet on nbias against a 0.42/8 pfet pull-up) drives `det` high when ctle_bias pulls nbias to vss, which opens the pfet above rg and grounds the tail gates. In power-down the CTLE draws only leakage and its outputs rise to vdd.
 
-For offset calibration, cal_en moves each tail from its signal-pair source to the source of a dummy pair (also 80 µm) whose gates sit at vcm and whose drains share the loads. Each eye node keeps its current, so the common mode moves by only -2 to -3.5 mV. A cascode (40 µm) sits between each signal-pair drain and its eye node, with its gate on the complement of cal_en. In calibration it turns off, so the pads reach the eye nodes only through an off device. Without it the pair's gate-drain overlap put 100 mV of every pad edge on the eye nodes (`doc/failures/afe-cal-feedthrough.md`). The CTLE makes its own complement of cal_en. After cal_en changes, the eye nodes settle within 1 ns.
+For offset calibration, cal_en moves each tail from its signal-pair source to the source of a dummy pair (also 80 µm) whose gates sit at vcm and whose drains share the loads. The steering switches are 60 µm, so they drop only 25 mV at typical. A cascode (60 µm) sits between each signal-pair drain and its eye node, with its gate on the complement of cal_en. In calibration it turns off, so the pads reach the eye nodes only through an off device (`doc/failures/afe-cal-feedthrough.md`). In operation its gate is at vdd, so the pair's drain sits one cascode vgs below vdd (0.85 V at typical, 0.73 V at slow_cold). That is why the cascode is wider than before. The CTLE makes its own complement of cal_en.
 
-`ctle` holds no eye-node wire estimate, because `rx_top` places 40 fF on each eye node. The AFE benches load each side with 80 fF for the eight slicer inputs plus the same 40 fF of wire.
+`ctle` holds no eye-node wire estimate, because `rx_top` places 40 fF on each eye node. The AFE benches load the eye nodes as the lane does: eight slicer instances with their clocks low plus the same 40 fF of wire.
 
 ### Bias
 
 `ctle_bias` holds the reference diode that the DAC mirrors: a diode-connected nfet_01v8, W = 2 µm, L = 1 µm, one finger, carrying the bench's 20 µA at 0.87 V (typical). The bench current enters at `iref` and passes a switch into `nbias`. With pd asserted, `iref` and `nbias` are both pulled to vss and the 20 µA goes to vss. A 0.53 pF MIM decap and a 50 fF wire estimate sit on nbias.
 
-`cmref` is a one-eighth copy of a CTLE half circuit: four of the CTLE's 800 Ω load strips in series (3.2 kΩ), a 10 µm input device, a scaled steering switch and eight tail units, fed from its own half-size (vdd - vgs)/rg reference. The replica input device is diode-connected 540 Ω below cmref, so its gate sits where the CTLE pair's gates sit relative to the eye nodes (`doc/failures/afe-cmref-offset.md`). cmref has a 2.9 kΩ source resistance at typical (2.5 kΩ at fast, 3.4 kΩ at slow) and follows the eye-node common mode within -1 to -7 mV at every corner. The replica and its reference are off in power-down.
+`cmref` is a one-eighth copy of a CTLE half circuit: about 3.2 kΩ of the CTLE's load strips in series, a 10 µm input device, a 7.5 µm steering switch and sixteen tail units, fed from its own half-size (vdd - vgs)/rg reference with four units. The last 200 Ω of the load string is a separate strip whose top end drives the replica gate. The gate then sits about 33 mV above cmref, as the CTLE pair's gates at vcm sit about 30 mV above the eye nodes at typical, so the replica's tail sees nearly the same Vds as the CTLE's. cmref follows the eye-node common mode within +0.8 to -3.3 mV at every corner with the pads at rest. It has about 3 kΩ of source resistance and is off in power-down.
+
+### Common-mode window comparator
+
+`cm_window` averages the eye nodes through two 200 kΩ res_high_po strips into a sense node and compares that node with two taps of a vdd divider (five 60 kΩ strips, taps at 0.8 and 0.6 of vdd). Each comparison is a five-transistor amplifier on a 2.5 µA tail mirrored from nbias, followed by an inverter whose nfet is long (0.42/1), because an amplifier output only falls to its tail node, about 0.5 V. A NAND of the two inverters and of the complement of pd, followed by an inverter, gives cm_ok.
+
+The window follows vdd because the eye-node common mode does. The working common mode lies 0.69 to 0.72 of vdd at every corner, so it sits at least 145 mV inside both thresholds. We average through resistors rather than on gates, because a pair of gates senses the mean of the squares and would read high by an amount that grows with the square of the data swing. With the resistors the thresholds are the same, to the millivolt, with 330 mV across the eye nodes as with none. The sense resistors add 2.7 to 4.3 fF to each eye node and 400 kΩ across them, against 802 Ω of loads (a 0.2% loss of gain). The cell draws 9 to 13 µA.
+
+cm_ok is low whenever pd is high, whatever the eye nodes do. A cold start with the eye nodes at vdd (the pads at vss, the pair without current) reads above the upper threshold, and so does the CTLE in power-down. In power-down the divider is opened by a pfet and the amplifier tails lose nbias, so the cell draws under 0.15 µA.
 
 ## Ports
 
@@ -39,11 +51,11 @@ For offset calibration, cal_en moves each tail from its signal-pair source to th
 | term | inp, inn | inout | pads |
 | term | vcm | inout | centre tap, to `vcm.out` |
 | term | vss | supply | resistor body tie |
-| vcm | out | out | 2/3 vdd, 1.4 kΩ Thevenin, always on |
+| vcm | out | out | 5/7 vdd, 1.4 kΩ Thevenin, always on |
 | vcm | vdd, vss | supply | |
 | ctle_bias | iref | in | 20 µA into the pin from the reference |
 | ctle_bias | pd | in | power-down, active high, CMOS level |
-| ctle_bias | nbias | out | gate of the 2/1 reference diode, to the CTLE and DAC |
+| ctle_bias | nbias | out | gate of the 2/1 reference diode, to the CTLE, DAC and cm_window |
 | ctle_bias | cmref | out | replica of the eye-node common mode, to the DAC mid tap (about 3 kΩ) |
 | ctle_bias | vdd, vss | supply | |
 | ctle | inp, inn | in | pads |
@@ -52,37 +64,64 @@ For offset calibration, cal_en moves each tail from its signal-pair source to th
 | ctle | cal_en | in | calibration, active high, CMOS level |
 | ctle | nbias | in | enable from ctle_bias (a gate load only) |
 | ctle | vdd, vss | supply | |
+| cm_window | ep, en | in | eye nodes, 200 kΩ each to the sense node |
+| cm_window | pd | in | power-down, active high, forces cm_ok low |
+| cm_window | nbias | in | bias from ctle_bias (two gate loads) |
+| cm_window | cm_ok | out | high while the eye-node common mode lies between 0.6 and 0.8 of vdd, CMOS level, asynchronous |
+| cm_window | vdd, vss | supply | |
 
 ## Results
 
-All numbers are schematic-level simulations. The benches run from `/work/main` with `benches/run.sh benches/NAME.sp CORNER RUNDIR`.
+All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`, except return loss, which comes from `signoff sim signoff/jaspra.toml rl --corner CORNER`.
 
 | Figure | Bench | typical | slow | slow_cold | fast | Target |
 |---|---|---|---|---|---|---|
-| ctle_dc_gain_db | ctle | -2.43 | -2.02 | -1.92 | -2.38 | -3 to 0 |
-| ctle_gain_1ghz_db | ctle | 7.26 | 8.07 | 8.77 | 6.18 | |
-| ctle_peak_db | ctle | 9.69 | 10.10 | 10.69 | 8.55 | 8 to 11 |
-| ctle_f3db_hz (3 dB below the peak) | ctle | 4.17e9 | 3.05e9 | 3.62e9 | 6.12e9 | |
-| ctle_out_cm_v | ctle | 1.296 | 1.235 | 1.266 | 1.353 | 1.15 to 1.4 |
-| ctle_supply_ma (CTLE, bias, iref) | ctle | 2.83 | 2.22 | 2.26 | 3.60 | about 3.3 (6 mW) |
-| cmref_error_mv | ctle | -2.9 | -3.7 | -7.3 | -1.2 | |
-| ctle_cal_cm_shift_mv (pads at rest) | ctle | -2.9 | -3.3 | -3.5 | -2.1 | |
-| return_loss_db (10 MHz to 1 GHz) | rl | 26.8 | 19.4 | 22.4 | 20.7 | at least 10, budget 15 |
-| cal_leak_mv | afe_cal | 0.087 | 0.091 | 0.141 | 0.066 | a few mV |
-| cal_cm_shift_mv (with the square wave) | afe_cal | 2.2 | 12.9 | 13.6 | -1.3 | |
+| h-1 at the pulse peak (mV) | ctle_pulse | 0.08 | 0.83 | 0.15 | 0.03 | |
+| h0 at the pulse peak, L (mV) | ctle_pulse | 265.4 | 316.9 | 317.8 | 223.6 | 250 to 320 at typical |
+| h1 at the pulse peak (mV) | ctle_pulse | -11.7 | -22.1 | -30.9 | 1.3 | |
+| h2 at the pulse peak (mV) | ctle_pulse | 6.1 | -4.3 | -1.3 | 12.6 | |
+| h1/h0 at the peak | ctle_pulse | -0.044 | -0.070 | -0.097 | 0.006 | |
+| h1/h0 at 1/8 UI early | ctle_pulse | 0.014 | -0.049 | -0.046 | 0.093 | |
+| h1/h0 at 1/8 UI late | ctle_pulse | -0.017 | -0.074 | -0.080 | 0.060 | |
+| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | -0.044 | -0.075 | -0.097 | 0.095 | within ±0.10 |
+| width of that span (ps) | ctle_pulse | 258 | 266 | 258 | 273 | |
+| ctle_dc_gain_db (pad to eye node, 1 MHz) | ctle | -1.58 | -1.60 | -1.33 | -1.34 | -3 to +1 |
+| ctle_gain_1ghz_db | ctle | 5.49 | 6.57 | 6.98 | 4.27 | |
+| ctle_peak_db | ctle | 7.07 | 8.16 | 8.31 | 5.61 | |
+| pair Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 136 | 75 | 142 | 200 | ≥ 50 |
+| tail Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 120 | 62 | 59 | 199 | ≥ 50 |
+| cascode Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 142 | 104 | 254 | 141 | |
+| eye nodes at +400 mV at the pads (mV) | ctle_dc | 333 | 333 | 345 | 342 | |
+| vcm (V) | ctle_dc | 1.286 | 1.221 | 1.221 | 1.350 | |
+| eye-node common mode (V) | ctle_dc | 1.256 | 1.187 | 1.232 | 1.317 | 1.15 to 1.22 at slow |
+| cmref (V) | ctle_dc | 1.255 | 1.188 | 1.228 | 1.316 | |
+| cmref_error_mv (pads at rest) | ctle | -0.6 | 0.8 | -3.3 | -1.1 | |
+| ctle_supply_ma (CTLE, bias, iref) | ctle | 3.05 | 2.44 | 2.43 | 4.21 | about 3.3 (6 mW) |
+| ctle_cal_cm_shift_mv (pads at rest) | ctle | -1.8 | -1.4 | -1.9 | -1.8 | |
+| cal_leak_mv | afe_cal | 0.17 | 0.21 | 0.23 | 0.11 | a few mV |
+| cal_cm_shift_mv (with the square wave) | afe_cal | 1.2 | 6.9 | 9.1 | -1.2 | |
+| cm_window lower threshold (V) | cm_window | 1.065 | 1.013 | 1.010 | 1.118 | |
+| cm_window upper threshold (V) | cm_window | 1.427 | 1.354 | 1.377 | 1.501 | |
+| cm_window eye-node capacitance (fF) | cm_window | 3.5 | 4.3 | 4.3 | 2.7 | |
+| cm_window eye-node differential while cm_ok switches (µV) | cm_window | 0 | 0 | 0 | 0 | |
+| cm_window supply (µA) | cm_window | 11.1 | 9.7 | 8.9 | 12.9 | |
+| return_loss_db (10 MHz to 1 GHz) | rl | 27.1 | 19.6 | 22.7 | 20.7 | at least 10, budget 15 |
 
-At typical the CTLE and its bias take 5.1 mW and the centre tap 0.51 mW.
+At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW.
 
-The outer level follows from the DC gain. A ±400 mV outer symbol at the pads gives 0.4 × 0.756 = 302 mV at typical, and a DC sweep at the pads gave 314 mV because the pair expands slightly at large inputs. The channel's small DC loss brings this down a little, so L should land in the upper half of 250 to 320 mV.
+The pulse is one +3 symbol of the bench transmitter (0.4 V open circuit a side about its common mode, 50 Ω a side, 40 ps edges) through the channel with both aggressors quiet, so h0 is the outer level L that the lane's stand-in rule reads from its step. The pulse bench first runs its cursor code on three triangle pulses with known cursors and stops with an error if any figure is off, so a shifted index, a wrong neighbourhood or a dropped sign does not pass silently. It takes about one CPU-minute a corner.
 
-The afe_cal shift of 13 mV at slow and slow_cold is a large-signal effect of the bench's square wave. Unequalized 40 ps edges drive the eye nodes to 1.6 V peak to peak in normal operation, the common mode dips by up to 160 mV at each edge, and its average falls. With the pads at rest the shift is about -3 mV at every corner (ctle_cal_cm_shift_mv).
+The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capacitors would over a long run of outer symbols. At slow the high-side pair device is the tightest (75 mV) and at slow_cold the low-side tail (59 mV). The eye-node common mode rises by 2 to 5 mV at ±400 mV because the pair expands slightly.
 
-The three benches take about 12 CPU seconds for all four corners (ctle 0.6 s, rl 0.5 s, afe_cal 2.0 s per corner).
+cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
+
+The afe_cal shift of 7 to 9 mV at slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. With the pads at rest the shift is about -2 mV at every corner (ctle_cal_cm_shift_mv).
 
 ## Not run
 
-- Transient through the channel model, so the eye, the outer level L and the equalization are not yet confirmed with the real channel.
-- Noise (`.noise`), mismatch and the CTLE's own offset. Note that calibration sees the dummy pair, so the signal pair's offset (about 1 mV sigma at the eye nodes by hand estimate) is not calibrated out.
+- The lane with these cells, so the eyes and symbol errors are not yet known with the new equalization.
+- The worst h1/h0 is within 0.003 of its limit at slow_cold and 0.005 at fast. The pulse was taken with the aggressors quiet and on the schematic, and layout parasitics on the eye nodes or at the sources will move it.
+- Noise (`.noise`), mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out.
 - Supply rejection, ESD robustness and the pad clamp curves for the IBIS file.
-- The common-mode droop during large, fast edges at slow and slow_cold has not been checked against the slicers' input range.
-- The power-up after pd was released only in a scratch run (eye nodes within 5 mV of final about 60 ns after release, nbias settled after 30 ns).
+- cm_window under mismatch, its response time, and its behaviour while vcm charges after a cold start (only the end points were run).
+- The power-up after pd is released was not rerun with these sizes.
