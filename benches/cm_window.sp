@@ -129,7 +129,6 @@ echo "cm_window_half_load_kohm = $&r_kohm"
 * eye-node differential while the common mode ramps through both thresholds
 tran 0.5n 400n
 let dmax = vecmax(abs(v(xp) - v(xn))) * 1e6
-let flips = 0
 echo "cm_window_diff_disturbance_uv = $&dmax"
 .endc
 .end

@@ -59,7 +59,6 @@ if length(pad) <> 5
   echo "ctle_dc: sweep has the wrong number of points"
   quit 1
 end
-let names = vector(3)
 foreach point 0 2 4
   let p = pad[$point]
   let v1 = m1[$point]
