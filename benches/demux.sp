@@ -113,99 +113,288 @@ set num_threads=1
 tran 5p 60n 0 20p
 
 * uniform time grid for the checks
-linearize vdut#branch v(vdd) v(clk250) v(ck0b) v(ck90b) v(ck180b) v(ck270b) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(eout0) v(eout1) v(eout2) v(eout3) v(eout4) v(eout5) v(eout6) v(eout7) v(q_u0) v(q_m0) v(q_l0) v(q_u180) v(q_m180) v(q_l180) v(q_e90) v(q_e270) v(xdm_u0.d_held) v(xdm_u0.c_held) v(xdm_u0.b) v(xdm_u0.a) v(xdm_m0.d_held) v(xdm_m0.c_held) v(xdm_m0.b) v(xdm_m0.a) v(xdm_l0.d_held) v(xdm_l0.c_held) v(xdm_l0.b) v(xdm_l0.a) v(xdm_u180.d_held) v(xdm_u180.c_held) v(xdm_u180.b) v(xdm_u180.a) v(xdm_m180.d_held) v(xdm_m180.c_held) v(xdm_m180.b) v(xdm_m180.a) v(xdm_l180.d_held) v(xdm_l180.c_held) v(xdm_l180.b) v(xdm_l180.a) v(xdm_e90.d_held) v(xdm_e90.c_held) v(xdm_e90.b) v(xdm_e90.a) v(xdm_e270.d_held) v(xdm_e270.c_held) v(xdm_e270.b) v(xdm_e270.a) v(div2_0) v(div2_180) v(div2_270) v(div2_90) v(div2b_0) v(div2b_180) v(div2b_270) v(div2b_90) v(div4_0) v(div4_180) v(div4_270) v(div4_90) v(div4b_180) v(div4b_270) v(xdiv.ckn180) v(xdiv.ckn270) v(xdiv.ckn90) v(xdm_e270.c) v(xdm_e270.d_early) v(xdm_e270.odd) v(xdm_e90.c) v(xdm_e90.d_early) v(xdm_e90.odd) v(xdm_l0.c) v(xdm_l0.d_early) v(xdm_l0.odd) v(xdm_l180.c) v(xdm_l180.d_early) v(xdm_l180.odd) v(xdm_m0.c) v(xdm_m0.d_early) v(xdm_m0.odd) v(xdm_m180.c) v(xdm_m180.d_early) v(xdm_m180.odd) v(xdm_u0.c) v(xdm_u0.d_early) v(xdm_u0.odd) v(xdm_u180.c) v(xdm_u180.d_early) v(xdm_u180.odd)
+linearize vdut#branch v(vdd) v(clk250) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23) v(eout0) v(eout1) v(eout2) v(eout3) v(eout4) v(eout5) v(eout6) v(eout7) v(ck0b) v(q_u0) v(q_m0) v(q_l0) v(ck180b) v(q_u180) v(q_m180) v(q_l180) v(ck90b) v(q_e90) v(ck270b) v(q_e270) v(xdm_u0.d_held) v(xdm_u0.c_held) v(xdm_u0.b) v(xdm_u0.a) v(xdm_m0.d_held) v(xdm_m0.c_held) v(xdm_m0.b) v(xdm_m0.a) v(xdm_l0.d_held) v(xdm_l0.c_held) v(xdm_l0.b) v(xdm_l0.a) v(xdm_u180.d_held) v(xdm_u180.c_held) v(xdm_u180.b) v(xdm_u180.a) v(xdm_m180.d_held) v(xdm_m180.c_held) v(xdm_m180.b) v(xdm_m180.a) v(xdm_l180.d_held) v(xdm_l180.c_held) v(xdm_l180.b) v(xdm_l180.a) v(xdm_e90.d_held) v(xdm_e90.c_held) v(xdm_e90.b) v(xdm_e90.a) v(xdm_e270.d_held) v(xdm_e270.c_held) v(xdm_e270.b) v(xdm_e270.a) v(div2_0) v(div2b_0) v(div2_180) v(div2b_180) v(div2_90) v(div2b_90) v(div2_270) v(div2b_270) v(div4_0) v(xdm_u0.even) v(xdm_u0.odd_held) v(div4b_0) v(xdm_m0.even) v(xdm_m0.odd_held) v(xdm_l0.even) v(xdm_l0.odd_held) v(div4_180) v(xdm_u180.even) v(xdm_u180.odd_held) v(div4b_180) v(xdm_m180.even) v(xdm_m180.odd_held) v(xdm_l180.even) v(xdm_l180.odd_held) v(div4_90) v(xdm_e90.even) v(xdm_e90.odd_held) v(div4b_90) v(div4_270) v(xdm_e270.even) v(xdm_e270.odd_held) v(div4b_270) v(xdm_u0.odd) v(xdm_u0.c) v(xdm_u0.d_early) v(xdm_m0.odd) v(xdm_m0.c) v(xdm_m0.d_early) v(xdm_l0.odd) v(xdm_l0.c) v(xdm_l0.d_early) v(xdm_u180.odd) v(xdm_u180.c) v(xdm_u180.d_early) v(xdm_m180.odd) v(xdm_m180.c) v(xdm_m180.d_early) v(xdm_l180.odd) v(xdm_l180.c) v(xdm_l180.d_early) v(xdm_e90.odd) v(xdm_e90.c) v(xdm_e90.d_early) v(xdm_e270.odd) v(xdm_e270.c) v(xdm_e270.d_early) v(xdiv.ckn270) v(xdiv.ckn180) v(xdiv.ckn90)
 let npts = length(time)
 let dt = time[1] - time[0]
 let index = vector(npts)
 let vhalf = v(vdd)[0] / 2
 let tstart = 16n
 
-
-* reference edges after the start-up
-foreach clock clk250 ck0b ck90b ck180b ck270b
-  let s = v($clock) gt vhalf
-  let hit = (s[1,npts-1] gt s[0,npts-2]) * (time[1,npts-1] gt tstart)
-  let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
-  if i ge npts
-    echo "demux_bench_failed = 1"
-    quit 1
-  end
-  let t_$clock = time[i - 1] + (vhalf - v($clock)[i - 1]) * dt / (v($clock)[i] - v($clock)[i - 1])
+* word clock and the checked window
+let s = v(clk250) gt vhalf
+let hit = (s[1,npts-1] gt s[0,npts-2]) * (time[1,npts-1] gt tstart)
+let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
+if i ge npts
+  echo "error: no clk250 edge after the start-up"
+  quit 1
 end
-let tclk = t_clk250
+let tclk = time[i - 1] + (vhalf - v(clk250)[i - 1]) * dt / (v(clk250)[i] - v(clk250)[i - 1])
 let nwords = floor((60n - 0.1n - tclk) / 4n)
 let tend = tclk + 4n * nwords
+if nwords lt 8 | tend gt time[npts - 1]
+  echo "error: the checked window does not fit in the run"
+  quit 1
+end
 
 * supply power over whole words
 let supply = vdut#branch
 let idd = mean(supply[floor(tclk / dt + 0.5), floor(tend / dt + 0.5)])
 if idd > 0
-  echo "demux_bench_failed = 1"
+  echo "error: the supply current has the wrong sign"
   quit 1
 end
 let demux_power_uw = -1e6 * idd * v(vdd)[0]
 
-* setup and hold at the retiming flops
-let setup = 1
-let hold = 1
-foreach node xdm_u0.d_held xdm_u0.c_held xdm_u0.b xdm_u0.a xdm_m0.d_held xdm_m0.c_held xdm_m0.b xdm_m0.a xdm_l0.d_held xdm_l0.c_held xdm_l0.b xdm_l0.a xdm_u180.d_held xdm_u180.c_held xdm_u180.b xdm_u180.a xdm_m180.d_held xdm_m180.c_held xdm_m180.b xdm_m180.a xdm_l180.d_held xdm_l180.c_held xdm_l180.b xdm_l180.a xdm_e90.d_held xdm_e90.c_held xdm_e90.b xdm_e90.a xdm_e270.d_held xdm_e270.c_held xdm_e270.b xdm_e270.a
-  let s = v($node) gt vhalf
-  let tr = abs(s[1,npts-1] - s[0,npts-2]) * (time[1,npts-1] gt tstart) * (time[1,npts-1] lt tend)
-  let ph = time[1,npts-1] - tclk - 4n * floor((time[1,npts-1] - tclk) / 4n)
-  let hold = min(hold, vecmin(tr * ph + (1 - tr)))
-  let setup = min(setup, vecmin(tr * (4n - ph) + (1 - tr)))
-end
-let demux_setup_margin_ps = setup * 1e12
-let demux_hold_margin_ps = hold * 1e12
+* timing table, one check a row: group, reference clock, its edge, data node
+* and the period of the reference
+set table = ( )
+* group 1, slicer outputs against their own clock
+set table = ( $table 1 ck0b        rise q_u0              1n )
+set table = ( $table 1 ck0b        rise q_m0              1n )
+set table = ( $table 1 ck0b        rise q_l0              1n )
+set table = ( $table 1 ck180b      rise q_u180            1n )
+set table = ( $table 1 ck180b      rise q_m180            1n )
+set table = ( $table 1 ck180b      rise q_l180            1n )
+set table = ( $table 1 ck90b       rise q_e90             1n )
+set table = ( $table 1 ck270b      rise q_e270            1n )
 
-* slicer delay as driven: each slicer output against its own clock
-set delay_nodes = ( q_u0 q_m0 q_l0 q_u180 q_m180 q_l180 q_e90 q_e270 )
-set delay_clocks = ( ck0b ck0b ck0b ck180b ck180b ck180b ck90b ck270b )
-let sdelay = 1
-let row = 1
-while row le 8
-  set node = $delay_nodes[$&row]
-  set clock = $delay_clocks[$&row]
-  let tref = t_$clock
-  let s = v($node) gt vhalf
-  let tr = abs(s[1,npts-1] - s[0,npts-2]) * (time[1,npts-1] gt tstart) * (time[1,npts-1] lt tend)
-  let ph = time[1,npts-1] - tref - 1n * floor((time[1,npts-1] - tref) / 1n)
-  let sdelay = min(sdelay, vecmin(tr * ph + (1 - tr)))
-  let row = row + 1
-end
-let demux_slicer_delay_ps = sdelay * 1e12
+* group 2, retiming flops
+set table = ( $table 2 clk250      rise xdm_u0.d_held     4n )
+set table = ( $table 2 clk250      rise xdm_u0.c_held     4n )
+set table = ( $table 2 clk250      rise xdm_u0.b          4n )
+set table = ( $table 2 clk250      rise xdm_u0.a          4n )
+set table = ( $table 2 clk250      rise xdm_m0.d_held     4n )
+set table = ( $table 2 clk250      rise xdm_m0.c_held     4n )
+set table = ( $table 2 clk250      rise xdm_m0.b          4n )
+set table = ( $table 2 clk250      rise xdm_m0.a          4n )
+set table = ( $table 2 clk250      rise xdm_l0.d_held     4n )
+set table = ( $table 2 clk250      rise xdm_l0.c_held     4n )
+set table = ( $table 2 clk250      rise xdm_l0.b          4n )
+set table = ( $table 2 clk250      rise xdm_l0.a          4n )
+set table = ( $table 2 clk250      rise xdm_u180.d_held   4n )
+set table = ( $table 2 clk250      rise xdm_u180.c_held   4n )
+set table = ( $table 2 clk250      rise xdm_u180.b        4n )
+set table = ( $table 2 clk250      rise xdm_u180.a        4n )
+set table = ( $table 2 clk250      rise xdm_m180.d_held   4n )
+set table = ( $table 2 clk250      rise xdm_m180.c_held   4n )
+set table = ( $table 2 clk250      rise xdm_m180.b        4n )
+set table = ( $table 2 clk250      rise xdm_m180.a        4n )
+set table = ( $table 2 clk250      rise xdm_l180.d_held   4n )
+set table = ( $table 2 clk250      rise xdm_l180.c_held   4n )
+set table = ( $table 2 clk250      rise xdm_l180.b        4n )
+set table = ( $table 2 clk250      rise xdm_l180.a        4n )
+set table = ( $table 2 clk250      rise xdm_e90.d_held    4n )
+set table = ( $table 2 clk250      rise xdm_e90.c_held    4n )
+set table = ( $table 2 clk250      rise xdm_e90.b         4n )
+set table = ( $table 2 clk250      rise xdm_e90.a         4n )
+set table = ( $table 2 clk250      rise xdm_e270.d_held   4n )
+set table = ( $table 2 clk250      rise xdm_e270.c_held   4n )
+set table = ( $table 2 clk250      rise xdm_e270.b        4n )
+set table = ( $table 2 clk250      rise xdm_e270.a        4n )
 
-* first stage, hold latches and divider hand-overs: one row a timing check,
-* the data node against the first rising edge of its reference after tstart
-set inner_references = ( div2_0 div2b_0 div2_0 div2b_0 div2_0 div2b_0 div2_180 div2b_180 div2_180 div2b_180 div2_180 div2b_180 div2_90 div2b_90 div2_270 div2b_270 xdiv.ckn270 xdiv.ckn180 xdiv.ckn90 div2b_270 div2b_180 div2b_90 div2_0 div4_0 div4_0 div2_0 div4_0 div4_0 div2_0 div4_0 div4_0 div2_180 div4_180 div4_180 div2_180 div4_180 div4_180 div2_180 div4_180 div4_180 div2_90 div4_90 div4_90 div2_270 div4_270 div4_270 )
-set inner_nodes = ( q_u0 q_u0 q_m0 q_m0 q_l0 q_l0 q_u180 q_u180 q_m180 q_m180 q_l180 q_l180 q_e90 q_e90 q_e270 q_e270 div2_0 div2b_270 div2b_180 div4_0 div4b_270 div4b_180 xdm_u0.odd xdm_u0.c xdm_u0.d_early xdm_m0.odd xdm_m0.c xdm_m0.d_early xdm_l0.odd xdm_l0.c xdm_l0.d_early xdm_u180.odd xdm_u180.c xdm_u180.d_early xdm_m180.odd xdm_m180.c xdm_m180.d_early xdm_l180.odd xdm_l180.c xdm_l180.d_early xdm_e90.odd xdm_e90.c xdm_e90.d_early xdm_e270.odd xdm_e270.c xdm_e270.d_early )
-set inner_periods = ( 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 2n 1n 1n 1n 2n 2n 2n 2n 4n 4n 2n 4n 4n 2n 4n 4n 2n 4n 4n 2n 4n 4n 2n 4n 4n 2n 4n 4n 2n 4n 4n )
-if $#inner_references ne $#inner_nodes | $#inner_nodes ne $#inner_periods
-  echo "error: demux bench timing table rows differ in length"
+* group 3, first stage
+set table = ( $table 3 div2_0      rise q_u0              2n )
+set table = ( $table 3 div2b_0     rise q_u0              2n )
+set table = ( $table 3 div2_0      rise q_m0              2n )
+set table = ( $table 3 div2b_0     rise q_m0              2n )
+set table = ( $table 3 div2_0      rise q_l0              2n )
+set table = ( $table 3 div2b_0     rise q_l0              2n )
+set table = ( $table 3 div2_180    rise q_u180            2n )
+set table = ( $table 3 div2b_180   rise q_u180            2n )
+set table = ( $table 3 div2_180    rise q_m180            2n )
+set table = ( $table 3 div2b_180   rise q_m180            2n )
+set table = ( $table 3 div2_180    rise q_l180            2n )
+set table = ( $table 3 div2b_180   rise q_l180            2n )
+set table = ( $table 3 div2_90     rise q_e90             2n )
+set table = ( $table 3 div2b_90    rise q_e90             2n )
+set table = ( $table 3 div2_270    rise q_e270            2n )
+set table = ( $table 3 div2b_270   rise q_e270            2n )
+
+* group 4, second stage
+set table = ( $table 4 div4_0      rise xdm_u0.even       4n )
+set table = ( $table 4 div4_0      rise xdm_u0.odd_held   4n )
+set table = ( $table 4 div4b_0     rise xdm_u0.even       4n )
+set table = ( $table 4 div4b_0     rise xdm_u0.odd_held   4n )
+set table = ( $table 4 div4_0      rise xdm_m0.even       4n )
+set table = ( $table 4 div4_0      rise xdm_m0.odd_held   4n )
+set table = ( $table 4 div4b_0     rise xdm_m0.even       4n )
+set table = ( $table 4 div4b_0     rise xdm_m0.odd_held   4n )
+set table = ( $table 4 div4_0      rise xdm_l0.even       4n )
+set table = ( $table 4 div4_0      rise xdm_l0.odd_held   4n )
+set table = ( $table 4 div4b_0     rise xdm_l0.even       4n )
+set table = ( $table 4 div4b_0     rise xdm_l0.odd_held   4n )
+set table = ( $table 4 div4_180    rise xdm_u180.even     4n )
+set table = ( $table 4 div4_180    rise xdm_u180.odd_held 4n )
+set table = ( $table 4 div4b_180   rise xdm_u180.even     4n )
+set table = ( $table 4 div4b_180   rise xdm_u180.odd_held 4n )
+set table = ( $table 4 div4_180    rise xdm_m180.even     4n )
+set table = ( $table 4 div4_180    rise xdm_m180.odd_held 4n )
+set table = ( $table 4 div4b_180   rise xdm_m180.even     4n )
+set table = ( $table 4 div4b_180   rise xdm_m180.odd_held 4n )
+set table = ( $table 4 div4_180    rise xdm_l180.even     4n )
+set table = ( $table 4 div4_180    rise xdm_l180.odd_held 4n )
+set table = ( $table 4 div4b_180   rise xdm_l180.even     4n )
+set table = ( $table 4 div4b_180   rise xdm_l180.odd_held 4n )
+set table = ( $table 4 div4_90     rise xdm_e90.even      4n )
+set table = ( $table 4 div4_90     rise xdm_e90.odd_held  4n )
+set table = ( $table 4 div4b_90    rise xdm_e90.even      4n )
+set table = ( $table 4 div4b_90    rise xdm_e90.odd_held  4n )
+set table = ( $table 4 div4_270    rise xdm_e270.even     4n )
+set table = ( $table 4 div4_270    rise xdm_e270.odd_held 4n )
+set table = ( $table 4 div4b_270   rise xdm_e270.even     4n )
+set table = ( $table 4 div4b_270   rise xdm_e270.odd_held 4n )
+
+* group 5, hold latches
+* Each hold latch is open while its clock is high, so its row takes the
+* falling edge. Against the rising edge the same transitions sit half a
+* period away and the 120 ps race drops out of the figure.
+set table = ( $table 5 div2_0      fall xdm_u0.odd        2n )
+set table = ( $table 5 div4_0      fall xdm_u0.c          4n )
+set table = ( $table 5 div4_0      fall xdm_u0.d_early    4n )
+set table = ( $table 5 div2_0      fall xdm_m0.odd        2n )
+set table = ( $table 5 div4_0      fall xdm_m0.c          4n )
+set table = ( $table 5 div4_0      fall xdm_m0.d_early    4n )
+set table = ( $table 5 div2_0      fall xdm_l0.odd        2n )
+set table = ( $table 5 div4_0      fall xdm_l0.c          4n )
+set table = ( $table 5 div4_0      fall xdm_l0.d_early    4n )
+set table = ( $table 5 div2_180    fall xdm_u180.odd      2n )
+set table = ( $table 5 div4_180    fall xdm_u180.c        4n )
+set table = ( $table 5 div4_180    fall xdm_u180.d_early  4n )
+set table = ( $table 5 div2_180    fall xdm_m180.odd      2n )
+set table = ( $table 5 div4_180    fall xdm_m180.c        4n )
+set table = ( $table 5 div4_180    fall xdm_m180.d_early  4n )
+set table = ( $table 5 div2_180    fall xdm_l180.odd      2n )
+set table = ( $table 5 div4_180    fall xdm_l180.c        4n )
+set table = ( $table 5 div4_180    fall xdm_l180.d_early  4n )
+set table = ( $table 5 div2_90     fall xdm_e90.odd       2n )
+set table = ( $table 5 div4_90     fall xdm_e90.c         4n )
+set table = ( $table 5 div4_90     fall xdm_e90.d_early   4n )
+set table = ( $table 5 div2_270    fall xdm_e270.odd      2n )
+set table = ( $table 5 div4_270    fall xdm_e270.c        4n )
+set table = ( $table 5 div4_270    fall xdm_e270.d_early  4n )
+
+* group 6, divider hand-overs
+set table = ( $table 6 xdiv.ckn270 rise div2_0            1n )
+set table = ( $table 6 xdiv.ckn180 rise div2b_270         1n )
+set table = ( $table 6 xdiv.ckn90  rise div2b_180         1n )
+set table = ( $table 6 div2b_270   rise div4_0            2n )
+set table = ( $table 6 div2b_180   rise div4b_270         2n )
+set table = ( $table 6 div2b_90    rise div4b_180         2n )
+
+let nrows = $#table / 5
+if nrows ne floor(nrows) | nrows lt 1
+  echo "error: the timing table does not have five words a row"
   quit 1
 end
-let inner = 1
+
+* setup and hold of every row, each against the first reference edge after
+* the start-up, with the period checked against the next edge.
+* A misspelt node only prints an error and leaves the vector unchanged, so
+* both vectors are cleared first and the row then fails for want of edges.
+let row_group = vector(nrows) * 0
+let row_setup = vector(nrows) * 0
+let row_hold = vector(nrows) * 0
 let row = 1
-while row le $#inner_nodes
-  set reference = $inner_references[$&row]
-  set node = $inner_nodes[$&row]
-  let period = $inner_periods[$&row]
-  let s = v($reference) gt vhalf
-  let hit = (s[1,npts-1] gt s[0,npts-2]) * (time[1,npts-1] gt tstart)
+while row le nrows
+  let field = 5 * (row - 1) + 1
+  let group = $table[$&field]
+  let field = field + 1
+  set reference = $table[$&field]
+  let field = field + 1
+  set edge = $table[$&field]
+  let field = field + 1
+  set node = $table[$&field]
+  let field = field + 1
+  let period = $table[$&field]
+  if group lt 1 | group gt 6 | group ne floor(group)
+    echo "error: timing row $&row has no group from 1 to 6"
+    quit 1
+  end
+
+  strcmp not_rise $edge rise
+  strcmp not_fall $edge fall
+  let r = 0 * time
+  let r = v($reference) gt vhalf
+  if $not_rise eq 0
+    let crossing = r[1,npts-1] gt r[0,npts-2]
+  else
+    if $not_fall eq 0
+      let crossing = r[0,npts-2] gt r[1,npts-1]
+    else
+      echo "error: timing row $&row has edge $edge instead of rise or fall"
+      quit 1
+    end
+  end
+
+  let hit = crossing * (time[1,npts-1] gt tstart)
   let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
   if i ge npts
-    echo "demux_bench_failed = 1"
+    echo "error: timing row $&row finds no $edge edge of $reference after the start-up"
     quit 1
   end
   let tref = time[i - 1] + (vhalf - v($reference)[i - 1]) * dt / (v($reference)[i] - v($reference)[i - 1])
-  let s = v($node) gt vhalf
-  let tr = abs(s[1,npts-1] - s[0,npts-2]) * (time[1,npts-1] gt tstart) * (time[1,npts-1] lt tend)
-  let ph = time[1,npts-1] - tref - period * floor((time[1,npts-1] - tref) / period)
-  let inner = min(inner, vecmin(tr * ph + (1 - tr)))
-  let inner = min(inner, vecmin(tr * (period - ph) + (1 - tr)))
+  let hit = crossing * (time[1,npts-1] gt tref + period / 2)
+  let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
+  if i ge npts
+    echo "error: timing row $&row finds a single $edge edge of $reference"
+    quit 1
+  end
+  let tnext = time[i - 1] + (vhalf - v($reference)[i - 1]) * dt / (v($reference)[i] - v($reference)[i - 1])
+  if abs(tnext - tref - period) gt 20p
+    echo "error: timing row $&row expects $reference to repeat after $&period s"
+    quit 1
+  end
+
+  let x = 0 * time
+  let x = v($node)
+  let d = x gt vhalf
+  let tr = abs(d[1,npts-1] - d[0,npts-2]) * (time[1,npts-1] gt tstart) * (time[1,npts-1] lt tend)
+  if vecmax(tr) lt 1
+    echo "error: timing row $&row sees no change of $node in the checked window"
+    quit 1
+  end
+  let step = x[1,npts-1] - x[0,npts-2] + (1 - tr) * 1e3
+  let tcross = time[0,npts-2] + (vhalf - x[0,npts-2]) * dt / step
+  let ph = tcross - tref - period * floor((tcross - tref) / period)
+  let index_row = row - 1
+  let row_group[index_row] = group
+  let row_hold[index_row] = vecmin(tr * ph + (1 - tr) * period)
+  let row_setup[index_row] = vecmin(tr * (period - ph) + (1 - tr) * period)
+  let hold_ps = row_hold[index_row] * 1e12
+  let setup_ps = row_setup[index_row] * 1e12
+  echo "timing row $&row $reference $edge $node setup $&setup_ps ps hold $&hold_ps ps"
   let row = row + 1
 end
-let demux_inner_margin_ps = inner * 1e12
+
+* worst of each group, every group present
+let group = 1
+while group le 6
+  if vecmax(row_group eq group) lt 1
+    echo "error: timing group $&group has no row"
+    quit 1
+  end
+  let group = group + 1
+end
+let far = 1
+let demux_slicer_delay_ps = 1e12 * vecmin((row_group eq 1) * row_hold + (row_group ne 1) * far)
+let demux_setup_margin_ps = 1e12 * vecmin((row_group eq 2) * row_setup + (row_group ne 2) * far)
+let demux_hold_margin_ps = 1e12 * vecmin((row_group eq 2) * row_hold + (row_group ne 2) * far)
+let row_margin = min(row_setup, row_hold)
+let demux_first_stage_margin_ps = 1e12 * vecmin((row_group eq 3) * row_margin + (row_group ne 3) * far)
+let demux_second_stage_margin_ps = 1e12 * vecmin((row_group eq 4) * row_margin + (row_group ne 4) * far)
+let demux_latch_margin_ps = 1e12 * vecmin((row_group eq 5) * row_margin + (row_group ne 5) * far)
+let demux_handover_margin_ps = 1e12 * vecmin((row_group eq 6) * row_margin + (row_group ne 6) * far)
+let demux_inner_margin_ps = 1e12 * vecmin((row_group ge 3) * row_margin + (row_group lt 3) * far)
+
+* ck0 reference for the word alignment and the latency
+let s = v(ck0b) gt vhalf
+let hit = (s[1,npts-1] gt s[0,npts-2]) * (time[1,npts-1] gt tstart)
+let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
+if i ge npts
+  echo "error: no ck0b edge after the start-up"
+  quit 1
+end
+let t_ck0b = time[i - 1] + (vhalf - v(ck0b)[i - 1]) * dt / (v(ck0b)[i] - v(ck0b)[i - 1])
 
 * expected bits, per output, indexed by the ck0 edge of s0
 .include demux_expected.ctl
@@ -260,6 +449,10 @@ let demux_latency_ui = (tclk - (t_ck0b + (best - nck0) * 1n)) / 500p
 show m : l > demux_devices.txt
 set mosfets = `grep -o m[.]xd[im] demux_devices.txt | wc -l`
 let demux_mosfets = $mosfets
+if demux_mosfets lt 1
+  echo "error: no MOSFET of the demultiplexer found"
+  quit 1
+end
 
 echo "demux_bit_errors = $&demux_bit_errors"
 echo "demux_bits_compared = $&demux_bits_compared"
@@ -270,5 +463,9 @@ echo "demux_latency_ui = $&demux_latency_ui"
 echo "demux_mosfets = $&demux_mosfets"
 echo "demux_slicer_delay_ps = $&demux_slicer_delay_ps"
 echo "demux_inner_margin_ps = $&demux_inner_margin_ps"
+echo "demux_first_stage_margin_ps = $&demux_first_stage_margin_ps"
+echo "demux_second_stage_margin_ps = $&demux_second_stage_margin_ps"
+echo "demux_latch_margin_ps = $&demux_latch_margin_ps"
+echo "demux_handover_margin_ps = $&demux_handover_margin_ps"
 .endc
 .end

@@ -92,37 +92,56 @@ xdm_e270 q_e270 div2_270 div2b_270 div4_270 div4b_270 clk250 eout1 eout3 eout5 e
 
 ## Bench
 
-`benches/demux.sp` drives the eight slicer outputs through two-inverter drivers, each bit changing 300 ps after the rising edge of its buffered clock, and the four clocks from 50 Ω sources with 50 ps edges through two-inverter drivers with 30 fF of slicer load. Every output carries 15 fF and clk250 50 fF. The run is 60 ns long. From 16 ns on, every bit of every word is read 1 ns after each clk250 edge and again 0.2 ns before the next, and both must equal the driven bit. The word boundary is found from dout0 to dout2 alone, and the other 29 bits are then checked against it, so a domain in a wrong phase shows up as errors. Setup and hold are the shortest times between a clk250 edge and a change at the input of any retiming flop, both taken at half the supply, and the flops' own setup and hold times (up to about 60 ps and 20 ps at typical and slow) are not subtracted. The inner margin is the worst setup or hold at the first stage, the hold latches and the divider hand-overs. Latency runs from the ck0 slicer clock edge of s0 to the clk250 edge after which the word is on dout, and the logic captures the word one clk250 period (8 UI) later.
+`benches/demux.sp` drives the eight slicer outputs through two-inverter drivers, each bit changing 300 ps after the rising edge of its buffered clock, and the four clocks from 50 Ω sources with 50 ps edges through two-inverter drivers with 30 fF of slicer load. Every output carries 15 fF and clk250 50 fF. The run is 60 ns long. From 16 ns on, every bit of every word is read 1 ns after each clk250 edge and again 0.2 ns before the next, and both must equal the driven bit. The word boundary is found from dout0 to dout2 alone, and the other 29 bits are then checked against it, so a domain in a wrong phase shows up as errors. Setup and hold are the shortest times between a clk250 edge and a change at the input of any retiming flop, both taken at half the supply, and the flops' own setup and hold times (up to about 60 ps and 20 ps at typical and slow) are not subtracted. The inner margin is the worst setup or hold at the first stage, the second stage, the hold latches and the divider hand-overs. Latency runs from the ck0 slicer clock edge of s0 to the clk250 edge after which the word is on dout, and the logic captures the word one clk250 period (8 UI) later.
 
-The stimulus and the expected bits are not written in the deck. `build/bin/demuxgen --dir RUNDIR` writes them into the run folder (`demux_stimulus.spice` and `demux_expected.ctl`) with the project's PRBS and PWL code, and the deck includes both. The data slicers see Gray PAM4 of PRBS7 from seed 0x7f as thermometer codes (even symbols on the ck0 slicers, odd ones on ck180), and the edge slicers see PRBS9 from seed 0x1ff. The setup and hold checks of the first stage, the hold latches and the divider hand-overs are one table of 46 rows (reference clock, data node, period) in the control block. To run the bench at one corner, from the project root:
+The stimulus and the expected bits are not written in the deck. `build/bin/demuxgen --dir RUNDIR` writes them into the run folder (`demux_stimulus.spice` and `demux_expected.ctl`) with the project's PRBS and PWL code, and the deck includes both. The data slicers see Gray PAM4 of PRBS7 from seed 0x7f as thermometer codes (even symbols on the ck0 slicers, odd ones on ck180), and the edge slicers see PRBS9 from seed 0x1ff. To run the bench at one corner, from the project root:
 
 ```
 build/bin/demuxgen --dir build/demux/typical
 benches/run.sh benches/demux.sp typical build/demux/typical
 ```
 
+Every timing figure comes from one table in the control block, with one row for each check. A row gives the group, the reference clock, its edge, the data node and the period of the reference. The data crossings are timed against the first reference edge after 16 ns, taken modulo the period, and interpolated between the 5 ps grid points. The log prints every row with its setup and hold, and each figure is the worst of its group.
+
+| Group | Rows | Reference edge | Figure |
+|---|---|---|---|
+| 1, slicer outputs (q) | 8 | own slicer clock, rising | demux_slicer_delay_ps (hold side only) |
+| 2, retiming flop inputs | 32 | clk250, rising | demux_setup_margin_ps, demux_hold_margin_ps |
+| 3, first stage (q) | 16 | div2 and div2b, rising | demux_first_stage_margin_ps |
+| 4, second stage (`even`, `odd_held`) | 32 | div4 and div4b, rising | demux_second_stage_margin_ps |
+| 5, hold latch inputs (`odd`, `c`, `d_early`) | 24 | div2 or div4, falling | demux_latch_margin_ps |
+| 6, divider hand-overs | 6 | flop clock of the copy, rising | demux_handover_margin_ps |
+
+The hold latches are timed on the falling edge because that is when they close. demux_inner_margin_ps is the worst of groups 3 to 6. The run fails if a row names an edge other than `rise` or `fall` or a group outside 1 to 6, if its reference has no such edge after 16 ns or does not repeat after the stated period within 20 ps, or if its data node does not change in the checked window. It also fails if a group has no row. A table without the edge column once hid the latch race, as the failure note "Inner margin of the generated bench missed the hold latches" explains.
+
 `.param phase` moves the whole clock set, with its slicer data, against the start of the run, and `skew90`, `skew180` and `skew270` move one clock and its data against the others. Since clk250 and the divided clocks come from the same clocks as the data, moving the interpolator moves the retiming with them. The runs at a quarter and a half period confirm this, with the same margins to within about 10 ps.
 
 ## Results
 
-All numbers are schematic-level simulations of `benches/demux.sp`, run from the project root with `benches/run.sh benches/demux.sp CORNER RUNDIR`. The table below was made with the earlier hand-written stimulus (seeded random bits, one pattern a slicer).
+All numbers are schematic-level simulations of `benches/demux.sp` with the generated stimulus, run from the project root with `benches/run.sh benches/demux.sp CORNER RUNDIR` after `demuxgen`.
 
-| Figure | typical | slow | slow_cold | fast | Target |
-|---|---|---|---|---|---|
-| demux_bit_errors | 0 | 0 | 0 | 0 | 0 |
-| demux_bits_compared | 320 | 320 | 320 | 320 | |
-| demux_setup_margin_ps | 1638 | 1667 | 1656 | 1616 | ≥ 1000 |
-| demux_hold_margin_ps | 1667 | 1663 | 1654 | 1674 | ≥ 1000 |
-| demux_inner_margin_ps | 117 | 154 | 161 | 90 | |
-| demux_power_uw | 1410 | 1311 | 1236 | 1527 | 3000 at typical |
-| demux_latency_ui | 14.8 | 15.1 | 15.1 | 14.5 | 16 |
-| demux_slicer_delay_ps (as driven) | 301 | 301 | 309 | 303 | 300 |
-| demux_mosfets | 1044 | 1044 | 1044 | 1044 | about 1500 |
-| CPU time of the run (s) | 165 | 147 | 167 | 184 | |
+| Figure | typical | slow_cold | fast | Target |
+|---|---|---|---|---|
+| demux_bit_errors | 0 | 0 | 0 | 0 |
+| demux_bits_compared | 320 | 320 | 320 | |
+| demux_setup_margin_ps | 1642 | 1659 | 1619 | ≥ 1000 |
+| demux_hold_margin_ps | 1665 | 1653 | 1672 | ≥ 1000 |
+| demux_inner_margin_ps | 118 | 162 | 92 | |
+| demux_first_stage_margin_ps | 346 | 388 | 319 | |
+| demux_second_stage_margin_ps | 655 | 572 | 713 | |
+| demux_latch_margin_ps | 118 | 162 | 92 | |
+| demux_handover_margin_ps | 389 | 423 | 363 | |
+| demux_power_uw | 1368 | 1198 | 1482 | 3000 at typical |
+| demux_latency_ui | 14.8 | 15.1 | 14.5 | 16 |
+| demux_slicer_delay_ps (as driven) | 298 | 305 | 299 | 300 |
+| demux_mosfets | 1044 | 1044 | 1044 | about 1500 |
+| CPU time of the run (s) | 272 | 334 | 383 | |
 
-With the generated PRBS stimulus the bench was run again at typical only. It gives 0 bit errors of 320, 1640 ps of setup and 1670 ps of hold at the retiming flops, 1368 µW, a latency of 14.8 UI and a slicer delay of 301 ps, as before. The inner margin came out at 346 ps, which is the first-stage setup alone, against 117 ps with the old stimulus. The cause has not been found yet, so the inner margin of the generated bench is not yet trusted.
+The slow corner was not run with this bench. The earlier bench, with hand-written stimulus and checks (commit c4d8f55), gave at slow 0 bit errors of 320, 1667 ps of setup, 1663 ps of hold, an inner margin of 154 ps, 1311 µW and a latency of 15.1 UI. At typical its inner margin was 117 ps, against 118 ps here.
 
-Runs of the same bench with other settings:
+At every corner run, the worst inner row is the hold of the `c_hold` latch in the e90 demultiplexer (`xdm_e90.c` against div4_90 falling). At typical the first stage has 346 ps of setup (`q_e270` against div2_270) and 480 ps of hold, and the worst hand-over is the hold of the ck0 to ck270 copy, 389 ps. At slow_cold the worst hand-over moves to the setup of the ck180 to ck90 copy (423 ps).
+
+Runs of the earlier hand-written bench with other settings:
 
 | Setting | Corner | Errors | Setup (ps) | Hold (ps) | Inner (ps) | Worst hand-over (ps) |
 |---|---|---|---|---|---|---|
@@ -131,13 +150,11 @@ Runs of the same bench with other settings:
 | skew90 = +50 ps, skew180 = -50 ps, skew270 = +50 ps | fast | 0 of 320 | 1617 | 1623 | 90 | 311 |
 | skew90 = -50 ps, skew180 = +50 ps, skew270 = -50 ps | fast | 0 of 320 | 1614 | 1726 | 92 | 285 |
 
-The phase runs were made from copies of the bench with `.param phase` changed, and the skew runs likewise. The hand-over margins come from the waveforms of the skew runs, read outside the bench.
-
-At typical the inner margin breaks down as follows: first stage 346 ps of setup and 480 ps of hold, hold latches 120 ps, divider hand-overs 387 ps (on the hold of the ck0 to ck270 copy). The second-stage flops have at least 650 ps on either side.
+The phase runs were made from copies of the bench with `.param phase` changed, and the skew runs likewise. The hand-over margins come from the waveforms of the skew runs, read outside the bench. These runs were not repeated with the generated bench.
 
 ## Not run
 
-- Mismatch. The narrowest timing is the hold latch race, 90 ps at fast, and it was not simulated with mismatch.
+- Mismatch. The narrowest timing is the hold latch race, 92 ps at fast, and it was not simulated with mismatch.
 - The real slicers and clock buffers. The bench uses inverter drivers with the specified delay and edges, and the slicer delay was held at 300 ps at every corner rather than the slicer's own.
 - Clock duty-cycle error. The data is timed from the rising edges and the dividers from the falling edges, so a duty-cycle error moves the first-stage sampling point by the same amount. The first stage has 346 ps of setup and 480 ps of hold at typical.
 - Supply noise, layout and extraction. The wire loads are estimates.
