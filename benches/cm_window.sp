@@ -3,7 +3,8 @@ Jaspra eye-node common-mode window comparator
 vddc vddc 0 {vdd}
 vdda vdda 0 {vdd}
 vddw vddw 0 {vdd}
-vpd pd 0 0
+* pd is released at 20 ns in the transient, a warm wake-up with vcm charged
+vpd pd 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 * comparator alone: eye nodes driven through the CTLE's 400 ohm loads from a
 * common-mode source, with a differential offset for the data case
@@ -89,6 +90,7 @@ let ok_work = v(ok2)
 let ok_ideal = v(ok1)
 let window_current_ua = -i(vddw) * 1e6
 echo "cm_window_work_cm_v = $&cm_work"
+set cm_work_v = "$&cm_work"
 echo "cm_window_ok_work_v = $&ok_work"
 echo "cm_window_current_ua = $&window_current_ua"
 if ok_work < 0.9 * op1.supply | ok_ideal < 0.9 * op1.supply
@@ -126,9 +128,21 @@ let r_kohm = 1e-3 / real(yhalf[0])
 echo "cm_window_eye_cap_ff = $&c_ff"
 echo "cm_window_half_load_kohm = $&r_kohm"
 
-* eye-node differential while the common mode ramps through both thresholds
-tran 0.5n 400n
+* eye-node differential while the common mode ramps through both thresholds,
+* and the wake-up of the real front end
+tran 0.2n 400n 0 0.2n
 let dmax = vecmax(abs(v(xp) - v(xn))) * 1e6
 echo "cm_window_diff_disturbance_uv = $&dmax"
+let cm = (v(ep) + v(en)) / 2
+let wake = -1
+meas tran wake when v(ok2) = $half_v rise = 1
+if wake < 20.1n
+  echo "cm_window: cm_ok never rose after pd was released"
+  quit 1
+end
+let wake_ns = (wake - 20.1e-9) * 1e9
+let settled_mv = (cm[length(cm) - 1] - $cm_work_v) * 1000
+echo "cm_window_wake_ns = $&wake_ns"
+echo "cm_window_wake_cm_error_mv = $&settled_mv"
 .endc
 .end

@@ -105,6 +105,7 @@ All numbers are schematic-level simulations, run from the project root with `ben
 | cm_window eye-node capacitance (fF) | cm_window | 3.5 | 4.3 | 4.3 | 2.7 | |
 | cm_window eye-node differential while cm_ok switches (µV) | cm_window | 0 | 0 | 0 | 0 | |
 | cm_window supply (µA) | cm_window | 11.1 | 9.7 | 8.9 | 12.9 | |
+| cm_ok rise after pd is released, vcm charged (ns) | cm_window | 65 | 75 | 78 | 56 | |
 | return_loss_db (10 MHz to 1 GHz) | rl | 27.1 | 19.6 | 22.7 | 20.7 | at least 10, budget 15 |
 
 At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW.
@@ -113,7 +114,7 @@ The pulse is one +3 symbol of the bench transmitter (0.4 V open circuit a side a
 
 The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capacitors would over a long run of outer symbols. At slow the high-side pair device is the tightest (75 mV) and at slow_cold the low-side tail (59 mV). The eye-node common mode rises by 2 to 5 mV at ±400 mV because the pair expands slightly.
 
-cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
+cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. nbias, the CTLE reference and the eye nodes then settle, and cm_ok rises 56 to 78 ns after the release, by which time the eye nodes are within 1 mV of their final common mode. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
 
 The afe_cal shift of 7 to 9 mV at slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. With the pads at rest the shift is about -2 mV at every corner (ctle_cal_cm_shift_mv).
 
@@ -124,4 +125,4 @@ The afe_cal shift of 7 to 9 mV at slow and slow_cold is a large-signal effect of
 - Noise (`.noise`), mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out.
 - Supply rejection, ESD robustness and the pad clamp curves for the IBIS file.
 - cm_window under mismatch, its response time, and its behaviour while vcm charges after a cold start (only the end points were run).
-- The power-up after pd is released was not rerun with these sizes.
+- The cold start itself, with vcm charging the coupling capacitors over about 1 ms, was not run as a transient.
