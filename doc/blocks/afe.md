@@ -114,7 +114,7 @@ The pulse is one +3 symbol of the bench transmitter (0.4 V open circuit a side a
 
 The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capacitors would over a long run of outer symbols. At slow the high-side pair device is the tightest (75 mV) and at slow_cold the low-side tail (59 mV). The eye-node common mode rises by 2 to 5 mV at ±400 mV because the pair expands slightly.
 
-cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 56 to 78 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic's count of 64 cycles high covers the rest of the settling. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
+cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 56 to 78 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic then waits for 64 cycles (256 ns) of cm_ok high before it calibrates. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
 
 The afe_cal shift of 7 to 9 mV at slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. With the pads at rest the shift is about -2 mV at every corner (ctle_cal_cm_shift_mv).
 
