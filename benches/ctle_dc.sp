@@ -70,7 +70,7 @@ foreach point 0 2 4
   let v7 = eye[$point]
   let v8 = cm[$point]
   let v9 = cmerr[$point]
-  echo "pad_mv = $&p: pair $&v1 $&v2, tails $&v3 $&v4, cascodes $&v5 $&v6 (vds - vdsat, mV); eye $&v7 mV, cm $&v8 V, cmref error $&v9 mV"
+  echo "pads at $&p mV: pair $&v1 $&v2, tails $&v3 $&v4, cascodes $&v5 $&v6 (vds - vdsat, mV); eye $&v7 mV, cm $&v8 V, cmref error $&v9 mV"
 end
 let worst_pair = min(vecmin(m1), vecmin(m2))
 let worst_tail = min(vecmin(ta), vecmin(tb))

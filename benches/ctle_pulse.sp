@@ -151,7 +151,7 @@ foreach shift -8 0 8
   let h1 = p[k + 64] * 1000
   let h2 = p[k + 128] * 1000
   let r = h1 / h0
-  echo "phase $shift/64 UI: h-1 = $&hm1 mV, h0 = $&h0 mV, h1 = $&h1 mV, h2 = $&h2 mV, h1/h0 = $&r"
+  echo "phase $shift/64 UI: h-1 $&hm1, h0 $&h0, h1 $&h1, h2 $&h2 mV, h1/h0 $&r"
 end
 let hm1 = p[ipk - 64] * 1000
 let h0 = p[ipk] * 1000
