@@ -22,9 +22,16 @@ vcal cal_en 0 0
 xbias iref pd nbias cmref vddc 0 ctle_bias
 xctle inp inn outp outn vcm cal_en nbias vddc 0 ctle
 
-* eight slicer inputs and the eye-node wire estimate per side
-clp outp 0 80f
-cln outn 0 80f
+* eye-node load: eight slicers in reset with their thresholds at cmref, the window comparator and the wire estimate
+xs0 outp outn cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
+xs1 outp outn cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
+xs2 outp outn cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
+xs3 outp outn cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
+xs4 outp outn cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
+xs5 outp outn cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
+xs6 outp outn cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
+xs7 outp outn cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
+xcmw outp outn pd nbias cm_ok vddc 0 cm_window
 cwp outp 0 40f
 cwn outn 0 40f
 
