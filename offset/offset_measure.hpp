@@ -45,6 +45,25 @@ inline double trace_at(const Trace& trace, double t) {
     return trace.regen[i - 1] + (trace.regen[i] - trace.regen[i - 1]) * (t - time[i - 1]) / span;
 }
 
+// Time-weighted mean over [from, to], which must lie inside the trace
+inline double trace_mean(const Trace& trace, double from, double to) {
+    check_trace(trace, "mean");
+    if (!(from < to) || from < trace.time.front() || to > trace.time.back())
+        throw std::runtime_error("mean: window outside the trace");
+    double area = 0, last_time = from, last_value = trace_at(trace, from);
+    for (std::size_t i = 0; i <= trace.time.size(); ++i) {
+        double t = i < trace.time.size() ? trace.time[i] : to;
+        if (t <= from) continue;
+        if (t > to) t = to;
+        double value = trace_at(trace, t);
+        area += (t - last_time) * (value + last_value) / 2;
+        last_time = t;
+        last_value = value;
+        if (t >= to) break;
+    }
+    return area / (to - from);
+}
+
 // A decision needs the regeneration nodes driven well apart by the end of the run
 inline int decision(const Trace& trace, double settled, const std::string& what) {
     check_trace(trace, what);
@@ -102,7 +121,13 @@ inline bool bracket(const std::vector<double>& inputs, const std::vector<int>& d
             ++falls;
         }
     }
-    if (falls > 0 || rises > 1) throw std::runtime_error("bracket: decisions are not monotonic in the input");
+    if (falls > 0 || rises > 1) {
+        std::ostringstream text;
+        text << "bracket: decisions are not monotonic in the input (mV:decision";
+        for (std::size_t i : order) text << " " << inputs[i] * 1e3 << ":" << decisions[i];
+        text << ")";
+        throw std::runtime_error(text.str());
+    }
     return rises == 1;
 }
 

@@ -179,3 +179,17 @@ TEST(offset_harness_input_must_be_whole) {
     CHECK_THROWS(parse_harness_input(case_text("offset_model_one_point.txt")));
     CHECK_THROWS(parse_harness_input(""));
 }
+
+TEST(offset_eye_mean_over_a_period) {
+    // a 16 mV/ns ramp with a kick of +-3 mV every 250 ps, which averages out
+    Trace eye;
+    for (int i = 0; i <= 4000; ++i) {
+        double t = i * 1e-12;
+        eye.time.push_back(t);
+        eye.regen.push_back(16e-3 * t * 1e9 + 3e-3 * std::sin(2 * M_PI * t / 250e-12));
+    }
+    CHECK_NEAR(trace_mean(eye, 1.0e-9, 2.0e-9), 16e-3 * 1.5, 1e-6);
+    CHECK_NEAR(trace_mean(eye, 2.025e-9, 3.025e-9), 16e-3 * 2.525, 1e-6);
+    CHECK_THROWS(trace_mean(eye, 3.5e-9, 4.5e-9));
+    CHECK_THROWS(trace_mean(eye, 2e-9, 1e-9));
+}

@@ -26,6 +26,11 @@ namespace {
 
 // A decision is read 400 ps after its clock edge, before the slicer resets
 constexpr double decision_window = 0.4e-9;
+
+// A decision is centred 25 ps after its clock edge, about the middle of the
+// integration. On a 16 mV/ns ramp the eye nodes move 0.4 mV in that time,
+// which would otherwise be a bias.
+constexpr double aperture = 25e-12;
 constexpr double readout_level = 0.05;
 constexpr double settled_level = 0.5;
 constexpr double probe_resistor = 20e3;
@@ -139,7 +144,9 @@ struct Sample {
 
 class Bench {
 public:
-    Bench(const Setup& setup, Spice& spice) : setup_(setup), spice_(spice) {}
+    Bench(const Setup& setup, Spice& spice) : setup_(setup), spice_(spice), ramp_log_(setup.dir / "ramps.txt") {
+        if (!ramp_log_) throw std::runtime_error("cannot write the ramp log");
+    }
 
     void set_mode(bool calibrating) {
         spice_.run("alter vcal dc = " + number(calibrating ? setup_.vdd : 0));
@@ -158,13 +165,18 @@ public:
     // Eye-node differential with the probe at its centre
     double centre() const { return centre_eye_; }
 
-    // The probe holds the eye nodes at from through the operating point and the
-    // first clock cycle, then ramps them to to at rate volts a nanosecond. Every
-    // slicer decides once a nanosecond on its own phase.
+    // The probe holds the eye nodes through the operating point and the first
+    // clock cycle, then ramps them at rate volts a nanosecond, and every slicer
+    // decides once a nanosecond on its own phase. The input of a decision is
+    // the eye-node differential averaged over the clock period about it, which
+    // leaves out the slicers' kicks and keeps the static level that the CTLE
+    // and the probe set. Decisions whose period reaches past either end of the
+    // ramp are dropped, so the ramp runs half a period beyond from and to.
     std::vector<std::vector<Sample>> ramp(double from, double to, double rate) {
-        double start = 1.0e-9, rise = std::max((to - from) / rate * 1e-9, 1e-9);
-        double stop = start + rise + 1.0e-9;
-        set_probe(from, to, start, rise);
+        double extra = rate * 0.5, first = from - extra, last = to + extra;
+        double start = 1.0e-9, rise = std::max((last - first) / rate * 1e-9, 1e-9);
+        double stop = start + rise + decision_window;
+        set_probe(first, last, start, rise);
         spice_.run("tran 2p " + number(stop) + " 0 20p");
         cycles_ += static_cast<int>(std::lround(stop * 1e9));
 
@@ -186,9 +198,9 @@ public:
             for (std::size_t i = 1; i < time.size(); ++i) {
                 if (!(clock[i - 1] < setup_.vdd / 2 && clock[i] >= setup_.vdd / 2)) continue;
                 double edge = time[i - 1] + (time[i] - time[i - 1]) * (setup_.vdd / 2 - clock[i - 1]) / (clock[i] - clock[i - 1]);
-                if (edge + decision_window > stop) break;
+                if (edge - 0.5e-9 < start || edge + 0.5e-9 > start + rise) continue;
                 Sample sample;
-                sample.trace.input = trace_at(eye, edge);
+                sample.trace.input = trace_mean(eye, edge + aperture - 0.5e-9, edge + aperture + 0.5e-9);
                 for (std::size_t j = i - 1; j < time.size() && time[j] <= edge + decision_window; ++j) {
                     sample.trace.time.push_back(time[j] - edge);
                     sample.trace.regen.push_back(q[j] - p[j]);
@@ -197,6 +209,9 @@ public:
                 samples[n].push_back(std::move(sample));
             }
             if (samples[n].size() < 2) throw std::runtime_error("too few decisions from " + name);
+            ramp_log_ << name << " " << samples[n].front().trace.input * 1e3 << " to " << samples[n].back().trace.input * 1e3 << " mV:";
+            for (const auto& sample : samples[n]) ramp_log_ << sample.decision;
+            ramp_log_ << "\n";
         }
         spice_.run("destroy all");
         return samples;
@@ -215,13 +230,18 @@ public:
             }
         if (!(low < high)) throw std::runtime_error("no active slicer to sweep");
 
+        // every slicer's decisions from all ramps of this call, so that a point
+        // in the seam between two ramps is found
         std::vector<double> points(slicer_count, NAN);
+        std::vector<std::vector<Sample>> samples(slicer_count);
+        double reached_low = low, reached_high = high;
         for (int round = 0; round < ramp_limit; ++round) {
             if (std::fabs(low - centre_eye_) > probe_reach || std::fabs(high - centre_eye_) > probe_reach) break;
-            auto samples = ramp(low, high, rate);
+            auto more = ramp(low, high, rate);
             bool need_lower = false, need_higher = false;
             for (int n = 0; n < slicer_count; ++n) {
                 if (!active[n] || !std::isnan(points[n])) continue;
+                samples[n].insert(samples[n].end(), more[n].begin(), more[n].end());
                 std::vector<double> inputs;
                 std::vector<int> decisions;
                 for (const auto& sample : samples[n]) {
@@ -237,16 +257,23 @@ public:
                     need_higher = true;
             }
             if (!need_lower && !need_higher) return points;
+
+            // next ramp beyond what has been covered, overlapping it by one cycle
+            reached_low = std::min(reached_low, low);
+            reached_high = std::max(reached_high, high);
             double span = high - low;
             if (need_lower) {
-                high = low + rate * 1e-3;
+                high = reached_low + rate * 1e-3;
                 low = high - span;
             } else {
-                low = high - rate * 1e-3;
+                low = reached_high - rate * 1e-3;
                 high = low + span;
             }
         }
-        throw std::runtime_error("a slicer has no switching point within reach of the eye probe");
+        std::string missing;
+        for (int n = 0; n < slicer_count; ++n)
+            if (active[n] && std::isnan(points[n])) missing += std::string(" ") + slicer_names[n];
+        throw std::runtime_error("no switching point within reach of the eye probe for" + missing);
     }
 
     int cycles() const { return cycles_; }
@@ -254,14 +281,14 @@ public:
 private:
     // A wide pair can leave one trace saturated before the other changes sign.
     // That slicer then gets a ramp of its own across the pair at a quarter of
-    // the rate.
+    // the rate, reaching one of its decisions beyond each end.
     double read_out(const Trace& low, const Trace& high, int slicer, double rate) {
         try {
             return switching_point(low, high, readout_level, settled_level);
         } catch (const std::exception&) {
             if (rate <= fine_rate) throw;
         }
-        double margin = 0.5e-3;
+        double margin = rate / 4 + 1e-3;
         auto samples = ramp(low.input - margin, high.input + margin, rate / 4);
         std::vector<double> inputs;
         std::vector<int> decisions;
@@ -270,8 +297,14 @@ private:
             decisions.push_back(sample.decision);
         }
         std::size_t below = 0, above = 0;
-        if (!bracket(inputs, decisions, below, above))
-            throw std::runtime_error(std::string("slicer ") + slicer_names[slicer] + " moved between two ramps");
+        if (!bracket(inputs, decisions, below, above)) {
+            std::ostringstream text;
+            text << "slicer " << slicer_names[slicer] << " switched between " << low.input * 1e3 << " and "
+                 << high.input * 1e3 << " mV on one ramp but not on a slower one (mV:decision";
+            for (std::size_t i = 0; i < inputs.size(); ++i) text << " " << inputs[i] * 1e3 << ":" << decisions[i];
+            text << ")";
+            throw std::runtime_error(text.str());
+        }
         return switching_point(samples[slicer][below].trace, samples[slicer][above].trace, readout_level, settled_level);
     }
 
@@ -327,12 +360,13 @@ private:
     Spice& spice_;
     double centre_p_ = 0, centre_n_ = 0, centre_eye_ = 0, probe_gain_ = 0;
     int cycles_ = 0;
+    std::ofstream ramp_log_;
 };
 
 // Models and cells: signoff's files when it runs us, else our own corner file
 // with mismatch switched on and the seed set
 void write_deck(const Setup& setup, const fs::path& deck) {
-    fs::path header = setup.dir / "header.spice", cells = setup.dir / "cells.spice";
+    fs::path header = setup.dir / "offset_header.spice", cells = setup.dir / "offset_cells.spice";
     const char* signoff_header = std::getenv("SIGNOFF_HEADER");
     const char* signoff_netlist = std::getenv("SIGNOFF_NETLIST");
 
