@@ -81,7 +81,9 @@ inline int decision(const Trace& trace, double settled, const std::string& what)
 // the input, so we read both at the first instant where the larger of them
 // reaches level and interpolate their zero. Early in the evaluation both can
 // still carry the same sign from the common-mode transient, so the read-out
-// waits for opposite signs, up to four times the level.
+// waits for opposite signs, up to four times the level. A trace that has not
+// parted from zero by then lies within that transient's share, a few tenths
+// of a millivolt, of the switching point, and its input is the answer.
 inline double switching_point(const Trace& low, const Trace& high, double level, double settled) {
     if (decision(low, settled, "low trace") != 0 || decision(high, settled, "high trace") != 1)
         throw std::runtime_error("switching point: the traces do not bracket a decision");
@@ -95,9 +97,9 @@ inline double switching_point(const Trace& low, const Trace& high, double level,
         double larger = std::max(std::fabs(a), std::fabs(b));
         if (larger < level) continue;
         if (a < 0 && b > 0) return low.input + (high.input - low.input) * (-a) / (b - a);
-        if (larger > 4 * level) break;
+        if (larger > 4 * level) return std::fabs(a) < std::fabs(b) ? low.input : high.input;
     }
-    throw std::runtime_error("switching point: the traces never part with opposite signs in their linear range");
+    throw std::runtime_error("switching point: the traces never reach the read-out level");
 }
 
 // Adjacent pair of inputs, in input order, where the decisions go from low to

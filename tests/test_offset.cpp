@@ -17,13 +17,13 @@ std::string case_text(const std::string& name) { return read_text("tests/cases/"
 // the regeneration differential grows as exp(t / 15 ps) in proportion to the
 // input beyond the switching point, and saturates at 1.8 V. The bump is the
 // same in every trace, as the evaluation's common-mode kick is.
-Trace latch(double input, double switching_point, double bump) {
+Trace latch(double input, double switching_point, double bump, double width = 8e-12) {
     Trace trace;
     trace.input = input;
     for (int i = 0; i <= 400; ++i) {
         double t = i * 1e-12;
         double growth = t < 60e-12 ? 0 : 20 * (std::exp((t - 60e-12) / 15e-12) - 1);
-        double early = bump * std::exp(-std::pow((t - 40e-12) / 8e-12, 2));
+        double early = bump * std::exp(-std::pow((t - 40e-12) / width, 2));
         trace.time.push_back(t);
         trace.regen.push_back(1.8 * std::tanh((growth * (input - switching_point) + early) / 1.8));
     }
@@ -50,6 +50,15 @@ TEST(offset_switching_point_waits_for_opposite_signs) {
     Trace low = latch(-8e-3, -3.7e-3, 0.08), high = latch(4e-3, -3.7e-3, 0.08);
     CHECK(trace_at(low, 40e-12) > 0.05 && trace_at(high, 40e-12) > 0.05);
     CHECK_NEAR(switching_point(low, high, 0.05, 0.5), -3.7e-3, 1e-4);
+}
+
+TEST(offset_switching_point_next_to_a_decision) {
+    // A slow bump keeps the trace next to the switching point on the wrong side
+    // until the other one saturates, so the nearer input is the answer.
+    Trace low = latch(-3.701e-3, -3.7e-3, 0.08, 60e-12), high = latch(4e-3, -3.7e-3, 0.08, 60e-12);
+    CHECK_NEAR(switching_point(low, high, 0.05, 0.5), -3.701e-3, 1e-12);
+    Trace far_low = latch(-11e-3, -3.7e-3, -0.08, 60e-12), near_high = latch(-3.699e-3, -3.7e-3, -0.08, 60e-12);
+    CHECK_NEAR(switching_point(far_low, near_high, 0.05, 0.5), -3.699e-3, 1e-12);
 }
 
 TEST(offset_switching_point_rejects_swapped_or_unbracketed_traces) {

@@ -279,15 +279,22 @@ public:
     int cycles() const { return cycles_; }
 
 private:
+    // whether the two traces reach opposite signs inside the read-out range
+    static bool parted(const Trace& low, const Trace& high) {
+        for (double t : low.time) {
+            double a = trace_at(low, t), b = trace_at(high, t), larger = std::max(std::fabs(a), std::fabs(b));
+            if (larger < readout_level) continue;
+            if (a < 0 && b > 0) return true;
+            if (larger > 4 * readout_level) return false;
+        }
+        return false;
+    }
+
     // A wide pair can leave one trace saturated before the other changes sign.
     // That slicer then gets a ramp of its own across the pair at a quarter of
     // the rate, reaching one of its decisions beyond each end.
     double read_out(const Trace& low, const Trace& high, int slicer, double rate) {
-        try {
-            return switching_point(low, high, readout_level, settled_level);
-        } catch (const std::exception&) {
-            if (rate <= fine_rate) throw;
-        }
+        if (rate <= fine_rate || parted(low, high)) return switching_point(low, high, readout_level, settled_level);
         double margin = rate / 4 + 1e-3;
         auto samples = ramp(low.input - margin, high.input + margin, rate / 4);
         std::vector<double> inputs;
