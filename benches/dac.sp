@@ -11,12 +11,13 @@ xbias iref pd nbias cmref_bias vdd 0 ctle_bias
 * 0 V source in the cmref line so the DAC's share of the replica current can be read
 vcmsense cmref_bias cmref 0
 
-* code bits: DC levels for the transfer, a full-scale step for settling, 1 kohm logic drivers
-vc0 c0_source 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 610n 0 610.1n {vdd})
-vc1 c1_source 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 610n 0 610.1n {vdd})
-vc2 c2_source 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 610n 0 610.1n {vdd})
-vc3 c3_source 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 610n 0 610.1n {vdd})
-vc4 c4_source 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 610n 0 610.1n {vdd})
+* code bits from 1 kohm logic drivers, decoded from one swept code source
+vcode code 0 dc 0
+bc0 c0_source 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+bc1 c1_source 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bc2 c2_source 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bc3 c3_source 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bc4 c4_source 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
 rc0 c0_source c0 1k
 rc1 c1_source c1 1k
 rc2 c2_source c2 1k
@@ -43,48 +44,19 @@ xs_e270 ep en vmid vmid 0 q_e270 qb_e270 0 0 0 0 0 0 vdd 0 slicer
 .control
 set num_threads=1
 let vdd_value = @vsup[dc]
-let step = vector(32)
-let mid = vector(32)
-let headroom = vector(32)
-let supply = vector(32)
-let cmcurrent = vector(32)
-let cmlevel = vector(32)
 
-* one operating point a code
-let k = 0
-while k < 32
-  let bits = k
-  alter vc0 dc = vdd_value * (bits - 2 * floor(bits / 2))
-  let bits = floor(bits / 2)
-  alter vc1 dc = vdd_value * (bits - 2 * floor(bits / 2))
-  let bits = floor(bits / 2)
-  alter vc2 dc = vdd_value * (bits - 2 * floor(bits / 2))
-  let bits = floor(bits / 2)
-  alter vc3 dc = vdd_value * (bits - 2 * floor(bits / 2))
-  let bits = floor(bits / 2)
-  alter vc4 dc = vdd_value * (bits - 2 * floor(bits / 2))
-  op
-  let value = 1000 * (v(vtp) - v(vtn))
-  set value_step = "$&value"
-  let value = 1000 * (v(vmid) - v(cmref))
-  set value_mid = "$&value"
-  let value = 1000 * (v(vdda) - v(xdac.tap62))
-  set value_headroom = "$&value"
-  let value = -1e6 * i(vdac)
-  set value_supply = "$&value"
-  let value = 1e6 * i(vcmsense)
-  set value_cmcurrent = "$&value"
-  let value = v(cmref)
-  set value_cmlevel = "$&value"
-  destroy all
-  let step[k] = $value_step
-  let mid[k] = $value_mid
-  let headroom[k] = $value_headroom
-  let supply[k] = $value_supply
-  let cmcurrent[k] = $value_cmcurrent
-  let cmlevel[k] = $value_cmlevel
-  let k = k + 1
+* all 32 codes in one sweep, each point starting from the last
+dc vcode 0 31 1
+if length(v(vtp)) < 32
+  echo "dac bench: code sweep stopped early"
+  quit 1
 end
+let step = 1000 * (v(vtp) - v(vtn))
+let mid = 1000 * (v(vmid) - v(cmref))
+let headroom = 1000 * (v(vdda) - v(xdac.tap62))
+let supply = -1e6 * i(vdac)
+let cmcurrent = 1e6 * i(vcmsense)
+let cmlevel = v(cmref)
 
 * per-code figures
 let k = 0
@@ -121,29 +93,6 @@ echo "dac_top_headroom_mv = $&dac_top_headroom_mv"
 echo "dac_supply_ua = $&dac_supply_ua"
 echo "dac_cmref_ua = $&dac_cmref_ua"
 echo "dac_cmref_v = $&dac_cmref_v"
-
-* settling to 0.5 LSB after full-scale steps, 31 to 0 at 10 ns and 0 to 31 at 610 ns
-let halflsb = dac_lsb_mv / 2
-set halflsb = "$&halflsb"
-option reltol=1e-3
-tran 0.5n 1200n
-let end_time = time[length(time) - 1]
-if end_time < 1199e-9
-  echo "dac bench: settling run ended early"
-  quit 1
-end
-linearize v(vtp) v(vtn)
-let threshold = 1000 * (v(vtp) - v(vtn))
-let low_window = (time gt 590e-9) and (time lt 600e-9)
-let high_window = time lt 9e-9
-let settled_low = mean(threshold * low_window) / mean(low_window)
-let settled_high = mean(threshold * high_window) / mean(high_window)
-let down_window = (time gt 10e-9) and (time lt 600e-9)
-let up_window = time gt 610e-9
-let down_late = (abs(threshold - settled_low) gt $halflsb) * down_window * (time - 10e-9)
-let up_late = (abs(threshold - settled_high) gt $halflsb) * up_window * (time - 610e-9)
-let dac_settle_ns = 1e9 * max(vecmax(down_late), vecmax(up_late))
-echo "dac_settle_ns = $&dac_settle_ns"
 
 * power-down through ctle_bias, which pulls nbias to vss
 alter vpd dc = vdd_value

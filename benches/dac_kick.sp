@@ -101,6 +101,11 @@ op
 let static = 1000 * (v(vtp) - v(vtn))
 set static = "$&static"
 tran 20p 40n
+let end_time = time[length(time) - 1]
+if end_time < 39.9e-9
+  echo "dac kick bench: transient ended early"
+  quit 1
+end
 linearize v(vtp) v(vtn)
 let threshold = 1000 * (v(vtp) - v(vtn))
 let dac_kickback_mv = vecmax(abs(threshold - $static))

@@ -2,8 +2,9 @@
 
 * ladder segment
 .subckt dac_segment a b vss
-* 3/2.23 um, 377 ohm: LSB = 2 x 18.5 uA x 377 ohm = 14 mV, and 3 um keeps the head share small
-xr a b vss sky130_fd_pr__res_high_po w=3 l=2.23
+* 3/2.28 um, 382 ohm: LSB = 2 x 18.5 uA x 382 ohm = 14.1 mV, and 3 um keeps the head share small.
+* The copies lose about 1% of current for every 40 mV that cmref falls, so we keep 1% above 14 mV.
+xr a b vss sky130_fd_pr__res_high_po w=3 l=2.28
 .ends dac_segment
 
 * code bit complement

@@ -6,4 +6,4 @@ This is a conflict of budgets rather than of the circuit. Keeping 200 mV at slow
 
 The pfet source itself is not the problem. It is 300/3 and still delivers its current at 180 mV, since the cmref current at slow is only 0.12 µA. With the real `ctle_bias` replica on cmref, which sits at 1.23 V at slow, the headroom is 233 mV at slow and 256 mV at slow_cold.
 
-The static bench now takes cmref from the real ctle_bias and loads the outputs with the eight slicers. At slow it gives cmref = 1.231 V and 233 mV of top headroom, so no change to the DAC was needed.
+The static bench now takes cmref from the real ctle_bias and loads the outputs with the eight slicers. At slow it gives cmref = 1.188 V and 280 mV of top headroom with the present front end, so no change to the DAC was needed.
