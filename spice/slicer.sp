@@ -108,22 +108,22 @@ Xlnn4 trim_n4 t4 sign_buf vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as
 * device on each side, gated by tK itself, is on while the bit is off and holds
 * the common-mode load constant. Without it the pairs shrank the offset set by
 * the other bits by up to 10% at high codes and the worst step was 6 mV.
-* bit 0: 1.064 against 0.84 um
-Xvpa0 sum_p trim_p0 sum_p vdd sky130_fd_pr__pfet_01v8 w=1.064 l=0.15 ad=0.3086 as=0.3086 pd=2.708 ps=2.708
+* bit 0: 1.075 against 0.84 um
+Xvpa0 sum_p trim_p0 sum_p vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.15 ad=0.3118 as=0.3118 pd=2.73 ps=2.73
 Xvpb0 sum_n trim_p0 sum_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xvna0 sum_n trim_n0 sum_n vdd sky130_fd_pr__pfet_01v8 w=1.064 l=0.15 ad=0.3086 as=0.3086 pd=2.708 ps=2.708
+Xvna0 sum_n trim_n0 sum_n vdd sky130_fd_pr__pfet_01v8 w=1.075 l=0.15 ad=0.3118 as=0.3118 pd=2.73 ps=2.73
 Xvnb0 sum_p trim_n0 sum_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 0.952 um: mean of the pair
-Xvcp0 sum_p t0 sum_p vdd sky130_fd_pr__pfet_01v8 w=0.952 l=0.15 ad=0.2761 as=0.2761 pd=2.484 ps=2.484
-Xvcn0 sum_n t0 sum_n vdd sky130_fd_pr__pfet_01v8 w=0.952 l=0.15 ad=0.2761 as=0.2761 pd=2.484 ps=2.484
-* bit 1: 1.31 against 0.84 um
-Xvpa1 sum_p trim_p1 sum_p vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+* 0.96 um: mean of the pair
+Xvcp0 sum_p t0 sum_p vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+Xvcn0 sum_n t0 sum_n vdd sky130_fd_pr__pfet_01v8 w=0.96 l=0.15 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
+* bit 1: 1.335 against 0.84 um
+Xvpa1 sum_p trim_p1 sum_p vdd sky130_fd_pr__pfet_01v8 w=1.335 l=0.15 ad=0.3872 as=0.3872 pd=3.25 ps=3.25
 Xvpb1 sum_n trim_p1 sum_n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xvna1 sum_n trim_n1 sum_n vdd sky130_fd_pr__pfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+Xvna1 sum_n trim_n1 sum_n vdd sky130_fd_pr__pfet_01v8 w=1.335 l=0.15 ad=0.3872 as=0.3872 pd=3.25 ps=3.25
 Xvnb1 sum_p trim_n1 sum_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 1.076 um: mean of the pair
-Xvcp1 sum_p t1 sum_p vdd sky130_fd_pr__pfet_01v8 w=1.076 l=0.15 ad=0.312 as=0.312 pd=2.732 ps=2.732
-Xvcn1 sum_n t1 sum_n vdd sky130_fd_pr__pfet_01v8 w=1.076 l=0.15 ad=0.312 as=0.312 pd=2.732 ps=2.732
+* 1.09 um: mean of the pair
+Xvcp1 sum_p t1 sum_p vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+Xvcn1 sum_n t1 sum_n vdd sky130_fd_pr__pfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
 * bit 2: 0.94/0.15 um, about 1.4 fF
 Xvpa2 sum_p trim_p2 sum_p vdd sky130_fd_pr__pfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
 Xvna2 sum_n trim_n2 sum_n vdd sky130_fd_pr__pfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
