@@ -21,7 +21,7 @@ A plain decap against the 1 nH loop rings with a high Q. 100 pF would peak near 
 
 With an undamped C1 and a damped C2 behind Rd, the package rings twice: with C1 alone near 800 MHz, where the damped bank looks like Rd across the tank, and with C1 + C2 near 320 MHz, where Rd sits in series. The two Q values are Rd·√(C1/L) and √(L/(C1 + C2))/Rd, whose product √(C1/(C1 + C2)) only depends on the split. With C2 five times C1 both can be held near 0.64, which sets Rd = 0.64·√(L/C1) = 3.2 Ω. In the bench the two peaks merge into one at about 500 MHz.
 
-The size of C1 comes from the edges. The clock buffers and the demultiplexers each draw peaks of 7 to 8 mA, and the slicers 6 mA, within a few tens of ps. Whatever C1 cannot hold comes through Rd, so the ripple follows C1 and Rd more than the resonance. The first cut had 20 pF and 4.6 Ω and gave 33.6 mV on a lighter bench (`doc/failures/supply-ripple.md`).
+The size of C1 comes from the edges. The clock buffers and the demultiplexers each draw peaks of 7 to 8 mA, and the slicers 6 mA, within a few tens of ps. Whatever C1 cannot hold comes through Rd, so the ripple follows C1 and Rd more than the resonance.
 
 The MOS gates are 4 µm long so that the channel resistance of each device, which the quasi-static kit model does not show, adds a time constant of only about 30 ps. The gate area is 30,720 µm² (5,120 µm² undamped, 25,600 µm² damped) and the resistors take about 720 µm². With contacts and guard rings the block should fit in about 200 × 200 µm, twice the first cut. MIM capacitance could be stacked over it but is not counted.
 
