@@ -54,3 +54,30 @@ TEST(pulse_peak_time_refuses_bad_tables) {
     CHECK_THROWS(pulse_peak_time({0.1, 0.2}, 0.0, 0.0));
     CHECK_THROWS(pulse_peak_time({0.1, 0.2}, 0.0, -1e-12));
 }
+
+TEST(edge_offset_late_and_early_clocks) {
+    // ck0b every nanosecond from 835 ps, model instant 800 ps
+    std::vector<double> edges;
+    for (int k = 10; k < 20; ++k) edges.push_back(835e-12 + k * 1e-9);
+    CHECK_NEAR(edge_offset(edges, 800e-12, 1e-9), 35e-12, 1e-16);
+    CHECK_NEAR(edge_offset(edges, 870e-12, 1e-9), -35e-12, 1e-16);
+
+    // the instant may name any period
+    CHECK_NEAR(edge_offset(edges, 800e-12 + 7e-9, 1e-9), 35e-12, 1e-16);
+
+    // a clock half a period away from its instant, as when two slices share a code
+    CHECK_NEAR(std::fabs(edge_offset(edges, 335e-12, 1e-9)), 500e-12, 1e-15);
+}
+
+TEST(edge_offset_averages_jitter) {
+    CHECK_NEAR(edge_offset({1.010e-9, 2.030e-9, 2.990e-9}, 0.0, 1e-9), 10e-12, 1e-16);
+
+    // edges scattered about half a period off stay together
+    CHECK_NEAR(edge_offset({1.498e-9, 2.502e-9, 3.499e-9, 4.503e-9}, 0.0, 1e-9), 500.5e-12, 1e-16);
+}
+
+TEST(edge_offset_refuses_bad_input) {
+    CHECK_THROWS(edge_offset({}, 0.0, 1e-9));
+    CHECK_THROWS(edge_offset({1e-9, NAN}, 0.0, 1e-9));
+    CHECK_THROWS(edge_offset({1e-9}, 0.0, 0.0));
+}

@@ -66,7 +66,10 @@ struct Codes {
     double aggressor_delay = 0;
     double sample_delay = 0;     // victim pulse peak after the start of its symbol
     double threshold = 0;        // volts between vtp and vtn at the DAC code
+    std::array<double, 4> clock_edges{};  // model's rising edge of each slice clock in the first period
 };
+
+const char* clock_names[4] = {"ck0b", "ck90b", "ck180b", "ck270b"};
 
 double child_cpu_seconds() {
     rusage usage{};
@@ -107,7 +110,9 @@ Waveform run_front_end(const Setup& setup, const std::string& name, const std::s
     std::ostringstream deck;
     deck << title << "\n"
          << lane_surroundings(Surroundings{setup.root, false, false}) << "\n* receiver front end\n"
-         << front_end(cal_en, chip_rails) << "\n.tran 2p " << stop << "\n"
+         << front_end(cal_en, chip_rails) << "\n"
+         << "* a 10 ps ceiling keeps this deck near one CPU-minute, and KLU stops on its first step here\n"
+         << ".tran 2p " << stop << " 0 10p\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(ep) - v(en)\n"
          << "set wr_singlescale\nset wr_vecnames\n"
@@ -182,6 +187,9 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     const auto& pulse = parameters.victim;
     codes.sample_delay = pulse_peak_time(pulse.volts, pulse.start, pulse.step);
     codes.threshold = parameters.dac_volts.at(codes.dac);
+    for (int slice = 0; slice < 4; ++slice)
+        codes.clock_edges[slice] =
+            parameters.ck0_first_edge + parameters.pi_delay.at((codes.pi + 16 * slice) % pi_codes);
     return codes;
 }
 
@@ -259,16 +267,31 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     result.alignment = align_every_symbol(words.levels, sent);
     for (std::size_t k = 0; k < sent.size(); ++k)
         if (words.levels[k + result.alignment.shift] == 0) ++result.bubbles;
+    print("lane_stop_ns", result.stop * 1e9, "%.2f");
+    print("baseline_mv", result.baseline * 1e3);
+    print("symbol_errors", result.alignment.errors, "%.0f");
+    print("symbols_compared", result.alignment.compared, "%.0f");
+    print("alignment_runner_up_errors", result.alignment.runner_up_errors, "%.0f");
+    print("alignment_shift", result.alignment.shift, "%.0f");
+    print("thermometer_bubbles", result.bubbles, "%.0f");
+
+    // window of the compared symbols' pulse peaks
+    double window_start = lead_in + codes.sample_delay - ui / 2;
+    double window_stop = window_start + setup.symbols * ui;
+
+    // slice clocks against the instants the model samples at, ahead of the
+    // eye, which fails outright when a clock is far off
+    for (int slice = 0; slice < 4; ++slice) {
+        auto edges = rising_edges(wave, clock_names[slice], half, window_start, window_stop);
+        double offset = edge_offset(edges, codes.clock_edges[slice], clock_period);
+        print(std::string("clock_offset_") + clock_names[slice] + "_ps", offset * 1e12, "%.1f");
+    }
 
     // eye and margins at the data slicers' own clock edges, one sample a symbol
     EyeSamples samples = gather_eye(wave, {"ck0b", "ck180b"}, half, "eye", lead_in, codes.sample_delay, ui, sent);
     result.eyes = vertical_eyes(samples.values, samples.levels);
     result.margins = threshold_margins(samples.values, samples.levels, codes.threshold);
     result.eye_samples = static_cast<int>(samples.values.size());
-
-    // window of the compared symbols' pulse peaks
-    double window_start = lead_in + codes.sample_delay - ui / 2;
-    double window_stop = window_start + setup.symbols * ui;
 
     // folded eye for the plot, two UI wide, ck0 sampling instant at zero
     std::ofstream fold(folder / "eye_fold.txt");
@@ -395,8 +418,7 @@ int run_lane_bench(const Setup& setup) {
     print("pulse_peak_mv", *std::max_element(parameters.victim.volts.begin(), parameters.victim.volts.end()) * 1e3,
           "%.2f");
     print("pulse_peak_ps", codes.sample_delay * 1e12, "%.1f");
-    double ck0_edge = parameters.ck0_first_edge + parameters.pi_delay.at(codes.pi);
-    print("sample_phase_error_ps", std::remainder(ck0_edge - codes.sample_delay, ui) * 1e12, "%.1f");
+    print("sample_phase_error_ps", std::remainder(codes.clock_edges[0] - codes.sample_delay, ui) * 1e12, "%.1f");
 
     std::vector<int> victim = victim_levels(setup.symbols);
     Eyes predicted = model::model_eyes(parameters, codes.pi, codes.aggressor_delay, victim,
@@ -413,13 +435,6 @@ int run_lane_bench(const Setup& setup) {
     print("calibration_cpu_s", child_cpu_seconds() - cpu_before, "%.0f");
 
     LaneResult lane = run_lane(setup, codes);
-    print("lane_stop_ns", lane.stop * 1e9, "%.2f");
-    print("baseline_mv", lane.baseline * 1e3);
-    print("symbol_errors", lane.alignment.errors, "%.0f");
-    print("symbols_compared", lane.alignment.compared, "%.0f");
-    print("alignment_runner_up_errors", lane.alignment.runner_up_errors, "%.0f");
-    print("alignment_shift", lane.alignment.shift, "%.0f");
-    print("thermometer_bubbles", lane.bubbles, "%.0f");
     print("eye_upper_mv", lane.eyes.upper * 1e3, "%.2f");
     print("eye_middle_mv", lane.eyes.middle * 1e3, "%.2f");
     print("eye_lower_mv", lane.eyes.lower * 1e3, "%.2f");

@@ -25,4 +25,18 @@ double eye_model_error_pct(double model_eye, double transistor_eye) {
     return std::fabs(model_eye - transistor_eye) / transistor_eye * 100;
 }
 
+double edge_offset(const std::vector<double>& edges, double expected, double period) {
+    if (edges.empty()) throw std::runtime_error("edge offset: no edges");
+    if (!(period > 0) || !std::isfinite(expected)) throw std::runtime_error("edge offset: bad period or instant");
+    // Each edge is taken against the first one's offset, so that a clock
+    // near half a period off does not average edges wrapped either way.
+    double first = std::remainder(edges.front() - expected, period);
+    double sum = 0;
+    for (double edge : edges) {
+        if (!std::isfinite(edge)) throw std::runtime_error("edge offset: an edge is not finite");
+        sum += std::remainder(edge - expected - first, period);
+    }
+    return first + sum / edges.size();
+}
+
 }  // namespace jaspra

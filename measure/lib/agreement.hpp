@@ -13,4 +13,8 @@ double pulse_peak_time(const std::vector<double>& volts, double start, double st
 // about the model, and when either eye is not finite.
 double eye_model_error_pct(double model_eye, double transistor_eye);
 
+// Mean of each edge less the nearest instant expected + k period, so a
+// clock that runs late gives a positive offset. Throws without edges.
+double edge_offset(const std::vector<double>& edges, double expected, double period);
+
 }  // namespace jaspra

@@ -1,19 +1,23 @@
 # Lane bench
 
-Bench `lane` runs the whole receiver on transistors. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner: it measures the blocks that the codes depend on, picks the codes, runs the lane with both aggressors, and compares the symbols that come out of the demultiplexer with those that were sent. Under `signoff` it takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
+Bench `lane` runs the whole receiver on transistors at the codes that the logic finds on the model. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner. It runs the block benches into the model's parameters, trains the Verilated logic on the model, finds the worst aggressor delay on the model, and then runs the transistor lane with both aggressors at those codes and that delay. The symbols that leave the demultiplexer are compared with those that were sent, and the transistor eye with the model's eye on the same symbols. Under `signoff` the program takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
+
+The same program is bench `model` (`rxbench model`), which runs the block benches in its own folder and then the model's own figures, described in the model note. The two benches share no results, so each runs the block benches once.
 
 ## Steps
 
-1. **Step response.** The victim transmitter steps from 0 V differential to a run of +3 symbols through the channel, the pads and the `afe` cell, with the eye nodes loaded by eight slicers held in reset. The single-symbol pulse is the step less itself one UI later. Its peak gives the outer level L and the sampling delay after the start of a symbol.
-2. **Interpolator code.** `benches/pi.sp` gives the delay from the ck0 bench phase to the clock buffer output for all 64 codes. We take the code whose ck0 edge falls nearest the pulse peak of the even symbols.
-3. **DAC code.** `benches/dac.sp` gives vtp - vtn for all 32 codes. We take the code nearest 2L/3.
-4. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit, and the bench prints the peak-to-peak eye-node differential that is left (`cal_eye_pp_mv`).
-5. **Lane.** 127 PRBS7 PAM4 symbols after a 10 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors (both delayed by `--aggressor-delay-ps`, 0 by default), through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse delay, the symbols, 30 symbols of latency, one word and two symbols of margin.
-6. **Comparison.** The 32-bit words are read 20 ps before every clk250 rising edge and decoded from the thermometer codes. Every sent symbol is compared, at the alignment with the fewest errors, and the bench fails if the run ended before the last one arrived. The eye takes exactly one sample a symbol, at the data slicer clock edge nearest its pulse peak, and fails otherwise.
+1. **Block benches.** The slicer, DAC and interpolator benches, the front-end pulse transient and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
+2. **Training.** The Verilated `rx_logic` wakes up on the model with both aggressors running at a delay d. It calibrates, acquires, searches the threshold and tracks for 8,192 cycles after lock. The lane takes the code at which the tracking loop dwells most, the DAC code and the eight trims.
+3. **Aggressor delay.** At the trained code, the model's noise-free eye is worked out on the lane's own victim and aggressor patterns for 64 delays from 0 to 63/64 UI, by shifting the aggressor pulses (design review, finding E3). The delay that leaves the smallest worst eye is the lane's. Training starts at d = 0 and is repeated at the delay found until the delay comes back unchanged, at most four rounds, because the code can move with the crosstalk.
+4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code.
+5. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit at the lane's delay, and the peak-to-peak eye-node differential that is left is printed (finding R5).
+6. **Lane.** 127 PRBS7 PAM4 symbols after a 10 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
+7. **Comparison.** The 32-bit words are read 20 ps before every clk250 rising edge and decoded from the thermometer codes. Every sent symbol is compared, at the alignment with the fewest errors, and the bench fails if the run ended before the last one arrived. The eye takes exactly one sample a symbol, at the data slicer clock edge nearest its pulse peak, and fails otherwise. The model assigns its samples to symbols by the same rule.
+8. **Agreement.** `eye_model_error_pct` is |model worst eye - transistor worst eye| / transistor worst eye × 100. When the transistor eye is zero or negative the ratio says nothing about the model, so the bench prints no percentage and exits non-zero after printing every other figure.
 
-The codes can be given with `--pi-code N --dac-code N --trims t0,...,t7` (signed trim codes in slicer order u0 m0 l0 u180 m180 l180 e90 e270). A code that is not given comes from the stand-in rule, and its figure is printed with the prefix `standin_`.
+The model of this lane leaves out two of the stated values of bench `model`: the draw of slicer mismatch offsets and the CTLE signal-pair offset. The schematic lane simulates neither, and trims trained against that draw would put up to 19 mV of offset into slicers that do not have it. The trims therefore cancel only the slicer offset that the slicer bench measures. The stated CTLE noise, slicer noise and jitter stay on for training.
 
-Steps 2 and 3 stand in for the logic, which is not built yet. The rule (interpolator code at the pulse peak, DAC code at two thirds of the measured outer level, trims at zero) is written here once, and the item `codes-from-logic` stays in `signoff/pending` until the logic trains the codes on the model.
+For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed codes in slicer order u0 m0 l0 u180 m180 l180 e90 e270) and `--aggressor-delay-ps T` replace what the model would choose. A value given this way is printed with the prefix `override_` (for example `override_pi_code = 12`), so that a design run is not taken for a trained one. Training is skipped only when all three codes are given, and the sweep when the delay is given.
 
 ## Figures
 
@@ -22,18 +26,58 @@ Steps 2 and 3 stand in for the logic, which is not built yet. The rule (interpol
 | `symbol_errors` | symbols in error among those compared |
 | `symbols_compared` | every sent symbol, 127 by default |
 | `alignment_runner_up_errors` | errors at the next best alignment, which shows that the alignment is unique |
-| `eye_upper_mv`, `eye_middle_mv`, `eye_lower_mv`, `eye_min_mv` | vertical eyes at the eye nodes at the data slicers' own clock edges (ck0b and ck180b), over the compared symbols |
+| `eye_upper_mv`, `eye_middle_mv`, `eye_lower_mv`, `eye_min_mv` | transistor vertical eyes at the eye nodes at the data slicers' own clock edges (ck0b and ck180b), over the compared symbols |
+| `model_eye_upper_mv` and the three like it | the model's eyes on the same symbols, codes and delay |
+| `eye_model_error_pct` | the agreement of step 8 |
+| `pi_code`, `dac_code`, `trim_u0` to `trim_e270` | the codes that the logic trained on the model |
+| `aggressor_delay_ps` | the worst delay of step 3, which both aggressors run at |
+| `model_lock_time_us`, `training_rounds` | lock time of the last training, from the release of pd, and the rounds of step 3 |
+| `threshold_mv` | vtp - vtn at the DAC code, from the DAC bench |
+| `pulse_peak_mv`, `pulse_peak_ps` | peak of the victim's pulse at the eye nodes and its delay after the start of the symbol |
+| `sample_phase_error_ps` | ck0 sampling instant at the trained code less the nearest pulse peak |
+| `clock_offset_ck0b_ps` and the three like it | mean rising edge of each slice clock in the lane less the instant that the model samples at for that slice's code, positive when the lane is late (design review, finding E2) |
 | `energy_pj_per_bit` | power entering `rx_top` over 4 Gb/s during the compared symbols: supply current times the voltage across its rails, plus the charge that the four bench phases and iref put in, at that voltage |
 | `supply_ripple_mv` | peak-to-peak of `vpwr_rx - vgnd_rx` at `rx_top` during the compared symbols |
-| `margin_upper_above_mv` and the five like it | for each decision level (+T, 0, -T with T from the DAC bench), the nearest sample of the levels above and below it, negative when a symbol is on the wrong side; slicer offsets and trims are not in T |
-| `aggressor_delay_ps`, `lane_stop_ns` | the aggressor delay and the end of the transient |
-| `baseline_mv` | mean eye-node differential over the lead-in (design review, finding R6) |
+| `margin_upper_above_mv` and the five like it | for each decision level (+T, 0, -T with T from the DAC bench), the nearest sample of the levels above and below it, negative when a symbol is on the wrong side. Slicer offsets and trims are not in T. |
+| `lane_stop_ns` | the end of the transient |
+| `baseline_mv` | mean eye-node differential over the lead-in (finding R6) |
 | `cal_eye_pp_mv` | eye-node differential left with `cal_en` asserted while data and aggressors run (finding R5) |
-| `outer_level_mv`, `pi_code`, `dac_code`, `threshold_mv` | the codes and what they came from (`standin_pi_code`, `standin_dac_code` and `standin_trim_*` when the stand-in rule chose them) |
-| `lane_cpu_s` | CPU seconds of the lane transient alone, netlist expansion included |
+| `block_cpu_s` and one figure a block bench, `training_cpu_s`, `sweep_cpu_s`, `calibration_cpu_s`, `lane_cpu_s` | CPU seconds of each part (the lane transient with its netlist expansion) |
 
 The eye is the vertical opening at one instant per symbol, taken from the transient with ngspice's devices, which are silent. A lane of 127 symbols shows that the data path carries data at that corner and proves no error rate.
 
+## Results at typical
+
+We ran `rxbench lane --corner typical` once, outside `signoff`, on a clean copy of commit 5a67964 (schematic with estimated wire loads, corner file `benches/corners/typical.spice`). It did not finish. The model part gave the figures below, and the transistor lane ran to its end but the bench stopped at the eye because symbol 0 had two samples.
+
+| Figure | Value | Source |
+|---|---|---|
+| `pi_code`, `dac_code` | 8, 11 | logic on the model, 2 rounds |
+| trims u0 m0 l0 u180 m180 l180 e90 e270 | 0 at every slicer | logic on the model |
+| `model_lock_time_us` | 12.98 | model |
+| `aggressor_delay_ps` | 210.9 | model sweep |
+| `threshold_mv` | 153.17 | DAC bench |
+| `pulse_peak_mv`, `pulse_peak_ps` | 266.82, 1765.6 | pulse transient |
+| `sample_phase_error_ps` | +69.2 | interpolator bench |
+| model eyes upper, middle, lower | 79.95, 85.44, 92.52 mV | model |
+| `cal_eye_pp_mv` | 0.02 | front end, schematic |
+| `symbol_errors` (read from the saved lane waveform) | 56 of 127, runner-up alignment 59 | lane, schematic |
+
+The saved lane waveform shows why. All four slice clocks rise at the same instant, 0.2, -255.7, -499.2 and +244.1 ps from where the model samples ck0b, ck90b, ck180b and ck270b at code 8. That is what the slices give when their select latches hold low, since every slice then mixes ph0 and ph90 with the eight units of code 8. The clock offsets are now printed ahead of the eye so that such a run names its cause. No transistor eye and no `eye_model_error_pct` exist yet, and the other corners were not run.
+
+The parts took these CPU times at typical.
+
+| Part | CPU seconds |
+|---|---|
+| block benches (slicer 29, DAC 110, interpolator 302, pulses 56, noise 15) | 511 |
+| training, two rounds | 1.3 |
+| aggressor sweep | 0.2 |
+| calibration check at the default step ceiling | 291 |
+| lane transient with netlist expansion | 1,511 |
+| whole bench | 2,315 |
+
+The calibration check now runs at a 10 ps ceiling, which took 67 s on the same deck with the same figure (see `doc/failures/lane-calibration-deck-cost.md`). With that, the bench comes to about 35 CPU-minutes, against the 20 that the budget allows a lane. The lane transient took 793 CPU-seconds for 200 symbols on an earlier commit and 1,511 for 127 symbols here, on a machine whose eight cores were all busy. We have not yet separated the load from the change in the blocks.
+
 ## Cost
 
-The kit's MOSFET models make netlist expansion slow (see `doc/failures/lane-netlist-expansion.md`), so only the lane transient carries the full `rx_top`.
+The kit's MOSFET models make netlist expansion slow (see `doc/failures/lane-netlist-expansion.md`), so only the lane transient carries the full `rx_top`. The block benches, the calibration check and the model together cost about as much as the lane transient.
