@@ -37,7 +37,7 @@ The kit's nfet_01v8 model has gate tunnelling switched off (`igcmod = igbmod = 0
 
 The eye input flips every 4 ns, so every slicer makes four equal decisions and then four of the other sign, and every demultiplexer output toggles on every clk250 edge. This is the most current that these blocks draw at once. Each group has its own 0 V source in its vdd line, so its current can be read.
 
-The stand-in is 2.2 pF of MIM and a 400 Ω res_high_po between the chip rails. An AC run of rx_top at typical without the decap, clock buffers, slicers, divider and demultiplexers, with static clocks, shows 2.0 to 2.3 pF and 1.3 to 4.8 mS between its supply pins from 100 MHz to 1 GHz (2.5 mS near 500 MHz). This is the CTLE, its bias, the DAC, the termination and the interpolators. The resistor stands for the small-signal conductance only. The deck of that AC run is not in the tree. The first cut used 3 pF and 55 Ω, measured on the whole rx_top, which counted the switched blocks twice. A second copy of the package with a plain 240 pF MIM capacitor and the same stand-in shows what the damping buys.
+The stand-in is 2.2 pF of MIM and a 400 Ω res_high_po between the chip rails. An AC run of rx_top at typical without the decap, clock buffers, slicers, divider and demultiplexers, with static clocks, shows 2.0 to 2.3 pF and 1.3 to 4.8 mS between its supply pins from 100 MHz to 1 GHz (2.5 mS near 500 MHz). This is the CTLE, its bias, the DAC, the termination and the interpolators. The resistor stands for the small-signal conductance only. The deck of that AC run is not in the tree. A rerun after the front end moved vcm to 5/7 of the supply and gained its common-mode window comparator gave 2.0 to 2.3 pF and 1.5 to 4.6 mS over the same band. The first cut used 3 pF and 55 Ω, measured on the whole rx_top, which counted the switched blocks twice. A second copy of the package with a plain 240 pF MIM capacitor and the same stand-in shows what the damping buys.
 
 The AC part injects 1 A into the chip supply from 10 MHz to 3 GHz and prints the peak impedance, its frequency and its Q (peak frequency over the half-power bandwidth). The ripple is the peak-to-peak of vdd - vss at the die from 14 ns to 30 ns, two periods of the data pattern.
 
@@ -60,7 +60,7 @@ The AC part injects 1 A into the chip supply from 10 MHz to 3 GHz and prints the
 
 The damping brings the peak impedance from 34 to 41 Ω with a plain decap of the same size down to 3.5 to 4.0 Ω, with a Q of 0.6 to 0.7. The ripple meets the 30 mV budget at every corner, with 8.7 mV to spare at typical, where it is largest. Fast has the sharpest edges (10 mA peaks from the clock buffers) but also the smallest resistors, so its ripple stays below typical. The decap leakage is a few pA at every corner (junction only, see above). The transient costs 7.5 to 8.5 CPU-minutes a corner on a loaded machine.
 
-The first cut's figures (20 pF undamped, 106 pF behind 4.6 Ω) came from a lighter bench with pulse sources on the demultiplexer inputs, MIM stand-ins for the slicers and the 3 pF and 55 Ω stand-in. That bench gave 33.6 mV at typical. The present bench was not run with the first cut's decap, so the share of the improvement that the decap alone brings was not measured.
+The first cut's figures (20 pF undamped, 106 pF behind 4.6 Ω) came from a lighter bench with pulse sources on the demultiplexer inputs, MIM stand-ins for the slicers and the 3 pF and 55 Ω stand-in. That bench gave 33.6 mV at typical. On the present bench at typical the first cut's decap gives 35.5 mV of ripple and a 5.0 Ω peak at 694 MHz, against 21.3 mV and 3.6 Ω with the present one. The heavier bench (real slicers, smaller stand-in) costs about 2 mV, and the larger decap saves 14 mV. That run used a copy of the first cut's decap in a deck that is not in the tree.
 
 ## Not run
 
