@@ -9,8 +9,10 @@ xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * reference diode
 * 2/1, one finger: the DAC mirrors nbias assuming exactly this device at 20 uA
 xref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2 um: passes 20 uA with the gate at vdd and the source at 0.87 V
+* pass gate: at slow_cold the nfet alone has 0.83 V of drive against a 0.91 V threshold, so the pfet carries the current there
 xpass iref pdb nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um: 20 uA with iref a few hundred mV above nbias at slow_cold
+xpassp nbias pd iref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * In power-down the bench current is sunk at iref and nbias is held at vss.
 * minimum size: 20 uA at a few mV
 xoffi iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
