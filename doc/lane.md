@@ -76,7 +76,7 @@ The parts took these CPU times at typical.
 | lane transient with netlist expansion | 1,511 |
 | whole bench | 2,315 |
 
-The calibration check now runs at a 10 ps ceiling, which took 67 s on the same deck with the same figure (see `doc/failures/lane-calibration-deck-cost.md`). With that, the bench comes to about 35 CPU-minutes, against the 20 that the budget allows a lane. The lane transient took 793 CPU-seconds for 200 symbols on an earlier commit and 1,511 for 127 symbols here, on a machine whose eight cores were all busy. We have not yet separated the load from the change in the blocks.
+The calibration check now runs at a 10 ps ceiling, which took 67 s on the same deck with the same figure (see `doc/failures/lane-calibration-deck-cost.md`). Bench `model` (`rxbench model --corner typical`) on a clean copy of commit 54bea96 ran the same five block benches in 329 CPU-seconds, because the DAC bench there takes 30 s and the interpolator bench 205 s, and it trained the same interpolator and DAC codes (8 and 11). With these block benches and the 10 ps ceiling, the lane bench comes to about 32 CPU-minutes, against the 20 that the budget allows a lane, and the lane transient is most of it. The lane transient took 793 CPU-seconds for 200 symbols on an earlier commit and 1,511 for 127 symbols here, on a machine whose eight cores were all busy. We have not yet separated the load from the change in the blocks.
 
 ## Cost
 
