@@ -11,7 +11,7 @@ TEST_SRC := $(wildcard tests/test_*.cpp) tests/main.cpp
 PROGRAMS := $(patsubst %.cpp,$(BUILD)/%,$(notdir $(wildcard tools/*.cpp channel/*.cpp)))
 
 .PHONY: all test clean
-all: $(PROGRAMS) $(BUILD)/unit_tests
+all: $(PROGRAMS) $(BUILD)/unit_tests $(BUILD)/offset_harness
 
 $(BUILD)/obj/%.o: measure/lib/%.cpp measure/lib/*.hpp
 	@mkdir -p $(dir $@)
@@ -56,7 +56,7 @@ channel: $(BUILD)/pulse_check
 	$(BUILD)/pulse_check build/channel/pulse/channel_pulse_tran.txt build/channel/pulse/channel_pulse_ac.txt
 
 # logic and model each keep their own rules
--include rtl/rtl.mk model/model.mk logic/logic.mk
+-include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk
 
 # demultiplexer bench at typical, stimulus generated from stated seeds
 .PHONY: demux

@@ -44,14 +44,14 @@ xcaln calb cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * split tails
 * 128 units of 4/1 per side at 10 uA each: vdsat 0.10 V at slow_cold and 0.16 V at slow
-xta ta gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128
-xtb tb gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128
+xta ta gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128 mult=128
+xtb tb gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128 mult=128
 
 * tail reference
 * The reference carries (vdd - vgs)/rg through a res_high_po, so the load drop follows the poly corner
 * and the supply. A copy of nbias would not: the output common mode would leave 1.15 to 1.4 V at slow and fast.
 * 8 units at 85 uA: 1:16 to each tail
-xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 * 12 kohm
 xrg rgtop gen vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 * 20 um: 12 mV drop at 85 uA, under 1.5 % of the reference

@@ -5,7 +5,7 @@
 * 5.73/1 um, 129 ohm at typical: 40 in parallel give 3.2 ohm, near 0.64 sqrt(L / C) for 1 nH and 40 pF
 xr vdd gate vss sky130_fd_pr__res_high_po w=5.73 l=1
 * 8 x 20/4 um, 5 pF: L = 4 um keeps the channel time constant near 30 ps
-xm vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8
+xm vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
 .ends decap_unit
 
 .subckt decap vdd vss
@@ -13,7 +13,7 @@ xm vss gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=4
 * undamped bank, 40 pF
 * It carries the edges of the clock buffers, slicers and demultiplexers. Alone with the
 * package it would ring near 800 MHz, and the damped bank, five times larger, takes that out.
-xfast vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=64
+xfast vss vdd vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=64 mult=64
 
 * damped bank, 200 pF behind 3.2 ohm
 xu0 vdd vss decap_unit
