@@ -729,6 +729,8 @@ tran 5p $&tend
 * For every judged step: the old phase from the last edge before the launch, the
 * new one from the last edge before the next launch, and every edge in between
 * measured against the interval from old to new (wrapped to the nearest period).
+* Every judged step is one code, so the phase must also move by one step. A
+* control that never reaches its latch would otherwise pass as a clean step.
 compose judged values 0 1 3 4 6 7 9 10 12 13
 let worst = 0
 let worstat = 0
@@ -759,6 +761,10 @@ while s <= nstep
     else
       let x = tnew - told
       let dnew = x - period*floor(x/period + 0.5)
+      if abs(abs(dnew)/step - 1) > 0.5
+        echo "pi_step: the step launched at $&tlaunch moved the phase by $&dnew"
+        let failed = failed + 1
+      end
       let low = min(0, dnew)
       let high = max(0, dnew)
       let r = 1

@@ -1,0 +1,7 @@
+# Select latch could not be written high
+
+The first run of the four-slice delay bench put ck180b on top of ck0b instead of 500 ps after it. The operating point had left both select latches of that slice low, so it mixed ph0 and ph90 while its controls asked for ph180 and ph270, and it never recovered. A slice on its own showed the same thing for an ordinary step: with sel_a stepped from 0 to 1, the held node climbed to 0.62 V inside the pulse and fell back. The pass gate's PMOS only conducts while enb is low (about 45 ps at typical), and the keeper's NMOS held the node against it. At slow_cold it was worse: bothb fell through a stack of three 1 µm NMOS so slowly that the pulse became a runt (en reached 0.33 V) and no latch was written in either direction.
+
+The code-step bench had not caught it, because it judged each step against the old and new phases it measured itself, and a slice stuck on a wrong input still steps cleanly between its own (wrong) phases.
+
+Fix: the keeper is switched off while the latch is open (one series device on each side, gated by en and enb), the select pass gate is 0.84/1.68 µm, the bothb stack is 3 µm, the enb pull-down pair 6 µm and the en inverter 10/5 µm. A slice that starts with both selects wrong now recovers in the first period, and sel_a steps both ways, at all four corners. The code-step bench now also fails when a judged one-code step does not move the phase by one step (within half a step).
