@@ -12,7 +12,7 @@
 + trim5_2 trim5_3 trim5_4 trim5_5 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim7_0 trim7_1
 + trim7_2 trim7_3 trim7_4 trim7_5 cal_en pd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
 + dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17 dout18 dout19 dout20 dout21 dout22
-+ dout23 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 clk250 vdd vss
++ dout23 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 clk250 cm_ok vdd vss
 
 * supply decoupling
 xdecap vdd vss decap

@@ -100,7 +100,8 @@ TEST(decks_receiver_ports_in_order) {
     auto words = words_of(receiver_instance(settings));
 
     std::size_t controls = settings.interpolator.size();
-    CHECK(words.size() == 2 + 7 + controls + 5 + 48 + 2 + 33 + 2);
+    CHECK(words.size() == 2 + 7 + controls + 5 + 48 + 2 + 33 + 1 + 2);
+    CHECK(words[words.size() - 5] == "clk250" && words[words.size() - 4] == "cm_ok");
     CHECK(words.front() == "xrx" && words.back() == "rx_top");
     CHECK(words[7] == "iref");
     for (std::size_t i = 0; i < controls; ++i)

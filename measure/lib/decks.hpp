@@ -68,7 +68,7 @@ struct ReceiverSettings {
     std::array<int, 8> trims{};
     bool cal_en = false;
     bool pd = false;
-    bool cm_ok_port = false;
+    bool cm_ok_port = true;
 };
 std::string receiver_instance(const ReceiverSettings& settings, const Rails& rails = chip_rails);
 
