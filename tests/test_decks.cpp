@@ -101,7 +101,6 @@ TEST(decks_receiver_ports_in_order) {
 
     std::size_t controls = settings.interpolator.size();
     CHECK(words.size() == 2 + 7 + controls + 5 + 48 + 2 + 33 + 1 + 2);
-    CHECK(words[words.size() - 5] == "clk250" && words[words.size() - 4] == "cm_ok");
     CHECK(words.front() == "xrx" && words.back() == "rx_top");
     CHECK(words[7] == "iref");
     for (std::size_t i = 0; i < controls; ++i)
@@ -123,7 +122,8 @@ TEST(decks_receiver_ports_in_order) {
     CHECK(words[trims + 49] == "vgnd_rx");  // pd
     CHECK(words[trims + 50] == "dout0");
     CHECK(words[trims + 82] == "clk250");
-    CHECK(words[trims + 83] == "vpwr_rx");
+    CHECK(words[trims + 83] == "cm_ok");
+    CHECK(words[trims + 84] == "vpwr_rx");
 }
 
 TEST(decks_receiver_cm_ok_follows_clk250) {
