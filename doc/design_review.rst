@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +16,27 @@ The architecture was read before any design work by reviewers who had only the s
      - Bang-bang CDR at Kp = 3/8 step with three updates of loop delay slews at 0.1 UIpp and peaks 1.5 to 3.8 dB. The rounded code cycles over ±1.5 steps, or ±2.55 with 0.7 step of DNL.
      - serious
      - Gear shift. Acquisition runs at Kp = 3/8, Ki = 2^-8; tracking gains are picked from the model's jitter transfer with both delays (Kp 3/32 to 3/16, Ki 2^-10 to 2^-13).
-     - Not built yet (logic and model). Rows ``jtf_peaking`` and ``limit_cycle`` are pending.
+     - Gear shift in the logic (``rtl/rx_loop_filter.sv``, registers 0x04 to 0x07). Tracking gains Kp = 3/32, Ki = 2^-12 from the update-level loop (``doc/cdr.md``); bench ``model`` prints ``jtf_peaking_db`` and ``limit_cycle_steps`` with the prediction beside it.
    * - R2
      - A 32-tap ladder has 16 symmetric pairs and no mid tap. Its full scale falls below the outer level, so the threshold search never crosses 1/8 and times out.
      - serious
      - The DAC is a 62-segment ladder with 63 taps. Code k takes taps mid ± k and the mid tap feeds the middle and edge slicers.
-     - DAC bench over all 32 codes (``benches/dac.sp``), run inside bench ``lane`` at every corner.
+     - DAC bench over all 32 codes (``benches/dac.sp``), run inside benches ``model`` and ``lane`` at every corner.
    * - R3
      - The ladder step follows res_high_po over corners (1.46:1) while the outer level is a resistor ratio. A tight LSB window and full scale ≥ 1.2 L at fast cannot both hold, and the top tap can run out of headroom at slow.
      - moderate
      - LSB set at typical (14 to 16 mV) for full scale ≥ 1.2 L at fast; the larger slow LSB is carried in the eye budget; 200 mV of headroom for the top current source at slow.
-     - DAC bench prints LSB, full scale and headroom at each corner. Full scale over L in the model bench is not built yet.
+     - ``benches/dac.sp`` prints LSB, full scale and headroom at every corner; bench ``model`` prints ``dac_full_scale_over_level``.
    * - R4
      - The threshold search took the first code under 1/8 and rounded two thirds of it, so the outer threshold could land a whole LSB off.
      - moderate
      - Interpolate the 1/8 crossing between the bracketing codes and round once at 2L/3.
-     - Not built yet (logic). The lane's stand-in rule rounds once at two thirds of the measured outer level.
+     - Logic bench case 7 (trained code within ±0.5 LSB of 2L/3 at three known levels, one crossing on a code) and ``tests/rtl/tb_threshold_search.sv``; the planted fault ``logic_search_bracket`` is caught by it. The lane takes the DAC code that the logic trains on the model.
    * - R5
      - A transmission gate across the eye nodes leaves 13 to 90 mV of live PAM4 during offset calibration, so the trim ends 17 to 30 mV off.
      - serious
      - ``cal_en`` steers both CTLE tails into a matched dummy pair on the same loads, with its gates at vcm.
-     - Bench ``lane`` prints the eye-node differential with ``cal_en`` asserted while data and both aggressors run (``cal_eye_pp_mv``); ``benches/afe_cal.sp`` does the same with a square wave.
+     - Bench ``lane`` prints ``cal_eye_pp_mv`` with data and both aggressors running; ``benches/afe_cal.sp`` does the same with a square wave, eye nodes loaded by the slicers.
    * - R6
      - The operating point charges the 100 nF coupling capacitors to the first symbol, leaving a baseline of 94 to 133 mV at the eye nodes for the whole run.
      - serious
@@ -46,32 +46,32 @@ The architecture was read before any design work by reviewers who had only the s
      - From cold, the coupling capacitors charge through the vcm divider in about 1 ms, so a short power-up time-out ends wake-up in the failed state.
      - serious
      - vcm and the termination stay on under pd; power-up waits for the CTLE output common mode with a time-out of at least 2 ms.
-     - Not built yet (logic, and the common-mode detector of S5).
+     - Power-up time-out of 500,000 cycles (2 ms) in the sequencer; logic bench case 4 (cm_ok at 1.5 ms still locks, no cm_ok ends in status 0x81 at 2 ms); ``benches/cm_window.sp`` times cm_ok after pd.
    * - R8
      - Mixing 50 ps bench edges 250 ps apart gives 4 to 6 steps of INL and code steps of up to 10 steps.
      - serious
      - Each selected phase is slowed to a 300 to 400 ps ramp before the weighted units, and the edge is restored after the mixing node.
-     - Interpolator bench (``benches/pi.sp``) prints phase per code, INL and DNL, and runs inside bench ``lane`` at every corner.
+     - ``benches/pi.sp`` prints phase per code, INL and DNL at every corner and feeds the model inside benches ``model`` and ``lane``.
    * - R9
      - The lane's CPU time is about twice the first estimate, and a fault on a lane row would rerun four lanes.
      - moderate
      - A 20-symbol lane was timed at slow before the symbol count was fixed, and the bench's minutes were set from it. Faults go on short benches only.
-     - CPU time in the README.
+     - CPU time of every bench in the README; faults sit on benches ``rl``, ``logic`` and ``model``, never on ``lane``.
    * - S1
      - A code step across a quadrant boundary changes the one-hot quadrant and the weight at once, from standard cells with no timing against the 1 GHz phases. The slice can sit at the wrong end of the quadrant for a moment or emit a runt pulse that slips a divider.
      - serious
      - The weights are ordered so that at every boundary only the phase input that carries no weight is switched (selection of A and B inputs with a thermometer that counts up in even quadrants and down in odd ones). Retiming the controls in each slice goes with the logic.
-     - ``benches/pi_step.sp`` steps a transistor slice through all 64 codes both ways with the controls skewed 200 ps both ways. It saw no runt pulse at any corner (shortest pulse 385 ps), but with the weights ahead of the selection one period lands up to 3.6 steps off at a boundary, so the update order (weights first into codes 0, 16, 32 and 48, selection first out of them) belongs to the control retiming, which is pending.
+     - One select bit per input and a latch per control inside the slice, opened in the quiet window of the ramps (``spice/pi_slice.sp``). ``benches/pi_step.sp`` steps through every quadrant boundary and a mid-quadrant step both ways at eight launch times over the period and prints the worst excess beyond the line between the codes (``pi_step_excess_steps``).
    * - S2
      - The logic drives pd, which stops clk250, its only clock, so it can never release pd again. First power-up has the same loop.
      - serious
      - pd is an input of both ``rx_top`` and the logic, never an output of the logic, and the logic gets an asynchronous reset that sets a valid interpolator code.
-     - Not built yet (logic). Pending.
+     - pd is an input of ``rx_top`` and ``rx_logic``; logic bench cases 5 and 6 (pd and rst_n in every state, code 0's controls without a clock, wake-up again to lock) and ``make reset-test``.
    * - S3
      - With residual offsets of 1.6 mV (middle) and 2.5 mV (edge) of one sign on a quiet line with 1.5 mV rms of noise, the transition rate is 0.255, early and late balance, and same-sign edge agreement is 0.92, so lock stays high.
      - serious
      - Edge agreement is required separately on positive and on negative same-sign pairs, each with a minimum count. The noise-only case runs with offsets of both signs, also after training.
-     - Not built yet (logic and model). Pending.
+     - Split edge agreement in ``rtl/rx_lock_detector.sv``; logic bench case 8 (residuals of both signs after training and from wake-up, lock never asserted, and a copy that pools the polarities is caught); bench ``model`` prints ``noise_lock_asserted``.
    * - S4
      - The IBIS clamp sweep of one pad sees 50 Ω plus the 1.4 kΩ vcm divider, about 1.45 kΩ a pin, so the board team would see a nearly open receiver.
      - serious
@@ -81,4 +81,54 @@ The architecture was read before any design work by reviewers who had only the s
      - The wake-up sequence waits for the CTLE output common mode, which no port of ``rx_top`` shows, and a fixed delay is either too short for a cold start or too long for a warm wake-up.
      - serious
      - A window comparator on the CTLE output common mode, with its output brought out of ``rx_top`` to a synchroniser in the logic. Cold and warm settling go into the model.
-     - Not built yet (comparator, logic and model). Pending.
+     - ``spice/cm_window.sp`` in ``rx_top`` with cm_ok as a port, a two-stage synchroniser in the logic; ``benches/cm_window.sp`` at every corner and logic bench case 4.
+   * - E1
+     - The CTLE met its 8 to 11 dB peaking target and over-equalized this channel (h1 = -64 mV against h0 = 320 mV at typical, -88 mV at slow_cold), so the pulse-peak rule sampled in a trough and the eyes were 6.5 to 33 mV.
+     - serious
+     - RS 700 Ω and CS 0.30 pF set from the pulse, not from a peaking figure; the phase and threshold come from the logic's training.
+     - ``benches/ctle_pulse.sp`` prints h-1 to h2 and h1/h0 over the phases near the peak at every corner; bench ``model`` prints the cursors at the trained phase; rows ``eye`` and ``lane_corners``.
+   * - E2
+     - The interpolator bench loaded the clock buffer with 125 fF, while in ``rx_top`` ck0b drives three slicers, the divider and wire, so the lane sampled about 60 ps later than the bench predicted.
+     - moderate
+     - Phase per code measured with every buffer carrying its real load.
+     - ``benches/pi.sp`` with the real slicers and divider; bench ``lane`` prints ``clock_offset_ck*b_ps`` between each transistor clock edge and the model's sampling instant; row ``model_agreement``.
+   * - E3
+     - All three transmitters shared one lead-in, so the aggressors sat at one phase; with both delayed by 125 ps the lane made an error and the upper eye fell to 6.9 mV.
+     - serious
+     - The aggressor delay is swept over one UI by superposition on the model's eye-node pulse responses, and the model and the transistor lane run at the worst delay.
+     - Benches ``model`` and ``lane`` print ``aggressor_delay_ps``; rows ``eye``, ``lane_corners`` and ``model_agreement`` at that delay.
+   * - E4
+     - The lane stopped 27 sampled symbols before they reached the demultiplexer's output and took the eye over the compared symbols only.
+     - moderate
+     - The run lasts until every sampled symbol has left the demultiplexer, every sent symbol is compared and enters the eye, and each threshold's margin is printed.
+     - Bench ``lane``: ``symbols_compared``, the eye over exactly one sample per symbol (``gather_eye`` fails otherwise), ``margin_*_mv``.
+   * - T1
+     - With vcm at 2/3 of the supply a long outer run put the CTLE tail into triode at ss and -40 °C.
+     - serious
+     - vcm at 5/7 of the supply, wider steering switches and tails at 128 units a side.
+     - ``benches/ctle_dc.sp`` prints Vds - Vdsat of pair, cascodes and tails at ±400 mV at every corner (62 mV worst, tail at slow_cold).
+   * - T2
+     - Calibration through the dummy pair does not see the signal pair's mismatch, which reaches the eye nodes in operation.
+     - serious
+     - The offset bench puts both CTLE pairs, the tails and the slicers under mismatch and measures the residual in normal operation at the eye nodes.
+     - Bench ``offset`` (row ``offset``, 20 samples).
+   * - T3
+     - Two one-hot select lines retimed apart can read as no selection mid-change and drop an edge.
+     - moderate
+     - One select bit per input with its complement made in the slice.
+     - ``benches/pi_step.sp`` with launch times over the whole period.
+   * - T4
+     - pd stops clk250 before a synchroniser sees it, so lock would stay high and the integrator stale.
+     - moderate
+     - pd clears the sequencer, lock and status asynchronously; its release is synchronised.
+     - Logic bench case 5; ``tests/rtl/tb_power_down.sv``.
+   * - T5
+     - The DAC's top tap at slow needs the mid tap near 1.22 V, not the 1.4 V that the common-mode budget allowed.
+     - moderate
+     - Eye-node common mode 1.19 V at slow, cmref tracking it.
+     - ``benches/dac.sp`` with the real cmref and slicer loads: 280 mV of top headroom at slow.
+   * - T6
+     - A plain decap against the 1 nH package resonates near 500 MHz with a high Q on a clk250 harmonic.
+     - moderate
+     - A damped decap block (``spice/decap.sp``: 40 pF plain, 200 pF behind 3.2 Ω) in ``rx_top``.
+     - ``benches/supply.sp`` at every corner (18.5 to 21.3 mV of ripple, Q 0.6 to 0.7); bench ``lane`` feeds ``rx_top`` through the package and prints ``supply_ripple_mv``.
