@@ -93,8 +93,8 @@ Xenb_pa enb bothb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 Xenb_pb enb late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ closes 18 latches, about 20 fF
 Xenb_na enb bothb enb_s vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair, opens 18 latches
 Xenb_nb enb_s late vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair, opens 18 latches
-Xen_p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 18 latch gates, about 15 fF, full swing inside the pulse
-Xen_n en enb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 18 latch gates, about 15 fF, full swing inside the pulse
+Xen_p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 18 latch gates, about 15 fF; a faster edge kicks the mix node late in the quadrant
+Xen_n en enb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 18 latch gates, about 15 fF
 Cwire_en en vss 4f $ wire estimate along the latches
 Cwire_enb enb vss 4f $ wire estimate along the latches
 
