@@ -41,6 +41,12 @@ xs_l180 ep en vtn vtp ck180b q_l180 qb_l180 trim5_0 trim5_1 trim5_2 trim5_3 trim
 xs_e90 ep en vmid vmid ck90b q_e90 qb_e90 trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 vdd vss slicer
 xs_e270 ep en vmid vmid ck270b q_e270 qb_e270 trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 vdd vss slicer
 
+* bench phase inputs, wire estimate to the four slices
+cwire_ck0 ck0 vss 40f
+cwire_ck90 ck90 vss 40f
+cwire_ck180 ck180 vss 40f
+cwire_ck270 ck270 vss 40f
+
 * interpolators at codes c, c+16, c+32, c+48
 xpi0 ck0 ck90 ck180 ck270 pi_sel0 pi_sel1
 + pi_wt0 pi_wt1 pi_wt2 pi_wt3 pi_wt4 pi_wt5 pi_wt6 pi_wt7 pi_wt8 pi_wt9 pi_wt10 pi_wt11 pi_wt12 pi_wt13 pi_wt14 pi_wt15
