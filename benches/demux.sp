@@ -281,110 +281,7 @@ set table = ( $table 6 div2b_270   rise div4_0            2n )
 set table = ( $table 6 div2b_180   rise div4b_270         2n )
 set table = ( $table 6 div2b_90    rise div4b_180         2n )
 
-let nrows = $#table / 5
-if nrows ne floor(nrows) | nrows lt 1
-  echo "error: the timing table does not have five words a row"
-  quit 1
-end
-
-* setup and hold of every row, each against the first reference edge after
-* the start-up, with the period checked against the next edge.
-* A misspelt node only prints an error and leaves the vector unchanged, so
-* both vectors are cleared first and the row then fails for want of edges.
-let row_group = vector(nrows) * 0
-let row_setup = vector(nrows) * 0
-let row_hold = vector(nrows) * 0
-let row = 1
-while row le nrows
-  let field = 5 * (row - 1) + 1
-  let group = $table[$&field]
-  let field = field + 1
-  set reference = $table[$&field]
-  let field = field + 1
-  set edge = $table[$&field]
-  let field = field + 1
-  set node = $table[$&field]
-  let field = field + 1
-  let period = $table[$&field]
-  if group lt 1 | group gt 6 | group ne floor(group)
-    echo "error: timing row $&row has no group from 1 to 6"
-    quit 1
-  end
-
-  strcmp not_rise $edge rise
-  strcmp not_fall $edge fall
-  let r = 0 * time
-  let r = v($reference) gt vhalf
-  if $not_rise eq 0
-    let crossing = r[1,npts-1] gt r[0,npts-2]
-  else
-    if $not_fall eq 0
-      let crossing = r[0,npts-2] gt r[1,npts-1]
-    else
-      echo "error: timing row $&row has edge $edge instead of rise or fall"
-      quit 1
-    end
-  end
-
-  let hit = crossing * (time[1,npts-1] gt tstart)
-  let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
-  if i ge npts
-    echo "error: timing row $&row finds no $edge edge of $reference after the start-up"
-    quit 1
-  end
-  let tref = time[i - 1] + (vhalf - v($reference)[i - 1]) * dt / (v($reference)[i] - v($reference)[i - 1])
-  let hit = crossing * (time[1,npts-1] gt tref + period / 2)
-  let i = vecmin(hit * index[1,npts-1] + (1 - hit) * npts)
-  if i ge npts
-    echo "error: timing row $&row finds a single $edge edge of $reference"
-    quit 1
-  end
-  let tnext = time[i - 1] + (vhalf - v($reference)[i - 1]) * dt / (v($reference)[i] - v($reference)[i - 1])
-  if abs(tnext - tref - period) gt 20p
-    echo "error: timing row $&row expects $reference to repeat after $&period s"
-    quit 1
-  end
-
-  let x = 0 * time
-  let x = v($node)
-  let d = x gt vhalf
-  let tr = abs(d[1,npts-1] - d[0,npts-2]) * (time[1,npts-1] gt tstart) * (time[1,npts-1] lt tend)
-  if vecmax(tr) lt 1
-    echo "error: timing row $&row sees no change of $node in the checked window"
-    quit 1
-  end
-  let step = x[1,npts-1] - x[0,npts-2] + (1 - tr) * 1e3
-  let tcross = time[0,npts-2] + (vhalf - x[0,npts-2]) * dt / step
-  let ph = tcross - tref - period * floor((tcross - tref) / period)
-  let index_row = row - 1
-  let row_group[index_row] = group
-  let row_hold[index_row] = vecmin(tr * ph + (1 - tr) * period)
-  let row_setup[index_row] = vecmin(tr * (period - ph) + (1 - tr) * period)
-  let hold_ps = row_hold[index_row] * 1e12
-  let setup_ps = row_setup[index_row] * 1e12
-  echo "timing row $&row $reference $edge $node setup $&setup_ps ps hold $&hold_ps ps"
-  let row = row + 1
-end
-
-* worst of each group, every group present
-let group = 1
-while group le 6
-  if vecmax(row_group eq group) lt 1
-    echo "error: timing group $&group has no row"
-    quit 1
-  end
-  let group = group + 1
-end
-let far = 1
-let demux_slicer_delay_ps = 1e12 * vecmin((row_group eq 1) * row_hold + (row_group ne 1) * far)
-let demux_setup_margin_ps = 1e12 * vecmin((row_group eq 2) * row_setup + (row_group ne 2) * far)
-let demux_hold_margin_ps = 1e12 * vecmin((row_group eq 2) * row_hold + (row_group ne 2) * far)
-let row_margin = min(row_setup, row_hold)
-let demux_first_stage_margin_ps = 1e12 * vecmin((row_group eq 3) * row_margin + (row_group ne 3) * far)
-let demux_second_stage_margin_ps = 1e12 * vecmin((row_group eq 4) * row_margin + (row_group ne 4) * far)
-let demux_latch_margin_ps = 1e12 * vecmin((row_group eq 5) * row_margin + (row_group ne 5) * far)
-let demux_handover_margin_ps = 1e12 * vecmin((row_group eq 6) * row_margin + (row_group ne 6) * far)
-let demux_inner_margin_ps = 1e12 * vecmin((row_group ge 3) * row_margin + (row_group lt 3) * far)
+.include $ROOT/benches/demux_timing.ctl
 
 * ck0 reference for the word alignment and the latency
 let s = v(ck0b) gt vhalf
