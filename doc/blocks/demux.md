@@ -101,7 +101,7 @@ build/bin/demuxgen --dir build/demux/typical
 benches/run.sh benches/demux.sp typical build/demux/typical
 ```
 
-Every timing figure comes from one table in the control block, with one row for each check. A row gives the group, the reference clock, its edge, the data node and the period of the reference. The data crossings are timed against the first reference edge after 16 ns, taken modulo the period, and interpolated between the 5 ps grid points. The log prints every row with its setup and hold, and each figure is the worst of its group.
+Every timing figure comes from one table in the control block, with one row for each check. A row gives the group, the reference clock, its edge, the data node and the period of the reference. The data crossings are timed against the first reference edge after 16 ns, taken modulo the period, and interpolated between the 5 ps grid points. The log prints every row with its setup and hold, and each figure is the worst of its group. The table code is in `benches/demux_timing.ctl`, which the bench includes, and `tests/test_demux_table.cpp` runs the same file on pulse waveforms with known answers.
 
 | Group | Rows | Reference edge | Figure |
 |---|---|---|---|
