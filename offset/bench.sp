@@ -21,18 +21,22 @@ xafe inp inn ep en iref pd cal_en cmref nbias vpwr 0 afe
 cwire_ep ep 0 40f
 cwire_en en 0 40f
 
+* common-mode window comparator, as in rx_top
+xcmw ep en pd nbias cm_ok vpwr 0 cm_window
+
 * eye probe
 * A bench source steers a small differential current into the eye nodes
 * through 20 kohm a side, which loads the 400 ohm CTLE loads by 2 %. Each side
 * is centred on its eye node's own level at the operating point, so it carries
-* no current at the centre, and is ramped from there with a pulse edge.
-vprobep probep 0 pulse(0 0 1n 1n 1n 1 2)
-vproben proben 0 pulse(0 0 1n 1n 1n 1 2)
+* no current at the centre. The program rewrites the waveform between the
+* segments of one continuous transient.
+vprobep probep 0 pwl(0 0 1 0)
+vproben proben 0 pwl(0 0 1 0)
 rprobep probep ep 20k
 rproben proben en 20k
 
 * thresholds at dac code 0
-xdac 0 0 0 0 0 nbias cmref vtp vtn vmid vpwr 0 dac
+xdac cmref vtp vtn vmid vpwr 0 dac_at_zero
 
 * clocks, 1 GHz, 50 ps edges, 50 ohm, at 0, 250, 500 and 750 ps as in the lane
 vck0 cks0 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
@@ -129,4 +133,34 @@ cwire_e270 q_e270 0 10f
 .subckt load_inverter a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* The DAC at code 0, cut down to what the threshold inputs see: cmref through
+* the five selects of each tree, the mid gate, the decoupling and the wires.
+* At code 0 no select carries current, so the mismatch of the 208 tree devices
+* left out cannot move a threshold, and the ladder and its mirrors only add
+* their current difference to cmref, a common-mode shift of about a millivolt.
+* This takes 224 of the DAC's 266 MOSFETs out of the netlist, which costs
+* time with the square of its size. The unselected inputs sit at cmref here
+* and at a ladder tap in the DAC, which only changes the voltage across
+* switches that are off.
+.subckt dac_at_zero cmref vtp vtn vmid vdd vss
+xup1 cmref cmref up1 vss vdd vdd vss dac_select
+xup2 up1 cmref up2 vss vdd vdd vss dac_select
+xup3 up2 cmref up3 vss vdd vdd vss dac_select
+xup4 up3 cmref up4 vss vdd vdd vss dac_select
+xup5 up4 cmref vtp vss vdd vdd vss dac_select
+xdn1 cmref cmref dn1 vss vdd vdd vss dac_select
+xdn2 dn1 cmref dn2 vss vdd vdd vss dac_select
+xdn3 dn2 cmref dn3 vss vdd vdd vss dac_select
+xdn4 dn3 cmref dn4 vss vdd vdd vss dac_select
+xdn5 dn4 cmref vtn vss vdd vdd vss dac_select
+xmmidn vmid vdd cmref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmidp vmid vss cmref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcvtp vtp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvtn vtn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcvmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+cwire_vtp vtp vss 30f
+cwire_vtn vtn vss 30f
+cwire_vmid vmid vss 30f
 .ends

@@ -64,6 +64,18 @@ inline double trace_mean(const Trace& trace, double from, double to) {
     return area / (to - from);
 }
 
+constexpr int undecided = -1;
+
+// 1 or 0 when the regeneration nodes are driven apart by settled at the end
+// of the trace, else undecided: a decision that slow lies within microvolts of
+// its switching point
+inline int classify(const Trace& trace, double settled, const std::string& what) {
+    check_trace(trace, what);
+    double last = trace.regen.back();
+    if (std::fabs(last) < settled) return undecided;
+    return last > 0 ? 1 : 0;
+}
+
 // A decision needs the regeneration nodes driven well apart by the end of the run
 inline int decision(const Trace& trace, double settled, const std::string& what) {
     check_trace(trace, what);
@@ -133,6 +145,77 @@ inline bool bracket(const std::vector<double>& inputs, const std::vector<int>& d
     return rises == 1;
 }
 
+// One ramp of the eye probe inside the continuous transient, in seconds and
+// volts of eye-node differential. The probe jumps from its hold level to first
+// by start, ramps to last at end and holds there. A decision counts when the
+// clock period about it, over which its input is averaged, lies inside
+// [used_from, end]: the eye nodes need settle after the jump, and a period
+// that reaches past a corner of the probe would not average to the level at
+// its centre. The transient can halt at end, because the last decision that
+// counts has settled by then.
+struct Segment {
+    double start = 0, end = 0, used_from = 0;
+    double first = 0, last = 0;
+};
+
+constexpr double clock_period = 1e-9;
+constexpr double jump_time = 0.1e-9;
+
+// Segment whose counted decisions cover inputs from..to on a rising ramp. A
+// span shorter than one clock period is widened about its middle, so that
+// every slicer decides at least twice.
+inline Segment plan_segment(double now, double from, double to, double rate, double settle) {
+    if (!(rate > 0) || !(settle >= 0) || !std::isfinite(from) || !std::isfinite(to) || !(to >= from) || !std::isfinite(now))
+        throw std::runtime_error("plan_segment: bad ramp");
+    double shortfall = rate * clock_period - (to - from);
+    if (shortfall > 0) {
+        from -= shortfall / 2;
+        to += shortfall / 2;
+    }
+    Segment segment;
+    segment.start = now + jump_time;
+    segment.used_from = segment.start + settle;
+    segment.first = from - rate * (settle + clock_period / 2);
+    segment.last = to + rate * clock_period / 2;
+    segment.end = segment.start + (segment.last - segment.first) / rate;
+    return segment;
+}
+
+// The same ramp carried on to reach to, with no jump. A decision whose period
+// reaches back into the segment before still counts, because the probe keeps
+// one line across the seam.
+inline Segment continue_segment(const Segment& before, double to, double rate) {
+    if (!(rate > 0) || !std::isfinite(to)) throw std::runtime_error("continue_segment: bad ramp");
+    double slope = (before.last - before.first) / (before.end - before.start);
+    if (!(std::fabs(slope - rate) <= 1e-6 * rate)) throw std::runtime_error("continue_segment: the ramp would change its rate");
+    Segment segment = before;
+    segment.start = before.end;
+    segment.first = before.last;
+    segment.last = std::max(to + rate * clock_period / 2, before.last + rate * clock_period);
+    segment.end = segment.start + (segment.last - segment.first) / rate;
+    return segment;
+}
+
+// Whether a decision at clock edge edge, averaged about edge + aperture,
+// counts in the segment
+inline bool counts(const Segment& segment, double edge, double aperture) {
+    double centre = edge + aperture;
+    return centre - clock_period / 2 >= segment.used_from && centre + clock_period / 2 <= segment.end;
+}
+
+// Rising crossings of level, interpolated between samples
+inline std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& signal, double level) {
+    if (time.size() != signal.size() || time.size() < 2) throw std::runtime_error("rising_edges: empty or ragged waveform");
+    std::vector<double> edges;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (!std::isfinite(signal[i]) || !std::isfinite(time[i]) || time[i] < time[i - 1])
+            throw std::runtime_error("rising_edges: waveform is not a number or runs backwards");
+        if (signal[i - 1] < level && signal[i] >= level)
+            edges.push_back(time[i - 1] + (time[i] - time[i - 1]) * (level - signal[i - 1]) / (signal[i] - signal[i - 1]));
+    }
+    return edges;
+}
+
 // Signed trim code: sign bit high is a positive code, which raises the switching point
 inline int signed_code(int trim_bits) {
     if (trim_bits < 0 || trim_bits > 63) throw std::runtime_error("trim code out of range");
@@ -161,6 +244,33 @@ struct TrimModel {
         return below->second + share * (above->second - below->second);
     }
 };
+
+// Code next to the zero of the calibration input that the model has not
+// measured yet: of the last code that still reads high and the one above it,
+// the one nearer zero, or the other when that one is measured. Returns
+// full_scale + 1 when both are measured.
+inline int code_near_zero(const TrimModel& model) {
+    int below = -full_scale;
+    while (below < full_scale && model.at(below + 1) > 0) ++below;
+    int above = below + 1;
+    if (model.at(below) <= 0) above = below;
+    std::vector<int> order;
+    if (above > full_scale || std::fabs(model.at(below)) <= std::fabs(model.at(above)))
+        order = {below, above};
+    else
+        order = {above, below};
+    for (int code : order)
+        if (code >= -full_scale && code <= full_scale && !model.points.count(code)) return code;
+    return full_scale + 1;
+}
+
+// Code that a noise-free search on the model ends at: the last code that
+// still reads on the slicer's own side
+inline int noiseless_code(const TrimModel& model) {
+    int below = -full_scale;
+    while (below < full_scale && model.at(below + 1) > 0) ++below;
+    return below >= 0 ? below : below + 1;
+}
 
 struct SlicerFigures {
     double residual = 0;    // switching point against zero at the pads, normal operation

@@ -88,6 +88,19 @@ TEST(offset_decision_needs_a_clean_settled_trace) {
     CHECK_THROWS(decision(Trace{}, 0.5, "empty"));
 }
 
+TEST(offset_slow_decision_is_undecided) {
+    // the model latch grows 1e11 times in 400 ps, so a decision 0.5 pV from
+    // its switching point is still under 0.15 V at the end of the trace
+    Trace slow = latch(5e-13, 0, 0);
+    CHECK(std::fabs(slow.regen.back()) < 0.15);
+    CHECK(classify(slow, 0.15, "slow") == undecided);
+    CHECK(classify(latch(-1e-3, 0, 0), 0.15, "low") == 0);
+    CHECK(classify(latch(1e-3, 0, 0), 0.15, "high") == 1);
+    Trace garbled = latch(1e-3, 0, 0);
+    garbled.time[5] = NAN;
+    CHECK_THROWS(classify(garbled, 0.15, "garbled"));
+}
+
 TEST(offset_bracket_finds_the_rise_in_any_order) {
     std::vector<double> inputs = {0.004, -0.012, 0.020, -0.004, 0.012};
     std::vector<int> decisions = {0, 0, 1, 0, 1};
@@ -201,4 +214,104 @@ TEST(offset_eye_mean_over_a_period) {
     CHECK_NEAR(trace_mean(eye, 2.025e-9, 3.025e-9), 16e-3 * 2.525, 1e-6);
     CHECK_THROWS(trace_mean(eye, 3.5e-9, 4.5e-9));
     CHECK_THROWS(trace_mean(eye, 2e-9, 1e-9));
+}
+
+TEST(offset_segment_covers_its_span) {
+    // 32 mV/ns through -40..40 mV, half a nanosecond of settling after the jump
+    Segment segment = plan_segment(10e-9, -0.040, 0.040, 32e6, 0.5e-9);
+    CHECK_NEAR(segment.start, 10.1e-9, 1e-15);
+    CHECK_NEAR(segment.used_from, 10.6e-9, 1e-15);
+    CHECK_NEAR(segment.first, -0.040 - 0.032, 1e-12);
+    CHECK_NEAR(segment.last, 0.040 + 0.016, 1e-12);
+    CHECK_NEAR(segment.end, 10.1e-9 + 4.0e-9, 1e-15);
+
+    // the first and last periods that count are centred on from and to
+    double first_centre = segment.used_from + clock_period / 2, last_centre = segment.end - clock_period / 2;
+    double rate = (segment.last - segment.first) / (segment.end - segment.start);
+    CHECK_NEAR(segment.first + rate * (first_centre - segment.start), -0.040, 1e-12);
+    CHECK_NEAR(segment.first + rate * (last_centre - segment.start), 0.040, 1e-12);
+}
+
+TEST(offset_segment_shorter_than_a_period_is_widened) {
+    Segment segment = plan_segment(0, 0.001, 0.003, 8e6, 0.5e-9);
+    // widened to -2..6 mV, then a settle and half a period below, half above
+    CHECK_NEAR(segment.first, -0.002 - 0.008, 1e-12);
+    CHECK_NEAR(segment.last, 0.006 + 0.004, 1e-12);
+    CHECK_NEAR(segment.end - segment.used_from, 2 * clock_period, 1e-15);
+    CHECK_THROWS(plan_segment(0, 0.003, 0.001, 8e6, 0.5e-9));
+    CHECK_THROWS(plan_segment(0, 0.001, 0.003, 0, 0.5e-9));
+    CHECK_THROWS(plan_segment(0, NAN, 0.003, 8e6, 0.5e-9));
+}
+
+TEST(offset_segment_carries_on_without_a_jump) {
+    Segment before = plan_segment(0, -0.010, 0.010, 16e6, 0.5e-9);
+    Segment after = continue_segment(before, 0.030, 16e6);
+    CHECK_NEAR(after.start, before.end, 1e-18);
+    CHECK_NEAR(after.first, before.last, 1e-15);
+    CHECK_NEAR(after.used_from, before.used_from, 1e-18);
+    CHECK_NEAR(after.last, 0.030 + 0.008, 1e-12);
+    CHECK_NEAR((after.last - after.first) / (after.end - after.start), 16e6, 1e-3);
+
+    // at least one more period, even when to is already covered
+    Segment short_one = continue_segment(before, 0.0, 16e6);
+    CHECK_NEAR(short_one.end - short_one.start, clock_period, 1e-15);
+    CHECK_THROWS(continue_segment(before, 0.030, 32e6));
+}
+
+TEST(offset_decision_counts_inside_the_segment) {
+    Segment segment = plan_segment(0, -0.040, 0.040, 32e6, 0.5e-9);
+    // used from 0.6 ns to 4.1 ns, periods centred 25 ps after the edge
+    CHECK(!counts(segment, 1.070e-9, 25e-12));
+    CHECK(counts(segment, 1.080e-9, 25e-12));
+    CHECK(counts(segment, 3.570e-9, 25e-12));
+    CHECK(!counts(segment, 3.580e-9, 25e-12));
+}
+
+TEST(offset_rising_edges_known_answer) {
+    // 1 GHz, 0 to 1.8 V with 50 ps edges rising from 0.2 ns
+    std::vector<double> time, clock;
+    for (int i = 0; i <= 3000; ++i) {
+        double t = i * 1e-12, phase = std::fmod(t - 0.2e-9 + 1e-9, 1e-9);
+        double v = phase < 50e-12 ? 1.8 * phase / 50e-12 : phase < 500e-12 ? 1.8 : phase < 550e-12 ? 1.8 * (1 - (phase - 500e-12) / 50e-12) : 0;
+        time.push_back(t);
+        clock.push_back(v);
+    }
+    auto edges = rising_edges(time, clock, 0.9);
+    CHECK(edges.size() == 3);
+    CHECK_NEAR(edges[0], 0.225e-9, 1e-13);
+    CHECK_NEAR(edges[2], 2.225e-9, 1e-13);
+
+    // a falling edge is not a rising one
+    for (double& v : clock) v = 1.8 - v;
+    edges = rising_edges(time, clock, 0.9);
+    CHECK(edges.size() == 3);
+    CHECK_NEAR(edges[0], 0.725e-9, 1e-13);
+
+    clock[100] = NAN;
+    CHECK_THROWS(rising_edges(time, clock, 0.9));
+    CHECK_THROWS(rising_edges(time, std::vector<double>(10, 0), 0.9));
+}
+
+TEST(offset_code_near_zero_picks_the_unmeasured_neighbour) {
+    // 2.2 mV a code from +10 mV at code 0: zero between 4 (+1.2) and 5 (-1.0)
+    TrimModel model;
+    model.points = {{-31, 0.0782}, {0, 0.010}, {31, -0.0582}};
+    CHECK(code_near_zero(model) == 5);
+    CHECK(noiseless_code(model) == 4);
+
+    // once 5 is measured, 4 is next
+    model.points[5] = -0.0011;
+    CHECK(code_near_zero(model) == 4);
+
+    // a negative slicer ends one code nearer zero than its last high reading
+    TrimModel negative;
+    negative.points = {{-31, 0.0582}, {0, -0.010}, {31, -0.0782}};
+    CHECK(code_near_zero(negative) == -5);
+    CHECK(noiseless_code(negative) == -4);
+
+    // beyond full scale both neighbours are measured
+    TrimModel out_of_range;
+    out_of_range.points = {{-31, 0.120}, {0, 0.090}, {31, 0.020}};
+    CHECK(code_near_zero(out_of_range) == full_scale + 1);
+    CHECK(noiseless_code(out_of_range) == 31);
 }

@@ -24,21 +24,52 @@ using namespace jaspra::offset;
 
 namespace {
 
-// A decision is read 400 ps after its clock edge, before the slicer resets
-constexpr double decision_window = 0.4e-9;
+// A decision is read 450 ps after its clock edge, just before the clock falls.
+// It counts from a 0.15 V split of the regeneration nodes, which grows on and
+// never turns back. A smaller split at that time is a decision within
+// microvolts of the switching point, so its input is taken as the point.
+constexpr double decision_window = 0.45e-9;
 
 // A decision is centred 25 ps after its clock edge, about the middle of the
 // integration. On a 16 mV/ns ramp the eye nodes move 0.4 mV in that time,
 // which would otherwise be a bias.
 constexpr double aperture = 25e-12;
 constexpr double readout_level = 0.05;
-constexpr double settled_level = 0.5;
+constexpr double settled_level = 0.15;
 constexpr double probe_resistor = 20e3;
 constexpr double stated_noise = 1.5e-3;
-constexpr int ramp_limit = 6;
+constexpr int ramp_limit = 12;
 constexpr double probe_reach = 0.25;
-constexpr double nominal_step = 2.35e-3;
-constexpr double fine_rate = 4e-3;
+constexpr double run_limit = 1e-6;
+
+// Trim step at each corner in this bench, about 9 % below the slicer bench's
+// mean step because the eight slicers kick the shared eye nodes. It only
+// places the full-scale ramps.
+double nominal_step(const std::string& corner) {
+    static const std::map<std::string, double> steps = {
+        {"typical", 2.17e-3}, {"slow", 2.0e-3}, {"slow_cold", 1.45e-3}, {"fast", 2.45e-3}};
+    auto found = steps.find(corner);
+    if (found == steps.end()) throw std::runtime_error("no trim step known for corner " + corner);
+    return found->second;
+}
+
+// Ramps in volts a second, half-widths of their windows in volts. The other
+// slicers flip between the two decisions of a pair, and their kicks move the
+// read-out by a millivolt or two at 16 mV/ns and up to 3.5 mV at 32 mV/ns.
+// The codes near zero and the residual therefore get slower ramps.
+constexpr double coarse_rate = 16e6;
+constexpr double near_rate = 8e6;
+constexpr double residual_rate = 4e6;
+constexpr double first_window = 32e-3;
+constexpr double full_scale_window = 4e-3;
+constexpr double near_window = 3e-3;
+constexpr double residual_window = 4e-3;
+
+// The eye nodes follow the probe with about 0.1 ns, so a jump has settled to
+// well under a millivolt after 0.5 ns. After cal_en changes the tails get a
+// nanosecond.
+constexpr double eye_settle = 0.5e-9;
+constexpr double mode_settle = 1.0e-9;
 
 double cpu_seconds() {
     double total = 0;
@@ -142,90 +173,144 @@ struct Sample {
     int decision = 0;
 };
 
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+// The whole sample runs as one transient. It halts at the end of every probe
+// segment, the program reads the decisions, alters the trims, cal_en and the
+// probe waveform ahead of the halt, and resumes. Only the operating points
+// that centre the probe run outside it.
 class Bench {
 public:
     Bench(const Setup& setup, Spice& spice) : setup_(setup), spice_(spice), ramp_log_(setup.dir / "ramps.txt") {
         if (!ramp_log_) throw std::runtime_error("cannot write the ramp log");
     }
 
+    // Eye-node levels of both modes with the probe detached, then the probe's
+    // gain with it attached. Leaves the circuit in calibration mode.
+    void prepare() {
+        spice_.run("alter rprobep = 1e12");
+        spice_.run("alter rproben = 1e12");
+        for (bool calibrating : {false, true}) {
+            spice_.run("alter vcal dc = " + number(calibrating ? setup_.vdd : 0));
+            spice_.run("op");
+            Level& level = levels_[calibrating];
+            level.p = spice_.value("ep");
+            level.n = spice_.value("en");
+            level.eye = level.p - level.n;
+            spice_.run("destroy all");
+        }
+        spice_.run("alter rprobep = " + number(probe_resistor));
+        spice_.run("alter rproben = " + number(probe_resistor));
+
+        const double drive = 0.5;
+        const Level& cal = levels_[true];
+        write_probe({{0, cal.p + drive}, {1, cal.p + drive}}, {{0, cal.n - drive}, {1, cal.n - drive}});
+        spice_.run("op");
+        double moved = spice_.value("ep") - spice_.value("en") - cal.eye;
+        spice_.run("destroy all");
+        probe_gain_ = moved / (2 * drive);
+        if (!(probe_gain_ > 1e-3 && probe_gain_ < 0.1)) throw std::runtime_error("the eye probe does not reach the eye nodes");
+
+        calibrating_ = true;
+        probe_p_ = {{0, cal.p}};
+        probe_n_ = {{0, cal.n}};
+        write_probe(probe_p_, probe_n_);
+    }
+
+    // Eye-node differential at zero input with the probe at its centre
+    double centre(bool calibrating) const { return levels_.at(calibrating).eye; }
+
     void set_mode(bool calibrating) {
+        if (calibrating == calibrating_) return;
         spice_.run("alter vcal dc = " + number(calibrating ? setup_.vdd : 0));
-        centre_probe();
+        calibrating_ = calibrating;
     }
 
     void set_codes(const std::vector<int>& codes) {
         for (int n = 0; n < slicer_count; ++n) {
             int bits = trim_bits(codes[n]);
-            for (int bit = 0; bit < 6; ++bit)
-                spice_.run("alter vt" + std::to_string(n) + "_" + std::to_string(bit) + " dc = " +
-                           number((bits >> bit) & 1 ? setup_.vdd : 0));
+            for (int bit = 0; bit < 6; ++bit) {
+                double level = (bits >> bit) & 1 ? setup_.vdd : 0;
+                std::string name = "vt" + std::to_string(n) + "_" + std::to_string(bit);
+                if (trim_levels_.count(name) && trim_levels_[name] == level) continue;
+                spice_.run("alter " + name + " dc = " + number(level));
+                trim_levels_[name] = level;
+            }
         }
     }
 
-    // Eye-node differential with the probe at its centre
-    double centre() const { return centre_eye_; }
-
-    // The probe holds the eye nodes through the operating point and the first
-    // clock cycle, then ramps them at rate volts a nanosecond, and every slicer
-    // decides once a nanosecond on its own phase. The input of a decision is
-    // the eye-node differential averaged over the clock period about it, which
-    // leaves out the slicers' kicks and keeps the static level that the CTLE
-    // and the probe set. Decisions whose period reaches past either end of the
-    // ramp are dropped, so the ramp runs half a period beyond from and to.
-    std::vector<std::vector<Sample>> ramp(double from, double to, double rate) {
-        double extra = rate * 0.5, first = from - extra, last = to + extra;
-        double start = 1.0e-9, rise = std::max((last - first) / rate * 1e-9, 1e-9);
-        double stop = start + rise + decision_window;
-        set_probe(first, last, start, rise);
-        spice_.run("tran 2p " + number(stop) + " 0 20p");
-        cycles_ += static_cast<int>(std::lround(stop * 1e9));
+    // One segment of the probe, rising through from..to at rate volts a
+    // second, or carrying the last one on up to to, and the decisions of
+    // every slicer that count in it
+    std::vector<std::vector<Sample>> ramp(double from, double to, double rate, double settle, bool carry_on = false) {
+        const Level& level = levels_.at(calibrating_);
+        Segment segment = carry_on ? continue_segment(segment_, to, rate) : plan_segment(now_, from, to, rate, settle);
+        std::vector<std::pair<double, double>> corners = {{segment.end, segment.last}};
+        if (!carry_on) corners.insert(corners.begin(), {segment.start, segment.first});
+        for (auto [time, eye] : corners) {
+            double drive = (eye - level.eye) / (2 * probe_gain_);
+            probe_p_.push_back({time, level.p + drive});
+            probe_n_.push_back({time, level.n - drive});
+        }
+        write_probe(probe_p_, probe_n_);
+        advance(segment.end);
+        segment_ = segment;
+        ++segments_;
 
         auto time = spice_.vector("time");
-        if (std::fabs(time.back() - stop) > 1e-12) throw std::runtime_error("transient stopped early");
         auto ep = spice_.vector("ep"), en = spice_.vector("en");
+        auto probe_p = spice_.vector("probep"), probe_n = spice_.vector("proben");
+        if (ep.size() != time.size() || en.size() != time.size() || probe_p.size() != time.size() || probe_n.size() != time.size())
+            throw std::runtime_error("ragged eye vectors");
+        check_probe(probe_p.back(), probe_n.back(), segment);
+
         Trace eye{0, time, std::vector<double>(time.size())};
         for (std::size_t i = 0; i < time.size(); ++i) eye.regen[i] = ep[i] - en[i];
 
         std::vector<std::vector<Sample>> samples(slicer_count);
         for (int n = 0; n < slicer_count; ++n) {
             std::string name = std::string("xs_") + slicer_names[n];
-            auto clock = spice_.vector(slicer_clocks[n]);
             auto p = spice_.vector(name + ".regen_p"), q = spice_.vector(name + ".regen_n");
-            if (clock.size() != time.size() || p.size() != time.size() || q.size() != time.size())
-                throw std::runtime_error("ragged vectors for " + name);
-
-            // every rising clock edge that leaves room for a decision
-            for (std::size_t i = 1; i < time.size(); ++i) {
-                if (!(clock[i - 1] < setup_.vdd / 2 && clock[i] >= setup_.vdd / 2)) continue;
-                double edge = time[i - 1] + (time[i] - time[i - 1]) * (setup_.vdd / 2 - clock[i - 1]) / (clock[i] - clock[i - 1]);
-                if (edge - 0.5e-9 < start || edge + 0.5e-9 > start + rise) continue;
+            if (p.size() != time.size() || q.size() != time.size()) throw std::runtime_error("ragged vectors for " + name);
+            for (double edge : rising_edges(time, spice_.vector(slicer_clocks[n]), setup_.vdd / 2)) {
+                if (edge <= counted_[n] || !counts(segment, edge, aperture)) continue;
+                counted_[n] = edge;
                 Sample sample;
-                sample.trace.input = trace_mean(eye, edge + aperture - 0.5e-9, edge + aperture + 0.5e-9);
-                for (std::size_t j = i - 1; j < time.size() && time[j] <= edge + decision_window; ++j) {
+                sample.trace.input = trace_mean(eye, edge + aperture - clock_period / 2, edge + aperture + clock_period / 2);
+                std::size_t i = std::lower_bound(time.begin(), time.end(), edge) - time.begin();
+                for (std::size_t j = i > 0 ? i - 1 : 0; j < time.size() && time[j] <= edge + decision_window; ++j) {
                     sample.trace.time.push_back(time[j] - edge);
                     sample.trace.regen.push_back(q[j] - p[j]);
                 }
-                sample.decision = decision(sample.trace, settled_level, name);
+                if (sample.trace.time.back() < decision_window - 0.05e-9)
+                    throw std::runtime_error("the run halted before a decision of " + name + " settled");
+                sample.decision = classify(sample.trace, settled_level, name);
                 samples[n].push_back(std::move(sample));
             }
-            if (samples[n].size() < 2) throw std::runtime_error("too few decisions from " + name);
-            ramp_log_ << name << " " << samples[n].front().trace.input * 1e3 << " to " << samples[n].back().trace.input * 1e3 << " mV:";
-            for (const auto& sample : samples[n]) ramp_log_ << sample.decision;
+            ramp_log_ << name << (carry_on ? " on" : "") << " mV:decision";
+            for (const auto& sample : samples[n]) ramp_log_ << " " << sample.trace.input * 1e3 << ":" << sample.decision;
             ramp_log_ << "\n";
         }
-        spice_.run("destroy all");
         return samples;
     }
 
-    // Switching point of every active slicer at its code. Each ramp covers the
-    // predicted points with a margin, and another ramp follows beyond the end
-    // that a slicer has not crossed yet.
+    // Switching point of every active slicer at its code. The ramp rises
+    // through the predicted points with a margin and carries on, one clock
+    // period at a time, while a slicer has not crossed yet. A slicer that
+    // reads high from the start gets a ramp below.
     std::vector<double> switching_points(const std::vector<bool>& active, const std::vector<double>& predicted,
-                                         double window, double rate) {
+                                         double window, double rate, double settle = eye_settle) {
+        // The four phases decide a quarter period apart, so the ramp starts one
+        // period below the lowest point, which puts every slicer's first
+        // decision under its own.
         double low = INFINITY, high = -INFINITY;
         for (int n = 0; n < slicer_count; ++n)
             if (active[n]) {
-                low = std::min(low, predicted[n] - window);
+                low = std::min(low, predicted[n] - window - rate * clock_period);
                 high = std::max(high, predicted[n] + window);
             }
         if (!(low < high)) throw std::runtime_error("no active slicer to sweep");
@@ -234,23 +319,35 @@ public:
         // in the seam between two ramps is found
         std::vector<double> points(slicer_count, NAN);
         std::vector<std::vector<Sample>> samples(slicer_count);
-        double reached_low = low, reached_high = high;
+        double reached_low = low;
+        bool carry_on = false;
         for (int round = 0; round < ramp_limit; ++round) {
-            if (std::fabs(low - centre_eye_) > probe_reach || std::fabs(high - centre_eye_) > probe_reach) break;
-            auto more = ramp(low, high, rate);
+            if (std::fabs(low) > probe_reach || std::fabs(high) > probe_reach) break;
+            auto more = ramp(low, high, rate, round == 0 ? settle : eye_settle, carry_on);
             bool need_lower = false, need_higher = false;
             for (int n = 0; n < slicer_count; ++n) {
                 if (!active[n] || !std::isnan(points[n])) continue;
                 samples[n].insert(samples[n].end(), more[n].begin(), more[n].end());
                 std::vector<double> inputs;
                 std::vector<int> decisions;
-                for (const auto& sample : samples[n]) {
-                    inputs.push_back(sample.trace.input);
-                    decisions.push_back(sample.decision);
+                std::vector<std::size_t> index;
+                for (std::size_t i = 0; i < samples[n].size(); ++i) {
+                    if (samples[n][i].decision == undecided) {
+                        points[n] = samples[n][i].trace.input;
+                        ++metastable_;
+                        break;
+                    }
+                    inputs.push_back(samples[n][i].trace.input);
+                    decisions.push_back(samples[n][i].decision);
+                    index.push_back(i);
                 }
                 std::size_t below = 0, above = 0;
-                if (bracket(inputs, decisions, below, above))
-                    points[n] = read_out(samples[n][below].trace, samples[n][above].trace, n, rate);
+                if (!std::isnan(points[n]))
+                    continue;
+                else if (inputs.empty())
+                    need_higher = true;
+                else if (bracket(inputs, decisions, below, above))
+                    points[n] = read_out(samples[n][index[below]].trace, samples[n][index[above]].trace);
                 else if (decisions.front() == 1)
                     need_lower = true;
                 else
@@ -258,16 +355,15 @@ public:
             }
             if (!need_lower && !need_higher) return points;
 
-            // next ramp beyond what has been covered, overlapping it by one cycle
+            // Lower first, on a ramp of its own three cycles long that overlaps
+            // what was covered by one. Higher carries the ramp on by one cycle.
             reached_low = std::min(reached_low, low);
-            reached_high = std::max(reached_high, high);
-            double span = high - low;
+            carry_on = !need_lower;
             if (need_lower) {
-                high = reached_low + rate * 1e-3;
-                low = high - span;
+                high = reached_low + rate * clock_period;
+                low = high - 3 * rate * clock_period;
             } else {
-                low = reached_high - rate * 1e-3;
-                high = low + span;
+                high = segment_.last + rate * clock_period / 2;
             }
         }
         std::string missing;
@@ -276,9 +372,17 @@ public:
         throw std::runtime_error("no switching point within reach of the eye probe for" + missing);
     }
 
-    int cycles() const { return cycles_; }
+    double simulated() const { return now_; }
+    int segments() const { return segments_; }
+    int nearer_reads() const { return nearer_reads_; }
+    int metastable() const { return metastable_; }
 
 private:
+    struct Level {
+        double p = 0, n = 0, eye = 0;
+    };
+    using Waveform = std::vector<std::pair<double, double>>;
+
     // whether the two traces reach opposite signs inside the read-out range
     static bool parted(const Trace& low, const Trace& high) {
         for (double t : low.time) {
@@ -291,82 +395,63 @@ private:
     }
 
     // A wide pair can leave one trace saturated before the other changes sign.
-    // That slicer then gets a ramp of its own across the pair at a quarter of
-    // the rate, reaching one of its decisions beyond each end.
-    double read_out(const Trace& low, const Trace& high, int slicer, double rate) {
-        if (rate <= fine_rate || parted(low, high)) return switching_point(low, high, readout_level, settled_level);
-        double margin = rate / 4 + 1e-3;
-        auto samples = ramp(low.input - margin, high.input + margin, rate / 4);
-        std::vector<double> inputs;
-        std::vector<int> decisions;
-        for (const auto& sample : samples[slicer]) {
-            inputs.push_back(sample.trace.input);
-            decisions.push_back(sample.decision);
+    // switching_point() then takes the nearer decision's own input, which lies
+    // within a tenth or so of the pair's spacing of the switching point.
+    double read_out(const Trace& low, const Trace& high) {
+        if (!parted(low, high)) ++nearer_reads_;
+        return switching_point(low, high, readout_level, settled_level);
+    }
+
+    void write_probe(const Waveform& p, const Waveform& n) {
+        for (auto [name, points] : {std::pair{"vprobep", &p}, std::pair{"vproben", &n}}) {
+            std::string text = "alter @" + std::string(name) + "[pwl] = [";
+            for (auto [time, volts] : *points) text += " " + number(time) + " " + number(volts);
+            if (points->size() == 1) text += " 1 " + number(points->front().second);
+            spice_.run(text + " ]");
         }
-        std::size_t below = 0, above = 0;
-        if (!bracket(inputs, decisions, below, above)) {
-            std::ostringstream text;
-            text << "slicer " << slicer_names[slicer] << " switched between " << low.input * 1e3 << " and "
-                 << high.input * 1e3 << " mV on one ramp but not on a slower one (mV:decision";
-            for (std::size_t i = 0; i < inputs.size(); ++i) text << " " << inputs[i] * 1e3 << ":" << decisions[i];
-            text << ")";
-            throw std::runtime_error(text.str());
+    }
+
+    // Runs the transient on to stop, starting it on the first call. ngspice
+    // reports the first halt as "Too many iterations without convergence" and
+    // the later ones as a pause, though the run goes on unharmed from each, so
+    // we judge the halt by the time vector alone.
+    void advance(double stop) {
+        spice_.run("delete all");
+        spice_.run("stop when time > " + number(stop));
+        if (!started_) {
+            spice_.run("tran 2p " + number(run_limit) + " 0 20p");
+            started_ = true;
+        } else {
+            spice_.run("resume");
         }
-        return switching_point(samples[slicer][below].trace, samples[slicer][above].trace, readout_level, settled_level);
+        auto time = spice_.vector("time");
+        if (time.back() < stop || time.back() >= run_limit || time.size() <= points_)
+            throw std::runtime_error("the transient did not halt at " + number(stop));
+        for (std::size_t i = points_ > 0 ? points_ : 1; i < time.size(); ++i)
+            if (!(time[i] > time[i - 1])) throw std::runtime_error("the transient restarted or ran backwards");
+        points_ = time.size();
+        now_ = time.back();
     }
 
-public:
-
-private:
-    static std::string number(double value) {
-        char text[32];
-        std::snprintf(text, sizeof text, "%.9g", value);
-        return text;
-    }
-
-    void set_probe(double from, double to, double start, double rise) {
-        double first = (from - centre_eye_) / (2 * probe_gain_), last = (to - centre_eye_) / (2 * probe_gain_);
-        spice_.run("alter @vprobep[pulse] = [ " + number(centre_p_ + first) + " " + number(centre_p_ + last) + " " +
-                   number(start) + " " + number(rise) + " 1n 1 2 ]");
-        spice_.run("alter @vproben[pulse] = [ " + number(centre_n_ - first) + " " + number(centre_n_ - last) + " " +
-                   number(start) + " " + number(rise) + " 1n 1 2 ]");
-    }
-
-    void hold_probe(double p, double n) {
-        spice_.run("alter @vprobep[pulse] = [ " + number(p) + " " + number(p) + " 1n 1n 1n 1 2 ]");
-        spice_.run("alter @vproben[pulse] = [ " + number(n) + " " + number(n) + " 1n 1n 1n 1 2 ]");
-    }
-
-    // The probe sources sit at the eye nodes' own levels, so they carry no
-    // current at the centre. A second pass leaves about 2 % of the first
-    // correction, which is common mode and far below a microvolt differential.
-    void centre_probe() {
-        for (int pass = 0; pass < 2; ++pass) {
-            spice_.run("op");
-            double p = spice_.value("ep"), n = spice_.value("en");
-            spice_.run("destroy all");
-            if (pass == 1) centre_eye_ = p - n;
-            centre_p_ = p;
-            centre_n_ = n;
-            hold_probe(centre_p_, centre_n_);
-        }
-        if (probe_gain_ > 0) return;
-
-        // gain from probe drive to eye-node differential, once
-        const double drive = 0.5;
-        hold_probe(centre_p_ + drive, centre_n_ - drive);
-        spice_.run("op");
-        double moved = spice_.value("ep") - spice_.value("en") - centre_eye_;
-        spice_.run("destroy all");
-        hold_probe(centre_p_, centre_n_);
-        probe_gain_ = moved / (2 * drive);
-        if (!(probe_gain_ > 1e-3 && probe_gain_ < 0.1)) throw std::runtime_error("the eye probe does not reach the eye nodes");
+    // The probe must have followed the waveform that was written for it
+    void check_probe(double p, double n, const Segment& segment) const {
+        const Level& level = levels_.at(calibrating_);
+        double drive = (segment.last - level.eye) / (2 * probe_gain_);
+        if (std::fabs(p - (level.p + drive)) > 1e-6 || std::fabs(n - (level.n - drive)) > 1e-6)
+            throw std::runtime_error("the eye probe did not follow its waveform");
     }
 
     const Setup& setup_;
     Spice& spice_;
-    double centre_p_ = 0, centre_n_ = 0, centre_eye_ = 0, probe_gain_ = 0;
-    int cycles_ = 0;
+    std::map<bool, Level> levels_;
+    std::map<std::string, double> trim_levels_;
+    Waveform probe_p_, probe_n_;
+    Segment segment_;
+    std::vector<double> counted_ = std::vector<double>(slicer_count, -1);
+    bool calibrating_ = true, started_ = false;
+    double probe_gain_ = 0, now_ = 0;
+    std::size_t points_ = 0;
+    int segments_ = 0, nearer_reads_ = 0, metastable_ = 0;
     std::ofstream ramp_log_;
 };
 
@@ -462,25 +547,28 @@ int main(int argc, char** argv) {
         Spice spice(setup.dir / "ngspice.log");
         spice.run("set num_threads=1");
         spice.run("source " + deck.string());
-        std::string saved = "save ep en ck0b ck90b ck180b ck270b";
+        std::string saved = "save ep en probep proben ck0b ck90b ck180b ck270b";
         for (const char* name : slicer_names) saved += std::string(" xs_") + name + ".regen_p xs_" + name + ".regen_n";
         spice.run(saved);
+        double netlist_seconds = cpu_seconds();
+
         Bench bench(setup, spice);
+        bench.prepare();
+        double dummy_eye = bench.centre(true), signal_eye = bench.centre(false);
         std::vector<bool> all(slicer_count, true);
 
-        // Calibration mode: code 0, then both full-scale codes. The first full-scale
-        // ramp is placed from the typical step and the second from the first.
-        bench.set_mode(true);
-        double dummy_eye = bench.centre();
-        std::vector<double> predicted(slicer_count, dummy_eye);
+        // Calibration mode: code 0 about zero differential, where the slicers'
+        // own offsets lie, then both full-scale codes placed from it
         bench.set_codes(std::vector<int>(slicer_count, 0));
-        auto at_zero = bench.switching_points(all, predicted, 40e-3, 16e-3);
-        for (int n = 0; n < slicer_count; ++n) predicted[n] = at_zero[n] + nominal_step * full_scale;
+        auto at_zero = bench.switching_points(all, std::vector<double>(slicer_count, 0), first_window, coarse_rate);
+        std::vector<double> predicted(slicer_count);
+        double step = nominal_step(setup.corner);
+        for (int n = 0; n < slicer_count; ++n) predicted[n] = at_zero[n] + step * full_scale;
         bench.set_codes(std::vector<int>(slicer_count, full_scale));
-        auto at_top = bench.switching_points(all, predicted, 10e-3, 16e-3);
+        auto at_top = bench.switching_points(all, predicted, full_scale_window, coarse_rate);
         for (int n = 0; n < slicer_count; ++n) predicted[n] = 2 * at_zero[n] - at_top[n];
         bench.set_codes(std::vector<int>(slicer_count, -full_scale));
-        auto at_bottom = bench.switching_points(all, predicted, 10e-3, 16e-3);
+        auto at_bottom = bench.switching_points(all, predicted, full_scale_window, coarse_rate);
 
         std::vector<TrimModel> models(slicer_count);
         for (int n = 0; n < slicer_count; ++n) {
@@ -489,38 +577,22 @@ int main(int argc, char** argv) {
             models[n].points[-full_scale] = dummy_eye - at_bottom[n];
         }
 
-        // The two codes either side of each slicer's zero, measured closely because
-        // the calibration's last steps decide between them. A pair that turns out
-        // not to straddle zero moves one code and is measured again.
-        std::vector<int> below(slicer_count);
+        // The code next to each slicer's zero, measured closely because the
+        // calibration's last steps decide about it
+        std::vector<int> codes(slicer_count, 0);
+        std::vector<bool> near(slicer_count, false);
         for (int n = 0; n < slicer_count; ++n) {
-            int code = -full_scale;
-            while (code < full_scale && models[n].at(code + 1) > 0) ++code;
-            below[n] = code;
+            int code = code_near_zero(models[n]);
+            if (code > full_scale) continue;
+            codes[n] = code;
+            near[n] = true;
+            predicted[n] = dummy_eye - models[n].at(code);
         }
-        std::vector<bool> pending(slicer_count, true);
-        for (int round = 0; round < 4 && std::count(pending.begin(), pending.end(), true) > 0; ++round) {
-            for (int side = 0; side < 2; ++side) {
-                std::vector<int> codes(slicer_count);
-                std::vector<bool> active(slicer_count);
-                for (int n = 0; n < slicer_count; ++n) {
-                    codes[n] = std::clamp(below[n] + side, -full_scale, full_scale);
-                    active[n] = pending[n] && below[n] + side == codes[n] && !models[n].points.count(codes[n]);
-                    predicted[n] = dummy_eye - models[n].at(codes[n]);
-                }
-                if (std::count(active.begin(), active.end(), true) == 0) continue;
-                bench.set_codes(codes);
-                auto points = bench.switching_points(active, predicted, 3e-3, 2e-3);
-                for (int n = 0; n < slicer_count; ++n)
-                    if (active[n]) models[n].points[codes[n]] = dummy_eye - points[n];
-            }
-            for (int n = 0; n < slicer_count; ++n) {
-                if (!pending[n]) continue;
-                bool low_ok = below[n] < -full_scale || models[n].at(below[n]) > 0;
-                bool high_ok = below[n] + 1 > full_scale || models[n].at(below[n] + 1) <= 0;
-                if (low_ok && high_ok) pending[n] = false;
-                else below[n] += low_ok ? 1 : -1;
-            }
+        if (std::count(near.begin(), near.end(), true) > 0) {
+            bench.set_codes(codes);
+            auto points = bench.switching_points(near, predicted, near_window, near_rate);
+            for (int n = 0; n < slicer_count; ++n)
+                if (near[n]) models[n].points[codes[n]] = dummy_eye - points[n];
         }
         double measure_seconds = cpu_seconds();
 
@@ -533,14 +605,13 @@ int main(int argc, char** argv) {
 
         // normal operation with the logic's trims, zero differential at the pads
         bench.set_mode(false);
-        double signal_eye = bench.centre();
         std::vector<int> trims(slicer_count);
         for (int n = 0; n < slicer_count; ++n) {
             trims[n] = signed_code(calibration.trims[n]);
             predicted[n] = dummy_eye - input.models[n].at(trims[n]);
         }
         bench.set_codes(trims);
-        auto trimmed = bench.switching_points(all, predicted, 6e-3, 3e-3);
+        auto trimmed = bench.switching_points(all, predicted, residual_window, residual_rate, mode_settle);
 
         std::vector<SlicerFigures> figures(slicer_count);
         for (int n = 0; n < slicer_count; ++n) {
@@ -557,13 +628,17 @@ int main(int argc, char** argv) {
             std::printf("trim_up_%s_mv = %.3f\n", name, figures[n].trim_up * 1e3);
             std::printf("trim_down_%s_mv = %.3f\n", name, figures[n].trim_down * 1e3);
             std::printf("trim_code_%s = %d\n", name, trims[n]);
-            std::printf("trim_code_noiseless_%s = %d\n", name, below[n] >= 0 ? below[n] : below[n] + 1);
+            std::printf("trim_code_noiseless_%s = %d\n", name, noiseless_code(input.models[n]));
             std::printf("residual_%s_mv = %.3f\n", name, figures[n].residual * 1e3);
         }
         std::printf("cal_status = %d\n", calibration.status);
         std::printf("cal_flagged = %d\n", calibration.flagged);
         std::printf("cal_cycles = %ld\n", calibration.cycles);
-        std::printf("clock_cycles = %d\n", bench.cycles());
+        std::printf("clock_cycles = %.0f\n", bench.simulated() / clock_period);
+        std::printf("segments = %d\n", bench.segments());
+        std::printf("nearer_reads = %d\n", bench.nearer_reads());
+        std::printf("metastable_reads = %d\n", bench.metastable());
+        std::printf("netlist_cpu_s = %.1f\n", netlist_seconds);
         std::printf("measure_cpu_s = %.1f\n", measure_seconds);
         std::printf("cpu_s = %.1f\n", cpu_seconds());
         std::printf("residual_mv = %.3f\n", worst_residual(figures) * 1e3);
