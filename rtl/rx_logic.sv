@@ -55,6 +55,8 @@ module rx_logic
   logic [FRACTION+5:0] phase;
   logic signed [19:0]  integral;
   logic [13:0] early_count, late_count, positive_count, positive_misses, negative_count, negative_misses;
+  logic        decision_up, decision_down;
+  logic [8:0]  up_count, down_count;
   logic        window_done, window_ok;
 
   logic        cal_start, cal_done, cal_enable;
@@ -106,7 +108,7 @@ module rx_logic
     .force_code, .forced_code, .early, .late,
     .kp(acquire ? acquire_kp : track_kp),
     .ki(acquire ? acquire_ki : track_ki),
-    .phase, .integral
+    .phase, .integral, .decision_up, .decision_down
   );
 
   rx_pi_encoder u_pi_encoder (
@@ -118,8 +120,9 @@ module rx_logic
     .clk(clk250), .rst_n(core_rst_n), .restart(lock_restart),
     .symmetric_early, .symmetric_late,
     .positive_total, .positive_miss, .negative_total, .negative_miss,
+    .decision_up, .decision_down,
     .early_count, .late_count, .positive_count, .positive_misses,
-    .negative_count, .negative_misses, .window_done, .window_ok
+    .negative_count, .negative_misses, .up_count, .down_count, .window_done, .window_ok
   );
 
   // Training
@@ -179,6 +182,7 @@ module rx_logic
     .balance_word({2'd0, early_count, 2'd0, late_count}),
     .positive_word({2'd0, positive_misses, 2'd0, positive_count}),
     .negative_word({2'd0, negative_misses, 2'd0, negative_count}),
+    .decision_word({7'd0, up_count, 7'd0, down_count}),
     .search_word({4'd0, count_below, 4'd0, count_above}),
     .prbs_errors, .bubbles
   );

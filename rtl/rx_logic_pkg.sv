@@ -52,6 +52,7 @@ package rx_logic_pkg;
   localparam logic [7:0] REG_SEARCH         = 8'h19;
   localparam logic [7:0] REG_PRBS_ERRORS    = 8'h1A;
   localparam logic [7:0] REG_BUBBLES        = 8'h1B;
+  localparam logic [7:0] REG_LOCK_DECISIONS = 8'h1C;
 
   // Register defaults (gains in units of 2^-16 step)
   localparam logic [17:0] DEFAULT_ACQUIRE_KP = 18'd24576;   // 3/8 step

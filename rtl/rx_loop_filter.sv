@@ -20,7 +20,9 @@ module rx_loop_filter
   input  logic [17:0]               kp,
   input  logic [15:0]               ki,
   output logic [FRACTION+5:0]       phase,
-  output logic signed [19:0]        integral
+  output logic signed [19:0]        integral,
+  output logic                      decision_up,
+  output logic                      decision_down
 );
 
   logic [1:0]         slot;
@@ -32,6 +34,10 @@ module rx_loop_filter
   logic signed [20:0] integral_sum;
 
   assign sum_next = sum + 7'($signed({3'b000, early})) - 7'($signed({3'b000, late}));
+
+  // One pulse a decision, for the lock detector
+  assign decision_up   = decided && up;
+  assign decision_down = decided && down;
 
   // Decimation over four cycles
   always_ff @(posedge clk or negedge core_rst_n)

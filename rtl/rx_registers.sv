@@ -38,6 +38,7 @@ module rx_registers
   input  logic [31:0] balance_word,
   input  logic [31:0] positive_word,
   input  logic [31:0] negative_word,
+  input  logic [31:0] decision_word,
   input  logic [31:0] search_word,
   input  logic [23:0] prbs_errors,
   input  logic [23:0] bubbles
@@ -129,6 +130,7 @@ module rx_registers
         REG_LOCK_BALANCE:     reg_rdata <= balance_word;
         REG_LOCK_POSITIVE:    reg_rdata <= positive_word;
         REG_LOCK_NEGATIVE:    reg_rdata <= negative_word;
+        REG_LOCK_DECISIONS:   reg_rdata <= decision_word;
         REG_SEARCH:           reg_rdata <= search_word;
         REG_PRBS_ERRORS:      reg_rdata <= {8'd0, prbs_errors};
         REG_BUBBLES:          reg_rdata <= {8'd0, bubbles};

@@ -2,6 +2,7 @@
 #include <cmath>
 
 #include "analog.hpp"
+#include "bench.hpp"
 #include "check.hpp"
 #include "controls.hpp"
 #include "decks.hpp"
@@ -80,6 +81,37 @@ TEST(model_logic_trains_and_locks_on_a_clean_lane) {
     double t = bench.lane.sample_time(0, 0);
     double phase = t - bench.lane.symbol_at(t) * ui;
     CHECK(std::fabs(phase - ui) < 4 * pi_step);
+}
+
+// Noise-free, every symmetric crossing of the triangle lies half way between
+// two symbols, and only the residual offsets of the edge slicers move them,
+// by a fraction of a step. Each code then votes nearly all one way. Lock must
+// come at the first window and hold with the best phase anywhere between two
+// codes.
+TEST(model_logic_holds_lock_noise_free_between_codes) {
+    for (int tenth = 0; tenth < 10; ++tenth) {
+        Parameters p = clean_lane();
+        for (int c = 0; c < pi_codes; ++c) p.pi_delay[c] = 200e-12 + (c - tenth / 10.0) * pi_step;
+        Conditions c;
+        c.noise = false;
+        c.aggressors_on = false;
+        Bench bench(p, c);
+        long long lock = bench.until_lock(50000);
+        CHECK(lock > 0 && lock < 4000);
+        LockWatch watch;
+        watch.add(true);
+        for (int i = 0; i < 8192; ++i) watch.add(bench.receiver.cycle().lock);
+        CHECK(watch.losses() == 0);
+        CHECK(bench.receiver.outputs().lock);
+    }
+}
+
+TEST(model_train_reports_codes_and_lock_losses) {
+    TrainedCodes trained = train(clean_lane());
+    CHECK(trained.lock_losses == 0);
+    CHECK(trained.lock_time > 5e-6 && trained.lock_time < 50e-6);
+    CHECK(std::abs(trained.dac_code - 14) <= 1);
+    CHECK(trained.pi_code >= 0 && trained.pi_code < pi_codes);
 }
 
 TEST(model_logic_stays_unlocked_on_noise) {

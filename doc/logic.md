@@ -83,11 +83,15 @@ and the trained code is 2L/3 rounded once, computed exactly as floor((4 (k-1) de
 The detector counts over windows of 1024 cycles (8192 boundaries) and latches the counts at the end of each window, which are then judged over two cycles. A window passes when all of these hold:
 
 - the symmetric transitions S = E + L lie between 1536 and 2560 (3/16 to 5/16 of the boundaries),
-- |E - L| is at most S/8,
+- the loop's up decisions U and down decisions D in the window (256 decision slots) differ by at most (U + D)/8,
 - positive same-sign boundaries (both symbols positive) number at least 256 with at most 1/8 of their edge samples negative,
 - negative same-sign boundaries number at least 256 with at most 1/8 of their edge samples positive.
 
 The split by polarity keeps lock low on a quiet line with small offsets of one sign, which gives too few negative boundaries.
+
+The early/late balance is taken on the loop's decisions and not on the single votes E and L, because the loop settles where the signs of its 32-UI sums balance, not where the votes do. When the symmetric crossings are sharp, one code votes early on nearly every transition and its neighbour late on only part of them. For example, in the noise-free model at typical code 7 voted early on 94% and code 8 on 34%. The loop then balances its decisions by spending about 40% of the time on code 7, and the votes of a window come out at 0.14 to 0.18 S apart although the loop tracks correctly. A loop that cannot follow, or that samples off the balance point, still gives decisions of one sign (all 256 down for late sampling). A window with no votes at all has no decisions, so it passes this test, but it fails the rate of symmetric transitions. The vote counts are still latched and read in `LOCK_BALANCE`, and the decisions in `LOCK_DECISIONS`. The case and its evidence are in the failure note "Logic: lock balance counted on votes while the loop balances decisions".
+
+In a closed loop, the decisions of a window differ by about the phase that the loop travels over the window divided by Kp, plus the part that the integral carries. With the default tracking Kp of 3/32 step, one step of travel is about 11 decisions, against a limit near 29 for the usual 230 decisions (ties give none). A much smaller tracking Kp would therefore bring a normal wander of the limit cycle close to the limit.
 
 ## pd and reset
 
@@ -125,6 +129,7 @@ Addresses are in words. Writes take effect on the edge where reg_write is high. 
 | 0x19 | SEARCH | r | 11:0 count at k - 1, 27:16 count at k |
 | 0x1A | PRBS_ERRORS | r | 23:0 bit errors while in sync |
 | 0x1B | BUBBLES | r | 23:0 thermometer bubbles |
+| 0x1C | LOCK_DECISIONS | r | 8:0 down decisions D, 24:16 up decisions U of the last window |
 
 Hold freezes the phase and the integral. Force code loads the phase with the forced code every cycle. Force dac_code and trims applies the forced values at all times except during calibration, when dac_code is 0 and the trims come from the calibration. The error and bubble counters stop within 32 and 16 of full scale.
 
@@ -132,9 +137,9 @@ Hold freezes the phase and the integral. Force code loads the phase with the for
 
 | Command | What it checks | Result |
 |---|---|---|
-| `make rtl-lint` | Verilator `--lint-only -Wall`, no waivers, and Yosys `read_slang` with `synth -top rx_logic` | clean, 7,167 generic cells |
+| `make rtl-lint` | Verilator `--lint-only -Wall`, no waivers, and Yosys `read_slang` with `synth -top rx_logic` | clean, 7,306 generic cells |
 | `make reset-test` | Icarus, rst_n and pd asserted and released in both orders with the clock stopped, then running. Prints `reset_unknown_outputs` | 0 for the RTL, 2 for the copy patched with `tests/rtl/missing_reset.patch` (pi_sel and pi_wt) |
-| `make encoder-check` | the 72 controls of every code and of reset against `interpolator_controls` | fails: the library still returns the older 80-value selection |
+| `make encoder-check` | the 72 controls of every code and of reset against `interpolator_controls` | `encoder_mismatches = 0` |
 | `make rtl-tests` | unit tests below, each printing `N passed, M failed` | 0 failed in all four |
 
-The unit tests are `tests/rtl/tb_offset_cal.sv` (known offsets of both signs, whole steps and out of range, trims within one step, flags), `tb_threshold_search.sv` (known L between codes, on a code, on a linear ramp and with Gaussian noise, trained code within ±0.5 step of 2L/3, and no crossing), `tb_lock_detector.sv` (exact counts of a fixed word, clean PAM4 locks, late sampling, swapped edges, a quiet line with one-sign offsets and noise do not) and `tb_power_down.sv` (a whole wake-up on a behavioural front end, pd in every step with the clock stopped, the register block kept, restart, and the power-up, calibration and search failures). The encoder matched the older library map converted by hand to the new format on all 64 codes, but that conversion is not part of the check. No timing of the logic has been run yet.
+The unit tests are `tests/rtl/tb_offset_cal.sv` (known offsets of both signs, whole steps and out of range, trims within one step, flags), `tb_threshold_search.sv` (known L between codes, on a code, on a linear ramp and with Gaussian noise, trained code within ±0.5 step of 2L/3, and no crossing), `tb_lock_detector.sv` (the detector with the phase detector and the loop filter, whose code sets the tracking votes ten cycles later: exact counts and decisions of a fixed word, clean PAM4 locks, sharp crossings 0.2 step above a code lock with the votes beyond S/8, and late sampling, swapped edges, a quiet line with one-sign offsets and noise do not) and `tb_power_down.sv` (a whole wake-up on a behavioural front end, pd in every step with the clock stopped, the register block kept, restart, and the power-up, calibration and search failures). No timing of the logic has been run yet.
