@@ -31,7 +31,7 @@ constexpr double sj_peak_to_peak = 0.1 * ui;
 
 // Tracking gains at reset, in steps per update (registers 0x06 and 0x07)
 constexpr double track_kp = 6144.0 / 65536;
-constexpr double track_ki = 32.0 / 65536;
+constexpr double track_ki = 16.0 / 65536;
 
 // Both paths counted through rx_logic and the model's pipeline, from the
 // middle of the four-cycle decimation window to the first new sample
@@ -144,16 +144,21 @@ bool noise_locks(const Parameters& parameters, double ctle_offset, bool after_tr
     return asserted;
 }
 
-// Sampling phase of the ck0 slice in interpolator steps, and the unwrapped code
+// Sampling phase of the ck0 slice in interpolator steps, the unwrapped code
+// and the falls of lock
 struct Trace {
     std::vector<int> codes;
     std::vector<double> phases;
+    int lock_losses = 0;
 };
 
 Trace trace(Receiver& receiver, long long cycles) {
     Trace result;
+    LockWatch watch;
+    watch.add(receiver.outputs().lock);
     for (long long i = 0; i < cycles; ++i) {
-        receiver.cycle();
+        watch.add(receiver.cycle().lock);
+        result.lock_losses = watch.losses();
         result.codes.push_back(ck0_code(receiver));
         result.phases.push_back(receiver.lane().slice_delay(0));
     }
@@ -216,14 +221,19 @@ TrainedCodes train(const Parameters& parameters, double aggressor_delay) {
     long long lock = session.until_lock(lock_limit);
     if (lock < 0) throw std::runtime_error("model: the logic did not lock within 200 us");
 
+    // A lock loss here is a figure of the run, not a reason to stop: the
+    // dwell code and the trained values are still what the logic holds
     Receiver& receiver = session.receiver();
     std::vector<int> codes;
+    LockWatch watch;
+    watch.add(true);
     for (long long i = 0; i < dwell_cycles; ++i) {
-        if (!receiver.cycle().lock) throw std::runtime_error("model: lock lost while training");
+        watch.add(receiver.cycle().lock);
         codes.push_back(ck0_code(receiver));
     }
 
     TrainedCodes trained;
+    trained.lock_losses = watch.losses();
     trained.pi_code = dwell_code(codes);
     trained.dac_code = receiver.controls().dac_code;
     trained.trims = receiver.controls().trim;
@@ -291,6 +301,7 @@ int run_model_figures(const Parameters& parameters) {
     try {
         trained = train(parameters);
         print("lock_time_us", trained.lock_time * 1e6);
+        print("training_lock_losses", trained.lock_losses);
         print("trained_pi_code", trained.pi_code);
         print("trained_dac_code", trained.dac_code);
         for (int n = 0; n < slicer_count; ++n) {
@@ -380,7 +391,7 @@ int run_model_figures(const Parameters& parameters) {
             std::fprintf(stderr, "model: no lock in the noise-free run\n");
             ++failures;
         } else {
-            trace(session.receiver(), settle_cycles);
+            Trace settling = trace(session.receiver(), settle_cycles);
             Trace cycle = trace(session.receiver(), limit_cycle_cycles);
             // prediction: the update-level loop with the rounded code and the
             // measured phase per code, worst over input phases
@@ -393,6 +404,7 @@ int run_model_figures(const Parameters& parameters) {
             print("limit_cycle_steps", code_half_range(cycle.codes));
             print("limit_cycle_phase_steps", phase_half_range_steps(cycle.phases));
             print("limit_cycle_predicted_steps", predicted.peak_steps);
+            print("noise_free_lock_losses", settling.lock_losses + cycle.lock_losses);
         }
     }
 

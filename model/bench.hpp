@@ -26,12 +26,14 @@ int run_model_figures(const Parameters& parameters);
 
 // Codes that the logic trains on the model at the corner: the code at
 // which the tracking loop dwells most, the DAC code and the eight trims
-// (signed, slicer order u0 m0 l0 u180 m180 l180 e90 e270)
+// (signed, slicer order u0 m0 l0 u180 m180 l180 e90 e270), with the falls
+// of lock over the dwell run. Throws only when the logic never locks.
 struct TrainedCodes {
     int pi_code = 0;
     int dac_code = 0;
     std::array<int, slicer_count> trims{};
     double lock_time = 0;
+    int lock_losses = 0;
 };
 TrainedCodes train(const Parameters& parameters, double aggressor_delay = 0);
 
