@@ -13,4 +13,4 @@ The cause is the tail reference. It passes (vdd - vgs)/rg through the 12 kΩ res
 
 Vdsat grows by 11 to 18 mV with the square root of the current. The tail node falls by 17 to 23 mV because the pair's vgs and the steering switch drop grow with it. The pair under the high gate keeps 61 mV at slow_hot_rc_low, so the room cannot simply be moved from the pair to the tail by raising vcm.
 
-This is not fixed here, because `ctle` belongs to the front end. The tails must be sized for the current at low passives. For example, about 23% more tail units would bring Vdsat at slow_hot_rc_low back to the 161 mV of slow. A tail current that does not rise with low poly would also do it, but the load drop then no longer follows the load resistors.
+This is not fixed here, because `ctle` belongs to the front end. The tails must be sized for the current at low passives. Since Vdsat goes with the square root of current over width, about 45% more tail units would bring it to 94 mV at slow_cold_rc_low and 149 mV at slow_hot_rc_low, which leaves 50 mV at both if the tail node stays where it is. A tail current that does not rise with low poly would also do it, but the load drop then no longer follows the load resistors.
