@@ -78,22 +78,26 @@ The integral path is also 74 UI in this logic, because the integral register tak
 
 ## Bench figures
 
-Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches at typical (schematic, estimated wire loads), on commit 531f15b, with the stated noise and jitter above. No other corner has been run yet.
+Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches (schematic, estimated wire loads) on commit 0ceffcd, with the stated noise and jitter above. Slow and fast have not been run on this tree.
 
-| Figure | typical | Limit of the specification |
-|---|---|---|
-| `lock_time_us` | 13.5 | 20 (stretch) |
-| `ppm_symbol_errors` | 6,424 | 0 |
-| `ppm_lock_losses` | 0 | 0 |
-| `ppm_symbols` | 10⁶ at each sign | ≥ 10⁶ |
-| `jtf_peaking_db` | 0.20 | 1 |
-| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 2 |
-| `noise_lock_asserted` | 0 of 4 cases | 0 |
-| `aggressor_cost_pct` | 143 | 15 (stretch) |
+| Figure | typical | slow_cold | Limit of the specification |
+|---|---|---|---|
+| `lock_time_us` | 13.0 | 13.5 | 20 (stretch) |
+| `training_lock_losses` | 0 | 0 | |
+| `ppm_symbol_errors` | 0 | 3 | 0 |
+| `ppm_lock_losses` | 0 | 0 | 0 |
+| `ppm_symbols` | 10⁶ at each sign | 10⁶ at each sign | ≥ 10⁶ |
+| `jtf_peaking_db` | 0.03 | 0.82 | 1 |
+| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 0.5 (1.20) | 2 |
+| `noise_free_lock_losses` | 0 | 0 | |
+| `noise_lock_asserted` | 0 of 4 cases | 0 of 4 cases | 0 |
+| `aggressor_cost_pct` | 69 | 84 | 15 (stretch) |
 
-The trained codes are interpolator code 8, DAC code 13 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.1 mV, h0 = 298 mV, h1 = -44.0 mV (-14.8% of h0) and h2 = -6.4 mV, so L is 298 mV and the DAC's full scale is 1.46 L. The noise-free worst eye over 4,094 symbols is 84 mV with the aggressors quiet and -36 mV with them at their worst delay (211 ps), which is why every symbol error of the ±300 ppm runs comes from crosstalk. The ppm runs place the aggressors at that worst delay. The first post-cursor is outside the architecture's ±10% at this phase (design review, finding E1).
+At typical the trained codes are interpolator code 8, DAC code 11 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.2 mV, h0 = 257 mV, h1 = -2.7 mV (-1.1% of h0) and h2 = 6.2 mV, so L is 257 mV and the DAC's full scale is 1.70 L. At slow_cold the codes are 62 and 12 with trims -6, +8, -2, +4, -10, +1, -6, +11, and h0 = 312 mV with h1 = -22.3 mV (-7.1%). The noise-free worst eye over 4,094 symbols is 127 mV (typical) and 138 mV (slow_cold) with the aggressors quiet, and 39 and 23 mV with them at their worst delay (218.75 ps at both corners), which is why the three symbol errors of the ±300 ppm runs at slow_cold come from crosstalk. The ppm runs place the aggressors at that worst delay.
 
-The limit cycle is measured without noise and with the aggressors quiet, over 8,192 cycles after 2,048 of settling, on the decoded ck0 code. The prediction is the update-level loop of `model/loop.*` with the same gains (Kp = 3/32, Ki = 2^-11 step per update), both delays of 74 UI, the rounded code and the measured phase per code, worst over input phases. Jitter transfer uses 0.1 UIpp at seven frequencies from 0.3 to 20 MHz, with the stated noise on.
+The same block results run through the logic before its lock detector counted decisions gave no lock in the noise-free run at either corner and left every other figure unchanged. With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
+
+The limit cycle is measured without noise and with the aggressors quiet, over 8,192 cycles after 2,048 of settling, on the decoded ck0 code. The prediction is the update-level loop of `model/loop.*` with the same gains (Kp = 3/32, Ki = 2^-12 step per update), both delays of 74 UI, the rounded code and the measured phase per code, worst over input phases. Jitter transfer uses 0.1 UIpp at seven frequencies from 0.3 to 20 MHz, with the stated noise on.
 
 The noise-only figure counts four cases: a CTLE offset of +2 and -2 mV, each from wake-up and after training. After training the data and aggressors stop, and lock must be low from the third lock window on.
 
@@ -102,7 +106,7 @@ The noise-only figure counts four cases: a CTLE offset of +2 and -2 mV, each fro
 | Function | Returns |
 |---|---|
 | `measure_parameters` | the parameters above, from the block benches at the corner |
-| `train` | wake-up to lock with the aggressors at a given delay, then 8,192 cycles of tracking: the code at which the loop dwells most, the DAC code and the eight trims |
+| `train` | wake-up to lock with the aggressors at a given delay, then 8,192 cycles of tracking: the code at which the loop dwells most, the DAC code, the eight trims and the number of times lock fell in those cycles. It throws only when the logic does not lock within 200 µs |
 | `sweep_aggressor_delay` | the aggressor delay in [0, UI) in steps of 1/64 UI that leaves the smallest worst eye at a code, from shifted pulses |
 | `model_eyes` | upper, middle, lower and worst vertical eyes, noise free, on the lane's own symbols at given codes and delay |
 
@@ -112,4 +116,4 @@ At typical the block benches took 30 s (slicer), 111 s (DAC), 335 s (interpolato
 
 ## Tests
 
-`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, eyes of a rectangular pulse with and without a 20% post-cursor, the aggressor sweep with the worst delay on either aggressor, slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that a noise-only input never locks, and that windows reach the logic two cycles late.
+`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, eyes of a rectangular pulse with and without a 20% post-cursor, the aggressor sweep with the worst delay on either aggressor, slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that `train` returns these codes with no lock loss, that a noise-free lane locks at its first window and holds lock with the best phase at every tenth of a step between two codes, that a noise-only input never locks, and that windows reach the logic two cycles late.

@@ -1,6 +1,6 @@
 # Logic: lock balance counted on votes while the loop balances decisions
 
-Bench `model` ended its noise-free limit-cycle run without lock (status 0x86) at typical and at slow_cold, and bench `lane` at typical stopped with "lock lost while training" once the aggressors moved to their worst delay (218.75 ps). Both came from the lock detector's early/late balance, which asked for |E - L| at most S/8 over the single votes of a window. Every other statistic passed in every window: about 2,064 symmetric transitions and no edge misses on either polarity.
+On commit 2a47f4f, bench `model` ended its noise-free limit-cycle run without lock (status 0x86) at typical and at slow_cold. Bench `lane` at typical had stopped with "lock lost while training" on commit c8f0e33, and the lane's model parameters on 2a47f4f lost lock in the same way once the aggressors moved to their worst delay (218.75 ps). Both came from the lock detector's early/late balance, which asked for |E - L| at most S/8 over the single votes of a window. Every other statistic passed in every window: about 2,064 symmetric transitions and no edge misses on either polarity.
 
 ## Evidence
 
