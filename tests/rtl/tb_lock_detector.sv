@@ -1,4 +1,4 @@
-// Lock detector statistics: exact counts of a fixed word, a tracking loop on clean and sharp edges, and patterns that must not lock
+// Lock detector behind the phase detector and loop filter: known counts, tracking, and patterns that must not lock
 `timescale 1ns / 1ps
 
 module tb_lock_detector;
@@ -23,8 +23,8 @@ module tb_lock_detector;
   int passed = 0, failed = 0;
   int seed = 5;
 
-  // The code reaches the samples ten cycles after the phase register, so the limit cycle
-  // dwells on both codes about equally, as the model's does behind its full loop delay
+  // The code reaches the samples ten cycles after the phase register, so that the limit
+  // cycle stays several decisions on each code, as it does behind the logic's loop delay
   localparam int CODE_DELAY = 10;
   logic [5:0] code_history [CODE_DELAY];
 
