@@ -23,9 +23,16 @@ xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.
 * degeneration and zero
 * 700 ohm: gm RS/2 near 5.5, DC gain -1.6 dB
 xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.1
-* 12 x 12 um, 0.30 pF: set from the channel pulse. It keeps h1 within 10% of h0 from slow_cold
-* (over-equalized) to fast (under-equalized), and 0.35 pF already fails at slow_cold.
-xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 17 x 17 um, 0.60 pF: zero near 380 MHz, so that with the output pole below the peak sits
+* near 1 GHz and not at 2 to 3 GHz, where the far-end crosstalk is strongest against the data
+xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* output pole
+* Two 5.6 x 5.6 um plates across the eye nodes, one each way round so both nodes see the same
+* bottom plate: about 0.26 pF a side in differential mode. It cuts the front end above 1.5 GHz,
+* where only crosstalk is left, and its RC follows the zero over the corners.
+xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * dummy pair at vcm
 * 80 um: a copy of the signal pair, so the eye nodes keep their common mode during calibration
