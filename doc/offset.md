@@ -4,25 +4,33 @@ Bench `offset` checks that the logic's calibration leaves every slicer within th
 
 ## Circuit
 
-The deck is `offset/bench.sp`. It holds the `afe` cell (termination, vcm, bias and the CTLE with its signal and dummy pairs), the ESD cells, the DAC at code 0 and the eight slicers wired to the eye nodes and thresholds exactly as in `rx_top`, with the same wire estimates (40 fF on each eye node, 50 fF on each clock). The common-mode window comparator that `rx_top` now hangs on the eye nodes is not in the deck. It senses them through 200 kΩ a side, which loads the differential by 0.2% and carries no DC current of its own. The pads see a bench transmitter at 0 V differential through 50 Ω and the 100 nF coupling capacitors. The four clock phases come from 50 Ω sources with 50 ps edges at 0, 250, 500 and 750 ps, and each slicer output drives a demultiplexer input stand-in and 10 fF. `cal_en` is driven through 50 Ω.
+The deck is `offset/bench.sp`. It holds the `afe` cell (termination, vcm, bias and the CTLE with its signal and dummy pairs), the ESD cells, the common-mode window comparator, the DAC at code 0 and the eight slicers, wired to the eye nodes and thresholds as in `rx_top` with the same wire estimates (40 fF on each eye node, 50 fF on each clock). The pads see a bench transmitter at 0 V differential through 50 Ω and the 100 nF coupling capacitors. The four clock phases come from 50 Ω sources with 50 ps edges at 0, 250, 500 and 750 ps, and each slicer output drives a demultiplexer input stand-in and 10 fF. `cal_en` is driven through 50 Ω.
 
-The only addition is the eye probe. A bench source drives each eye node through 20 kΩ, which is 2% of the load seen by the 400 Ω CTLE loads. Both sides are first centred on the eye nodes' own operating-point levels, so at the centre the probe carries no current and the eye nodes keep the offset that the CTLE gives them. The probe then ramps the eye-node differential. Every figure is referred to the differential that the transient shows, averaged over the clock period centred 25 ps after each decision's clock edge. The average leaves out the kicks of the slicers, which move the eye nodes by a few millivolts during each evaluation, and keeps the static level that the CTLE and the probe set.
+The DAC is cut down to what the threshold inputs see at code 0: cmref through the five selects of each tree (the project's own `dac_select` cells), the always-on mid gate, the three 0.8 pF decoupling capacitors and the wires. At code 0 no select carries current, so the mismatch of the 208 tree devices that are left out cannot move a threshold. The ladder and its two mirrors only add their current difference to cmref, which moves the common mode of all thresholds by about a millivolt. This keeps 42 of the DAC's 266 MOSFETs, and the reason is cost (see below).
 
-The whole sample runs in one ngspice session (`libngspice`, opened at run time), so the mismatch is drawn once per sample. The netlist expands to about 195,000 lines and takes 11 to 25 CPU-seconds to read, so a second session per sample would cost as much as several ramps.
+The window comparator senses the eye nodes through 200 kΩ a side and draws no DC current from them, so it changes no offset. It costs about 1 CPU-second of netlist reading and 4% of each nanosecond, and it is kept so that the eye nodes carry the same load as in `rx_top`.
+
+The only addition is the eye probe. A bench source drives each eye node through 20 kΩ, which is 2% of the load seen by the 400 Ω CTLE loads. Before the transient, an operating point in each mode with the probe resistors at 1 TΩ gives the eye nodes' own levels, and the probe sources are centred on them, so at the centre the probe carries no current and the eye nodes keep the offset that the CTLE gives them. A third operating point gives the probe's gain.
 
 ## Switching points
 
-A ramp holds the probe at its start value for 1 ns and then sweeps the eye-node differential linearly while every slicer decides once a nanosecond on its own phase, as it does in the lane. The decisions made from the operating point, and those whose averaging period reaches past either end of the ramp, are dropped. For each slicer we find the two consecutive decisions that go from low to high, and read its switching point from their regeneration nodes. While the difference of `regen_n` and `regen_p` is small it is linear in the input, so we take both traces at the first instant where the larger reaches 50 mV with the two of opposite sign, and interpolate the input at which the difference would be zero. A ramp of 16 mV/ns thus gives a point to a few tenths of a millivolt in one cycle per slicer. Where the larger trace saturates before the smaller one changes sign, the smaller one lies within a few tenths of a millivolt of the switching point. On ramps of 4 mV/ns or slower we then take its input, and on faster ramps that slicer gets a ramp of its own across the pair at a quarter of the rate. A slicer that does not cross inside a ramp gets another ramp beyond its end, up to 250 mV from the centre.
+A whole sample runs as one transient in one ngspice session (`libngspice`, opened at run time), so the mismatch is drawn once and the transient's operating point is found once. The run halts at the end of each probe segment. The program then reads the decisions, alters the trims, `cal_en` and the probe waveform ahead of the halt, and resumes. ngspice reports the first halt as "Too many iterations without convergence" and the later ones as a pause, and the run goes on unharmed from each, so the program judges a halt by the time vector.
 
-We chose ramps over a bisection of the probe because the eight slicers share the eye nodes. A bisection serves one slicer a step, while a ramp serves all eight at once, and the read-out makes a fast ramp as precise as a slow one.
+A segment jumps the probe to its start in 0.1 ns, waits 0.5 ns for the eye nodes to settle (they follow the probe with about 0.1 ns), and then ramps the eye-node differential linearly while every slicer decides once a nanosecond on its own phase, as it does in the lane. The input of a decision is the eye-node differential averaged over the clock period centred 25 ps after its clock edge. The average leaves out the kicks of the slicers, which move the eye nodes by a few millivolts during each evaluation, and keeps the static level that the CTLE and the probe set. A decision counts only when that period lies inside the settled part of the ramp. A ramp starts one clock period below the lowest predicted point, so that every phase decides at least once below its own point. It then carries on one period at a time, without a jump, until every slicer has read high. A slicer that reads high from the start gets a segment of three periods below.
+
+For each slicer we find the two consecutive decisions that go from low to high and read its switching point from their regeneration nodes. While the difference of `regen_n` and `regen_p` is small it is linear in the input, so we take both traces at the first instant where the larger reaches 50 mV with the two of opposite sign, and interpolate the input at which the difference would be zero. Where the larger trace saturates before the smaller one changes sign, the smaller one lies close to the switching point and its own input is taken (`nearer_reads`). A decision is read 450 ps after its edge, just before the clock falls, and counts from a 0.15 V split of the regeneration nodes. One that has not split that far lies within microvolts of its switching point, so its input is taken as the point (`metastable_reads`).
+
+We chose ramps over a bisection of the probe because the eight slicers share the eye nodes. A bisection serves one slicer a step, while a ramp serves all eight at once.
 
 ## Steps
 
-1. **Calibration mode, code 0.** `cal_en` high, every trim at 0, a ramp over ±40 mV about the centre. The switching point `x(0)` against the centre `d` (the differential that the dummy pair and the loads leave) gives the offset that the calibration sees, `f(0) = d - x(0)`. A positive `f` reads more than half ones and needs a positive code.
-2. **Full scale.** All trims at +31, then at -31. `x(+31) - x(0)` and `x(0) - x(-31)` are the offsets that the trim cancels on each side.
-3. **Codes either side of zero.** From a linear model through the three points, each slicer gets the signed code `k` with `f(k) > 0 >= f(k + 1)`, and both are measured on a ramp of 2 mV/ns. A pair that turns out not to straddle zero moves by one code and is measured again.
+1. **Calibration mode, code 0.** `cal_en` high, every trim at 0, a 16 mV/ns ramp over ±32 mV about zero differential, where the slicers' own offsets lie. The switching point `x(0)` against the centre `d` (the differential that the dummy pair and the loads leave) gives the offset that the calibration sees, `f(0) = d - x(0)`. A positive `f` reads more than half ones and needs a positive code.
+2. **Full scale.** All trims at +31, then at -31, each on a 16 mV/ns ramp over ±4 mV about the predicted points. `x(+31) - x(0)` and `x(0) - x(-31)` are the offsets that the trim cancels on each side.
+3. **Code near zero.** From a linear model through the three points, each slicer gets the code next to its zero that is not measured yet, and all eight are measured on one 8 mV/ns ramp.
 4. **Logic.** `build/bin/offset_harness` clocks the Verilated `rx_logic` from reset with `cm_ok` high and feeds it the decisions of each slicer at the trims and `cal_en` that the logic drives, three cycles late. A decision is high when `f(k)` (linear between the measured codes) less the threshold at the logic's DAC code (14 mV a code, upper slicers above and lower slicers below) plus Gaussian noise of 1.5 mV rms is positive. The noise is seeded from the sample. The trims are read when `cal_en` falls, with the calibration flags from the status register.
-5. **Normal operation.** `cal_en` low, the logic's trims applied, the probe centred again, and a ramp of 3 mV/ns over ±6 mV about the predicted points. The residual of each slicer is the centre differential (the signal pair's offset at zero differential at the pads) less its switching point.
+5. **Normal operation.** `cal_en` low, the logic's trims applied, the probe at the centre of this mode, a nanosecond for the tails to settle, and a 4 mV/ns ramp over ±4 mV about the predicted points. The residual of each slicer is the centre differential of this mode (the signal pair's offset at zero differential at the pads) less its switching point.
+
+The codes near zero and the residual get slower ramps than the first steps because of how far apart the two decisions of a pair lie. Between them other slicers flip as well, and their kicks on the shared eye nodes move the read-out. On seed 1 the points of 16 mV/ns and 8 mV/ns ramps differed from those of a 4 mV/ns run of the same netlist by up to 2 mV, and those of 32 mV/ns ramps by up to 3.5 mV. We therefore take about 2 mV as the uncertainty of a single offset, trim shift or residual. A 10 ns wait after `cal_en` fell moved the residuals by 0.2 mV at most against the 1 ns that the bench allows.
 
 ## Figures
 
@@ -36,43 +44,71 @@ We chose ramps over a bisection of the probe because the eight slicers share the
 | `trim_code_N` | the logic's signed code; `trim_code_noiseless_N` is what a noise-free search on the measured models would give |
 | `dummy_eye_mv`, `signal_eye_mv` | eye-node differential at zero input in calibration and in normal operation |
 | `cal_status`, `cal_flagged`, `cal_cycles` | the logic's status after calibration (3 is acquisition), its range flags and the cycles with `cal_en` high |
-| `clock_cycles`, `cpu_s` | nanoseconds simulated and CPU-seconds of the whole sample, the harness included |
+| `clock_cycles`, `segments` | nanoseconds simulated and probe segments run |
+| `nearer_reads`, `metastable_reads` | switching points taken from a single decision's input, as described above |
+| `netlist_cpu_s`, `measure_cpu_s`, `cpu_s` | CPU-seconds of the sample until the netlist is read, until the calibration-mode points are measured, and in all, the harness included |
 
 ## Results
 
-The figures below come from `signoff sim signoff/jaspra.toml offset --corner typical --samples 20 -j 2` on commit ff4b48d (schematic, estimated wire loads, typical with the kit's mismatch). Twelve of the 20 samples had finished when this was written, and the rest were stopped.
+The figures below come from `signoff sim signoff/jaspra.toml offset --corner typical --samples 20 -j 2` on commit 5a4929f, run from a clean copy of that commit (schematic, estimated wire loads, typical with the kit's mismatch). All 20 samples finished.
 
 | Sample | `residual_mv` | `trim_range_mv` | `dummy_eye_mv` | signal less dummy, mV | largest `cal_offset`, mV | CPU-s |
 |---|---|---|---|---|---|---|
-| 1 | 2.24 | 66.6 | -6.20 | 1.07 | 21.2 | 269 |
-| 2 | 5.83 | 68.5 | 30.15 | -5.49 | 35.4 | 338 |
-| 3 | 2.88 | 67.1 | -1.80 | 1.34 | 15.5 | 258 |
-| 4 | 4.71 | 66.0 | 2.11 | 2.10 | 9.0 | 229 |
-| 5 | 5.72 | 65.1 | -6.83 | 2.42 | 21.4 | 311 |
-| 6 | 0.85 | 66.4 | -17.24 | 0.19 | 31.2 | 206 |
-| 7 | 4.17 | 67.6 | -10.36 | -0.72 | 18.9 | 222 |
-| 8 | 4.03 | 65.9 | 11.60 | -2.93 | 22.4 | 276 |
-| 9 | 7.46 | 64.7 | -30.85 | 7.05 | 53.9 | 196 |
-| 10 | 7.60 | 70.3 | 38.33 | -5.84 | 49.2 | 192 |
-| 11 | 3.98 | 67.8 | 28.28 | -3.64 | 45.0 | 233 |
-| 12 | 3.17 | 66.0 | -0.99 | 1.43 | 14.5 | 191 |
+| 1 | 3.74 | 65.7 | 0.13 | -0.89 | 17.9 | 70 |
+| 2 | 2.28 | 65.5 | -2.10 | 1.22 | 12.2 | 79 |
+| 3 | 2.90 | 67.2 | -2.80 | 0.02 | 14.4 | 74 |
+| 4 | 2.76 | 67.1 | -1.59 | 0.37 | 9.8 | 67 |
+| 5 | 2.80 | 68.3 | 0.29 | -0.63 | 10.3 | 72 |
+| 6 | 4.36 | 66.6 | 1.61 | 1.86 | 25.6 | 66 |
+| 7 | 3.41 | 68.4 | -2.42 | 0.24 | 12.9 | 75 |
+| 8 | 1.81 | 67.3 | 3.66 | -0.97 | 20.7 | 61 |
+| 9 | 4.02 | 66.7 | 2.38 | -2.30 | 11.9 | 68 |
+| 10 | 3.38 | 66.1 | -1.16 | 1.15 | 13.8 | 78 |
+| 11 | 3.20 | 67.3 | 1.25 | -1.03 | 13.2 | 85 |
+| 12 | 5.36 | 64.4 | 1.49 | -2.98 | 12.3 | 87 |
+| 13 | 3.76 | 65.0 | 2.40 | -1.07 | 13.9 | 82 |
+| 14 | 4.36 | 65.8 | 1.93 | 2.33 | 18.1 | 84 |
+| 15 | 3.47 | 65.9 | 1.49 | -1.57 | 13.9 | 85 |
+| 16 | 2.70 | 64.5 | 1.79 | 0.04 | 15.2 | 95 |
+| 17 | 7.76 | 64.9 | 0.54 | -4.25 | 14.5 | 95 |
+| 18 | 3.75 | 66.4 | 2.22 | -2.64 | 17.6 | 93 |
+| 19 | 3.34 | 66.0 | 0.65 | -0.30 | 13.4 | 90 |
+| 20 | 3.85 | 66.8 | -0.59 | -2.00 | 9.4 | 87 |
 
-Every sample finished calibration in 152 cycles with no slicer flagged. The logic's codes matched a noise-free search on the same models in 88 of the 96 slicers and differed by one code in the other 8. The worst residual so far is 7.60 mV against the specification's 10 mV, and the smallest trim range 64.7 mV against 40 mV.
+The worst residual is 7.76 mV (sample 17) against the specification's 10 mV, and the smallest trim range over the samples is 64.4 mV against 40 mV. Every sample finished calibration in 152 cycles with no slicer flagged. The logic's codes matched a noise-free search on the same models in 153 of the 160 slicers and differed by one code in the other 7. No decision was left unresolved, and 22 of about 800 switching points came from the nearer decision's own input.
 
-## Signal pair and tails
+The same run made the nominal typical point, without mismatch, and the corners were run once each with `--samples 0` on the same copy (schematic, no mismatch).
 
-Calibration through the dummy pair cancels each slicer together with the dummy pair, and not the signal pair. The residual therefore holds a part common to all eight slicers, the signal-mode differential less the dummy-mode one (fifth column), plus each slicer's own calibration error. The calibration error lies between zero and one trim step (2.35 mV at typical), on the side of the slicer's sign, because the search keeps the last code that still reads on that side, and the noise adds to it.
+| Corner | `trim_range_mv` | `residual_mv` | CPU-s |
+|---|---|---|---|
+| typical | 66.4 | 1.26 | 85 |
+| slow | 55.8 | 2.25 | 74 |
+| slow_cold | 41.6 | 0.84 | 81 |
+| fast | 78.4 | 0.83 | 90 |
 
-The common part has two sources. The first is the difference in ΔVgs between the signal and the dummy pair (80/0.15 µm each). The second is the imbalance of the two split tails. In calibration the dummy pair passes all of it to the loads, but the signal pair is degenerated by RS and passes gm·RS/2 / (1 + gm·RS/2), about 6/7 of it, so about 1/7 stays in the residual. Sample 2 fits this with 30.2 mV at the eye nodes in calibration and 24.7 mV in operation, while in sample 6 the two differ by only 0.2 mV, so there the pairs' own mismatch makes up the rest.
+Without mismatch the logic kept code 0 on every slicer. The residuals then come from the kicks of the neighbouring slicers, which differ from phase to phase. At slow_cold the smallest trim shift is 41.6 mV (u180 and l180 downwards), 1.6 mV above the specification's 40 mV, and the data slicers' shifts lie between 41.6 and 45.9 mV. An earlier run of the same circuit on 8 mV/ns ramps gave 41.3 to 43.2 mV for them. That is below the ±47.2 mV that the slicer bench gives for a lone slicer at a 1.23 V common mode, most likely because here eight slicers load and kick the shared eye nodes. With mismatch at slow_cold the smallest of 16 shifts would fall further, and this was not run.
 
-The tails are written as one 4/1 µm device with `m=128`. The kit draws a device's mismatch from sqrt(w·l·mult), and `mult` stays 1, so the sample gives all 128 units one shared draw, about 11 times the spread of 128 independent units. Over the twelve samples the calibration-mode differential spreads by 20 mV rms, far more than two 80/0.15 µm pairs can give, which fits the shared draw. The tail share in these figures is therefore pessimistic until the CTLE instances carry `mult` beside `m`.
+## Signal pair and calibration error
 
-The edge slicers show a larger residual than the data slicers in some samples (3.7 and 4.7 mV against 0.3 mV or less in sample 4). Each fires alone between two groups of three, so the kicks of the group before it have not died away at its edge, and they decay differently in the two modes. We have not looked into this further.
+Calibration through the dummy pair cancels each slicer together with the dummy pair, and not the signal pair. The residual therefore holds a part common to all eight slicers, the signal-mode differential less the dummy-mode one (fifth column), plus each slicer's own calibration error. Since the tail devices carry `mult`, the calibration-mode differential spreads by 1.8 mV rms over the 20 samples, where the first round saw 20 mV with one shared draw for all 128 tail units, and the common part spreads by 1.6 mV rms (-4.3 to +2.3 mV).
+
+The search keeps the last code that still reads on the slicer's own side, so the calibration error lies between zero and one trim step on that side, and the noise adds to it. In sample 17 the slicer e90 read -2.7 mV at code 0 and +0.4 mV at code -1, one step of 3.1 mV, and the logic kept code 0. With the common part of -4.3 mV on top, e90 ended at -7.8 mV. Both parts have the same sign there. A search that ends on the nearer of its last two codes would have left e90 at about -4.6 mV, and sample 17 would then be set by e270 at -5.6 mV, mostly the common part. The architecture budgets 5 mV for the residual, and samples 12 and 17 exceed it.
 
 ## Cost
 
-A sample took 191 to 338 CPU-seconds on a machine running 8 to 10 simulations on 8 cores, against 20 CPU-seconds in the architecture's budget. Reading the netlist costs 11 to 25 CPU-seconds, because every MOSFET instance expands its own copy of the kit's binned models (about 195,000 lines). Every ramp starts with an operating point that needs gmin stepping (1 to 3 CPU-seconds), and the transient costs 2 to 3 CPU-seconds a nanosecond. A sample simulates 53 to 99 ns in about a dozen ramps, and some of the ramps are extensions where the first window missed.
+A sample took 61 to 95 CPU-seconds (80 on average, 26.6 CPU-minutes for the 20 samples) on a machine running 8 to 10 simulations on 8 cores. The first round took 191 to 338 CPU-seconds a sample. The architecture budgets 20 CPU-seconds a sample, which is not met.
+
+| Part of a sample | First round | Now |
+|---|---|---|
+| reading the netlist, CPU-s | 11 to 25 | 14 to 20 |
+| operating points | about 15, 1 to 3 CPU-s each | 4, about 0.5 CPU-s each |
+| transient, ns | 53 to 99 | 28 to 31 |
+| transient, CPU-s a nanosecond | 2 to 3 | about 2 |
+
+Reading the netlist costs time that grows with about the square of the number of kit devices, because every MOSFET instance carries its own binned model cards. On the seed 1 deck, measured alone, the full DAC made it 22 CPU-seconds, cutting the DAC to its conducting path brought it to 14, and the window comparator adds 1. A 5 ns transient took 13.3 CPU-seconds with the full DAC and 7.5 with no DAC devices at all. The remaining netlist time belongs mostly to the eight slicers (552 of the 667 MOSFETs), which the bench must hold. The transient time comes from five sweeps of about 4 to 8 ns each. A sweep needs decisions no more than 16 mV apart (see Steps) across the whole spread of the eight switching points, plus the settling and the half periods at either end.
+
+The trim range row is judged at the corners without mismatch, so the two full-scale sweeps in a mismatch sample only give the calibration model its outer points. Taking those from a stated trim step instead would save about 10 ns, or some 20 CPU-seconds, a sample. We have not done this, because it would leave the trim range under mismatch unmeasured.
 
 ## Not run
 
-Only the typical corner with mismatch was run, and only the samples in the table. The corners that the row `trim_range` adds run without mismatch and were not run. The read-out was compared with pairs of other widths on one sample of an earlier version, where the estimates agreed within 0.2 mV for six slicers and 0.6 mV for two, but not with a bisection of single decisions. Mismatch at other corners, noise inside ngspice, and the lane with the trained trims were not run.
+The typical corner was run with 20 mismatch samples, and typical, slow, slow_cold and fast once each without mismatch. Mismatch at the other corners, noise inside ngspice, and the lane with the trained trims were not run. The switching points were compared with a 4 mV/ns run of the same netlist on one sample only (seed 1, outside `signoff`).
