@@ -16,9 +16,9 @@ The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV dif
 
 ### CTLE
 
-The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (700 Ω) and CS (0.30 pF, 12 × 12 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB.
+The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (700 Ω) and CS (0.60 pF, 17 × 17 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB. Two MIM plates of 5.6 × 5.6 µm sit across the eye nodes, one each way round, so that both nodes see the same bottom plate. In differential mode they add about 0.26 pF a side and set the output pole near 1.3 GHz at typical.
 
-We set RS and CS from the pulse at the eye nodes, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel, with h1 near -20% of h0 at typical (design review, case E1). The rule is that h1 must stay within ±10% of h0 at every phase where h0 is within 10% of its peak, because the logic trains the phase later. Over that span h1/h0 moves by about 0.1 on its own, so only a 0.2 window is left for the corners. The RC product of res_high_po and MIM spreads by about 1.7:1 from fast to slow_cold. The slow_cold corner over-equalizes at the pulse peak and the fast corner under-equalizes at early phases, and 0.30 pF puts the two at -0.097 and +0.095. A 0.35 pF CS already fails slow_cold (-0.119). We also tried RS = 600 Ω and 850 Ω with their matching CS, and neither left more room at both ends (`doc/failures/ctle-over-equalization.md`).
+We set RS, CS and the output pole from the eyes at the eye nodes with both aggressors running, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel (design review, case E1). The second (700 Ω and 0.30 pF, no output capacitor) met the h1/h0 rule on the channel alone, but its gain peaked at 2 to 3 GHz, where only crosstalk is left, and the eye at the worst aggressor delay was -13 to 40 mV (`doc/failures/ctle-crosstalk-bandwidth.md`). The zero now sits near 380 MHz and the output pole near 1.3 GHz, so the gain peaks near Nyquist and falls above it. Both are RC products of the same res_high_po and MIM, so they move together over the corners, and the output pole takes back at slow_cold what the lower zero adds there. The rule is that h1 stays within ±10% of h0 at the phase that the logic trains. The crosstalk section below gives the eyes and cursors at that phase.
 
 The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would wander by more than the DAC headroom allows (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into eight 4/1 units, and 128 equal units per side mirror it (1:16, 10 µA a unit). The load drop is then a resistor ratio times (vdd - vgs), and the eye-node common mode stays at 0.69 to 0.72 of vdd over the corners. The tail units were doubled in number against the first cut, so their vdsat falls to 0.10 V at slow_cold and 0.16 V at slow.
 
@@ -27,6 +27,42 @@ nbias still switches the CTLE. A detector (a 2/1 nfet on nbias against a 0.42/8 
 For offset calibration, cal_en moves each tail from its signal-pair source to the source of a dummy pair (also 80 µm) whose gates sit at vcm and whose drains share the loads. The steering switches are 60 µm, so they drop only 25 mV at typical. A cascode (60 µm) sits between each signal-pair drain and its eye node, with its gate on the complement of cal_en. In calibration it turns off, so the pads reach the eye nodes only through an off device (`doc/failures/afe-cal-feedthrough.md`). In operation its gate is at vdd, so the pair's drain sits one cascode vgs below vdd (0.85 V at typical, 0.73 V at slow_cold). That is why the cascode is wider than before. The CTLE makes its own complement of cal_en.
 
 `ctle` holds no eye-node wire estimate, because `rx_top` places 40 fF on each eye node. The AFE benches load the eye nodes as the lane does: eight slicer instances with their clocks low plus the same 40 fF of wire.
+
+### Crosstalk
+
+Both aggressors reach the eye nodes through the same front end as the data, so the front end can only choose which frequencies it passes. The ratio of crosstalk to data at any one frequency is set by the channel. At the eye nodes the far-end aggressor a (PRBS9) is 22 dB below the victim at 1 GHz and 15 dB below it at 2 GHz, while the near-end aggressor b (PRBS11) reaches the eye nodes at -33 to -39 dB of its open-circuit swing everywhere from 0.5 to 8 GHz, because its 40 ps edges never pass the channel's loss. These ratios come from AC runs from each transmitter to the eye nodes (the pulse deck of the model with AC sources, schematic).
+
+We split each aggressor's eye-node pulse into frequency bands and took the peak-to-peak crosstalk that each band alone leaves at the phase of the best quiet eye, at its own worst delay. The bands do not add, but they show where the crosstalk sits. The figures are from the old front end (RS 700 Ω, CS 0.30 pF, no output capacitor) and the present one, at typical, schematic.
+
+| Band (GHz) | a, old | b, old | a, present | b, present |
+|---|---|---|---|---|
+| 0 to 0.5 | 21.1 | 26.9 | 24.2 | 31.2 |
+| 0.5 to 1 | 51.5 | 31.9 | 51.9 | 32.7 |
+| 1 to 1.5 | 50.6 | 25.3 | 46.1 | 24.1 |
+| 1.5 to 2 | 24.0 | 13.4 | 18.6 | 10.4 |
+| 2 to 3 | 30.2 | 17.0 | 18.4 | 10.0 |
+| 3 to 4 | 23.1 | 12.0 | 13.6 | 6.7 |
+| above 4 | 5.6 | 13.0 | 2.9 | 6.8 |
+| whole pulse | 66.3 | 54.4 | 62.6 | 44.8 |
+
+The far-end aggressor dominates, and most of it lies between 0.5 and 1.5 GHz, inside the victim's own band. With the old front end a further third of it lay between 1.5 and 4 GHz, where the CTLE had its most gain. The near-end aggressor is smaller and spread from DC to beyond 4 GHz. The slow_cold figures have the same shape, about 20% larger. With both aggressors at one delay the crosstalk was 116 mV peak-to-peak at typical and 136 mV at slow_cold, and it is now 98 and 108 mV.
+
+The eyes below are evaluated as the model does it. The eye-node pulses of the victim and both aggressors come from the model's pulse deck at each corner. The Verilated logic trains on the model, the aggressor delay is swept over one UI in steps of 1/64 UI, training is repeated at the worst delay, and the worst of the three vertical eyes is taken over 4,094 symbols, noise free. The slicer, DAC and interpolator figures that training needs come from earlier runs of their own benches at the same corner, not from this tree. On the old front end at slow_cold this reproduces the model bench's figures (138.5 and 22.5 mV at 218.8 ps, against 138.3 and 22.3 mV).
+
+| Corner | Trained code | h1/h0 | Quiet eye (mV) | Eye, aggressors at worst delay (mV) | Worst delay (ps) | Aggressor cost |
+|---|---|---|---|---|---|---|
+| typical, old | 8 | -0.011 | 127.4 | 39.0 | 218.8 | 69% |
+| typical | 11 | 0.001 | 148.8 | 73.5 | 250.0 | 51% |
+| slow, old | 0 | -0.063 | 146.2 | 39.6 | 226.6 | 73% |
+| slow | 4 | 0.049 | 114.5 | 47.1 | 289.1 | 59% |
+| slow_cold, old | 62 | -0.071 | 138.5 | 22.5 | 218.8 | 84% |
+| slow_cold | 2 | 0.009 | 151.7 | 74.6 | 250.0 | 51% |
+| fast, old | 15 | 0.086 | 71.5 | -13.4 | 210.9 | 119% |
+| fast | 49 | 0.016 | 130.6 | 50.8 | 226.6 | 61% |
+
+At fast the present front end trained to code 49 with the aggressors at zero delay, and the logic lost lock when it was trained again at the worst delay, so the row gives code 49. At the phase of the best quiet eye the present eyes are 71.3, 66.2, 71.0 and 50.8 mV at typical, slow, slow_cold and fast. The slow corner is the tightest, because the logic trains it about 45 ps ahead of its best quiet eye, where h2 is -22 mV.
+
+The aggressor cost stays near 50 to 60%. The stretch limit of 15% cannot be met by any linear front end here, because the far-end aggressor's share between 0.5 and 1.5 GHz alone is about 50 mV peak-to-peak at typical against a quiet eye near 150 mV, and a filter that removes it removes the victim's own band with it.
 
 ### Bias
 
@@ -72,22 +108,23 @@ cm_ok is low whenever pd is high, whatever the eye nodes do. A cold start with t
 
 ## Results
 
-All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`, except return loss, which comes from `signoff sim signoff/jaspra.toml rl --corner CORNER`.
+All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR` on the present CTLE. The cm_window rows and the DC rows of ctle_dc do not depend on the capacitors that changed. The cm_window rows are from the previous CTLE, and ctle_dc was rerun and gave the same figures.
 
 | Figure | Bench | typical | slow | slow_cold | fast | Target |
 |---|---|---|---|---|---|---|
-| h-1 at the pulse peak (mV) | ctle_pulse | 0.08 | 0.83 | 0.15 | 0.03 | |
-| h0 at the pulse peak, L (mV) | ctle_pulse | 265.4 | 316.9 | 317.8 | 223.6 | 250 to 320 at typical |
-| h1 at the pulse peak (mV) | ctle_pulse | -11.7 | -22.1 | -30.9 | 1.3 | |
-| h2 at the pulse peak (mV) | ctle_pulse | 6.1 | -4.3 | -1.3 | 12.6 | |
-| h1/h0 at the peak | ctle_pulse | -0.044 | -0.070 | -0.097 | 0.006 | |
-| h1/h0 at 1/8 UI early | ctle_pulse | 0.014 | -0.049 | -0.046 | 0.093 | |
-| h1/h0 at 1/8 UI late | ctle_pulse | -0.017 | -0.074 | -0.080 | 0.060 | |
-| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | -0.044 | -0.075 | -0.097 | 0.095 | within ±0.10 |
-| width of that span (ps) | ctle_pulse | 258 | 266 | 258 | 273 | |
+| h-1 at the pulse peak (mV) | ctle_pulse | 4.9 | 10.5 | 6.9 | 1.4 | |
+| h0 at the pulse peak, L (mV) | ctle_pulse | 277.4 | 318.2 | 321.7 | 236.4 | 250 to 320 at typical |
+| h1 at the pulse peak (mV) | ctle_pulse | -5.5 | 0.9 | -9.2 | 3.3 | |
+| h2 at the pulse peak (mV) | ctle_pulse | -6.9 | -21.1 | -17.8 | 3.0 | |
+| h1/h0 at the peak | ctle_pulse | -0.020 | 0.003 | -0.029 | 0.014 | |
+| h1/h0 at 1/8 UI early | ctle_pulse | 0.016 | 0.062 | 0.021 | 0.019 | |
+| h1/h0 at 1/8 UI late | ctle_pulse | -0.040 | -0.035 | -0.058 | 0.004 | |
+| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | 0.113 | 0.170 | 0.113 | 0.127 | |
+| width of that span (ps) | ctle_pulse | 250 | 227 | 234 | 289 | |
 | ctle_dc_gain_db (pad to eye node, 1 MHz) | ctle | -1.58 | -1.60 | -1.33 | -1.34 | -3 to +1 |
-| ctle_gain_1ghz_db | ctle | 5.49 | 6.57 | 6.98 | 4.27 | |
-| ctle_peak_db | ctle | 7.07 | 8.16 | 8.31 | 5.61 | |
+| frequency where the gain is 3 dB under its peak (GHz) | ctle | 2.86 | 2.02 | 2.45 | 4.40 | |
+| ctle_gain_1ghz_db | ctle | 5.16 | 4.83 | 5.80 | 5.00 | |
+| ctle_peak_db (1 GHz over DC) | ctle | 6.74 | 6.43 | 7.13 | 6.34 | |
 | pair Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 136 | 75 | 142 | 200 | ≥ 50 |
 | tail Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 120 | 62 | 59 | 199 | ≥ 50 |
 | cascode Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 142 | 104 | 254 | 141 | |
@@ -96,19 +133,19 @@ All numbers are schematic-level simulations, run from the project root with `ben
 | eye-node common mode (V) | ctle_dc | 1.256 | 1.187 | 1.232 | 1.317 | 1.15 to 1.22 at slow |
 | cmref (V) | ctle_dc | 1.255 | 1.188 | 1.228 | 1.316 | |
 | cmref_error_mv (pads at rest) | ctle | -0.6 | 0.8 | -3.3 | -1.1 | |
-| ctle_supply_ma (CTLE, bias, iref) | ctle | 3.05 | 2.44 | 2.43 | 4.21 | about 3.3 (6 mW) |
+| ctle_supply_ma (CTLE, bias, iref) | ctle | 3.29 | 2.44 | 2.43 | 4.21 | about 3.3 (6 mW) |
 | ctle_cal_cm_shift_mv (pads at rest) | ctle | -1.8 | -1.4 | -1.9 | -1.8 | |
-| cal_leak_mv | afe_cal | 0.17 | 0.21 | 0.23 | 0.11 | a few mV |
-| cal_cm_shift_mv (with the square wave) | afe_cal | 1.2 | 6.9 | 9.1 | -1.2 | |
+| cal_leak_mv | afe_cal | 0.07 | 0.09 | 0.09 | 0.05 | a few mV |
+| cal_cm_shift_mv (with the square wave) | afe_cal | 5.2 | 13.2 | 15.3 | 0.9 | |
 | cm_window lower threshold (V) | cm_window | 1.065 | 1.013 | 1.010 | 1.118 | |
 | cm_window upper threshold (V) | cm_window | 1.427 | 1.354 | 1.377 | 1.501 | |
 | cm_window eye-node capacitance (fF) | cm_window | 3.5 | 4.3 | 4.3 | 2.7 | |
 | cm_window eye-node differential while cm_ok switches (µV) | cm_window | 0 | 0 | 0 | 0 | |
 | cm_window supply (µA) | cm_window | 11.1 | 9.7 | 8.9 | 12.9 | |
 | cm_ok rise after pd is released, vcm charged (ns) | cm_window | 65 | 75 | 78 | 56 | |
-| return_loss_db (10 MHz to 1 GHz) | rl | 27.1 | 19.6 | 22.7 | 20.7 | at least 10, budget 15 |
+| return_loss_db (10 MHz to 1 GHz) | rl | 26.9 | 19.5 | 22.5 | 20.7 | at least 10, budget 15 |
 
-At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW.
+At typical the CTLE and its bias take 5.9 mW, the centre tap 0.47 mW and cm_window 20 µW.
 
 The pulse is one +3 symbol of the bench transmitter (0.4 V open circuit a side about its common mode, 50 Ω a side, 40 ps edges) through the channel with both aggressors quiet, so h0 is the outer level L that the lane's stand-in rule reads from its step. The pulse bench first runs its cursor code on three triangle pulses with known cursors and stops with an error if any figure is off, so a shifted index, a wrong neighbourhood or a dropped sign does not pass silently. It takes about one CPU-minute a corner.
 
@@ -116,12 +153,14 @@ The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capaci
 
 cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 56 to 78 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic then waits for 64 cycles (256 ns) of cm_ok high before it calibrates. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
 
-The afe_cal shift of 7 to 9 mV at slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. With the pads at rest the shift is about -2 mV at every corner (ctle_cal_cm_shift_mv).
+The afe_cal shift of 5 to 15 mV at typical, slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. It was -1.2 to 9.1 mV with the previous CTLE, and the cause of the growth has not been traced. With the pads at rest the shift is about -2 mV at every corner (ctle_cal_cm_shift_mv).
 
 ## Not run
 
-- The lane with these cells, so the eyes and symbol errors are not yet known with the new equalization.
-- The worst h1/h0 is within 0.003 of its limit at slow_cold and 0.005 at fast. The pulse was taken with the aggressors quiet and on the schematic, and layout parasitics on the eye nodes or at the sources will move it.
+- The lane and the model bench with these cells. The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time.
+- The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 now reaches 0.11 to 0.17 on the early side, so a training rule that samples earlier than the present logic would see it.
+- The crossed corners outside the locked set, which the old CTLE failed at fast_hot_low.
+- The output capacitors on layout. Their bottom plates add to the eye nodes, and layout parasitics at the sources will move the zero.
 - Noise (`.noise`), mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out.
 - Supply rejection, ESD robustness and the pad clamp curves for the IBIS file.
 - cm_window under mismatch, its response time, and its behaviour while vcm charges after a cold start (only the end points were run).
