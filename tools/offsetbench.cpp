@@ -65,10 +65,11 @@ constexpr double full_scale_window = 4e-3;
 constexpr double near_window = 3e-3;
 constexpr double residual_window = 4e-3;
 
-// The eye nodes follow the probe with about 0.1 ns, so a jump has settled to
-// well under a millivolt after 0.5 ns. After cal_en changes the tails get a
-// nanosecond.
-constexpr double eye_settle = 0.5e-9;
+// With the CTLE's output pole the eye nodes follow the probe with about
+// 0.2 ns, so after a jump of 140 mV the average over the first period that
+// counts is off by about 0.3 mV after a nanosecond. After cal_en changes the
+// tails get the same nanosecond more.
+constexpr double eye_settle = 1.0e-9;
 constexpr double mode_settle = 1.0e-9;
 
 double cpu_seconds() {
