@@ -18,7 +18,7 @@ The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV dif
 
 The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (700 Ω) and CS (0.60 pF, 17 × 17 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB. Two MIM plates of 5.6 × 5.6 µm sit across the eye nodes, one each way round, so that both nodes see the same bottom plate. In differential mode they add about 0.26 pF a side to the eye nodes.
 
-We set RS, CS and the output pole from the eyes at the eye nodes with both aggressors running, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel (design review, case E1). The second (700 Ω and 0.30 pF, no output capacitor) met the h1/h0 rule on the channel alone, but its gain peaked at 2 to 3 GHz, where only crosstalk is left, and the eye at the worst aggressor delay was -13 to 40 mV (`doc/failures/ctle-crosstalk-bandwidth.md`). The zero now sits near 380 MHz, and with the added output capacitance the gain peaks near Nyquist and falls above it. From the pads to the eye nodes at typical it is 5.2 dB at 1 GHz, 4.0 dB at 2 GHz, 0.0 dB at 4 GHz and -5.7 dB at 8 GHz, against 5.5, 7.1, 5.3 and 0.6 dB before (AC from the victim transmitter, schematic). Both are RC products of the same res_high_po and MIM, so they move together over the corners, and the output pole takes back at slow_cold what the lower zero adds there. The rule is that h1 stays within ±10% of h0 at the phase that the logic trains. The crosstalk section below gives the eyes and cursors at that phase.
+We set RS, CS and the output pole from the eyes at the eye nodes with both aggressors running, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel (design review, case E1). The second (700 Ω and 0.30 pF, no output capacitor) met the h1/h0 rule on the channel alone, but its gain peaked at 2 to 3 GHz, where only crosstalk is left, and the eye at the worst aggressor delay was -13 to 40 mV (`doc/failures/ctle-crosstalk-bandwidth.md`). The zero now sits near 380 MHz, and with the added output capacitance the gain peaks near Nyquist and falls above it. From the pads to the eye nodes at typical it is 5.2 dB at 1 GHz, 4.0 dB at 2 GHz, 0.0 dB at 4 GHz and -5.7 dB at 8 GHz, against 5.5, 7.1, 5.3 and 0.6 dB before (AC from the victim transmitter, schematic). The zero and the output pole are both RC products of the same res_high_po and MIM, so they move together over the corners. The rule is that h1 stays within ±10% of h0 at the phase that the logic trains. The crosstalk section below gives the eyes and cursors at that phase.
 
 The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would wander by more than the DAC headroom allows (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into eight 4/1 units, and 128 equal units per side mirror it (1:16, 10 µA a unit). The load drop is then a resistor ratio times (vdd - vgs), and the eye-node common mode stays at 0.69 to 0.72 of vdd over the corners. The tail units were doubled in number against the first cut, so their vdsat falls to 0.10 V at slow_cold and 0.16 V at slow.
 
@@ -45,7 +45,7 @@ We split each aggressor's eye-node pulse into frequency bands and took the peak-
 | above 4 | 5.6 | 13.0 | 2.9 | 6.8 |
 | whole pulse | 66.3 | 54.4 | 62.6 | 44.8 |
 
-The far-end aggressor dominates, and most of it lies between 0.5 and 1.5 GHz, inside the victim's own band. With the old front end a further third of it lay between 1.5 and 4 GHz, where the CTLE had its most gain. The near-end aggressor is smaller and spread from DC to beyond 4 GHz. The slow_cold figures have the same shape, about 20% larger. With both aggressors at one delay the crosstalk was 116 mV peak-to-peak at typical and 136 mV at slow_cold, and it is now 98 and 108 mV.
+The far-end aggressor dominates, and most of it lies between 0.5 and 1.5 GHz, inside the victim's own band. With the old front end each band from 1.5 to 4 GHz, where the CTLE had its most gain, still left 23 to 30 mV of it, and the present front end takes these bands down by about 40%. The near-end aggressor is smaller and spread from DC to beyond 4 GHz. The slow_cold figures have the same shape and are 20 to 25% larger. With both aggressors at one delay the crosstalk was 116 mV peak-to-peak at typical and 136 mV at slow_cold, and it is now 98 and 108 mV.
 
 The eyes below are evaluated as the model does it. The eye-node pulses of the victim and both aggressors come from the model's pulse deck at each corner. The Verilated logic trains on the model, the aggressor delay is swept over one UI in steps of 1/64 UI, training is repeated at the worst delay, and the worst of the three vertical eyes is taken over 4,094 symbols, noise free. The slicer, DAC and interpolator figures that training needs come from earlier runs of their own benches at the same corner, not from this tree. On the old front end at slow_cold this reproduces the model bench's figures (138.5 and 22.5 mV at 218.8 ps, against 138.3 and 22.3 mV).
 
