@@ -13,3 +13,5 @@ We now set RS and CS from the pulse at the eye nodes (`benches/ctle_pulse.sp`), 
 | 850 Ω, 0.24 pF | -0.129 | +0.081 | |
 
 We kept 700 Ω and 0.30 pF, which meets the rule at all four corners and leaves L at 265 mV at typical. The margin is small (0.003 at slow_cold, 0.005 at fast), because h1/h0 already moves by about 0.1 across the span of phases, and the RC product of the zero spreads by about 1.7:1 over the corners.
+
+This pair was later replaced. With both aggressors running its gain above 1.5 GHz passed too much crosstalk, and CS is now 0.60 pF with an output capacitance across the eye nodes (`doc/failures/ctle-crosstalk-bandwidth.md`).
