@@ -56,7 +56,7 @@ channel: $(BUILD)/pulse_check
 	$(BUILD)/pulse_check build/channel/pulse/channel_pulse_tran.txt build/channel/pulse/channel_pulse_ac.txt
 
 # logic and model each keep their own rules
--include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk
+-include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk doc/plots/plots.mk
 
 # demultiplexer bench at typical, stimulus generated from stated seeds
 .PHONY: demux

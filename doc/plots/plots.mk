@@ -18,3 +18,4 @@ model-plots: $(BUILD)/modelplots
 	  | tee $(PLOTS_RUN)/modelplots.out
 	doc/plots/training_trace.sh $(PLOTS_RUN)
 	doc/plots/margin_scan.sh $(PLOTS_RUN)
+test: plots-check
