@@ -78,24 +78,24 @@ The integral path is also 74 UI in this logic, because the integral register tak
 
 ## Bench figures
 
-Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches (schematic, estimated wire loads) on commit 0ceffcd, with the stated noise and jitter above. Slow and fast have not been run on this tree.
+Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches (schematic, estimated wire loads) with the blocks and logic of commit 0ceffcd, with the stated noise and jitter above.
 
-| Figure | typical | slow_cold | Limit of the specification |
-|---|---|---|---|
-| `lock_time_us` | 13.0 | 13.5 | 20 (stretch) |
-| `training_lock_losses` | 0 | 0 | |
-| `ppm_symbol_errors` | 0 | 3 | 0 |
-| `ppm_lock_losses` | 0 | 0 | 0 |
-| `ppm_symbols` | 10⁶ at each sign | 10⁶ at each sign | ≥ 10⁶ |
-| `jtf_peaking_db` | 0.03 | 0.82 | 1 |
-| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 0.5 (1.20) | 2 |
-| `noise_free_lock_losses` | 0 | 0 | |
-| `noise_lock_asserted` | 0 of 4 cases | 0 of 4 cases | 0 |
-| `aggressor_cost_pct` | 69 | 84 | 15 (stretch) |
+| Figure | typical | slow | slow_cold | fast | Limit of the specification |
+|---|---|---|---|---|---|
+| `lock_time_us` | 13.0 | 13.5 | 13.5 | 12.7 | 20 (stretch) |
+| `training_lock_losses` | 0 | 0 | 0 | 0 | |
+| `ppm_symbol_errors` | 0 | 0 | 3 | 3,258 | 0 |
+| `ppm_lock_losses` | 0 | 0 | 0 | 0 | 0 |
+| `ppm_symbols` | 10⁶ at each sign | 10⁶ | 10⁶ | 10⁶ | ≥ 10⁶ |
+| `jtf_peaking_db` | 0.03 | 0.18 | 0.82 | 0.14 | 1 |
+| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 0.5 (1.02) | 0.5 (1.20) | 0.5 (1.11) | 2 |
+| `noise_free_lock_losses` | 0 | 0 | 0 | 0 | |
+| `noise_lock_asserted` | 0 of 4 cases | 0 | 0 | 0 | 0 |
+| `aggressor_cost_pct` | 69 | 73 | 84 | 119 | 15 (stretch) |
 
-At typical the trained codes are interpolator code 8, DAC code 11 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.2 mV, h0 = 257 mV, h1 = -2.7 mV (-1.1% of h0) and h2 = 6.2 mV, so L is 257 mV and the DAC's full scale is 1.70 L. At slow_cold the codes are 62 and 12 with trims -6, +8, -2, +4, -10, +1, -6, +11, and h0 = 312 mV with h1 = -22.3 mV (-7.1%). The noise-free worst eye over 4,094 symbols is 127 mV (typical) and 138 mV (slow_cold) with the aggressors quiet, and 39 and 23 mV with them at their worst delay (218.75 ps at both corners), which is why the three symbol errors of the ±300 ppm runs at slow_cold come from crosstalk. The ppm runs place the aggressors at that worst delay.
+At typical the trained codes are interpolator code 8, DAC code 11 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.2 mV, h0 = 257 mV, h1 = -2.7 mV (-1.1% of h0) and h2 = 6.2 mV, so L is 257 mV and the DAC's full scale is 1.70 L. At slow_cold the codes are 62 and 12 with trims -6, +8, -2, +4, -10, +1, -6, +11, and h0 = 312 mV with h1 = -22.3 mV (-7.1%). The noise-free worst eye over 4,094 symbols is 127 mV (typical) and 138 mV (slow_cold) with the aggressors quiet, and 39 and 23 mV with them at their worst delay (218.75 ps at both corners). At fast (codes 15 and 10, h1 = +8.6% of h0) it is 71 mV quiet and -13 mV with the aggressors at 211 ps. The symbol errors of the ±300 ppm runs therefore come from crosstalk, and the ppm runs place the aggressors at that worst delay.
 
-The same block results run through the logic before its lock detector counted decisions gave no lock in the noise-free run at either corner and left every other figure unchanged. With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
+The same block results run through the logic before its lock detector counted decisions gave no lock in the noise-free run at typical and slow_cold and left every other figure unchanged (slow and fast were not run with it). With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
 
 The limit cycle is measured without noise and with the aggressors quiet, over 8,192 cycles after 2,048 of settling, on the decoded ck0 code. The prediction is the update-level loop of `model/loop.*` with the same gains (Kp = 3/32, Ki = 2^-12 step per update), both delays of 74 UI, the rounded code and the measured phase per code, worst over input phases. Jitter transfer uses 0.1 UIpp at seven frequencies from 0.3 to 20 MHz, with the stated noise on.
 
