@@ -67,8 +67,8 @@ constexpr double residual_window = 4e-3;
 
 // With the CTLE's output pole the eye nodes follow the probe with about
 // 0.2 ns, so after a jump of 140 mV the average over the first period that
-// counts is off by about 0.3 mV after a nanosecond. After cal_en changes the
-// tails get the same nanosecond more.
+// counts is off by about 0.3 mV after a nanosecond. The same nanosecond
+// covers the tails after cal_en changes.
 constexpr double eye_settle = 1.0e-9;
 constexpr double mode_settle = 1.0e-9;
 

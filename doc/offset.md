@@ -16,7 +16,7 @@ The only addition is the eye probe. A bench source drives each eye node through 
 
 A whole sample runs as one transient in one ngspice session (`libngspice`, opened at run time), so the mismatch is drawn once and the transient's operating point is found once. The run halts at the end of each probe segment. The program then reads the decisions, alters the trims, `cal_en` and the probe waveform ahead of the halt, and resumes. ngspice reports the first halt as "Too many iterations without convergence" and the later ones as a pause, and the run goes on unharmed from each, so the program judges a halt by the time vector.
 
-A segment jumps the probe to its start in 0.1 ns, waits 0.5 ns for the eye nodes to settle (they follow the probe with about 0.1 ns), and then ramps the eye-node differential linearly while every slicer decides once a nanosecond on its own phase, as it does in the lane. The input of a decision is the eye-node differential averaged over the clock period centred 25 ps after its clock edge. The average leaves out the kicks of the slicers, which move the eye nodes by a few millivolts during each evaluation, and keeps the static level that the CTLE and the probe set. A decision counts only when that period lies inside the settled part of the ramp. A ramp starts one clock period below the lowest predicted point, so that every phase decides at least once below its own point. It then carries on one period at a time, without a jump, until every slicer has read high. A slicer that reads high from the start gets a segment of three periods below.
+A segment jumps the probe to its start in 0.1 ns, waits 1 ns for the eye nodes to settle (with the CTLE's output pole they follow the probe with about 0.2 ns), and then ramps the eye-node differential linearly while every slicer decides once a nanosecond on its own phase, as it does in the lane. The input of a decision is the eye-node differential averaged over the clock period centred 25 ps after its clock edge. The average leaves out the kicks of the slicers, which move the eye nodes by a few millivolts during each evaluation, and keeps the static level that the CTLE and the probe set. A decision counts only when that period lies inside the settled part of the ramp. A ramp starts one clock period below the lowest predicted point, so that every phase decides at least once below its own point. It then carries on one period at a time, without a jump, until every slicer has read high. A slicer that reads high from the start gets a segment of three periods below.
 
 For each slicer we find the two consecutive decisions that go from low to high and read its switching point from their regeneration nodes. While the difference of `regen_n` and `regen_p` is small it is linear in the input, so we take both traces at the first instant where the larger reaches 50 mV with the two of opposite sign, and interpolate the input at which the difference would be zero. Where the larger trace saturates before the smaller one changes sign, the smaller one lies close to the switching point and its own input is taken (`nearer_reads`). A decision is read 450 ps after its edge, just before the clock falls, and counts from a 0.15 V split of the regeneration nodes. One that has not split that far lies within microvolts of its switching point, so its input is taken as the point (`metastable_reads`).
 
@@ -30,7 +30,7 @@ We chose ramps over a bisection of the probe because the eight slicers share the
 4. **Logic.** `build/bin/offset_harness` clocks the Verilated `rx_logic` from reset with `cm_ok` high and feeds it the decisions of each slicer at the trims and `cal_en` that the logic drives, three cycles late. A decision is high when `f(k)` (linear between the measured codes) less the threshold at the logic's DAC code (14 mV a code, upper slicers above and lower slicers below) plus Gaussian noise of 1.5 mV rms is positive. The noise is seeded from the sample. The trims are read when `cal_en` falls, with the calibration flags from the status register.
 5. **Normal operation.** `cal_en` low, the logic's trims applied, the probe at the centre of this mode, a nanosecond for the tails to settle, and a 4 mV/ns ramp over ±4 mV about the predicted points. The residual of each slicer is the centre differential of this mode (the signal pair's offset at zero differential at the pads) less its switching point.
 
-The codes near zero and the residual get slower ramps than the first steps because of how far apart the two decisions of a pair lie. Between them other slicers flip as well, and their kicks on the shared eye nodes move the read-out. On seed 1 the points of 16 mV/ns and 8 mV/ns ramps differed from those of a 4 mV/ns run of the same netlist by up to 2 mV, and those of 32 mV/ns ramps by up to 3.5 mV. We therefore take about 2 mV as the uncertainty of a single offset, trim shift or residual. A 10 ns wait after `cal_en` fell moved the residuals by 0.2 mV at most against the 1 ns that the bench allows.
+The codes near zero and the residual get slower ramps than the first steps because of how far apart the two decisions of a pair lie. Between them other slicers flip as well, and their kicks on the shared eye nodes move the read-out. On seed 1 the points of 16 mV/ns and 8 mV/ns ramps differed from those of a 4 mV/ns run of the same netlist by up to 2 mV, and those of 32 mV/ns ramps by up to 3.5 mV. We therefore take about 2 mV as the uncertainty of a single offset, trim shift or residual. A 10 ns wait after `cal_en` fell moved the residuals by 0.2 mV at most against the 1 ns that the bench allows. These comparisons were made before the CTLE gained its output pole (commit 46189a7) and were not repeated after it.
 
 ## Figures
 
@@ -50,64 +50,64 @@ The codes near zero and the residual get slower ramps than the first steps becau
 
 ## Results
 
-The figures below come from `signoff sim signoff/jaspra.toml offset --corner typical --samples 20 -j 2` on commit 5a4929f, run from a clean copy of that commit (schematic, estimated wire loads, typical with the kit's mismatch). All 20 samples finished.
+The figures below come from `signoff sim signoff/jaspra.toml offset --corner typical --samples 20 -j 2` on commit 86f663a, run from a clean copy of that commit (schematic, estimated wire loads, typical with the kit's mismatch). All 20 samples finished.
 
 | Sample | `residual_mv` | `trim_range_mv` | `dummy_eye_mv` | signal less dummy, mV | largest `cal_offset`, mV | CPU-s |
 |---|---|---|---|---|---|---|
-| 1 | 3.74 | 65.7 | 0.13 | -0.89 | 17.9 | 70 |
-| 2 | 2.28 | 65.5 | -2.10 | 1.22 | 12.2 | 79 |
-| 3 | 2.90 | 67.2 | -2.80 | 0.02 | 14.4 | 74 |
-| 4 | 2.76 | 67.1 | -1.59 | 0.37 | 9.8 | 67 |
-| 5 | 2.80 | 68.3 | 0.29 | -0.63 | 10.3 | 72 |
-| 6 | 4.36 | 66.6 | 1.61 | 1.86 | 25.6 | 66 |
-| 7 | 3.41 | 68.4 | -2.42 | 0.24 | 12.9 | 75 |
-| 8 | 1.81 | 67.3 | 3.66 | -0.97 | 20.7 | 61 |
-| 9 | 4.02 | 66.7 | 2.38 | -2.30 | 11.9 | 68 |
-| 10 | 3.38 | 66.1 | -1.16 | 1.15 | 13.8 | 78 |
-| 11 | 3.20 | 67.3 | 1.25 | -1.03 | 13.2 | 85 |
-| 12 | 5.36 | 64.4 | 1.49 | -2.98 | 12.3 | 87 |
-| 13 | 3.76 | 65.0 | 2.40 | -1.07 | 13.9 | 82 |
-| 14 | 4.36 | 65.8 | 1.93 | 2.33 | 18.1 | 84 |
-| 15 | 3.47 | 65.9 | 1.49 | -1.57 | 13.9 | 85 |
-| 16 | 2.70 | 64.5 | 1.79 | 0.04 | 15.2 | 95 |
-| 17 | 7.76 | 64.9 | 0.54 | -4.25 | 14.5 | 95 |
-| 18 | 3.75 | 66.4 | 2.22 | -2.64 | 17.6 | 93 |
-| 19 | 3.34 | 66.0 | 0.65 | -0.30 | 13.4 | 90 |
-| 20 | 3.85 | 66.8 | -0.59 | -2.00 | 9.4 | 87 |
+| 1 | 3.04 | 64.9 | -3.18 | -0.58 | 21.5 | 94 |
+| 2 | 3.56 | 66.0 | -5.22 | 1.65 | 12.9 | 85 |
+| 3 | 2.40 | 65.9 | -3.88 | 0.42 | 14.9 | 97 |
+| 4 | 3.10 | 65.4 | -3.54 | 0.70 | 16.9 | 88 |
+| 5 | 2.39 | 67.3 | -0.45 | -0.68 | 12.8 | 99 |
+| 6 | 4.50 | 65.7 | 2.92 | 1.59 | 12.1 | 100 |
+| 7 | 1.72 | 66.5 | -3.02 | 0.21 | 15.1 | 92 |
+| 8 | 2.31 | 67.2 | 0.47 | -0.45 | 17.8 | 86 |
+| 9 | 4.94 | 66.0 | -0.06 | -1.91 | 14.5 | 85 |
+| 10 | 3.16 | 66.2 | 1.07 | 1.02 | 9.5 | 83 |
+| 11 | 4.14 | 66.9 | 0.80 | -1.33 | 11.5 | 88 |
+| 12 | 5.32 | 65.9 | -0.38 | -2.71 | 17.3 | 87 |
+| 13 | 3.08 | 64.2 | 2.56 | -1.04 | 16.6 | 81 |
+| 14 | 4.86 | 66.1 | 0.31 | 2.69 | 24.2 | 84 |
+| 15 | 2.61 | 66.6 | 3.65 | -1.76 | 10.2 | 78 |
+| 16 | 3.28 | 66.2 | 5.80 | -0.36 | 11.7 | 80 |
+| 17 | 7.19 | 65.3 | 0.84 | -4.51 | 13.4 | 82 |
+| 18 | 5.28 | 66.0 | 0.76 | -2.52 | 15.6 | 80 |
+| 19 | 3.85 | 65.7 | 2.33 | -0.64 | 12.4 | 68 |
+| 20 | 3.93 | 66.9 | 1.38 | -2.21 | 16.6 | 73 |
 
-The worst residual is 7.76 mV (sample 17) against the specification's 10 mV, and the smallest trim range over the samples is 64.4 mV against 40 mV. Every sample finished calibration in 152 cycles with no slicer flagged. The logic's codes matched a noise-free search on the same models in 153 of the 160 slicers and differed by one code in the other 7. No decision was left unresolved, and 22 of about 800 switching points came from the nearer decision's own input.
+The worst residual is 7.19 mV (sample 17) against the specification's 10 mV, and the smallest trim range over the samples is 64.2 mV (sample 13) against 40 mV. Every sample finished calibration in 152 cycles with no slicer flagged. The logic's codes matched a noise-free search on the same models in 148 of the 160 slicers and differed by one code in the other 12. No decision was left unresolved, and 18 of about 800 switching points came from the nearer decision's own input.
 
-The same run made the nominal typical point, without mismatch, and the corners were run once each with `--samples 0` on the same copy (schematic, no mismatch).
+The same run made the nominal typical point without mismatch, and the other corners were run once each with `--samples 0` on the same copy (schematic, no mismatch).
 
 | Corner | `trim_range_mv` | `residual_mv` | CPU-s |
 |---|---|---|---|
-| typical | 66.4 | 1.26 | 85 |
-| slow | 55.8 | 2.25 | 74 |
-| slow_cold | 41.6 | 0.84 | 81 |
-| fast | 78.4 | 0.83 | 90 |
+| typical | 66.4 | 0.51 | 66 |
+| slow | 56.3 | 0.58 | 76 |
+| slow_cold | 41.3 | 0.34 | 75 |
+| fast | 80.3 | 0.41 | 76 |
 
-Without mismatch the logic kept code 0 on every slicer. The residuals then come from the kicks of the neighbouring slicers, which differ from phase to phase. At slow_cold the smallest trim shift is 41.6 mV (u180 and l180 downwards), 1.6 mV above the specification's 40 mV, and the data slicers' shifts lie between 41.6 and 45.9 mV. An earlier run of the same circuit on 8 mV/ns ramps gave 41.3 to 43.2 mV for them. That is below the ±47.2 mV that the slicer bench gives for a lone slicer at a 1.23 V common mode, most likely because here eight slicers load and kick the shared eye nodes. With mismatch at slow_cold the smallest of 16 shifts would fall further, and this was not run.
+Without mismatch the logic kept code 0 on every slicer. The residuals then come from the kicks of the neighbouring slicers, which differ from phase to phase. At slow_cold the smallest trim shift is 41.3 mV (u0 and l0 downwards), 1.3 mV above the specification's 40 mV, and the shifts of all eight slicers lie between 41.3 and 47.9 mV. Before the CTLE gained its output pole, the same corner gave 41.6 mV on these ramps and 41.3 to 43.2 mV for the data slicers on 8 mV/ns ramps. That is below the ±47.2 mV that the slicer bench gives for a lone slicer at a 1.23 V common mode, most likely because here eight slicers load and kick the shared eye nodes. With mismatch at slow_cold the smallest of 16 shifts would fall further, and this was not run.
 
 ## Signal pair and calibration error
 
-Calibration through the dummy pair cancels each slicer together with the dummy pair, and not the signal pair. The residual therefore holds a part common to all eight slicers, the signal-mode differential less the dummy-mode one (fifth column), plus each slicer's own calibration error. Since the tail devices carry `mult`, the calibration-mode differential spreads by 1.8 mV rms over the 20 samples, where the first round saw 20 mV with one shared draw for all 128 tail units, and the common part spreads by 1.6 mV rms (-4.3 to +2.3 mV).
+Calibration through the dummy pair cancels each slicer together with the dummy pair, and not the signal pair. The residual therefore holds a part common to all eight slicers, the signal-mode differential less the dummy-mode one (fifth column), plus each slicer's own calibration error. Since the tail devices carry `mult`, the calibration-mode differential spreads by 2.7 mV rms over the 20 samples, where the first round saw 20 mV with one shared draw for all 128 tail units, and the common part spreads by 1.7 mV rms (-4.5 to +2.7 mV).
 
-The search keeps the last code that still reads on the slicer's own side, so the calibration error lies between zero and one trim step on that side, and the noise adds to it. In sample 17 the slicer e90 read -2.7 mV at code 0 and +0.4 mV at code -1, one step of 3.1 mV, and the logic kept code 0. With the common part of -4.3 mV on top, e90 ended at -7.8 mV. Both parts have the same sign there. A search that ends on the nearer of its last two codes would have left e90 at about -4.6 mV, and sample 17 would then be set by e270 at -5.6 mV, mostly the common part. The architecture budgets 5 mV for the residual, and samples 12 and 17 exceed it.
+The search keeps the last code that still reads on the slicer's own side, so the calibration error lies between zero and one trim step on that side, and the noise adds to it. In sample 17 the slicer u0 read +0.2 mV at code -6 and, by the model, -2.1 mV at code -5, and the logic kept code -5. With the common part of -4.5 mV on top, u0 ended at -7.2 mV. Both parts have the same sign there. A search that ends on the nearer of its last two codes would have left u0 at about -4.3 mV. The next largest residual in sample 17 is l180's -5.9 mV, mostly the common part. The architecture budgets 5 mV for the residual, and samples 12, 17 and 18 exceed it. An earlier run of all 20 samples on commit 5a4929f, before the CTLE gained its output pole, drew other mismatch and gave a worst residual of 7.76 mV in the same way (e90, one step of 3.1 mV kept on its own side, common part -4.3 mV).
 
 ## Cost
 
-A sample took 61 to 95 CPU-seconds (80 on average, 26.6 CPU-minutes for the 20 samples) on a machine running 8 to 10 simulations on 8 cores. The first round took 191 to 338 CPU-seconds a sample. The architecture budgets 20 CPU-seconds a sample, which is not met.
+A sample took 68 to 100 CPU-seconds (86 on average, 28.5 CPU-minutes for the 20 samples) on a machine running 8 to 10 simulations on 8 cores. The first round took 191 to 338 CPU-seconds a sample. The architecture budgets 20 CPU-seconds a sample, which is not met.
 
 | Part of a sample | First round | Now |
 |---|---|---|
-| reading the netlist, CPU-s | 11 to 25 | 14 to 20 |
+| reading the netlist, CPU-s | 11 to 25 | 15 to 20 |
 | operating points | about 15, 1 to 3 CPU-s each | 4, about 0.5 CPU-s each |
-| transient, ns | 53 to 99 | 28 to 31 |
+| transient, ns | 53 to 99 | 29 to 34 |
 | transient, CPU-s a nanosecond | 2 to 3 | about 2 |
 
-Reading the netlist costs time that grows with about the square of the number of kit devices, because every MOSFET instance carries its own binned model cards. On the seed 1 deck, measured alone, the full DAC made it 22 CPU-seconds, cutting the DAC to its conducting path brought it to 14, and the window comparator adds 1. A 5 ns transient took 13.3 CPU-seconds with the full DAC and 7.5 with no DAC devices at all. The remaining netlist time belongs mostly to the eight slicers (552 of the 667 MOSFETs), which the bench must hold. The transient time comes from five sweeps of about 4 to 8 ns each. A sweep needs decisions no more than 16 mV apart (see Steps) across the whole spread of the eight switching points, plus the settling and the half periods at either end.
+Reading the netlist costs time that grows with about the square of the number of kit devices, because every MOSFET instance carries its own binned model cards. On the seed 1 deck, measured alone, the full DAC made it 22 CPU-seconds, cutting the DAC to its conducting path brought it to 14, and the window comparator adds 1. A 5 ns transient took 13.3 CPU-seconds with the full DAC and 7.5 with no DAC devices at all. The remaining netlist time belongs mostly to the eight slicers (552 of the 667 MOSFETs), which the bench must hold. The transient time comes from five sweeps of about 5 to 8 ns each. A sweep needs decisions no more than 16 mV apart (see Steps) across the whole spread of the eight switching points, plus the settling and the half periods at either end.
 
-The trim range row is judged at the corners without mismatch, so the two full-scale sweeps in a mismatch sample only give the calibration model its outer points. Taking those from a stated trim step instead would save about 10 ns, or some 20 CPU-seconds, a sample. We have not done this, because it would leave the trim range under mismatch unmeasured.
+The trim range row is judged at the corners without mismatch, so the two full-scale sweeps in a mismatch sample only give the calibration model its outer points. Taking those from a stated trim step instead would save about 11 ns, or some 20 CPU-seconds, a sample. We have not done this, because it would leave the trim range under mismatch unmeasured.
 
 ## Not run
 
