@@ -62,6 +62,20 @@ The eyes below are evaluated as the model does it. The eye-node pulses of the vi
 
 At fast the present front end trained to code 49 with the aggressors at zero delay, and the logic lost lock when it was trained again at the worst delay, so the row gives code 49. At the phase of the best quiet eye the present eyes are 71.3, 66.2, 71.0 and 50.8 mV at typical, slow, slow_cold and fast. The slow corner is the tightest, because the logic trains it about 45 ps ahead of its best quiet eye, where h2 is -22 mV.
 
+The model bench itself (`rxbench model` outside `signoff`, with the corner files of `benches/corners/` and every block of this tree, schematic) gives the same eyes where it was run:
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| `trained_pi_code` | 11 | 4 | 2 | 49 |
+| `h1_over_h0_pct` | 0.13 | 4.93 | 0.96 | 1.56 |
+| `eye_quiet_mv` | 148.7 | 114.5 | 151.6 | 130.6 |
+| `eye_aggressors_mv` | 73.5 | 47.1 | 74.6 | 50.8 |
+| `aggressor_delay_ps` | 250.0 | 289.1 | 250.0 | 226.6 |
+| `aggressor_cost_pct` | 50.6 | 58.9 | 50.8 | 61.1 |
+| `ppm_symbol_errors` (10⁶ symbols at each sign) | 0 | 0 | 0 | 0 |
+
+The model bench trains once with the aggressors at zero delay and takes that code, and the ppm runs place the aggressors at the worst delay with the stated noise and jitter of the model note. With the old front end the same bench gave 3 symbol errors at slow_cold, all from crosstalk. The `rxbench` used here was built before the model counted lock losses in training, so those two figures are not in the table.
+
 The aggressor cost stays near 50 to 60%. The stretch limit of 15% cannot be met by any linear front end here, because the far-end aggressor's share between 0.5 and 1.5 GHz alone is about 50 mV peak-to-peak at typical against a quiet eye near 150 mV, and a filter that removes it removes the victim's own band with it.
 
 ### Bias
