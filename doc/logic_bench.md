@@ -66,7 +66,7 @@ The bench exits non-zero only when it cannot run: an exception in the model, a m
 
 ## Limitations
 
-- A lane with no data-dependent jitter and 2 ps of jitter breaks the lock criterion for some phases. The phase detector is then a hard step, and because the loop balances signs of 32-UI sums while the lock detector balances counts, |E - L| went over S/8 when the best phase lay within about 0.2 step of a code (0.15 of S or more at 0.1, 0.2, 0.8 and 0.9 of a step, where lock was lost or never reached), and at 4 ps the range was wider. The bump of the stated lane brings the worst window to 0.06 of S at every tenth of a step. These were runs of the harness with the ck0 edge shifted, one seed and 16 windows each, and are not part of the bench.
+- The lock detector now balances the loop's up and down decisions rather than its votes (`doc/failures/logic-lock-balance-decisions.md`). Without the bump, the flat-top lane then locked at the first window at every tenth of a step with 2 and 4 ps of jitter, with votes up to 0.20 of S apart. These were runs of the harness with the ck0 edge shifted, one seed and 16 windows each, and are not part of the bench.
 - The lane is not the one of the block benches, so the bench says nothing about the corners, the real pulse or the aggressors. Those belong to benches `model` and `lane`.
 - Verilator has two states, so case 6 checks values. The unknown outputs are left to the Icarus test.
 - The tracking gains and the jitter transfer are not checked here.
