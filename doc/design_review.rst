@@ -133,7 +133,7 @@ The architecture was read before any design work by reviewers who had only the s
      - A damped decap block (``spice/decap.sp``: 40 pF plain, 200 pF behind 3.2 Ω) in ``rx_top``.
      - ``benches/supply.sp`` at every corner (18.5 to 21.3 mV of ripple, Q 0.6 to 0.7); bench ``lane`` feeds ``rx_top`` through the package and prints ``supply_ripple_mv``.
    * - L1
-     - On a lane whose symmetric transitions cross zero at one instant (noise free, or little data-dependent jitter), the early/late balance |E - L| ≤ S/8 failed in 14 to 22% of S per window, because the loop settles where the signs of its 32-UI sums balance and not where single votes do. The model never locked noise free at typical and slow_cold, and the lane's training lost lock at typical.
+     - On a lane whose symmetric transitions cross zero at one instant (noise free, or little data-dependent jitter), the early/late balance (E - L within S/8) failed in 14 to 22% of S per window, because the loop settles where the signs of its 32-UI sums balance and not where single votes do. The model never locked noise free at typical and slow_cold, and the lane's training lost lock at typical.
      - serious
-     - The lock detector balances the loop's own up and down decisions instead, |U - D| ≤ (U + D)/8 over the window's 256 decision slots; the rate window and the split edge agreement are unchanged. Found while building the model, after the architecture was reviewed.
+     - The lock detector balances the loop's own up and down decisions instead (U - D within (U + D)/8) over the window's 256 decision slots; the rate window and the split edge agreement are unchanged. Found while building the model, after the architecture was reviewed.
      - ``tests/rtl/tb_lock_detector.sv`` (sharp crossings, the old criterion fails it), a model test at every tenth of a step, logic bench case 8 for the false-lock case, and ``noise_free_lock_losses`` and ``training_lock_losses`` in bench ``model``.
