@@ -1,36 +1,54 @@
 # Jaspra
 
-Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card links, in SKY130 at 1.8 V ±5% from -40 to 125 °C. A 100 Ω termination feeds one source-degenerated CTLE, whose outputs (the eye nodes) go straight to six StrongARM data slicers at three thresholds and two edge slicers. A resistor-ladder DAC sets the outer thresholds, four CMOS interpolators place the sampling clocks in 64 steps, and a transistor 1:4 demultiplexer hands 32 bits at 250 MHz to the logic. The analog lane is hand-written SPICE on the PDK's devices.
+Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card links, in SKY130 at 1.8 V ±5% from -40 to 125 °C. A 100 Ω termination feeds one source-degenerated CTLE, whose outputs (the eye nodes) go straight to six StrongARM data slicers at three thresholds and two edge slicers. A resistor-ladder DAC sets the outer thresholds, four CMOS interpolators place the sampling clocks in 64 steps, and a transistor 1:4 demultiplexer hands 32 bits at 250 MHz to the logic. The logic (`rx_logic`, SystemVerilog) decodes the words, recovers the clock with a bang-bang tracking loop, calibrates the slicer offsets, searches the outer level and sets the thresholds, and checks PRBS7. The analog lane is hand-written SPICE on the PDK's devices, and a symbol-by-symbol C++ model clocks the Verilated logic with parameters that block benches measure at each corner.
 
 ```
  bench TX (PRBS7 Gray PAM4)        aggressors: PRBS9 far end, PRBS11 near end
       │                                  │
       └── coupled RLGC channel, 3 lanes, 10 dB at 1 GHz, 100 nF AC coupling
-               │
-   inp/inn ── esd (200 fF a pad) ── term (2 × 50 Ω to vcm) ── ctle ──► ep/en (eye nodes)
+               │                                 package (2 × 1 nH, 0.1 Ω a supply) ── decap (40 pF + 200 pF damped)
+   inp/inn ── esd (200 fF a pad) ── term (2 × 50 Ω to vcm) ── ctle ──► ep/en (eye nodes) ──► cm_window ──► cm_ok
                                                   ▲                         │
                                    ctle_bias ─────┘  dac ──► vtp/vtn/vmid   ▼
                                    (iref 20 µA)              slicers: {+T, 0, -T} × {ck0, ck180}, edges at ck90, ck270
                                                                             │ SR latches
    ck0..ck270 (1 GHz) ──► pi_slice × 4 ──► clkbuf × 4 ──► slicers, demux ──► dout[23:0], eout[7:0], clk250
+                          ▲ pi_sel, pi_wt, dac_code, trims, cal_en                                  │
+                          └──────────────────────────────── rx_logic ◄────────────────────────────────┘
+                                                             (word[31:0] at 125 MHz, lock, status, registers)
 ```
 
 ## Results
 
-All figures come from `signoff run signoff/jaspra.toml` (the run that CI makes) on commit e7483c2, and the run on f1d538e gave the same figures, one lane of 200 symbols a corner, 127 of them compared. They are schematic-level ngspice simulations of the transistor lane with estimated wire loads (no block is drawn yet), and none comes from the model, which is not built yet.
+The figures below come from one run of `.ci/run` on a clean clone of commit f908011 (`signoff run signoff/jaspra.toml`, every bench at every corner). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches at the same corner and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate.
 
-| Row of the specification | Limit | typical | slow | slow_cold | fast | Status |
-|---|---|---|---|---|---|---|
-| `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | met |
-| `lane_corners`: symbol errors at every corner | 0 | 0 | 1 | 8 | 0 | open |
-| `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | 127 | 127 | met |
-| `eye`: worst of three vertical eyes | ≥ 40 mV | 24.0 | 28.7 | 6.5 | 32.7 | open |
-| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 4.26 | | | | met |
-| `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 26.8 | 19.4 | 22.4 | 20.7 | met |
+| Row of the specification | Limit | typical | slow | slow_cold | fast | From | Status |
+|---|---|---|---|---|---|---|---|
+| `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | schematic | met |
+| `lane_corners`: symbol errors at every corner | 0 | 0 | 0 | not run | 0 | schematic | open |
+| `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | not run | 127 | schematic | open, met by the first lane at every corner |
+| `eye`: worst of three vertical eyes | ≥ 40 mV | 102.3 | 69.8 | not run | 79.1 | schematic | open |
+| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.49 | | | | schematic | met |
+| `model_agreement`: model eye against transistor eye | ≤ 20% | 5.6 | 32.5 | not run | 2.2 | model and schematic | open |
+| `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 26.9 | 19.5 | 22.5 | 20.7 | schematic | met |
+| `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 7.19 | | | | schematic | met |
+| `trim_range`: smaller sign, eight slicers | ≥ 40 mV | 66.4 | 56.3 | 41.3 | 80.3 | schematic | met |
+| `ppm_errors`: ±300 ppm, 10^6 symbols each | 0 | 0 | 0 | not run | 0 | model | open |
+| `ppm_lock`: lock losses at ±300 ppm | 0 | 0 | 0 | not run | 0 | model | open |
+| `ppm_symbols`: symbols at each sign | ≥ 10^6 | 10^6 | 10^6 | not run | 10^6 | model | open |
+| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.21 | 0.12 | not run | 0.13 | model | open |
+| `limit_cycle`: noise-free, peak | ≤ 2 steps | 0.5 | 0.5 | not run | 0.5 | model | open |
+| `false_lock`: lock on a noise-only input | 0 | 0 | 0 | not run | 0 | model | open |
+| `lock_time` (stretch): from the release of pd | ≤ 20 µs | 13.2 | 13.5 | not run | 13.2 | model | printed |
+| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 50.6 | 58.8 | not run | 61.2 | model | printed |
+| `logic_bench`, `logic_checks`, `logic_reset` | 0, ≥ 1, 0 | 0, 263, 0 | | | | RTL on a stated model lane | met |
+| `flow_setup`, `flow_hold`, `flow_violations` | | | | | | | not built |
 
-The three eyes at typical are 24.0 mV (upper), 56.4 mV (middle) and 45.7 mV (lower). The lane codes come from a written stand-in rule (`doc/lane.md`) until the logic trains them: interpolator code 4, 63, 60 and 8 and DAC code 15, 15, 17 and 15 at typical, slow, slow_cold and fast. The mean eye-node differential over the lead-in is below 0.01 mV at every corner (finding R6), and with `cal_en` asserted while data and both aggressors run, 0.06 mV peak-to-peak is left at the eye nodes at worst (finding R5).
+At slow_cold the interpolator bench (`benches/pi.sp`), which both the model and the lane run first, loses its output edge at 11 of 64 codes inside the sign-off, although it passes at slow_cold with `benches/corners/`. So neither the model nor the lane gives a figure there, and every row with a slow_cold column stays open. This is the first thing to mend.
 
-A 20-symbol lane at slow, timed before the symbol count was fixed, took 273 CPU-seconds in the lane transient and 8 minutes for the whole bench. With 200 symbols the lane transient took 793, 704, 790 and 1,087 CPU-seconds at typical, slow, slow_cold and fast, about 210 s of which is netlist expansion, and the four corners ran in parallel in 20 to 32 minutes over three whole runs. The bench's time-out is 45 minutes.
+The three eyes of the typical lane are 106.7 mV (upper), 102.3 mV (middle) and 111.5 mV (lower), and the model gives 96.5, 111.8 and 115.5 mV on the same symbols. At slow the lane's middle eye (69.8 mV) is well below the model's (92.5 mV), which is why `model_agreement` misses there. The trained codes at typical are interpolator code 11, DAC code 12 and trims at zero (the lane has no mismatch), with the aggressors at 250 ps. Each ck0b edge lands within 0.2 ps of the instant at which the model samples (case E2 of the design review). The mean eye-node differential over the lead-in is below 0.01 mV (case R6), the supply ripple at `rx_top` is 16.4 mV at typical and 14.3 mV at slow through the package (case T6), and the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5).
+
+The sign-off took 48 minutes on 8 cores and the whole of `.ci/run` 57 minutes. A lane bench costs about 38 CPU-minutes a corner (block benches 590 to 760 s, of which the interpolator bench is 430 s, the calibration check 130 s and the lane transient 1,450 to 1,550 s), bench `model` about 10 CPU-minutes a corner, and bench `offset` about 29 CPU-minutes for its 20 samples, so the run is above the 150 CPU-minutes that the architecture budgets.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
@@ -38,19 +56,18 @@ The block figures below are not from the sign-off run. They come from the block 
 |---|---|---|
 | channel loss, NEXT, FEXT at 1 GHz | 10.0 dB, -35.0 dB, -32.0 dB | `benches/channel_ac.sp` |
 | channel pulse against the FFT of S21 | 0.03 mV worst difference | `benches/channel_pulse.sp`, `pulse_check` |
-| CTLE DC gain, peaking at 1 GHz | -2.4 dB, 9.7 dB | `benches/ctle.sp` |
-| slicer trim range, LSB, decision time | ±72.8 mV, 2.35 mV, 227 ps | `benches/slicer.sp` |
-| DAC LSB, full scale | 14.0 mV, 435 mV | `benches/dac.sp` |
-| interpolator step, INL, DNL | 15.6 ps, 0.19, 0.09 steps | `benches/pi.sp` |
+| CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.2 dB, 277 mV | `benches/ctle.sp`, `benches/ctle_pulse.sp` |
+| slicer trim range, LSB, decision time | ±74.0 mV, 2.39 mV, 215 ps | `benches/slicer.sp` |
+| DAC LSB, full scale | 14.1 mV, 437 mV | `benches/dac.sp` |
+| interpolator step, INL, DNL | 15.67 ps, 0.20, 0.18 steps | `benches/pi.sp` |
 | demultiplexer bit errors, retiming margin | 0 of 320, 1.64 ns | `benches/demux.sp` |
+| supply ripple, peak impedance | 21.3 mV, 3.60 Ω | `benches/supply.sp` |
 
-Each block note under `doc/blocks/` gives these at every corner, with what was not run.
+Each block note under `doc/blocks/` gives these at every corner, with what was not run. The short block benches were also run at seven crossed corners outside the sign-off (`doc/crossed_corners.md`): the CTLE tail loses its headroom at ss with low passives, and the code-step bench of the interpolator fails there as it does at typical. Both are open.
 
-The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`, and the eye nodes of the typical lane, folded over two UI about the ck0 sampling edge with the three thresholds, in `doc/plots/lane_eye_typical.png` (from `rxbench lane` at typical on the same commit, schematic). The eye plot shows that the pulse-peak rule samples ahead of the eye centre, which costs eye height until the logic trains the interpolator code.
+The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` is the eye of the first lane, sampled by a stand-in rule before the logic existed, and is kept only as the record of that lane.
 
-The lane was built from the transistor blocks directly. It was not first closed with behavioural blocks, so there is no `benches/behavioural/` lane.
-
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The logic, the model, the layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the four planted faults are not built yet, so every row of the model, offset, logic and flow benches is open, and the stretch rows `lock_time` and `aggressor_cost` are not measured. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet, the circuit fault on a model row and the layout fault are not built yet. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Ports of rx_top
 
@@ -60,43 +77,65 @@ Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints aft
 | vdd, vss | supply | 1.8 V, one domain |
 | ck0, ck90, ck180, ck270 | in | bench phases, 1 GHz CMOS |
 | iref | in | bench reference current, 20 µA into the pin |
-| pi_sel[4s+3:4s] | in | slice s: b270, b90, a180, a0. Input A is ph0 (a0) or ph180 (a180), input B is ph90 (b90) or ph270 (b270), exactly one of each pair high |
+| pi_sel[2s], pi_sel[2s+1] | in | slice s: input A is ph0 (0) or ph180 (1), input B is ph90 (0) or ph270 (1); each complement is made in the slice |
 | pi_wt[16s+15:16s] | in | slice s: thermometer of the units that mix input B |
 | dac_code[4:0] | in | outer threshold magnitude, vtp - vtn = code × LSB |
 | trimN_5, trimN_4..trimN_0 | in | slicer N trim: sign, then magnitude (N = 0 to 7: u0, m0, l0, u180, m180, l180, e90, e270) |
 | cal_en | in | steers the CTLE tails into the dummy pair |
-| pd | in | powers down the CTLE, bias, DAC and interpolators; vcm and the termination stay on |
+| pd | in | powers down the CTLE, bias, DAC, window comparator and interpolators; vcm and the termination stay on |
 | dout[23:0], eout[7:0] | out | eight symbols a word, s0 the oldest: dout[3i+2], dout[3i+1], dout[3i] are the upper, middle and lower decisions of symbol i, and eout[i] is the edge between symbols i and i+1 |
 | clk250 | out | word clock, the logic samples on its rising edge |
+| cm_ok | out | high while the eye-node common mode lies inside its window (0.6 to 0.8 of vdd) |
 
-Slice s runs at code c + 16 s. Code c has quadrant q = c div 16 and fine step f = c mod 16: input A is ph0 in quadrants 0 and 3, input B is ph90 in quadrants 0 and 1, and f units mix B in even quadrants and 16 - f in odd ones. A quadrant change therefore switches only the input that carries no weight. `interpolator_controls` in `measure/lib/lane.cpp` is this map, with its tests.
+Slice s runs at code c + 16 s. Code c has quadrant q = c div 16 and fine step f = c mod 16: input A is ph0 in quadrants 0 and 3, input B is ph90 in quadrants 0 and 1, and f units mix B in even quadrants and 16 - f in odd ones. A quadrant change therefore switches only the input that carries no weight. Each slice latches its controls in the quiet window between its input ramps, so a code step takes effect between two mixing edges. `interpolator_controls` in `measure/lib/interpolator.cpp` is this map, and `make encoder-check` holds the logic's encoder to it on all 64 codes.
+
+The logic's ports, registers, status codes and training sequence are in `doc/logic.md`.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command that is installed on the machine (read `signoff help`). The project needs it, and it is not part of this repository. `signoff run signoff/jaspra.toml` runs the benches at the four corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project's sign-off is the `signoff` command that is installed on the machine (read `signoff help`). The project needs it, and it is not part of this repository. `signoff run signoff/jaspra.toml` runs the benches at the four corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The configuration keeps a copy of the locked limits (`signoff/jaspra.limits.toml`, and `signoff/afe.limits.toml` for the drawn front end that comes later), and `signoff lock` compares them with the lock.
+
+| Bench | What it runs |
+|---|---|
+| `lane` | block benches at the corner, the logic trained on the model, the aggressor delay swept by superposition, then the transistor lane at the trained codes and the worst delay, and the comparison with the model |
+| `model` | block benches at the corner, then the model: wake-up, ±300 ppm for 10^6 symbols each, jitter transfer, the noise-free limit cycle, a noise-only input |
+| `offset` | 20 fixed-seed mismatch samples of the slicers and both CTLE pairs, the logic's calibration on the measured offsets, and the residual in normal operation |
+| `rl` | differential return loss at the pad |
+| `logic` | the self-checking logic bench around a model lane with stated parameters, and the Icarus reset test |
+
+Three planted faults are caught by the sign-off: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `term_strip_width` (termination strips drawn a tenth as wide, caught by bench `rl`), each a patch under `tests/faults/` applied to a copy.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the programs and runs the transistor lane at typical, printing its results (about 18 CPU-minutes) |
-| `make test` | builds and runs the unit tests of the measurement code |
+| `make all` | builds the measurement library, the bench programs, the Verilated logic and the model |
+| `make test` | the unit tests of the measurement code, the model and loop tests, the logic bench's own tests and the plot checks |
+| `make rtl` | Verilator lint and Yosys synthesis of `rx_logic`, the Icarus reset test, the encoder check and the logic's unit tests |
+| `make logic-bench` | the logic bench around the model lane (about 15 CPU-seconds) |
 | `make channel` | checks the channel's loss and crosstalk at 1 GHz and its pulse against the FFT of S21 |
-| `signoff sim signoff/jaspra.toml lane --corner typical` | the same lane run inside the sign-off tool |
+| `make demux` | the demultiplexer bench at typical, stimulus generated from stated seeds |
+| `make lane` | the lane bench at typical outside the sign-off tool |
+| `make model-plots` | the model's training trace and phase-margin scan at typical, drawn with gnuplot |
+| `benches/crossed.sh DECK...` | block benches at the crossed corners under `benches/corners/crossed/` |
+| `signoff sim signoff/jaspra.toml BENCH --corner typical` | one bench at one corner inside the sign-off tool |
 | `signoff run signoff/jaspra.toml` | the whole sign-off, every bench at every corner |
 
-Both `make` commands need g++, make, ngspice 45 and the sky130A PDK under `$PDK_ROOT`. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`); CI does not draw them.
+The `make` commands need g++, make, ngspice 45, Verilator 5, Icarus Verilog, Yosys with its built-in `read_slang`, and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs the Debian packages that are missing. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`); CI does not draw them.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `rx_top` |
+| `rtl/` | `rx_logic` and its modules, one a file, with their make rules |
 | `channel/` | the coupled RLGC channel and its pulse check |
-| `benches/` | block benches, the return-loss deck and the bench runner |
-| `measure/` | the measurement library: waveforms, eyes, PRBS, PAM4, transmitter PWL, ngspice logs |
-| `tools/` | the bench programs (`rxbench`, `txgen`) |
-| `model/` | the symbol-by-symbol model around the Verilated logic |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `benches/` | block benches, the return-loss deck, corner files (locked and crossed) and the bench runners |
+| `measure/` | the measurement library: waveforms, eyes, margins, PRBS, PAM4, transmitter PWL, deck writers, ngspice logs |
+| `model/` | the symbol-by-symbol model around the Verilated logic, and the loop analysis |
+| `logic/` | the logic bench's harness and its make rules |
+| `offset/` | the offset bench's deck, measurement and Verilated calibration harness |
+| `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `demuxgen`, `txgen`) |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | block notes, the design review, design failures and plots |
+| `doc/` | block notes, the logic, model, loop, lane and offset notes, the crossed corners, the design review, design failures and plots |
