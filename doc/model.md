@@ -95,6 +95,8 @@ Bench `model` prints these as `name = number`. The table comes from the model dr
 
 At typical the trained codes are interpolator code 8, DAC code 11 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.2 mV, h0 = 257 mV, h1 = -2.7 mV (-1.1% of h0) and h2 = 6.2 mV, so L is 257 mV and the DAC's full scale is 1.70 L. At slow_cold the codes are 62 and 12 with trims -6, +8, -2, +4, -10, +1, -6, +11, and h0 = 312 mV with h1 = -22.3 mV (-7.1%). The noise-free worst eye over 4,094 symbols is 127 mV (typical) and 138 mV (slow_cold) with the aggressors quiet, and 39 and 23 mV with them at their worst delay (218.75 ps at both corners). At fast (codes 15 and 10, h1 = +8.6% of h0) it is 71 mV quiet and -13 mV with the aggressors at 211 ps. The symbol errors of the ±300 ppm runs therefore come from crosstalk, and the ppm runs place the aggressors at that worst delay.
 
+The sign-off run of commit f908011 (present CTLE with its output capacitance, decision-balance lock detector) gave at typical, slow and fast: lock after 13.2, 13.5 and 13.2 µs, no training or noise-free lock loss, 0 symbol errors and 0 lock losses over 10⁶ symbols at each sign of ±300 ppm, jitter-transfer peaking of 0.21, 0.12 and 0.13 dB, a 0.5-step limit cycle, no lock on the noise-only input, worst eyes of 73.5, 47.2 and 50.6 mV with the aggressors at their worst delay (148.7, 114.6 and 130.5 mV quiet), and aggressor costs of 51, 59 and 61%. At slow_cold the interpolator bench lost its output edge at 11 codes inside the sign-off, so the model did not run there.
+
 The same block results run through the logic before its lock detector counted decisions gave no lock in the noise-free run at typical and slow_cold and left every other figure unchanged (slow and fast were not run with it). With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
 
 The limit cycle is measured without noise and with the aggressors quiet, over 8,192 cycles after 2,048 of settling, on the decoded ck0 code. The prediction is the update-level loop of `model/loop.*` with the same gains (Kp = 3/32, Ki = 2^-12 step per update), both delays of 74 UI, the rounded code and the measured phase per code, worst over input phases. Jitter transfer uses 0.1 UIpp at seven frequencies from 0.3 to 20 MHz, with the stated noise on.

@@ -74,7 +74,7 @@ The model bench itself (`rxbench model` outside `signoff`, with the corner files
 | `aggressor_cost_pct` | 50.6 | 58.9 | 50.8 | 61.1 |
 | `ppm_symbol_errors` (10⁶ symbols at each sign) | 0 | 0 | 0 | 0 |
 
-The model bench trains once with the aggressors at zero delay and takes that code, and the ppm runs place the aggressors at the worst delay with the stated noise and jitter of the model note. With the old front end the same bench gave 3 symbol errors at slow_cold, all from crosstalk. The `rxbench` used here was built before the model counted lock losses in training, so those two figures are not in the table. At fast the bench's noise-free run (aggressors quiet, no noise) did not lock within 200 µs, so the bench exits non-zero there. The old front end locked in the same run (0.5 steps of limit cycle) and gave 3,258 ppm symbol errors and an eye of -13.4 mV at fast. Training with the stated noise locks at fast in 13.2 µs, and the other fast figures come from that.
+The model bench trains once with the aggressors at zero delay and takes that code, and the ppm runs place the aggressors at the worst delay with the stated noise and jitter of the model note. With the old front end the same bench gave 3 symbol errors at slow_cold, all from crosstalk. The `rxbench` used here was built before the model counted lock losses in training, so those two figures are not in the table. At fast that `rxbench`, which still had the logic's earlier lock criterion, did not lock in the noise-free run within 200 µs. With the lock detector that balances decisions (`doc/failures/logic-lock-balance-decisions.md`) the sign-off run of commit f908011 locked there with no lock loss and a 0.5-step limit cycle. The old front end gave 3,258 ppm symbol errors and an eye of -13.4 mV at fast.
 
 The aggressor cost stays near 50 to 60%. The stretch limit of 15% cannot be met by any linear front end here, because the far-end aggressor's share between 0.5 and 1.5 GHz alone is about 50 mV peak-to-peak at typical against a quiet eye near 150 mV, and a filter that removes it removes the victim's own band with it.
 
@@ -173,7 +173,6 @@ The afe_cal shift of 5 to 15 mV at typical, slow and slow_cold is a large-signal
 
 - The lane and the model bench with these cells. The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time.
 - The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 now reaches 0.11 to 0.17 on the early side, so a training rule that samples earlier than the present logic would see it.
-- Why the logic does not lock on the noise-free input at fast with this front end, and why it lost lock when trained again with the aggressors at their worst delay at fast.
 - The crossed corners outside the locked set, which the old CTLE failed at fast_hot_low.
 - The output capacitors on layout. Their bottom plates add to the eye nodes, and layout parasitics at the sources will move the zero.
 - Noise (`.noise`), mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out.
