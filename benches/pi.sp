@@ -40,7 +40,11 @@ vw12 w12 0 0
 vw13 w13 0 0
 vw14 w14 0 0
 vw15 w15 0 0
-vpd pd 0 0
+* Power-up as in the wake-up sequence: pd holds the control latches open for the
+* first 300 ps, so every held node starts from its code. From a DC point with the
+* latches shut, the solver may leave a held node at its keeper's balance point;
+* at slow_cold the slice then took 2.6 ns to leave it (see doc/failures).
+vpd pd 0 pulse({vdd} 0 300p 20p 20p 1u 2u)
 
 xpi ph0 ph90 ph180 ph270 sel_a sel_b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 pd ck vdd 0 pi_slice
 xbuf ck cko vdd 0 clkbuf
@@ -147,7 +151,7 @@ if failed > 0
 end
 
 * power-down: output held low, supply current cut
-alter vpd dc = vddc
+alter @vpd[pulse] = [ $&vddc $&vddc 0 20p 20p 1u 2u ]
 tran 5p 2.85n
 meas tran pdout max v(cko) from=1.8n to=2.8n > /dev/null
 meas tran pdcurrent avg i(vsup) from=1.8n to=2.8n > /dev/null

@@ -12,6 +12,10 @@ if [ -n "${SIGNOFF_HEADER:-}" ]; then
 else
   header=$rundir/header.spice
   sed "s#\$PDK_ROOT#${PDK_ROOT:?PDK_ROOT is not set}#g" "$root/benches/corners/$corner.spice" > "$header"
+  # The sign-off runs ngspice in its HSPICE-compatible mode with one thread;
+  # a run outside it uses the same, so that both solve the same circuit alike.
+  # Under the sign-off its own start-up file is left to stand.
+  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$rundir/.spiceinit"
 fi
 
 # cells: the signoff netlist, else every block under spice/
