@@ -22,6 +22,7 @@
 #include "blocks.hpp"
 #include "controls.hpp"
 #include "decks.hpp"
+#include "numbers.hpp"
 #include "eye.hpp"
 #include "logic.hpp"
 #include "measures.hpp"
@@ -105,19 +106,6 @@ std::string parameters_text(const Parameters& p, const std::string& commit) {
     return out.str();
 }
 
-double parse_number(const std::string& text, const std::string& where) {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw std::runtime_error(where + ": '" + text + "' is not a finite number");
-    return value;
-}
-
 struct SavedParameters {
     Parameters parameters;
     std::string commit;
@@ -153,17 +141,17 @@ SavedParameters parse_parameters(const std::string& text, const std::string& whe
     auto scalar = [&](const std::string& key) {
         const auto& values = take(key);
         if (values.size() != 1) throw std::runtime_error(where + ": " + key + " needs one value");
-        return parse_number(values[0], where + ": " + key);
+        return finite_number(values[0], where + ": " + key);
     };
     auto vector = [&](const std::string& key, std::size_t expected) {
         const auto& values = take(key);
         if (values.empty()) throw std::runtime_error(where + ": " + key + " has no count");
-        double count = parse_number(values[0], where + ": " + key + " count");
+        double count = finite_number(values[0], where + ": " + key + " count");
         if (count != std::floor(count) || count < 1 || static_cast<std::size_t>(count) != values.size() - 1 ||
             (expected && count != expected))
             throw std::runtime_error(where + ": " + key + " holds the wrong number of values");
         std::vector<double> result;
-        for (std::size_t i = 1; i < values.size(); ++i) result.push_back(parse_number(values[i], where + ": " + key));
+        for (std::size_t i = 1; i < values.size(); ++i) result.push_back(finite_number(values[i], where + ": " + key));
         return result;
     };
     auto pulse = [&](const std::string& name) {

@@ -10,6 +10,7 @@
 #include <stdexcept>
 #include <string>
 
+#include "numbers.hpp"
 #include "pam4.hpp"
 #include "prbs.hpp"
 #include "pwl.hpp"
@@ -25,15 +26,6 @@ unsigned long parse_unsigned(const std::string& option, const std::string& text)
     unsigned long value = std::strtoul(text.c_str(), &end, 0);
     if (text.empty() || text[0] == '-' || *end != '\0' || errno == ERANGE)
         throw std::runtime_error(option + " needs a non-negative integer, got '" + text + "'");
-    return value;
-}
-
-double parse_double(const std::string& option, const std::string& text) {
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || errno == ERANGE)
-        throw std::runtime_error(option + " needs a number, got '" + text + "'");
     return value;
 }
 
@@ -76,7 +68,7 @@ int main(int argc, char** argv) {
 
         jaspra::Transmitter tx;
         if (options.count("--lead-in-ns"))
-            tx.lead_in_s = parse_double("--lead-in-ns", options.at("--lead-in-ns")) * 1e-9;
+            tx.lead_in_s = jaspra::finite_number(options.at("--lead-in-ns"), "--lead-in-ns") * 1e-9;
 
         uint32_t victim_seed = seed_option(options, "--victim-seed", 0x7f);
         uint32_t far_seed = seed_option(options, "--far-seed", 0x1ff);

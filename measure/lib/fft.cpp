@@ -8,20 +8,13 @@
 #include <stdexcept>
 #include <string>
 
+#include "numbers.hpp"
+
 namespace jaspra {
 
 namespace {
 
 bool power_of_two(std::size_t n) { return n != 0 && (n & (n - 1)) == 0; }
-
-double number(const std::string& token, const std::string& where) {
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(token.c_str(), &end);
-    if (token.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw std::runtime_error(where + ": '" + token + "' is not a finite number");
-    return value;
-}
 
 }  // namespace
 
@@ -118,8 +111,8 @@ Transfer read_transfer(const std::string& path) {
             continue;
         }
         if (tokens.size() != 3) throw std::runtime_error(where + ": expected 3 fields");
-        frequency.push_back(number(tokens[0], where));
-        transfer.values.emplace_back(number(tokens[1], where), number(tokens[2], where));
+        frequency.push_back(finite_number(tokens[0], where));
+        transfer.values.emplace_back(finite_number(tokens[1], where), finite_number(tokens[2], where));
     }
     if (!header) throw std::runtime_error(path + ": empty file");
     if (frequency.size() < 2) throw std::runtime_error(path + ": fewer than two frequencies");

@@ -8,6 +8,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "numbers.hpp"
+
 namespace jaspra {
 
 namespace {
@@ -17,12 +19,7 @@ std::runtime_error failure(const std::string& where, const std::string& what) {
 }
 
 double parse_number(const std::string& token, const std::string& where) {
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(token.c_str(), &end);
-    if (token.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-        throw failure(where, "'" + token + "' is not a finite number");
-    return value;
+    return finite_number(token, "waveform " + where);
 }
 
 // Checks the table once per call, since a Waveform can also be built by hand
