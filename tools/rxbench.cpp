@@ -20,6 +20,7 @@
 #include "blocks.hpp"
 #include "compare.hpp"
 #include "decks.hpp"
+#include "numbers.hpp"
 #include "eye.hpp"
 #include "interpolator.hpp"
 #include "lane.hpp"
@@ -154,7 +155,7 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     Codes codes;
     codes.aggressor_delay = setup.aggressor_delay.value_or(0);
     double training = 0, sweeping = 0, lock_time = 0;
-    int round = 0;
+    int round = 0, lock_losses = 0;
     while (true) {
         ++round;
         double start = own_cpu_seconds();
@@ -164,6 +165,7 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
             codes.dac = trained.dac_code;
             std::copy(trained.trims.begin(), trained.trims.end(), codes.trims.begin());
             lock_time = trained.lock_time;
+            lock_losses = trained.lock_losses;
         }
         if (setup.pi_code) codes.pi = *setup.pi_code;
         if (setup.dac_code) codes.dac = *setup.dac_code;
@@ -179,7 +181,10 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
         codes.aggressor_delay = sweep.worst_delay;
         if (repeated || !need_training || round == training_rounds) break;
     }
-    if (need_training) print("model_lock_time_us", lock_time * 1e6, "%.2f");
+    if (need_training) {
+        print("model_lock_time_us", lock_time * 1e6, "%.2f");
+        print("model_training_lock_losses", lock_losses, "%.0f");
+    }
     print("training_rounds", round, "%.0f");
     print("training_cpu_s", training, "%.1f");
     print("sweep_cpu_s", sweeping, "%.1f");
@@ -313,31 +318,6 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     return result;
 }
 
-int parse_integer(const std::string& option, const std::string& text) {
-    std::size_t used = 0;
-    int value = 0;
-    try {
-        value = std::stoi(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size()) throw std::runtime_error(option + " needs an integer, got '" + text + "'");
-    return value;
-}
-
-double parse_number(const std::string& option, const std::string& text) {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw std::runtime_error(option + " needs a number, got '" + text + "'");
-    return value;
-}
-
 std::array<int, 8> parse_trims(const std::string& text) {
     std::array<int, 8> trims{};
     std::istringstream fields(text);
@@ -345,7 +325,7 @@ std::array<int, 8> parse_trims(const std::string& text) {
     int count = 0;
     while (std::getline(fields, field, ',')) {
         if (count == 8) throw std::runtime_error("--trims takes eight codes");
-        trims[count] = parse_integer("--trims", field);
+        trims[count] = whole_number(field, "--trims");
         trim_port_value(trims[count]);
         ++count;
     }
@@ -376,10 +356,10 @@ Setup parse_setup(int argc, char** argv) {
         std::string value = argv[i + 1];
         if (option == "--corner") setup.corner = value;
         else if (option == "--dir") given_dir = value;
-        else if (lane && option == "--symbols") setup.symbols = parse_integer(option, value);
-        else if (lane && option == "--aggressor-delay-ps") setup.aggressor_delay = parse_number(option, value) * 1e-12;
-        else if (lane && option == "--pi-code") setup.pi_code = parse_integer(option, value);
-        else if (lane && option == "--dac-code") setup.dac_code = parse_integer(option, value);
+        else if (lane && option == "--symbols") setup.symbols = whole_number(value, option);
+        else if (lane && option == "--aggressor-delay-ps") setup.aggressor_delay = finite_number(value, option) * 1e-12;
+        else if (lane && option == "--pi-code") setup.pi_code = whole_number(value, option);
+        else if (lane && option == "--dac-code") setup.dac_code = whole_number(value, option);
         else if (lane && option == "--trims") setup.trims = parse_trims(value);
         else throw std::runtime_error("unknown option " + option + " for " + setup.mode + "\n" + usage);
     }

@@ -31,7 +31,7 @@ For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed code
 | `eye_model_error_pct` | the agreement of step 8 |
 | `pi_code`, `dac_code`, `trim_u0` to `trim_e270` | the codes that the logic trained on the model |
 | `aggressor_delay_ps` | the worst delay of step 3, which both aggressors run at |
-| `model_lock_time_us`, `training_rounds` | lock time of the last training, from the release of pd, and the rounds of step 3 |
+| `model_lock_time_us`, `model_training_lock_losses`, `training_rounds` | lock time of the last training, from the release of pd, the times lock was lost after it was first gained in that training, and the rounds of step 3 |
 | `threshold_mv` | vtp - vtn at the DAC code, from the DAC bench |
 | `pulse_peak_mv`, `pulse_peak_ps` | peak of the victim's pulse at the eye nodes and its delay after the start of the symbol |
 | `sample_phase_error_ps` | ck0 sampling instant at the trained code less the nearest pulse peak |
