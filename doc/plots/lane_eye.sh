@@ -1,18 +1,23 @@
 #!/usr/bin/env bash
-# Redraws lane_eye_typical.png from a lane run: doc/plots/lane_eye.sh [LANE_RUN_FOLDER]
+# Redraws lane_eye_CORNER.png from a lane run: doc/plots/lane_eye.sh [LANE_RUN_FOLDER [CORNER]]
+# The folder is that of `rxbench lane` (with rxbench.out) or of the sign-off's lane bench (with command.log).
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-run=${1:-$root/build/lane/typical}
+corner=${2:-typical}
+run=${1:-$root/build/lane/$corner}
 fold=$run/lane/eye_fold.txt
 [ -s "$fold" ] || { echo "lane_eye.sh: no $fold; run 'make lane' first" >&2; exit 1; }
-threshold=$(awk -F' = ' '$1 == "threshold_mv" {print $2}' "$run/rxbench.out")
-[ -n "$threshold" ] || { echo "lane_eye.sh: no threshold_mv in $run/rxbench.out" >&2; exit 1; }
+log=$run/rxbench.out
+[ -s "$log" ] || log=$run/command.log
+[ -s "$log" ] || { echo "lane_eye.sh: no rxbench.out or command.log in $run" >&2; exit 1; }
+threshold=$(awk -F' = ' '$1 == "threshold_mv" {print $2}' "$log")
+[ -n "$threshold" ] || { echo "lane_eye.sh: no threshold_mv in $log" >&2; exit 1; }
 
 gnuplot <<PLOT
 set terminal pngcairo size 640,420 font "sans,10"
-set output "$here/lane_eye_typical.png"
-set title "Eye nodes, transistor lane at typical, PRBS7 PAM4 with both aggressors"
+set output "$here/lane_eye_$corner.png"
+set title "Eye nodes, transistor lane at $corner, PRBS7 PAM4 with both aggressors"
 set xrange [-500:500]
 set xlabel "time from the ck0 sampling edge (ps)"
 set ylabel "eye-node differential (mV)"

@@ -9,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "deck_cache.hpp"
 #include "pam4.hpp"
 #include "prbs.hpp"
 #include "pwl.hpp"
@@ -229,12 +230,21 @@ std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run)
     fs::remove(out);
     for (const auto& output : run.outputs) fs::remove(run.folder / output);
 
-    std::string command = quoted((run.root / "benches/run.sh").string()) + " " + quoted(deck.string()) + " " +
-                          quoted(run.corner) + " " + quoted(run.folder.string()) + " > " + quoted(out.string()) +
-                          " 2>&1";
-    int status = std::system(command.c_str());
-    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-        throw std::runtime_error(name + ": simulation failed, see " + out.string());
+    // A run with the same deck, inputs, models and cells at this corner is
+    // taken from the cache; the checks below apply to it all the same.
+    fs::path entry = deck_cache_folder(run.root, deck_cache_key(deck, run));
+    FileLock lock(entry.string() + ".lock");
+    bool cached = restore_cached_run(entry, log.filename().string(), run.outputs, run.folder);
+    if (cached) {
+        std::ofstream(out) << "restored from " << entry.string() << "\n";
+    } else {
+        std::string command = quoted((run.root / "benches/run.sh").string()) + " " + quoted(deck.string()) + " " +
+                              quoted(run.corner) + " " + quoted(run.folder.string()) + " > " +
+                              quoted(out.string()) + " 2>&1";
+        int status = std::system(command.c_str());
+        if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            throw std::runtime_error(name + ": simulation failed, see " + out.string());
+    }
 
     std::string text = read_text(log.string());
     std::string error = first_error_line(text);
@@ -246,7 +256,9 @@ std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run)
     for (const auto& output : run.outputs)
         if (!fs::is_regular_file(run.folder / output))
             throw std::runtime_error(name + ": the run did not write " + output);
-    return parse_figures(text, log.string());
+    auto figures = parse_figures(text, log.string());
+    if (!cached) store_cached_run(entry, log.filename().string(), run.outputs, run.folder);
+    return figures;
 }
 
 void write_text(const fs::path& path, const std::string& text) {

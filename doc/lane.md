@@ -81,3 +81,5 @@ The calibration check now runs at a 10 ps ceiling, which took 67 s on the same d
 ## Cost
 
 The kit's MOSFET models make netlist expansion slow (see `doc/failures/lane-netlist-expansion.md`), so only the lane transient carries the full `rx_top`. The block benches, the calibration check and the model together cost about as much as the lane transient.
+
+Bench `lane` and bench `model` characterise the same blocks at each corner with the same decks. Every block deck therefore goes through a cache keyed by its content (`measure/lib/deck_cache.*`): the deck with its run folder and the project root as placeholders, the inputs beside it, the corner's models (the sign-off header when it is set), every cell (the sign-off netlist and `spice/*.sp`), `benches/*` and the simulator's start-up file. A run whose key has been seen copies the stored log and outputs into its folder, and every check of the runner applies to it as to a fresh run. Only a run that passed those checks is stored, and a second bench at the same corner waits on a file lock for the first one's result. The block CPU times that a bench prints then read 0. On a copy of commit 99dd8e4, `rxbench model --corner typical` took 395 CPU-seconds into an empty cache and 9.7 into a full one, with every other figure the same.
