@@ -80,7 +80,8 @@ std::string logic_loads(bool cm_ok_port, const Rails& rails = chip_rails);
 // deleted first and every output must exist afterwards. Fails on a non-zero
 // exit, an error line, "No such file" in the log, or a meas window that is
 // empty or reaches stop_s (where ngspice clips it silently); stop_s = 0
-// skips the last check.
+// skips the last check. A run with the key of an earlier checked run is
+// restored from the deck cache (deck_cache.hpp) instead of simulated again.
 struct DeckRun {
     std::filesystem::path root;
     std::string corner;
