@@ -21,8 +21,9 @@ xka outn calb xa vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.
 xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * degeneration and zero
-* 700 ohm: gm RS/2 near 5.5, DC gain -1.6 dB
-xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.1
+* 740 ohm: gm RS/2 near 5.5, DC gain -1.6 dB. The short tails' output resistance sits
+* across RS, so it is 2% longer than the 723 ohm that sets the same gain with long tails.
+xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.25
 * 17 x 17 um, 0.60 pF: zero near 380 MHz, so that with the output pole below the peak sits
 * near 1 GHz and not at 2 to 3 GHz, where the far-end crosstalk is strongest against the data
 xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
@@ -50,15 +51,17 @@ xcalp calb cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xcaln calb cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * split tails
-* 128 units of 4/1 per side at 10 uA each: vdsat 0.10 V at slow_cold and 0.16 V at slow
-xta ta gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128 mult=128
-xtb tb gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128 mult=128
+* 128 units of 4/0.5 per side at 10 uA each: vdsat 0.14 V at ss, 125 C and low poly, where the
+* current is highest. Halving L rather than adding units keeps the drain area off the sources
+* and leaves the zero alone.
+xta ta gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128 mult=128
+xtb tb gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=128 mult=128
 
 * tail reference
 * The reference carries (vdd - vgs)/rg through a res_high_po, so the load drop follows the poly corner
 * and the supply. A copy of nbias would not: the output common mode would leave 1.15 to 1.4 V at slow and fast.
-* 8 units at 85 uA: 1:16 to each tail
-xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+* 8 units at 85 uA: 1:16 to each tail, same L as the tails
+xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 * 12 kohm
 xrg rgtop gen vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 * 20 um: 12 mV drop at 85 uA, under 1.5 % of the reference

@@ -28,7 +28,7 @@ cwnb nbias vss 50f
 xgsw rgtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrg1 rgtop rgmid vss sky130_fd_pr__res_high_po w=0.69 l=24.4
 xrg2 rgmid gen vss sky130_fd_pr__res_high_po w=0.69 l=24.4
-xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xgen gen gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 * minimum size: holds the replica off in power-down
 xgoff gen pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -46,7 +46,7 @@ xrep cmref repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 * 7.5 um: one eighth of the steering switch
 xrsw srep pdb trep vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
 * 16 units at 10 uA: one eighth of a tail
-xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
+xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 * line to the DAC mid tap, wire estimate
 cwcm cmref vss 50f
 .ends ctle_bias
