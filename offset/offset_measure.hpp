@@ -146,61 +146,80 @@ inline bool bracket(const std::vector<double>& inputs, const std::vector<int>& d
 }
 
 // One ramp of the eye probe inside the continuous transient, in seconds and
-// volts of eye-node differential. The probe jumps from its hold level to first
-// by start, ramps to last at end and holds there. A decision counts when the
-// clock period about it, over which its input is averaged, lies inside
-// [used_from, end]: the eye nodes need settle after the jump, and a period
-// that reaches past a corner of the probe would not average to the level at
-// its centre. The transient can halt at end, because the last decision that
-// counts has settled by then.
+// volts of eye-node differential. The probe jumps to first by start and rises
+// at rate from there. A decision counts when the clock period about it, over
+// which its input is averaged, starts at or after used_from, when the eye
+// nodes have settled after the jump. A decision whose period is
+// still open at the next jump starts before that segment's used_from, so it
+// counts in neither.
 struct Segment {
-    double start = 0, end = 0, used_from = 0;
-    double first = 0, last = 0;
+    double start = 0, used_from = 0;
+    double first = 0, rate = 0;
+
+    double at(double time) const { return first + rate * (time - start); }
 };
 
 constexpr double clock_period = 1e-9;
 constexpr double jump_time = 0.1e-9;
 
-// Segment whose counted decisions cover inputs from..to on a rising ramp. A
-// span shorter than one clock period is widened about its middle, so that
-// every slicer decides at least twice.
-inline Segment plan_segment(double now, double from, double to, double rate, double settle) {
-    if (!(rate > 0) || !(settle >= 0) || !std::isfinite(from) || !std::isfinite(to) || !(to >= from) || !std::isfinite(now))
-        throw std::runtime_error("plan_segment: bad ramp");
-    double shortfall = rate * clock_period - (to - from);
-    if (shortfall > 0) {
-        from -= shortfall / 2;
-        to += shortfall / 2;
-    }
-    Segment segment;
-    segment.start = now + jump_time;
-    segment.used_from = segment.start + settle;
-    segment.first = from - rate * (settle + clock_period / 2);
-    segment.last = to + rate * clock_period / 2;
-    segment.end = segment.start + (segment.last - segment.first) / rate;
-    return segment;
-}
+// The eye nodes follow the probe through the CTLE's output pole, a single
+// pole of about 0.19 ns at typical. A jump over jump_time leaves a share
+// tau/jump_time * (1 - exp(-jump_time/tau)) of itself at its end, and a ramp
+// adds rate * tau of lag, both decaying with tau. We wait until that tail is
+// under settle_tail, which is what the first bench left after its fixed
+// nanosecond for a 140 mV jump.
+constexpr double eye_tau = 0.2e-9;
+constexpr double settle_tail = 1e-3;
 
-// The same ramp carried on to reach to, with no jump. A decision whose period
-// reaches back into the segment before still counts, because the probe keeps
-// one line across the seam.
-inline Segment continue_segment(const Segment& before, double to, double rate) {
-    if (!(rate > 0) || !std::isfinite(to)) throw std::runtime_error("continue_segment: bad ramp");
-    double slope = (before.last - before.first) / (before.end - before.start);
-    if (!(std::fabs(slope - rate) <= 1e-6 * rate)) throw std::runtime_error("continue_segment: the ramp would change its rate");
-    Segment segment = before;
-    segment.start = before.end;
-    segment.first = before.last;
-    segment.last = std::max(to + rate * clock_period / 2, before.last + rate * clock_period);
-    segment.end = segment.start + (segment.last - segment.first) / rate;
-    return segment;
+inline double settle_after(double jump, double rate) {
+    if (!std::isfinite(jump) || !(rate >= 0)) throw std::runtime_error("settle_after: bad jump");
+    double share = eye_tau / jump_time * (1 - std::exp(-jump_time / eye_tau));
+    double tail = share * std::fabs(jump) + rate * eye_tau;
+    return tail > settle_tail ? eye_tau * std::log(tail / settle_tail) : 0;
 }
 
 // Whether a decision at clock edge edge, averaged about edge + aperture,
 // counts in the segment
 inline bool counts(const Segment& segment, double edge, double aperture) {
-    double centre = edge + aperture;
-    return centre - clock_period / 2 >= segment.used_from && centre + clock_period / 2 <= segment.end;
+    return edge + aperture - clock_period / 2 >= segment.used_from;
+}
+
+// First edge of a clock with edges at offset + k periods whose decision can
+// count from used_from on
+inline double first_counted_edge(double offset, double used_from, double aperture) {
+    double earliest = used_from + clock_period / 2 - aperture;
+    return offset + std::ceil((earliest - offset) / clock_period - 1e-6) * clock_period;
+}
+
+// Segment that starts at now with a jump from level_now and puts the first
+// counted decision of every slicer with a finite below[n] at or under it.
+// The wait after the jump is the longer of floor and what the jump needs,
+// and a longer wait can move a slicer's first decision a period later, so
+// the two are solved together. A level_now of NAN is a start from rest at
+// the segment's own first level, where only the ramp's lag settles.
+inline Segment plan_jump(double now, double level_now, const std::vector<double>& below,
+                         const std::vector<double>& edge_offsets, double rate, double floor, double aperture) {
+    if (below.size() != edge_offsets.size() || !(rate > 0) || !(floor >= 0) || !std::isfinite(now) || std::isinf(level_now))
+        throw std::runtime_error("plan_jump: bad ramp");
+    Segment segment;
+    segment.start = now + jump_time;
+    segment.rate = rate;
+    double settle = floor;
+    for (int round = 0; round < 50; ++round) {
+        segment.used_from = segment.start + settle;
+        segment.first = INFINITY;
+        for (std::size_t n = 0; n < below.size(); ++n) {
+            if (std::isnan(below[n])) continue;
+            double edge = first_counted_edge(edge_offsets[n], segment.used_from, aperture);
+            segment.first = std::min(segment.first, below[n] - rate * (edge + aperture - segment.start));
+        }
+        if (!std::isfinite(segment.first)) throw std::runtime_error("plan_jump: no slicer to place");
+        double jump = std::isnan(level_now) ? 0 : segment.first - level_now;
+        double need = std::max(floor, settle_after(jump, rate));
+        if (need <= settle + 1e-15) return segment;
+        settle = need;
+    }
+    throw std::runtime_error("plan_jump: the settling time does not converge");
 }
 
 // Rising crossings of level, interpolated between samples

@@ -216,55 +216,72 @@ TEST(offset_eye_mean_over_a_period) {
     CHECK_THROWS(trace_mean(eye, 2e-9, 1e-9));
 }
 
-TEST(offset_segment_covers_its_span) {
-    // 32 mV/ns through -40..40 mV, half a nanosecond of settling after the jump
-    Segment segment = plan_segment(10e-9, -0.040, 0.040, 32e6, 0.5e-9);
-    CHECK_NEAR(segment.start, 10.1e-9, 1e-15);
-    CHECK_NEAR(segment.used_from, 10.6e-9, 1e-15);
-    CHECK_NEAR(segment.first, -0.040 - 0.032, 1e-12);
-    CHECK_NEAR(segment.last, 0.040 + 0.016, 1e-12);
-    CHECK_NEAR(segment.end, 10.1e-9 + 4.0e-9, 1e-15);
-
-    // the first and last periods that count are centred on from and to
-    double first_centre = segment.used_from + clock_period / 2, last_centre = segment.end - clock_period / 2;
-    double rate = (segment.last - segment.first) / (segment.end - segment.start);
-    CHECK_NEAR(segment.first + rate * (first_centre - segment.start), -0.040, 1e-12);
-    CHECK_NEAR(segment.first + rate * (last_centre - segment.start), 0.040, 1e-12);
+TEST(offset_settle_after_a_jump) {
+    // 0.1 ns jumps through a 0.2 ns pole leave 78.7 % of themselves, and we
+    // wait for that tail and the ramp's lag to fall under 1 mV
+    CHECK_NEAR(settle_after(0.140, 0), 0.2e-9 * std::log(0.787 * 140), 1e-12);
+    CHECK_NEAR(settle_after(-0.140, 16e6), 0.2e-9 * std::log(0.787 * 140 + 3.2), 1e-12);
+    CHECK_NEAR(settle_after(0.010, 4e6), 0.2e-9 * std::log(0.787 * 10 + 0.8), 1e-12);
+    CHECK(settle_after(0, 4e6) == 0);
+    CHECK(settle_after(0.001, 0) == 0);
+    CHECK_THROWS(settle_after(NAN, 16e6));
+    CHECK_THROWS(settle_after(0.01, -1));
 }
 
-TEST(offset_segment_shorter_than_a_period_is_widened) {
-    Segment segment = plan_segment(0, 0.001, 0.003, 8e6, 0.5e-9);
-    // widened to -2..6 mV, then a settle and half a period below, half above
-    CHECK_NEAR(segment.first, -0.002 - 0.008, 1e-12);
-    CHECK_NEAR(segment.last, 0.006 + 0.004, 1e-12);
-    CHECK_NEAR(segment.end - segment.used_from, 2 * clock_period, 1e-15);
-    CHECK_THROWS(plan_segment(0, 0.003, 0.001, 8e6, 0.5e-9));
-    CHECK_THROWS(plan_segment(0, 0.001, 0.003, 0, 0.5e-9));
-    CHECK_THROWS(plan_segment(0, NAN, 0.003, 8e6, 0.5e-9));
+TEST(offset_decision_counts_after_the_settling) {
+    Segment segment;
+    segment.start = 1.1e-9;
+    segment.used_from = 1.6e-9;
+    // periods centred 25 ps after the edge
+    CHECK(!counts(segment, 2.070e-9, 25e-12));
+    CHECK(counts(segment, 2.080e-9, 25e-12));
+    CHECK(counts(segment, 9.0e-9, 25e-12));
 }
 
-TEST(offset_segment_carries_on_without_a_jump) {
-    Segment before = plan_segment(0, -0.010, 0.010, 16e6, 0.5e-9);
-    Segment after = continue_segment(before, 0.030, 16e6);
-    CHECK_NEAR(after.start, before.end, 1e-18);
-    CHECK_NEAR(after.first, before.last, 1e-15);
-    CHECK_NEAR(after.used_from, before.used_from, 1e-18);
-    CHECK_NEAR(after.last, 0.030 + 0.008, 1e-12);
-    CHECK_NEAR((after.last - after.first) / (after.end - after.start), 16e6, 1e-3);
-
-    // at least one more period, even when to is already covered
-    Segment short_one = continue_segment(before, 0.0, 16e6);
-    CHECK_NEAR(short_one.end - short_one.start, clock_period, 1e-15);
-    CHECK_THROWS(continue_segment(before, 0.030, 32e6));
+TEST(offset_first_counted_edge_known_answer) {
+    // edges at 0.225 + k ns, counted once their period starts at 0.6 ns
+    CHECK_NEAR(first_counted_edge(0.225e-9, 0.6e-9, 25e-12), 1.225e-9, 1e-15);
+    CHECK_NEAR(first_counted_edge(0.975e-9, 0.6e-9, 25e-12), 1.975e-9, 1e-15);
+    // an edge exactly at the limit counts
+    CHECK_NEAR(first_counted_edge(0.475e-9, 1.0e-9, 25e-12), 1.475e-9, 1e-15);
+    CHECK_NEAR(first_counted_edge(0.475e-9, 1.001e-9, 25e-12), 2.475e-9, 1e-15);
 }
 
-TEST(offset_decision_counts_inside_the_segment) {
-    Segment segment = plan_segment(0, -0.040, 0.040, 32e6, 0.5e-9);
-    // used from 0.6 ns to 4.1 ns, periods centred 25 ps after the edge
-    CHECK(!counts(segment, 1.070e-9, 25e-12));
-    CHECK(counts(segment, 1.080e-9, 25e-12));
-    CHECK(counts(segment, 3.570e-9, 25e-12));
-    CHECK(!counts(segment, 3.580e-9, 25e-12));
+TEST(offset_jump_puts_every_first_decision_under_its_point) {
+    std::vector<double> offsets = {0.225e-9, 0.725e-9, 0.475e-9, 0.975e-9};
+    std::vector<double> below = {0.010, 0.020, NAN, 0.004};
+
+    // from rest: no jump, only the opening
+    Segment rest = plan_jump(-jump_time, NAN, below, offsets, 16e6, 0.6e-9, 25e-12);
+    CHECK_NEAR(rest.start, 0, 1e-18);
+    CHECK_NEAR(rest.used_from, 0.6e-9, 1e-18);
+    // the slicer on 0.975 ns decides first at 1.975 ns, 2 ns into the ramp
+    CHECK_NEAR(rest.first, 0.004 - 16e6 * 2.0e-9, 1e-12);
+    for (std::size_t n = 0; n < below.size(); ++n) {
+        if (std::isnan(below[n])) continue;
+        double edge = first_counted_edge(offsets[n], rest.used_from, 25e-12);
+        CHECK(counts(rest, edge, 25e-12));
+        CHECK(rest.at(edge + 25e-12) <= below[n] + 1e-12);
+    }
+
+    // a long jump waits for its own tail, longer than the floor
+    Segment far = plan_jump(10.3e-9, 0.150, below, offsets, 16e6, 0.4e-9, 25e-12);
+    CHECK_NEAR(far.start, 10.4e-9, 1e-18);
+    double wait = far.used_from - far.start;
+    CHECK(wait > 0.4e-9);
+    CHECK(wait + 1e-15 >= settle_after(far.first - 0.150, 16e6));
+    for (std::size_t n = 0; n < below.size(); ++n) {
+        if (std::isnan(below[n])) continue;
+        CHECK(far.at(first_counted_edge(offsets[n], far.used_from, 25e-12) + 25e-12) <= below[n] + 1e-12);
+    }
+
+    // a short jump keeps the floor
+    Segment near = plan_jump(10.3e-9, -0.010, below, offsets, 4e6, 1.0e-9, 25e-12);
+    CHECK_NEAR(near.used_from - near.start, 1.0e-9, 1e-18);
+
+    CHECK_THROWS(plan_jump(0, 0, std::vector<double>(4, NAN), offsets, 16e6, 0.4e-9, 25e-12));
+    CHECK_THROWS(plan_jump(0, 0, below, std::vector<double>(3, 0.2e-9), 16e6, 0.4e-9, 25e-12));
+    CHECK_THROWS(plan_jump(0, 0, below, offsets, 0, 0.4e-9, 25e-12));
 }
 
 TEST(offset_rising_edges_known_answer) {

@@ -60,17 +60,26 @@ double nominal_step(const std::string& corner) {
 constexpr double coarse_rate = 16e6;
 constexpr double near_rate = 8e6;
 constexpr double residual_rate = 4e6;
-constexpr double first_window = 32e-3;
+constexpr double first_window = 28e-3;
 constexpr double full_scale_window = 4e-3;
 constexpr double near_window = 3e-3;
-constexpr double residual_window = 4e-3;
+constexpr double residual_window = 3e-3;
 
-// With the CTLE's output pole the eye nodes follow the probe with about
-// 0.2 ns, so after a jump of 140 mV the average over the first period that
-// counts is off by about 0.3 mV after a nanosecond. The same nanosecond
-// covers the tails after cal_en changes.
-constexpr double eye_settle = 1.0e-9;
+// After cal_en changes, the tails in the CTLE settle for a nanosecond
+// before a decision counts. After a trim change every slicer first makes one
+// decision that does not count, because the one it is making at the halt
+// sees its trim lines switch.
 constexpr double mode_settle = 1.0e-9;
+constexpr double code_settle = 0.4e-9;
+
+// The transient starts from the operating point at the first ramp's level.
+// The first decision of each slicer has no residue of an earlier one, so
+// periods that start before this do not count.
+constexpr double opening = 0.6e-9;
+
+// Halts come this long after the end of a decision's averaging period, which
+// is placed from clock edges that can lie a few picoseconds off
+constexpr double halt_margin = 20e-12;
 
 double cpu_seconds() {
     double total = 0;
@@ -180,14 +189,16 @@ std::string number(double value) {
     return text;
 }
 
-// The whole sample runs as one transient. It halts at the end of every probe
-// segment, the program reads the decisions, alters the trims, cal_en and the
-// probe waveform ahead of the halt, and resumes. Only the operating points
-// that centre the probe run outside it.
+// The whole sample runs as one transient. It halts after each decision that
+// can settle a switching point, the program reads the decisions, and at the
+// end of a sweep it alters the trims, cal_en and the probe waveform ahead of
+// the halt and resumes. Only the operating points that centre the probe run
+// outside it.
 class Bench {
 public:
     Bench(const Setup& setup, Spice& spice) : setup_(setup), spice_(spice), ramp_log_(setup.dir / "ramps.txt") {
         if (!ramp_log_) throw std::runtime_error("cannot write the ramp log");
+        for (int n = 0; n < slicer_count; ++n) edge_offsets_[n] = nominal_edges[n];
     }
 
     // Eye-node levels of both modes with the probe detached, then the probe's
@@ -215,11 +226,7 @@ public:
         spice_.run("destroy all");
         probe_gain_ = moved / (2 * drive);
         if (!(probe_gain_ > 1e-3 && probe_gain_ < 0.1)) throw std::runtime_error("the eye probe does not reach the eye nodes");
-
         calibrating_ = true;
-        probe_p_ = {{0, cal.p}};
-        probe_n_ = {{0, cal.n}};
-        write_probe(probe_p_, probe_n_);
     }
 
     // Eye-node differential at zero input with the probe at its centre
@@ -229,6 +236,7 @@ public:
         if (calibrating == calibrating_) return;
         spice_.run("alter vcal dc = " + number(calibrating ? setup_.vdd : 0));
         calibrating_ = calibrating;
+        floor_ = std::max(floor_, mode_settle);
     }
 
     void set_codes(const std::vector<int>& codes) {
@@ -240,95 +248,38 @@ public:
                 if (trim_levels_.count(name) && trim_levels_[name] == level) continue;
                 spice_.run("alter " + name + " dc = " + number(level));
                 trim_levels_[name] = level;
+                if (started_) floor_ = std::max(floor_, code_settle);
             }
         }
     }
 
-    // One segment of the probe, rising through from..to at rate volts a
-    // second, or carrying the last one on up to to, and the decisions of
-    // every slicer that count in it
-    std::vector<std::vector<Sample>> ramp(double from, double to, double rate, double settle, bool carry_on = false) {
-        const Level& level = levels_.at(calibrating_);
-        Segment segment = carry_on ? continue_segment(segment_, to, rate) : plan_segment(now_, from, to, rate, settle);
-        std::vector<std::pair<double, double>> corners = {{segment.end, segment.last}};
-        if (!carry_on) corners.insert(corners.begin(), {segment.start, segment.first});
-        for (auto [time, eye] : corners) {
-            double drive = (eye - level.eye) / (2 * probe_gain_);
-            probe_p_.push_back({time, level.p + drive});
-            probe_n_.push_back({time, level.n - drive});
-        }
-        write_probe(probe_p_, probe_n_);
-        advance(segment.end);
-        segment_ = segment;
-        ++segments_;
-
-        auto time = spice_.vector("time");
-        auto ep = spice_.vector("ep"), en = spice_.vector("en");
-        auto probe_p = spice_.vector("probep"), probe_n = spice_.vector("proben");
-        if (ep.size() != time.size() || en.size() != time.size() || probe_p.size() != time.size() || probe_n.size() != time.size())
-            throw std::runtime_error("ragged eye vectors");
-        check_probe(probe_p.back(), probe_n.back(), segment);
-
-        Trace eye{0, time, std::vector<double>(time.size())};
-        for (std::size_t i = 0; i < time.size(); ++i) eye.regen[i] = ep[i] - en[i];
-
-        std::vector<std::vector<Sample>> samples(slicer_count);
-        for (int n = 0; n < slicer_count; ++n) {
-            std::string name = std::string("xs_") + slicer_names[n];
-            auto p = spice_.vector(name + ".regen_p"), q = spice_.vector(name + ".regen_n");
-            if (p.size() != time.size() || q.size() != time.size()) throw std::runtime_error("ragged vectors for " + name);
-            for (double edge : rising_edges(time, spice_.vector(slicer_clocks[n]), setup_.vdd / 2)) {
-                if (edge <= counted_[n] || !counts(segment, edge, aperture)) continue;
-                counted_[n] = edge;
-                Sample sample;
-                sample.trace.input = trace_mean(eye, edge + aperture - clock_period / 2, edge + aperture + clock_period / 2);
-                std::size_t i = std::lower_bound(time.begin(), time.end(), edge) - time.begin();
-                for (std::size_t j = i > 0 ? i - 1 : 0; j < time.size() && time[j] <= edge + decision_window; ++j) {
-                    sample.trace.time.push_back(time[j] - edge);
-                    sample.trace.regen.push_back(q[j] - p[j]);
-                }
-                if (sample.trace.time.back() < decision_window - 0.05e-9)
-                    throw std::runtime_error("the run halted before a decision of " + name + " settled");
-                sample.decision = classify(sample.trace, settled_level, name);
-                samples[n].push_back(std::move(sample));
-            }
-            ramp_log_ << name << (carry_on ? " on" : "") << " mV:decision";
-            for (const auto& sample : samples[n]) ramp_log_ << " " << sample.trace.input * 1e3 << ":" << sample.decision;
-            ramp_log_ << "\n";
-        }
-        return samples;
-    }
-
-    // Switching point of every active slicer at its code. The ramp rises
-    // through the predicted points with a margin and carries on, one clock
-    // period at a time, while a slicer has not crossed yet. A slicer that
-    // reads high from the start gets a ramp below.
+    // Switching point of every active slicer at its code. The probe jumps so
+    // that each slicer's first counted decision lies window under its
+    // predicted point, and rises at rate until every slicer has read low and
+    // then high. The run halts after each decision of a slicer that is still
+    // open, so the sweep ends with the last pair it needs. A slicer that reads
+    // high from the start gets a ramp from a period below its lowest decision.
     std::vector<double> switching_points(const std::vector<bool>& active, const std::vector<double>& predicted,
-                                         double window, double rate, double settle = eye_settle) {
-        // The four phases decide a quarter period apart, so the ramp starts one
-        // period below the lowest point, which puts every slicer's first
-        // decision under its own.
-        double low = INFINITY, high = -INFINITY;
+                                         double window, double rate) {
+        std::vector<double> below(slicer_count, NAN);
         for (int n = 0; n < slicer_count; ++n)
-            if (active[n]) {
-                low = std::min(low, predicted[n] - window - rate * clock_period);
-                high = std::max(high, predicted[n] + window);
-            }
-        if (!(low < high)) throw std::runtime_error("no active slicer to sweep");
+            if (active[n]) below[n] = predicted[n] - window;
+        start_segment(below, rate);
 
-        // every slicer's decisions from all ramps of this call, so that a point
-        // in the seam between two ramps is found
         std::vector<double> points(slicer_count, NAN);
         std::vector<std::vector<Sample>> samples(slicer_count);
-        double reached_low = low;
-        bool carry_on = false;
-        for (int round = 0; round < ramp_limit; ++round) {
-            if (std::fabs(low) > probe_reach || std::fabs(high) > probe_reach) break;
-            auto more = ramp(low, high, rate, round == 0 ? settle : eye_settle, carry_on);
-            bool need_lower = false, need_higher = false;
+        for (int lower = 0;;) {
+            double next = INFINITY;
+            for (int n = 0; n < slicer_count; ++n)
+                if (active[n] && std::isnan(points[n])) next = std::min(next, next_completion(n));
+            if (segment_.at(next) > probe_reach) break;
+            advance(std::max(next + halt_margin, now_ + 1e-12));
+            collect(active, samples);
+
+            bool need_lower = false;
+            std::fill(below.begin(), below.end(), NAN);
             for (int n = 0; n < slicer_count; ++n) {
                 if (!active[n] || !std::isnan(points[n])) continue;
-                samples[n].insert(samples[n].end(), more[n].begin(), more[n].end());
                 std::vector<double> inputs;
                 std::vector<int> decisions;
                 std::vector<std::size_t> index;
@@ -342,31 +293,28 @@ public:
                     decisions.push_back(samples[n][i].decision);
                     index.push_back(i);
                 }
-                std::size_t below = 0, above = 0;
-                if (!std::isnan(points[n]))
-                    continue;
-                else if (inputs.empty())
-                    need_higher = true;
-                else if (bracket(inputs, decisions, below, above))
-                    points[n] = read_out(samples[n][index[below]].trace, samples[n][index[above]].trace);
-                else if (decisions.front() == 1)
+                std::size_t low = 0, high = 0;
+                if (!std::isnan(points[n]) || inputs.empty()) continue;
+                if (bracket(inputs, decisions, low, high)) {
+                    points[n] = read_out(samples[n][index[low]].trace, samples[n][index[high]].trace);
+                } else if (decisions.front() == 1) {
                     need_lower = true;
-                else
-                    need_higher = true;
+                    below[n] = *std::min_element(inputs.begin(), inputs.end()) - rate * clock_period;
+                }
             }
-            if (!need_lower && !need_higher) return points;
 
-            // Lower first, on a ramp of its own three cycles long that overlaps
-            // what was covered by one. Higher carries the ramp on by one cycle.
-            reached_low = std::min(reached_low, low);
-            carry_on = !need_lower;
+            bool open = false;
+            for (int n = 0; n < slicer_count; ++n) open = open || (active[n] && std::isnan(points[n]));
+            if (!open) {
+                log_sweep(active, samples);
+                return points;
+            }
             if (need_lower) {
-                high = reached_low + rate * clock_period;
-                low = high - 3 * rate * clock_period;
-            } else {
-                high = segment_.last + rate * clock_period / 2;
+                if (++lower > ramp_limit) break;
+                start_segment(below, rate);
             }
         }
+        log_sweep(active, samples);
         std::string missing;
         for (int n = 0; n < slicer_count; ++n)
             if (active[n] && std::isnan(points[n])) missing += std::string(" ") + slicer_names[n];
@@ -375,6 +323,8 @@ public:
 
     double simulated() const { return now_; }
     int segments() const { return segments_; }
+    int halts() const { return halts_; }
+    double transient_seconds() const { return transient_seconds_; }
     int nearer_reads() const { return nearer_reads_; }
     int metastable() const { return metastable_; }
 
@@ -383,6 +333,106 @@ private:
         double p = 0, n = 0, eye = 0;
     };
     using Waveform = std::vector<std::pair<double, double>>;
+
+    // Clock edges at half the supply, 25 ps into the 50 ps rise of each
+    // phase, until the run shows the real ones
+    static constexpr double nominal_edges[slicer_count] = {0.225e-9, 0.225e-9, 0.225e-9, 0.725e-9,
+                                                           0.725e-9, 0.725e-9, 0.475e-9, 0.975e-9};
+
+    // A new segment at the present halt, or from the operating point at the
+    // start of the run. The probe keeps its old line up to now, so nothing
+    // moves before the jump.
+    void start_segment(const std::vector<double>& below, double rate) {
+        const Level& level = levels_.at(calibrating_);
+        Segment segment;
+        if (!started_) {
+            segment = plan_jump(-jump_time, NAN, below, edge_offsets_, rate, opening, aperture);
+            probe_p_.clear();
+            probe_n_.clear();
+        } else {
+            double level_now = segment_.at(std::max(now_, segment_.start));
+            segment = plan_jump(now_, level_now, below, edge_offsets_, rate, floor_, aperture);
+            while (!probe_p_.empty() && probe_p_.back().first >= now_) {
+                probe_p_.pop_back();
+                probe_n_.pop_back();
+            }
+            probe_p_.push_back({now_, waveform_at(saved_p_, now_)});
+            probe_n_.push_back({now_, waveform_at(saved_n_, now_)});
+        }
+        if (std::fabs(segment.first) > probe_reach) throw std::runtime_error("a sweep would start beyond the reach of the eye probe");
+        double far = segment.start + (probe_reach - segment.first) / rate;
+        for (double time : {segment.start, far}) {
+            double drive = (segment.at(time) - level.eye) / (2 * probe_gain_);
+            probe_p_.push_back({std::max(time, 0.0), level.p + drive});
+            probe_n_.push_back({std::max(time, 0.0), level.n - drive});
+        }
+        write_probe(probe_p_, probe_n_);
+        saved_p_ = probe_p_;
+        saved_n_ = probe_n_;
+        segment_ = segment;
+        floor_ = 0;
+        ++segments_;
+    }
+
+    // End of the averaging period of slicer n's next decision that can count
+    double next_completion(int n) const {
+        double edge = first_counted_edge(edge_offsets_[n], segment_.used_from, aperture);
+        if (edge <= counted_[n] + clock_period / 2) edge = counted_[n] + clock_period;
+        while (edge + aperture + clock_period / 2 <= now_) edge += clock_period;
+        return edge + aperture + clock_period / 2;
+    }
+
+    // Every decision whose averaging period has ended by now, kept for the
+    // active slicers when it counts in the present segment
+    void collect(const std::vector<bool>& active, std::vector<std::vector<Sample>>& samples) {
+        auto time = spice_.vector("time");
+        auto ep = spice_.vector("ep"), en = spice_.vector("en");
+        auto probe_p = spice_.vector("probep"), probe_n = spice_.vector("proben");
+        if (ep.size() != time.size() || en.size() != time.size() || probe_p.size() != time.size() || probe_n.size() != time.size())
+            throw std::runtime_error("ragged eye vectors");
+        check_probe(time.back(), probe_p.back(), probe_n.back());
+
+        Trace eye{0, time, std::vector<double>(time.size())};
+        for (std::size_t i = 0; i < time.size(); ++i) eye.regen[i] = ep[i] - en[i];
+
+        for (int n = 0; n < slicer_count; ++n) {
+            std::string name = std::string("xs_") + slicer_names[n];
+            auto edges = rising_edges(time, spice_.vector(slicer_clocks[n]), setup_.vdd / 2);
+            if (!edges.empty()) edge_offsets_[n] = std::fmod(edges.back(), clock_period);
+            std::vector<double> p, q;
+            for (double edge : edges) {
+                if (edge <= counted_[n]) continue;
+                if (edge + aperture + clock_period / 2 > time.back()) break;
+                counted_[n] = edge;
+                if (!active[n] || !counts(segment_, edge, aperture)) continue;
+                if (p.empty()) {
+                    p = spice_.vector(name + ".regen_p");
+                    q = spice_.vector(name + ".regen_n");
+                    if (p.size() != time.size() || q.size() != time.size()) throw std::runtime_error("ragged vectors for " + name);
+                }
+                Sample sample;
+                sample.trace.input = trace_mean(eye, edge + aperture - clock_period / 2, edge + aperture + clock_period / 2);
+                std::size_t i = std::lower_bound(time.begin(), time.end(), edge) - time.begin();
+                for (std::size_t j = i > 0 ? i - 1 : 0; j < time.size() && time[j] <= edge + decision_window; ++j) {
+                    sample.trace.time.push_back(time[j] - edge);
+                    sample.trace.regen.push_back(q[j] - p[j]);
+                }
+                if (sample.trace.time.back() < decision_window - 0.05e-9)
+                    throw std::runtime_error("the run halted before a decision of " + name + " settled");
+                sample.decision = classify(sample.trace, settled_level, name);
+                samples[n].push_back(std::move(sample));
+            }
+        }
+    }
+
+    void log_sweep(const std::vector<bool>& active, const std::vector<std::vector<Sample>>& samples) {
+        for (int n = 0; n < slicer_count; ++n) {
+            if (!active[n]) continue;
+            ramp_log_ << "xs_" << slicer_names[n] << " mV:decision";
+            for (const auto& sample : samples[n]) ramp_log_ << " " << sample.trace.input * 1e3 << ":" << sample.decision;
+            ramp_log_ << "\n";
+        }
+    }
 
     // whether the two traces reach opposite signs inside the read-out range
     static bool parted(const Trace& low, const Trace& high) {
@@ -403,6 +453,18 @@ private:
         return switching_point(low, high, readout_level, settled_level);
     }
 
+    static double waveform_at(const Waveform& points, double time) {
+        if (points.empty()) throw std::runtime_error("empty probe waveform");
+        if (time <= points.front().first) return points.front().second;
+        for (std::size_t i = 1; i < points.size(); ++i)
+            if (time <= points[i].first) {
+                auto [t0, v0] = points[i - 1];
+                auto [t1, v1] = points[i];
+                return t1 > t0 ? v0 + (v1 - v0) * (time - t0) / (t1 - t0) : v1;
+            }
+        return points.back().second;
+    }
+
     void write_probe(const Waveform& p, const Waveform& n) {
         for (auto [name, points] : {std::pair{"vprobep", &p}, std::pair{"vproben", &n}}) {
             std::string text = "alter @" + std::string(name) + "[pwl] = [";
@@ -417,6 +479,7 @@ private:
     // the later ones as a pause, though the run goes on unharmed from each, so
     // we judge the halt by the time vector alone.
     void advance(double stop) {
+        double cpu_before = cpu_seconds();
         spice_.run("delete all");
         spice_.run("stop when time > " + number(stop));
         if (!started_) {
@@ -432,13 +495,13 @@ private:
             if (!(time[i] > time[i - 1])) throw std::runtime_error("the transient restarted or ran backwards");
         points_ = time.size();
         now_ = time.back();
+        ++halts_;
+        transient_seconds_ += cpu_seconds() - cpu_before;
     }
 
     // The probe must have followed the waveform that was written for it
-    void check_probe(double p, double n, const Segment& segment) const {
-        const Level& level = levels_.at(calibrating_);
-        double drive = (segment.last - level.eye) / (2 * probe_gain_);
-        if (std::fabs(p - (level.p + drive)) > 1e-6 || std::fabs(n - (level.n - drive)) > 1e-6)
+    void check_probe(double time, double p, double n) const {
+        if (std::fabs(p - waveform_at(saved_p_, time)) > 1e-6 || std::fabs(n - waveform_at(saved_n_, time)) > 1e-6)
             throw std::runtime_error("the eye probe did not follow its waveform");
     }
 
@@ -446,13 +509,14 @@ private:
     Spice& spice_;
     std::map<bool, Level> levels_;
     std::map<std::string, double> trim_levels_;
-    Waveform probe_p_, probe_n_;
+    Waveform probe_p_, probe_n_, saved_p_, saved_n_;
     Segment segment_;
+    std::vector<double> edge_offsets_ = std::vector<double>(slicer_count);
     std::vector<double> counted_ = std::vector<double>(slicer_count, -1);
     bool calibrating_ = true, started_ = false;
-    double probe_gain_ = 0, now_ = 0;
+    double probe_gain_ = 0, now_ = 0, floor_ = 0, transient_seconds_ = 0;
     std::size_t points_ = 0;
-    int segments_ = 0, nearer_reads_ = 0, metastable_ = 0;
+    int segments_ = 0, halts_ = 0, nearer_reads_ = 0, metastable_ = 0;
     std::ofstream ramp_log_;
 };
 
@@ -546,7 +610,13 @@ int main(int argc, char** argv) {
         fs::path deck = setup.dir / "offset.sp";
         write_deck(setup, deck);
         Spice spice(setup.dir / "ngspice.log");
+        // The sign-off's decks and the kit's own start-up file run ngspice in
+        // its HSPICE-compatible mode without model checks, so we do the same.
+        // It also reads the per-instance model cards of the mismatch models
+        // five to six times faster than the default mode.
         spice.run("set num_threads=1");
+        spice.run("set ngbehavior=hsa");
+        spice.run("set ng_nomodcheck");
         spice.run("source " + deck.string());
         std::string saved = "save ep en probep proben ck0b ck90b ck180b ck270b";
         for (const char* name : slicer_names) saved += std::string(" xs_") + name + ".regen_p xs_" + name + ".regen_n";
@@ -555,13 +625,14 @@ int main(int argc, char** argv) {
 
         Bench bench(setup, spice);
         bench.prepare();
+        double operating_point_seconds = cpu_seconds() - netlist_seconds;
         double dummy_eye = bench.centre(true), signal_eye = bench.centre(false);
         std::vector<bool> all(slicer_count, true);
 
-        // Calibration mode: code 0 about zero differential, where the slicers'
-        // own offsets lie, then both full-scale codes placed from it
+        // Calibration mode: code 0 from below the dummy pair's centre, where the
+        // slicers' own offsets lie, then both full-scale codes placed from it
         bench.set_codes(std::vector<int>(slicer_count, 0));
-        auto at_zero = bench.switching_points(all, std::vector<double>(slicer_count, 0), first_window, coarse_rate);
+        auto at_zero = bench.switching_points(all, std::vector<double>(slicer_count, dummy_eye), first_window, coarse_rate);
         std::vector<double> predicted(slicer_count);
         double step = nominal_step(setup.corner);
         for (int n = 0; n < slicer_count; ++n) predicted[n] = at_zero[n] + step * full_scale;
@@ -612,7 +683,7 @@ int main(int argc, char** argv) {
             predicted[n] = dummy_eye - input.models[n].at(trims[n]);
         }
         bench.set_codes(trims);
-        auto trimmed = bench.switching_points(all, predicted, residual_window, residual_rate, mode_settle);
+        auto trimmed = bench.switching_points(all, predicted, residual_window, residual_rate);
 
         std::vector<SlicerFigures> figures(slicer_count);
         for (int n = 0; n < slicer_count; ++n) {
@@ -637,9 +708,12 @@ int main(int argc, char** argv) {
         std::printf("cal_cycles = %ld\n", calibration.cycles);
         std::printf("clock_cycles = %.0f\n", bench.simulated() / clock_period);
         std::printf("segments = %d\n", bench.segments());
+        std::printf("halts = %d\n", bench.halts());
         std::printf("nearer_reads = %d\n", bench.nearer_reads());
         std::printf("metastable_reads = %d\n", bench.metastable());
         std::printf("netlist_cpu_s = %.1f\n", netlist_seconds);
+        std::printf("operating_point_cpu_s = %.1f\n", operating_point_seconds);
+        std::printf("transient_cpu_s = %.1f\n", bench.transient_seconds());
         std::printf("measure_cpu_s = %.1f\n", measure_seconds);
         std::printf("cpu_s = %.1f\n", cpu_seconds());
         std::printf("residual_mv = %.3f\n", worst_residual(figures) * 1e3);
