@@ -1,7 +1,5 @@
 #include "bench.hpp"
 
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -9,6 +7,7 @@
 #include <stdexcept>
 
 #include "controls.hpp"
+#include "cpu_time.hpp"
 #include "decks.hpp"
 #include "jitter.hpp"
 #include "logic.hpp"
@@ -36,12 +35,6 @@ constexpr double track_ki = 16.0 / 65536;
 // Both paths counted through rx_logic and the model's pipeline, from the
 // middle of the four-cycle decimation window to the first new sample
 constexpr LoopTiming timing{32, 74, 74};
-
-double cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_SELF, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 struct Patterns {
     Pattern victim, far, near;
@@ -293,7 +286,7 @@ int run_model_figures(const Parameters& parameters) {
     print("jitter_rms_ps", parameters.jitter_rms * 1e12);
     print("ctle_offset_mv", parameters.ctle_offset * 1e3);
     int failures = 0;
-    double start = cpu_seconds();
+    double start = own_cpu_seconds();
 
     // wake-up and training
     TrainedCodes trained;
@@ -314,7 +307,7 @@ int run_model_figures(const Parameters& parameters) {
         locked = false;
         ++failures;
     }
-    print("model_training_cpu_s", cpu_seconds() - start);
+    print("model_training_cpu_s", own_cpu_seconds() - start);
     std::fflush(stdout);
 
     double worst_delay = 0;
@@ -332,7 +325,7 @@ int run_model_figures(const Parameters& parameters) {
         print("dac_full_scale_over_level", parameters.dac_volts[dac_codes - 1] / h.main);
 
         // aggressors: worst delay against the quiet neighbours, noise free
-        start = cpu_seconds();
+        start = own_cpu_seconds();
         Patterns patterns = prbs_patterns();
         Conditions clean;
         clean.noise = false;
@@ -352,12 +345,12 @@ int run_model_figures(const Parameters& parameters) {
         print("eye_aggressors_mv", worst * 1e3);
         print("aggressor_delay_ps", worst_delay * 1e12);
         print("aggressor_cost_pct", 100 * (1 - worst / quiet_eye));
-        print("model_eye_cpu_s", cpu_seconds() - start);
+        print("model_eye_cpu_s", own_cpu_seconds() - start);
         std::fflush(stdout);
     }
 
     // +-300 ppm for a million symbols each after lock
-    start = cpu_seconds();
+    start = own_cpu_seconds();
     long long errors = 0, fewest_symbols = -1;
     int lock_losses = 0;
     for (double ppm : {300.0, -300.0}) {
@@ -377,11 +370,11 @@ int run_model_figures(const Parameters& parameters) {
         print("ppm_lock_losses", lock_losses);
         print("ppm_symbols", static_cast<double>(fewest_symbols));
     }
-    print("model_ppm_cpu_s", cpu_seconds() - start);
+    print("model_ppm_cpu_s", own_cpu_seconds() - start);
     std::fflush(stdout);
 
     // noise-free limit cycle on the rounded code, and its prediction
-    start = cpu_seconds();
+    start = own_cpu_seconds();
     {
         Conditions quiet;
         quiet.noise = false;
@@ -415,16 +408,16 @@ int run_model_figures(const Parameters& parameters) {
         for (bool after_training : {false, true})
             asserted += noise_locks(parameters, sign * parameters.ctle_offset, after_training, seed++);
     print("noise_lock_asserted", asserted);
-    print("model_limit_noise_cpu_s", cpu_seconds() - start);
+    print("model_limit_noise_cpu_s", own_cpu_seconds() - start);
     std::fflush(stdout);
 
     // jitter transfer at 0.1 UIpp
-    start = cpu_seconds();
+    start = own_cpu_seconds();
     std::vector<JitterRun> runs;
     seed = 31;
     for (double frequency : log_frequencies(0.3e6, 20e6, 7)) runs.push_back(jitter_run(parameters, frequency, seed++));
     print("jtf_peaking_db", jtf_peaking_db(runs));
-    print("model_jtf_cpu_s", cpu_seconds() - start);
+    print("model_jtf_cpu_s", own_cpu_seconds() - start);
     std::fflush(stdout);
 
     return failures == 0 ? 0 : 1;

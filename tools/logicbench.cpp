@@ -1,6 +1,4 @@
 // Self-checking bench of rx_logic closed around the model, and the Icarus reset test
-#include <sys/resource.h>
-
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -12,6 +10,7 @@
 #include <vector>
 
 #include "controls.hpp"
+#include "cpu_time.hpp"
 #include "decks.hpp"
 #include "harness.hpp"
 #include "measures.hpp"
@@ -70,12 +69,6 @@ constexpr double ppm_travel_tolerance = 0.05;
 // Residual offsets of the quiet line after training
 constexpr double data_residual = 1.6e-3;
 constexpr double edge_residual = 2.5e-3;
-
-double cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_SELF, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 std::string hex(unsigned value) {
     char text[16];
@@ -550,12 +543,12 @@ int main(int argc, char** argv) {
     try {
         for (const Case& c : cases) {
             if (!only.empty() && !only.count(c.name)) continue;
-            double start = cpu_seconds();
+            double start = own_cpu_seconds();
             Checks case_checks;
             c.body(case_checks);
             for (const auto& what : case_checks.failed()) std::printf("FAIL %s: %s\n", c.name, what.c_str());
             std::printf("case %s: %d checks, %d failed, %.1f CPU-s\n", c.name, case_checks.count(),
-                        case_checks.failures(), cpu_seconds() - start);
+                        case_checks.failures(), own_cpu_seconds() - start);
             std::fflush(stdout);
             failures += case_checks.failures();
             checks += case_checks.count();
@@ -572,6 +565,6 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "logicbench: %s\n", error.what());
         return 1;
     }
-    figure("cpu_s", cpu_seconds());
+    figure("cpu_s", own_cpu_seconds());
     return 0;
 }

@@ -1,5 +1,4 @@
 // Data for the model's training trace and phase-margin scan at one corner
-#include <sys/resource.h>
 #include <unistd.h>
 
 #include <algorithm>
@@ -21,11 +20,12 @@
 #include "bench.hpp"
 #include "blocks.hpp"
 #include "controls.hpp"
+#include "cpu_time.hpp"
 #include "decks.hpp"
-#include "numbers.hpp"
 #include "eye.hpp"
 #include "logic.hpp"
 #include "measures.hpp"
+#include "numbers.hpp"
 #include "receiver.hpp"
 
 namespace fs = std::filesystem;
@@ -42,15 +42,6 @@ constexpr int scan_half_width = 24;           // steps either side of the traine
 constexpr double noise_sigmas = 4.9;
 
 const char* slicer_names[slicer_count] = {"u0", "m0", "l0", "u180", "m180", "l180", "e90", "e270"};
-
-double cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_SELF, &usage);
-    double own = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return own + usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 void print(const std::string& name, double value) {
     std::printf("%s = %.6g\n", name.c_str(), value);
@@ -512,14 +503,14 @@ Setup parse_setup(int argc, char** argv) {
 
 int run(const Setup& setup) {
     std::string hash = source_commit(setup.root);
-    double start = cpu_seconds();
+    double start = (own_cpu_seconds() + child_cpu_seconds());
 
     // parameters, measured once
     Parameters parameters;
     if (setup.parameters.empty()) {
         parameters = measure_parameters({setup.root, setup.dir / "blocks", setup.corner}, Assumptions{});
         write_file(setup.dir / "parameters.txt", parameters_text(parameters, hash));
-        print("block_cpu_s", cpu_seconds() - start);
+        print("block_cpu_s", (own_cpu_seconds() + child_cpu_seconds()) - start);
     } else {
         SavedParameters saved = read_parameters(setup.parameters, setup.corner);
         parameters = saved.parameters;
@@ -531,7 +522,7 @@ int run(const Setup& setup) {
     }
 
     // training trace
-    double model_start = cpu_seconds();
+    double model_start = (own_cpu_seconds() + child_cpu_seconds());
     TrainingTrace trace = training_trace(parameters);
     TrainedCodes trained = train(parameters);
     const TraceRow& last = trace.rows.back();
@@ -631,8 +622,8 @@ int run(const Setup& setup) {
             print(name + "_last_step", range.last);
         }
     }
-    print("model_cpu_s", cpu_seconds() - model_start);
-    print("total_cpu_s", cpu_seconds() - start);
+    print("model_cpu_s", (own_cpu_seconds() + child_cpu_seconds()) - model_start);
+    print("total_cpu_s", (own_cpu_seconds() + child_cpu_seconds()) - start);
     return 0;
 }
 

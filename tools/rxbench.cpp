@@ -1,6 +1,4 @@
 // Benches model and lane: the model, then the transistor lane at the codes the logic trains on it
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <array>
 #include <cmath>
@@ -19,6 +17,7 @@
 #include "bench.hpp"
 #include "blocks.hpp"
 #include "compare.hpp"
+#include "cpu_time.hpp"
 #include "decks.hpp"
 #include "numbers.hpp"
 #include "eye.hpp"
@@ -71,20 +70,6 @@ struct Codes {
 };
 
 const char* clock_names[4] = {"ck0b", "ck90b", "ck180b", "ck270b"};
-
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
-double own_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_SELF, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 void print(const std::string& name, double value, const char* format = "%.3f") {
     std::printf("%s = ", name.c_str());
