@@ -189,10 +189,10 @@ std::string number(double value) {
     return text;
 }
 
-// The whole sample runs as one transient. It halts after each decision that
-// can settle a switching point, the program reads the decisions, and at the
-// end of a sweep it alters the trims, cal_en and the probe waveform ahead of
-// the halt and resumes. Only the operating points that centre the probe run
+// The whole sample runs as one transient. It halts whenever the open slicers
+// have each made one more decision, the program reads the decisions, and at
+// the end of a sweep it alters the trims, cal_en and the probe waveform ahead
+// of the halt and resumes. Only the operating points that centre the probe run
 // outside it.
 class Bench {
 public:
@@ -256,9 +256,9 @@ public:
     // Switching point of every active slicer at its code. The probe jumps so
     // that each slicer's first counted decision lies window under its
     // predicted point, and rises at rate until every slicer has read low and
-    // then high. The run halts after each decision of a slicer that is still
-    // open, so the sweep ends with the last pair it needs. A slicer that reads
-    // high from the start gets a ramp from a period below its lowest decision.
+    // then high, so the sweep ends with the last pair it needs. A slicer that
+    // reads high from the start gets a ramp from a period below its lowest
+    // decision.
     std::vector<double> switching_points(const std::vector<bool>& active, const std::vector<double>& predicted,
                                          double window, double rate) {
         std::vector<double> below(slicer_count, NAN);
@@ -269,9 +269,12 @@ public:
         std::vector<double> points(slicer_count, NAN);
         std::vector<std::vector<Sample>> samples(slicer_count);
         for (int lower = 0;;) {
-            double next = INFINITY;
+            // Every open slicer needs one more decision before the sweep can end,
+            // so the run halts when the last of them is complete. A halt costs a
+            // few extra time points.
+            double next = 0;
             for (int n = 0; n < slicer_count; ++n)
-                if (active[n] && std::isnan(points[n])) next = std::min(next, next_completion(n));
+                if (active[n] && std::isnan(points[n])) next = std::max(next, next_completion(n));
             if (segment_.at(next) > probe_reach) break;
             advance(std::max(next + halt_margin, now_ + 1e-12));
             collect(active, samples);
