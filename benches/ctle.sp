@@ -1,8 +1,11 @@
 Jaspra CTLE small-signal response from the pads
 
-* supplies: pads and vcm on one source, CTLE and bias on another
+* supplies: pads and vcm, CTLE and bias, and the slicers on separate sources
+* The slicers' latches can settle mid-rail in the operating point and draw a few hundred uA,
+* so they are kept out of ctle_supply_ma.
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
+vdds vdds 0 {vdd}
 
 * 100 ohm differential source, board coupling capacitors
 vsp sp 0 dc 0 ac 0.5
@@ -26,14 +29,14 @@ xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
 * eye-node wire estimate and the eight slicers, clocks low
 cwire_ep ep 0 40f
 cwire_en en 0 40f
-xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
-xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
-xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
-xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
-xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
-xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
-xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
-xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vdds 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vdds 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vdds 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vdds 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vdds 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vdds 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vdds 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vdds 0 slicer
 
 .control
 set num_threads=1

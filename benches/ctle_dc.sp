@@ -1,7 +1,9 @@
 Jaspra CTLE headroom over the pad differential
 
+* slicers on their own source, so that ctle_supply_ma holds only the CTLE, its bias and iref
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
+vdds vdds 0 {vdd}
 
 * Pads held at vd/2 a side about the centre tap, where the board coupling
 * capacitors would keep their average
@@ -22,14 +24,14 @@ xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
 * eye-node wire estimate and the eight slicers, clocks low
 cwire_ep ep 0 40f
 cwire_en en 0 40f
-xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
-xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
-xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
-xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
-xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
-xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
-xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
-xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vdds 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vdds 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vdds 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vdds 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vdds 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vdds 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vdds 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vdds 0 slicer
 
 .control
 set num_threads=1
