@@ -1,7 +1,6 @@
 // Offset bench: slicers and CTLE pairs under mismatch, the logic's calibration, the residual
 #include <dlfcn.h>
 #include <ngspice/sharedspice.h>
-#include <sys/resource.h>
 
 #include <algorithm>
 #include <cmath>
@@ -16,6 +15,7 @@
 #include <vector>
 
 #include "../offset/offset_measure.hpp"
+#include "cpu_time.hpp"
 #include "spice.hpp"
 
 namespace fs = std::filesystem;
@@ -68,7 +68,8 @@ constexpr double residual_window = 3e-3;
 // After cal_en changes, the tails in the CTLE settle for a nanosecond
 // before a decision counts. After a trim change every slicer first makes one
 // decision that does not count, because the one it is making at the halt
-// sees its trim lines switch.
+// sees its trim lines switch. The unselected lines keep creeping up for tens
+// of nanoseconds after that, which no wait here covers.
 constexpr double mode_settle = 1.0e-9;
 constexpr double code_settle = 0.4e-9;
 
@@ -81,15 +82,7 @@ constexpr double opening = 0.6e-9;
 // is placed from clock edges that can lie a few picoseconds off
 constexpr double halt_margin = 20e-12;
 
-double cpu_seconds() {
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
+double cpu_seconds() { return own_cpu_seconds() + child_cpu_seconds(); }
 
 void write_file(const fs::path& path, const std::string& text) {
     std::ofstream out(path);
