@@ -149,9 +149,9 @@ inline bool bracket(const std::vector<double>& inputs, const std::vector<int>& d
 // volts of eye-node differential. The probe jumps to first by start and rises
 // at rate from there. A decision counts when the clock period about it, over
 // which its input is averaged, starts at or after used_from, when the eye
-// nodes have settled after the jump. A decision whose period is
-// still open at the next jump starts before that segment's used_from, so it
-// counts in neither.
+// nodes have settled after the jump. A decision whose period is still open at
+// the next jump starts before that segment's used_from, so it counts in
+// neither.
 struct Segment {
     double start = 0, used_from = 0;
     double first = 0, rate = 0;
@@ -166,8 +166,8 @@ constexpr double jump_time = 0.1e-9;
 // pole of about 0.19 ns at typical. A jump over jump_time leaves a share
 // tau/jump_time * (1 - exp(-jump_time/tau)) of itself at its end, and a ramp
 // adds rate * tau of lag, both decaying with tau. We wait until that tail is
-// under settle_tail, which is what the first bench left after its fixed
-// nanosecond for a 140 mV jump.
+// under settle_tail, which is what a fixed wait of a nanosecond left after a
+// 140 mV jump.
 constexpr double eye_tau = 0.2e-9;
 constexpr double settle_tail = 1e-3;
 
