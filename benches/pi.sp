@@ -21,30 +21,30 @@ cph90 ph90 0 74f
 cph180 ph180 0 74f
 cph270 ph270 0 74f
 
-* code controls, set per code below
+* Code controls. sel_a and sel_b are set per quadrant, and each weight steps
+* once inside a quadrant (see the control section).
 vsa sel_a 0 0
 vsb sel_b 0 0
-vw0 w0 0 0
-vw1 w1 0 0
-vw2 w2 0 0
-vw3 w3 0 0
-vw4 w4 0 0
-vw5 w5 0 0
-vw6 w6 0 0
-vw7 w7 0 0
-vw8 w8 0 0
-vw9 w9 0 0
-vw10 w10 0 0
-vw11 w11 0 0
-vw12 w12 0 0
-vw13 w13 0 0
-vw14 w14 0 0
-vw15 w15 0 0
-* Power-up as in the wake-up sequence: pd holds the control latches open for the
-* first 300 ps, so every held node starts from its code. From a DC point with the
-* latches shut, the solver may leave a held node at its keeper's balance point;
-* at slow_cold the slice then took 2.6 ns to leave it (see doc/failures).
-vpd pd 0 pulse({vdd} 0 300p 20p 20p 1u 2u)
+vw0 w0 0 pwl(0 0 1 0 1.001 0)
+vw1 w1 0 pwl(0 0 1 0 1.001 0)
+vw2 w2 0 pwl(0 0 1 0 1.001 0)
+vw3 w3 0 pwl(0 0 1 0 1.001 0)
+vw4 w4 0 pwl(0 0 1 0 1.001 0)
+vw5 w5 0 pwl(0 0 1 0 1.001 0)
+vw6 w6 0 pwl(0 0 1 0 1.001 0)
+vw7 w7 0 pwl(0 0 1 0 1.001 0)
+vw8 w8 0 pwl(0 0 1 0 1.001 0)
+vw9 w9 0 pwl(0 0 1 0 1.001 0)
+vw10 w10 0 pwl(0 0 1 0 1.001 0)
+vw11 w11 0 pwl(0 0 1 0 1.001 0)
+vw12 w12 0 pwl(0 0 1 0 1.001 0)
+vw13 w13 0 pwl(0 0 1 0 1.001 0)
+vw14 w14 0 pwl(0 0 1 0 1.001 0)
+vw15 w15 0 pwl(0 0 1 0 1.001 0)
+* Power-up as in the wake-up sequence: pd holds the control latches open through
+* the operating point, so every held node starts from its code. With the latches
+* shut, the solver may leave a held select node at mid-rail (see doc/failures).
+vpd pd 0 pulse({vdd} 0 20p 20p 20p 1u 2u)
 
 xpi ph0 ph90 ph180 ph270 sel_a sel_b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 pd ck vdd 0 pi_slice
 xbuf ck cko vdd 0 clkbuf
@@ -54,11 +54,12 @@ cload cko 0 125f
 
 .control
 set num_threads=1
-save v(s0) v(cko) i(vsup) v(xpi.ramp_a)
+save v(cko) i(vsup) v(xpi.ramp_a)
 let half = vddc/2
 let period = 1e-9
 let tedge = 125e-12
 let step = period/64
+let hold = 2n
 
 setplot const
 let delay = vector(64)*0
@@ -71,75 +72,93 @@ let failed = 0
 let rampfall = -1
 let pdpower = -1
 
-let c = 0
-while c < 64
-  let q = floor(c/16)
-  let f = c - 16*q
-  let nb = f + (q - 2*floor(q/2))*(16 - 2*f)
+* One transient a quadrant walks its 16 codes through the latches, 2 ns each.
+* The latch pulse opens about 0.2 ns after the earlier selected phase falls
+* (0.25 ns at the slow corners), and each code is launched 0.4 ns before it.
+* A code is measured on its second rising edge, because the first one after a
+* write still carries up to 0.2 ps of the previous code. The first code of a
+* quadrant gets 3 ns from power-up, because the first two edges after pd are up
+* to 190 ps late while the ramps leave vdd.
+let q = 0
+while q < 4
   let sa = atab[q]
   let sb = btab[q]
   alter vsa dc = vddc*(1 - sa)
   alter vsb dc = vddc*(1 - sb)
+  let odd = q - 2*floor(q/2)
+  let tfirst = 3n + 0.43n + q*0.25n
   let i = 0
   while i < 16
-    if i < nb
-      alter vw$&i dc = vddc
-    else
-      alter vw$&i dc = 0
+    * even quadrants switch unit i high at f = i + 1, odd ones low at f = 16 - i
+    let vstart = odd*vddc
+    let fswitch = i + 1 + odd*(15 - 2*i)
+    let tswitch = tfirst + fswitch*hold
+    if fswitch > 15
+      let tswitch = 1
     end
+    let tramp = tswitch + 50p
+    let vend = vddc - vstart
+    alter vw$&i pwl = [ 0 $&vstart $&tswitch $&vstart $&tramp $&vend ]
     let i = i + 1
   end
+  let tstop = tfirst + 15*hold + 2.75n
+  tran 5p $&tstop
 
-  * settle for 2.7 ns, then take the first rising edge and the falling edge before it
-  tran 5p 3.85n
-  let trise = -1
-  meas tran trise when v(cko)=half rise=1 td=2.7n > /dev/null
-  if trise < 0
-    let failed = failed + 1
-  else
-    let tfall = -1
-    let r10 = -1
-    let r90 = -1
-    let f10 = -1
-    let f90 = -1
-    let iavg = 0
-    let tback = trise - period
-    meas tran tfall when v(cko)=half fall=last from=$&tback to=$&trise > /dev/null
-    let tback = trise - 100p
-    meas tran r10 when v(cko)=0.1*vddc rise=1 td=$&tback > /dev/null
-    meas tran r90 when v(cko)=0.9*vddc rise=1 td=$&tback > /dev/null
-    let tback = tfall - 100p
-    meas tran f90 when v(cko)=0.9*vddc fall=1 td=$&tback > /dev/null
-    meas tran f10 when v(cko)=0.1*vddc fall=1 td=$&tback > /dev/null
-    meas tran iavg avg i(vsup) from=2.8n to=3.8n > /dev/null
-    if tfall < 0 | r10 < 0 | r90 < 0 | f10 < 0 | f90 < 0
+  let f = 0
+  while f < 16
+    let c = 16*q + f
+    let twin = tfirst + f*hold + 1.9n
+    let trise = -1
+    meas tran trise when v(cko)=half rise=1 td=$&twin > /dev/null
+    if trise < 0
       let failed = failed + 1
-    end
-    let late = trise - tedge
-    let const.delay[c] = late - period*floor(late/period)
-    let const.duty[c] = 1 - (trise - tfall)/period
-    let const.power[c] = -iavg*vddc
-    let const.edge[c] = max(r90 - r10, f10 - f90)
+    else
+      let tfall = -1
+      let r10 = -1
+      let r90 = -1
+      let f10 = -1
+      let f90 = -1
+      let iavg = 0
+      let tback = trise - period
+      meas tran tfall when v(cko)=half fall=last from=$&tback to=$&trise > /dev/null
+      meas tran iavg avg i(vsup) from=$&tback to=$&trise > /dev/null
+      let tback = trise - 100p
+      meas tran r10 when v(cko)=0.1*vddc rise=1 td=$&tback > /dev/null
+      meas tran r90 when v(cko)=0.9*vddc rise=1 td=$&tback > /dev/null
+      let tback = tfall - 100p
+      meas tran f90 when v(cko)=0.9*vddc fall=1 td=$&tback > /dev/null
+      meas tran f10 when v(cko)=0.1*vddc fall=1 td=$&tback > /dev/null
+      if tfall < 0 | r10 < 0 | r90 < 0 | f10 < 0 | f90 < 0
+        let failed = failed + 1
+      end
+      let late = trise - tedge
+      let const.delay[c] = late - period*floor(late/period)
+      let const.duty[c] = 1 - (trise - tfall)/period
+      let const.power[c] = -iavg*vddc
+      let const.edge[c] = max(r90 - r10, f10 - f90)
 
-    * falling ramp A at code 0, 90 to 10% of its own swing
-    if c = 0
-      meas tran ramphi max v(xpi.ramp_a) from=2.8n to=3.8n > /dev/null
-      meas tran ramplo min v(xpi.ramp_a) from=2.8n to=3.8n > /dev/null
-      let level90 = ramplo + 0.9*(ramphi - ramplo)
-      let level10 = ramplo + 0.1*(ramphi - ramplo)
-      let t90 = -1
-      let t10 = -1
-      meas tran t90 when v(xpi.ramp_a)=level90 fall=1 td=2.8n > /dev/null
-      if t90 > 0
-        meas tran t10 when v(xpi.ramp_a)=level10 fall=1 td=$&t90 > /dev/null
-      end
-      if t10 > 0
-        let const.rampfall = t10 - t90
+      * falling ramp A at code 0, 90 to 10% of its own swing
+      if c = 0
+        let tback = trise - period
+        meas tran ramphi max v(xpi.ramp_a) from=$&tback to=$&trise > /dev/null
+        meas tran ramplo min v(xpi.ramp_a) from=$&tback to=$&trise > /dev/null
+        let level90 = ramplo + 0.9*(ramphi - ramplo)
+        let level10 = ramplo + 0.1*(ramphi - ramplo)
+        let t90 = -1
+        let t10 = -1
+        meas tran t90 when v(xpi.ramp_a)=level90 fall=1 td=$&tback > /dev/null
+        if t90 > 0
+          meas tran t10 when v(xpi.ramp_a)=level10 fall=1 td=$&t90 > /dev/null
+        end
+        if t10 > 0
+          let const.rampfall = t10 - t90
+        end
       end
     end
+    let f = f + 1
   end
   destroy all
-  let c = c + 1
+  let q = q + 1
 end
 
 if rampfall < 0

@@ -10,22 +10,25 @@ Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 .ends pi_latch
 
 * Phase select: one latched bit, low passes phase_0 and high passes phase_1
-* The held node has a weak keeper. Without it a held level near mid-rail turns
-* on both pass gates, the selected phase never swings, no latch pulse follows and
-* the slice never recovers. The keeper is switched off while the latch is open,
-* because against the short pulse even a weak keeper stopped a low held node from
-* being written high.
+* A held level near mid-rail turns on both pass gates, the selected phase never
+* swings and no latch pulse follows, so the held node has clocked feedback that
+* regenerates it to a rail as soon as the latch shuts. A launch that lands in the
+* pulse leaves exactly such a level. The feedback is off while the latch is open,
+* and its NMOS comes back on from en, not enb, because enb rises first and the
+* feedback must not meet a fresh high write that only the NMOS pass device holds.
 .subckt pi_select phase_0 phase_1 s en enb select vdd vss
 Xtg_n held en s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ writes the held node well inside the pulse
 Xtg_p held enb s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ carries the high write while enb is low
-Xsb_p sb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
-Xsb_n sb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
-Xkeep_p keep_p sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, only settles a floating node
+Xsb_p sb held vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 10 fF of gates, must flip before the feedback returns
+Xsb_n sb held vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ about 10 fF of gates, must flip before the feedback returns
+Xenl_p enl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load, minimum
+Xenl_n enl en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load, minimum
+Xkeep_p keep_p sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resolves the 5 fF held node in tens of ps
 Xkoff_p held en keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper off while the latch is open
-Xkoff_n held enb keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper off while the latch is open
-Xkeep_n keep_n sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, only settles a floating node
-Xs_p sl sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
-Xs_n sl sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+Xkoff_n held enl keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper off while the latch is open
+Xkeep_n keep_n sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resolves the 5 fF held node in tens of ps
+Xs_p sl sb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as sb, so both pass gate drives bounce alike
+Xs_n sl sb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ as sb, so both pass gate drives bounce alike
 Xp0_n select sb phase_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the 50 ps bench edge with little delay
 Xp0_p select sl phase_0 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS for a symmetric pass gate
 Xp1_n select sl phase_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the 50 ps bench edge with little delay
@@ -34,8 +37,12 @@ Xp1_p select sb phase_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0
 
 * Ramp: NAND driver into 2.5 kohm, loaded by the 16 unit gates
 * About 330 ps from 90 to 10% of its swing. drive is held high in power-down.
+* The pull-up is kept weak on purpose. When the earlier phase falls, its ramp
+* turns back up while the later ramp is still mixing, and its units start to
+* pull the mix node down. With a 10 um pull-up that cost the last code of each
+* quadrant half its step at slow.
 .subckt pi_ramp select pdb drive ramp vdd vss
-Xdrv_p1 drive select vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so the ramp rise matches the fall through the series pair
+Xdrv_p1 drive select vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slow return of the earlier ramp, see above
 Xdrv_p2 drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ power-down pull-up, same as the other
 Xdrv_n1 drive select drive_s vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series, sets the ramp fall with the resistor
 Xdrv_n2 drive_s pdb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series, sets the ramp fall with the resistor
@@ -107,8 +114,12 @@ xramp_b select_b pdb drive_b ramp_b vdd vss pi_ramp
 * weighted units
 * Units near either end of the thermometer are wider, to undo the compression of
 * the mixer near the quadrant ends. Unit i matches unit 15-i because odd quadrants
-* walk the thermometer in the opposite direction.
-xu0 ramp_a ramp_b w0 en enb mix vdd vss pi_unit wp=4.1 wn=0.78 $ scale 1.86
+* walk the thermometer in the opposite direction. The end units stay below the
+* curve (1.5, not 1.86), because a launch that meets the latch pulse can pair
+* the new weights with the old select for one period. That period lands on the
+* first code past the boundary, so the first step of a quadrant must not exceed
+* one step.
+xu0 ramp_a ramp_b w0 en enb mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
 xu1 ramp_a ramp_b w1 en enb mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
 xu2 ramp_a ramp_b w2 en enb mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
 xu3 ramp_a ramp_b w3 en enb mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
@@ -123,12 +134,12 @@ xu11 ramp_a ramp_b w11 en enb mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
 xu12 ramp_a ramp_b w12 en enb mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
 xu13 ramp_a ramp_b w13 en enb mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
 xu14 ramp_a ramp_b w14 en enb mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
-xu15 ramp_a ramp_b w15 en enb mix vdd vss pi_unit wp=4.1 wn=0.78 $ scale 1.86
+xu15 ramp_a ramp_b w15 en enb mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
 
 * edge restore
 Cwire_mix mix vss 5f $ wire estimate along 16 units
-Xrs1_p mix_b mix vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ threshold raised to centre the duty cycle
-Xrs1_n mix_b mix vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about a quarter of the PMOS, see above
+Xrs1_p mix_b mix vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ threshold raised to centre the duty cycle
+Xrs1_n mix_b mix vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about an eighth of the PMOS, see above
 Xrs2_p out mix_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the clkbuf input (about 45 fF)
 Xrs2_n out mix_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the clkbuf input (about 45 fF)
 
