@@ -2,11 +2,13 @@
 
 #include <sys/resource.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <sstream>
 #include <stdexcept>
 
+#include "agreement.hpp"
 #include "decks.hpp"
 #include "pwl.hpp"
 #include "spice.hpp"
@@ -26,6 +28,11 @@ constexpr double near_launch = 17.5e-9;
 constexpr double victim_launch = 25e-9;
 constexpr double pulse_span = 7e-9;
 constexpr double pulse_stop = 32.5e-9;
+
+// Bench slice clocks, close to the clock buffers' output in the slow lane
+// (57 ps from 10 to 90 %, 524 ps between half-rail crossings)
+constexpr double slice_clock_ramp = 70e-12;
+constexpr double slice_clock_high = 524e-12;
 
 double child_cpu_seconds() {
     rusage usage{};
@@ -81,26 +88,30 @@ std::string quiet_transmitters() {
     return out.str();
 }
 
-std::string front_end_deck(const BlockRun& block, const std::string& title) {
+std::string front_end_deck(const BlockRun& block, const std::string& title,
+                           const std::string& receiver = front_end(false)) {
     Surroundings surroundings;
     surroundings.root = block.root;
     surroundings.clocks_run = false;
     surroundings.package = false;
     std::ostringstream deck;
-    deck << title << "\n" << lane_surroundings(surroundings) << "\n* receiver front end\n" << front_end(false);
+    deck << title << "\n" << lane_surroundings(surroundings) << "\n* receiver front end\n" << receiver;
     return deck.str();
 }
 
-// Steps of all three lanes in one transient. A pulse is the step less
-// itself one UI later, so the settled level of an earlier lane cancels.
-void measure_pulses(const BlockRun& block, Parameters& parameters, double* seconds) {
-    fs::path folder = block.folder / "pulses";
+struct StepPulses {
+    Pulse victim, far, near;
+};
+
+StepPulses run_steps(const BlockRun& block, const std::string& name, const std::string& title,
+                     const std::string& receiver, double* seconds) {
+    fs::path folder = block.folder / name;
     fs::create_directories(folder);
     write_text(folder / "tx.spice", step_transmitters());
     fs::path table = folder / "eye.txt";
 
     std::ostringstream deck;
-    deck << front_end_deck(block, "jaspra eye-node steps of the victim and both aggressors") << "\n"
+    deck << front_end_deck(block, title, receiver) << "\n"
          << "* KLU with shunts and a 10 ps ceiling, as in the lane\n"
          << ".options klu rshunt=1e12\n.tran 5p " << pulse_stop << " 0 10p\n"
          << ".control\nset num_threads=1\nrun\n"
@@ -108,15 +119,34 @@ void measure_pulses(const BlockRun& block, Parameters& parameters, double* secon
          << "set wr_singlescale\nset wr_vecnames\n"
          << "wrdata " << table.string() << " eye\n"
          << ".endc\n.end\n";
-    write_text(folder / "pulses.sp", deck.str());
-    run(block, folder / "pulses.sp", "pulses", {table.string()}, 0, seconds);
+    write_text(folder / (name + ".sp"), deck.str());
+    run(block, folder / (name + ".sp"), name, {table.string()}, 0, seconds);
 
     Waveform wave = read_wrdata(table.string());
     const auto& time = wave.column("time");
     const auto& eye = wave.column("eye");
-    parameters.victim = pulse_from_step(time, eye, victim_launch, pulse_span);
-    parameters.far = pulse_from_step(time, eye, far_launch, pulse_span);
-    parameters.near = pulse_from_step(time, eye, near_launch, pulse_span);
+    return {pulse_from_step(time, eye, victim_launch, pulse_span), pulse_from_step(time, eye, far_launch, pulse_span),
+            pulse_from_step(time, eye, near_launch, pulse_span)};
+}
+
+// Steps of all three lanes in one transient. A pulse is the step less
+// itself one UI later, so the settled level of an earlier lane cancels.
+// The first run holds the slicers in reset and only places the slice
+// clocks of the second, which runs them as rx_top does. Their input pairs
+// load the eye nodes while they evaluate and draw charge at every clock
+// edge, which at slow took 10 mV off the main cursor and added 11 mV to
+// the first post-cursor of the transistor lane.
+void measure_pulses(const BlockRun& block, Parameters& parameters, double* seconds) {
+    StepPulses still = run_steps(block, "pulses_still", "jaspra eye-node steps with the slicers in reset",
+                                 front_end(false), seconds);
+    double peak = pulse_peak_time(still.victim.volts, still.victim.start, still.victim.step);
+    double peak_volts = *std::max_element(still.victim.volts.begin(), still.victim.volts.end());
+
+    StepPulses clocked = run_steps(block, "pulses", "jaspra eye-node steps of the victim and both aggressors",
+                                   clocked_front_end(victim_launch + peak, 2 * peak_volts / 3), seconds);
+    parameters.victim = clocked.victim;
+    parameters.far = clocked.far;
+    parameters.near = clocked.near;
 }
 
 // CTLE output noise over the whole front end, with KLU off because it breaks .noise
@@ -141,6 +171,68 @@ void measure_noise(const BlockRun& block, Parameters& parameters, double* second
 }
 
 }  // namespace
+
+std::array<double, 4> slice_clock_delays(double data_edge) {
+    if (!std::isfinite(data_edge) || data_edge < 0) throw std::runtime_error("pulses: bad slice clock edge");
+    std::array<double, 4> delays{};
+    for (int slice = 0; slice < 4; ++slice) {
+        double delay = std::fmod(data_edge + slice * clock_period / 4 - slice_clock_ramp / 2, clock_period);
+        delays[slice] = delay < 0 ? delay + clock_period : delay;
+    }
+    return delays;
+}
+
+std::string clocked_front_end(double data_edge, double threshold, double idle_offset) {
+    if (!(threshold > 0 && threshold < 0.6)) throw std::runtime_error("pulses: threshold is not between 0 and 0.6 V");
+    if (!(idle_offset > 0 && idle_offset < threshold)) throw std::runtime_error("pulses: bad idle offset");
+
+    // front end without its slicers
+    std::istringstream lines(front_end(false));
+    std::ostringstream text;
+    int slicers = 0;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("xs", 0) == 0 && line.find(" slicer") != std::string::npos) {
+            ++slicers;
+            continue;
+        }
+        text << line << "\n";
+    }
+    if (slicers != slicer_count) throw std::runtime_error("pulses: the front end does not hold eight slicers");
+
+    // slice clocks, ck0b at data_edge
+    const char* clocks[4] = {"slice_ck0b", "slice_ck90b", "slice_ck180b", "slice_ck270b"};
+    auto delays = slice_clock_delays(data_edge);
+    for (int slice = 0; slice < 4; ++slice)
+        text << "v" << clocks[slice] << " " << clocks[slice] << " 0 pulse(0 {vdd} " << delays[slice] << " "
+             << slice_clock_ramp << " " << slice_clock_ramp << " " << slice_clock_high - slice_clock_ramp << " "
+             << clock_period << ")\n";
+
+    // Outer slicers switch at +-threshold as trained. The middle and edge
+    // slicers get a small offset, because at exactly zero input the symmetric
+    // latches resolve either way and their kicks put 4 mV of noise on the
+    // aggressor pulses.
+    text << "vthr_upper thr_p cmref dc " << threshold / 2 << "\n"
+         << "vthr_lower cmref thr_n dc " << threshold / 2 << "\n"
+         << "vidle_upper idle_p cmref dc " << idle_offset / 2 << "\n"
+         << "vidle_lower cmref idle_n dc " << idle_offset / 2 << "\n";
+    struct Wiring {
+        const char* name;
+        const char* refp;
+        const char* refn;
+        int clock;
+    };
+    const Wiring wiring[slicer_count] = {{"u0", "thr_p", "thr_n", 0},   {"m0", "idle_p", "idle_n", 0},
+                                         {"l0", "thr_n", "thr_p", 0},   {"u180", "thr_p", "thr_n", 2},
+                                         {"m180", "idle_p", "idle_n", 2}, {"l180", "thr_n", "thr_p", 2},
+                                         {"e90", "idle_p", "idle_n", 1},  {"e270", "idle_p", "idle_n", 3}};
+    for (const auto& slicer : wiring) {
+        text << "xs_" << slicer.name << " ep en " << slicer.refp << " " << slicer.refn << " " << clocks[slicer.clock]
+             << " q_" << slicer.name << " qb_" << slicer.name;
+        for (int bit = 0; bit < 6; ++bit) text << " 0";
+        text << " vpwr 0 slicer\n";
+    }
+    return text.str();
+}
 
 void read_slicer(const std::map<std::string, double>& figures, Parameters& parameters) {
     double offset = figure(figures, "slicer_offset_mv") * 1e-3;

@@ -1,5 +1,6 @@
 // Block benches at one corner, read into the model's parameters
 #pragma once
+#include <array>
 #include <filesystem>
 #include <map>
 #include <string>
@@ -32,6 +33,14 @@ struct BlockTimes {
 void read_slicer(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_dac(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_pi(const std::map<std::string, double>& figures, Parameters& parameters);
+
+// PULSE delays of the bench's ck0b, ck90b, ck180b and ck270b within one
+// clock period, for ck0b crossing half-rail at data_edge
+std::array<double, 4> slice_clock_delays(double data_edge);
+
+// Front end of the pulse transient with its slicers on bench clocks and
+// references, ck0b at data_edge and the outer slicers at +-threshold
+std::string clocked_front_end(double data_edge, double threshold, double idle_offset = 30e-3);
 
 Parameters measure_parameters(const BlockRun& run, const Assumptions& assumptions, BlockTimes* times = nullptr);
 

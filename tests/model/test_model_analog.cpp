@@ -1,6 +1,9 @@
 // Known answers for the eye-node and slicer model
 #include <algorithm>
 #include <cmath>
+#include <map>
+#include <sstream>
+#include <string>
 
 #include "analog.hpp"
 #include "bench.hpp"
@@ -240,4 +243,51 @@ TEST(model_block_figures) {
     CHECK_THROWS(read_pi(figures_of("tests/cases/model_pi_double.log"), p));
     CHECK_THROWS(figures_of("tests/cases/model_garbled.log"));
     CHECK_THROWS(figures_of("tests/cases/model_no_such_file.log"));
+}
+
+TEST(model_slice_clocks_of_the_pulse_transient) {
+    // ck0b at 26.9609 ns, 70 ps ramps: each delay is the crossing less 35 ps, within 1 ns
+    auto delays = slice_clock_delays(26.9609e-9);
+    CHECK_NEAR(delays[0], 925.9e-12, 1e-16);
+    CHECK_NEAR(delays[1], 175.9e-12, 1e-16);
+    CHECK_NEAR(delays[2], 425.9e-12, 1e-16);
+    CHECK_NEAR(delays[3], 675.9e-12, 1e-16);
+
+    // a crossing 20 ps into the period starts its ramp in the period before
+    CHECK_NEAR(slice_clock_delays(20e-12)[0], 985e-12, 1e-16);
+    CHECK_THROWS(slice_clock_delays(-1e-9));
+    CHECK_THROWS(slice_clock_delays(std::nan("")));
+}
+
+TEST(model_clocked_front_end_wiring) {
+    std::string text = clocked_front_end(26.9609e-9, 0.2);
+    std::istringstream lines(text);
+    int slicers = 0;
+    std::map<std::string, std::string> wiring;
+    for (std::string line; std::getline(lines, line);) {
+        if (line.find(" slicer") == std::string::npos || line.rfind("xs", 0) != 0) continue;
+        ++slicers;
+        std::istringstream words(line);
+        std::string name, ep, en, refp, refn, clock;
+        words >> name >> ep >> en >> refp >> refn >> clock;
+        wiring[name] = refp + " " + refn + " " + clock;
+    }
+    CHECK(slicers == 8);
+    CHECK(wiring["xs_u0"] == "thr_p thr_n slice_ck0b");
+    CHECK(wiring["xs_m0"] == "idle_p idle_n slice_ck0b");
+    CHECK(wiring["xs_l0"] == "thr_n thr_p slice_ck0b");
+    CHECK(wiring["xs_u180"] == "thr_p thr_n slice_ck180b");
+    CHECK(wiring["xs_l180"] == "thr_n thr_p slice_ck180b");
+    CHECK(wiring["xs_e90"] == "idle_p idle_n slice_ck90b");
+    CHECK(wiring["xs_e270"] == "idle_p idle_n slice_ck270b");
+
+    // the rest of the front end stays, and each reference source carries half its split
+    CHECK(text.find("xafe inp inn ep en") != std::string::npos);
+    CHECK(text.find("vthr_upper thr_p cmref dc 0.1\n") != std::string::npos);
+    CHECK(text.find("vidle_lower cmref idle_n dc 0.015\n") != std::string::npos);
+    CHECK(text.find("vslice_ck90b slice_ck90b 0 pulse(0 {vdd} 1.759e-10 7e-11 7e-11 4.54e-10 1e-09)") !=
+          std::string::npos);
+
+    CHECK_THROWS(clocked_front_end(26e-9, 0));
+    CHECK_THROWS(clocked_front_end(26e-9, 0.2, 0.3));
 }

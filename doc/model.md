@@ -10,13 +10,17 @@ Every parameter comes from a bench run by the same program at the same corner, t
 
 | Parameter | Bench | Figures |
 |---|---|---|
-| pulse responses of the victim, far-end aggressor a (PRBS9) and near-end aggressor b (PRBS11) | one transient of channel, pads, `afe` and eight slicers held in reset, clocks stopped | eye-node differential |
+| pulse responses of the victim, far-end aggressor a (PRBS9) and near-end aggressor b (PRBS11) | two transients of channel, pads, `afe` and eight slicers, first with the slicers held in reset and then with them clocked | eye-node differential |
 | slicer offset, trim step for each sign, threshold gain | `benches/slicer.sp` | `slicer_offset_mv`, `slicer_trim_pos_mv`, `slicer_trim_neg_mv`, `slicer_threshold_150_mv` |
 | DAC volts per code | `benches/dac.sp` | `dac_v_code_00` to `dac_v_code_31` |
 | interpolator phase per code | `benches/pi.sp` | `pi_delay_ps_00` to `pi_delay_ps_63` |
 | CTLE output noise | `.noise` of the same front end, 1 MHz to 10 GHz, without KLU | `ctle_noise_uv` |
 
 The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 10 ns, aggressor b at 17.5 ns and the victim at 25 ns. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`).
+
+The slicers must be clocked while the pulses are measured. An input pair that is evaluating loads the eye nodes and takes charge from them at its clock edge, and about four of the eight are evaluating at any time. With the slicers held in reset the model read the slow lane's eyes 23 to 31 mV high (failure note "The model's pulses left out the clocked slicers"). So the transient runs twice. The first run, with the slicers in reset, only gives the victim's pulse peak. The second run drives the slicers from ideal 1 GHz clocks with 70 ps ramps and 524 ps high, close to what the clock buffers deliver at slow, and places the ck0b crossing at that peak, ck90b a quarter period later and so on. The outer slicers switch at plus and minus two thirds of the peak, as the trained DAC roughly does, and the middle and edge slicers at +30 mV. Without that offset the balanced latches fall either way when the eye nodes sit at zero, and their kicks leave about 4 mV of noise on the small aggressor pulses. All three pulses come from the second run.
+
+The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge. The model samples near the peak, and at the trained code its instant lay 19 ps (slow) and 10 ps (typical) before the bench's ck0b edge, on the near side of the kink. A code whose sampling instant fell after the bench's edge would read the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
 
 The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
 
@@ -78,7 +82,7 @@ The integral path is also 74 UI in this logic, because the integral register tak
 
 ## Bench figures
 
-Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches (schematic, estimated wire loads) with the blocks and logic of commit 0ceffcd, with the stated noise and jitter above.
+Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches (schematic, estimated wire loads) with the blocks and logic of commit 0ceffcd, with the stated noise and jitter above. Every figure in this section comes from pulses measured with the slicers held in reset, before they were clocked in the pulse transient, and none has been rerun since.
 
 | Figure | typical | slow | slow_cold | fast | Limit of the specification |
 |---|---|---|---|---|---|
@@ -114,7 +118,7 @@ The noise-only figure counts four cases: a CTLE offset of +2 and -2 mV, each fro
 
 ## CPU time
 
-At typical the block benches took 30 s (slicer), 111 s (DAC), 335 s (interpolator), 59 s (pulses) and 15 s (noise), and the model itself about 22 s, 9.5 CPU-minutes in all. The model's share was 0.6 s for training, 2.9 s for the eyes and the aggressor sweep, 14 s for the two ppm runs, 1.4 s for the limit cycle and the noise-only cases and 2.6 s for jitter transfer. The interpolator bench, which also sweeps code steps, is most of it, and the bench as a whole is about twice its share of the sign-off's time.
+At typical the block benches took 30 s (slicer), 111 s (DAC), 335 s (interpolator), 59 s (pulses) and 15 s (noise), and the model itself about 22 s, 9.5 CPU-minutes in all. The model's share was 0.6 s for training, 2.9 s for the eyes and the aggressor sweep, 14 s for the two ppm runs, 1.4 s for the limit cycle and the noise-only cases and 2.6 s for jitter transfer. The interpolator bench, which also sweeps code steps, is most of it, and the bench as a whole is about twice its share of the sign-off's time. These figures predate the clocked pulse transient. With it, the two pulse runs took 158 and 162 CPU-seconds at slow and typical in `rxbench lane` on a copy of commit 19da234, against 35 and 37 s for the single run before, on a machine busy with other runs.
 
 ## Tests
 
