@@ -15,7 +15,7 @@ So it was not the middle eye alone. All three eyes at slow came out 23 to 31 mV 
 
 We fitted the lane's eye-node samples less the model's, symbol by symbol, against the levels of the victim and both aggressors. Two terms carry almost all of it. At slow a +3 symbol gives 10.2 mV less main cursor and 11.3 mV more first post-cursor on transistors, and once these are taken out the difference falls from 11.6 to 1.7 mV rms. At typical the two terms are -9.1 and +9.3 mV, and the difference falls from 10.0 to 1.5 mV rms. The eye node is slower in the lane than in the model's pulse transient.
 
-The pulse transient held all eight slicers in reset. In the lane, about four of them are evaluating at any time, and an input pair with its tail on has a channel under a 9 x 0.2 µm gate on each eye node. We ran the front end of the pulse transient on the lane's own 127 symbols and aggressors at slow, changing only the slicers.
+The pulse transient held all eight slicers in reset. In the lane, about four of them are evaluating at any time, and an input pair with its tail on has a channel under a 9 x 0.2 µm gate on each eye node. We then ran the channel, pads, `afe` and eight slicers alone, without the package, DAC or interpolators, on the lane's own 127 symbols and aggressors at slow, and changed only how the slicers were clocked. The eyes are read at the lane's ck0b and ck180b edges.
 
 | Slicers in the front-end deck | Eyes, mV | rms difference from the lane |
 |---|---|---|
@@ -23,7 +23,7 @@ The pulse transient held all eight slicers in reset. In the lane, about four of 
 | four of the eight held in evaluation | 99.46, 80.76, 97.23 | 4.5 mV |
 | all clocked by the lane's saved ck0b to ck270b waveforms | 91.50, 72.09, 87.33 | 1.65 mV |
 
-The static load explains a bit more than half of the slowdown. The rest comes from the charge the pairs take at every clock edge. Clocking the slicers is enough to reproduce the lane, so the package, the DAC, the interpolators and the supply ripple add no more than about 2 mV.
+The static load explains about half of the two cursor terms. The rest comes from the charge the pairs take at every clock edge. Clocking the slicers is enough to reproduce the lane, so the package, the DAC, the interpolators and the supply ripple add no more than about 2 mV.
 
 ## Fix
 
