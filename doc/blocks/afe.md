@@ -16,11 +16,11 @@ The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV dif
 
 ### CTLE
 
-The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (700 Ω) and CS (0.60 pF, 17 × 17 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB. Two MIM plates of 5.6 × 5.6 µm sit across the eye nodes, one each way round, so that both nodes see the same bottom plate. In differential mode they add about 0.26 pF a side to the eye nodes.
+The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (740 Ω at typical) and CS (0.60 pF, 17 × 17 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB. Two MIM plates of 5.6 × 5.6 µm sit across the eye nodes, one each way round, so that both nodes see the same bottom plate. In differential mode they add about 0.26 pF a side to the eye nodes.
 
 We set RS, CS and the output pole from the eyes at the eye nodes with both aggressors running, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel (design review, case E1). The second (700 Ω and 0.30 pF, no output capacitor) met the h1/h0 rule on the channel alone, but its gain peaked at 2 to 3 GHz, where only crosstalk is left, and the eye at the worst aggressor delay was -13 to 40 mV (`doc/failures/ctle-crosstalk-bandwidth.md`). The zero now sits near 380 MHz, and with the added output capacitance the gain peaks near Nyquist and falls above it. From the pads to the eye nodes at typical it is 5.2 dB at 1 GHz, 4.0 dB at 2 GHz, 0.0 dB at 4 GHz and -5.7 dB at 8 GHz, against 5.5, 7.1, 5.3 and 0.6 dB before (AC from the victim transmitter, schematic). The zero and the output pole are both RC products of the same res_high_po and MIM, so they move together over the corners. The rule is that h1 stays within ±10% of h0 at the phase that the logic trains. The crosstalk section below gives the eyes and cursors at that phase.
 
-The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would wander by more than the DAC headroom allows (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into eight 4/1 units, and 128 equal units per side mirror it (1:16, 10 µA a unit). The load drop is then a resistor ratio times (vdd - vgs), and the eye-node common mode stays at 0.69 to 0.72 of vdd over the corners. The tail units were doubled in number against the first cut, so their vdsat falls to 0.10 V at slow_cold and 0.16 V at slow.
+The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would wander by more than the DAC headroom allows (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into eight 4/0.5 units, and 128 equal units per side mirror it (1:16, 10 µA a unit). The load drop is then a resistor ratio times (vdd - vgs), and the eye-node common mode stays at 0.69 to 0.72 of vdd over the corners. The tail units were doubled in number against the first cut and later halved in length. With ±400 mV at the pads, the tail under the low gate then has a vdsat of 75 mV at slow_cold, 126 mV at slow and 138 mV at ss, 125 °C and low passives, where the current is about 25% higher than at slow (`doc/failures/crossed-ctle-tail-headroom.md`). We halved L rather than adding units, because more units put their drain area on the sources, where it adds to CS. The shorter tails have a lower output resistance, which sits across RS, so RS is 2% longer than before to keep the DC gain.
 
 nbias still switches the CTLE. A detector (a 2/1 nfet on nbias against a 0.42/8 pfet pull-up) drives `det` high when ctle_bias pulls nbias to vss, which opens the pfet above rg and grounds the tail gates. In power-down the CTLE draws only leakage and its outputs rise to vdd.
 
@@ -76,13 +76,29 @@ The model bench itself (`rxbench model` outside `signoff`, with the corner files
 
 The model bench trains once with the aggressors at zero delay and takes that code, and the ppm runs place the aggressors at the worst delay with the stated noise and jitter of the model note. With the old front end the same bench gave 3 symbol errors at slow_cold, all from crosstalk. The `rxbench` used here was built before the model counted lock losses in training, so those two figures are not in the table. At fast that `rxbench`, which still had the logic's earlier lock criterion, did not lock in the noise-free run within 200 µs. With the lock detector that balances decisions (`doc/failures/logic-lock-balance-decisions.md`) the sign-off run of commit f908011 locked there with no lock loss and a 0.5-step limit cycle. The old front end gave 3,258 ppm symbol errors and an eye of -13.4 mV at fast.
 
+The figures above and the crosstalk eyes are from the CTLE before d8c59eb, whose tail units were 4/1. The model bench on a clean export of d8c59eb, whose tails are 4/0.5 with RS 2% longer, gives these (schematic, one run a corner):
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| `trained_pi_code` | 11 | 4 | 2 | 49 |
+| `h1_over_h0_pct` | 0.17 | 4.17 | 0.74 | 2.02 |
+| `eye_quiet_mv` | 148.6 | 118.8 | 152.3 | 128.0 |
+| `eye_aggressors_mv` | 73.7 | 52.4 | 74.7 | 48.7 |
+| `aggressor_delay_ps` | 250.0 | 289.1 | 250.0 | 226.6 |
+| `aggressor_cost_pct` | 50.4 | 55.9 | 51.0 | 61.9 |
+| `training_lock_losses` | 0 | 0 | 0 | 0 |
+| `ppm_symbol_errors` (10⁶ symbols at each sign) | 0 | 0 | 0 | 0 |
+| `noise_ctle_mv` | 0.464 | 0.489 | 0.403 | 0.458 |
+
+The trained codes are unchanged. The eye at the worst delay moved by at most 5.3 mV (up at slow, down 2.1 mV at fast), and h1/h0 at the trained phase by at most 0.8 percentage points. The tails are the largest noise source of the CTLE, and the shorter units raised the front end's output noise by about 5% at typical (`doc/failures/crossed-ctle-tail-headroom.md`).
+
 The aggressor cost stays near 50 to 60%. The stretch limit of 15% cannot be met by any linear front end here, because the far-end aggressor's share between 0.5 and 1.5 GHz alone is about 50 mV peak-to-peak at typical against a quiet eye near 150 mV, and a filter that removes it removes the victim's own band with it.
 
 ### Bias
 
 `ctle_bias` holds the reference diode that the DAC mirrors: a diode-connected nfet_01v8, W = 2 µm, L = 1 µm, one finger, carrying the bench's 20 µA at 0.87 V (typical). The bench current enters at `iref` and passes a switch into `nbias`. With pd asserted, `iref` and `nbias` are both pulled to vss and the 20 µA goes to vss. A 0.53 pF MIM decap and a 50 fF wire estimate sit on nbias.
 
-`cmref` is a one-eighth copy of a CTLE half circuit: about 3.2 kΩ of the CTLE's load strips in series, a 10 µm input device, a 7.5 µm steering switch and sixteen tail units, fed from its own half-size (vdd - vgs)/rg reference with four units. The last 200 Ω of the load string is a separate strip whose top end drives the replica gate. The gate then sits about 33 mV above cmref, as the CTLE pair's gates at vcm sit about 30 mV above the eye nodes at typical, so the replica's tail sees nearly the same Vds as the CTLE's. cmref follows the eye-node common mode within +0.8 to -3.3 mV at every corner with the pads at rest. It has about 3 kΩ of source resistance and is off in power-down.
+`cmref` is a one-eighth copy of a CTLE half circuit: about 3.2 kΩ of the CTLE's load strips in series, a 10 µm input device, a 7.5 µm steering switch and sixteen tail units, fed from its own half-size (vdd - vgs)/rg reference with four units. The last 200 Ω of the load string is a separate strip whose top end drives the replica gate. The gate then sits about 33 mV above cmref, as the CTLE pair's gates at vcm sit about 30 mV above the eye nodes at typical, so the replica's tail sees nearly the same Vds as the CTLE's. cmref follows the eye-node common mode within +1.0 to -4.6 mV at the locked corners with the pads at rest. The replica's tail sits 10 to 50 mV higher in Vds than the CTLE's there, and that sets most of the error at the cold corners. It has about 3 kΩ of source resistance and is off in power-down.
 
 ### Common-mode window comparator
 
@@ -122,35 +138,35 @@ cm_ok is low whenever pd is high, whatever the eye nodes do. A cold start with t
 
 ## Results
 
-All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR` on the present CTLE. The cm_window rows and the DC rows of ctle_dc do not depend on the capacitors that changed. The cm_window rows are from the previous CTLE, and ctle_dc was rerun and gave the same figures.
+All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`. The ctle_pulse, rl and afe_cal rows come from commit d8c59eb, the ctle and ctle_dc rows from a4ae7cd, which differs from it only in giving the benches' slicers their own supply. The cm_window rows are from the CTLE before 46189a7. Its thresholds do not depend on the CTLE (they were the same to 0.1 mV on 19da234 and d8c59eb at fast_hot_low), but its wake-up time does. At fast_hot_low cm_ok rose 58 ns after the release of pd on 19da234 and 44 ns on d8c59eb, most likely because the shorter tails load the reference with half the gate area.
 
 | Figure | Bench | typical | slow | slow_cold | fast | Target |
 |---|---|---|---|---|---|---|
-| h-1 at the pulse peak (mV) | ctle_pulse | 4.9 | 10.5 | 6.9 | 1.4 | |
-| h0 at the pulse peak, L (mV) | ctle_pulse | 277.4 | 318.2 | 321.7 | 236.4 | 250 to 320 at typical |
-| h1 at the pulse peak (mV) | ctle_pulse | -5.5 | 0.9 | -9.2 | 3.3 | |
-| h2 at the pulse peak (mV) | ctle_pulse | -6.9 | -21.1 | -17.8 | 3.0 | |
-| h1/h0 at the peak | ctle_pulse | -0.020 | 0.003 | -0.029 | 0.014 | |
-| h1/h0 at 1/8 UI early | ctle_pulse | 0.016 | 0.062 | 0.021 | 0.019 | |
-| h1/h0 at 1/8 UI late | ctle_pulse | -0.040 | -0.035 | -0.058 | 0.004 | |
-| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | 0.113 | 0.170 | 0.113 | 0.127 | |
-| width of that span (ps) | ctle_pulse | 250 | 227 | 234 | 289 | |
-| ctle_dc_gain_db (pad to eye node, 1 MHz) | ctle | -1.58 | -1.60 | -1.33 | -1.34 | -3 to +1 |
-| frequency where the gain is 3 dB under its peak (GHz) | ctle | 2.86 | 2.02 | 2.45 | 4.40 | |
-| ctle_gain_1ghz_db | ctle | 5.16 | 4.83 | 5.80 | 5.00 | |
-| ctle_peak_db (1 GHz over DC) | ctle | 6.74 | 6.43 | 7.13 | 6.34 | |
-| pair Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 136 | 75 | 142 | 200 | ≥ 50 |
-| tail Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 120 | 62 | 59 | 199 | ≥ 50 |
-| cascode Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 142 | 104 | 254 | 141 | |
-| eye nodes at +400 mV at the pads (mV) | ctle_dc | 333 | 333 | 345 | 342 | |
+| h-1 at the pulse peak (mV) | ctle_pulse | 4.9 | 9.0 | 6.9 | 1.7 | |
+| h0 at the pulse peak, L (mV) | ctle_pulse | 276.0 | 316.0 | 318.0 | 236.1 | 250 to 320 at typical |
+| h1 at the pulse peak (mV) | ctle_pulse | -4.9 | 2.0 | -8.3 | 4.1 | |
+| h2 at the pulse peak (mV) | ctle_pulse | -6.5 | -20.8 | -17.0 | 3.4 | |
+| h1/h0 at the peak | ctle_pulse | -0.018 | 0.006 | -0.026 | 0.018 | |
+| h1/h0 at 1/8 UI early | ctle_pulse | 0.018 | 0.067 | 0.022 | 0.024 | |
+| h1/h0 at 1/8 UI late | ctle_pulse | -0.037 | -0.033 | -0.055 | 0.008 | |
+| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | 0.113 | 0.164 | 0.114 | 0.111 | |
+| width of that span (ps) | ctle_pulse | 250 | 227 | 234 | 281 | |
+| ctle_dc_gain_db (pad to eye node, 1 MHz) | ctle | -1.59 | -1.66 | -1.38 | -1.29 | -3 to +1 |
+| frequency where the gain is 3 dB under its peak (GHz) | ctle | 2.88 | 2.05 | 2.47 | 4.41 | |
+| ctle_gain_1ghz_db | ctle | 5.11 | 4.80 | 5.69 | 4.96 | |
+| ctle_peak_db (1 GHz over DC) | ctle | 6.70 | 6.46 | 7.08 | 6.25 | |
+| pair Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 136 | 74 | 142 | 200 | ≥ 50 |
+| tail Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 154 | 96 | 86 | 233 | ≥ 50 |
+| cascode Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 141 | 99 | 259 | 142 | |
+| eye nodes at +400 mV at the pads (mV) | ctle_dc | 332 | 329 | 342 | 344 | |
 | vcm (V) | ctle_dc | 1.286 | 1.221 | 1.221 | 1.350 | |
-| eye-node common mode (V) | ctle_dc | 1.256 | 1.187 | 1.232 | 1.317 | 1.15 to 1.22 at slow |
-| cmref (V) | ctle_dc | 1.255 | 1.188 | 1.228 | 1.316 | |
-| cmref_error_mv (pads at rest) | ctle | -0.6 | 0.8 | -3.3 | -1.1 | |
-| ctle_supply_ma (CTLE, bias, iref) | ctle | 3.29 | 2.44 | 2.43 | 4.21 | about 3.3 (6 mW) |
-| ctle_cal_cm_shift_mv (pads at rest) | ctle | -1.8 | -1.4 | -1.9 | -1.8 | |
+| eye-node common mode (V) | ctle_dc | 1.255 | 1.181 | 1.237 | 1.319 | 1.15 to 1.22 at slow |
+| cmref (V) | ctle_dc | 1.254 | 1.182 | 1.233 | 1.317 | |
+| cmref_error_mv (pads at rest) | ctle | -1.1 | 1.0 | -4.6 | -2.2 | |
+| ctle_supply_ma (CTLE, bias, iref) | ctle | 3.05 | 2.47 | 2.40 | 3.83 | about 3.3 (6 mW) |
+| ctle_cal_cm_shift_mv (pads at rest) | ctle | -2.3 | -1.6 | -2.3 | -2.6 | |
 | cal_leak_mv | afe_cal | 0.07 | 0.09 | 0.09 | 0.05 | a few mV |
-| cal_cm_shift_mv (with the square wave) | afe_cal | 5.2 | 13.2 | 15.3 | 0.9 | |
+| cal_cm_shift_mv (with the square wave) | afe_cal | 2.9 | 8.7 | 8.6 | -0.3 | |
 | cm_window lower threshold (V) | cm_window | 1.065 | 1.013 | 1.010 | 1.118 | |
 | cm_window upper threshold (V) | cm_window | 1.427 | 1.354 | 1.377 | 1.501 | |
 | cm_window eye-node capacitance (fF) | cm_window | 3.5 | 4.3 | 4.3 | 2.7 | |
@@ -159,23 +175,23 @@ All numbers are schematic-level simulations, run from the project root with `ben
 | cm_ok rise after pd is released, vcm charged (ns) | cm_window | 65 | 75 | 78 | 56 | |
 | return_loss_db (10 MHz to 1 GHz) | rl | 26.9 | 19.5 | 22.5 | 20.7 | at least 10, budget 15 |
 
-At typical the CTLE and its bias take 5.9 mW, the centre tap 0.47 mW and cm_window 20 µW.
+At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW. Before a4ae7cd the supply row also counted the eight slicers of the bench, whose latches can settle mid-rail in the operating point. They drew 0.25 mA at typical and 0.37 mA at fast, which is why earlier notes give 3.29 mA at typical. The CTLE's own current did not change with the tails (3.047 mA before and 3.054 mA after at typical, and within 1.1% at the other locked corners).
 
 The pulse is one +3 symbol of the bench transmitter (0.4 V open circuit a side about its common mode, 50 Ω a side, 40 ps edges) through the channel with both aggressors quiet, so h0 is the outer level L that the lane's stand-in rule reads from its step. The pulse bench first runs its cursor code on three triangle pulses with known cursors and stops with an error if any figure is off, so a shifted index, a wrong neighbourhood or a dropped sign does not pass silently. It takes about one CPU-minute a corner.
 
-The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capacitors would over a long run of outer symbols. At slow the high-side pair device is the tightest (75 mV) and at slow_cold the low-side tail (59 mV). The eye-node common mode rises by 2 to 5 mV at ±400 mV because the pair expands slightly.
+The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capacitors would over a long run of outer symbols. At slow the high-side pair device is the tightest (74 mV), and the low-side tail keeps at least 86 mV at the locked corners. With low passives the tail current is about 25% higher, and at ss, 125 °C the pair and the tail then both keep 59 mV (`doc/crossed_corners.md`). The eye-node common mode rises by 2 to 5 mV at ±400 mV because the pair expands slightly.
 
 cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 56 to 78 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic then waits for 64 cycles (256 ns) of cm_ok high before it calibrates. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
 
-The afe_cal shift of 5 to 15 mV at typical, slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. It was -1.2 to 9.1 mV with the previous CTLE, and the cause of the growth has not been traced. With the pads at rest the shift is about -2 mV at every corner (ctle_cal_cm_shift_mv).
+The afe_cal shift of 3 to 9 mV at typical, slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. It was -1.2 to 9.1 mV with the CTLE before 46189a7 and 5 to 15 mV before the tail change, and the cause of these moves has not been traced. With the pads at rest the shift is -1.6 to -2.6 mV at every corner (ctle_cal_cm_shift_mv).
 
 ## Not run
 
 - The lane and the model bench with these cells. The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time.
-- The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 now reaches 0.11 to 0.17 on the early side, so a training rule that samples earlier than the present logic would see it.
-- The crossed corners outside the locked set, which the old CTLE failed at fast_hot_low.
+- The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 now reaches 0.11 to 0.16 on the early side, so a training rule that samples earlier than the present logic would see it.
+- The lane at the crossed corners. Their block benches and the model bench are in `doc/crossed_corners.md`.
 - The output capacitors on layout. Their bottom plates add to the eye nodes, and layout parasitics at the sources will move the zero.
-- Noise (`.noise`), mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out.
+- Mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out. The noise comes from the model bench's `.noise` deck, given above.
 - Supply rejection, ESD robustness and the pad clamp curves for the IBIS file.
 - cm_window under mismatch, its response time, and its behaviour while vcm charges after a cold start (only the end points were run).
 - The cold start itself, with vcm charging the coupling capacitors over about 1 ms, was not run as a transient.
