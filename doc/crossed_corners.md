@@ -69,7 +69,7 @@ Between those commits and c8f0e33 the slicer, supply and demultiplexer benches a
 
 The h0 and h1/h0 columns come from `ctle_pulse` and the gains from `ctle`. The span is every phase where h0 is within 10% of its peak. The trained phase is the one that the model's logic chose with the aggressors at zero delay, from its own pulse deck at that corner. The rule applies there, and the span figure is kept only as a bound. It lies above 0.10 at every corner since 46189a7, always on the early side of the peak (`doc/failures/crossed-ctle-equalization-hot.md`).
 
-The model bench (`rxbench model --corner NAME` in a clean export of d8c59eb, with the corner files of `benches/corners/` and `benches/corners/crossed/`) trained without a lock loss at every corner. Its eyes are noise free over 4,094 symbols, and the ppm runs count errors over 10⁶ symbols at each sign with the aggressors at the worst delay.
+The model bench (`rxbench model --corner NAME` in a clean export of d8c59eb, with the corner files of `benches/corners/` and `benches/corners/crossed/`) trained without a lock loss at every corner. It predates bdddeef, after which the model measures its pulses with the slicers clocked, so its eyes and cursors will move with that change. Its eyes are noise free over 4,094 symbols, and the ppm runs count errors over 10⁶ symbols at each sign with the aggressors at the worst delay.
 
 | Corner | Trained code | Quiet eye (mV) | Eye, aggressors at worst delay (mV) | Worst delay (ps) | ppm symbol errors | ppm lock losses | CTLE noise (µV rms) |
 |---|---|---|---|---|---|---|---|

@@ -76,7 +76,7 @@ The model bench itself (`rxbench model` outside `signoff`, with the corner files
 
 The model bench trains once with the aggressors at zero delay and takes that code, and the ppm runs place the aggressors at the worst delay with the stated noise and jitter of the model note. With the old front end the same bench gave 3 symbol errors at slow_cold, all from crosstalk. The `rxbench` used here was built before the model counted lock losses in training, so those two figures are not in the table. At fast that `rxbench`, which still had the logic's earlier lock criterion, did not lock in the noise-free run within 200 µs. With the lock detector that balances decisions (`doc/failures/logic-lock-balance-decisions.md`) the sign-off run of commit f908011 locked there with no lock loss and a 0.5-step limit cycle. The old front end gave 3,258 ppm symbol errors and an eye of -13.4 mV at fast.
 
-The figures above and the crosstalk eyes are from the CTLE before d8c59eb, whose tail units were 4/1. The model bench on a clean export of d8c59eb, whose tails are 4/0.5 with RS 2% longer, gives these (schematic, one run a corner):
+The figures above and the crosstalk eyes are from the CTLE before d8c59eb, whose tail units were 4/1. The model bench on a clean export of d8c59eb, whose tails are 4/0.5 with RS 2% longer, gives these (schematic, one run a corner, before the model measured its pulses with the slicers clocked in bdddeef):
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
