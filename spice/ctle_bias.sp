@@ -23,7 +23,7 @@ xnbdecap nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cwnb nbias vss 50f
 
 * replica tail reference
-* the CTLE reference at half scale: two rg strips in series, four units, 40 uA
+* the CTLE reference at half scale: two rg strips in series, four of its 4/0.5 units, 40 uA
 * 10 um: half the CTLE's switch for half the current
 xgsw rgtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrg1 rgtop rgmid vss sky130_fd_pr__res_high_po w=0.69 l=24.4
@@ -45,7 +45,7 @@ xrc5 repg cmref vss sky130_fd_pr__res_high_po w=5.73 l=2.49
 xrep cmref repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 7.5 um: one eighth of the steering switch
 xrsw srep pdb trep vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
-* 16 units at 10 uA: one eighth of a tail
+* 16 units at 10 uA: one eighth of a tail, with the same short units so cmref follows their Vds
 xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 * line to the DAC mid tap, wire estimate
 cwcm cmref vss 50f
