@@ -43,7 +43,7 @@ Xp1_p select sb phase_1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0
 * quadrant half its step at slow.
 .subckt pi_ramp select pdb drive ramp vdd vss
 Xdrv_p1 drive select vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ slow return of the earlier ramp, see above
-Xdrv_p2 drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ power-down pull-up, same as the other
+Xdrv_p2 drive pdb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ power-down pull-up, off in operation
 Xdrv_n1 drive select drive_s vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series, sets the ramp fall with the resistor
 Xdrv_n2 drive_s pdb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ two in series, sets the ramp fall with the resistor
 Xres drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=4.2 $ 0.69 um for matching between A and B
