@@ -6,9 +6,9 @@ Jaspra phase interpolator: code steps across every quadrant boundary with the co
 * step, so each step type below meets all eight launch times over the eight
 * cycles. The unjudged steps jump up to 16 codes and hold for a whole number of
 * nanoseconds longer, which moves no launch against the clock. A jump that lands
-* on the latch pulse takes effect one period late, and its first full period
-* leaves the ramp of the new input up to 6 ps late in the period after, which was
-* then read as the old phase of the next, judged step.
+* on the latch pulse takes effect one period late, and the edge after its first
+* period on the new input is up to 6 ps late, so without the extra time the old
+* phase of the next, judged step would not have settled.
 .param tstart=3n hold=3.125n settle=2n
 .csparam tstartc={tstart}
 .csparam holdc={hold}
