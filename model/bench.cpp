@@ -82,6 +82,7 @@ struct LongRun {
     long long errors = 0;
     int lock_losses = 0;
     bool locked = false;
+    bool aligned = false;
 };
 
 LongRun run_ppm(const Parameters& parameters, double ppm, double aggressor_delay, uint64_t seed, long long count) {
@@ -99,15 +100,18 @@ LongRun run_ppm(const Parameters& parameters, double ppm, double aggressor_delay
     LockWatch watch;
     watch.add(true);
     Receiver& receiver = session.receiver();
-    while (checker.compared() < count) {
+    // A stream that never matches the pattern stops after as many symbols as
+    // a clean run compares, and every one of them counts as an error.
+    while (checker.compared() < count && (checker.aligned() || checker.received() < count)) {
         const LogicOutputs& out = receiver.cycle();
         watch.add(out.lock);
         if (out.word_valid)
             for (int level : word_levels(out.word)) checker.add(level);
-        if (receiver.cycles() > lock_limit + 4 * count) throw std::runtime_error("model: ppm run never aligned");
+        if (receiver.cycles() > lock_limit + 4 * count) throw std::runtime_error("model: ppm run gave no words");
     }
-    result.symbols = checker.compared();
-    result.errors = checker.errors();
+    result.aligned = checker.aligned();
+    result.symbols = result.aligned ? checker.compared() : checker.received();
+    result.errors = result.aligned ? checker.errors() : checker.received();
     result.lock_losses = watch.losses();
     return result;
 }
@@ -364,6 +368,7 @@ int run_model_figures(const Parameters& parameters) {
         lock_losses += run.lock_losses;
         fewest_symbols = fewest_symbols < 0 ? run.symbols : std::min(fewest_symbols, run.symbols);
         std::printf("ppm_%s_errors = %lld\n", ppm > 0 ? "plus" : "minus", run.errors);
+        std::printf("ppm_%s_aligned = %d\n", ppm > 0 ? "plus" : "minus", run.aligned ? 1 : 0);
     }
     if (fewest_symbols >= 0) {
         print("ppm_symbol_errors", static_cast<double>(errors));

@@ -27,17 +27,19 @@ SymbolChecker::SymbolChecker(std::vector<int> pattern, int align_count)
 void SymbolChecker::restart() {
     first_.clear();
     aligned_ = false;
-    position_ = errors_ = compared_ = 0;
+    position_ = errors_ = compared_ = received_ = searches_ = 0;
 }
 
 void SymbolChecker::add(int level) {
     if (level != 3 && level != 1 && level != -1 && level != -3)
         throw std::runtime_error("checker: " + std::to_string(level) + " is not a PAM4 level");
     long long n = static_cast<long long>(pattern_.size());
+    ++received_;
 
     if (!aligned_) {
         first_.push_back(level);
         if (static_cast<int>(first_.size()) < align_count_) return;
+        ++searches_;
         int best = -1, best_errors = align_count_ + 1, runner_up = align_count_ + 1;
         for (long long shift = 0; shift < n; ++shift) {
             int errors = 0;
@@ -51,8 +53,10 @@ void SymbolChecker::add(int level) {
             }
         }
         if (best_errors * 8 >= align_count_ || runner_up == best_errors) {
-            // no clear alignment yet: slide the window by one symbol
-            first_.erase(first_.begin());
+            // No clear alignment yet: start a fresh window. Sliding by one
+            // symbol searched the whole pattern again for every symbol, which
+            // on a link with a closed eye took many CPU-minutes.
+            first_.clear();
             return;
         }
         aligned_ = true;

@@ -22,6 +22,8 @@ public:
     bool aligned() const { return aligned_; }
     long long errors() const;
     long long compared() const { return compared_; }
+    long long received() const { return received_; }
+    long long searches() const { return searches_; }
     int offset() const { return offset_; }
     void restart();
 
@@ -34,6 +36,8 @@ private:
     long long position_ = 0;
     long long errors_ = 0;
     long long compared_ = 0;
+    long long received_ = 0;
+    long long searches_ = 0;
 };
 
 // Lock losses: falling edges of lock once it has been high

@@ -68,11 +68,28 @@ TEST(model_checker_counts_a_slip) {
     CHECK(checker.errors() > 50);
 }
 
+TEST(model_checker_aligns_after_garbage) {
+    // 100 garbage symbols, then the pattern from symbol 10 on: the first
+    // window fails, the second holds garbage and pattern, the third is clean
+    std::vector<int> pattern = victim_levels(127);
+    SymbolChecker checker(pattern, 64);
+    for (int i = 0; i < 100; ++i) checker.add(i % 2 ? 3 : -3);
+    for (int i = 0; i < 400; ++i) checker.add(pattern[(10 + i) % 127]);
+    CHECK(checker.aligned());
+    CHECK(checker.searches() == 3);
+    CHECK(checker.offset() == (10 + 28) % 127);
+    CHECK(checker.compared() == 500 - 192);
+    CHECK(checker.errors() == 0);
+}
+
 TEST(model_checker_refuses_garbage) {
     std::vector<int> pattern = victim_levels(127);
     SymbolChecker checker(pattern, 64);
     for (int i = 0; i < 300; ++i) checker.add(i % 2 ? 3 : -3);
     CHECK(!checker.aligned());
+    CHECK(checker.received() == 300);
+    CHECK(checker.searches() == 4);
+    CHECK(checker.compared() == 0);
     CHECK_THROWS(checker.errors());
     CHECK_THROWS(checker.add(2));
     CHECK_THROWS(SymbolChecker({}, 64));
