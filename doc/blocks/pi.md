@@ -128,7 +128,7 @@ At the two fast, hot, low-supply corners every failed step is the last step of a
 ## Known weaknesses
 
 - INL is 0.71 steps at slow_cold and 0.83 at fast, because the unit profile is fixed and the end units stay below the flattest curve.
-- The last step of every quadrant is 7.0 to 7.1 ps at fast_hot_low and 7.8 ps at fast_hot_low_rc_high, under half a step, so the code-step bench fails there. That is a DNL of 0.55 and 0.50 steps at those crossed corners (the delay bench was not run there). The first step leaves no room to widen the end units (worst excess 0.96 steps at typical_rc_high and 0.92 at typical). Lengthening the last step without the first needs a later return of the earlier ramp, which costs duty cycle.
+- The last step of every quadrant is 7.0 to 7.1 ps at fast_hot_low and 7.8 ps at fast_hot_low_rc_high, under half a step, so the code-step bench fails there. That is a DNL of 0.55 and 0.50 steps at those crossed corners (the delay bench was not run there). The first step leaves no room to widen the end units (worst excess 0.96 steps at typical_rc_high and 0.92 at typical). A weaker ramp pull-up hardly moves the last step at fast_hot_low (7.0 to 7.1 ps with 4 µm), so the cause there is still open.
 - The duty cycle is 8.3% from 50 at slow.
 - The buffer edge is 56 to 59 ps at the two slow corners, over the 50 ps target. Larger output devices would cost power.
 - The slices draw more than their power budget.
