@@ -34,6 +34,12 @@ constexpr double pulse_stop = 32.5e-9;
 constexpr double slice_clock_ramp = 70e-12;
 constexpr double slice_clock_high = 524e-12;
 
+// The bench's ck0b rises this long after the balance point of the pulse
+// with the slicers in reset. The logic trains 6 to 14 ps after that point,
+// and the model must sample before the edge, because the clocked pulse
+// drops right after it where the evaluating pairs take their charge.
+constexpr double slice_clock_lead = 30e-12;
+
 double child_cpu_seconds() {
     rusage usage{};
     getrusage(RUSAGE_CHILDREN, &usage);
@@ -139,11 +145,11 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
 void measure_pulses(const BlockRun& block, Parameters& parameters, double* seconds) {
     StepPulses still = run_steps(block, "pulses_still", "jaspra eye-node steps with the slicers in reset",
                                  front_end(false), seconds);
-    double peak = pulse_peak_time(still.victim.volts, still.victim.start, still.victim.step);
     double peak_volts = *std::max_element(still.victim.volts.begin(), still.victim.volts.end());
+    double edge = victim_launch + balance_time(still.victim) + slice_clock_lead;
 
     StepPulses clocked = run_steps(block, "pulses", "jaspra eye-node steps of the victim and both aggressors",
-                                   clocked_front_end(victim_launch + peak, 2 * peak_volts / 3), seconds);
+                                   clocked_front_end(edge, 2 * peak_volts / 3), seconds);
     parameters.victim = clocked.victim;
     parameters.far = clocked.far;
     parameters.near = clocked.near;
@@ -171,6 +177,24 @@ void measure_noise(const BlockRun& block, Parameters& parameters, double* second
 }
 
 }  // namespace
+
+double balance_time(const Pulse& pulse) {
+    if (pulse.volts.size() < 2) throw std::runtime_error("pulses: no pulse to balance");
+    double peak = pulse_peak_time(pulse.volts, pulse.start, pulse.step);
+    auto imbalance = [&](double t) { return pulse.at(t - ui / 2) - pulse.at(t + ui / 2); };
+
+    // nearest rising zero of the imbalance within half a UI of the peak
+    double best = std::nan("");
+    double fine = pulse.step / 8;
+    for (double t = peak - ui / 2; t < peak + ui / 2; t += fine) {
+        double a = imbalance(t), b = imbalance(t + fine);
+        if (!(a < 0 && b >= 0)) continue;
+        double crossing = t + fine * a / (a - b);
+        if (std::isnan(best) || std::fabs(crossing - peak) < std::fabs(best - peak)) best = crossing;
+    }
+    if (std::isnan(best)) throw std::runtime_error("pulses: the victim pulse has no balance point near its peak");
+    return best;
+}
 
 std::array<double, 4> slice_clock_delays(double data_edge) {
     if (!std::isfinite(data_edge) || data_edge < 0) throw std::runtime_error("pulses: bad slice clock edge");

@@ -34,6 +34,11 @@ void read_slicer(const std::map<std::string, double>& figures, Parameters& param
 void read_dac(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_pi(const std::map<std::string, double>& figures, Parameters& parameters);
 
+// Time after launch, within half a UI of the peak, at which the pulse is the
+// same half a UI either side. Edge samples there balance, so the logic
+// trains its data sample close to it.
+double balance_time(const Pulse& pulse);
+
 // PULSE delays of the bench's ck0b, ck90b, ck180b and ck270b within one
 // clock period, for ck0b crossing half-rail at data_edge
 std::array<double, 4> slice_clock_delays(double data_edge);

@@ -291,3 +291,27 @@ TEST(model_clocked_front_end_wiring) {
     CHECK_THROWS(clocked_front_end(26e-9, 0));
     CHECK_THROWS(clocked_front_end(26e-9, 0.2, 0.3));
 }
+
+TEST(model_balance_time_of_a_pulse) {
+    // rises for one UI from 500 ps and falls for two: p(t - UI/2) = p(t + UI/2) at UI/6 after the peak
+    Pulse pulse;
+    pulse.step = ui / 64;
+    for (int i = 0; i <= 64 * 6; ++i) {
+        double t = i * pulse.step - 500e-12;
+        double volts = t < 0 ? 0 : t < ui ? t / ui : std::max(0.0, 1 - (t - ui) / (2 * ui));
+        pulse.volts.push_back(volts);
+    }
+    CHECK_NEAR(balance_time(pulse), 1000e-12 + ui / 6, 1e-14);
+
+    // a symmetric triangle balances at its peak
+    for (std::size_t i = 0; i < pulse.volts.size(); ++i) {
+        double t = i * pulse.step;
+        pulse.volts[i] = std::max(0.0, 1 - std::fabs(t - 1e-9) / ui);
+    }
+    CHECK_NEAR(balance_time(pulse), 1e-9, 1e-14);
+
+    // no pulse, no balance point
+    std::fill(pulse.volts.begin(), pulse.volts.end(), 0.0);
+    CHECK_THROWS(balance_time(pulse));
+    CHECK_THROWS(balance_time(Pulse{}));
+}

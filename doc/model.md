@@ -18,9 +18,9 @@ Every parameter comes from a bench run by the same program at the same corner, t
 
 The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 10 ns, aggressor b at 17.5 ns and the victim at 25 ns. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`).
 
-The slicers must be clocked while the pulses are measured. An input pair that is evaluating loads the eye nodes and takes charge from them at its clock edge, and about four of the eight are evaluating at any time. With the slicers held in reset the model read the slow lane's eyes 23 to 31 mV high (failure note "The model's pulses left out the clocked slicers"). So the transient runs twice. The first run, with the slicers in reset, only gives the victim's pulse peak. The second run drives the slicers from ideal 1 GHz clocks with 70 ps ramps and 524 ps high, close to what the clock buffers deliver at slow, and places the ck0b crossing at that peak, ck90b a quarter period later and so on. The outer slicers switch at plus and minus two thirds of the peak, as the trained DAC roughly does, and the middle and edge slicers at +30 mV. Without that offset the balanced latches fall either way when the eye nodes sit at zero, and their kicks leave about 4 mV of noise on the small aggressor pulses. All three pulses come from the second run.
+The slicers must be clocked while the pulses are measured. An input pair that is evaluating loads the eye nodes and takes charge from them at its clock edge, and about four of the eight are evaluating at any time. With the slicers held in reset the model read the slow lane's eyes 23 to 31 mV high (failure note "The model's pulses left out the clocked slicers"). So the transient runs twice. The first run, with the slicers in reset, only places the clocks of the second. The second run drives the slicers from ideal 1 GHz clocks with 70 ps ramps and 524 ps high, close to what the clock buffers deliver at slow, with ck90b a quarter period after ck0b and so on. Its ck0b crosses half-rail 30 ps after the balance point of the first run's victim pulse, the instant at which the pulse is the same half a UI either side. Edge samples balance there, and the logic trained its data sample 6 to 14 ps after that point at the four corners. The outer slicers switch at plus and minus two thirds of the peak, as the trained DAC roughly does, and the middle and edge slicers at +30 mV. Without that offset the balanced latches fall either way when the eye nodes sit at zero, and their kicks leave about 4 mV of noise on the small aggressor pulses. All three pulses come from the second run.
 
-The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge. The model samples near the peak, and at the trained code its instant lay 19 ps (slow) and 10 ps (typical) before the bench's ck0b edge, on the near side of the kink. A code whose sampling instant fell after the bench's edge would read the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
+The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge, so the model must sample before that edge. In the lane the eye is read at the slice clock's own edge, before the charge is taken. With the edge at the pulse peak instead, fast trained 64 ps after it and the model read that lane's eyes 7.9 % low. A code whose instant falls more than 30 ps after the balance point still reads the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
 
 The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
 

@@ -27,7 +27,7 @@ The static load explains about half of the two cursor terms. The rest comes from
 
 ## Fix
 
-The pulse transient now runs twice. The first run keeps the slicers in reset and only gives the pulse peak. The second one clocks the slicers from ideal 1 GHz sources, with ck0b crossing half-rail at the peak of the first run's victim pulse, ramps of 70 ps and 524 ps high, like the slice clocks in the slow lane. The outer slicers switch at plus and minus two thirds of that peak. The middle and edge slicers get a 30 mV offset, because with zero input the symmetric latches fall either way and left 3.9 mV peak-to-peak of noise on the eye nodes, which spoiled the aggressor pulses. At slow the eye error was 15 % without the offset and 2.4 % with it. The model's three pulses come from the second run.
+The pulse transient now runs twice. The first run keeps the slicers in reset and only gives the pulse peak. The second one clocks the slicers from ideal 1 GHz sources, with ramps of 70 ps and 524 ps high, like the slice clocks in the slow lane. Its ck0b first crossed half-rail at the peak of the first run's victim pulse, and now crosses 30 ps after that pulse's balance point (see below). The outer slicers switch at plus and minus two thirds of that peak. The middle and edge slicers get a 30 mV offset, because with zero input the symmetric latches fall either way and left 3.9 mV peak-to-peak of noise on the eye nodes, which spoiled the aggressor pulses. At slow the eye error was 15 % without the offset and 2.4 % with it. The model's three pulses come from the second run.
 
 Before changing the code we checked these pulses offline against the saved lanes at the codes and delays that those lanes had run at.
 
@@ -36,15 +36,20 @@ Before changing the code we checked these pulses offline against the saved lanes
 | slicers in reset | 111.83, 92.94, 116.61 | 33.1 % | 96.49, 111.82, 115.47 | 5.7 % |
 | clocked, ck0b at the peak | 88.6, 69.1, 90.3 | 1.0 % | 107.9, 102.3, 110.5 | 0.0 % |
 
-The clocked pulse has a kink where the bench's ck0b rises, because the evaluating pairs draw charge there. The model's answer therefore depends on whether it samples before or after that edge. With ck0b placed at the lane's own instant at slow, sampling 5 ps earlier gave 3.3 % and 5 ps later gave 7.7 %. Placing the edge at the peak keeps it after the trained sampling instant, which lies before the peak at both corners.
+The clocked pulse has a kink where the bench's ck0b rises, because the evaluating pairs draw charge there. The model's answer therefore depends on whether it samples before or after that edge. With ck0b placed at the lane's own instant at slow, sampling 5 ps earlier gave 3.3 % and 5 ps later gave 7.7 %. Placing the edge at the peak kept it after the trained sampling instant at slow and typical.
 
 ## Result
 
-With the change, `rxbench lane` on the same copy of commit 19da234 (schematic, outside the sign-off) gave these figures. The trained interpolator code moved by one step at both corners and the worst aggressor delay moved with the new pulses, so the transistor eyes differ from the earlier runs as well.
+With the bench's ck0b at the peak, `rxbench lane` on the same copy of commit 19da234 (schematic, outside the sign-off) gave these figures. The trained interpolator code moved by one step at both corners and the worst aggressor delay moved with the new pulses, so the transistor eyes differ from the earlier runs as well.
 
 | Corner | `pi_code`, `dac_code`, `aggressor_delay_ps` | model eyes, mV | transistor eyes, mV | `eye_model_error_pct` |
 |---|---|---|---|---|
 | slow | 5, 12, 406.2 | 99.31, 80.22, 104.05 | 99.74, 81.66, 99.98 | 1.76 |
 | typical | 12, 11, 328.1 | 114.45, 103.01, 115.80 | 117.76, 101.71, 115.24 | 1.29 |
 
-The symbol-by-symbol difference fell to 2.4 mV rms at slow and 2.7 mV rms at typical, and the two cursor terms above to 0.5 mV or less. The two pulse transients take about 160 CPU-seconds at these corners, against about 36 s for the single one before.
+| slow_cold | 3, 12, 328.1 | 115.77, 104.26, 123.87 | 114.99, 103.65, 126.77 | 0.59 |
+| fast | 50, 11, 250.0 | 77.20, 74.88, 76.52 | 81.71, 81.27, 81.72 | 7.86 |
+
+The symbol-by-symbol difference fell to 2.4 mV rms at slow and 2.7 mV rms at typical, and the two cursor terms above to 0.5 mV or less. The two pulse transients take 130 to 160 CPU-seconds a corner, against about 36 s for the single one before.
+
+At fast the logic trained its data sample 64 ps after the bench's ck0b edge, and the only term left in the fit is the main cursor, 4.9 mV low for a +3 symbol. The model sampled after the kink. The interpolator code does not follow the peak but the balance point, where the pulse is the same half a UI either side and the edge samples cancel. At the four corners the logic trained 9, 13, 6 and 14 ps (slow, typical, slow_cold, fast) after the balance point of the pulse with the slicers in reset, and 1 to 6 ps from that of the clocked pulse. The bench's ck0b therefore now crosses 30 ps after the balance point, which moves it by less than 6 ps at slow, typical and slow_cold and by 80 ps at fast. A clocked run placed that way at fast gave 83.2, 79.2 and 81.9 mV at the lane's codes, 2.6 % from the transistor eye, with 2.9 mV rms left symbol by symbol.
