@@ -158,18 +158,33 @@ L is h0 of `ctle_pulse` at the same corner on d8c59eb, and the other columns are
 
 ### Interpolator
 
-| Corner | Mean step (ps) | INL (steps) | DNL (steps) | Duty cycle error (%) | Buffer edge (ps) | Code steps (`pi_step`) |
-|---|---|---|---|---|---|---|
-| Budget | | ±1 | ±0.5 | | 50 (target) | excess ≤ 1 step |
-| fast_hot_low | 15.73 | 0.72 | 0.41 | 3.4 | 52 | 5 steps fail |
-| fast_hot_low_rc_high | 15.72 | 0.76 | 0.38 | 4.0 | 52 | 5 steps fail |
-| fast_cold_rc_high | 15.66 | 0.59 | 0.19 | 1.4 | 38 | excess 0.36 |
-| slow_cold_rc_low | 15.70 | 0.60 | 0.31 | 7.8 | 56 | 5 steps fail |
-| slow_hot_rc_low | 15.73 | 0.43 | 0.49 | 2.8 | 59 | 3 steps fail |
-| typical_rc_low | 15.68 | 0.23 | 0.22 | 2.3 | 47 | 5 steps fail |
-| typical_rc_high | 15.66 | 0.19 | 0.18 | 1.9 | 47 | 5 steps fail |
+The slice changed in d1dd064 (select latches with clocked feedback, a slower ramp return and smaller end units). `pi_step` was rerun on that slice at every crossed corner, and `pi` was not.
 
-The committed interpolator note gives its corner figures for the slice before c6f7afb, so no locked rows are set beside these.
+| Corner | Code steps (`pi_step`), d1dd064 | Worst excess (steps) |
+|---|---|---|
+| Budget | every judged step settles, excess ≤ 1 step | |
+| fast_hot_low | fails: the last step of every quadrant is 7.0 to 7.1 ps | |
+| fast_hot_low_rc_high | fails: the last step of every quadrant is 7.8 ps | |
+| fast_cold_rc_high | passes | 0.29 |
+| slow_cold_rc_low | passes | 0.44 |
+| slow_hot_rc_low | passes | 0.51 |
+| typical_rc_low | passes | 0.88 |
+| typical_rc_high | passes | 0.96 |
+
+On the slice of c8f0e33 before it, `pi` gave these, and `pi_step` failed at six of the seven crossings and at typical (three to five judged steps into a quadrant-boundary code moved the phase by 0.6 to 7.7 ps).
+
+| Corner | Mean step (ps) | INL (steps) | DNL (steps) | Duty cycle error (%) | Buffer edge (ps) |
+|---|---|---|---|---|---|
+| Budget | | ±1 | ±0.5 | | 50 (target) |
+| fast_hot_low | 15.73 | 0.72 | 0.41 | 3.4 | 52 |
+| fast_hot_low_rc_high | 15.72 | 0.76 | 0.38 | 4.0 | 52 |
+| fast_cold_rc_high | 15.66 | 0.59 | 0.19 | 1.4 | 38 |
+| slow_cold_rc_low | 15.70 | 0.60 | 0.31 | 7.8 | 56 |
+| slow_hot_rc_low | 15.73 | 0.43 | 0.49 | 2.8 | 59 |
+| typical_rc_low | 15.68 | 0.23 | 0.22 | 2.3 | 47 |
+| typical_rc_high | 15.66 | 0.19 | 0.18 | 1.9 | 47 |
+
+The interpolator note (`doc/blocks/pi.md`) gives the locked corners on d1dd064.
 
 ### Demultiplexer
 
@@ -231,7 +246,7 @@ These are user and system seconds of one thread a run, for the runs whose figure
 
 This misses a budget at a crossed corner:
 
-1. `pi_step` fails at six of the seven crossed corners, because three to five judged steps move the phase by 0.6 to 7.7 ps instead of one step. Every failed step enters a quadrant-boundary code (31 to 32, 47 to 48 or 63 to 0), and the same launch times (256.1, 303.0, 312.4, 359.3 and 368.6 ns) recur at most corners. We ran the same bench at typical on the same commit, and it fails at the same five launch times (moves of 3.8 to 5.2 ps), so the failure is not caused by the crossings. Only fast_cold_rc_high passes, with an excess of 0.36 step.
+1. `pi_step` fails at fast_hot_low and fast_hot_low_rc_high on d1dd064, because the last step of every quadrant is 7.0 to 7.8 ps, a DNL of 0.50 to 0.55 step. A weaker ramp pull-up moved it only to 7.1 ps, and the end units cannot be widened again because typical_rc_high already has an excess of 0.96 step. The cause is not found (`doc/failures/pi-quadrant-boundary-steps.md`). On c8f0e33 the bench failed at six crossings and at typical for another reason: a select latch left half written and a reference edge that had not settled, both mended in d1dd064.
 
 These missed a budget on c8f0e33 and are now met:
 
@@ -240,7 +255,7 @@ These missed a budget on c8f0e33 and are now met:
 
 These meet their budgets with little to spare, or miss a target that is not a budget:
 
-- The interpolator DNL is 0.49 step at slow_hot_rc_low, against ±0.5.
+- The interpolator DNL was 0.49 step at slow_hot_rc_low on c8f0e33, against ±0.5, and `pi` was not rerun there on d1dd064.
 - The pair and the tail both keep 59 mV at slow_hot_rc_low. At fast_hot_low_rc_high, h1/h0 is +0.083 at 1/8 UI early and +0.059 at the trained phase, and the cascode, which has no budget, keeps 54 mV.
 - With tt transistors, L moves from 233 mV (passives low) to 314 mV (passives high), because the zero and with it the pulse peak follow the RC product. The DAC step moves the same way, so full scale stays above 1.2 L, but L at typical_rc_low lies below the 250 to 320 mV that the budget sets at typical.
 - The clock buffer edge is 52 to 59 ps at fast_hot_low, fast_hot_low_rc_high, slow_cold_rc_low and slow_hot_rc_low, over the 50 ps target.
@@ -255,4 +270,4 @@ The slicer, the DAC, the demultiplexer and the supply network meet every budget 
 - Resistors and capacitors at opposite corners (the kit's `res_high__cap_low` and `res_low__cap_high`). Every locked and crossed corner moves them together.
 - ss at 1.89 V, and ff at 1.89 V and 125 °C except for the `ctle_pulse` run of the equalization note on c8f0e33.
 - The lane, the offset bench, `dac_settle`, `dac_kick`, the channel benches and any mismatch run at a crossed corner. The model bench ran there on d8c59eb.
-- The locked corners outside the front end, whose rows above are the block notes' figures. The one exception is `pi_step` at typical, named in the list above.
+- The locked corners outside the front end, whose rows above are the block notes' figures. The exceptions are `pi_step` at typical on c8f0e33, named in the list above, and the CTLE benches.
