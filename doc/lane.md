@@ -2,11 +2,11 @@
 
 Bench `lane` runs the whole receiver on transistors at the codes that the logic finds on the model. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner. It runs the block benches into the model's parameters, trains the Verilated logic on the model, finds the worst aggressor delay on the model, and then runs the transistor lane with both aggressors at those codes and that delay. The symbols that leave the demultiplexer are compared with those that were sent, and the transistor eye with the model's eye on the same symbols. Under `signoff` the program takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
 
-The same program is bench `model` (`rxbench model`), which runs the block benches in its own folder and then the model's own figures, described in the model note. The two benches share no results, so each runs the block benches once.
+The same program is bench `model` (`rxbench model`), which runs the block benches in its own folder and then the model's own figures, described in the model note. Both benches at one corner run the same block decks, and the deck cache (see Cost) lets the second one take the first one's results.
 
 ## Steps
 
-1. **Block benches.** The slicer, DAC and interpolator benches, the front-end pulse transient and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
+1. **Block benches.** The slicer, DAC and interpolator benches, two front-end pulse transients and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. The first pulse transient holds the slicers in reset and only places the clocks of the second, which clocks them as in the lane, so that the eye nodes carry the load and charge of the evaluating input pairs (`doc/failures/model-clocked-slicer-load.md`). The model's pulses, and with them `pulse_peak_mv`, `pulse_peak_ps` and `sample_phase_error_ps`, come from the second. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
 2. **Training.** The Verilated `rx_logic` wakes up on the model with both aggressors running at a delay d. It calibrates, acquires, searches the threshold and tracks for 8,192 cycles after lock. The lane takes the code at which the tracking loop dwells most, the DAC code and the eight trims.
 3. **Aggressor delay.** At the trained code, the model's noise-free eye is worked out on the lane's own victim and aggressor patterns for 64 delays from 0 to 63/64 UI, by shifting the aggressor pulses (design review, finding E3). The delay that leaves the smallest worst eye is the lane's. Training starts at d = 0 and is repeated at the delay found until the delay comes back unchanged, at most four rounds, because the code can move with the crosstalk.
 4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code.
