@@ -107,7 +107,7 @@ The limit cycle is measured without noise and with the aggressors quiet, over 8,
 
 The noise-only figure counts four cases: a CTLE offset of +2 and -2 mV, each from wake-up and after training. After training the data and aggressors stop, and lock must be low from the third lock window on.
 
-A receiver that does not lock is a result of the bench, not a failure of it. `training_locked`, `ppm_plus_locked`, `ppm_minus_locked` and `noise_free_locked` print 1 or 0. A ±300 ppm run that never locks counts each of its 10⁶ symbols as an error. One whose words never align with the pattern (`ppm_plus_aligned` or `ppm_minus_aligned` = 0) stops after 10⁶ received symbols and counts every one as an error, since none could be matched. The checker searches for the alignment once every 254 received symbols, not once a symbol, so such a run costs seconds. Without lock before the noise-only case after training or before a jitter run, the bench prints no `noise_lock_asserted` or `jtf_peaking_db`, and the row fails for want of its figure. The bench exits non-zero only when a simulation or the model itself fails. The planted fault `ctle_cs_size` (CS drawn 1.7 by 1.7 µm) gave 2 × 10⁶ errors at slow, where the words never aligned, and no lock at all at fast (`rxbench model` on a patched copy of commit 56e39ca, schematic).
+A receiver that does not lock is a result of the bench, not a failure of it. `training_locked`, `ppm_plus_locked`, `ppm_minus_locked` and `noise_free_locked` print 1 or 0. A ±300 ppm run that never locks counts each of its 10⁶ symbols as an error. One whose words never align with the pattern (`ppm_plus_aligned` or `ppm_minus_aligned` = 0) stops after 10⁶ received symbols and counts every one as an error, since none could be matched. The checker searches for the alignment once every 254 received symbols, not once a symbol, so such a run costs seconds. Without lock before the noise-only case after training or before a jitter run, the bench prints no `noise_lock_asserted` or `jtf_peaking_db`, and the row fails for want of its figure. The bench exits non-zero only when a simulation or the model itself fails. The planted fault `ctle_cs_size` (CS drawn 1.7 by 1.7 µm) gave 2 × 10⁶ errors at slow, where the words never aligned, and no lock at all at fast (`rxbench model` on patched copies of commits 8f302e4 and 56e39ca, schematic).
 
 ## Functions for the lane bench
 
