@@ -98,7 +98,35 @@ TEST(deck_cache_key_follows_content_not_place) {
     slow.corner = "slow";
     CHECK(key != key_of(second / "case.sp", slow));
     std::ofstream(root.path / "spice/block.sp") << ".subckt block a b c\n.ends\n";
-    CHECK(key != key_of(second / "case.sp", run_second));
+    std::string changed = key_of(second / "case.sp", run_second);
+    CHECK(key != changed);
+
+    // a comment line in a netlist does not
+    std::ofstream(root.path / "spice/block.sp") << "* written for bench model\n.subckt block a b c\n.ends\n";
+    CHECK(changed == key_of(second / "case.sp", run_second));
+}
+
+TEST(deck_cache_key_reads_the_sign_off_netlist_without_comments) {
+    CountingRoot root;
+    fs::path folder = root.path / "run";
+    DeckRun run{root.path, "typical", folder, {"eye.txt"}, 0};
+    root.deck(folder, "x = 1");
+    std::ofstream(root.path / "lane.spice") << "* The cells of bench lane\n.subckt slicer a\n.ends\n";
+    std::ofstream(root.path / "model.spice") << "* The cells of bench model\n.subckt slicer a\n.ends\n";
+    std::ofstream(root.path / "other.spice") << "* The cells of bench model\n.subckt slicer b\n.ends\n";
+
+    setenv("SIGNOFF_NETLIST", (root.path / "lane.spice").c_str(), 1);
+    std::string lane = key_of(folder / "case.sp", run);
+    setenv("SIGNOFF_NETLIST", (root.path / "model.spice").c_str(), 1);
+    std::string model = key_of(folder / "case.sp", run);
+    setenv("SIGNOFF_NETLIST", (root.path / "other.spice").c_str(), 1);
+    std::string other = key_of(folder / "case.sp", run);
+    unsetenv("SIGNOFF_NETLIST");
+    std::string tree = key_of(folder / "case.sp", run);
+
+    CHECK(lane == model);
+    CHECK(other != model);
+    CHECK(tree != model);
 }
 
 TEST(deck_cache_second_bench_reads_the_first_run) {

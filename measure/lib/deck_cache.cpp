@@ -50,6 +50,26 @@ std::vector<fs::path> sorted_files(const fs::path& folder, const std::string& ex
 
 std::string output_name(const std::string& output) { return fs::path(output).filename().string(); }
 
+// A netlist or model file without its comment lines: the sign-off writes the
+// same cells for every bench under a first line that names the bench
+std::string without_comments(const std::string& text) {
+    std::istringstream lines(text);
+    std::string kept;
+    for (std::string line; std::getline(lines, line);)
+        if (line.empty() || line[0] != '*') kept += line + "\n";
+    return kept;
+}
+
+// label stands for the file's name, which the sign-off chooses per bench
+void add_netlist(ContentHash& hash, const fs::path& file, const std::string& label) {
+    if (fs::is_regular_file(file)) {
+        hash.add("netlist " + label);
+        hash.add(without_comments(file_text(file)));
+    } else {
+        hash.add("no netlist " + label);
+    }
+}
+
 }  // namespace
 
 void ContentHash::add(const std::string& text) {
@@ -99,11 +119,12 @@ std::string deck_cache_key(const fs::path& deck, const DeckRun& run) {
 
     // models and cells
     const char* header = std::getenv("SIGNOFF_HEADER");
-    hash.add_file(header ? fs::path(header) : run.root / "benches/corners" / (run.corner + ".spice"));
+    add_netlist(hash, header ? fs::path(header) : run.root / "benches/corners" / (run.corner + ".spice"), "models");
     const char* netlist = std::getenv("SIGNOFF_NETLIST");
     hash.add(netlist ? "sign-off netlist" : "tree netlist");
-    if (netlist) hash.add_file(netlist);
-    for (const auto& file : sorted_files(run.root / "spice", ".sp")) hash.add_file(file);
+    if (netlist) add_netlist(hash, netlist, "cells");
+    for (const auto& file : sorted_files(run.root / "spice", ".sp"))
+        add_netlist(hash, file, file.filename().string());
     for (const auto& file : sorted_files(run.root / "benches")) hash.add_file(file);
 
     // simulator settings of a run under the sign-off

@@ -24,7 +24,8 @@ private:
 // Key of one run of deck: the deck with the run folder and the project root
 // written as placeholders, the input files in the run folder, the corner's
 // models (the sign-off header when it is set), every cell (the sign-off
-// netlist and spice/*.sp), benches/*, and the simulator's start-up file.
+// netlist and spice/*.sp, both without comment lines), benches/*, and the
+// simulator's start-up file.
 std::string deck_cache_key(const std::filesystem::path& deck, const DeckRun& run);
 
 // Folder of the cached results under the project root
