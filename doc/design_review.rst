@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. L1 and M1 were found while building the logic and the model. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The architecture was read before any design work by reviewers who had only the s
    * - E2
      - The interpolator bench loaded the clock buffer with 125 fF, while in ``rx_top`` ck0b drives three slicers, the divider and wire, so the lane sampled about 60 ps later than the bench predicted.
      - moderate
-     - Phase per code measured with every buffer carrying its real load.
-     - ``benches/pi.sp`` with the real slicers and divider; bench ``lane`` prints ``clock_offset_ck*b_ps`` between each transistor clock edge and the model's sampling instant; row ``model_agreement``.
+     - Phase per code measured with every buffer carrying its real load. Not built yet: ``benches/pi.sp`` still loads the buffer with a lumped capacitance, and a four-slice deck with the real loads, which agreed within 0.2 ps at typical, costs about 8 CPU-minutes a corner. It stands in ``signoff/pending``.
+     - Bench ``lane`` prints ``clock_offset_ck*b_ps`` between each transistor clock edge and the model's sampling instant; row ``model_agreement``.
    * - E3
      - All three transmitters shared one lead-in, so the aggressors sat at one phase; with both delayed by 125 ps the lane made an error and the upper eye fell to 6.9 mV.
      - serious
@@ -105,8 +105,8 @@ The architecture was read before any design work by reviewers who had only the s
    * - T1
      - With vcm at 2/3 of the supply a long outer run put the CTLE tail into triode at ss and -40 °C.
      - serious
-     - vcm at 5/7 of the supply, wider steering switches and tails at 128 units a side.
-     - ``benches/ctle_dc.sp`` prints Vds - Vdsat of pair, cascodes and tails at ±400 mV at every corner (62 mV worst, tail at slow_cold).
+     - vcm at 5/7 of the supply, wider steering switches and tails at 128 units a side, each unit 4/0.5 µm so that the tail keeps its room with low passives as well.
+     - ``benches/ctle_dc.sp`` prints Vds - Vdsat of pair, cascodes and tails at ±400 mV at every corner (74 mV worst at the locked corners, the pair at slow; 59 mV at the crossed slow_hot_rc_low, commit d8c59eb, schematic).
    * - T2
      - Calibration through the dummy pair does not see the signal pair's mismatch, which reaches the eye nodes in operation.
      - serious
@@ -137,3 +137,8 @@ The architecture was read before any design work by reviewers who had only the s
      - serious
      - The lock detector balances the loop's own up and down decisions instead (U - D within (U + D)/8) over the window's 256 decision slots; the rate window and the split edge agreement are unchanged. Found while building the model, after the architecture was reviewed.
      - ``tests/rtl/tb_lock_detector.sv`` (sharp crossings, the old criterion fails it), a model test at every tenth of a step, logic bench case 8 for the false-lock case, and ``noise_free_lock_losses`` and ``training_lock_losses`` in bench ``model``.
+   * - M1
+     - The model took its pulses from a transient with the slicers held in reset, while in the lane about four slicers evaluate at any time and load and discharge the eye nodes at every clock edge. The eye node was slower on transistors, and at slow the model's worst eye was 32.5% above the lane's.
+     - serious
+     - The model's pulses come from a second front-end transient that clocks the slicers as in the lane, placed from the first one's balance point. Found while comparing the model with the lane.
+     - ``doc/failures/model-clocked-slicer-load.md``; row ``model_agreement`` at every corner.
