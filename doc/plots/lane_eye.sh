@@ -17,7 +17,7 @@ threshold=$(awk -F' = ' '$1 == "threshold_mv" {print $2}' "$log")
 gnuplot <<PLOT
 set terminal pngcairo size 640,420 font "sans,10"
 set output "$here/lane_eye_$corner.png"
-set title "Eye nodes, transistor lane at $corner, PRBS7 PAM4 with both aggressors"
+set title "Eye nodes, transistor lane at $corner (schematic), PRBS7 PAM4 with both aggressors" noenhanced
 set xrange [-500:500]
 set xlabel "time from the ck0 sampling edge (ps)"
 set ylabel "eye-node differential (mV)"

@@ -82,26 +82,25 @@ The integral path is also 74 UI in this logic, because the integral register tak
 
 ## Bench figures
 
-Bench `model` prints these as `name = number`. The table comes from the model driven by the block benches (schematic, estimated wire loads) with the blocks and logic of commit 0ceffcd, with the stated noise and jitter above. Every figure in this section comes from pulses measured with the slicers held in reset, before they were clocked in the pulse transient, and none has been rerun since.
+Bench `model` prints these as `name = number`. The table comes from the sign-off run of commit ba2b5b5 (`.ci/run` on a clean clone), with the model driven by the block benches at each corner (schematic, estimated wire loads), the pulses from the clocked front-end transient and the stated noise and jitter above.
 
 | Figure | typical | slow | slow_cold | fast | Limit of the specification |
 |---|---|---|---|---|---|
-| `lock_time_us` | 13.0 | 13.5 | 13.5 | 12.7 | 20 (stretch) |
+| `lock_time_us` | 13.2 | 13.5 | 13.5 | 13.0 | 20 (stretch) |
 | `training_lock_losses` | 0 | 0 | 0 | 0 | |
-| `ppm_symbol_errors` | 0 | 0 | 3 | 3,258 | 0 |
+| `ppm_symbol_errors` | 0 | 0 | 0 | 0 | 0 |
 | `ppm_lock_losses` | 0 | 0 | 0 | 0 | 0 |
 | `ppm_symbols` | 10⁶ at each sign | 10⁶ | 10⁶ | 10⁶ | ≥ 10⁶ |
-| `jtf_peaking_db` | 0.03 | 0.18 | 0.82 | 0.14 | 1 |
-| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 0.5 (1.02) | 0.5 (1.20) | 0.5 (1.11) | 2 |
+| `jtf_peaking_db` | 0.05 | 0.03 | 0.08 | 0.59 | 1 |
+| `limit_cycle_steps` (predicted) | 0.5 (0.95) | 0.5 (0.98) | 0.5 (1.14) | 0.5 (1.16) | 2 |
 | `noise_free_lock_losses` | 0 | 0 | 0 | 0 | |
 | `noise_lock_asserted` | 0 of 4 cases | 0 | 0 | 0 | 0 |
-| `aggressor_cost_pct` | 69 | 73 | 84 | 119 | 15 (stretch) |
+| `eye_quiet_mv`, `eye_aggressors_mv` | 134.3, 70.7 | 102.0, 37.5 | 136.0, 67.6 | 116.0, 43.2 | |
+| `aggressor_cost_pct` | 47.4 | 63.2 | 50.3 | 62.7 | 15 (stretch) |
 
-At typical the trained codes are interpolator code 8, DAC code 11 and trims -4, +5, -1, +2, -7, +1, -4, +8. At the trained phase the cursors are h-1 = 1.2 mV, h0 = 257 mV, h1 = -2.7 mV (-1.1% of h0) and h2 = 6.2 mV, so L is 257 mV and the DAC's full scale is 1.70 L. At slow_cold the codes are 62 and 12 with trims -6, +8, -2, +4, -10, +1, -6, +11, and h0 = 312 mV with h1 = -22.3 mV (-7.1%). The noise-free worst eye over 4,094 symbols is 127 mV (typical) and 138 mV (slow_cold) with the aggressors quiet, and 39 and 23 mV with them at their worst delay (218.75 ps at both corners). At fast (codes 15 and 10, h1 = +8.6% of h0) it is 71 mV quiet and -13 mV with the aggressors at 211 ps. The symbol errors of the ±300 ppm runs therefore come from crosstalk, and the ppm runs place the aggressors at that worst delay.
+The trained interpolator codes are 13, 8, 6 and 51 and the DAC codes 12, 12, 12 and 11, and h1/h0 at the trained phase is +3.3, +6.9, +3.3 and +4.3%. The eyes are noise free over 4,094 symbols, with the aggressors quiet or at their worst delay. The earlier table of this note, from commit 0ceffcd with the slicers held in reset in the pulse transient, had 3 and 3,258 symbol errors at slow_cold and fast, and the sign-off run of commit f908011 had none at typical, slow and fast and did not reach slow_cold.
 
-The sign-off run of commit f908011 (present CTLE with its output capacitance, decision-balance lock detector) gave at typical, slow and fast: lock after 13.2, 13.5 and 13.2 µs, no training or noise-free lock loss, 0 symbol errors and 0 lock losses over 10⁶ symbols at each sign of ±300 ppm, jitter-transfer peaking of 0.21, 0.12 and 0.13 dB, a 0.5-step limit cycle, no lock on the noise-only input, worst eyes of 73.5, 47.2 and 50.6 mV with the aggressors at their worst delay (148.7, 114.6 and 130.5 mV quiet), and aggressor costs of 51, 59 and 61%. At slow_cold the interpolator bench lost its output edge at 11 codes inside the sign-off, so the model did not run there.
-
-The same block results run through the logic before its lock detector counted decisions gave no lock in the noise-free run at typical and slow_cold and left every other figure unchanged (slow and fast were not run with it). With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
+The block results of commit 0ceffcd, run through the logic before its lock detector counted decisions, gave no lock in the noise-free run at typical and slow_cold and left every other figure unchanged (slow and fast were not run with it). With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
 
 The limit cycle is measured without noise and with the aggressors quiet, over 8,192 cycles after 2,048 of settling, on the decoded ck0 code. The prediction is the update-level loop of `model/loop.*` with the same gains (Kp = 3/32, Ki = 2^-12 step per update), both delays of 74 UI, the rounded code and the measured phase per code, worst over input phases. Jitter transfer uses 0.1 UIpp at seven frequencies from 0.3 to 20 MHz, with the stated noise on.
 
