@@ -46,37 +46,28 @@ For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed code
 
 The eye is the vertical opening at one instant per symbol, taken from the transient with ngspice's devices, which are silent. A lane of 127 symbols shows that the data path carries data at that corner and proves no error rate.
 
-## Results at typical
+## Results
 
-We ran `rxbench lane --corner typical` once, outside `signoff`, on a clean copy of commit 5a67964 (schematic with estimated wire loads, corner file `benches/corners/typical.spice`). It did not finish. The model part gave the figures below, and the transistor lane ran to its end but the bench stopped at the eye because symbol 0 had two samples.
+These come from the sign-off run of commit ba2b5b5 (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models).
 
-| Figure | Value | Source |
-|---|---|---|
-| `pi_code`, `dac_code` | 8, 11 | logic on the model, 2 rounds |
-| trims u0 m0 l0 u180 m180 l180 e90 e270 | 0 at every slicer | logic on the model |
-| `model_lock_time_us` | 12.98 | model |
-| `aggressor_delay_ps` | 210.9 | model sweep |
-| `threshold_mv` | 153.17 | DAC bench |
-| `pulse_peak_mv`, `pulse_peak_ps` | 266.82, 1765.6 | pulse transient |
-| `sample_phase_error_ps` | +69.2 | interpolator bench |
-| model eyes upper, middle, lower | 79.95, 85.44, 92.52 mV | model |
-| `cal_eye_pp_mv` | 0.02 | front end, schematic |
-| `symbol_errors` (read from the saved lane waveform) | 56 of 127, runner-up alignment 59 | lane, schematic |
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| `pi_code`, `dac_code` | 13, 11 | 8, 12 | 6, 12 | 51, 11 |
+| `aggressor_delay_ps` | 312.5 | 406.2 | 328.1 | 242.2 |
+| `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| eyes upper, middle, lower (mV) | 113.7, 97.7, 110.2 | 99.2, 80.1, 98.7 | 116.2, 105.8, 126.2 | 78.7, 78.7, 78.1 |
+| model eyes upper, middle, lower (mV) | 113.5, 98.2, 111.1 | 101.3, 82.3, 105.5 | 115.6, 105.5, 125.4 | 80.7, 77.7, 79.1 |
+| `eye_model_error_pct` | 0.48 | 2.64 | 0.34 | 0.53 |
+| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | -0.7, -5.7, -0.6, -5.2 | -1.1, -7.8, -1.6, -7.9 | -1.4, -7.6, -1.9, -7.5 | -0.5, -4.6, -0.1, -4.4 |
+| `supply_ripple_mv` | 16.1 | 13.4 | 12.7 | 13.5 |
+| `energy_pj_per_bit` | 5.36 | 4.70 | 4.38 | 6.30 |
+| `cal_eye_pp_mv` | 0.01 | 0.06 | 0.01 | 0.00 |
+| `model_training_lock_losses` | 0 | 0 | 0 | 0 |
+| CPU-seconds: block benches, calibration check, lane transient | 196, 42, 961 | 179, 44, 904 | 223, 40, 922 | 226, 46, 1,115 |
 
-The saved lane waveform shows why. All four slice clocks rise at the same instant, 0.2, -255.7, -499.2 and +244.1 ps from where the model samples ck0b, ck90b, ck180b and ck270b at code 8. That is what the slices give when their select latches hold low, since every slice then mixes ph0 and ph90 with the eight units of code 8. The clock offsets are now printed ahead of the eye so that such a run names its cause. No transistor eye and no `eye_model_error_pct` exist yet, and the other corners were not run.
+The edge clocks land 4 to 8 ps earlier than the model puts them, and the data clocks within 2 ps, most likely because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. That is open in `signoff/pending` (`pi-real-load`).
 
-The parts took these CPU times at typical.
-
-| Part | CPU seconds |
-|---|---|
-| block benches (slicer 29, DAC 110, interpolator 302, pulses 56, noise 15) | 511 |
-| training, two rounds | 1.3 |
-| aggressor sweep | 0.2 |
-| calibration check at the default step ceiling | 291 |
-| lane transient with netlist expansion | 1,511 |
-| whole bench | 2,315 |
-
-The calibration check now runs at a 10 ps ceiling, which took 67 s on the same deck with the same figure (see `doc/failures/lane-calibration-deck-cost.md`). Bench `model` (`rxbench model --corner typical`) on a clean copy of commit 54bea96 ran the same five block benches in 329 CPU-seconds, because the DAC bench there takes 30 s and the interpolator bench 205 s, and it trained the same interpolator and DAC codes (8 and 11). With these block benches and the 10 ps ceiling, the lane bench comes to about 32 CPU-minutes, against the 20 that the budget allows a lane, and the lane transient is most of it. The lane transient took 793 CPU-seconds for 200 symbols on an earlier commit and 1,511 for 127 symbols here, on a machine whose eight cores were all busy. We have not yet separated the load from the change in the blocks.
+The first lane of this bench, on commit 5a67964, made 56 errors in 127 symbols at typical because every slice's select latches held low and all four clocks rose at one instant. Since then the clock offsets are printed ahead of the eye, so that such a run names its cause.
 
 ## Cost
 
