@@ -1,7 +1,5 @@
 #include "blocks.hpp"
 
-#include <sys/resource.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -9,6 +7,7 @@
 #include <stdexcept>
 
 #include "agreement.hpp"
+#include "cpu_time.hpp"
 #include "decks.hpp"
 #include "pwl.hpp"
 #include "spice.hpp"
@@ -39,12 +38,6 @@ constexpr double slice_clock_high = 524e-12;
 // and the model must sample before the edge, because the clocked pulse
 // drops right after it where the evaluating pairs take their charge.
 constexpr double slice_clock_lead = 30e-12;
-
-double child_cpu_seconds() {
-    rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
 
 std::string two_digits(int value) {
     char text[8];
@@ -210,18 +203,8 @@ std::string clocked_front_end(double data_edge, double threshold, double idle_of
     if (!(threshold > 0 && threshold < 0.6)) throw std::runtime_error("pulses: threshold is not between 0 and 0.6 V");
     if (!(idle_offset > 0 && idle_offset < threshold)) throw std::runtime_error("pulses: bad idle offset");
 
-    // front end without its slicers
-    std::istringstream lines(front_end(false));
     std::ostringstream text;
-    int slicers = 0;
-    for (std::string line; std::getline(lines, line);) {
-        if (line.rfind("xs", 0) == 0 && line.find(" slicer") != std::string::npos) {
-            ++slicers;
-            continue;
-        }
-        text << line << "\n";
-    }
-    if (slicers != slicer_count) throw std::runtime_error("pulses: the front end does not hold eight slicers");
+    text << front_end_without_slicers(false);
 
     // slice clocks, ck0b at data_edge
     const char* clocks[4] = {"slice_ck0b", "slice_ck90b", "slice_ck180b", "slice_ck270b"};

@@ -199,6 +199,17 @@ TEST(decks_surroundings_package_and_rails) {
     CHECK(contains(direct, "vck0 s0 0 0"));
 }
 
+TEST(decks_front_end_is_the_slicerless_one_plus_eight_slicers) {
+    std::string whole = front_end(true, chip_rails);
+    std::string bare = front_end_without_slicers(true, chip_rails);
+    CHECK(whole.rfind(bare, 0) == 0);
+    CHECK(!contains(bare, " slicer\n"));
+    std::string rest = whole.substr(bare.size());
+    CHECK(std::count(rest.begin(), rest.end(), '\n') == 8);
+    CHECK(contains(rest, "xs7 ep en cmref cmref vgnd_rx q7 qb7"));
+    CHECK(contains(bare, "xafe inp inn ep en iref vgnd_rx vpwr_rx cmref nbias vpwr_rx vgnd_rx afe"));
+}
+
 TEST(decks_window_past_end_found) {
     CHECK(window_past_end("vav = 5e-01 from=  5.0e-09 to=  8.0e-09\n", 10e-9).empty());
     CHECK(!window_past_end("vav = 5e-01 from=  5.0e-09 to=  1.0e-08\n", 10e-9).empty());

@@ -139,7 +139,7 @@ std::string lane_surroundings(const Surroundings& surroundings) {
     return deck.str();
 }
 
-std::string front_end(bool cal_en, const Rails& rails) {
+std::string front_end_without_slicers(bool cal_en, const Rails& rails) {
     const std::string& supply = rails.supply;
     const std::string& ground = rails.ground;
     std::ostringstream deck;
@@ -149,6 +149,14 @@ std::string front_end(bool cal_en, const Rails& rails) {
          << " " << ground << " afe\n"
          << "cwire_ep ep " << ground << " 40f\n"
          << "cwire_en en " << ground << " 40f\n";
+    return deck.str();
+}
+
+std::string front_end(bool cal_en, const Rails& rails) {
+    const std::string& supply = rails.supply;
+    const std::string& ground = rails.ground;
+    std::ostringstream deck;
+    deck << front_end_without_slicers(cal_en, rails);
     for (int slicer = 0; slicer < 8; ++slicer) {
         deck << "xs" << slicer << " ep en cmref cmref " << ground << " q" << slicer << " qb" << slicer;
         for (int bit = 0; bit < 6; ++bit) deck << " " << ground;

@@ -53,6 +53,9 @@ std::string lane_surroundings(const Surroundings& surroundings);
 // reset, for short front-end decks without rx_top
 std::string front_end(bool cal_en, const Rails& rails = board_rails);
 
+// The same without the slicers, for a deck that clocks its own
+std::string front_end_without_slicers(bool cal_en, const Rails& rails = board_rails);
+
 // Six-bit trim port value for a signed trim code: +k is sign bit 1 and
 // magnitude k, -k is sign bit 0 and magnitude k. Throws beyond +-31.
 int trim_port_value(int signed_code);
