@@ -54,10 +54,10 @@ The block figures below are not from the sign-off run. They come from the block 
 |---|---|---|
 | channel loss, NEXT, FEXT at 1 GHz | 10.0 dB, -35.0 dB, -32.0 dB | `benches/channel_ac.sp` |
 | channel pulse against the FFT of S21 | 0.03 mV worst difference | `benches/channel_pulse.sp`, `pulse_check` |
-| CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.1 dB, 276 mV | `benches/ctle.sp`, `benches/ctle_pulse.sp` |
+| CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.1 dB, 276 mV | `benches/ctle.sp`, `benches/ctle_pulse.sp`, commit d8c59eb |
 | slicer trim range, LSB, decision time | ±74.0 mV, 2.39 mV, 215 ps | `benches/slicer.sp` |
 | DAC LSB, full scale | 14.1 mV, 437 mV | `benches/dac.sp` |
-| interpolator step, INL, DNL | 15.71 ps, 0.34, 0.34 steps | `benches/pi.sp` |
+| interpolator step, INL, DNL | 15.71 ps, 0.34, 0.34 steps | `benches/pi.sp`, commit d1dd064 |
 | demultiplexer bit errors, retiming margin | 0 of 320, 1.64 ns | `benches/demux.sp` |
 | supply ripple, peak impedance | 21.3 mV, 3.60 Ω | `benches/supply.sp` |
 
