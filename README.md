@@ -46,7 +46,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit ba2b
 
 The three eyes of the lane are 113.7, 97.7 and 110.2 mV (upper, middle, lower) at typical, 99.2, 80.1 and 98.7 mV at slow, 116.2, 105.8 and 126.2 mV at slow_cold and 78.7, 78.7 and 78.1 mV at fast, and the model's worst eyes on the same symbols are 98.2, 82.3, 105.5 and 77.7 mV. The model now takes its pulses from a front-end transient with the slicers clocked as in the lane (design review, case M1), which brought the agreement at slow from 32.5% to 2.6%. The trained interpolator codes are 13, 8, 6 and 51 and the DAC codes 11, 12, 12 and 11, with the aggressors at 312.5, 406.2, 328.1 and 242.2 ps. Each slice clock lands within 1.9 ps (ck0b, ck180b) and 7.9 ps (ck90b, ck270b) of the instant at which the model puts it, because the interpolator bench still loads every buffer alike (`pi-real-load` in `signoff/pending`). The supply ripple at `rx_top` is 12.7 to 16.1 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.38 to 6.30 pJ/bit over the corners. The model trained with no lock loss at any corner, and its noise-free worst eye with the aggressors at their worst delay is 70.7, 37.5, 67.6 and 43.2 mV over 4,094 symbols (134.3, 102.0, 136.0 and 116.0 mV quiet).
 
-The whole of `.ci/run` took 31 minutes on 8 cores and 108.5 CPU-minutes (user and system time of every process, the build and unit tests included), within the 150 CPU-minutes that the architecture budgets. The sign-off's rows took 23 minutes and its planted faults 6.4 more. A lane bench costs 179 to 226 CPU-seconds of block benches, 40 to 46 of calibration check and 904 to 1,115 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 10 CPU-seconds a corner of its own. Bench `offset` took 21 to 30 CPU-seconds a sample, 8.4 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, about 3 CPU-minutes each.
+The whole of `.ci/run` took 31 minutes on 8 cores and 108.5 CPU-minutes (user and system time of every process, the build and unit tests included), within the 150 CPU-minutes that the architecture budgets. A second clean-clone run of commit 0b919c0, whose changes since ba2b5b5 leave every deck the same, gave the same figures and verdict but took 45.5 minutes and 161.2 CPU-minutes on a busier machine, so the budget is not held with margin (`signoff-cpu` in `signoff/pending`). The CPU figures below are from the first run. The sign-off's rows took 23 minutes and its planted faults 6.4 more. A lane bench costs 179 to 226 CPU-seconds of block benches, 40 to 46 of calibration check and 904 to 1,115 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 10 CPU-seconds a corner of its own. Bench `offset` took 21 to 30 CPU-seconds a sample, 8.4 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, about 3 CPU-minutes each.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
