@@ -132,7 +132,7 @@ double Lane::switching_point(int n, const Controls& controls) const {
 }
 
 double Lane::sample_time(long long period, int slice) const {
-    return parameters_.ck0_first_edge + period * clock_period + unwrapped_[slice];
+    return parameters_.ck0_first_edge + period * clock_period + unwrapped_[slice] + parameters_.clock_load[slice];
 }
 
 void Lane::set_codes(const std::array<int, 4>& codes) {

@@ -60,6 +60,10 @@ struct Parameters {
     std::array<double, pi_codes> pi_delay{};
     double ck0_first_edge = 125e-12;
 
+    // Buffer delay under each slice's rx_top load (ck0b, ck90b, ck180b,
+    // ck270b) less that under the interpolator bench's lumped load
+    std::array<double, 4> clock_load{};
+
     // Stated Gaussian noise at the eye nodes and on the sampling phase
     double ctle_noise_rms = 0;
     double slicer_noise_rms = 0;

@@ -277,10 +277,11 @@ int run_model_bench(const BenchSetup& setup) {
     Assumptions assumptions;
     BlockTimes times;
     Parameters parameters = measure_parameters(block, assumptions, &times);
-    print("model_block_cpu_s", times.slicer + times.dac + times.pi + times.pulses + times.noise);
+    print("model_block_cpu_s", times.total());
     print("model_slicer_cpu_s", times.slicer);
     print("model_dac_cpu_s", times.dac);
     print("model_pi_cpu_s", times.pi);
+    print("model_clock_load_cpu_s", times.clock_load);
     print("model_pulses_cpu_s", times.pulses);
     print("model_noise_cpu_s", times.noise);
     std::fflush(stdout);

@@ -276,6 +276,16 @@ void read_pi(const std::map<std::string, double>& figures, Parameters& parameter
         throw std::runtime_error("pi: the 64 codes do not span one clock period");
 }
 
+// Data clocks drive three slicers and edge clocks one, so their buffers come
+// out earlier than under the interpolator bench's 125 fF by different amounts
+void read_clock_load(const std::map<std::string, double>& figures, Parameters& parameters) {
+    double data = figure(figures, "clock_load_data_ps") * 1e-12;
+    double edge = figure(figures, "clock_load_edge_ps") * 1e-12;
+    for (double shift : {data, edge})
+        if (!(std::abs(shift) < 50e-12)) throw std::runtime_error("clock_load: buffer shift beyond 50 ps");
+    parameters.clock_load = {data, edge, data, edge};
+}
+
 Parameters measure_parameters(const BlockRun& block, const Assumptions& assumptions, BlockTimes* times) {
     BlockTimes local;
     BlockTimes& t = times ? *times : local;
@@ -285,6 +295,7 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     read_slicer(run(block, block.root / "benches/slicer.sp", "slicer", {}, 0, &t.slicer), parameters);
     read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);
     read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
+    read_clock_load(run(block, block.root / "benches/clock_load.sp", "clock_load", {}, 0, &t.clock_load), parameters);
     measure_pulses(block, parameters, &t.pulses);
     measure_noise(block, parameters, &t.noise);
 

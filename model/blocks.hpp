@@ -26,13 +26,15 @@ struct BlockRun {
 
 // CPU seconds of each block bench, for the bench's own report
 struct BlockTimes {
-    double pulses = 0, noise = 0, slicer = 0, dac = 0, pi = 0;
+    double pulses = 0, noise = 0, slicer = 0, dac = 0, pi = 0, clock_load = 0;
+    double total() const { return pulses + noise + slicer + dac + pi + clock_load; }
 };
 
 // The pieces, each from its own deck, so tests can feed them from files
 void read_slicer(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_dac(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_pi(const std::map<std::string, double>& figures, Parameters& parameters);
+void read_clock_load(const std::map<std::string, double>& figures, Parameters& parameters);
 
 // Time after launch, within half a UI of the peak, at which the pulse is the
 // same half a UI either side. Edge samples there balance, so the logic

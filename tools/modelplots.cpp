@@ -90,6 +90,7 @@ std::string parameters_text(const Parameters& p, const std::string& commit) {
     write_values(out, "dac_volts", p.dac_volts.data(), p.dac_volts.size());
     write_values(out, "pi_delay", p.pi_delay.data(), p.pi_delay.size());
     write_value(out, "ck0_first_edge", p.ck0_first_edge);
+    write_values(out, "clock_load", p.clock_load.data(), p.clock_load.size());
     write_value(out, "ctle_noise_rms", p.ctle_noise_rms);
     write_value(out, "slicer_noise_rms", p.slicer_noise_rms);
     write_value(out, "jitter_rms", p.jitter_rms);
@@ -176,6 +177,7 @@ SavedParameters parse_parameters(const std::string& text, const std::string& whe
     fill(p.dac_volts, "dac_volts");
     fill(p.pi_delay, "pi_delay");
     p.ck0_first_edge = scalar("ck0_first_edge");
+    fill(p.clock_load, "clock_load");
     p.ctle_noise_rms = scalar("ctle_noise_rms");
     p.slicer_noise_rms = scalar("slicer_noise_rms");
     p.jitter_rms = scalar("jitter_rms");
@@ -681,6 +683,7 @@ void check_parameters_file() {
     p.offset = {1e-3, -2e-3, 3e-3, -4e-3, 5e-3, -6e-3, 7e-3, -8.123456789012345e-3};
     p.jitter_rms = 2e-12;
     p.ctle_offset = -2e-3;
+    p.clock_load = {-1.5e-12, -6.9e-12, -1.25e-12, -7.0e-12};
     std::string text = parameters_text(p, "abc1234+");
     SavedParameters saved = parse_parameters(text, "round trip");
     const Parameters& back = saved.parameters;
@@ -693,6 +696,7 @@ void check_parameters_file() {
     expect(back.trim_up == p.trim_up && back.trim_down == p.trim_down && back.threshold_gain == p.threshold_gain,
            "round trip: slicer figures");
     expect(back.dac_volts == p.dac_volts && back.pi_delay == p.pi_delay, "round trip: DAC and interpolator tables");
+    expect(back.clock_load == p.clock_load, "round trip: clock loads");
     expect(back.ck0_first_edge == p.ck0_first_edge && back.ctle_noise_rms == p.ctle_noise_rms &&
                back.slicer_noise_rms == p.slicer_noise_rms && back.jitter_rms == p.jitter_rms &&
                back.ctle_offset == p.ctle_offset, "round trip: noise, jitter and offsets");

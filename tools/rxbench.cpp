@@ -120,10 +120,11 @@ model::Parameters lane_parameters(const Setup& setup) {
     model::BlockTimes times;
     model::Parameters parameters =
         model::measure_parameters(model::BlockRun{setup.root, setup.dir, setup.corner}, assumptions, &times);
-    print("block_cpu_s", times.slicer + times.dac + times.pi + times.pulses + times.noise, "%.0f");
+    print("block_cpu_s", times.total(), "%.0f");
     print("slicer_cpu_s", times.slicer, "%.0f");
     print("dac_cpu_s", times.dac, "%.0f");
     print("pi_cpu_s", times.pi, "%.0f");
+    print("clock_load_cpu_s", times.clock_load, "%.0f");
     print("pulses_cpu_s", times.pulses, "%.0f");
     print("noise_cpu_s", times.noise, "%.0f");
     return parameters;
@@ -179,7 +180,8 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     codes.threshold = parameters.dac_volts.at(codes.dac);
     for (int slice = 0; slice < 4; ++slice)
         codes.clock_edges[slice] =
-            parameters.ck0_first_edge + parameters.pi_delay.at((codes.pi + 16 * slice) % pi_codes);
+            parameters.ck0_first_edge + parameters.pi_delay.at((codes.pi + 16 * slice) % pi_codes) +
+            parameters.clock_load[slice];
     return codes;
 }
 

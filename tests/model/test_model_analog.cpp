@@ -148,6 +148,18 @@ TEST(model_slices_and_the_wrap) {
     CHECK_THROWS(lane.set_codes({64, 0, 0, 0}));
 }
 
+TEST(model_slice_clock_loads) {
+    // each slice samples later or earlier by its own buffer's load shift
+    Parameters p = ideal();
+    p.clock_load = {-1e-12, -7e-12, -2e-12, -5e-12};
+    Lane lane(p, quiet(), {victim_levels(127), true}, {}, {});
+    Lane unloaded(ideal(), quiet(), {victim_levels(127), true}, {}, {});
+    lane.set_codes({10, 26, 42, 58});
+    unloaded.set_codes({10, 26, 42, 58});
+    for (int slice = 0; slice < 4; ++slice)
+        CHECK_NEAR(lane.sample_time(5, slice) - unloaded.sample_time(5, slice), p.clock_load[slice], 1e-18);
+}
+
 TEST(model_slicer_thresholds_and_trim) {
     Parameters p = ideal();
     p.offset = {5e-3, -5e-3, 0, 0, 0, 0, 0, 0};
@@ -233,6 +245,11 @@ TEST(model_block_figures) {
     CHECK_NEAR(p.dac_volts[31], 0.4346, 1e-9);
     read_pi(figures_of("tests/cases/model_pi.log"), p);
     CHECK_NEAR(p.pi_delay[1] - p.pi_delay[0], 15.6e-12, 1e-15);
+    read_clock_load(figures_of("tests/cases/model_clock_load.log"), p);
+    CHECK_NEAR(p.clock_load[0], -1.508e-12, 1e-18);
+    CHECK_NEAR(p.clock_load[1], -6.88e-12, 1e-18);
+    CHECK_NEAR(p.clock_load[2], -1.508e-12, 1e-18);
+    CHECK_NEAR(p.clock_load[3], -6.88e-12, 1e-18);
 
     // a missing figure, a DAC that falls, an interpolator that turns back or
     // covers two periods, a trim with the wrong sign
@@ -241,6 +258,8 @@ TEST(model_block_figures) {
     CHECK_THROWS(read_dac(figures_of("tests/cases/model_dac_falling.log"), p));
     CHECK_THROWS(read_pi(figures_of("tests/cases/model_pi_backwards.log"), p));
     CHECK_THROWS(read_pi(figures_of("tests/cases/model_pi_double.log"), p));
+    CHECK_THROWS(read_clock_load(figures_of("tests/cases/model_clock_load_missing.log"), p));
+    CHECK_THROWS(read_clock_load(figures_of("tests/cases/model_clock_load_wild.log"), p));
     CHECK_THROWS(figures_of("tests/cases/model_garbled.log"));
     CHECK_THROWS(figures_of("tests/cases/model_no_such_file.log"));
 }
