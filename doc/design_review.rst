@@ -90,8 +90,8 @@ The architecture was read before any design work by reviewers who had only the s
    * - E2
      - The interpolator bench loaded the clock buffer with 125 fF, while in ``rx_top`` ck0b drives three slicers, the divider and wire, so the lane sampled about 60 ps later than the bench predicted.
      - moderate
-     - Phase per code measured with every buffer carrying its real load. Not built yet: ``benches/pi.sp`` still loads the buffer with a lumped capacitance, and a four-slice deck with the real loads, which agreed within 0.2 ps at typical, costs about 8 CPU-minutes a corner. It stands in ``signoff/pending``.
-     - Bench ``lane`` prints ``clock_offset_ck*b_ps`` between each transistor clock edge and the model's sampling instant; row ``model_agreement``.
+     - Phase per code from ``benches/pi.sp`` under its lumped load, plus each buffer's shift under its real load from ``benches/clock_load.sp`` (three slices at one code, one buffer into the lumped load, one into the data clock's three slicers, divider and wire, one into the edge clock's one slicer, divider and wire). The shifts are -1.1 to -2.4 ps for the data clocks and -5.4 to -8.6 ps for the edge clocks over the corners, and the same at codes 0 and 8 within 0.05 ps (schematic, commit f322dea).
+     - Bench ``lane`` prints ``clock_offset_ck*b_ps`` between each transistor clock edge and the model's sampling instant; at typical on commit f322dea they were 0.3, 0.6, 0.4 and 1.1 ps (``signoff sim``, schematic), against -0.7, -5.7, -0.6 and -5.2 ps with the lumped load alone; row ``model_agreement``.
    * - E3
      - All three transmitters shared one lead-in, so the aggressors sat at one phase; with both delayed by 125 ps the lane made an error and the upper eye fell to 6.9 mV.
      - serious

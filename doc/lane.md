@@ -6,7 +6,7 @@ The same program is bench `model` (`rxbench model`), which runs the block benche
 
 ## Steps
 
-1. **Block benches.** The slicer, DAC and interpolator benches, two front-end pulse transients and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. The first pulse transient holds the slicers in reset and only places the clocks of the second, which clocks them as in the lane, so that the eye nodes carry the load and charge of the evaluating input pairs (`doc/failures/model-clocked-slicer-load.md`). The model's pulses, and with them `pulse_peak_mv`, `pulse_peak_ps` and `sample_phase_error_ps`, come from the second. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
+1. **Block benches.** The slicer, DAC, interpolator and clock-load benches, two front-end pulse transients and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. The first pulse transient holds the slicers in reset and only places the clocks of the second, which clocks them as in the lane, so that the eye nodes carry the load and charge of the evaluating input pairs (`doc/failures/model-clocked-slicer-load.md`). The model's pulses, and with them `pulse_peak_mv`, `pulse_peak_ps` and `sample_phase_error_ps`, come from the second. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
 2. **Training.** The Verilated `rx_logic` wakes up on the model with both aggressors running at a delay d. It calibrates, acquires, searches the threshold and tracks for 8,192 cycles after lock. The lane takes the code at which the tracking loop dwells most, the DAC code and the eight trims.
 3. **Aggressor delay.** At the trained code, the model's noise-free eye is worked out on the lane's own victim and aggressor patterns for 64 delays from 0 to 63/64 UI, by shifting the aggressor pulses (design review, finding E3). The delay that leaves the smallest worst eye is the lane's. Training starts at d = 0 and is repeated at the delay found until the delay comes back unchanged, at most four rounds, because the code can move with the crosstalk.
 4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code.
@@ -65,7 +65,7 @@ These come from the sign-off run of commit ba2b5b5 (`.ci/run` on a clean clone, 
 | `model_training_lock_losses` | 0 | 0 | 0 | 0 |
 | CPU-seconds: block benches, calibration check, lane transient | 196, 42, 961 | 179, 44, 904 | 223, 40, 922 | 226, 46, 1,115 |
 
-The edge clocks land 4 to 8 ps earlier than the model puts them, and the data clocks within 2 ps, most likely because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. That is open in `signoff/pending` (`pi-real-load`).
+In this run the edge clocks landed 4 to 8 ps earlier than the model put them, and the data clocks within 2 ps, because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. The model now adds each buffer's shift under its real load from `benches/clock_load.sp` (see the model note). In bench `lane` at typical on commit f322dea (`signoff sim`, schematic), the offsets were 0.3, 0.6, 0.4 and 1.1 ps, the trained code 14, the worst eye 102.3 mV against the model's 104.3 mV (1.96 %), no symbol errors in 127, 5.31 pJ/bit and 16.4 mV of supply ripple.
 
 The first lane of this bench, on commit 5a67964, made 56 errors in 127 symbols at typical because every slice's select latches held low and all four clocks rose at one instant. Since then the clock offsets are printed ahead of the eye, so that such a run names its cause.
 

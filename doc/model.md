@@ -14,6 +14,7 @@ Every parameter comes from a bench run by the same program at the same corner, t
 | slicer offset, trim step for each sign, threshold gain | `benches/slicer.sp` | `slicer_offset_mv`, `slicer_trim_pos_mv`, `slicer_trim_neg_mv`, `slicer_threshold_150_mv` |
 | DAC volts per code | `benches/dac.sp` | `dac_v_code_00` to `dac_v_code_31` |
 | interpolator phase per code | `benches/pi.sp` | `pi_delay_ps_00` to `pi_delay_ps_63` |
+| clock-buffer shift under each slice's real load | `benches/clock_load.sp` | `clock_load_data_ps`, `clock_load_edge_ps` |
 | CTLE output noise | `.noise` of the same front end, 1 MHz to 10 GHz, without KLU | `ctle_noise_uv` |
 
 The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 10 ns, aggressor b at 17.5 ns and the victim at 25 ns. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`).
@@ -23,6 +24,17 @@ The slicers must be clocked while the pulses are measured. An input pair that is
 The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge, so the model must sample before that edge. In the lane the eye is read at the slice clock's own edge, before the charge is taken. With the edge at the pulse peak instead, fast trained 64 ps after it and the model read that lane's eyes 7.9 % low. A code whose instant falls more than 30 ps after the balance point still reads the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
 
 The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
+
+`benches/pi.sp` loads its buffer with a lumped 125 fF, but in `rx_top` the data clocks (ck0b, ck180b) drive three slicers and the edge clocks (ck90b, ck270b) one, besides the divider's input inverter and 50 fF of wire. `benches/clock_load.sp` therefore runs three slices at one code, each with its own buffer, one into the lumped load, one into three slicers with the divider and the wire, and one into one slicer with the divider and the wire. The differences of their rising edges at vdd/2 are the load's alone, and the model adds them to each slice's phase. They are the same at codes 0 and 8 to within 0.05 ps, so one shift per slice serves every code. The demultiplexer stages hang on the divider's outputs, not on the slice clocks, and are left out.
+
+| Corner | data clock shift (ps) | edge clock shift (ps) | rise 10 to 90 %, data, edge, lumped (ps) |
+|---|---|---|---|
+| typical | -1.51 | -6.88 | 45.1, 36.9, 47.2 |
+| slow | -1.93 | -8.36 | 56.1, 46.7, 58.5 |
+| slow_cold | -2.37 | -8.64 | 51.0, 41.0, 55.7 |
+| fast | -1.11 | -5.43 | 36.1, 29.0, 37.7 |
+
+These are schematic figures of `benches/clock_load.sp` at commit f322dea through `benches/run.sh`. The bench costs about 37 CPU-seconds a corner. In bench `lane` at typical on that commit (`signoff sim`), the four slice clocks then landed 0.3, 0.6, 0.4 and 1.1 ps after the model's instants (ck0b, ck90b, ck180b, ck270b), where the lumped load alone had left the edge clocks 5.2 to 5.7 ps early.
 
 ## Stated noise, jitter and offsets
 
