@@ -13,16 +13,18 @@ Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * A held level near mid-rail turns on both pass gates, the selected phase never
 * swings and no latch pulse follows, so the held node has clocked feedback that
 * regenerates it to a rail as soon as the latch shuts. A launch that lands in the
-* pulse leaves exactly such a level. The feedback is off while the latch is open,
-* and its NMOS comes back on from en, not enb, because enb rises first and the
-* feedback must not meet a fresh high write that only the NMOS pass device holds.
-.subckt pi_select phase_0 phase_1 s en enb select vdd vss
+* pulse leaves exactly such a level. The feedback is off while the latch is open.
+* The PMOS pass device and the NMOS side of the feedback both switch on enl, a
+* local inverter of en, because enb rises up to 100 ps before en falls at
+* slow_cold. A high write carried by the NMOS pass device alone stops near 1 V,
+* where the feedback hardly regenerates.
+.subckt pi_select phase_0 phase_1 s en select vdd vss
 Xtg_n held en s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ writes the held node well inside the pulse
-Xtg_p held enb s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ carries the high write while enb is low
+Xtg_p held enl s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ carries the high write until en has fallen
 Xsb_p sb held vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ about 10 fF of gates, must flip before the feedback returns
 Xsb_n sb held vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.10 ps=3.10 $ about 10 fF of gates, must flip before the feedback returns
-Xenl_p enl en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one gate load, minimum
-Xenl_n enl en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one gate load, minimum
+Xenl_p enl en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ about 3 fF of pass and feedback gates
+Xenl_n enl en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 3 fF of pass and feedback gates
 Xkeep_p keep_p sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resolves the 5 fF held node in tens of ps
 Xkoff_p held en keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper off while the latch is open
 Xkoff_n held enl keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper off while the latch is open
@@ -77,16 +79,32 @@ Xpd_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * one's falling edge. The latches open where that window ends, when both ramps
 * have fallen and neither has started to rise, in every quadrant, and close three
 * gate delays later. In power-down they stay open so no held node floats.
-Xboth_pa bothb select_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise, it opens the latches
-Xboth_pb bothb select_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise, it opens the latches
+* The overlap gate reads buffered copies of the selected phases. Wired to the
+* select nodes, its stack conducted only while the other phase was high, so it
+* loaded the later phase's rising edge and slowed that ramp. At a quadrant
+* boundary the later phase moves to the input that carries no weight, and the
+* last step of every quadrant lost 2 to 3 ps (7.0 ps at fast_hot_low).
+Xsense_ap1 sense_ab select_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, one small constant load on the select node
+Xsense_ap2 sense_ab pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, holds the copy low in power-down
+Xsense_an1 sense_ab select_a sense_as vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
+Xsense_an2 sense_as pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
+Xsense_aip sense_a sense_ab vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives about 10 fF of overlap gate
+Xsense_ain sense_a sense_ab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives about 10 fF of overlap gate
+Xsense_bp1 sense_bb select_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, one small constant load on the select node
+Xsense_bp2 sense_bb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, holds the copy low in power-down
+Xsense_bn1 sense_bb select_b sense_bs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
+Xsense_bn2 sense_bs pdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the minimum
+Xsense_bip sense_b sense_bb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives about 10 fF of overlap gate
+Xsense_bin sense_b sense_bb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives about 10 fF of overlap gate
+Xboth_pa bothb sense_a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise, it opens the latches
+Xboth_pb bothb sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast rise, it opens the latches
 Xboth_pc bothb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
-* Two stacks in opposite order load select_a and select_b alike. One stack of
-* this width put about 8 ps between the A and B paths at typical.
-Xboth_na1 bothb select_a both_a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three, must fall well inside the window at slow_cold
-Xboth_nb1 both_a1 select_b both_a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three, must fall well inside the window at slow_cold
+* Two stacks in opposite order keep the A and B paths of the pulse alike.
+Xboth_na1 bothb sense_a both_a1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three, must fall well inside the window at slow_cold
+Xboth_nb1 both_a1 sense_b both_a2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three, must fall well inside the window at slow_cold
 Xboth_nc1 both_a2 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series three, must fall well inside the window at slow_cold
-Xboth_nb2 bothb select_b both_b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of the stack above
-Xboth_na2 both_b1 select_a both_b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of the stack above
+Xboth_nb2 bothb sense_b both_b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of the stack above
+Xboth_na2 both_b1 sense_a both_b2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of the stack above
 Xboth_nc2 both_b2 pdb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror of the stack above
 Xlate1_pa late1 bothb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ three stages set the pulse width
 Xlate1_pb late1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -106,8 +124,8 @@ Cwire_en en vss 4f $ wire estimate along the latches
 Cwire_enb enb vss 4f $ wire estimate along the latches
 
 * inputs and ramps: A is ph0 or ph180, B is ph90 or ph270
-xsel_a ph0 ph180 sel_a en enb select_a vdd vss pi_select
-xsel_b ph90 ph270 sel_b en enb select_b vdd vss pi_select
+xsel_a ph0 ph180 sel_a en select_a vdd vss pi_select
+xsel_b ph90 ph270 sel_b en select_b vdd vss pi_select
 xramp_a select_a pdb drive_a ramp_a vdd vss pi_ramp
 xramp_b select_b pdb drive_b ramp_b vdd vss pi_ramp
 
@@ -138,8 +156,8 @@ xu15 ramp_a ramp_b w15 en enb mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
 
 * edge restore
 Cwire_mix mix vss 5f $ wire estimate along 16 units
-Xrs1_p mix_b mix vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ threshold raised to centre the duty cycle
-Xrs1_n mix_b mix vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about an eighth of the PMOS, see above
+Xrs1_p mix_b mix vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ threshold raised to centre the duty cycle
+Xrs1_n mix_b mix vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about a twelfth of the PMOS, see above
 Xrs2_p out mix_b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives the clkbuf input (about 45 fF)
 Xrs2_n out mix_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the clkbuf input (about 45 fF)
 
