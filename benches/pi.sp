@@ -73,8 +73,8 @@ let rampfall = -1
 let pdpower = -1
 
 * One transient a quadrant walks its 16 codes through the latches, 2 ns each.
-* The latch pulse opens about 0.2 ns after the earlier selected phase falls
-* (0.25 ns at the slow corners), and each code is launched 0.4 ns before it.
+* The latch pulse opens 0.2 to 0.35 ns after the earlier selected phase falls,
+* and each code is launched 0.4 to 0.55 ns before it.
 * A code is measured on its second rising edge, because the first one after a
 * write still carries up to 0.2 ps of the previous code. The first code of a
 * quadrant gets 3 ns from power-up, because the first two edges after pd are up

@@ -28,17 +28,19 @@ The end units are held at 1.5, below the 1.86 that flattened the curve at typica
 
 ### Control latches
 
-Both selected phases are high from the later one's rising edge to the earlier one's falling edge. A three-input NAND (`bothb`) marks that overlap, and when it ends a three-stage delay and a NAND make a pulse that opens all 18 control latches. The pulse opens about 0.2 ns after the earlier phase falls (0.25 ns at the slow corners) and is 0.15 to 0.2 ns wide. The NAND is built as two mirrored series stacks so that select_a and select_b see the same load. In power-down the latches stay open, so no held node floats.
+Both selected phases are high from the later one's rising edge to the earlier one's falling edge. A three-input NAND (`bothb`) marks that overlap, and when it ends a three-stage delay and a NAND make a pulse that opens all 18 control latches. The pulse opens 0.27 ns after the earlier phase falls at typical (0.21 ns at fast, 0.35 ns at the slow corners) and is 0.13 to 0.2 ns wide. In power-down the latches stay open, so no held node floats.
+
+The NAND does not sit on the select nodes themselves. Each select node drives a small NAND (second input `pdb`) and an inverter, and the overlap NAND reads those copies (`sense_a`, `sense_b`). Its series stack conducts only while the other phase is high, so wired straight to the select nodes it loaded the rising edge of the later phase and never the earlier one. That slowed the later ramp by 2 to 3 ps. At a quadrant boundary the later phase moves to the input that carries no weight, so the whole lag came off the last step of every quadrant, which fell to 7.0 ps at fast_hot_low (`doc/failures/pi-overlap-gate-load.md`). The copies put one small load on the select node that switches alike on every edge. They cost about 0.1 ns of pulse delay and about 115 µW a slice.
 
 The 16 weight latches are bare transmission gates into an inverter and are rewritten every period. A weight left at mid-rail by a launch in the pulse mixes a fraction of a unit for one period, which lies between the old and the new code.
 
-The two select latches also carry clocked feedback of minimum length, because a held select near mid-rail turns on both pass gates, the selected phase hardly swings and no pulse follows (`doc/failures/pi-latch-deadlock.md`). The feedback is off while the latch is open and resolves a partial write to a rail within tens of picoseconds once it shuts. Its NMOS side comes back from a local inverter of en, not from enb, because enb rises first and only the NMOS pass device holds a high write until en falls. The inverters after the held node (2.52/1.26 µm, the same for sb and sl) must flip inside the pulse, and they must be equal, because their outputs drive the pass gates of ph0 and ph180 (or ph90 and ph270) and any difference in their bounce moves one phase against the other (`doc/failures/pi-select-feedback.md`).
+The two select latches also carry clocked feedback of minimum length, because a held select near mid-rail turns on both pass gates, the selected phase hardly swings and no pulse follows (`doc/failures/pi-latch-deadlock.md`). The feedback is off while the latch is open. The PMOS pass device and the NMOS side of the feedback both switch on a local inverter of en (`enl`), not on enb, because enb rises up to 100 ps before en falls at slow_cold. A high write carried by the NMOS pass device alone stops near 1 V, close to the trip point of the held node, where the feedback hardly regenerates. The inverters after the held node (2.52/1.26 µm, the same for sb and sl) must flip inside the pulse, and they must be equal, because their outputs drive the pass gates of ph0 and ph180 (or ph90 and ph270) and any difference in their bounce moves one phase against the other (`doc/failures/pi-select-feedback.md`).
 
 The latch window is not clear of the falling mix transition at the low codes of each quadrant, so a weight that changes in the pulse moves the falling output edge of that one period. The rising output edge of a code that is committed at the mix node before the pulse opens is not affected. The next rising edge carries up to 0.23 ps of the previous code at typical, which is why the delay bench measures the second edge after a write.
 
 ### Restore, buffer and power-down
 
-The mix node (with a 5 fF wire estimate) feeds two inverters: 5/0.6 µm with its threshold raised to centre the duty cycle against the slow ramp return, then 10/3 µm to drive the 45 fF input of `clkbuf`. `clkbuf` is two inverters, 18/6 µm and 50/16 µm.
+The mix node (with a 5 fF wire estimate) feeds two inverters: 7/0.6 µm with its threshold raised to centre the duty cycle against the slow ramp return, then 10/3 µm to drive the 45 fF input of `clkbuf`. `clkbuf` is two inverters, 18/6 µm and 50/16 µm.
 
 With `pd` high, `pdb` forces both NAND outputs high, so the ramps sit at vdd, every unit pulls the mix node low, and `out` is held low. No node then carries a static current.
 
@@ -61,30 +63,34 @@ For code c, q = c div 16 and f = c mod 16. `sel_a` is high in quadrants 1 and 2,
 
 ## Results
 
-`benches/pi.sp` runs one slice and its buffer with a 125 fF load. Each phase carries 74 fF for the other three slices and wire. The bench starts from an operating point with `pd` high, so every latch holds its code, and releases `pd` after 20 ps. One transient a quadrant then walks the 16 codes through the latches, 2 ns each, with the controls launched 0.4 ns before the latch pulse. The first code of a quadrant is measured after 3 ns and every other code on its second rising edge after the write. The delay is taken from the ck0 bench source crossing vdd/2 to the buffer output crossing vdd/2, both rising. INL uses a fixed gain of 15.625 ps per code and a least-squares offset, and DNL covers all 64 steps, 63 to 0 included. The power, duty cycle and buffer edge come from the period that ends on the measured edge.
+`benches/pi.sp` runs one slice and its buffer with a 125 fF load. Each phase carries 74 fF for the other three slices and wire. The bench starts from an operating point with `pd` high, so every latch holds its code, and releases `pd` after 20 ps. One transient a quadrant then walks the 16 codes through the latches, 2 ns each, with the controls launched 0.4 to 0.55 ns before the latch pulse. The first code of a quadrant is measured after 3 ns and every other code on its second rising edge after the write. The delay is taken from the ck0 bench source crossing vdd/2 to the buffer output crossing vdd/2, both rising. INL uses a fixed gain of 15.625 ps per code and a least-squares offset, and DNL covers all 64 steps, 63 to 0 included. The power, duty cycle and buffer edge come from the period that ends on the measured edge.
 
-All figures are from `benches/pi.sp` at d1dd064 with `benches/run.sh` (schematic):
+All figures are from `benches/pi.sp` on the slice of 477d965 with `benches/run.sh` (schematic):
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Delay at code 0, ps (`pi_delay_ps_00`) | 560.9 | 692.4 | 710.7 | 441.2 |
-| Mean step, ps (`pi_step_ps`) | 15.71 | 15.71 | 15.69 | 15.73 |
-| INL, steps (`pi_inl_steps`) | 0.34 | 0.40 | 0.71 | 0.83 |
-| DNL, steps (`pi_dnl_steps`) | 0.34 | 0.32 | 0.30 | 0.43 |
-| First step of a quadrant, ps | 13.6 | 14.0 | 13.3 | 12.9 |
-| Last step of a quadrant, ps | 10.3 | 10.6 | 11.6 to 11.7 | 8.9 |
-| Duty cycle, worst % from 50 (`pi_duty_pct`) | 2.7 | 8.3 | 4.2 | 1.1 |
-| Slice and buffer at code 8, µW (`pi_power_uw`) | 2567 | 2255 | 2055 | 3042 |
-| Buffer edge, 10 to 90%, ps (`clkbuf_edge_ps`) | 47.3 | 58.6 | 55.8 | 37.7 |
-| Falling ramp, 90 to 10% of swing, ps (`pi_ramp_ps`) | 336 | 330 | 284 | 319 |
-| Power-down, µW (`pi_pd_power_uw`) | 0.63 | 1.10 | 0.55 | 0.65 |
-| CPU-seconds, one thread | 127 | 125 | 116 | 137 |
+| Delay at code 0, ps (`pi_delay_ps_00`) | 552.0 | 681.7 | 698.3 | 433.8 |
+| Mean step, ps (`pi_step_ps`) | 15.67 | 15.66 | 15.63 | 15.70 |
+| INL, steps (`pi_inl_steps`) | 0.26 | 0.33 | 0.58 | 0.76 |
+| DNL, steps (`pi_dnl_steps`) | 0.19 | 0.15 | 0.30 | 0.30 |
+| First step of a quadrant, ps | 13.7 to 13.8 | 14.0 | 13.2 | 13.1 |
+| Last step of a quadrant, ps | 12.7 to 12.8 | 13.3 | 15.2 to 15.3 | 11.0 |
+| Duty cycle, worst % from 50 (`pi_duty_pct`) | 1.1 | 6.4 | 5.8 | 1.4 |
+| Slice and buffer at code 8, µW (`pi_power_uw`) | 2707 | 2377 | 2170 | 3186 |
+| Buffer edge, 10 to 90%, ps (`clkbuf_edge_ps`) | 47.3 | 58.6 | 55.8 | 37.8 |
+| Falling ramp, 90 to 10% of swing, ps (`pi_ramp_ps`) | 339 | 341 | 288 | 320 |
+| Power-down, µW (`pi_pd_power_uw`) | 0.15 | 0.72 | 0.11 | 0.10 |
+| CPU-seconds, one thread | 94 | 91 | 89 | 100 |
 
-The INL is set by the S that the unit profile leaves at the outer corners, with steps of up to 20.3 ps at slow_cold (13 to 14) and 20.8 ps at fast (37 to 38). The DNL comes from the last step of each quadrant at typical, slow and fast, and from that long step at slow_cold. The duty cycle is worst at slow, 8.3% from 50. At slow_cold, where it was 9.2% before the change of the ramp pull-up and the restore inverter, it is now 4.2%.
+The INL is set by the S that the unit profile leaves at the outer corners, with steps of up to 20.3 ps at slow_cold (14 to 15) and at fast (5 to 6). The DNL comes from the last step of each quadrant at typical and fast and from those long steps at slow_cold. The slice of d1dd064, before the overlap-gate, select-latch and restore changes, gave INL 0.34, 0.40, 0.71 and 0.83 steps, DNL 0.34, 0.32, 0.30 and 0.43 steps, a duty cycle 2.7, 8.3, 4.2 and 1.1% from 50, and 2567, 2255, 2055 and 3042 µW at these four corners on the same bench.
+
+The clock is high for 49 to 51% of the period at typical, 52 to 56% at slow and 44 to 46% at slow_cold. The high time grows with temperature by about 11 points between slow_cold and slow, and the first restore PMOS (7 µm) only sets where that spread sits (`doc/failures/pi-duty-cycle.md`).
+
+The buffer edge is 56 to 59 ps at the two slow corners, over the 50 ps that the architecture's supply paragraph assumes. We left `clkbuf` as it is. On a cut-down copy of the delay bench at slow (code 8), a predriver of 24/8 µm gave 55.1 ps for 47 µW more a slice, an output stage of 60/19 µm gave 56.6 ps for 72 µW, and both of 30/10 and 64/20 µm gave 49.4 ps for 189 µW, about 8% of the slice and buffer. A larger buffer also loads the slice's last inverter, whose rising edge into the buffer is already 92 ps at slow.
 
 After power-down the slice takes several nanoseconds to settle to a few tenths of a picosecond, longer at slow than at typical. The bench as it stood at 19da234 (64 operating points, 3.85 ns each, the edge after 2.7 ns) settled within 0.2 ps on the earlier slice, but on this one it read the low codes of quadrant 0 up to 0.36 ps late at typical, and those and codes 57 to 63 up to 1.04 ps late at slow_cold and 3.3 ps at slow. We think the weak ramp pull-up is the cause, because it leaves part of each ramp's start in the next period, but this has not been isolated. The same bench with 10.85 ns a code (the edge after 9.7 ns) agrees with the present one within 0.010 ps at typical and 0.020 ps at slow_cold at every code, and in INL and DNL within 0.001 steps. Its supply power at code 8 is 0.2% and 1.7% higher. A 27-code version of it, every boundary code among them, agrees within 0.012 ps at slow. The long run costs 580 and 553 CPU-seconds at typical and slow_cold, and the old bench 280 to 323 CPU-seconds a corner on this slice.
 
-Four slices and four buffers on their real loads drew 6.92 and 3.14 mW at typical on an earlier slice (trial deck below, averaged over all codes), against the architecture's budgets of about 6 and 5 mW. The present slice draws about 3% less at code 8 at typical than that one did, so the slices are still over their budget by roughly 12%.
+Four slices and four buffers on their real loads drew 6.92 and 3.14 mW at typical on an earlier slice (trial deck below, averaged over all codes), against the architecture's budgets of about 6 and 5 mW. The present slice draws about 60 µW more at code 8 at typical than that one did (140 µW more than the slice of d1dd064), so the four slices come to roughly 7.2 mW, about 19% over their budget, while the buffers stay well inside theirs.
 
 ### Real load
 
@@ -94,42 +100,45 @@ In rx_top, ck0b and ck180b each drive three slicers (about 21.5 fF of clock inpu
 
 `benches/pi_step.sp` steps the code across the boundaries 7/8, 15/16, 31/32, 47/48 and 63/0 in both directions, eight times each, with the launch moved by 125 ps against the clock each time (3.125 ns a judged step, 50 ps control edges through 1 kΩ). Between the judged pairs the bench jumps up to 16 codes, and those unjudged jumps hold 2 ns longer so that the old code has settled (`doc/failures/pi-step-old-phase.md`). Every rising edge between a launch and the next one must lie no more than one step beyond the line between the old and new phase, and every judged step must move the phase by one step within half a step. The bench exits non-zero if either rule fails.
 
-| Corner | Worst excess, steps (`pi_step_excess_steps`) | Where |
-|---|---|---|
-| typical | 0.92 | 47 to 48, launch at 0.375 ns |
-| slow | 0.73 | 0 to 63, launch at 0.75 ns |
-| slow_cold | 0.72 | 0 to 63, launch at 0.75 ns |
-| fast | 0.19 | 48 to 47, launch at 0.875 ns |
+| Corner | Worst excess, steps (`pi_step_excess_steps`) | Where | CPU-seconds |
+|---|---|---|---|
+| typical | 0.12 | 32 to 31, launch at 0.5 ns | 307 |
+| slow | 0.09 | 8 to 7, launch at 0 ns | 290 |
+| slow_cold | 0.84 | 47 to 48, launch at 0.5 ns | 310 |
+| fast | 0.58 | 47 to 48, launch at 0.375 ns | 315 |
 
-Every judged step moved the phase by one step at all four corners. The figures come from a copy of the bench that also saves the internal nodes, at d1dd064 (schematic), which took 435 to 511 CPU-seconds a corner.
+Every judged step moved the phase by one step at all four corners. The figures come from `benches/run.sh` on the slice of 477d965 (schematic). On the slice of d1dd064 the worst excess was 0.92, 0.73, 0.72 and 0.19 steps.
 
-The bench itself was also run once at each crossed corner with `benches/run.sh` on the slice of d1dd064 (schematic):
+The bench samples eight launch times per step. Between them, at slow_cold, the step 16 to 15 lands up to 1.35 steps beyond the line when it is launched 0.32 to 0.33 ns into the period, because a half-written select then takes about 250 ps to resolve (`doc/failures/pi-launch-window.md`). The slice of d1dd064 has such a window too, at 0.22 ns (1.21 steps).
+
+The bench was also run once at each crossed corner with `benches/crossed.sh` on the slice of 477d965 (schematic):
 
 | Crossed corner | Result | Worst excess, steps | CPU-seconds |
 |---|---|---|---|
-| fast_cold_rc_high | passes | 0.29 (0 to 63) | 406 |
-| fast_hot_low | fails, 64 judged steps move 7.0 to 7.1 ps | | 413 |
-| fast_hot_low_rc_high | fails, 35 judged steps move 7.8 ps | | 413 |
-| slow_cold_rc_low | passes | 0.44 (0 to 63) | 379 |
-| slow_hot_rc_low | passes | 0.51 (0 to 63) | 397 |
-| typical_rc_high | passes | 0.96 (47 to 48) | 418 |
-| typical_rc_low | passes | 0.88 (47 to 48) | 399 |
+| fast_cold_rc_high | passes | 0.65 (47 to 48) | 297 |
+| fast_hot_low | passes | 0.12 (32 to 31) | 279 |
+| fast_hot_low_rc_high | passes | 0.16 (0 to 63) | 283 |
+| slow_cold_rc_low | passes | 0.83 (47 to 48) | 286 |
+| slow_hot_rc_low | passes | 0.08 (32 to 31) | 272 |
+| typical_rc_high | passes | 0.15 (32 to 31) | 284 |
+| typical_rc_low | passes | 0.08 (32 to 31) | 286 |
 
-At the two fast, hot, low-supply corners every failed step is the last step of a quadrant (15 to 16, 31 to 32, 47 to 48, 63 to 0, in either direction), and it moves the phase by less than half a step every time, so this is the static step and not a launch effect. The same step is 8.9 ps at fast. The first step of a quadrant sets the excess at typical_rc_high (0.96), so the end units cannot simply be made wider again.
+On the slice of d1dd064 the bench failed at fast_hot_low and fast_hot_low_rc_high, where the last step of every quadrant moved the phase by only 7.0 to 7.1 and 7.8 ps. On a cut-down copy of the delay bench (codes 13 to 18) the present slice puts that step at 9.4 ps at fast_hot_low and 10.0 ps at fast_hot_low_rc_high, a DNL of -0.40 and -0.36 steps there. The delay bench itself was not run at the crossed corners.
 
 ## Not run
 
 - The four-slice deck at any corner, and on the present slice at all. It is not in the tree (see above).
 - `benches/pi.sp` at the crossed corners.
+- Launch-time sweeps finer than the code-step bench's at any corner but slow_cold, and there only for 16 to 15, 48 to 47 and 0 to 63.
 - Mismatch, supply noise and jitter.
 - INL of the falling edge. It enters only through the duty cycle.
 - Layout and extraction. All wire loads are estimates.
 
 ## Known weaknesses
 
-- INL is 0.71 steps at slow_cold and 0.83 at fast, because the unit profile is fixed and the end units stay below the flattest curve.
-- The last step of every quadrant is 7.0 to 7.1 ps at fast_hot_low and 7.8 ps at fast_hot_low_rc_high, under half a step, so the code-step bench fails there. That is a DNL of 0.55 and 0.50 steps at those crossed corners (the delay bench was not run there). The first step leaves no room to widen the end units (worst excess 0.96 steps at typical_rc_high and 0.92 at typical). A weaker ramp pull-up hardly moves the last step at fast_hot_low (7.0 to 7.1 ps with 4 µm), so the cause there is still open.
-- The duty cycle is 8.3% from 50 at slow.
-- The buffer edge is 56 to 59 ps at the two slow corners, over the 50 ps target. Larger output devices would cost power.
-- The slices draw more than their power budget.
+- INL is 0.58 steps at slow_cold and 0.76 at fast, because the unit profile is fixed and the end units stay below the flattest curve.
+- At slow_cold a launch of 16 to 15 inside a window about 15 ps wide puts one period up to 1.35 steps beyond the line. The code-step bench does not sample that window and passes.
+- The duty cycle moves by about 11 points between slow_cold and slow, and is 6.4% from 50 at slow and 5.8% at slow_cold.
+- The buffer edge is 56 to 59 ps at the two slow corners, over the 50 ps that the supply paragraph of the architecture assumes. Meeting it costs about 8% of the slice and buffer power.
+- The slices draw about 19% more than their power budget.
 - The phase settles over several nanoseconds after `pd` is released (a few picoseconds at slow).

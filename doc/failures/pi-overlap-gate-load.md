@@ -14,7 +14,9 @@ Two suspects were ruled out first:
 
 The waveforms then showed that ramp B of code 16 ran about 10 mV ahead with the new select, because its select node rose faster over the upper half of its swing. The overlap gate (`bothb`, the three-input NAND that starts the latch pulse) hung directly on both select nodes. Its stack conducts only while the other selected phase is high, and then the gate's pull-down adds channel and Miller charge to the rising node. That happens on the rising edge of the later of the two selected phases and never on the earlier one. Within a quadrant the later phase carries more weight as the code rises, so every step there was slightly long. At the boundary the later phase moves to the input that carries no weight (ph180 at code 16), the weighted ramp is suddenly unloaded, and the whole lag returns at once as a short step.
 
-Fix: each select node now drives a small NAND (gated by `pdb`, so it is quiet in power-down) and an inverter, and the overlap gate reads those copies (`sense_a`, `sense_b`). The select node sees one small load that switches alike on every edge. On the same cut-down bench at fast_hot_low, code 16 with the old select now lands 0.45 ps from code 16 proper, and the codes 13 to 18 land at 722.6, 734.1, 745.8, 755.3, 768.5 and 785.1 ps, so the last step is 9.4 ps. The full delay bench gave last steps of 12.7, 13.1 to 13.3 and 11.0 ps at typical, slow and fast on that slice. The copies cost about 115 µW a slice at typical (slice and buffer at code 8, 2567 to 2683 µW), because they switch about 20 fF of gate each period, while each bench phase loses about 8 fF of load. The pulse now opens two gate delays later than before.
+Fix: each select node now drives a small NAND (gated by `pdb`, so it is quiet in power-down) and an inverter, and the overlap gate reads those copies (`sense_a`, `sense_b`). The select node sees one small load that switches alike on every edge. On the same cut-down bench at fast_hot_low, code 16 with the old select now lands 0.45 ps from code 16 proper, and the codes 13 to 18 land at 722.6, 734.1, 745.8, 755.3, 768.5 and 785.1 ps, so the last step is 9.4 ps. The full delay bench gave last steps of 12.7, 13.1 to 13.3 and 11.0 ps at typical, slow and fast on that slice. The copies cost about 115 µW a slice at typical (slice and buffer at code 8, 2567 to 2683 µW), because they switch about 20 fF of gate each period, while each bench phase loses about 8 fF of load. The pulse now opens about 0.1 ns later than before at slow_cold.
+
+On the slice as committed in 477d965, with the restore and select-latch changes as well, the last step is 9.4 ps at fast_hot_low and 10.0 ps at fast_hot_low_rc_high, and `benches/pi_step.sp` passes at the four corners and all seven crossed corners.
 
 An ungated inverter pair was tried first. It drew 93 to 108 µW in power-down, because the bench phases keep running there.
 

@@ -18,4 +18,4 @@ We tried on a 17-code subset of the delay bench at slow:
 
 Fix: the ramp driver pull-up is 5 µm, units 0 and 15 are scaled 1.5 instead of 1.86, and the first restore PMOS is 5 µm to pull the duty cycle back. With the delay bench as it stood in 19da234 (schematic) the first steps are 13.6, 13.9 to 14.0, 13.2 to 13.3 and 12.9 ps and the last steps 10.3, 10.4 to 10.6, 11.6 to 11.7 and 8.9 ps at typical, slow, slow_cold and fast. The smaller end units leave more of the S within each quadrant, so INL rose to 0.34, 0.49, 0.75 and 0.83 steps at those corners, and the DNL is 0.34, 0.34, 0.30 and 0.43 steps.
 
-This does not hold at the fast, hot, low-supply crossed corners. There the last step is 7.0 to 7.1 ps (fast_hot_low) and 7.8 ps (fast_hot_low_rc_high), and the code-step bench fails on it, while the first step already brings the worst excess to 0.96 steps at typical_rc_high. The ramp return is not the cause there: on the 17-code subset at fast_hot_low, a 4 µm pull-up (with an 8 µm restore PMOS) moved the last step only from 7.0 to 7.1 ps. The cause is not known yet and the failure is open.
+This does not hold at the fast, hot, low-supply crossed corners. There the last step is 7.0 to 7.1 ps (fast_hot_low) and 7.8 ps (fast_hot_low_rc_high), and the code-step bench fails on it, while the first step already brings the worst excess to 0.96 steps at typical_rc_high. The ramp return is not the cause there: on the 17-code subset at fast_hot_low, a 4 µm pull-up (with an 8 µm restore PMOS) moved the last step only from 7.0 to 7.1 ps. The cause was the load of the overlap gate on the later selected phase, and it is mended in `pi-overlap-gate-load.md`.
