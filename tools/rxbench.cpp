@@ -227,8 +227,14 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
          << receiver_instance(receiver) << logic_loads(receiver.cm_ok_port) << "\n"
          << "* KLU and a 20 ps ceiling on the step halve the run time, and the 1 Tohm shunts\n"
          << "* let the operating point converge at slow\n"
-         << ".options klu rshunt=1e12\n.tran 5p " << result.stop << " 0 20p\n"
-         << ".control\nset num_threads=1\nrun\n"
+         << ".options klu rshunt=1e12\n.tran 5p " << result.stop << " 0 20p\n";
+
+    // Only the vectors read below are saved. Saving every node held 1.3 GB
+    // more and cost about 35 CPU-seconds, for the same waveforms.
+    deck << ".save v(xrx.ep) v(xrx.en) v(vpwr_rx) v(vgnd_rx) i(vsense_rx) i(vref) v(clk250)\n.save";
+    for (const char* phase : {"0", "90", "180", "270"}) deck << " v(xrx.ck" << phase << "b) i(vck" << phase << ")";
+    for (int bit = 0; bit < 24; ++bit) deck << (bit % 12 ? "" : "\n.save") << " v(dout" << bit << ")";
+    deck << "\n.control\nset num_threads=1\nrun\n"
          << "let eye = v(xrx.ep) - v(xrx.en)\n"
          << "let rail = v(vpwr_rx) - v(vgnd_rx)\n"
          << "let isupply = i(vsense_rx)\n"

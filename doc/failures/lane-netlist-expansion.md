@@ -1,5 +1,5 @@
-# Lane netlist expansion takes three minutes
+# Lane netlist expansion is slow
 
-The kit's continuous models define every MOSFET as a subcircuit that carries its own binned model cards with parameter expressions, so each instance brings its own copy of about sixty model cards. For the lane's roughly 2,600 MOSFETs ngspice spends about 170 s expanding the netlist and 45 s parsing it, and grows to 2.7 GB, before the operating point starts. The cost grows faster than the device count (1,000 flat MOSFETs take 14 s, 2,000 take 84 s).
+The kit's continuous models define every MOSFET as a subcircuit with its own set of binned model cards. When a lane was first run, ngspice spent minutes reading the netlist before the operating point, so we keep the full `rx_top` only in the lane transient itself. The step-response and calibration decks instantiate the pads, the `afe` cell and the eight slicers (which load the eye nodes) and take seconds.
 
-We keep the full `rx_top` only in the lane transient itself. The step-response and calibration decks instantiate the pads, the `afe` cell and the eight slicers (which load the eye nodes) and take seconds.
+The first figures in this note (about 170 s of expansion and 45 s of parsing, and 1,000 flat MOSFETs in 14 s) were not reproduced later. Replays of the typical and slow lane decks of the sign-off run of commit 0b919c0 spent 47 to 65 s loading the whole netlist, and 1,000 flat MOSFETs with numeric sizes loaded in 2.9 s (`doc/failures/lane-transient-cost.md`). What grows faster than the device count is the 512 devices of the `pi_unit` instances, whose sizes are expressions of subcircuit parameters: written with numeric sizes, the same lane loads in 10.6 s. The cell keeps its parameters for now, because the numeric form moves the slow lane's clock crossings by up to 0.54 ps through a different time-step sequence, and the saving is under a minute a corner.
