@@ -9,6 +9,34 @@ Xinv_p qb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 .ends pi_latch
 
+* End-unit latches: units 0 and 15 change input at a quadrant boundary
+* A unit joins an input only while early is high, which ends about 100 ps
+* before en at slow_cold, and leaves it while leave is high, which ends about
+* 100 ps after en. A select written late in the pulse therefore never switches
+* under a unit that mixes it: the unit joins one period later, or has already
+* left. held is rewritten every period.
+.subckt pi_latch_join_a d leaveb early qb vdd vss
+Xdb_p db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+Xdb_n db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+Xup_d up_s db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a high (to B) until after the selects shut
+Xup_e held leaveb up_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a high (to B) until after the selects shut
+Xdn_e held early dn_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a low (to A) while early is high
+Xdn_d dn_s db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a low (to A) while early is high
+Xinv_p qb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+.ends pi_latch_join_a
+
+.subckt pi_latch_join_b d leave earlyb qb vdd vss
+Xdb_p db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+Xdb_n db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+Xup_d up_s db vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a high (to B) while early is high
+Xup_e held earlyb up_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a high (to B) while early is high
+Xdn_e held leave dn_s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a low (to A) until after the selects shut
+Xdn_d dn_s db vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair writes a low (to A) until after the selects shut
+Xinv_p qb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
+Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
+.ends pi_latch_join_b
+
 * Phase select: one latched bit, low passes phase_0 and high passes phase_1
 * A held level near mid-rail turns on both pass gates, the selected phase never
 * swings and no latch pulse follows, so the held node has clocked feedback that
@@ -52,10 +80,9 @@ Xres drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=4.2 $ 0.69 um for matchin
 Cwire ramp vss 5f $ wire estimate along 16 units
 .ends pi_ramp
 
-* Weighted unit: a tri-state inverter on each ramp, w high selects B
+* Weighted unit: a tri-state inverter on each ramp, wb low selects B
 * Drain and source areas follow the width (0.29 um ends).
-.subckt pi_unit ramp_a ramp_b w en enb mix vdd vss wp=2.2 wn=0.42
-xlatch w en enb wb vdd vss pi_latch
+.subckt pi_unit ramp_a ramp_b wb mix vdd vss wp=2.2 wn=0.42
 Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
 Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ P-heavy, sets the unit threshold
@@ -123,6 +150,22 @@ Xen_n en enb vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5
 Cwire_en en vss 4f $ wire estimate along the latches
 Cwire_enb enb vss 4f $ wire estimate along the latches
 
+* windows for units 0 and 15
+Xleave1_p leave1 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, delay only
+Xleave1_n leave1 en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, delay only
+Xleave_p leave leave1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, one latch gate and leaveb
+Xleave_n leave leave1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one latch gate and leaveb
+Xleaveb_p leaveb leave vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, one latch gate
+Xleaveb_n leaveb leave vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one latch gate
+Xlate_i_p late_i late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, one NOR input
+Xlate_i_n late_i late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one NOR input
+Xearly_pa early_s enb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, rises with en into two latches
+Xearly_pb early late_i early_s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair, rises with en into two latches
+Xearly_na early enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shuts the window as late_i rises
+Xearly_nb early late_i vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ shuts the window as late_i rises
+Xearlyb_p earlyb early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one latch gate, minimum
+Xearlyb_n earlyb early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one latch gate, minimum
+
 * inputs and ramps: A is ph0 or ph180, B is ph90 or ph270
 xsel_a ph0 ph180 sel_a en select_a vdd vss pi_select
 xsel_b ph90 ph270 sel_b en select_b vdd vss pi_select
@@ -137,22 +180,38 @@ xramp_b select_b pdb drive_b ramp_b vdd vss pi_ramp
 * the new weights with the old select for one period. That period lands on the
 * first code past the boundary, so the first step of a quadrant must not exceed
 * one step.
-xu0 ramp_a ramp_b w0 en enb mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
-xu1 ramp_a ramp_b w1 en enb mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
-xu2 ramp_a ramp_b w2 en enb mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
-xu3 ramp_a ramp_b w3 en enb mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
-xu4 ramp_a ramp_b w4 en enb mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
-xu5 ramp_a ramp_b w5 en enb mix vdd vss pi_unit wp=2.27 wn=0.43 $ scale 1.03
-xu6 ramp_a ramp_b w6 en enb mix vdd vss pi_unit wp=2.21 wn=0.42 $ scale 1.00
-xu7 ramp_a ramp_b w7 en enb mix vdd vss pi_unit wp=2.2 wn=0.42 $ scale 1.00
-xu8 ramp_a ramp_b w8 en enb mix vdd vss pi_unit wp=2.2 wn=0.42 $ scale 1.00
-xu9 ramp_a ramp_b w9 en enb mix vdd vss pi_unit wp=2.21 wn=0.42 $ scale 1.00
-xu10 ramp_a ramp_b w10 en enb mix vdd vss pi_unit wp=2.27 wn=0.43 $ scale 1.03
-xu11 ramp_a ramp_b w11 en enb mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
-xu12 ramp_a ramp_b w12 en enb mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
-xu13 ramp_a ramp_b w13 en enb mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
-xu14 ramp_a ramp_b w14 en enb mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
-xu15 ramp_a ramp_b w15 en enb mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
+xl0 w0 leave earlyb wb0 vdd vss pi_latch_join_b
+xu0 ramp_a ramp_b wb0 mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
+xl1 w1 en enb wb1 vdd vss pi_latch
+xu1 ramp_a ramp_b wb1 mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
+xl2 w2 en enb wb2 vdd vss pi_latch
+xu2 ramp_a ramp_b wb2 mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
+xl3 w3 en enb wb3 vdd vss pi_latch
+xu3 ramp_a ramp_b wb3 mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
+xl4 w4 en enb wb4 vdd vss pi_latch
+xu4 ramp_a ramp_b wb4 mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
+xl5 w5 en enb wb5 vdd vss pi_latch
+xu5 ramp_a ramp_b wb5 mix vdd vss pi_unit wp=2.27 wn=0.43 $ scale 1.03
+xl6 w6 en enb wb6 vdd vss pi_latch
+xu6 ramp_a ramp_b wb6 mix vdd vss pi_unit wp=2.21 wn=0.42 $ scale 1.00
+xl7 w7 en enb wb7 vdd vss pi_latch
+xu7 ramp_a ramp_b wb7 mix vdd vss pi_unit wp=2.2 wn=0.42 $ scale 1.00
+xl8 w8 en enb wb8 vdd vss pi_latch
+xu8 ramp_a ramp_b wb8 mix vdd vss pi_unit wp=2.2 wn=0.42 $ scale 1.00
+xl9 w9 en enb wb9 vdd vss pi_latch
+xu9 ramp_a ramp_b wb9 mix vdd vss pi_unit wp=2.21 wn=0.42 $ scale 1.00
+xl10 w10 en enb wb10 vdd vss pi_latch
+xu10 ramp_a ramp_b wb10 mix vdd vss pi_unit wp=2.27 wn=0.43 $ scale 1.03
+xl11 w11 en enb wb11 vdd vss pi_latch
+xu11 ramp_a ramp_b wb11 mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
+xl12 w12 en enb wb12 vdd vss pi_latch
+xu12 ramp_a ramp_b wb12 mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
+xl13 w13 en enb wb13 vdd vss pi_latch
+xu13 ramp_a ramp_b wb13 mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
+xl14 w14 en enb wb14 vdd vss pi_latch
+xu14 ramp_a ramp_b wb14 mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
+xl15 w15 leaveb early wb15 vdd vss pi_latch_join_a
+xu15 ramp_a ramp_b wb15 mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
 
 * edge restore
 Cwire_mix mix vss 5f $ wire estimate along 16 units
