@@ -24,7 +24,7 @@ The units are not equal. Their PMOS is 2.2 µm and their NMOS 0.42 µm, times a 
 
 With equal units the phase followed an S, about 20 ps per code in the middle of a quadrant and 8 to 11 ps at its ends (`doc/failures/pi-unit-compression.md`). The wide units cancel most of it. Unit i must equal unit 15 - i, because odd quadrants walk the thermometer from the other end. For example, code 17 (q = 1, f = 1) has 15 units on B, so unit 15 is the one on A, while code 1 has unit 0 on B.
 
-The end units are held at 1.5, below the 1.86 that flattened the curve at typical, because the first step of each quadrant must not be longer than one step. A launch that meets the latch pulse at a quadrant boundary can leave the weights new and the select old for one period. For 48 to 47 that is code 49, one step beyond the old code, so that period lands beyond the line by exactly the length of the step 48 to 49.
+The end units are held at 1.5, below the 1.86 that flattened the curve at typical, because the first step of each quadrant must not be longer than one step. Before the end units had their own latches (see Control latches), a launch that met the latch pulse at a quadrant boundary could leave the weights new and the select old for one period. For 48 to 47 that is code 49, one step beyond the old code, so that period landed beyond the line by exactly the length of the step 48 to 49. The end units stay at 1.5 for now, and the profile was not retuned after that change.
 
 ### Control latches
 
@@ -32,7 +32,9 @@ Both selected phases are high from the later one's rising edge to the earlier on
 
 The NAND does not sit on the select nodes themselves. Each select node drives a small NAND (second input `pdb`) and an inverter, and the overlap NAND reads those copies (`sense_a`, `sense_b`). Its series stack conducts only while the other phase is high, so wired straight to the select nodes it loaded the rising edge of the later phase and never the earlier one. That slowed the later ramp by 2 to 3 ps. At a quadrant boundary the later phase moves to the input that carries no weight, so the whole lag came off the last step of every quadrant, which fell to 7.0 ps at fast_hot_low (`doc/failures/pi-overlap-gate-load.md`). The copies put one small load on the select node that switches alike on every edge. They cost about 0.1 ns of pulse delay and about 115 µW a slice.
 
-The 16 weight latches are bare transmission gates into an inverter and are rewritten every period. A weight left at mid-rail by a launch in the pulse mixes a fraction of a unit for one period, which lies between the old and the new code.
+The weight latches of units 1 to 14 are bare transmission gates into an inverter, and every weight latch is rewritten every period. A weight left at mid-rail by a launch in the pulse mixes a fraction of a unit for one period, which lies between the old and the new code.
+
+Units 0 and 15 are the only ones that change input at a quadrant boundary, and their latches (`pi_latch_join_a`, `pi_latch_join_b`) are not symmetric. Each is written by two series stacks instead of a transmission gate. The stack that puts the unit on an input is open only while `early` is high, and `early` (a NOR of enb and an inverted copy of `late`) opens with en and shuts about 100 ps before it at slow_cold. The stack that takes the unit off an input is open while `leave` is high, which is en delayed by two minimum inverters, so it shuts after the select latches. A launch late in the pulse can still write a select only part of the way, or completely but too late for its ramp to fall in time. Going into a lower quadrant, the end unit then joins that input one period later, when the select has settled, and the period in between shows the old code. Going into an upper quadrant, the unit has left the input before its select can change. For example, 16 to 15 launched 0.325 ns into the period at slow_cold now leaves unit 15 on B for one more period, while on the slice of 477d965 the same launch put the unit on a ramp A that never fell (`doc/failures/pi-launch-window.md`).
 
 The two select latches also carry clocked feedback of minimum length, because a held select near mid-rail turns on both pass gates, the selected phase hardly swings and no pulse follows (`doc/failures/pi-latch-deadlock.md`). The feedback is off while the latch is open. The PMOS pass device and the NMOS side of the feedback both switch on a local inverter of en (`enl`), not on enb, because enb rises up to 100 ps before en falls at slow_cold. A high write carried by the NMOS pass device alone stops near 1 V, close to the trip point of the held node, where the feedback hardly regenerates. The inverters after the held node (2.52/1.26 µm, the same for sb and sl) must flip inside the pulse, and they must be equal, because their outputs drive the pass gates of ph0 and ph180 (or ph90 and ph270) and any difference in their bounce moves one phase against the other (`doc/failures/pi-select-feedback.md`).
 
@@ -65,22 +67,24 @@ For code c, q = c div 16 and f = c mod 16. `sel_a` is high in quadrants 1 and 2,
 
 `benches/pi.sp` runs one slice and its buffer with a 125 fF load. Each phase carries 74 fF for the other three slices and wire. The bench starts from an operating point with `pd` high, so every latch holds its code, and releases `pd` after 20 ps. One transient a quadrant then walks the 16 codes through the latches, 2 ns each, with the controls launched 0.4 to 0.55 ns before the latch pulse. The first code of a quadrant is measured after 3 ns and every other code on its second rising edge after the write. The delay is taken from the ck0 bench source crossing vdd/2 to the buffer output crossing vdd/2, both rising. INL uses a fixed gain of 15.625 ps per code and a least-squares offset, and DNL covers all 64 steps, 63 to 0 included. The power, duty cycle and buffer edge come from the period that ends on the measured edge.
 
-All figures are from `benches/pi.sp` on the slice of 477d965 with `benches/run.sh` (schematic):
+All figures are from `benches/pi.sp` on the slice of 73bd159 with `benches/run.sh` (schematic):
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| Delay at code 0, ps (`pi_delay_ps_00`) | 552.0 | 681.7 | 698.3 | 433.8 |
+| Delay at code 0, ps (`pi_delay_ps_00`) | 552.0 | 681.6 | 698.3 | 433.8 |
 | Mean step, ps (`pi_step_ps`) | 15.67 | 15.66 | 15.63 | 15.70 |
 | INL, steps (`pi_inl_steps`) | 0.26 | 0.33 | 0.58 | 0.76 |
 | DNL, steps (`pi_dnl_steps`) | 0.19 | 0.15 | 0.30 | 0.30 |
-| First step of a quadrant, ps | 13.7 to 13.8 | 14.0 | 13.2 | 13.1 |
-| Last step of a quadrant, ps | 12.7 to 12.8 | 13.3 | 15.2 to 15.3 | 11.0 |
-| Duty cycle, worst % from 50 (`pi_duty_pct`) | 1.1 | 6.4 | 5.8 | 1.4 |
-| Slice and buffer at code 8, µW (`pi_power_uw`) | 2707 | 2377 | 2170 | 3186 |
+| First step of a quadrant, ps | 13.7 to 14.2 | 14.0 to 14.7 | 13.2 to 13.5 | 13.1 |
+| Last step of a quadrant, ps | 12.7 to 12.8 | 13.2 to 13.3 | 15.2 | 11.0 to 11.1 |
+| Duty cycle, worst % from 50 (`pi_duty_pct`) | 1.7 | 6.4 | 7.1 | 1.4 |
+| Slice and buffer at code 8, µW (`pi_power_uw`) | 2783 | 2448 | 2235 | 3269 |
 | Buffer edge, 10 to 90%, ps (`clkbuf_edge_ps`) | 47.3 | 58.6 | 55.8 | 37.8 |
 | Falling ramp, 90 to 10% of swing, ps (`pi_ramp_ps`) | 339 | 341 | 288 | 320 |
-| Power-down, µW (`pi_pd_power_uw`) | 0.15 | 0.72 | 0.11 | 0.10 |
-| CPU-seconds, one thread | 94 | 91 | 89 | 100 |
+| Power-down, µW (`pi_pd_power_uw`) | 0.15 | 0.77 | 0.11 | 0.10 |
+| CPU-seconds, one thread | 160 | 134 | 167 | 151 |
+
+The CPU times were taken with four of these runs and other work sharing the machine, and the same bench took 89 to 100 CPU-seconds on the slice of 477d965 on a quieter one, so they overstate the cost. On the slice of 477d965 the bench gave a duty cycle 1.1, 6.4, 5.8 and 1.4% from 50 and 2707, 2377, 2170 and 3186 µW at these four corners, with the same INL and DNL to within 0.01 steps. The end-unit latches and their two windows cost about 65 to 85 µW a slice, and they moved the worst duty cycle, which the bench takes from the period after each write, by up to 1.3 points. We have not looked at which code sets it.
 
 The INL is set by the S that the unit profile leaves at the outer corners, with steps of up to 20.3 ps at slow_cold (14 to 15) and at fast (5 to 6). The DNL comes from the last step of each quadrant at typical and fast and from those long steps at slow_cold. The slice of d1dd064, before the overlap-gate, select-latch and restore changes, gave INL 0.34, 0.40, 0.71 and 0.83 steps, DNL 0.34, 0.32, 0.30 and 0.43 steps, a duty cycle 2.7, 8.3, 4.2 and 1.1% from 50, and 2567, 2255, 2055 and 3042 µW at these four corners on the same bench.
 
@@ -90,7 +94,7 @@ The buffer edge is 56 to 59 ps at the two slow corners, over the 50 ps that the 
 
 After power-down the slice takes several nanoseconds to settle to a few tenths of a picosecond, longer at slow than at typical. The bench as it stood at 19da234 (64 operating points, 3.85 ns each, the edge after 2.7 ns) settled within 0.2 ps on the earlier slice, but on this one it read the low codes of quadrant 0 up to 0.36 ps late at typical, and those and codes 57 to 63 up to 1.04 ps late at slow_cold and 3.3 ps at slow. We think the weak ramp pull-up is the cause, because it leaves part of each ramp's start in the next period, but this has not been isolated. The same bench with 10.85 ns a code (the edge after 9.7 ns) agrees with the present one within 0.010 ps at typical and 0.020 ps at slow_cold at every code, and in INL and DNL within 0.001 steps. Its supply power at code 8 is 0.2% and 1.7% higher. A 27-code version of it, every boundary code among them, agrees within 0.012 ps at slow. The long run costs 580 and 553 CPU-seconds at typical and slow_cold, and the old bench 280 to 323 CPU-seconds a corner on this slice.
 
-Four slices and four buffers on their real loads drew 6.92 and 3.14 mW at typical on an earlier slice (trial deck below, averaged over all codes), against the architecture's budgets of about 6 and 5 mW. The present slice draws about 60 µW more at code 8 at typical than that one did (140 µW more than the slice of d1dd064), so the four slices come to roughly 7.2 mW, about 19% over their budget, while the buffers stay well inside theirs.
+Four slices and four buffers on their real loads drew 6.92 and 3.14 mW at typical on an earlier slice (trial deck below, averaged over all codes), against the architecture's budgets of about 6 and 5 mW. The present slice draws about 135 µW more at code 8 at typical than that one did (215 µW more than the slice of d1dd064), so the four slices come to roughly 7.5 mW, about 25% over their budget, while the buffers stay well inside theirs.
 
 ### Real load
 
@@ -98,38 +102,39 @@ In rx_top, ck0b and ck180b each drive three slicers (about 21.5 fF of clock inpu
 
 ### Code steps
 
-`benches/pi_step.sp` steps the code across the boundaries 7/8, 15/16, 31/32, 47/48 and 63/0 in both directions, eight times each, with the launch moved by 125 ps against the clock each time (3.125 ns a judged step, 50 ps control edges through 1 kΩ). Between the judged pairs the bench jumps up to 16 codes, and those unjudged jumps hold 2 ns longer so that the old code has settled (`doc/failures/pi-step-old-phase.md`). Every rising edge between a launch and the next one must lie no more than one step beyond the line between the old and new phase, and every judged step must move the phase by one step within half a step. The bench exits non-zero if either rule fails.
+`benches/pi_step.sp` steps the code across the boundaries 7/8, 15/16, 31/32, 47/48 and 63/0 in both directions, eight times each, with the launch moved by 125 ps against the clock each time (3.125 ns a judged step, 50 ps control edges through 1 kΩ). Between the judged pairs the bench jumps up to 16 codes, and those unjudged jumps hold 2 ns longer so that the old code has settled (`doc/failures/pi-step-old-phase.md`). After these eight cycles it jumps from 7 to 16 and steps 16 to 15 and back 13 times, launching 16 to 15 every 5 ps from 0.295 to 0.355 ns into the period and 15 to 16 every 5 ps from 0.045 to 0.105 ns. These are the 60 ps around the end of the latch pulse of codes 16 and 15 at slow_cold, where eight launches a step missed a window on the slice of 477d965 (`doc/failures/pi-launch-window.md`). Every rising edge between a launch and the next one must lie no more than one step beyond the line between the old and new phase, and every judged step must move the phase by one step within half a step. The bench exits non-zero if either rule fails. It prints the worst excess of the fine launches as `pi_step_window_excess_steps` and the worst of all as `pi_step_excess_steps`.
 
-| Corner | Worst excess, steps (`pi_step_excess_steps`) | Where | CPU-seconds |
-|---|---|---|---|
-| typical | 0.12 | 32 to 31, launch at 0.5 ns | 307 |
-| slow | 0.09 | 8 to 7, launch at 0 ns | 290 |
-| slow_cold | 0.84 | 47 to 48, launch at 0.5 ns | 310 |
-| fast | 0.58 | 47 to 48, launch at 0.375 ns | 315 |
+The figures below come from `benches/run.sh` on the slice of 73bd159 (schematic), with the same machine load as above:
 
-Every judged step moved the phase by one step at all four corners. The figures come from `benches/run.sh` on the slice of 477d965 (schematic). On the slice of d1dd064 the worst excess was 0.92, 0.73, 0.72 and 0.19 steps.
+| Corner | Result | Worst excess, steps (`pi_step_excess_steps`) | Fine launches, steps (`pi_step_window_excess_steps`) | Where | CPU-seconds |
+|---|---|---|---|---|---|
+| typical | passes | 0.08 | 0.08 | 16 to 15, launch at 0.320 ns | 570 |
+| slow | passes | 0.35 | 0.35 | 16 to 15, launch at 0.315 ns | 565 |
+| slow_cold | passes | 0.08 | 0.06 | 63 to 0, launch at 0.875 ns | 576 |
+| fast | passes | 0.15 | 0.14 | 48 to 47, launch at 0.250 ns | 590 |
 
-The bench samples eight launch times per step. Between them, at slow_cold, the step 16 to 15 lands up to 1.35 steps beyond the line when it is launched 0.32 to 0.33 ns into the period, because a half-written select then takes about 250 ps to resolve (`doc/failures/pi-launch-window.md`). The slice of d1dd064 has such a window too, at 0.22 ns (1.21 steps).
+Every judged step moved the phase by one step at all four corners. On the slice of 477d965 the extended bench fails at slow_cold, where 16 to 15 launched 0.325 ns into the period lands 1.35 steps beyond the line, and at slow, where 15 to 16 launched at 0.06 ns lands 1.09 steps out. It passes at typical (0.12 steps, 0.10 among the fine launches) and fast (0.58 and 0.15). Those four runs took 388 CPU-seconds at slow_cold and 495 to 516 at the others, on the same loaded machine. Before the extension the bench took 290 to 315 CPU-seconds a corner.
 
-The bench was also run once at each crossed corner with `benches/crossed.sh` on the slice of 477d965 (schematic):
+One-step runs at slow_cold that launch 16 to 15 every 25 ps from 0.15 to 0.40 ns find at most 0.07 steps on this slice, except 0.46 at 0.20 ns, where the launch meets the opening of the pulse. At slow, 15 to 16 launched every 10 ps from 0 to 0.15 ns stays at or below 0.03 steps. The fine launches of the bench cover the end of the pulse at slow_cold only. At typical, the window of the slice of 477d965 sat at 0.225 ns, outside them, and the slice of 73bd159 was not swept there.
 
-| Crossed corner | Result | Worst excess, steps | CPU-seconds |
-|---|---|---|---|
-| fast_cold_rc_high | passes | 0.65 (47 to 48) | 297 |
-| fast_hot_low | passes | 0.12 (32 to 31) | 279 |
-| fast_hot_low_rc_high | passes | 0.16 (0 to 63) | 283 |
-| slow_cold_rc_low | passes | 0.83 (47 to 48) | 286 |
-| slow_hot_rc_low | passes | 0.08 (32 to 31) | 272 |
-| typical_rc_high | passes | 0.15 (32 to 31) | 284 |
-| typical_rc_low | passes | 0.08 (32 to 31) | 286 |
+The bench was also run once at each crossed corner with `benches/run.sh` on the slice of 73bd159 (schematic):
 
-On the slice of d1dd064 the bench failed at fast_hot_low and fast_hot_low_rc_high, where the last step of every quadrant moved the phase by only 7.0 to 7.1 and 7.8 ps. On a cut-down copy of the delay bench (codes 13 to 18) the present slice puts that step at 9.4 ps at fast_hot_low and 10.0 ps at fast_hot_low_rc_high, a DNL of -0.40 and -0.36 steps there. The delay bench itself was not run at the crossed corners.
+| Crossed corner | Result | Worst excess, steps | Fine launches, steps | Where | CPU-seconds |
+|---|---|---|---|---|---|
+| fast_cold_rc_high | passes | 0.25 | 0.23 | 48 to 47, launch at 0.000 ns | 594 |
+| fast_hot_low | passes | 0.09 | 0.08 | 48 to 47, launch at 0.000 ns | 551 |
+| fast_hot_low_rc_high | passes | 0.14 | 0.14 | 16 to 15, launch at 0.305 ns | 513 |
+| slow_cold_rc_low | not run | | | |
+| slow_hot_rc_low | not run | | | |
+| typical_rc_high | not run | | | |
+| typical_rc_low | not run | | | |
 
 ## Not run
 
 - The four-slice deck at any corner, and on the present slice at all. It is not in the tree (see above).
 - `benches/pi.sp` at the crossed corners.
-- Launch-time sweeps finer than the code-step bench's at any corner but slow_cold, and there only for 16 to 15, 48 to 47 and 0 to 63.
+- Launch-time sweeps finer than the code-step bench's for 31/32, 47/48 and 63/0 on the present slice, and for 15/16 at any corner but slow_cold and slow.
+- The CPU time of either bench on an idle machine.
 - Mismatch, supply noise and jitter.
 - INL of the falling edge. It enters only through the duty cycle.
 - Layout and extraction. All wire loads are estimates.
@@ -137,8 +142,9 @@ On the slice of d1dd064 the bench failed at fast_hot_low and fast_hot_low_rc_hig
 ## Known weaknesses
 
 - INL is 0.58 steps at slow_cold and 0.76 at fast, because the unit profile is fixed and the end units stay below the flattest curve.
-- At slow_cold a launch of 16 to 15 inside a window about 15 ps wide puts one period up to 1.35 steps beyond the line. The code-step bench does not sample that window and passes.
-- The duty cycle moves by about 11 points between slow_cold and slow, and is 6.4% from 50 at slow and 5.8% at slow_cold.
+- The fine launches of the code-step bench sit at the end of the slow_cold latch pulse, which comes earlier at the other corners.
+- The code-step bench now costs more than 400 CPU-seconds a corner on a busy machine.
+- The duty cycle moves by about 11 points between slow_cold and slow, and is 6.4% from 50 at slow and 7.1% at slow_cold.
 - The buffer edge is 56 to 59 ps at the two slow corners, over the 50 ps that the supply paragraph of the architecture assumes. Meeting it costs about 8% of the slice and buffer power.
-- The slices draw about 19% more than their power budget.
+- The slices draw about 25% more than their power budget.
 - The phase settles over several nanoseconds after `pd` is released (a few picoseconds at slow).
