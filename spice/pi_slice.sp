@@ -10,9 +10,8 @@ Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 .ends pi_latch
 
 * End-unit latches: units 0 and 15 change input at a quadrant boundary
-* A unit joins an input only while early is high, which ends about 100 ps
-* before en at slow_cold, and leaves it while leave is high, which ends about
-* 100 ps after en. A select written late in the pulse therefore never switches
+* A unit joins an input only while early is high, which ends 85 ps before en
+* at slow_cold, and leaves it while leave is high, which ends 85 ps after en. A select written late in the pulse therefore never switches
 * under a unit that mixes it: the unit joins one period later, or has already
 * left. held is rewritten every period.
 .subckt pi_latch_join_a d leaveb early qb vdd vss

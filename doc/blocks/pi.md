@@ -34,7 +34,7 @@ The NAND does not sit on the select nodes themselves. Each select node drives a 
 
 The weight latches of units 1 to 14 are bare transmission gates into an inverter, and every weight latch is rewritten every period. A weight left at mid-rail by a launch in the pulse mixes a fraction of a unit for one period, which lies between the old and the new code.
 
-Units 0 and 15 are the only ones that change input at a quadrant boundary, and their latches (`pi_latch_join_a`, `pi_latch_join_b`) are not symmetric. Each is written by two series stacks instead of a transmission gate. The stack that puts the unit on an input is open only while `early` is high, and `early` (a NOR of enb and an inverted copy of `late`) opens with en and shuts about 100 ps before it at slow_cold. The stack that takes the unit off an input is open while `leave` is high, which is en delayed by two minimum inverters, so it shuts after the select latches. A launch late in the pulse can still write a select only part of the way, or completely but too late for its ramp to fall in time. Going into a lower quadrant, the end unit then joins that input one period later, when the select has settled, and the period in between shows the old code. Going into an upper quadrant, the unit has left the input before its select can change. For example, 16 to 15 launched 0.325 ns into the period at slow_cold now leaves unit 15 on B for one more period, while on the slice of 477d965 the same launch put the unit on a ramp A that never fell (`doc/failures/pi-launch-window.md`).
+Units 0 and 15 are the only ones that change input at a quadrant boundary, and their latches (`pi_latch_join_a`, `pi_latch_join_b`) are not symmetric. Each is written by two series stacks instead of a transmission gate. The stack that puts the unit on an input is open only while `early` is high, and `early` (a NOR of enb and an inverted copy of `late`) opens with en and shuts 85 ps before it at slow_cold (55 ps at fast). The stack that takes the unit off an input is open while `leave` is high, which is en delayed by two minimum inverters, so it shuts 85 ps after en at slow_cold (45 ps at fast), after the select latches. A launch late in the pulse can still write a select only part of the way, or completely but too late for its ramp to fall in time. Going into a lower quadrant, the end unit then joins that input one period later, when the select has settled, and the period in between shows the old code. Going into an upper quadrant, the unit has left the input before its select can change. For example, 16 to 15 launched 0.325 ns into the period at slow_cold now leaves unit 15 on B for one more period, while on the slice of 477d965 the same launch put the unit on a ramp A that never fell (`doc/failures/pi-launch-window.md`).
 
 The two select latches also carry clocked feedback of minimum length, because a held select near mid-rail turns on both pass gates, the selected phase hardly swings and no pulse follows (`doc/failures/pi-latch-deadlock.md`). The feedback is off while the latch is open. The PMOS pass device and the NMOS side of the feedback both switch on a local inverter of en (`enl`), not on enb, because enb rises up to 100 ps before en falls at slow_cold. A high write carried by the NMOS pass device alone stops near 1 V, close to the trip point of the held node, where the feedback hardly regenerates. The inverters after the held node (2.52/1.26 µm, the same for sb and sl) must flip inside the pulse, and they must be equal, because their outputs drive the pass gates of ph0 and ph180 (or ph90 and ph270) and any difference in their bounce moves one phase against the other (`doc/failures/pi-select-feedback.md`).
 
@@ -124,7 +124,7 @@ The bench was also run once at each crossed corner with `benches/run.sh` on the 
 | fast_cold_rc_high | passes | 0.25 | 0.23 | 48 to 47, launch at 0.000 ns | 594 |
 | fast_hot_low | passes | 0.09 | 0.08 | 48 to 47, launch at 0.000 ns | 551 |
 | fast_hot_low_rc_high | passes | 0.14 | 0.14 | 16 to 15, launch at 0.305 ns | 513 |
-| slow_cold_rc_low | not run | | | |
+| slow_cold_rc_low | passes | 0.23 | 0.05 | 63 to 0, launch at 0.875 ns | 498 |
 | slow_hot_rc_low | not run | | | |
 | typical_rc_high | not run | | | |
 | typical_rc_low | not run | | | |

@@ -38,7 +38,7 @@ The extended bench also fails on the slice of 477d965 at slow, in the step 15 to
 
 ## Fix
 
-The hazard needs two things at once: a select that switches late, and a unit that mixes that input while it does. Only units 0 and 15 change input at a quadrant boundary, so we changed their latches and left the selects alone (`pi_latch_join_a` for unit 15, `pi_latch_join_b` for unit 0). Each writes through two series stacks instead of a transmission gate. The stack that moves the unit onto an input is open only while `early` is high. `early` is a NOR of enb and an inverted copy of `late`, so it opens with en and shuts about 100 ps before it at slow_cold. The stack that moves the unit off an input is open while `leave` is high, which is en delayed by two minimum inverters and so shuts after the select latches. A select written late in the pulse then never switches under a unit that mixes it. Going into a lower quadrant, the unit joins one period later, and going into an upper one it has already left. The select therefore takes effect no later than the weight that depends on it, in both directions.
+The hazard needs two things at once: a select that switches late, and a unit that mixes that input while it does. Only units 0 and 15 change input at a quadrant boundary, so we changed their latches and left the selects alone (`pi_latch_join_a` for unit 15, `pi_latch_join_b` for unit 0). Each writes through two series stacks instead of a transmission gate. The stack that moves the unit onto an input is open only while `early` is high. `early` is a NOR of enb and an inverted copy of `late`, so it opens with en and shuts 85 ps before it at slow_cold (55 ps at fast). The stack that moves the unit off an input is open while `leave` is high, which is en delayed by two minimum inverters, so it shuts 85 ps after en at slow_cold (45 ps at fast), after the select latches. A select written late in the pulse then never switches under a unit that mixes it. Going into a lower quadrant, the unit joins one period later, and going into an upper one it has already left. The select therefore takes effect no later than the weight that depends on it, in both directions.
 
 A first version left the stack that moves a unit off its input on en and enb as before. It closed the window of 16 to 15 at slow_cold (0.99 steps on the extended bench), but 15 to 16 at slow still landed 1.02 to 1.09 steps out for launches from 0 to 0.11 ns, and the bench failed there with 1.09.
 
