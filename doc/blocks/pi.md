@@ -117,7 +117,7 @@ Every judged step moved the phase by one step at all four corners. On the slice 
 
 One-step runs at slow_cold that launch 16 to 15 every 25 ps from 0.15 to 0.40 ns find at most 0.07 steps on this slice, except 0.46 at 0.20 ns, where the launch meets the opening of the pulse. At slow, 15 to 16 launched every 10 ps from 0 to 0.15 ns stays at or below 0.03 steps. The fine launches of the bench cover the end of the pulse at slow_cold only. At typical, the window of the slice of 477d965 sat at 0.225 ns, outside them, and the slice of 73bd159 was not swept there.
 
-The bench was also run once at each crossed corner with `benches/run.sh` on the slice of 73bd159 (schematic):
+The bench was also run once at each crossed corner with `benches/run.sh` on the slice of 73bd159 (schematic). It passes at all seven:
 
 | Crossed corner | Result | Worst excess, steps | Fine launches, steps | Where | CPU-seconds |
 |---|---|---|---|---|---|
@@ -125,9 +125,9 @@ The bench was also run once at each crossed corner with `benches/run.sh` on the 
 | fast_hot_low | passes | 0.09 | 0.08 | 48 to 47, launch at 0.000 ns | 551 |
 | fast_hot_low_rc_high | passes | 0.14 | 0.14 | 16 to 15, launch at 0.305 ns | 513 |
 | slow_cold_rc_low | passes | 0.23 | 0.05 | 63 to 0, launch at 0.875 ns | 498 |
-| slow_hot_rc_low | not run | | | |
-| typical_rc_high | not run | | | |
-| typical_rc_low | not run | | | |
+| slow_hot_rc_low | passes | 0.26 | 0.26 | 16 to 15, launch at 0.315 ns | 424 |
+| typical_rc_high | passes | 0.12 | 0.12 | 16 to 15, launch at 0.310 ns | 428 |
+| typical_rc_low | passes | 0.05 | 0.05 | 16 to 15, launch at 0.500 ns | 431 |
 
 ## Not run
 
