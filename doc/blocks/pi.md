@@ -98,7 +98,7 @@ Four slices and four buffers on their real loads drew 6.92 and 3.14 mW at typica
 
 ### Real load
 
-In rx_top, ck0b and ck180b each drive three slicers (about 21.5 fF of clock input each), the divider and 50 fF of wire, and ck90b and ck270b one slicer each plus the divider and wire. A trial deck, on an earlier slice, held all four slices and buffers with these loads (the eight slicers on a static +1 level, the divider and the eight demultiplexers) and walked the code through the latches. At typical, with the slice before the latch changes, ck0b crossed at 581.0, 598.1, 614.6, 630.8 and 647.0 ps after the ck0 source edge at codes 0 to 4. The lumped bench gave 580.9, 597.9, 614.5, 630.7 and 647.0 ps, so the lumped load stands in for the real one to within 0.2 ps. The demultiplexers moved ck0b by less than 0.01 ps. ck90b, with one slicer, arrives 2 to 3 ps earlier than ck0b would at the same code. The trial deck took about 150 CPU-seconds of netlist expansion and 10 to 14 CPU-seconds a nanosecond of transient, because every kit device brings its own copy of the binned models. A version that walks 32 codes in one run, one a nanosecond, and reads codes 32 to 63 from ck180b (same load as ck0b) costs about 8 CPU-minutes a corner, far over the 3 CPU-minutes that the sign-off can give this bench. With one launch time per half of the walk it also lost clean latch pulses at one code at typical and seven at slow_cold, so it is not in the tree, and `benches/pi.sp` keeps the lumped load.
+In rx_top, ck0b and ck180b each drive three slicers (about 21.5 fF of clock input each), the divider's input inverter and 50 fF of wire, and ck90b and ck270b one slicer each plus the divider and wire. `benches/pi.sp` keeps its lumped 125 fF, and `benches/clock_load.sp` gives the difference. It runs three slices at one code with a buffer each, one into the lumped load, one into the data clock's load and one into the edge clock's, and the model adds the differences of their rising edges to each slice's phase (see the model note). At commit f322dea the data clocks came out 1.1 to 2.4 ps and the edge clocks 5.4 to 8.6 ps earlier than under the lumped load over the four corners, the same at codes 0 and 8 within 0.05 ps (schematic). The demultiplexer stages hang on the divider's outputs and moved ck0b by less than 0.01 ps in an earlier trial deck, so the bench leaves them out. That trial deck held all four slices and buffers with their loads and walked the code through the latches, but cost about 8 CPU-minutes a corner, against about 37 CPU-seconds for `benches/clock_load.sp`.
 
 ### Code steps
 
