@@ -44,7 +44,8 @@ Every figure below comes from schematic-level ngspice simulations with estimated
 | `ctle_pulse`, `rl`, `afe_cal`, model bench | d8c59eb |
 | `ctle`, `ctle_dc` | a4ae7cd, which differs from d8c59eb only in the benches' slicer supply |
 | `cm_window` | c8f0e33, and d8c59eb at fast_hot_low |
-| `dac`, `pi`, `pi_step` | c8f0e33 |
+| `dac`, `pi` | c8f0e33 |
+| `pi_step` | 73bd159, and d1dd064 in its own column |
 | `slicer`, `supply` | 54bea96 |
 | `demux` | d020f1a |
 
@@ -158,18 +159,18 @@ L is h0 of `ctle_pulse` at the same corner on d8c59eb, and the other columns are
 
 ### Interpolator
 
-The slice changed in d1dd064 (select latches with clocked feedback, a slower ramp return and smaller end units). `pi_step` was rerun on that slice at every crossed corner, and `pi` was not.
+The slice changed twice more after c8f0e33. d1dd064 brought select latches with clocked feedback, a slower ramp return and smaller end units, and 73bd159 the overlap gate on buffered copies of the selects and the join and leave windows of the end units. `benches/pi_step.sp` also gained 26 launches of 16 to 15 and 15 to 16, every 5 ps around the end of the slow_cold latch pulse. `pi_step` was rerun on both slices at every crossed corner, and `pi` on neither.
 
-| Corner | Code steps (`pi_step`), d1dd064 | Worst excess (steps) |
+| Corner | `pi_step` on d1dd064, worst excess (steps) | `pi_step` on 73bd159 with the fine launches, worst excess (steps) |
 |---|---|---|
 | Budget | every judged step settles, excess ≤ 1 step | |
-| fast_hot_low | fails: the last step of every quadrant is 7.0 to 7.1 ps | |
-| fast_hot_low_rc_high | fails: the last step of every quadrant is 7.8 ps | |
-| fast_cold_rc_high | passes | 0.29 |
-| slow_cold_rc_low | passes | 0.44 |
-| slow_hot_rc_low | passes | 0.51 |
-| typical_rc_low | passes | 0.88 |
-| typical_rc_high | passes | 0.96 |
+| fast_hot_low | fails: the last step of every quadrant is 7.0 to 7.1 ps | 0.09 |
+| fast_hot_low_rc_high | fails: the last step of every quadrant is 7.8 ps | 0.14 |
+| fast_cold_rc_high | 0.29 | 0.25 |
+| slow_cold_rc_low | 0.44 | 0.23 |
+| slow_hot_rc_low | 0.51 | 0.26 |
+| typical_rc_low | 0.88 | 0.05 |
+| typical_rc_high | 0.96 | 0.12 |
 
 On the slice of c8f0e33 before it, `pi` gave these, and `pi_step` failed at six of the seven crossings and at typical (three to five judged steps into a quadrant-boundary code moved the phase by 0.6 to 7.7 ps).
 
@@ -184,7 +185,7 @@ On the slice of c8f0e33 before it, `pi` gave these, and `pi_step` failed at six 
 | typical_rc_low | 15.68 | 0.23 | 0.22 | 2.3 | 47 |
 | typical_rc_high | 15.66 | 0.19 | 0.18 | 1.9 | 47 |
 
-The interpolator note (`doc/blocks/pi.md`) gives the locked corners on d1dd064.
+The interpolator note (`doc/blocks/pi.md`) gives the locked corners on 73bd159.
 
 ### Demultiplexer
 
@@ -244,18 +245,16 @@ These are user and system seconds of one thread a run, for the runs whose figure
 
 ## Failures and misses
 
-This misses a budget at a crossed corner:
+No run above misses a budget at a crossed corner on its latest commit. These missed one earlier and are now met:
 
-1. `pi_step` fails at fast_hot_low and fast_hot_low_rc_high on d1dd064, because the last step of every quadrant is 7.0 to 7.8 ps, a DNL of 0.50 to 0.55 step. A weaker ramp pull-up moved it only to 7.1 ps, and the end units cannot be widened again because typical_rc_high already has an excess of 0.96 step. The cause is not found (`doc/failures/pi-quadrant-boundary-steps.md`). On c8f0e33 the bench failed at six crossings and at typical for another reason: a select latch left half written and a reference edge that had not settled, both mended in d1dd064.
-
-These missed a budget on c8f0e33 and are now met:
+- `pi_step` failed at fast_hot_low and fast_hot_low_rc_high on d1dd064, because the last step of every quadrant was 7.0 to 7.8 ps, a DNL of 0.50 to 0.55 step. The three-input gate that starts the latch pulse sat on both select nodes and slowed the later selected phase's ramp by 2 to 3 ps, and at a quadrant boundary that lag came off the last step (`doc/failures/pi-overlap-gate-load.md`). Since 477d965 the gate reads buffered copies of the selects, and the last step is 9.5 to 10.0 ps there. On c8f0e33 the bench had failed at six crossings and at typical for another reason, a select latch left half written and a reference edge that had not settled, both mended in d1dd064.
 
 - The CTLE tail under the low gate kept only 22 mV of Vds - Vdsat at slow_hot_rc_low and 31 mV at slow_cold_rc_low, against 50 mV (`ctle_dc`). The tail reference sets the current as (vdd - vgs)/rg, with rg a 12 kΩ res_high_po, so with low passives the tails carry about 25% more current than at the locked ss corners, and no locked corner pairs ss with low passives. Since d8c59eb the tail units are 4/0.5 instead of 4/1, at the same count and current, and the tails keep 59 and 61 mV there. The tails' noise power at the eye nodes rose by about 17%, so the front end's output noise rose by 3 to 5% (`doc/failures/crossed-ctle-tail-headroom.md`).
 - The CTLE under-equalized at fast_hot_low, with a worst h1/h0 of +0.132 over the span on c8f0e33, because the hot ff pair loses about 40% of its gm. On the present CTLE the ratio at that corner is +0.024 at the peak, +0.055 at 1/8 UI early and +0.041 at the trained phase of the model. No change to the CTLE was needed for it. The span figure still exceeds 0.10 there (+0.152), as it does at every locked corner since 46189a7 (`doc/failures/crossed-ctle-equalization-hot.md`).
 
 These meet their budgets with little to spare, or miss a target that is not a budget:
 
-- The interpolator DNL was 0.49 step at slow_hot_rc_low on c8f0e33, against ±0.5, and `pi` was not rerun there on d1dd064.
+- The interpolator DNL was 0.49 step at slow_hot_rc_low on c8f0e33, against ±0.5, and `pi` was not rerun at the crossings on d1dd064 or 73bd159.
 - The pair and the tail both keep 59 mV at slow_hot_rc_low. At fast_hot_low_rc_high, h1/h0 is +0.083 at 1/8 UI early and +0.059 at the trained phase, and the cascode, which has no budget, keeps 54 mV.
 - With tt transistors, L moves from 233 mV (passives low) to 314 mV (passives high), because the zero and with it the pulse peak follow the RC product. The DAC step moves the same way, so full scale stays above 1.2 L, but L at typical_rc_low lies below the 250 to 320 mV that the budget sets at typical.
 - The clock buffer edge is 52 to 59 ps at fast_hot_low, fast_hot_low_rc_high, slow_cold_rc_low and slow_hot_rc_low, over the 50 ps target.
