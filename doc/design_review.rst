@@ -61,7 +61,7 @@ The architecture was read before any design work by reviewers who had only the s
      - A code step across a quadrant boundary changes the one-hot quadrant and the weight at once, from standard cells with no timing against the 1 GHz phases. The slice can sit at the wrong end of the quadrant for a moment or emit a runt pulse that slips a divider.
      - serious
      - The weights are ordered so that at every boundary only the phase input that carries no weight is switched (selection of A and B inputs with a thermometer that counts up in even quadrants and down in odd ones). Retiming the controls in each slice goes with the logic.
-     - One select bit per input and a latch per control inside the slice, opened in the quiet window of the ramps (``spice/pi_slice.sp``). ``benches/pi_step.sp`` steps through every quadrant boundary and a mid-quadrant step both ways at eight launch times over the period and prints the worst excess beyond the line between the codes (``pi_step_excess_steps``).
+     - One select bit per input and a latch per control inside the slice, opened in the quiet window of the ramps (``spice/pi_slice.sp``). ``benches/pi_step.sp`` steps through every quadrant boundary and a mid-quadrant step both ways at eight launch times over the period, and 16 to 15 and back every 5 ps over the 60 ps where the slow_cold latch pulse ends, and prints the worst excess beyond the line between the codes (``pi_step_excess_steps``). On the slice of 73bd159 that is at most 0.35 step at the four corners and 0.26 at the seven crossings (schematic). The end units join an input only early in the latch pulse and leave it only after the selects have shut, because a select written late in the pulse switched ramp A under a unit that mixed it, up to 1.35 steps beyond the line on the slice of 477d965 (``doc/failures/pi-launch-window.md``).
    * - S2
      - The logic drives pd, which stops clk250, its only clock, so it can never release pd again. First power-up has the same loop.
      - serious
@@ -115,8 +115,8 @@ The architecture was read before any design work by reviewers who had only the s
    * - T3
      - Two one-hot select lines retimed apart can read as no selection mid-change and drop an edge.
      - moderate
-     - One select bit per input with its complement made in the slice.
-     - ``benches/pi_step.sp`` with launch times over the whole period.
+     - One select bit per input with its complement made in the slice, with clocked feedback so that a half-written select resolves.
+     - ``benches/pi_step.sp`` with launch times over the whole period and the fine launches of S1.
    * - T4
      - pd stops clk250 before a synchroniser sees it, so lock would stay high and the integrator stale.
      - moderate
