@@ -20,33 +20,33 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ba2b5b5 (`signoff run signoff/jaspra.toml`, every bench at every corner). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches at the same corner and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN: every row below was met except the three rows of the OpenROAD flow, which is not built and stands in `signoff/pending`, and all three planted faults were caught.
+The figures below come from one run of `.ci/run` on a clean clone of commit 460af3e (`signoff run signoff/jaspra.toml`, every bench at every corner). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches at the same corner and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN: every row below was met except the three rows of the OpenROAD flow, which is not built and stands in `signoff/pending`, and all three planted faults were caught.
 
 | Row of the specification | Limit | typical | slow | slow_cold | fast | From | Status |
 |---|---|---|---|---|---|---|---|
 | `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | schematic | met |
 | `lane_corners`: symbol errors at every corner | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | 127 | 127 | schematic | met |
-| `eye`: worst of three vertical eyes | ≥ 40 mV | 97.7 | 80.1 | 105.8 | 78.1 | schematic | met |
-| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.36 | | | | schematic | met |
-| `model_agreement`: model eye against transistor eye | ≤ 20% | 0.48 | 2.64 | 0.34 | 0.53 | model and schematic | met |
+| `eye`: worst of three vertical eyes | ≥ 40 mV | 99.3 | 82.3 | 105.5 | 78.4 | schematic | met |
+| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.49 | | | | schematic | met |
+| `model_agreement`: model eye against transistor eye | ≤ 20% | 0.04 | 0.74 | 0.88 | 0.54 | model and schematic | met |
 | `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 26.9 | 19.5 | 22.5 | 20.7 | schematic | met |
 | `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 4.11 | | | | schematic | met |
 | `trim_range`: smaller sign, eight slicers | ≥ 40 mV | 65.5 | 55.2 | 42.3 | 77.4 | schematic | met |
 | `ppm_errors`: ±300 ppm, 10^6 symbols each | 0 | 0 | 0 | 0 | 0 | model | met |
 | `ppm_lock`: lock losses at ±300 ppm | 0 | 0 | 0 | 0 | 0 | model | met |
 | `ppm_symbols`: symbols at each sign | ≥ 10^6 | 10^6 | 10^6 | 10^6 | 10^6 | model | met |
-| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.05 | 0.03 | 0.08 | 0.59 | model | met |
+| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.28 | 0.00 | 0.39 | 0.00 | model | met |
 | `limit_cycle`: noise-free, peak | ≤ 2 steps | 0.5 | 0.5 | 0.5 | 0.5 | model | met |
 | `false_lock`: lock on a noise-only input | 0 | 0 | 0 | 0 | 0 | model | met |
 | `lock_time` (stretch): from the release of pd | ≤ 20 µs | 13.2 | 13.5 | 13.5 | 13.0 | model | printed |
-| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 47.4 | 63.2 | 50.3 | 62.7 | model | printed |
+| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 47.2 | 62.7 | 50.8 | 62.6 | model | printed |
 | `logic_bench`, `logic_checks`, `logic_reset` | 0, ≥ 1, 0 | 0, 263, 0 | | | | RTL on a stated model lane | met |
 | `flow_setup`, `flow_hold`, `flow_violations` | | | | | | | not built |
 
-The three eyes of the lane are 113.7, 97.7 and 110.2 mV (upper, middle, lower) at typical, 99.2, 80.1 and 98.7 mV at slow, 116.2, 105.8 and 126.2 mV at slow_cold and 78.7, 78.7 and 78.1 mV at fast, and the model's worst eyes on the same symbols are 98.2, 82.3, 105.5 and 77.7 mV. The model now takes its pulses from a front-end transient with the slicers clocked as in the lane (design review, case M1), which brought the agreement at slow from 32.5% to 2.6%. The trained interpolator codes are 13, 8, 6 and 51 and the DAC codes 11, 12, 12 and 11, with the aggressors at 312.5, 406.2, 328.1 and 242.2 ps. Each slice clock lands within 1.9 ps (ck0b, ck180b) and 7.9 ps (ck90b, ck270b) of the instant at which the model puts it, because the interpolator bench still loads every buffer alike (`pi-real-load` in `signoff/pending`). The supply ripple at `rx_top` is 12.7 to 16.1 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.38 to 6.30 pJ/bit over the corners. The model trained with no lock loss at any corner, and its noise-free worst eye with the aggressors at their worst delay is 70.7, 37.5, 67.6 and 43.2 mV over 4,094 symbols (134.3, 102.0, 136.0 and 116.0 mV quiet).
+The three eyes of the lane are 115.1, 99.3 and 112.0 mV (upper, middle, lower) at typical, 100.8, 82.3 and 101.9 mV at slow, 115.9, 105.5 and 125.8 mV at slow_cold and 80.3, 78.4 and 80.1 mV at fast, and the model's worst eyes on the same symbols are 99.4, 82.9, 104.6 and 78.8 mV. The model takes its pulses from a front-end transient with the slicers clocked as in the lane (design review, case M1), and each slice's phase from the interpolator bench plus its buffer's shift under the real load from `benches/clock_load.sp` (case E2). Each slice clock of the lane now lands within -0.2 to +1.1 ps of the instant at which the model puts it, where the lumped buffer load alone had left the edge clocks 4 to 8 ps early. The trained interpolator codes are 14, 9, 7 and 52 and the DAC codes 11, 12, 12 and 11, with the aggressors at 320.3, 406.2, 328.1 and 250.0 ps. The supply ripple at `rx_top` is 12.9 to 17.0 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.53 to 6.56 pJ/bit over the corners. The model trained with no lock loss at any corner.
 
-The whole of `.ci/run` took 31 minutes on 8 cores and 108.5 CPU-minutes (user and system time of every process, the build and unit tests included), within the 150 CPU-minutes that the architecture budgets. A second clean-clone run of commit 0b919c0, whose changes since ba2b5b5 leave every deck the same, gave the same figures and verdict but took 45.5 minutes and 161.2 CPU-minutes on a busier machine, so the budget is not held with margin (`signoff-cpu` in `signoff/pending`). The CPU figures below are from the first run. The sign-off's rows took 23 minutes and its planted faults 6.4 more. A lane bench costs 179 to 226 CPU-seconds of block benches, 40 to 46 of calibration check and 904 to 1,115 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 10 CPU-seconds a corner of its own. Bench `offset` took 21 to 30 CPU-seconds a sample, 8.4 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, about 3 CPU-minutes each.
+The whole of `.ci/run` took 39.6 minutes on 8 cores and 131.3 CPU-minutes (user and system time of every process, the build and unit tests included) on an otherwise idle machine. That is within the 150 CPU-minutes that the architecture budgets, but over its 30 minutes of wall time (`signoff-cpu` in `signoff/pending`). The sign-off's rows took 28 minutes and its planted faults 9.9 more. A lane bench costs 291 to 338 CPU-seconds of block benches (106 to 122 of them the interpolator bench and 44 to 58 the clock-load bench), 47 to 61 of calibration check and 998 to 1,279 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 8 CPU-seconds a corner of its own. Bench `offset` took 23.3 to 31.9 CPU-seconds a sample, 8.7 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, two at a time. An earlier clean-clone run of commit 0b919c0 took 161.2 CPU-minutes for less work on a busier machine, so the CPU figure depends on the machine's load. `doc/failures/lane-transient-cost.md` gives where the lane transient's time goes.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
@@ -57,15 +57,15 @@ The block figures below are not from the sign-off run. They come from the block 
 | CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.1 dB, 276 mV | `benches/ctle.sp`, `benches/ctle_pulse.sp`, commit d8c59eb |
 | slicer trim range, LSB, decision time | ±74.0 mV, 2.39 mV, 215 ps | `benches/slicer.sp` |
 | DAC LSB, full scale | 14.1 mV, 437 mV | `benches/dac.sp` |
-| interpolator step, INL, DNL | 15.71 ps, 0.34, 0.34 steps | `benches/pi.sp`, commit d1dd064 |
+| interpolator step, INL, DNL | 15.67 ps, 0.26, 0.19 steps | `benches/pi.sp`, slice of 73bd159 |
 | demultiplexer bit errors, retiming margin | 0 of 320, 1.64 ns | `benches/demux.sp` |
 | supply ripple, peak impedance | 21.3 mV, 3.60 Ω | `benches/supply.sp` |
 
-Each block note under `doc/blocks/` gives these at every corner, with what was not run. The short block benches were also run at seven crossed corners outside the sign-off (`doc/crossed_corners.md`). The CTLE tail now keeps its headroom at ss with low passives (4/0.5 µm tail units, commit d8c59eb), and the hot ff crossing meets the h1/h0 rule at the trained phase on the present CTLE. The interpolator's code-step bench passes at the four corners of the specification and at five of the seven crossings, and fails at fast_hot_low and fast_hot_low_rc_high, where the last step of each quadrant is 7.0 to 7.8 ps. That is open.
+Each block note under `doc/blocks/` gives these at every corner, with what was not run. The short block benches were also run at seven crossed corners outside the sign-off (`doc/crossed_corners.md`). The CTLE tail now keeps its headroom at ss with low passives (4/0.5 µm tail units, commit d8c59eb), and the hot ff crossing meets the h1/h0 rule at the trained phase on the present CTLE. The interpolator's code-step bench, with fine launches around the end of the latch pulse, passes at the four corners of the specification and at all seven crossings on the slice of 73bd159 (worst excess 0.35 step).
 
 The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` and `doc/plots/lane_eye_slow_cold.png` are the eye-node waveforms of the transistor lane in the sign-off run above, folded on the ck0 sampling edge, with the trained thresholds (schematic).
 
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the layout fault are not built yet. Of what is built, the interpolator's phase per code is still measured on a lumped buffer load, its code steps fail at two crossed corners, its duty cycle at slow and buffer edges at the slow corners are open, and the offset bench is above its CPU budget. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the layout fault are not built yet. Of what is built, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its wall-time budget. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Ports of rx_top
 

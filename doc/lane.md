@@ -9,7 +9,7 @@ The same program is bench `model` (`rxbench model`), which runs the block benche
 1. **Block benches.** The slicer, DAC, interpolator and clock-load benches, two front-end pulse transients and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. The first pulse transient holds the slicers in reset and only places the clocks of the second, which clocks them as in the lane, so that the eye nodes carry the load and charge of the evaluating input pairs (`doc/failures/model-clocked-slicer-load.md`). The model's pulses, and with them `pulse_peak_mv`, `pulse_peak_ps` and `sample_phase_error_ps`, come from the second. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
 2. **Training.** The Verilated `rx_logic` wakes up on the model with both aggressors running at a delay d. It calibrates, acquires, searches the threshold and tracks for 8,192 cycles after lock. The lane takes the code at which the tracking loop dwells most, the DAC code and the eight trims.
 3. **Aggressor delay.** At the trained code, the model's noise-free eye is worked out on the lane's own victim and aggressor patterns for 64 delays from 0 to 63/64 UI, by shifting the aggressor pulses (design review, finding E3). The delay that leaves the smallest worst eye is the lane's. Training starts at d = 0 and is repeated at the delay found until the delay comes back unchanged, at most four rounds, because the code can move with the crosstalk.
-4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code.
+4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code, moved by each buffer's shift under its real load from the clock-load bench.
 5. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit at the lane's delay, and the peak-to-peak eye-node differential that is left is printed (finding R5).
 6. **Lane.** 127 PRBS7 PAM4 symbols after a 10 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
 7. **Comparison.** The 32-bit words are read 20 ps before every clk250 rising edge and decoded from the thermometer codes. Every sent symbol is compared, at the alignment with the fewest errors, and the bench fails if the run ended before the last one arrived. The eye takes exactly one sample a symbol, at the data slicer clock edge nearest its pulse peak, and fails otherwise. The model assigns its samples to symbols by the same rule.
@@ -48,24 +48,24 @@ The eye is the vertical opening at one instant per symbol, taken from the transi
 
 ## Results
 
-These come from the sign-off run of commit ba2b5b5 (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models).
+These come from the sign-off run of commit 460af3e (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models).
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| `pi_code`, `dac_code` | 13, 11 | 8, 12 | 6, 12 | 51, 11 |
-| `aggressor_delay_ps` | 312.5 | 406.2 | 328.1 | 242.2 |
+| `pi_code`, `dac_code` | 14, 11 | 9, 12 | 7, 12 | 52, 11 |
+| `aggressor_delay_ps` | 320.3 | 406.2 | 328.1 | 250.0 |
 | `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| eyes upper, middle, lower (mV) | 113.7, 97.7, 110.2 | 99.2, 80.1, 98.7 | 116.2, 105.8, 126.2 | 78.7, 78.7, 78.1 |
-| model eyes upper, middle, lower (mV) | 113.5, 98.2, 111.1 | 101.3, 82.3, 105.5 | 115.6, 105.5, 125.4 | 80.7, 77.7, 79.1 |
-| `eye_model_error_pct` | 0.48 | 2.64 | 0.34 | 0.53 |
-| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | -0.7, -5.7, -0.6, -5.2 | -1.1, -7.8, -1.6, -7.9 | -1.4, -7.6, -1.9, -7.5 | -0.5, -4.6, -0.1, -4.4 |
-| `supply_ripple_mv` | 16.1 | 13.4 | 12.7 | 13.5 |
-| `energy_pj_per_bit` | 5.36 | 4.70 | 4.38 | 6.30 |
+| eyes upper, middle, lower (mV) | 115.1, 99.3, 112.0 | 100.8, 82.3, 101.9 | 115.9, 105.5, 125.8 | 80.3, 78.4, 80.1 |
+| model eyes upper, middle, lower (mV) | 114.4, 99.4, 112.2 | 101.8, 82.9, 106.5 | 115.9, 104.6, 124.5 | 81.6, 78.8, 80.7 |
+| `eye_model_error_pct` | 0.04 | 0.74 | 0.88 | 0.54 |
+| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | 0.3, 0.6, 0.4, 1.1 | 0.3, 0.2, -0.2, 0.2 | 0.3, 0.6, -0.2, 0.9 | 0.3, 0.7, 0.7, 0.8 |
+| `supply_ripple_mv` | 17.0 | 14.5 | 12.9 | 14.3 |
+| `energy_pj_per_bit` | 5.49 | 4.86 | 4.53 | 6.56 |
 | `cal_eye_pp_mv` | 0.01 | 0.06 | 0.01 | 0.00 |
 | `model_training_lock_losses` | 0 | 0 | 0 | 0 |
-| CPU-seconds: block benches, calibration check, lane transient | 196, 42, 961 | 179, 44, 904 | 223, 40, 922 | 226, 46, 1,115 |
+| CPU-seconds: block benches, calibration check, lane transient | 306, 54, 1,061 | 291, 47, 998 | 316, 58, 1,025 | 338, 61, 1,279 |
 
-In this run the edge clocks landed 4 to 8 ps earlier than the model put them, and the data clocks within 2 ps, because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. The model now adds each buffer's shift under its real load from `benches/clock_load.sp` (see the model note). In bench `lane` at typical on commit f322dea (`signoff sim`, schematic), the offsets were 0.3, 0.6, 0.4 and 1.1 ps, the trained code 14, the worst eye 102.3 mV against the model's 104.3 mV (1.96 %), no symbol errors in 127, 5.31 pJ/bit and 16.4 mV of supply ripple.
+In the sign-off run of commit ba2b5b5 the edge clocks landed 4 to 8 ps earlier than the model put them, and the data clocks within 2 ps, because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. The model now adds each buffer's shift under its real load from `benches/clock_load.sp` (see the model note), and every offset above is within 1.1 ps.
 
 The first lane of this bench, on commit 5a67964, made 56 errors in 127 symbols at typical because every slice's select latches held low and all four clocks rose at one instant. Since then the clock offsets are printed ahead of the eye, so that such a run names its cause.
 

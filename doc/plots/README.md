@@ -5,7 +5,7 @@ Every PNG here is redrawn by the script beside it, which names in its first line
 | Plot | Script | Made from |
 |---|---|---|
 | `channel_loss.png` | `channel_loss.sh` | `benches/channel_ac.sp` at typical |
-| `lane_eye_typical.png`, `lane_eye_slow_cold.png` | `lane_eye.sh` | bench `lane` of the sign-off run of commit ba2b5b5 at typical and slow_cold (schematic) |
+| `lane_eye_typical.png`, `lane_eye_slow_cold.png` | `lane_eye.sh` | bench `lane` of the sign-off run of commit 460af3e at typical and slow_cold (schematic) |
 | `training_trace.png` | `training_trace.sh` | `modelplots` at typical (model) |
 | `margin_scan.png` | `margin_scan.sh` | `modelplots` at typical (model) |
 
