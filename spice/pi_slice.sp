@@ -9,11 +9,11 @@ Xinv_p qb held vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 Xinv_n qb held vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 .ends pi_latch
 
-* End-unit latches: units 0 and 15 change input at a quadrant boundary
+* End-unit latches, units 0 and 15, which change input at a quadrant boundary
 * A unit joins an input only while early is high, which ends 85 ps before en
-* at slow_cold, and leaves it while leave is high, which ends 85 ps after en. A select written late in the pulse therefore never switches
-* under a unit that mixes it: the unit joins one period later, or has already
-* left. held is rewritten every period.
+* at slow_cold, and leaves it while leave is high, which ends 85 ps after en.
+* A select written late in the pulse then never switches under a unit that
+* mixes it, because the unit joins one period later or has already left.
 .subckt pi_latch_join_a d leaveb early qb vdd vss
 Xdb_p db d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
 Xdb_n db d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
