@@ -22,7 +22,6 @@ cph270 ph270 0 40f
 * load's alone. Quadrant 0: A on ph0, B on ph90.
 vsa sel_a 0 0
 vsb sel_b 0 0
-vhi hi 0 {vdd}
 vlo lo 0 0
 * code 0 until the weights step to code 8 ahead of the latch window near 2.8 ns
 vw0 w0 0 pwl(0 0 2.43n 0 2.48n {vdd})
@@ -60,13 +59,14 @@ cwire_data ck_data 0 50f
 xs_e ep en vref vref ck_edge q_e qb_e lo lo lo lo lo lo vdd 0 slicer
 cwire_edge ck_edge 0 50f
 
-* The divider's other two domains run from ideal clocks at their rx_top phase.
+* The divider's other two domains run from ideal 1 GHz clocks. Their phase sets
+* only the divider's internal state, not its input load on ck_data and ck_edge.
 vck180b ck180b 0 pulse({vdd} 0 400p 50p 50p 450p 1n)
 vck270b ck270b 0 pulse({vdd} 0 650p 50p 50p 450p 1n)
 xdiv ck_data ck_edge ck180b ck270b d2_0 d2b_0 d4_0 d4b_0 d2_90 d2b_90 d4_90 d4b_90
 + d2_180 d2b_180 d4_180 d4b_180 d2_270 d2b_270 d4_270 d4b_270 clk250 vdd 0 divider
 
-* slicer outputs and divided clocks carry their wire estimate
+* slicer outputs with their wire estimate
 cq_u q_u 0 10f
 cq_m q_m 0 10f
 cq_l q_l 0 10f
@@ -87,6 +87,7 @@ tran 5p 4.2n
 * the slowest edge into the buffer) on the edge near 3.8 ns. The first edges
 * after the pd start come late, but alike in all three slices.
 setplot const
+let crossing = vector(2)*0
 let shift_data = vector(2)*0
 let shift_edge = vector(2)*0
 let rise_data = vector(2)*0
@@ -103,6 +104,7 @@ while k < 2
   if tl < 0
     let failed = failed + 1
   else
+    let const.crossing[k] = tl
     let tback = tl - 200p
     meas tran td when v(ck_data)=half rise=1 td=$&tback > /dev/null
     meas tran te when v(ck_edge)=half rise=1 td=$&tback > /dev/null
@@ -143,11 +145,7 @@ while k < 2
 end
 
 * code 8 must come one half quadrant after code 0
-let tcode0 = -1
-let tcode8 = -1
-meas tran tcode0 when v(ck_lumped)=half rise=1 td=2.3n > /dev/null
-meas tran tcode8 when v(ck_lumped)=half rise=1 td=3.3n > /dev/null
-let codestep = (tcode8 - tcode0 - 1n)*1e12
+let codestep = (const.crossing[1] - const.crossing[0] - 1n)*1e12
 if codestep < 80 | codestep > 170
   echo "clock_load: code 8 lands $&codestep ps after code 0"
   let failed = failed + 1

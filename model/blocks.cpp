@@ -277,12 +277,15 @@ void read_pi(const std::map<std::string, double>& figures, Parameters& parameter
 }
 
 // Data clocks drive three slicers and edge clocks one, so their buffers come
-// out earlier than under the interpolator bench's 125 fF by different amounts
+// out earlier than under the interpolator bench's 125 fF by different amounts.
+// One shift a slice serves every code only if codes 0 and 8 agree on it.
 void read_clock_load(const std::map<std::string, double>& figures, Parameters& parameters) {
     double data = figure(figures, "clock_load_data_ps") * 1e-12;
     double edge = figure(figures, "clock_load_edge_ps") * 1e-12;
     for (double shift : {data, edge})
         if (!(std::abs(shift) < 50e-12)) throw std::runtime_error("clock_load: buffer shift beyond 50 ps");
+    if (!(figure(figures, "clock_load_code_spread_ps") <= 1))
+        throw std::runtime_error("clock_load: the shift moves by more than 1 ps between codes 0 and 8");
     parameters.clock_load = {data, edge, data, edge};
 }
 

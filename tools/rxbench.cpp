@@ -178,10 +178,9 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     const auto& pulse = parameters.victim;
     codes.sample_delay = pulse_peak_time(pulse.volts, pulse.start, pulse.step);
     codes.threshold = parameters.dac_volts.at(codes.dac);
-    for (int slice = 0; slice < 4; ++slice)
-        codes.clock_edges[slice] =
-            parameters.ck0_first_edge + parameters.pi_delay.at((codes.pi + 16 * slice) % pi_codes) +
-            parameters.clock_load[slice];
+    model::Lane instants(parameters, model::Conditions{}, {}, {}, {});
+    instants.set_codes({codes.pi, (codes.pi + 16) % pi_codes, (codes.pi + 32) % pi_codes, (codes.pi + 48) % pi_codes});
+    for (int slice = 0; slice < 4; ++slice) codes.clock_edges[slice] = instants.sample_time(0, slice);
     return codes;
 }
 

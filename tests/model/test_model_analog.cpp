@@ -260,6 +260,7 @@ TEST(model_block_figures) {
     CHECK_THROWS(read_pi(figures_of("tests/cases/model_pi_double.log"), p));
     CHECK_THROWS(read_clock_load(figures_of("tests/cases/model_clock_load_missing.log"), p));
     CHECK_THROWS(read_clock_load(figures_of("tests/cases/model_clock_load_wild.log"), p));
+    CHECK_THROWS(read_clock_load(figures_of("tests/cases/model_clock_load_spread.log"), p));
     CHECK_THROWS(figures_of("tests/cases/model_garbled.log"));
     CHECK_THROWS(figures_of("tests/cases/model_no_such_file.log"));
 }
