@@ -25,7 +25,7 @@ The clocked pulse has a kink just after each ck0b edge of the bench, where the n
 
 The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
 
-`benches/pi.sp` loads its buffer with a lumped 125 fF, but in `rx_top` the data clocks (ck0b, ck180b) drive three slicers and the edge clocks (ck90b, ck270b) one, besides the divider's input inverter and 50 fF of wire. `benches/clock_load.sp` therefore runs three slices at one code, each with its own buffer, one into the lumped load, one into three slicers with the divider and the wire, and one into one slicer with the divider and the wire. The differences of their rising edges at vdd/2 are the load's alone, and the model adds them to each slice's phase. They are the same at codes 0 and 8 to within 0.05 ps, so one shift per slice serves every code. The demultiplexer stages hang on the divider's outputs, not on the slice clocks, and are left out.
+`benches/pi.sp` loads its buffer with a lumped 125 fF, but in `rx_top` the data clocks (ck0b, ck180b) drive three slicers and the edge clocks (ck90b, ck270b) one, besides the divider's input inverter and 50 fF of wire. `benches/clock_load.sp` therefore runs three slices at one code, each with its own buffer, one into the lumped load, one into three slicers with the divider and the wire, and one into one slicer with the divider and the wire. The differences of their rising edges at vdd/2 are the load's alone, and the model adds them to each slice's phase. They are the same at codes 0 and 8 to within 0.05 ps, so one shift per slice serves every code, and the model refuses a bench run in which they differ by more than 1 ps. The demultiplexer stages hang on the divider's outputs, not on the slice clocks, and are left out.
 
 | Corner | data clock shift (ps) | edge clock shift (ps) | rise 10 to 90 %, data, edge, lumped (ps) |
 |---|---|---|---|
