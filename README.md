@@ -55,11 +55,11 @@ The block figures below are not from the sign-off run. They come from the block 
 | channel loss, NEXT, FEXT at 1 GHz | 10.0 dB, -35.0 dB, -32.0 dB | `benches/channel_ac.sp` |
 | channel pulse against the FFT of S21 | 0.03 mV worst difference | `benches/channel_pulse.sp`, `pulse_check` |
 | CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.1 dB, 276 mV | `benches/ctle.sp`, `benches/ctle_pulse.sp`, commit d8c59eb |
-| slicer trim range, LSB, decision time | ±74.0 mV, 2.39 mV, 215 ps | `benches/slicer.sp` |
-| DAC LSB, full scale | 14.1 mV, 437 mV | `benches/dac.sp` |
+| slicer trim range, LSB, decision time | ±74.0 mV, 2.39 mV, 215 ps | `benches/slicer.sp`, commit 0a914f1 |
+| DAC LSB, full scale | 14.1 mV, 437 mV | `benches/dac.sp`, commit 0a914f1 |
 | interpolator step, INL, DNL | 15.67 ps, 0.26, 0.19 steps | `benches/pi.sp`, slice of 73bd159 |
-| demultiplexer bit errors, retiming margin | 0 of 320, 1.64 ns | `benches/demux.sp` |
-| supply ripple, peak impedance | 21.3 mV, 3.60 Ω | `benches/supply.sp` |
+| demultiplexer bit errors, retiming margin | 0 of 320, 1.64 ns | `benches/demux.sp`, commit 0a914f1 |
+| supply ripple, peak impedance | 21.3 mV, 3.60 Ω | `benches/supply.sp`, commit 0a914f1 |
 
 Each block note under `doc/blocks/` gives these at every corner, with what was not run. The short block benches were also run at seven crossed corners outside the sign-off (`doc/crossed_corners.md`). The CTLE tail now keeps its headroom at ss with low passives (4/0.5 µm tail units, commit d8c59eb), and the hot ff crossing meets the h1/h0 rule at the trained phase on the present CTLE. The interpolator's code-step bench, with fine launches around the end of the latch pulse, passes at the four corners of the specification and at all seven crossings on the slice of 73bd159 (worst excess 0.35 step).
 
