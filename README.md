@@ -20,7 +20,7 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 460af3e (`signoff run signoff/jaspra.toml`, every bench at every corner). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches at the same corner and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN: every row below was met except the three rows of the OpenROAD flow, which is not built and stands in `signoff/pending`, and all three planted faults were caught.
+The figures below come from one run of `.ci/run` on a clean clone of commit 460af3e, and a second run on commit 151718b (the lane taking the model's instants through the model's own lane, and the clock-load bench tidied) gave every figure of the table again (`signoff run signoff/jaspra.toml`, every bench at every corner). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches at the same corner and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN: every row below was met except the three rows of the OpenROAD flow, which is not built and stands in `signoff/pending`, and all three planted faults were caught.
 
 | Row of the specification | Limit | typical | slow | slow_cold | fast | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 460a
 
 The three eyes of the lane are 115.1, 99.3 and 112.0 mV (upper, middle, lower) at typical, 100.8, 82.3 and 101.9 mV at slow, 115.9, 105.5 and 125.8 mV at slow_cold and 80.3, 78.4 and 80.1 mV at fast, and the model's worst eyes on the same symbols are 99.4, 82.9, 104.6 and 78.8 mV. The model takes its pulses from a front-end transient with the slicers clocked as in the lane (design review, case M1), and each slice's phase from the interpolator bench plus its buffer's shift under the real load from `benches/clock_load.sp` (case E2). Each slice clock of the lane now lands within -0.2 to +1.1 ps of the instant at which the model puts it, where the lumped buffer load alone had left the edge clocks 4 to 8 ps early. The trained interpolator codes are 14, 9, 7 and 52 and the DAC codes 11, 12, 12 and 11, with the aggressors at 320.3, 406.2, 328.1 and 250.0 ps. The supply ripple at `rx_top` is 12.9 to 17.0 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.53 to 6.56 pJ/bit over the corners. The model trained with no lock loss at any corner.
 
-The whole of `.ci/run` took 39.6 minutes on 8 cores and 131.3 CPU-minutes (user and system time of every process, the build and unit tests included) on an otherwise idle machine. That is within the 150 CPU-minutes that the architecture budgets, but over its 30 minutes of wall time (`signoff-cpu` in `signoff/pending`). The sign-off's rows took 28 minutes and its planted faults 9.9 more. A lane bench costs 291 to 338 CPU-seconds of block benches (106 to 122 of them the interpolator bench and 44 to 58 the clock-load bench), 47 to 61 of calibration check and 998 to 1,279 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 8 CPU-seconds a corner of its own. Bench `offset` took 23.3 to 31.9 CPU-seconds a sample, 8.7 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, two at a time. An earlier clean-clone run of commit 0b919c0 took 161.2 CPU-minutes for less work on a busier machine, so the CPU figure depends on the machine's load. `doc/failures/lane-transient-cost.md` gives where the lane transient's time goes.
+The whole of `.ci/run` took 39.6 minutes on 8 cores and 131.3 CPU-minutes (user and system time of every process, the build and unit tests included) on an otherwise idle machine, and 38.3 minutes and 125.4 CPU-minutes in the run of 151718b, which exited 0. That is within the 150 CPU-minutes that the architecture budgets, but over its 30 minutes of wall time (`signoff-cpu` in `signoff/pending`). The CPU figures that follow are from the run of 460af3e. The sign-off's rows took 28 minutes and its planted faults 9.9 more. A lane bench costs 291 to 338 CPU-seconds of block benches (106 to 122 of them the interpolator bench and 44 to 58 the clock-load bench), 47 to 61 of calibration check and 998 to 1,279 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 8 CPU-seconds a corner of its own. Bench `offset` took 23.3 to 31.9 CPU-seconds a sample, 8.7 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, two at a time. An earlier clean-clone run of commit 0b919c0 took 161.2 CPU-minutes for less work on a busier machine, so the CPU figure depends on the machine's load. `doc/failures/lane-transient-cost.md` gives where the lane transient's time goes.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
