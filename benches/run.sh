@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Run one bench deck at one corner: benches/run.sh BENCH.sp CORNER RUNDIR
+# Run one bench deck at one corner: benches/run.sh BENCH.sp [CORNER RUNDIR]
 set -euo pipefail
-bench=$1 corner=$2 rundir=$3
+# As a sign-off command bench, the corner and folder come from the sign-off
+bench=$1 corner=${2:-${SIGNOFF_CORNER:?corner not given}} rundir=${3:-${SIGNOFF_DIR:?run folder not given}}
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$rundir"
 rundir=$(cd "$rundir" && pwd)
@@ -20,11 +21,18 @@ fi
 
 # cells: the signoff netlist, else every block under spice/
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  # signoff lists leaf cells only, so the levels above come from the tree
-  cells=$rundir/cells.spice
-  cat "$SIGNOFF_NETLIST" "$root/spice/afe.sp" "$root/spice/rx_top.sp" > "$cells"
+  # Signoff lists leaf cells, so the levels above come from the tree, but only
+  # where the netlist lacks them: a drawn afe arrives in it, and ngspice would
+  # keep whichever definition came first.
+  cells=$rundir/netlist.spice
+  cp "$SIGNOFF_NETLIST" "$cells"
+  for level in afe rx_top; do
+    if ! grep -qiE "^[[:space:]]*\.subckt[[:space:]]+$level([[:space:]]|$)" "$SIGNOFF_NETLIST"; then
+      cat "$root/spice/$level.sp" >> "$cells"
+    fi
+  done
 else
-  cells=$rundir/cells.spice
+  cells=$rundir/netlist.spice
   cat "$root"/spice/*.sp > "$cells"
 fi
 
@@ -43,7 +51,8 @@ if ! ngspice -b "$stem.run.sp" > "$log" 2>&1; then
   echo "run.sh: ngspice failed on $bench at $corner, see $rundir/$log" >&2
   exit 1
 fi
-if grep -Eq '[Ee]rror:|[Ff]atal|could not find a valid modelname|singular matrix|[Tt]imestep too small|No such file' "$log"; then
+# ngspice keeps the first of two subcircuits of one name and only warns
+if grep -Eq '[Ee]rror:|[Ff]atal|could not find a valid modelname|singular matrix|[Tt]imestep too small|No such file|redefinition of \.subckt' "$log"; then
   echo "run.sh: ngspice reported an error on $bench at $corner, see $rundir/$log" >&2
   exit 1
 fi

@@ -1,7 +1,9 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <string>
+#include <sys/wait.h>
 
 #include "check.hpp"
 #include "spice.hpp"
@@ -37,6 +39,26 @@ struct Scratch {
     ~Scratch() { fs::remove_all(path); }
 };
 
+// benches/run.sh as the sign-off calls it, with a header without models and
+// a stand-in cell netlist; returns its exit code
+int run_bench_runner(const std::string& deck, const std::string& netlist, const std::string& folder) {
+    setenv("SIGNOFF_HEADER", fs::absolute(case_file("runner_header.spice")).c_str(), 1);
+    setenv("SIGNOFF_NETLIST", fs::absolute(case_file(netlist)).c_str(), 1);
+    std::string command = "benches/run.sh " + case_file(deck) + " typical " + folder + " > " + folder + ".out 2>&1";
+    int status = std::system(command.c_str());
+    unsetenv("SIGNOFF_HEADER");
+    unsetenv("SIGNOFF_NETLIST");
+    return status != -1 && WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+int definitions(const std::string& netlist_path, const std::string& name) {
+    std::ifstream file(netlist_path);
+    int count = 0;
+    for (std::string line; std::getline(file, line);)
+        if (defines_subcircuit(line, name)) ++count;
+    return count;
+}
+
 }  // namespace
 
 TEST(spice_error_lines_found) {
@@ -46,7 +68,8 @@ TEST(spice_error_lines_found) {
 
     const char* bad[] = {"Error: no such vector", "stderr: error: unknown parameter",
                          "could not find a valid modelname", "Warning: singular matrix:  check node c",
-                         "doAnalyses: Timestep too small", "iteration limit reached"};
+                         "doAnalyses: Timestep too small", "iteration limit reached",
+                         "Warning: redefinition of .subckt half, ignored"};
     for (const char* line : bad) CHECK(first_error_line(std::string("ok = 1\n") + line + "\nx = 2\n") == line);
     CHECK(first_error_line("errors = 0\nno problems here\n").empty());
 }
@@ -103,4 +126,48 @@ TEST(spice_run_fails_on_errors) {
     CHECK(contains(error_of([&] { run_ngspice(case_file("missing.cir"), scratch.path, "x.log"); }), "no deck"));
     CHECK(contains(error_of([&] { run_ngspice(case_file("spice_rc.cir"), scratch.path + "/none", "x.log"); }),
                    "no directory"));
+}
+
+TEST(spice_subcircuit_definitions_found) {
+    CHECK(defines_subcircuit(".subckt afe inp inn\n", "afe"));
+    CHECK(defines_subcircuit("* cells\n  .SUBCKT AFE a b\n", "afe"));
+    CHECK(defines_subcircuit("r1 a b 1k\n.subckt\tafe a\n", "AFE"));
+    CHECK(!defines_subcircuit(".subckt afe_drawn a b\n", "afe"));
+    CHECK(!defines_subcircuit("* .subckt afe a b\n", "afe"));
+    CHECK(!defines_subcircuit("xafe a b afe\n.ends afe\n", "afe"));
+    CHECK(!defines_subcircuit("", "afe"));
+}
+
+// ngspice keeps the 1 kohm half and exits 0; the runner must not
+TEST(spice_run_fails_on_a_subcircuit_defined_twice) {
+    Scratch scratch;
+    CHECK(contains(error_of([&] { run_ngspice(case_file("spice_twice_defined.cir"), scratch.path, "twice.log"); }),
+                   "redefinition of .subckt half"));
+}
+
+TEST(spice_bench_runner_appends_only_missing_levels) {
+    Scratch scratch;
+
+    // a leaf from the netlist, afe and rx_top appended from the tree
+    std::string folder = scratch.path + "/half";
+    CHECK(run_bench_runner("runner_half.sp", "runner_cells_half.spice", folder) == 0);
+    CHECK(figure(read_figures(folder + "/runner_half.log"), "current_ma") == 1);
+    CHECK(definitions(folder + "/netlist.spice", "afe") == 1);
+    CHECK(definitions(folder + "/netlist.spice", "rx_top") == 1);
+
+    // the netlist's afe of 4 kohm is the one simulated, and the tree's is left out
+    folder = scratch.path + "/drawn";
+    CHECK(run_bench_runner("runner_drawn_afe.sp", "runner_cells_drawn_afe.spice", folder) == 0);
+    CHECK_NEAR(figure(read_figures(folder + "/runner_drawn_afe.log"), "current_ma"), 0.25, 1e-9);
+    CHECK(definitions(folder + "/netlist.spice", "afe") == 1);
+    CHECK(definitions(folder + "/netlist.spice", "rx_top") == 1);
+}
+
+TEST(spice_bench_runner_fails_on_a_subcircuit_defined_twice) {
+    Scratch scratch;
+    std::string folder = scratch.path + "/twice";
+    CHECK(run_bench_runner("runner_twice_defined.sp", "runner_cells_half.spice", folder) == 1);
+    CHECK(contains(read_text(folder + "/runner_twice_defined.log"), "redefinition of .subckt half"));
+    CHECK(run_bench_runner("runner_drawn_afe.sp", "runner_cells_half.spice", scratch.path + "/unfit") == 1);
+    CHECK(run_bench_runner("runner_half.sp", "missing.spice", scratch.path + "/missing") != 0);
 }

@@ -541,7 +541,9 @@ void write_deck(const Setup& setup, const fs::path& deck) {
 
     std::string cell_text;
     if (signoff_netlist && *signoff_netlist) {
-        cell_text = read_text(signoff_netlist) + read_text((setup.root / "spice/afe.sp").string());
+        // afe only where the sign-off netlist lacks it, because a drawn afe comes in it
+        cell_text = read_text(signoff_netlist);
+        if (!defines_subcircuit(cell_text, "afe")) cell_text += read_text((setup.root / "spice/afe.sp").string());
     } else {
         std::vector<fs::path> files;
         for (const auto& entry : fs::directory_iterator(setup.root / "spice"))

@@ -46,13 +46,31 @@ std::string read_text(const std::string& path) {
 }
 
 std::string first_error_line(const std::string& log_text) {
-    static const char* patterns[] = {"Error", "error:", "could not find a valid modelname", "singular matrix",
-                                     "Timestep too small", "iteration limit reached"};
+    // ngspice keeps the first of two subcircuits of one name and only warns
+    static const char* patterns[] = {"Error",           "error:",
+                                     "could not find a valid modelname", "singular matrix",
+                                     "Timestep too small", "iteration limit reached",
+                                     "redefinition of .subckt"};
     std::istringstream lines(log_text);
     for (std::string line; std::getline(lines, line);)
         for (const char* pattern : patterns)
             if (line.find(pattern) != std::string::npos) return trim(line);
     return "";
+}
+
+bool defines_subcircuit(const std::string& netlist, const std::string& name) {
+    auto lower = [](std::string text) {
+        for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        return text;
+    };
+    std::string wanted = lower(name);
+    std::istringstream lines(netlist);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(lower(line));
+        std::string keyword, subcircuit;
+        if (words >> keyword >> subcircuit && keyword == ".subckt" && subcircuit == wanted) return true;
+    }
+    return false;
 }
 
 void run_ngspice(const std::string& deck_path, const std::string& dir, const std::string& log_name) {

@@ -13,8 +13,12 @@ void run_ngspice(const std::string& deck_path, const std::string& dir, const std
 std::string read_text(const std::string& path);
 
 // First line holding Error, error:, could not find a valid modelname,
-// singular matrix, Timestep too small or iteration limit reached; empty if none
+// singular matrix, Timestep too small, iteration limit reached or
+// redefinition of .subckt; empty if none
 std::string first_error_line(const std::string& log_text);
+
+// True if a line of netlist opens a subcircuit of that name (any case)
+bool defines_subcircuit(const std::string& netlist, const std::string& name);
 
 // Lines "name = number ..." from echo, print and meas. A line whose name is
 // one token of letters, digits and _.()[]# must carry a finite number as the

@@ -1,0 +1,2 @@
+* corner header without device models
+.param vdd=1.8

@@ -17,9 +17,9 @@ Every parameter comes from a bench run by the same program at the same corner, t
 | clock-buffer shift under each slice's real load | `benches/clock_load.sp` | `clock_load_data_ps`, `clock_load_edge_ps` |
 | CTLE output noise | `.noise` of the same front end, 1 MHz to 10 GHz, without KLU | `ctle_noise_uv` |
 
-The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 10 ns, aggressor b at 17.5 ns and the victim at 25 ns. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`).
+The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 3 ns, aggressor b at 10.5 ns and the victim at 18 ns. The first 3 ns let the clocked slicers settle from the operating point. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`). The two runs used to step all three lanes from 10 ns, and at typical the shorter runs moved h0 and h1 by under 0.01 mV and the model's eye with aggressors by 0.05 mV, for 108 instead of 163 CPU-seconds (`rxbench model --corner typical` on the working tree of e61a117, schematic). The interpolator units had numeric sizes in the second run and gave the same phase at every code to 0.01 ps.
 
-The slicers must be clocked while the pulses are measured. An input pair that is evaluating loads the eye nodes and takes charge from them at its clock edge, and about four of the eight are evaluating at any time. With the slicers held in reset the model read the slow lane's eyes 23 to 31 mV high (failure note "The model's pulses left out the clocked slicers"). So the transient runs twice. The first run, with the slicers in reset, only places the clocks of the second. The second run drives the slicers from ideal 1 GHz clocks with 70 ps ramps and 524 ps high, close to what the clock buffers deliver at slow, with ck90b a quarter period after ck0b and so on. Its ck0b crosses half-rail 30 ps after the balance point of the first run's victim pulse, the instant at which the pulse is the same half a UI either side. Edge samples balance there, and the logic trained its data sample 6 to 14 ps after that point at the four corners. The outer slicers switch at plus and minus two thirds of the peak, as the trained DAC roughly does, and the middle and edge slicers at +30 mV. Without that offset the balanced latches fall either way when the eye nodes sit at zero, and their kicks leave about 4 mV of noise on the small aggressor pulses. All three pulses come from the second run.
+The slicers must be clocked while the pulses are measured. An input pair that is evaluating loads the eye nodes and takes charge from them at its clock edge, and about four of the eight are evaluating at any time. With the slicers held in reset the model read the slow lane's eyes 23 to 31 mV high (failure note "The model's pulses left out the clocked slicers"). So the transient runs twice. The first run, with the slicers in reset and the aggressors quiet, steps the victim alone at 3 ns and only places the clocks of the second. The second run drives the slicers from ideal 1 GHz clocks with 70 ps ramps and 524 ps high, close to what the clock buffers deliver at slow, with ck90b a quarter period after ck0b and so on. Its ck0b crosses half-rail 30 ps after the balance point of the first run's victim pulse, the instant at which the pulse is the same half a UI either side. Edge samples balance there, and the logic trained its data sample 6 to 14 ps after that point at the four corners. The outer slicers switch at plus and minus two thirds of the peak, as the trained DAC roughly does, and the middle and edge slicers at +30 mV. Without that offset the balanced latches fall either way when the eye nodes sit at zero, and their kicks leave about 4 mV of noise on the small aggressor pulses. All three pulses come from the second run.
 
 The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge, so the model must sample before that edge. In the lane the eye is read at the slice clock's own edge, before the charge is taken. With the edge at the pulse peak instead, fast trained 64 ps after it and the model read that lane's eyes 7.9 % low. A code whose instant falls more than 30 ps after the balance point still reads the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
 
@@ -118,7 +118,7 @@ The limit cycle is measured without noise and with the aggressors quiet, over 8,
 
 The noise-only figure counts four cases: a CTLE offset of +2 and -2 mV, each from wake-up and after training. After training the data and aggressors stop, and lock must be low from the third lock window on.
 
-A receiver that does not lock is a result of the bench, not a failure of it. `training_locked`, `ppm_plus_locked`, `ppm_minus_locked` and `noise_free_locked` print 1 or 0. A ±300 ppm run that never locks counts each of its 10⁶ symbols as an error. One whose words never align with the pattern (`ppm_plus_aligned` or `ppm_minus_aligned` = 0) stops after 10⁶ received symbols and counts every one as an error, since none could be matched. The checker searches for the alignment once every 254 received symbols, not once a symbol, so such a run costs seconds. Without lock before the noise-only case after training or before a jitter run, the bench prints no `noise_lock_asserted` or `jtf_peaking_db`, and the row fails for want of its figure. The bench exits non-zero only when a simulation or the model itself fails. The planted fault `ctle_cs_size` (CS drawn 1.7 by 1.7 µm) gave 2 × 10⁶ errors at slow, where the words never aligned, and no lock at all at fast (`rxbench model` on patched copies of commits 8f302e4 and 56e39ca, schematic).
+A receiver that does not lock is a result of the bench, not a failure of it. `training_locked`, `ppm_plus_locked`, `ppm_minus_locked` and `noise_free_locked` print 1 or 0. A ±300 ppm run that never locks counts each of its 10⁶ symbols as an error. One whose words never align with the pattern (`ppm_plus_aligned` or `ppm_minus_aligned` = 0) stops after 10⁶ received symbols and counts every one as an error, since none could be matched. The checker searches for the alignment once every 254 received symbols, not once a symbol, so such a run costs seconds. Without lock before the noise-only case after training or before a jitter run, the bench prints no `noise_lock_asserted` or `jtf_peaking_db`, and the row fails for want of its figure. The bench exits non-zero only when a simulation or the model itself fails. The planted fault `dac_segment_length` (every DAC ladder segment drawn 0.228 µm long in place of 2.28 µm) leaves a full scale of 165 to 215 mV against an outer level of 233 to 305 mV, so the receiver never locks and the bench counts 2 × 10⁶ errors at typical, slow, slow_cold and fast (`signoff sim` of bench `model` on patched copies of the working tree of e61a117, schematic).
 
 ## Functions for the lane bench
 
