@@ -2,7 +2,7 @@
 SHELL    := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 CXX      ?= g++
-CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic -pthread
 BUILD    ?= build/bin
 
 LIB_SRC  := $(wildcard measure/lib/*.cpp)

@@ -3,11 +3,12 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <exception>
+#include <future>
 #include <sstream>
 #include <stdexcept>
 
 #include "agreement.hpp"
-#include "cpu_time.hpp"
 #include "decks.hpp"
 #include "pwl.hpp"
 #include "spice.hpp"
@@ -21,12 +22,16 @@ namespace {
 
 // Steps of the three transmitters, one after the other. The aggressors go
 // first because their tails die out within a few UI, while the victim's
-// low-frequency tail still moves by about 1.5 mV a UI after 7 ns.
-constexpr double far_launch = 10e-9;
-constexpr double near_launch = 17.5e-9;
-constexpr double victim_launch = 25e-9;
+// low-frequency tail still moves by about 1.5 mV a UI after 7 ns. The first
+// step waits 3 ns for the slicers' clocked load to settle from the operating
+// point. The run that places the clocks needs the victim alone.
+constexpr double far_launch = 3e-9;
+constexpr double near_launch = 10.5e-9;
+constexpr double victim_launch = 18e-9;
 constexpr double pulse_span = 7e-9;
-constexpr double pulse_stop = 32.5e-9;
+constexpr double pulse_stop = 25.5e-9;
+constexpr double lone_victim_launch = 3e-9;
+constexpr double lone_victim_stop = 10.5e-9;
 
 // Bench slice clocks, close to the clock buffers' output in the slow lane
 // (57 ps from 10 to 90 %, 524 ps between half-rail crossings)
@@ -54,20 +59,19 @@ std::map<std::string, double> run(const BlockRun& block, const fs::path& deck, c
     deck_run.outputs = std::move(outputs);
     deck_run.stop_s = stop;
     fs::create_directories(deck_run.folder);
-    double before = child_cpu_seconds();
-    auto figures = run_deck(deck, deck_run);
-    if (seconds) *seconds += child_cpu_seconds() - before;
-    return figures;
+    return run_deck(deck, deck_run, seconds);
 }
 
-std::string step_transmitters() {
+std::string step_transmitters(bool aggressors) {
     std::ostringstream out;
     Transmitter tx;
-    tx.lead_in_s = victim_launch;
+    tx.lead_in_s = aggressors ? victim_launch : lone_victim_launch;
     write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, std::vector<int>(20, 3));
-    tx.lead_in_s = far_launch;
+
+    // A lead-in of one second holds the common mode through the run.
+    tx.lead_in_s = aggressors ? far_launch : 1;
     write_transmitter(out, "tx_a", "tx_ap", "tx_an", tx, std::vector<int>(50, 3));
-    tx.lead_in_s = near_launch;
+    tx.lead_in_s = aggressors ? near_launch : 1;
     write_transmitter(out, "tx_b", "tx_bp", "tx_bn", tx, std::vector<int>(35, 3));
     return out.str();
 }
@@ -103,16 +107,17 @@ struct StepPulses {
 };
 
 StepPulses run_steps(const BlockRun& block, const std::string& name, const std::string& title,
-                     const std::string& receiver, double* seconds) {
+                     const std::string& receiver, bool aggressors, double* seconds) {
     fs::path folder = block.folder / name;
     fs::create_directories(folder);
-    write_text(folder / "tx.spice", step_transmitters());
+    write_text(folder / "tx.spice", step_transmitters(aggressors));
     fs::path table = folder / "eye.txt";
+    double stop = aggressors ? pulse_stop : lone_victim_stop;
 
     std::ostringstream deck;
     deck << front_end_deck(block, title, receiver) << "\n"
          << "* KLU with shunts and a 10 ps ceiling, as in the lane\n"
-         << ".options klu rshunt=1e12\n.tran 5p " << pulse_stop << " 0 10p\n"
+         << ".options klu rshunt=1e12\n.tran 5p " << stop << " 0 10p\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(ep) - v(en)\n"
          << "set wr_singlescale\nset wr_vecnames\n"
@@ -124,6 +129,7 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
     Waveform wave = read_wrdata(table.string());
     const auto& time = wave.column("time");
     const auto& eye = wave.column("eye");
+    if (!aggressors) return {pulse_from_step(time, eye, lone_victim_launch, pulse_span), {}, {}};
     return {pulse_from_step(time, eye, victim_launch, pulse_span), pulse_from_step(time, eye, far_launch, pulse_span),
             pulse_from_step(time, eye, near_launch, pulse_span)};
 }
@@ -136,13 +142,13 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
 // edge, which at slow took 10 mV off the main cursor and added 11 mV to
 // the first post-cursor of the transistor lane.
 void measure_pulses(const BlockRun& block, Parameters& parameters, double* seconds) {
-    StepPulses still = run_steps(block, "pulses_still", "jaspra eye-node steps with the slicers in reset",
-                                 front_end(false), seconds);
+    StepPulses still = run_steps(block, "pulses_still", "jaspra eye-node step of the victim with the slicers in reset",
+                                 front_end(false), false, seconds);
     double peak_volts = *std::max_element(still.victim.volts.begin(), still.victim.volts.end());
     double edge = victim_launch + balance_time(still.victim) + slice_clock_lead;
 
     StepPulses clocked = run_steps(block, "pulses", "jaspra eye-node steps of the victim and both aggressors",
-                                   clocked_front_end(edge, 2 * peak_volts / 3), seconds);
+                                   clocked_front_end(edge, 2 * peak_volts / 3), true, seconds);
     parameters.victim = clocked.victim;
     parameters.far = clocked.far;
     parameters.near = clocked.near;
@@ -295,12 +301,32 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     Parameters parameters;
     parameters.corner = block.corner;
 
-    read_slicer(run(block, block.root / "benches/slicer.sp", "slicer", {}, 0, &t.slicer), parameters);
-    read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);
-    read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
-    read_clock_load(run(block, block.root / "benches/clock_load.sp", "clock_load", {}, 0, &t.clock_load), parameters);
-    measure_pulses(block, parameters, &t.pulses);
-    measure_noise(block, parameters, &t.noise);
+    // The decks are independent, each in its own folder with one ngspice, so
+    // they run side by side. Each task fills its own fields of parameters.
+    std::vector<std::future<void>> tasks;
+    auto start = [&tasks](auto body) { tasks.push_back(std::async(std::launch::async, body)); };
+    start([&] { read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters); });
+    start([&] { measure_pulses(block, parameters, &t.pulses); });
+    start([&] {
+        read_clock_load(run(block, block.root / "benches/clock_load.sp", "clock_load", {}, 0, &t.clock_load),
+                        parameters);
+    });
+    start([&] { read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters); });
+    start([&] {
+        read_slicer(run(block, block.root / "benches/slicer.sp", "slicer", {}, 0, &t.slicer), parameters);
+        measure_noise(block, parameters, &t.noise);
+    });
+
+    // every task is waited for before the first failure is passed on
+    std::exception_ptr failure;
+    for (auto& task : tasks) {
+        try {
+            task.get();
+        } catch (...) {
+            if (!failure) failure = std::current_exception();
+        }
+    }
+    if (failure) std::rethrow_exception(failure);
 
     for (int n = 0; n < slicer_count; ++n) parameters.offset[n] += assumptions.mismatch[n];
     parameters.slicer_noise_rms = assumptions.slicer_noise_rms;

@@ -79,20 +79,121 @@ Xres drive ramp vss sky130_fd_pr__res_high_po w=0.69 l=4.2 $ 0.69 um for matchin
 Cwire ramp vss 5f $ wire estimate along 16 units
 .ends pi_ramp
 
-* Weighted unit: a tri-state inverter on each ramp, wb low selects B
-* Drain and source areas follow the width (0.29 um ends).
-.subckt pi_unit ramp_a ramp_b wb mix vdd vss wp=2.2 wn=0.42
+* Weighted unit: a tri-state inverter on each ramp, wb low selects B.
+* The sizes are numbers, one subcircuit a scale, because ngspice reads devices
+* sized by subcircuit parameters many times slower (48 s against 11 s for the
+* lane's netlist). Drain and source areas follow the width (0.29 um ends).
+.subckt pi_unit_100 ramp_a ramp_b wb mix vdd vss
 Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static control, minimum
 Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
-Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ P-heavy, sets the unit threshold
-Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ as wide as the input so the input sets the current
-Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ as wide as the input so the input sets the current
-Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ minimum width in the middle units
-Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ same as the A leg
-Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ same as the A leg
-Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ same as the A leg
-Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ same as the A leg
-.ends pi_unit
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ P-heavy, sets the unit threshold
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ as wide as the input so the input sets the current
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as wide as the input so the input sets the current
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width in the middle units
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ same as the A leg
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ same as the A leg
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the A leg
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the A leg
+.ends pi_unit_100
+
+* the same unit scaled, for the thermometer ends
+* scale 1.00, 10 nm wider P
+.subckt pi_unit_100w ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.21 l=0.15 ad=0.6409 as=0.6409 pd=5 ps=5
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=2.21 l=0.15 ad=0.6409 as=0.6409 pd=5 ps=5
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.21 l=0.15 ad=0.6409 as=0.6409 pd=5 ps=5
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=2.21 l=0.15 ad=0.6409 as=0.6409 pd=5 ps=5
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends pi_unit_100w
+
+* scale 1.03
+.subckt pi_unit_103 ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=2.27 l=0.15 ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.43 l=0.15 ad=0.1247 as=0.1247 pd=1.44 ps=1.44
+.ends pi_unit_103
+
+* scale 1.09
+.subckt pi_unit_109 ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.39 l=0.15 ad=0.6931 as=0.6931 pd=5.36 ps=5.36
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=2.39 l=0.15 ad=0.6931 as=0.6931 pd=5.36 ps=5.36
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.39 l=0.15 ad=0.6931 as=0.6931 pd=5.36 ps=5.36
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=2.39 l=0.15 ad=0.6931 as=0.6931 pd=5.36 ps=5.36
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+.ends pi_unit_109
+
+* scale 1.20
+.subckt pi_unit_120 ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.15 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.15 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.15 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=2.63 l=0.15 ad=0.7627 as=0.7627 pd=5.84 ps=5.84
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends pi_unit_120
+
+* scale 1.33
+.subckt pi_unit_133 ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.93 l=0.15 ad=0.8497 as=0.8497 pd=6.44 ps=6.44
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=2.93 l=0.15 ad=0.8497 as=0.8497 pd=6.44 ps=6.44
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.93 l=0.15 ad=0.8497 as=0.8497 pd=6.44 ps=6.44
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=2.93 l=0.15 ad=0.8497 as=0.8497 pd=6.44 ps=6.44
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+.ends pi_unit_133
+
+* scale 1.50
+.subckt pi_unit_150 ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+.ends pi_unit_150
+
+* scale 1.54
+.subckt pi_unit_154 ramp_a ramp_b wb mix vdd vss
+Xw_p wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw_n wl wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xa_pi a_p ramp_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.15 ad=0.9802 as=0.9802 pd=7.34 ps=7.34
+Xa_ps mix wl a_p vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.15 ad=0.9802 as=0.9802 pd=7.34 ps=7.34
+Xa_ns mix wb a_n vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xa_ni a_n ramp_a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xb_pi b_p ramp_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.15 ad=0.9802 as=0.9802 pd=7.34 ps=7.34
+Xb_ps mix wb b_p vdd sky130_fd_pr__pfet_01v8 w=3.38 l=0.15 ad=0.9802 as=0.9802 pd=7.34 ps=7.34
+Xb_ns mix wl b_n vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+Xb_ni b_n ramp_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends pi_unit_154
 
 .subckt pi_slice ph0 ph90 ph180 ph270 sel_a sel_b w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 pd out vdd vss
 
@@ -180,37 +281,37 @@ xramp_b select_b pdb drive_b ramp_b vdd vss pi_ramp
 * first code past the boundary, so the first step of a quadrant must not exceed
 * one step.
 xl0 w0 leave earlyb wb0 vdd vss pi_latch_join_b
-xu0 ramp_a ramp_b wb0 mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
+xu0 ramp_a ramp_b wb0 mix vdd vss pi_unit_150 $ scale 1.5
 xl1 w1 en enb wb1 vdd vss pi_latch
-xu1 ramp_a ramp_b wb1 mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
+xu1 ramp_a ramp_b wb1 mix vdd vss pi_unit_154 $ scale 1.54
 xl2 w2 en enb wb2 vdd vss pi_latch
-xu2 ramp_a ramp_b wb2 mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
+xu2 ramp_a ramp_b wb2 mix vdd vss pi_unit_133 $ scale 1.33
 xl3 w3 en enb wb3 vdd vss pi_latch
-xu3 ramp_a ramp_b wb3 mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
+xu3 ramp_a ramp_b wb3 mix vdd vss pi_unit_120 $ scale 1.20
 xl4 w4 en enb wb4 vdd vss pi_latch
-xu4 ramp_a ramp_b wb4 mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
+xu4 ramp_a ramp_b wb4 mix vdd vss pi_unit_109 $ scale 1.09
 xl5 w5 en enb wb5 vdd vss pi_latch
-xu5 ramp_a ramp_b wb5 mix vdd vss pi_unit wp=2.27 wn=0.43 $ scale 1.03
+xu5 ramp_a ramp_b wb5 mix vdd vss pi_unit_103 $ scale 1.03
 xl6 w6 en enb wb6 vdd vss pi_latch
-xu6 ramp_a ramp_b wb6 mix vdd vss pi_unit wp=2.21 wn=0.42 $ scale 1.00
+xu6 ramp_a ramp_b wb6 mix vdd vss pi_unit_100w $ scale 1.00
 xl7 w7 en enb wb7 vdd vss pi_latch
-xu7 ramp_a ramp_b wb7 mix vdd vss pi_unit wp=2.2 wn=0.42 $ scale 1.00
+xu7 ramp_a ramp_b wb7 mix vdd vss pi_unit_100 $ scale 1.00
 xl8 w8 en enb wb8 vdd vss pi_latch
-xu8 ramp_a ramp_b wb8 mix vdd vss pi_unit wp=2.2 wn=0.42 $ scale 1.00
+xu8 ramp_a ramp_b wb8 mix vdd vss pi_unit_100 $ scale 1.00
 xl9 w9 en enb wb9 vdd vss pi_latch
-xu9 ramp_a ramp_b wb9 mix vdd vss pi_unit wp=2.21 wn=0.42 $ scale 1.00
+xu9 ramp_a ramp_b wb9 mix vdd vss pi_unit_100w $ scale 1.00
 xl10 w10 en enb wb10 vdd vss pi_latch
-xu10 ramp_a ramp_b wb10 mix vdd vss pi_unit wp=2.27 wn=0.43 $ scale 1.03
+xu10 ramp_a ramp_b wb10 mix vdd vss pi_unit_103 $ scale 1.03
 xl11 w11 en enb wb11 vdd vss pi_latch
-xu11 ramp_a ramp_b wb11 mix vdd vss pi_unit wp=2.39 wn=0.46 $ scale 1.09
+xu11 ramp_a ramp_b wb11 mix vdd vss pi_unit_109 $ scale 1.09
 xl12 w12 en enb wb12 vdd vss pi_latch
-xu12 ramp_a ramp_b wb12 mix vdd vss pi_unit wp=2.63 wn=0.5 $ scale 1.20
+xu12 ramp_a ramp_b wb12 mix vdd vss pi_unit_120 $ scale 1.20
 xl13 w13 en enb wb13 vdd vss pi_latch
-xu13 ramp_a ramp_b wb13 mix vdd vss pi_unit wp=2.93 wn=0.56 $ scale 1.33
+xu13 ramp_a ramp_b wb13 mix vdd vss pi_unit_133 $ scale 1.33
 xl14 w14 en enb wb14 vdd vss pi_latch
-xu14 ramp_a ramp_b wb14 mix vdd vss pi_unit wp=3.38 wn=0.65 $ scale 1.54
+xu14 ramp_a ramp_b wb14 mix vdd vss pi_unit_154 $ scale 1.54
 xl15 w15 leaveb early wb15 vdd vss pi_latch_join_a
-xu15 ramp_a ramp_b wb15 mix vdd vss pi_unit wp=3.3 wn=0.63 $ scale 1.5
+xu15 ramp_a ramp_b wb15 mix vdd vss pi_unit_150 $ scale 1.5
 
 * edge restore
 Cwire_mix mix vss 5f $ wire estimate along 16 units

@@ -33,7 +33,7 @@ namespace {
 constexpr double ui = 500e-12;
 constexpr double clock_period = 2 * ui;
 constexpr double bit_rate = 2 / ui;
-constexpr double lead_in = 10e-9;
+constexpr double lead_in = lane_lead_in;
 constexpr int minimum_compared = 127;
 
 // Sampling to demultiplexer output, plus one word and two symbols of margin

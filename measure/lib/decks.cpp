@@ -9,7 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "deck_cache.hpp"
+#include "cpu_time.hpp"
 #include "pam4.hpp"
 #include "prbs.hpp"
 #include "pwl.hpp"
@@ -227,7 +227,7 @@ std::string window_past_end(const std::string& log_text, double stop_s) {
     return "";
 }
 
-std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run) {
+std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run, double* cpu_seconds) {
     if (!fs::is_regular_file(deck)) throw std::runtime_error("run_deck: no deck " + deck.string());
     fs::create_directories(run.folder);
     fs::path log = run.folder / (deck.stem().string() + ".log");
@@ -238,21 +238,13 @@ std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run)
     fs::remove(out);
     for (const auto& output : run.outputs) fs::remove(run.folder / output);
 
-    // A run with the same deck, inputs, models and cells at this corner is
-    // taken from the cache; the checks below apply to it all the same.
-    fs::path entry = deck_cache_folder(run.root, deck_cache_key(deck, run));
-    FileLock lock(entry.string() + ".lock");
-    bool cached = restore_cached_run(entry, log.filename().string(), run.outputs, run.folder);
-    if (cached) {
-        std::ofstream(out) << "restored from " << entry.string() << "\n";
-    } else {
-        std::string command = quoted((run.root / "benches/run.sh").string()) + " " + quoted(deck.string()) + " " +
-                              quoted(run.corner) + " " + quoted(run.folder.string()) + " > " +
-                              quoted(out.string()) + " 2>&1";
-        int status = std::system(command.c_str());
-        if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
-            throw std::runtime_error(name + ": simulation failed, see " + out.string());
-    }
+    std::string command = quoted((run.root / "benches/run.sh").string()) + " " + quoted(deck.string()) + " " +
+                          quoted(run.corner) + " " + quoted(run.folder.string()) + " > " + quoted(out.string()) +
+                          " 2>&1";
+    double spent = 0;
+    int status = run_command(command, &spent);
+    if (cpu_seconds) *cpu_seconds += spent;
+    if (status != 0) throw std::runtime_error(name + ": simulation failed, see " + out.string());
 
     std::string text = read_text(log.string());
     std::string error = first_error_line(text);
@@ -264,9 +256,7 @@ std::map<std::string, double> run_deck(const fs::path& deck, const DeckRun& run)
     for (const auto& output : run.outputs)
         if (!fs::is_regular_file(run.folder / output))
             throw std::runtime_error(name + ": the run did not write " + output);
-    auto figures = parse_figures(text, log.string());
-    if (!cached) store_cached_run(entry, log.filename().string(), run.outputs, run.folder);
-    return figures;
+    return parse_figures(text, log.string());
 }
 
 void write_text(const fs::path& path, const std::string& text) {

@@ -9,7 +9,9 @@
 namespace jaspra {
 
 constexpr double lane_ui = 500e-12;
-constexpr double lane_lead_in = 10e-9;
+// The clocks run through the lead-in, so it costs as much as data: 6 ns
+// leaves 4 ns after the 2 ns settling for the baseline and the first words.
+constexpr double lane_lead_in = 6e-9;
 
 // Node names of one supply domain. The supply net is never called vdd:
 // ngspice 45 turns a node named like a parameter into "{vdd}" on an instance
@@ -83,8 +85,8 @@ std::string logic_loads(bool cm_ok_port, const Rails& rails = chip_rails);
 // deleted first and every output must exist afterwards. Fails on a non-zero
 // exit, an error line, "No such file" in the log, or a meas window that is
 // empty or reaches stop_s (where ngspice clips it silently); stop_s = 0
-// skips the last check. A run with the key of an earlier checked run is
-// restored from the deck cache (deck_cache.hpp) instead of simulated again.
+// skips the last check. cpu_seconds, where given, grows by the run's CPU
+// time, which stays its own when several threads run decks at once.
 struct DeckRun {
     std::filesystem::path root;
     std::string corner;
@@ -92,7 +94,8 @@ struct DeckRun {
     std::vector<std::string> outputs;
     double stop_s = 0;
 };
-std::map<std::string, double> run_deck(const std::filesystem::path& deck, const DeckRun& run);
+std::map<std::string, double> run_deck(const std::filesystem::path& deck, const DeckRun& run,
+                                       double* cpu_seconds = nullptr);
 
 // First meas line whose window is empty or reaches stop_s; empty if none
 std::string window_past_end(const std::string& log_text, double stop_s);

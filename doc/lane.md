@@ -1,8 +1,8 @@
 # Lane bench
 
-Bench `lane` runs the whole receiver on transistors at the codes that the logic finds on the model. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner. It runs the block benches into the model's parameters, trains the Verilated logic on the model, finds the worst aggressor delay on the model, and then runs the transistor lane with both aggressors at those codes and that delay. The symbols that leave the demultiplexer are compared with those that were sent, and the transistor eye with the model's eye on the same symbols. Under `signoff` the program takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
+Bench `lane` runs the whole receiver on transistors at the codes that the logic finds on the model. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner. It runs the block benches into the model's parameters, trains the Verilated logic on the model, finds the worst aggressor delay on the model, and then runs the transistor lane with both aggressors at those codes and that delay. The symbols that leave the demultiplexer are compared with those that were sent, and the transistor eye with the model's eye on the same symbols. Under `signoff` the program takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree where the netlist does not already define them (a drawn afe arrives in it). A deck that defines a subcircuit twice fails, because ngspice would keep the first definition and only warn. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
 
-The same program is bench `model` (`rxbench model`), which runs the block benches in its own folder and then the model's own figures, described in the model note. Both benches at one corner run the same block decks, and the deck cache (see Cost) lets the second one take the first one's results.
+The same program is bench `model` (`rxbench model`), which runs the block benches in its own folder and then the model's own figures, described in the model note. Both benches run the same block decks at one corner, each in its own folder, and neither reads the other's results.
 
 ## Steps
 
@@ -11,7 +11,7 @@ The same program is bench `model` (`rxbench model`), which runs the block benche
 3. **Aggressor delay.** At the trained code, the model's noise-free eye is worked out on the lane's own victim and aggressor patterns for 64 delays from 0 to 63/64 UI, by shifting the aggressor pulses (design review, finding E3). The delay that leaves the smallest worst eye is the lane's. Training starts at d = 0 and is repeated at the delay found until the delay comes back unchanged, at most four rounds, because the code can move with the crosstalk.
 4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code, moved by each buffer's shift under its real load from the clock-load bench.
 5. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit at the lane's delay, and the peak-to-peak eye-node differential that is left is printed (finding R5).
-6. **Lane.** 127 PRBS7 PAM4 symbols after a 10 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
+6. **Lane.** 127 PRBS7 PAM4 symbols after a 6 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
 7. **Comparison.** The 32-bit words are read 20 ps before every clk250 rising edge and decoded from the thermometer codes. Every sent symbol is compared, at the alignment with the fewest errors, and the bench fails if the run ended before the last one arrived. The eye takes exactly one sample a symbol, at the data slicer clock edge nearest its pulse peak, and fails otherwise. The model assigns its samples to symbols by the same rule.
 8. **Agreement.** `eye_model_error_pct` is |model worst eye - transistor worst eye| / transistor worst eye × 100. When the transistor eye is zero or negative the ratio says nothing about the model, so the bench prints no percentage and exits non-zero after printing every other figure.
 
@@ -73,4 +73,4 @@ The first lane of this bench, on commit 5a67964, made 56 errors in 127 symbols a
 
 The kit's MOSFET models make netlist expansion slow (see `doc/failures/lane-netlist-expansion.md`), so only the lane transient carries the full `rx_top`. The block benches, the calibration check and the model together cost about as much as the lane transient.
 
-Bench `lane` and bench `model` characterise the same blocks at each corner with the same decks. Every block deck therefore goes through a cache keyed by its content (`measure/lib/deck_cache.*`): the deck with its run folder and the project root as placeholders, the inputs beside it, the corner's models (the sign-off header when it is set), every cell (the sign-off netlist and `spice/*.sp`), `benches/*` and the simulator's start-up file. A run whose key has been seen copies the stored log and outputs into its folder, and every check of the runner applies to it as to a fresh run. Only a run that passed those checks is stored, and a second bench at the same corner waits on a file lock for the first one's result. The block CPU times that a bench prints then read 0. On a copy of commit 99dd8e4, `rxbench model --corner typical` took 395 CPU-seconds into an empty cache and 9.7 into a full one, with every other figure the same.
+Bench `lane` and bench `model` characterise the same blocks at each corner with the same decks, each bench in its own folder. The seven block decks are independent, so `model::measure_parameters` runs them side by side, one ngspice each, and a bench waits about as long as its interpolator deck. Each run's CPU time is read from its own child process, so the block figures that the benches print are those of their own decks (`doc/failures/lane-shared-block-runs.md`).

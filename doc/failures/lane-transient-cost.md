@@ -63,3 +63,7 @@ The `.save` line leaves the solution untouched, so the waveforms come out identi
 Every other candidate changes the sequence of time steps, and the clock crossings then move by 0.2 to 1.3 ps. The numeric `pi_unit` sizes describe the same circuit, yet they moved the slow crossings by 0.54 ps. The limit of 0.3 ps therefore lies inside the run's own numerical scatter, and a step-control setting is unlikely to meet it at every corner. A setting of that kind can only be judged against a looser limit or against a reference that is itself converged. We did not try `chgtol`, `reltol` or any KLU setting, because they too act on the step sequence or the Newton iterates.
 
 With the `.save` line the four lane transients should cost about 2 CPU-minutes less in all, which does not by itself bring the second CI run within the budget. Numeric sizes in `pi_unit` would save another 38 to 55 s of loading a corner, and probably shorten the other decks that include the interpolators, but they move the slow figures beyond the limits above.
+
+## Later changes
+
+The interpolator units now have numeric sizes, after all, because the block decks of benches `lane` and `model` no longer share their runs and load the slices once more each (`doc/failures/lane-shared-block-runs.md`). The lead-in is now 6 ns in place of 10 ns, which leaves 4 ns after the 2 ns of settling for the baseline figure and the first words, and takes about 4 % off the lane transient.
