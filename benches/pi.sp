@@ -79,6 +79,13 @@ let pdpower = -1
 * write still carries up to 0.2 ps of the previous code. The first code of a
 * quadrant gets 3 ns from power-up, because the first two edges after pd are up
 * to 190 ps late while the ramps leave vdd.
+*
+* Quadrants 2 and 3 take the complements of the phases of quadrants 0 and 1
+* through the same devices, so they repeat them half a period later. Only their
+* first four codes are run, held to that within mirror_limit, and the rest are
+* taken from quadrants 0 and 1. That saves a third of the bench.
+let mirror_codes = 4
+let mirror_limit = 0.5p
 let q = 0
 while q < 4
   let sa = atab[q]
@@ -87,13 +94,17 @@ while q < 4
   alter vsb dc = vddc*(1 - sb)
   let odd = q - 2*floor(q/2)
   let tfirst = 3n + 0.43n + q*0.25n
+  let codes = 16
+  if q > 1
+    let codes = mirror_codes
+  end
   let i = 0
   while i < 16
     * even quadrants switch unit i high at f = i + 1, odd ones low at f = 16 - i
     let vstart = odd*vddc
     let fswitch = i + 1 + odd*(15 - 2*i)
     let tswitch = tfirst + fswitch*hold
-    if fswitch > 15
+    if fswitch > codes - 1
       let tswitch = 1
     end
     let tramp = tswitch + 50p
@@ -101,11 +112,11 @@ while q < 4
     alter vw$&i pwl = [ 0 $&vstart $&tswitch $&vstart $&tramp $&vend ]
     let i = i + 1
   end
-  let tstop = tfirst + 15*hold + 2.75n
+  let tstop = tfirst + (codes - 1)*hold + 2.75n
   tran 5p $&tstop
 
   let f = 0
-  while f < 16
+  while f < codes
     let c = 16*q + f
     let twin = tfirst + f*hold + 1.9n
     let trise = -1
@@ -163,6 +174,32 @@ end
 
 if rampfall < 0
   let failed = failed + 1
+end
+
+* quadrants 2 and 3 from 0 and 1, after their first codes agree
+let mirror_error = 0
+let c = 32
+while c < 64
+  if c - 16*floor(c/16) < mirror_codes
+    let gap = delay[c] - delay[c-32] - period/2
+    let gap = gap - period*floor(gap/period + 0.5)
+    if abs(gap) > mirror_error
+      let mirror_error = abs(gap)
+    end
+  else
+    let shifted = delay[c-32] + period/2
+    let const.delay[c] = shifted - period*floor(shifted/period)
+    let const.duty[c] = duty[c-32]
+    let const.power[c] = power[c-32]
+    let const.edge[c] = edge[c-32]
+  end
+  let c = c + 1
+end
+let mirrorps = mirror_error*1e12
+echo "pi_mirror_error_ps = $&mirrorps"
+if mirror_error > mirror_limit
+  echo "pi: quadrants 2 and 3 do not repeat 0 and 1 half a period later"
+  quit 1
 end
 if failed > 0
   echo "pi: output edge lost at $&failed codes"

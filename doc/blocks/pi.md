@@ -65,7 +65,7 @@ For code c, q = c div 16 and f = c mod 16. `sel_a` is high in quadrants 1 and 2,
 
 ## Results
 
-`benches/pi.sp` runs one slice and its buffer with a 125 fF load. Each phase carries 74 fF for the other three slices and wire. The bench starts from an operating point with `pd` high, so every latch holds its code, and releases `pd` after 20 ps. One transient a quadrant then walks the 16 codes through the latches, 2 ns each, with the controls launched 0.4 to 0.55 ns before the latch pulse. The first code of a quadrant is measured after 3 ns and every other code on its second rising edge after the write. The delay is taken from the ck0 bench source crossing vdd/2 to the buffer output crossing vdd/2, both rising. INL uses a fixed gain of 15.625 ps per code and a least-squares offset, and DNL covers all 64 steps, 63 to 0 included. The power, duty cycle and buffer edge come from the period that ends on the measured edge.
+`benches/pi.sp` runs one slice and its buffer with a 125 fF load. Each phase carries 74 fF for the other three slices and wire. The bench starts from an operating point with `pd` high, so every latch holds its code, and releases `pd` after 20 ps. One transient a quadrant then walks the 16 codes through the latches, 2 ns each, with the controls launched 0.4 to 0.55 ns before the latch pulse. The first code of a quadrant is measured after 3 ns and every other code on its second rising edge after the write. The delay is taken from the ck0 bench source crossing vdd/2 to the buffer output crossing vdd/2, both rising. INL uses a fixed gain of 15.625 ps per code and a least-squares offset, and DNL covers all 64 steps, 63 to 0 included. The power, duty cycle and buffer edge come from the period that ends on the measured edge. Quadrants 2 and 3 take the complements of the phases of quadrants 0 and 1 through the same devices, so they repeat them half a period later. The bench runs only their first four codes, fails if any of these lies more than 0.5 ps from its mirror (`pi_mirror_error_ps`), and takes the other 24 codes from quadrants 0 and 1. At typical the mirror error was 0.077 ps, every phase within 0.07 ps of a full 64-code run, INL 0.264 against 0.263 steps and DNL 0.187 against 0.186, for 188 instead of 259 CPU-seconds (`benches/run.sh benches/pi.sp typical` on 40fa3ea and on the bench that runs every code, schematic). The figures in the table below come from the full bench.
 
 All figures are from `benches/pi.sp` on the slice of 73bd159 with `benches/run.sh` (schematic):
 
