@@ -15,12 +15,9 @@ rcal calsrc cal_en 50
 
 xesdp inp vdda 0 esd
 xesdn inn vdda 0 esd
-xterm inp inn vcm 0 term
-xvcm vcm vdda 0 vcm
 iiref vddc iref 20u
 vpd pd 0 0
-xbias iref pd nbias cmref vddc 0 ctle_bias
-xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
+xafe inp inn ep en iref pd cal_en cmref nbias vddc 0 afe
 
 * eye-node wire estimate and the eight slicers, clocks low
 cwire_ep ep 0 40f

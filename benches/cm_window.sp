@@ -7,7 +7,8 @@ vddw vddw 0 {vdd}
 vpd pd 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 * comparator alone: eye nodes driven through the CTLE's 400 ohm loads from a
-* common-mode source, with a differential offset for the data case
+* common-mode source, with a differential offset for the data case, biased from
+* the front end's nbias below, where it adds only two gates
 vcmx cmsrc 0 dc 1.2 pwl(0 0.9 400n 1.6)
 vdiff dsrc 0 0
 ecm_p cmp 0 vol = 'v(cmsrc) + v(dsrc) / 2'
@@ -16,42 +17,37 @@ rcm_p cmp xp 401
 rcm_n cmn xn 401
 cwire_xp xp 0 40f
 cwire_xn xn 0 40f
-iiref1 vddc iref1 20u
-xbias1 iref1 pd nbias1 cmref1 vddc 0 ctle_bias
-xwin xp xn pd nbias1 ok1 vddw 0 cm_window
+xwin xp xn pd nbias ok1 vddw 0 cm_window
 cload1 ok1 0 5f
 
 * the real front end: pads from the centre tap (kpad 1) or from vss (kpad 0,
 * a cold start before the coupling capacitors charge)
 vkpad kpad 0 1
-epad_p padp 0 vol = 'v(vcm2) * v(kpad)'
-epad_n padn 0 vol = 'v(vcm2) * v(kpad)'
+epad_p padp 0 vol = 'v(xafe.vcm) * v(kpad)'
+epad_n padn 0 vol = 'v(xafe.vcm) * v(kpad)'
 rpad_p padp inp 50
 rpad_n padn inn 50
 xesdp inp vdda 0 esd
 xesdn inn vdda 0 esd
-xterm inp inn vcm2 0 term
-xvcm vcm2 vdda 0 vcm
-iiref2 vddc iref2 20u
-xbias2 iref2 pd nbias2 cmref2 vddc 0 ctle_bias
-xctle inp inn ep en vcm2 0 nbias2 vddc 0 ctle
+iiref vddc iref 20u
+xafe inp inn ep en iref pd 0 cmref nbias vddc 0 afe
 cwire_ep ep 0 40f
 cwire_en en 0 40f
-xs0 ep en cmref2 cmref2 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
-xs1 ep en cmref2 cmref2 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
-xs2 ep en cmref2 cmref2 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
-xs3 ep en cmref2 cmref2 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
-xs4 ep en cmref2 cmref2 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
-xs5 ep en cmref2 cmref2 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
-xs6 ep en cmref2 cmref2 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
-xs7 ep en cmref2 cmref2 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
-xwin2 ep en pd nbias2 ok2 vddc 0 cm_window
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
+xwin2 ep en pd nbias ok2 vddc 0 cm_window
 cload2 ok2 0 5f
 
 * comparator alone on ideal sources, for its admittance at the eye nodes
 vac_p ap 0 dc 1.2 ac 0.5
 vac_n an 0 dc 1.2 ac -0.5
-xwin3 ap an pd nbias1 ok3 vddw3 0 cm_window
+xwin3 ap an pd nbias ok3 vddw3 0 cm_window
 vddw3 vddw3 0 {vdd}
 
 .control

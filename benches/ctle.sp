@@ -1,6 +1,6 @@
 Jaspra CTLE small-signal response from the pads
 
-* supplies: pads and vcm, CTLE and bias, and the slicers on separate sources
+* supplies: pads, front end and the slicers on separate sources
 * The slicers' latches can settle mid-rail in the operating point and draw a few hundred uA,
 * so they are kept out of ctle_supply_ma.
 vdda vdda 0 {vdd}
@@ -18,13 +18,10 @@ ccn snc inn 100n
 * front end
 xesdp inp vdda 0 esd
 xesdn inn vdda 0 esd
-xterm inp inn vcm 0 term
-xvcm vcm vdda 0 vcm
 iiref vddc iref 20u
 vpd pd 0 0
 vcal cal_en 0 0
-xbias iref pd nbias cmref vddc 0 ctle_bias
-xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
+xafe inp inn ep en iref pd cal_en cmref nbias vddc 0 afe
 
 * eye-node wire estimate and the eight slicers, clocks low
 cwire_ep ep 0 40f
@@ -42,7 +39,10 @@ xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vdds 0 slicer
 set num_threads=1
 op
 let cm = (v(ep) + v(en)) / 2
-let supply = -i(vddc) * 1000
+* The centre tap shares the afe's supply, so its divider current, read in the
+* top strip's head, is taken out to leave the CTLE, its bias and iref.
+let divider = @r.xafe.xvcm.xrt1.rhead[i] * 1000
+let supply = -i(vddc) * 1000 - divider
 let cmerr = (v(cmref) - cm) * 1000
 echo "ctle_out_cm_v = $&cm"
 echo "ctle_supply_ma = $&supply"

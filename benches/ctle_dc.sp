@@ -6,20 +6,19 @@ vddc vddc 0 {vdd}
 vdds vdds 0 {vdd}
 
 * Pads held at vd/2 a side about the centre tap, where the board coupling
-* capacitors would keep their average
+* capacitors would keep their average. The two halves float in series on padcm,
+* so the pads carry equal and opposite currents and the termination alone sets
+* their common mode.
 vdiff vd 0 dc 0
-epad_p inp 0 vol = 'v(vcm) + v(vd) / 2'
-epad_n inn 0 vol = 'v(vcm) - v(vd) / 2'
+epad_p inp padcm vd 0 0.5
+epad_n padcm inn vd 0 0.5
 
 xesdp inp vdda 0 esd
 xesdn inn vdda 0 esd
-xterm inp inn vcm 0 term
-xvcm vcm vdda 0 vcm
 iiref vddc iref 20u
 vpd pd 0 0
 vcal cal_en 0 0
-xbias iref pd nbias cmref vddc 0 ctle_bias
-xctle inp inn ep en vcm cal_en nbias vddc 0 ctle
+xafe inp inn ep en iref pd cal_en cmref nbias vddc 0 afe
 
 * eye-node wire estimate and the eight slicers, clocks low
 cwire_ep ep 0 40f
@@ -35,26 +34,28 @@ xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vdds 0 slicer
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(vcm) v(ep) v(en) v(cmref) i(vddc)
-save @m.xctle.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xctle.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xctle.xta.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xta.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xctle.xtb.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xtb.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xctle.xka.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xka.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xctle.xkb.msky130_fd_pr__nfet_01v8[vds] @m.xctle.xkb.msky130_fd_pr__nfet_01v8[vdsat]
+save v(inp) v(inn) v(xafe.vcm) v(ep) v(en) v(cmref) i(vddc) @r.xafe.xvcm.xrt1.rhead[i]
+save @m.xafe.xctle.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xctle.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xafe.xctle.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xctle.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xafe.xctle.xta.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xctle.xta.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xafe.xctle.xtb.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xctle.xtb.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xafe.xctle.xka.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xctle.xka.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xafe.xctle.xkb.msky130_fd_pr__nfet_01v8[vds] @m.xafe.xctle.xkb.msky130_fd_pr__nfet_01v8[vdsat]
 dc vdiff -0.4 0.4 0.2
 
 let pad = (v(inp) - v(inn)) * 1000
-let m1 = (@m.xctle.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let m2 = (@m.xctle.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let ta = (@m.xctle.xta.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xta.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let tb = (@m.xctle.xtb.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xtb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let ka = (@m.xctle.xka.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xka.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let kb = (@m.xctle.xkb.msky130_fd_pr__nfet_01v8[vds] - @m.xctle.xkb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let m1 = (@m.xafe.xctle.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xctle.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let m2 = (@m.xafe.xctle.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xctle.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let ta = (@m.xafe.xctle.xta.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xctle.xta.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let tb = (@m.xafe.xctle.xtb.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xctle.xtb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let ka = (@m.xafe.xctle.xka.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xctle.xka.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let kb = (@m.xafe.xctle.xkb.msky130_fd_pr__nfet_01v8[vds] - @m.xafe.xctle.xkb.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let eye = (v(ep) - v(en)) * 1000
 let cm = (v(ep) + v(en)) / 2
 let cmerr = (v(cmref) - cm) * 1000
-let supply = -i(vddc) * 1000
+* The centre tap shares the afe's supply, so its divider current, read in the
+* top strip's head, is taken out to leave the CTLE, its bias and iref.
+let supply = (-i(vddc) - @r.xafe.xvcm.xrt1.rhead[i]) * 1000
 
 * points 0, 2 and 4 of the sweep are -400, 0 and +400 mV at the pads
 if length(pad) <> 5
@@ -77,7 +78,7 @@ end
 let worst_pair = min(vecmin(m1), vecmin(m2))
 let worst_tail = min(vecmin(ta), vecmin(tb))
 let worst_cascode = min(vecmin(ka), vecmin(kb))
-let vcm_v = v(vcm)[2]
+let vcm_v = v(xafe.vcm)[2]
 let cm_v = cm[2]
 let cmref_v = v(cmref)[2]
 let l_mv = eye[4]

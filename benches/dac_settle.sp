@@ -3,13 +3,15 @@ Jaspra threshold DAC, full-scale settling with the real replica and slicer loads
 vsup vdd 0 {vdd}
 vdac vdda 0 {vdd}
 
-* reference current and common-mode replica from ctle_bias
+* front end, pads at rest on the termination
 vref refsup 0 {vdd}
 iiref refsup iref 20u
 vpd pd 0 0
-xbias iref pd nbias cmref_bias vdd 0 ctle_bias
+xesdp inp vdd 0 esd
+xesdn inn vdd 0 esd
+xafe inp inn ep en iref pd 0 cmref_afe nbias vdd 0 afe
 * 0 V source in the cmref line so the DAC's share of the replica current can be read
-vcmsense cmref_bias cmref 0
+vcmsense cmref_afe cmref 0
 
 * code bits from 1 kohm logic drivers: 31 to 0 at 10 ns and back at 610 ns, 100 ps edges
 vc0 c0_source 0 dc 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 610n 0 610.1n {vdd})
@@ -25,9 +27,7 @@ rc4 c4_source c4 1k
 
 xdac c0 c1 c2 c3 c4 nbias cmref vtp vtn vmid vdda 0 dac
 
-* the eight slicers as in rx_top, clocks held low (reset), eye nodes at the replica level
-reye_p cmref_bias ep 350
-reye_n cmref_bias en 350
+* the eight slicers as in rx_top, clocks held low (reset)
 cwire_ep ep 0 40f
 cwire_en en 0 40f
 xs_u0 ep en vtp vtn 0 q_u0 qb_u0 0 0 0 0 0 0 vdd 0 slicer

@@ -11,29 +11,26 @@ rsn sn snc 50
 ccp spc inp 100n
 ccn snc inn 100n
 
-* pads, termination and the CTLE input, biased and loaded as in the lane
+* pads and front end, biased and loaded as in the lane
 xesdp inp vdda 0 esd
 xesdn inn vdda 0 esd
-xterm inp inn vcm 0 term
-xvcm vcm vdda 0 vcm
 iiref vddc iref 20u
 vpd pd 0 0
 vcal cal_en 0 0
-xbias iref pd nbias cmref vddc 0 ctle_bias
-xctle inp inn outp outn vcm cal_en nbias vddc 0 ctle
+xafe inp inn ep en iref pd cal_en cmref nbias vddc 0 afe
 
 * eye-node load: eight slicers in reset with their thresholds at cmref, the window comparator and the wire estimate
-xs0 outp outn cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
-xs1 outp outn cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
-xs2 outp outn cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
-xs3 outp outn cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
-xs4 outp outn cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
-xs5 outp outn cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
-xs6 outp outn cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
-xs7 outp outn cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
-xcmw outp outn pd nbias cm_ok vddc 0 cm_window
-cwp outp 0 40f
-cwn outn 0 40f
+xs0 ep en cmref cmref 0 q0 qb0 0 0 0 0 0 0 vddc 0 slicer
+xs1 ep en cmref cmref 0 q1 qb1 0 0 0 0 0 0 vddc 0 slicer
+xs2 ep en cmref cmref 0 q2 qb2 0 0 0 0 0 0 vddc 0 slicer
+xs3 ep en cmref cmref 0 q3 qb3 0 0 0 0 0 0 vddc 0 slicer
+xs4 ep en cmref cmref 0 q4 qb4 0 0 0 0 0 0 vddc 0 slicer
+xs5 ep en cmref cmref 0 q5 qb5 0 0 0 0 0 0 vddc 0 slicer
+xs6 ep en cmref cmref 0 q6 qb6 0 0 0 0 0 0 vddc 0 slicer
+xs7 ep en cmref cmref 0 q7 qb7 0 0 0 0 0 0 vddc 0 slicer
+xcmw ep en pd nbias cm_ok vddc 0 cm_window
+cwire_ep ep 0 40f
+cwire_en en 0 40f
 
 .control
 set num_threads=1

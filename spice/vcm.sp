@@ -1,13 +1,15 @@
 * Termination centre tap at 5/7 vdd
 .subckt vcm out vdd vss
 * seven equal 980 ohm strips, two above the output and five below: 1.4 kohm Thevenin, 0.26 mA
-xrt1 vdd t1 vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrt2 t1 out vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrb1 out b1 vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrb4 b3 b4 vss sky130_fd_pr__res_high_po w=2 l=5.05
-xrb5 b4 vss vss sky130_fd_pr__res_high_po w=2 l=5.05
+* 2.85 um is a width that the kit's layout generator draws. The length comes from a simulation of
+* one strip at typical, because the model adds a 115 ohm head and 0.25 um of body to the drawn length.
+xrt1 vdd t1 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
+xrt2 t1 out vss sky130_fd_pr__res_high_po w=2.85 l=7.355
+xrb1 out b1 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
+xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
+xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
+xrb4 b3 b4 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
+xrb5 b4 vss vss sky130_fd_pr__res_high_po w=2.85 l=7.355
 
 * decap, 11 plates of 30 x 30 um, 20 pF: 8 ohm at 1 GHz, corner at 5.7 MHz with the divider.
 * The differential termination never sees this node, so the decap only sets the common-mode match.
