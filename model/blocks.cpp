@@ -301,21 +301,22 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     Parameters parameters;
     parameters.corner = block.corner;
 
-    // The decks are independent, each in its own folder with one ngspice, so
-    // they run side by side. Each task fills its own fields of parameters.
+    // The decks are independent, each in its own folder with one ngspice. The
+    // interpolator deck takes about as long as all the others together, so it
+    // runs beside them. More threads than that only crowd the machine while the
+    // sign-off runs every corner at once. Each task fills its own fields.
     std::vector<std::future<void>> tasks;
-    auto start = [&tasks](auto body) { tasks.push_back(std::async(std::launch::async, body)); };
-    start([&] { read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters); });
-    start([&] { measure_pulses(block, parameters, &t.pulses); });
-    start([&] {
+    tasks.push_back(std::async(std::launch::async, [&] {
+        read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
+    }));
+    tasks.push_back(std::async(std::launch::async, [&] {
+        measure_pulses(block, parameters, &t.pulses);
         read_clock_load(run(block, block.root / "benches/clock_load.sp", "clock_load", {}, 0, &t.clock_load),
                         parameters);
-    });
-    start([&] { read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters); });
-    start([&] {
+        read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);
         read_slicer(run(block, block.root / "benches/slicer.sp", "slicer", {}, 0, &t.slicer), parameters);
         measure_noise(block, parameters, &t.noise);
-    });
+    }));
 
     // every task is waited for before the first failure is passed on
     std::exception_ptr failure;
