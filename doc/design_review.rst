@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. L1 and M1 were found while building the logic and the model. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,38 @@ The architecture was read before any design work by reviewers who had only the s
      - serious
      - The model's pulses come from a second front-end transient that clocks the slicers as in the lane, placed from the first one's balance point. Found while comparing the model with the lane.
      - ``doc/failures/model-clocked-slicer-load.md``; row ``model_agreement`` at every corner.
+   * - V1
+     - The runners wrote the sign-off netlist ahead of ``spice/afe.sp``, and ngspice keeps the first of two subcircuits of one name with only a warning. Once the afe is extracted, faults ``ctle_cs_size`` and ``term_strip_width`` would patch files that no simulation reads, and ``benches/rl.sp``, which placed ``term``, ``vcm``, ``ctle_bias`` and ``ctle`` itself, would stay on the schematic.
+     - serious
+     - Every bench with the front end places ``esd`` and ``afe``. ``benches/run.sh`` and the offset bench add ``afe`` and ``rx_top`` from the tree only where the netlist lacks them, and every runner fails on ngspice's redefinition warning. Bench ``rl`` runs through ``benches/run.sh``. The circuit faults moved to cells that stay schematic: ``esd_pad_cap_unit`` (the ESD cell's pad metal estimate entered in pF, bench ``rl``) and ``dac_segment_length`` (DAC ladder segments a tenth as long, bench ``model``).
+     - Unit tests ``spice_bench_runner_appends_only_missing_levels`` and ``spice_bench_runner_fails_on_a_subcircuit_defined_twice`` (cases in ``tests/cases/``); the clean-clone sign-off runs of 7fb3328 and 8513c7c, with both circuit faults and the logic fault caught at every corner of their rows. The run with the afe extracted is part of the layout work and not done yet.
+   * - V2
+     - The lane carries about 200 UI while the logic locks after 13 µs, so an AMI run on the lane's patterns alone would decide every symbol before calibration.
+     - serious
+     - AMI_Init takes the trained codes and the aggressor delay and replays the lane's codes on its 127 symbols, and a second run with a preamble of at least 40 µs must lock and dwell within ±2 steps of the model's code.
+     - Not yet covered: the AMI library is not built, and row ``ami_agreement`` stands in ``signoff/pending``.
+   * - V3
+     - The transistor eye exists only inside bench ``lane``. A separate AMI test would either rerun the lane (about 28 CPU-minutes a corner) or judge a committed, stale eye.
+     - serious
+     - Bench ``lane`` runs pyibis-ami after its transient and prints ``ami_eye_error_pct``, held by locked row ``ami_agreement`` (20 %) at every corner.
+     - Not yet covered: row ``ami_agreement`` is locked and stands in ``signoff/pending`` until the AMI library prints it.
+   * - V4
+     - Magic extracts the afe flat, so its tail, reference and replica arrays add about 280 MOSFETs, about 9 % more lane transient and a third more offset deck a corner.
+     - moderate
+     - The extracted lane is timed on a short run at slow first, the CPU of each bench is recorded schematic against extracted, and the cost is cut where it lands, never by dropping a corner or a row.
+     - Not yet covered: the afe is not drawn. The schematic CPU per bench is in the README.
+   * - V5
+     - The kit's generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and the vcm divider's strips were 2 µm wide, so they could not come from a generator and a hand-drawn strip would fail LVS.
+     - moderate
+     - The seven strips are 2.85 µm wide, their length set again for 980 Ω, so vcm stays at 5/7 of the supply behind 1.4 kΩ. Every other strip and plate of the afe already has a generator's width.
+     - ``benches/ctle_dc.sp``, ``benches/ctle.sp`` and ``benches/rl.sp`` at the four corners on eb68628 and 7fb3328 (schematic): vcm 1.2857, 1.2214, 1.2214 and 1.3500 V both times, and the CTLE's DC gain, the eye-node common mode and return loss unchanged (block note of the front end, section Centre-tap strips). One strip measures 980.1 Ω at typical. LVS of the drawn afe is part of the layout work and not run yet.
+   * - V6
+     - An AMI test that calls GetWave once at 64 samples a UI passes a wrapper that drops part of a word at each block end, or that ignores Init's sample interval.
+     - moderate
+     - GetWave keeps its state between calls, and the test runs the same case in 1,000-sample blocks and at 32 and 64 samples a UI and requires the same decisions.
+     - Not yet covered: the AMI library and its tests are not built.
+   * - V7
+     - The model and the transistors agree within 1 % while the corners' eyes differ by 6 %, so a library that loads the wrong corner's CTLE still passes a 20 % bar.
+     - moderate
+     - The parameter file names its corner and Init refuses another, and the AMI eye is also printed against the model's eye on the same symbols.
+     - Not yet covered: the AMI library and its wrong-corner test are not built.

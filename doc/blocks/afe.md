@@ -1,6 +1,6 @@
 # Analog front end
 
-The front end takes the AC-coupled pads to the eye nodes that feed all eight slicers. It is five subcircuits: `esd` on each pad, the 100 Ω termination `term`, its centre tap `vcm`, the CTLE `ctle` and its bias `ctle_bias`. A sixth cell, `cm_window`, sits on the eye nodes and tells the logic when their common mode has settled. Every figure below comes from schematic-level ngspice runs with junction areas and estimated wire loads, not from a layout.
+The front end takes the AC-coupled pads to the eye nodes that feed all eight slicers. It is five subcircuits: `esd` on each pad, the 100 Ω termination `term`, its centre tap `vcm`, the CTLE `ctle` and its bias `ctle_bias`. The last four make up `afe`, the cell that is to be drawn in Magic. The lane and every bench place one `esd` on each pad and one `afe`, never the four cells by name, because ngspice keeps the first definition of a subcircuit and a bench that placed `ctle` itself would go on simulating its schematic once the drawn afe arrives. A sixth cell, `cm_window`, sits on the eye nodes and tells the logic when their common mode has settled. Every figure below comes from schematic-level ngspice runs with junction areas and estimated wire loads, not from a layout.
 
 ## Design
 
@@ -10,7 +10,7 @@ Each pad has two kit ESD diodes, 26 × 2 µm each (`sky130_fd_pr__diode_pw2nd_05
 
 The termination is six 300 Ω res_high_po strips per side, 5.73 µm wide so that each poly head is only 59 Ω. One side measures 50.0 Ω at typical, 59.3 Ω at slow and 42.0 Ω at fast, and this spread, not the pad capacitance, sets the worst return loss at slow and fast.
 
-The centre tap is seven equal 980 Ω strips, two above the output and five below, so it sits at exactly 5/7 of vdd (1.286 V at typical, 1.221 V at 1.71 V). Its Thevenin resistance is 1.4 kΩ, as before, so the coupling capacitors still charge with a 0.29 ms time constant, and it draws 0.26 mA (0.47 mW). It has no power-down. A 20 pF MIM decap (11 plates of 30 × 30 µm) holds it to 8 Ω at 1 GHz. The differential return loss does not depend on this decap, because a balanced signal puts no current into the centre tap. The decap only sets the common-mode match.
+The centre tap is seven equal 980 Ω strips (2.85 × 7.355 µm), two above the output and five below, so it sits at exactly 5/7 of vdd (1.286 V at typical, 1.221 V at 1.71 V). Its Thevenin resistance is 1.4 kΩ, as before, so the coupling capacitors still charge with a 0.29 ms time constant, and it draws 0.26 mA (0.47 mW). It has no power-down. A 20 pF MIM decap (11 plates of 30 × 30 µm) holds it to 8 Ω at 1 GHz. The differential return loss does not depend on this decap, because a balanced signal puts no current into the centre tap. The decap only sets the common-mode match.
 
 The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV differential at the pads took the tail under the low gate 33 to 50 mV into triode at slow_cold and slow. A higher vcm helps the tails but lifts the sources of the pair, whose drains are held by the cascodes at vdd minus a cascode vgs. At 0.8 of vdd the gates would sit 147 mV higher than at 5/7 at 1.71 V, while the high-side pair device has only 75 mV to spare at slow. The details are in `doc/failures/afe-ctle-headroom.md`.
 
@@ -138,7 +138,7 @@ cm_ok is low whenever pd is high, whatever the eye nodes do. A cold start with t
 
 ## Results
 
-All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`. The ctle_pulse, rl and afe_cal rows come from commit d8c59eb, the ctle and ctle_dc rows from a4ae7cd, which differs from it only in giving the benches' slicers their own supply. The cm_window rows are from the CTLE before 46189a7. Its thresholds do not depend on the CTLE (they were the same to 0.1 mV on 19da234 and d8c59eb at fast_hot_low), but its wake-up time does. At fast_hot_low cm_ok rose 58 ns after the release of pd on 19da234 and 44 ns on d8c59eb, most likely because the shorter tails load the reference with half the gate area.
+All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`. The ctle_pulse, rl and afe_cal rows come from commit d8c59eb, the ctle and ctle_dc rows from a4ae7cd, which differs from it only in giving the benches' slicers their own supply. The cm_window rows, except the wake-up time, are from the CTLE before 46189a7. The wake-up row is from the cm_window bench in its afe form on the cells of eb68628 (the tree of 7fb3328 with the 2 µm strips). Its thresholds do not depend on the CTLE (they were the same to 0.1 mV on 19da234 and d8c59eb at fast_hot_low), but its wake-up time does. At fast_hot_low cm_ok rose 58 ns after the release of pd on 19da234 and 44 ns on d8c59eb, most likely because the shorter tails load the reference with half the gate area.
 
 | Figure | Bench | typical | slow | slow_cold | fast | Target |
 |---|---|---|---|---|---|---|
@@ -172,22 +172,61 @@ All numbers are schematic-level simulations, run from the project root with `ben
 | cm_window eye-node capacitance (fF) | cm_window | 3.5 | 4.3 | 4.3 | 2.7 | |
 | cm_window eye-node differential while cm_ok switches (µV) | cm_window | 0 | 0 | 0 | 0 | |
 | cm_window supply (µA) | cm_window | 11.1 | 9.7 | 8.9 | 12.9 | |
-| cm_ok rise after pd is released, vcm charged (ns) | cm_window | 65 | 75 | 78 | 56 | |
+| cm_ok rise after pd is released, vcm charged (ns) | cm_window | 51.2 | 57.4 | 61.4 | 44.8 | afe form of the bench on the 2 µm strips |
 | return_loss_db (10 MHz to 1 GHz) | rl | 26.9 | 19.5 | 22.5 | 20.7 | at least 10, budget 15 |
 
-At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW. Before a4ae7cd the supply row also counted the eight slicers of the bench, whose latches can settle mid-rail in the operating point. They drew 0.25 mA at typical and 0.37 mA at fast, which is why earlier notes give 3.29 mA at typical. The CTLE's own current did not change with the tails (3.047 mA before and 3.054 mA after at typical, and within 1.1% at the other locked corners).
+At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW. The centre tap shares the afe's supply pin with the CTLE, so the ctle and ctle_dc benches read the divider's current in its top strip and take it out of ctle_supply_ma, which still counts the CTLE, its bias and iref. Before a4ae7cd the supply row also counted the eight slicers of the bench, whose latches can settle mid-rail in the operating point. They drew 0.25 mA at typical and 0.37 mA at fast, which is why earlier notes give 3.29 mA at typical. The CTLE's own current did not change with the tails (3.047 mA before and 3.054 mA after at typical, and within 1.1% at the other locked corners).
 
 The pulse is one +3 symbol of the bench transmitter (0.4 V open circuit a side about its common mode, 50 Ω a side, 40 ps edges) through the channel with both aggressors quiet, so h0 is the outer level L that the lane's stand-in rule reads from its step. The pulse bench first runs its cursor code on three triangle pulses with known cursors and stops with an error if any figure is off, so a shifted index, a wrong neighbourhood or a dropped sign does not pass silently. It takes about one CPU-minute a corner.
 
 The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capacitors would over a long run of outer symbols. At slow the high-side pair device is the tightest (74 mV), and the low-side tail keeps at least 86 mV at the locked corners. With low passives the tail current is about 25% higher, and at ss, 125 °C the pair and the tail then both keep 59 mV (`doc/crossed_corners.md`). The eye-node common mode rises by 2 to 5 mV at ±400 mV because the pair expands slightly.
 
-cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 56 to 78 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic then waits for 64 cycles (256 ns) of cm_ok high before it calibrates. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
+cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 45 to 61 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic then waits for 64 cycles (256 ns) of cm_ok high before it calibrates. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
 
 The afe_cal shift of 3 to 9 mV at typical, slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. It was -1.2 to 9.1 mV with the CTLE before 46189a7 and 5 to 15 mV before the tail change, and the cause of these moves has not been traced. With the pads at rest the shift is -1.6 to -2.6 mV at every corner (ctle_cal_cm_shift_mv).
 
+### Centre-tap strips
+
+The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm wide, so the centre tap's old 2 µm strips could not have come from them. The strips are now 2.85 µm wide and 7.355 µm long. We set the length by simulating one strip alone at typical with the kit's model, where it measures 980.1 Ω. The old 2 × 5.05 µm strip measured 1019.5 Ω in the same run, 4% above the 980 Ω it was meant to have. 980 Ω is what the 325 Ω/sq body and the head give for the drawn length, but the model also adds 0.247 µm to the length of the body. The Thevenin resistance therefore falls from 1.46 to 1.40 kΩ, and the divider current rises from 0.25 to 0.26 mA at typical. vcm is a ratio of seven equal strips and does not move, and neither do the CTLE or the return loss:
+
+| Figure (bench) | typical, eb68628 | typical, 7fb3328 | slow, eb68628 | slow, 7fb3328 | slow_cold, eb68628 | slow_cold, 7fb3328 | fast, eb68628 | fast, 7fb3328 |
+|---|---|---|---|---|---|---|---|---|
+| vcm, V (ctle_dc, `ctle_vcm_v`) | 1.2857 | 1.2857 | 1.2214 | 1.2214 | 1.2214 | 1.2214 | 1.3500 | 1.3500 |
+| `ctle_dc_gain_db` (ctle) | -1.588 | -1.588 | -1.663 | -1.663 | -1.385 | -1.385 | -1.292 | -1.292 |
+| eye-node common mode, V (ctle, `ctle_out_cm_v`) | 1.2547 | 1.2547 | 1.1814 | 1.1814 | 1.2372 | 1.2372 | 1.3193 | 1.3193 |
+| `return_loss_db` (rl) | 26.89 | 26.89 | 19.46 | 19.46 | 22.50 | 22.50 | 20.71 | 20.71 |
+
+Every figure in this table is schematic, from `benches/run.sh` at the corner named. The runs of commit eb68628 use that commit's own benches, which still placed term, vcm, ctle_bias and ctle by name and had the 2 µm strips. The runs of 7fb3328 use the benches that place esd and afe, with the 2.85 µm strips. The clean-clone sign-off run of 7fb3328 gave the same return loss at all four corners.
+
+Before the strips were changed, those benches were also run on the cells of eb68628 at all four corners. rl, ctle and dac gave the same figures to the printed digit, apart from the last digits of the DAC's code-0 step and error figures, which are all below 10⁻⁵ mV or LSB. ctle_dc agreed within 4 µV, and dac_settle gave the same times at typical, slow and fast. At slow_cold it stopped on both versions because code 31 was not reached within the run. Two figures moved:
+
+- `cm_window_wake_ns` rose by 0.45 to 0.54 ns at every corner. The two comparators on ideal sources now take their bias from the front end's nbias rather than from a second ctle_bias, and their gates load it during the wake-up. With a separate ctle_bias the deck gives the old 50.70 ns at typical again.
+- `cal_cm_shift_mv` of afe_cal moved by up to 0.19 mV (8.72 to 8.52 mV at slow). That is the default tolerance of the transient. With reltol = 1e-4 the old and new benches give 8.523 mV at slow, 0.3 µV apart.
+
+The other figures of cm_window and afe_cal agreed within 0.02%.
+
+Every other res_high_po strip and MIM plate of the afe already has a size that a generator draws. In the kit's `sky130A.tcl` the res_high_po generators take the five widths above and a length of at least 0.5 µm, and cap_mim_m3_1 takes w and l from 2 to 30 µm. The resistances are those of one strip alone at typical (schematic).
+
+| Cell | Devices | Generator | w × l (µm) | One strip at typical |
+|---|---|---|---|---|
+| term | xrp1 to xrp6, xrn1 to xrn6 | res_high_po_5p73 | 5.73 × 4.02 | 300.2 Ω |
+| vcm | xrt1, xrt2, xrb1 to xrb5 | res_high_po_2p85 | 2.85 × 7.355 (was 2 × 5.05, no generator) | 980.1 Ω (was 1019.5 Ω) |
+| vcm | xcd, 11 plates | cap_mim_m3_1 | 30 × 30 | |
+| ctle | xrlp1, xrlp2, xrln1, xrln2 | res_high_po_5p73 | 5.73 × 12.85 | 799.9 Ω |
+| ctle | xrs | res_high_po_2p85 | 2.85 × 5.25 | 740.6 Ω |
+| ctle | xrg | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |
+| ctle | xcs | cap_mim_m3_1 | 17 × 17 | |
+| ctle | xcf1, xcf2 | cap_mim_m3_1 | 5.6 × 5.6 | |
+| ctle_bias | xrg1, xrg2 | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |
+| ctle_bias | xrc1 to xrc3 | res_high_po_5p73 | 5.73 × 12.85 | 799.9 Ω |
+| ctle_bias | xrc4 | res_high_po_5p73 | 5.73 × 8.92 | 577.5 Ω |
+| ctle_bias | xrc5 | res_high_po_5p73 | 5.73 × 2.49 | 213.6 Ω |
+| ctle_bias | xnbdecap | cap_mim_m3_1 | 16 × 16 | |
+
 ## Not run
 
-- The lane and the model bench with these cells. The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time.
+- The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time. The lane and the model bench on the present cells are in the README (sign-off run of 7fb3328).
+- The cm_window, afe_cal and ctle_pulse benches with the 2.85 µm strips. They were run in their afe form on the 2 µm strips only.
 - The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 now reaches 0.11 to 0.16 on the early side, so a training rule that samples earlier than the present logic would see it.
 - The lane at the crossed corners. Their block benches and the model bench are in `doc/crossed_corners.md`.
 - The output capacitors on layout. Their bottom plates add to the eye nodes, and layout parasitics at the sources will move the zero.

@@ -21,7 +21,7 @@ The LSB follows the segment resistance over the corners (12.19 mV at fast to 15.
 
 vtp and vtn each have a five-level binary tree of transmission gates (`dac_tree`, 31 `dac_select` cells), with c0 at the leaves and c4 at the output. The DAC makes its own complements of the code bits (`dac_inverter`). The gates carry no DC current, so the tree adds no error at DC, and their size (4/0.15 µm for both devices) is set by speed. The vtn taps lie between about 0.95 and 1.28 V, where the nfet has little gate drive above its body-raised threshold and the pfet has a Vsg close to its own threshold. Minimum gates left a full-scale step settling for more than 1 µs at slow_cold (`doc/failures/dac-switch-settling.md`). The vtp tree is the same cell, so both outputs see the same source impedance. With unequal trees, the common-mode kickback of the slicers turned into a differential error of several mV. The ladder segments are `dac_segment` cells. The netlist was regrouped into these cells without changing a device, and the static bench of the time gave the same 42 figures, to the printed digit, before and after at typical.
 
-A full-scale code step settles to half an LSB within 102 ns at typical and 517 ns at slow_cold. The logic should therefore wait at least 0.6 µs after a full-scale code change before it counts slicer decisions. A step of one code moves far less charge and settles sooner, but it was not simulated. The c0 input is loaded by about 0.2 pF of switch gates and c4 by about 16 fF.
+A full-scale code step settles to half an LSB within 102 ns at typical and 517 ns at slow_cold on the bench of the table below. On the cells of 7fb3328 the step from 0 to 31 takes 860.5 ns at slow_cold (a copy of `benches/dac_settle.sp` run to 2,400 ns, schematic), so the bench itself, which stops at 1,200 ns, fails there (it already did on eb68628). The logic should therefore wait at least 0.9 µs after a full-scale code change before it counts slicer decisions. Its threshold search only steps one code at a time. A step of one code moves far less charge and settles sooner, but it was not simulated. The c0 input is loaded by about 0.2 pF of switch gates and c4 by about 16 fF.
 
 vmid reaches tap 31 through one always-on gate of the same size as a tree switch.
 
@@ -49,7 +49,7 @@ The upper slicers take refp = vtp and refn = vtn, the lower slicers take them cr
 
 ## Results
 
-`benches/dac.sp` gives the static transfer. It takes nbias and cmref from the real `ctle_bias` (20 µA into iref, pd low), with a 0 V source in the cmref line to read the DAC's share of the replica current. It loads vtp, vtn and vmid with the eight slicers as they are connected in rx_top (vtp and vtn on the upper pair and, crossed, on the lower pair, vmid on both threshold inputs of the middle and edge slicers), their clocks held low and their eye inputs on cmref through 350 Ω with the 40 fF eye-node wire estimate. The code bits come from 1 kΩ drivers, decoded from one source that a DC sweep steps through the 32 codes, and pd high gives the power-down current. The mid error is vmid minus cmref at the DAC, so it shows the switch only. The DAC's cmref current, times the replica's 3 kΩ source, moves cmref itself (0.3 mV at 0.1 µA). The model of the receiver reads `dac_v_code_00` to `dac_v_code_31` (vtp - vtn in mV) from this bench at every corner.
+`benches/dac.sp` gives the static transfer. It takes nbias and cmref from the front end, the pads and `afe` as in rx_top (20 µA into iref, pd low, pads at rest on the termination), with a 0 V source in the cmref line to read the DAC's share of the replica current. It loads vtp, vtn and vmid with the eight slicers as they are connected in rx_top (vtp and vtn on the upper pair and, crossed, on the lower pair, vmid on both threshold inputs of the middle and edge slicers), their clocks held low and their eye inputs on the CTLE's eye nodes with the 40 fF wire estimate. Until 7fb3328 the bench used `ctle_bias` alone and put the eye inputs on cmref through 350 Ω, and the per-code figures came out the same to 10⁻⁵ mV at every corner. The code bits come from 1 kΩ drivers, decoded from one source that a DC sweep steps through the 32 codes, and pd high gives the power-down current. The mid error is vmid minus cmref at the DAC, so it shows the switch only. The DAC's cmref current, times the replica's 3 kΩ source, moves cmref itself (0.3 mV at 0.1 µA). The model of the receiver reads `dac_v_code_00` to `dac_v_code_31` (vtp - vtn in mV) from this bench at every corner.
 
 `benches/dac_settle.sp` has the same netlist. It takes the settled ends from operating points at codes 0 and 31, steps the code from 31 to 0 at 10 ns and back at 610 ns (100 ps edges), and prints the last time at which vtp - vtn lies more than half an LSB from its end. It fails if either step has not reached its end within the run.
 
