@@ -20,33 +20,57 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 460af3e, and a second run on commit 151718b (the lane taking the model's instants through the model's own lane, and the clock-load bench tidied) gave every figure of the table again (`signoff run signoff/jaspra.toml`, every bench at every corner). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches at the same corner and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN: every row below was met except the three rows of the OpenROAD flow, which is not built and stands in `signoff/pending`, and all three planted faults were caught.
+The figures below come from one run of `.ci/run` on a clean clone of commit 7fb3328 with an empty HOME (`signoff run signoff/jaspra.toml`, every bench at every corner). A second clean-clone run, of commit 8513c7c, which changed only how many block decks a bench runs at once, gave every figure of the table again and is the run that the CPU times below come from. The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches that each bench runs itself at the same corner, and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols with both aggressors at the worst delay that the model found, at the codes that the logic trained on the model, and every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN: every row below was met except the three rows of the OpenROAD flow and row `ami_agreement`, which are not built and stand in `signoff/pending`, and all three planted faults were caught at every corner of their rows.
 
 | Row of the specification | Limit | typical | slow | slow_cold | fast | From | Status |
 |---|---|---|---|---|---|---|---|
 | `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | schematic | met |
 | `lane_corners`: symbol errors at every corner | 0 | 0 | 0 | 0 | 0 | schematic | met |
 | `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | 127 | 127 | schematic | met |
-| `eye`: worst of three vertical eyes | ≥ 40 mV | 99.3 | 82.3 | 105.5 | 78.4 | schematic | met |
+| `eye`: worst of three vertical eyes | ≥ 40 mV | 99.3 | 82.4 | 105.6 | 78.3 | schematic | met |
 | `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.49 | | | | schematic | met |
-| `model_agreement`: model eye against transistor eye | ≤ 20% | 0.04 | 0.74 | 0.88 | 0.54 | model and schematic | met |
+| `model_agreement`: model eye against transistor eye | ≤ 20% | 0.17 | 0.74 | 0.97 | 0.61 | model and schematic | met |
+| `ami_agreement`: AMI eye against transistor eye | ≤ 20% | | | | | | not built |
 | `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 26.9 | 19.5 | 22.5 | 20.7 | schematic | met |
-| `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 4.11 | | | | schematic | met |
+| `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 4.49 | | | | schematic | met |
 | `trim_range`: smaller sign, eight slicers | ≥ 40 mV | 65.5 | 55.2 | 42.3 | 77.4 | schematic | met |
 | `ppm_errors`: ±300 ppm, 10^6 symbols each | 0 | 0 | 0 | 0 | 0 | model | met |
 | `ppm_lock`: lock losses at ±300 ppm | 0 | 0 | 0 | 0 | 0 | model | met |
 | `ppm_symbols`: symbols at each sign | ≥ 10^6 | 10^6 | 10^6 | 10^6 | 10^6 | model | met |
-| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.28 | 0.00 | 0.39 | 0.00 | model | met |
+| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.31 | 0.04 | 0.36 | 0.00 | model | met |
 | `limit_cycle`: noise-free, peak | ≤ 2 steps | 0.5 | 0.5 | 0.5 | 0.5 | model | met |
 | `false_lock`: lock on a noise-only input | 0 | 0 | 0 | 0 | 0 | model | met |
 | `lock_time` (stretch): from the release of pd | ≤ 20 µs | 13.2 | 13.5 | 13.5 | 13.0 | model | printed |
-| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 47.2 | 62.7 | 50.8 | 62.6 | model | printed |
+| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 47.1 | 62.6 | 50.8 | 62.6 | model | printed |
 | `logic_bench`, `logic_checks`, `logic_reset` | 0, ≥ 1, 0 | 0, 263, 0 | | | | RTL on a stated model lane | met |
 | `flow_setup`, `flow_hold`, `flow_violations` | | | | | | | not built |
 
-The three eyes of the lane are 115.1, 99.3 and 112.0 mV (upper, middle, lower) at typical, 100.8, 82.3 and 101.9 mV at slow, 115.9, 105.5 and 125.8 mV at slow_cold and 80.3, 78.4 and 80.1 mV at fast, and the model's worst eyes on the same symbols are 99.4, 82.9, 104.6 and 78.8 mV. The model takes its pulses from a front-end transient with the slicers clocked as in the lane (design review, case M1), and each slice's phase from the interpolator bench plus its buffer's shift under the real load from `benches/clock_load.sp` (case E2). Each slice clock of the lane now lands within -0.2 to +1.1 ps of the instant at which the model puts it, where the lumped buffer load alone had left the edge clocks 4 to 8 ps early. The trained interpolator codes are 14, 9, 7 and 52 and the DAC codes 11, 12, 12 and 11, with the aggressors at 320.3, 406.2, 328.1 and 250.0 ps. The supply ripple at `rx_top` is 12.9 to 17.0 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.53 to 6.56 pJ/bit over the corners. The model trained with no lock loss at any corner.
+The three eyes of the lane are 115.1, 99.3 and 111.9 mV (upper, middle, lower) at typical, 100.8, 82.4 and 101.8 mV at slow, 116.0, 105.6 and 125.8 mV at slow_cold and 80.3, 78.3 and 80.1 mV at fast, and the model's worst eyes on the same symbols are 99.4, 83.0, 104.6 and 78.8 mV. The model takes its pulses from a front-end transient with the slicers clocked as in the lane (design review, case M1), and each slice's phase from the interpolator bench plus its buffer's shift under the real load from `benches/clock_load.sp` (case E2). Each slice clock of the lane lands within -0.3 to +1.1 ps of the instant at which the model puts it. The trained interpolator codes are 14, 9, 7 and 52 and the DAC codes 11, 12, 12 and 11, with the aggressors at 320.3, 406.2, 328.1 and 250.0 ps. The supply ripple at `rx_top` is 12.8 to 17.0 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.54 to 6.57 pJ/bit over the corners. The model trained with no lock loss at any corner. These are the figures of the runs of 460af3e and 151718b to within 0.2 mV of eye, with the same codes and aggressor delays, after the changes below.
 
-The whole of `.ci/run` took 39.6 minutes on 8 cores and 131.3 CPU-minutes (user and system time of every process, the build and unit tests included) on an otherwise idle machine, and 38.3 minutes and 125.4 CPU-minutes in the run of 151718b, which exited 0. That is within the 150 CPU-minutes that the architecture budgets, but over its 30 minutes of wall time (`signoff-cpu` in `signoff/pending`). The CPU figures that follow are from the run of 460af3e. The sign-off's rows took 28 minutes and its planted faults 9.9 more. A lane bench costs 291 to 338 CPU-seconds of block benches (106 to 122 of them the interpolator bench and 44 to 58 the clock-load bench), 47 to 61 of calibration check and 998 to 1,279 of lane transient a corner. Bench `model` then takes the same block runs from the deck cache (`measure/lib/deck_cache.*`, see `doc/lane.md`) and costs about 8 CPU-seconds a corner of its own. Bench `offset` took 23.3 to 31.9 CPU-seconds a sample, 8.7 CPU-minutes in all, which is still above the 20 a sample that the architecture allows (`offset-cost` in `signoff/pending`). The fault `ctle_cs_size` runs bench `model` at four corners on the patched front end, two at a time. An earlier clean-clone run of commit 0b919c0 took 161.2 CPU-minutes for less work on a busier machine, so the CPU figure depends on the machine's load. `doc/failures/lane-transient-cost.md` gives where the lane transient's time goes.
+## CPU time
+
+Every bench now runs its own block decks in its own folder, and nothing keeps simulation results between runs, so bench `model` and its planted fault simulate the blocks again at every corner. The deck cache that let bench `model` read bench `lane`'s block runs is gone (`doc/failures/lane-shared-block-runs.md`). To pay for that, the interpolator units have numeric sizes, the pulse runs start their steps 7 ns earlier and the victim-only run that places the clocks is a third as long, the interpolator bench runs only four codes of quadrants 2 and 3 and takes the rest from their mirror in quadrants 0 and 1, and the lane's lead-in is 6 ns in place of 10 ns. Each bench's block decks run on two threads, the interpolator deck beside the others.
+
+| CPU-seconds, or as stated | 460af3e, with the deck cache | eb68628, with the deck cache | 8513c7c, this tree |
+|---|---|---|---|
+| machine | 8 cores, otherwise idle | 8 slower cores | 8 cores (AMD EPYC, KVM), one or two other simulations beside the run for most of it |
+| bench `lane`, block decks a corner | 291 to 338 | not recorded | 577 to 683 |
+| of them the interpolator bench | 106 to 122 | not recorded | 271 to 295 |
+| of them the clock-load bench | 44 to 58 | not recorded | 88 to 104 |
+| of them the two pulse runs | not recorded | not recorded | 145 to 154 |
+| bench `lane`, calibration check | 47 to 61 | not recorded | 102 to 127 |
+| bench `lane`, lane transient | 998 to 1,279 | 1,924 to over 2,400 | 1,657 to 1,962 |
+| bench `model`, block decks a corner | 0, read from the cache | 0, read from the cache | 607 to 723 |
+| bench `offset`, a mismatch sample | 23.3 to 31.9 | not recorded | 60.1 to 77.7 |
+| bench `model` under fault `dac_segment_length`, block decks a corner | cache partly shared (fault `ctle_cs_size`) | cache partly shared | 393 to 451 |
+| sign-off rows, wall time | 28 minutes | 59 minutes | 49.5 minutes |
+| planted faults, wall time | 9.9 minutes | 19 minutes | 9.0 minutes |
+| whole `.ci/run`, wall time | 39.6 minutes | 83 minutes | 62.2 minutes |
+| whole `.ci/run`, CPU | 131.3 CPU-minutes | 279 CPU-minutes | 278.2 CPU-minutes |
+
+The CPU figures are user and system time. The whole-run figure is that of `.ci/run` and every process it waited for, the build and unit tests included. The runs of 460af3e and eb68628 were made on other machines and are taken from their records, so the columns compare the work and not the machines. The machine of 8513c7c is slower than that of 460af3e and a little faster than that of eb68628: the same interpolator bench at typical, run on it with a few other simulations beside it, took 292 CPU-seconds on eb68628 against 106 to 122 in the run of 460af3e. On that machine, each cheaper block deck was also timed against the deck it replaced, at typical and outside the sign-off: the interpolator bench 188 against 292 CPU-seconds, the pulse runs 108 against 163 and the clock-load bench 68 against 85 (`doc/failures/lane-shared-block-runs.md`). The first clean-clone run, of 7fb3328, ran five block decks at once in each bench, which put about 40 ngspice runs on the 8 cores while the corners started, and took 302.7 CPU-minutes and 71.6 minutes with block decks of 599 to 735 CPU-seconds a corner.
+
+The whole run is over its budget of 100 CPU-minutes and its aim of 30 minutes of wall time, and `signoff-cpu` stays in `signoff/pending`. Without the cache the block decks run twelve times at four corners, and the four lane transients alone cost about 65 to 85 CPU-minutes on the machine of 460af3e. Scaled by the lane transients, this run would cost about 165 to 180 CPU-minutes there. `doc/failures/ci-cpu-budget.md` gives the attempts and where the time goes. The longest chain is now bench `lane` at fast: its block decks on two threads (about 300 s), the calibration check and its lane transient, then the planted faults.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
@@ -63,9 +87,9 @@ The block figures below are not from the sign-off run. They come from the block 
 
 Each block note under `doc/blocks/` gives these at every corner, with what was not run. The short block benches were also run at seven crossed corners outside the sign-off (`doc/crossed_corners.md`). The CTLE tail now keeps its headroom at ss with low passives (4/0.5 µm tail units, commit d8c59eb), and the hot ff crossing meets the h1/h0 rule at the trained phase on the present CTLE. The interpolator's code-step bench, with fine launches around the end of the latch pulse, passes at the four corners of the specification and at all seven crossings on the slice of 73bd159 (worst excess 0.35 step).
 
-The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` and `doc/plots/lane_eye_slow_cold.png` are the eye-node waveforms of the transistor lane in the sign-off run above, folded on the ck0 sampling edge, with the trained thresholds (schematic).
+The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` and `doc/plots/lane_eye_slow_cold.png` are the eye-node waveforms of the transistor lane in the sign-off run of 460af3e, folded on the ck0 sampling edge, with the trained thresholds (schematic). The run of 7fb3328 gave the same codes and eyes within 0.2 mV, and the plots were not drawn again.
 
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the layout fault are not built yet. Of what is built, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its wall-time budget. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the layout fault are not built yet. Of what is built, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its CPU and wall-time budgets. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Ports of rx_top
 
@@ -98,10 +122,12 @@ The project's sign-off is the `signoff` command that is installed on the machine
 | `lane` | block benches at the corner, the logic trained on the model, the aggressor delay swept by superposition, then the transistor lane at the trained codes and the worst delay, and the comparison with the model |
 | `model` | block benches at the corner, then the model: wake-up, ±300 ppm for 10^6 symbols each, jitter transfer, the noise-free limit cycle, a noise-only input |
 | `offset` | 20 fixed-seed mismatch samples of the slicers and both CTLE pairs, the logic's calibration on the measured offsets, and the residual in normal operation |
-| `rl` | differential return loss at the pad |
+| `rl` | differential return loss at the pad, through `benches/run.sh` with the pads and `afe` |
 | `logic` | the self-checking logic bench around a model lane with stated parameters, and the Icarus reset test |
 
-Three planted faults are caught by the sign-off, each a patch under `tests/faults/` applied to a copy: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `term_strip_width` (termination strips drawn a tenth as wide, caught by bench `rl`) and `ctle_cs_size` (the CTLE's degeneration capacitor drawn 1.7 by 1.7 µm in place of 17 by 17 µm, caught by the ±300 ppm errors of bench `model`).
+Three planted faults are caught by the sign-off, each a patch under `tests/faults/` applied to a copy, and each in a cell that stays schematic once the front end is drawn: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `esd_pad_cap_unit` (the pad metal estimate of the ESD cell entered as 76 pF in place of 76 fF, caught by bench `rl`) and `dac_segment_length` (every DAC ladder segment drawn 0.228 µm long in place of 2.28 µm, so the DAC's full scale falls below the outer level and the receiver never locks, caught by the ±300 ppm errors of bench `model`).
+
+Every bench that holds the front end places the pads (`esd`) and `afe`, never `term`, `vcm`, `ctle_bias` or `ctle` by name. Under the sign-off, `benches/run.sh` and the offset bench add `spice/afe.sp` and `spice/rx_top.sp` only where `$SIGNOFF_NETLIST` does not already define them, so that a drawn afe in the netlist is the one simulated. A deck that defines a subcircuit twice fails its runner, because ngspice would keep the first definition with only a warning and exit 0.
 
 ## Commands
 

@@ -2,7 +2,7 @@
 
 Bench `model` took its slicer, DAC, interpolator, clock-load, pulse and noise runs from a content-keyed cache under `build/` that bench `lane` had filled at the same corner. Its own cost fell to about 8 CPU-seconds a corner, but its figures then came from another bench's simulations, and the cache kept simulation results between runs. Our sign-off rules forbid both: every bench simulates what it reports in its own folder.
 
-The cache is gone (`measure/lib/deck_cache.*` and its tests), so each of benches `lane` and `model`, and the planted fault that reruns bench `model`, runs all seven block decks at each corner. To keep the wall time of one bench near that of its longest deck, `model::measure_parameters` starts the independent decks side by side, one ngspice each in its own folder, and `run_deck` reads each run's CPU time from its own child process, so the per-block figures that the benches print stay correct while several decks run at once (a unit test runs a busy and a sleeping command on two threads).
+The cache is gone (`measure/lib/deck_cache.*` and its tests), so each of benches `lane` and `model`, and the planted fault that reruns bench `model`, runs all seven block decks at each corner. To keep the wall time of one bench near that of its longest deck, `model::measure_parameters` runs the interpolator deck on one thread and the other decks in turn on a second, each with one ngspice in its own folder, and `run_deck` reads each run's CPU time from its own child process, so the per-block figures that the benches print stay correct while several decks run at once (a unit test runs a busy and a sleeping command on two threads).
 
 The block decks were also made cheaper, each change checked against the run before it at typical:
 
