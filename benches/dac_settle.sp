@@ -63,10 +63,11 @@ if halflsb < 3
 end
 set halflsb = "$&halflsb"
 
-* full-scale steps
-tran 0.5n 1200n
+* Full-scale steps. The step up takes about 0.86 us at slow_cold, so the run
+* goes on for 1.2 us after it.
+tran 0.5n 1810n
 let end_time = time[length(time) - 1]
-if end_time < 1199e-9
+if end_time < 1809e-9
   echo "dac settling bench: run ended early"
   quit 1
 end
@@ -80,13 +81,13 @@ let n = length(time)
 
 * each step must end inside the band, or the time below means nothing
 let near_down_end = (time gt 600e-9) and (time lt 610e-9)
-let near_up_end = time gt 1190e-9
+let near_up_end = time gt 1800e-9
 if vecmax(down_error * near_down_end) > $halflsb
   echo "dac settling bench: code 0 not reached by 600 ns"
   quit 1
 end
 if vecmax(up_error * near_up_end) > $halflsb
-  echo "dac settling bench: code 31 not reached by 1200 ns"
+  echo "dac settling bench: code 31 not reached by 1810 ns"
   quit 1
 end
 let down_late = (down_error gt $halflsb) * (time - 10e-9)

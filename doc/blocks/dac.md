@@ -21,7 +21,7 @@ The LSB follows the segment resistance over the corners (12.19 mV at fast to 15.
 
 vtp and vtn each have a five-level binary tree of transmission gates (`dac_tree`, 31 `dac_select` cells), with c0 at the leaves and c4 at the output. The DAC makes its own complements of the code bits (`dac_inverter`). The gates carry no DC current, so the tree adds no error at DC, and their size (4/0.15 µm for both devices) is set by speed. The vtn taps lie between about 0.95 and 1.28 V, where the nfet has little gate drive above its body-raised threshold and the pfet has a Vsg close to its own threshold. Minimum gates left a full-scale step settling for more than 1 µs at slow_cold (`doc/failures/dac-switch-settling.md`). The vtp tree is the same cell, so both outputs see the same source impedance. With unequal trees, the common-mode kickback of the slicers turned into a differential error of several mV. The ladder segments are `dac_segment` cells. The netlist was regrouped into these cells without changing a device, and the static bench of the time gave the same 42 figures, to the printed digit, before and after at typical.
 
-A full-scale code step settles to half an LSB within 102 ns at typical and 517 ns at slow_cold on the bench of the table below. On the cells of 7fb3328 the step from 0 to 31 takes 860.5 ns at slow_cold (a copy of `benches/dac_settle.sp` run to 2,400 ns, schematic), so the bench itself, which stops at 1,200 ns, fails there (it already did on eb68628). The logic should therefore wait at least 0.9 µs after a full-scale code change before it counts slicer decisions. Its threshold search only steps one code at a time. A step of one code moves far less charge and settles sooner, but it was not simulated. The c0 input is loaded by about 0.2 pF of switch gates and c4 by about 16 fF.
+A full-scale code step settles to half an LSB within 102 ns at typical and 860.5 ns at slow_cold, where the step from 0 to 31 is the slow one (`benches/dac_settle.sp` on the cells of 6b729eb at every corner, schematic). Earlier notes gave 517 ns at slow_cold, from a run that no longer repeats, and the bench then stopped at 1,200 ns and failed at slow_cold on eb68628 and 7fb3328. The logic should therefore wait at least 0.9 µs after a full-scale code change before it counts slicer decisions. Its threshold search only steps one code at a time. A step of one code moves far less charge and settles sooner, but it was not simulated. The c0 input is loaded by about 0.2 pF of switch gates and c4 by about 16 fF.
 
 vmid reaches tap 31 through one always-on gate of the same size as a tree switch.
 
@@ -51,7 +51,7 @@ The upper slicers take refp = vtp and refn = vtn, the lower slicers take them cr
 
 `benches/dac.sp` gives the static transfer. It takes nbias and cmref from the front end, the pads and `afe` as in rx_top (20 µA into iref, pd low, pads at rest on the termination), with a 0 V source in the cmref line to read the DAC's share of the replica current. It loads vtp, vtn and vmid with the eight slicers as they are connected in rx_top (vtp and vtn on the upper pair and, crossed, on the lower pair, vmid on both threshold inputs of the middle and edge slicers), their clocks held low and their eye inputs on the CTLE's eye nodes with the 40 fF wire estimate. Until 7fb3328 the bench used `ctle_bias` alone and put the eye inputs on cmref through 350 Ω, and the per-code figures came out the same to 10⁻⁵ mV at every corner. The code bits come from 1 kΩ drivers, decoded from one source that a DC sweep steps through the 32 codes, and pd high gives the power-down current. The mid error is vmid minus cmref at the DAC, so it shows the switch only. The DAC's cmref current, times the replica's 3 kΩ source, moves cmref itself (0.3 mV at 0.1 µA). The model of the receiver reads `dac_v_code_00` to `dac_v_code_31` (vtp - vtn in mV) from this bench at every corner.
 
-`benches/dac_settle.sp` has the same netlist. It takes the settled ends from operating points at codes 0 and 31, steps the code from 31 to 0 at 10 ns and back at 610 ns (100 ps edges), and prints the last time at which vtp - vtn lies more than half an LSB from its end. It fails if either step has not reached its end within the run.
+`benches/dac_settle.sp` has the same netlist. It takes the settled ends from operating points at codes 0 and 31, steps the code from 31 to 0 at 10 ns and back at 610 ns (100 ps edges), runs to 1,810 ns, and prints the last time at which vtp - vtn lies more than half an LSB from its end. It fails if either step has not reached its end within the run. Until 6b729eb it stopped at 1,200 ns, which the step up at slow_cold outlasts.
 
 `benches/dac_kick.sp` puts four slicers (upper and lower, on two opposite 1 GHz clocks from 50 Ω sources with 50 ps edges through inverters) on vtp and vtn at code 14 and drives their eye inputs with a seeded PAM4 pattern (±300 and ±100 mV). Its reference is a 2/1 µm diode at 20 µA and its cmref a fixed 1.28 V through 3 kΩ. Its operating point has every slicer in reset, and it runs for 40 ns.
 
@@ -66,7 +66,7 @@ The upper slicers take refp = vtp and refn = vtn, the lower slicers take them cr
 | Top headroom, mV | dac | 327 | 280 | 285 | 386 |
 | Supply current, µA | dac | 36.8 | 34.6 | 30.1 | 37.7 |
 | Supply current with pd high, nA | dac | 0.014 | 0.59 | 0.012 | 0.013 |
-| Full-scale settling to 0.5 LSB, ns | dac_settle | 102 | 110 | 517 | 76 |
+| Full-scale settling to 0.5 LSB, ns | dac_settle | 102 | 110 | 860.5 | 75.5 |
 | Peak kickback on vtp - vtn, mV | dac_kick | 7.4 | 7.8 | 7.8 | 6.6 |
 | Mean shift of vtp - vtn, 20 to 40 ns, mV | dac_kick | 1.7 | 1.1 | 5.5 | 2.2 |
 
