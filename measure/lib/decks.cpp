@@ -1,7 +1,5 @@
 #include "decks.hpp"
 
-#include <sys/wait.h>
-
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
