@@ -6,6 +6,7 @@
 #include <memory>
 #include <stdexcept>
 
+#include "alignment.hpp"
 #include "controls.hpp"
 #include "cpu_time.hpp"
 #include "decks.hpp"
@@ -41,7 +42,9 @@ struct Patterns {
 };
 
 Patterns prbs_patterns() {
-    return {{victim_levels(127), true}, {far_aggressor_levels(511), true}, {near_aggressor_levels(2047), true}};
+    return {{victim_levels(victim_period), true},
+            {far_aggressor_levels(far_aggressor_period), true},
+            {near_aggressor_levels(near_aggressor_period), true}};
 }
 
 // One wake-up of the logic on one analog lane
@@ -256,22 +259,6 @@ Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_dela
     return vertical_eyes(samples.values, samples.levels);
 }
 
-DelaySweep sweep_aggressor_delay(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
-                                 const std::vector<int>& far, const std::vector<int>& near, long long first,
-                                 long long count) {
-    DelaySweep sweep;
-    for (int step = 0; step < 64; ++step) {
-        double delay = step * ui / 64;
-        double eye = model_eyes(parameters, pi_code, delay, victim, far, near, first, count).worst;
-        if (step == 0 || eye < sweep.worst_eye) {
-            sweep.worst_eye = eye;
-            sweep.worst_delay = delay;
-        }
-        if (step == 0 || eye > sweep.best_eye) sweep.best_eye = eye;
-    }
-    return sweep;
-}
-
 int run_model_bench(const BenchSetup& setup) {
     BlockRun block{setup.root, setup.dir, setup.corner};
     Assumptions assumptions;
@@ -357,6 +344,14 @@ int run_model_figures(const Parameters& parameters) {
         print("eye_aggressors_mv", worst * 1e3);
         print("aggressor_delay_ps", worst_delay * 1e12);
         print("aggressor_cost_pct", 100 * (1 - worst / quiet_eye));
+
+        // the lane bench's 127 symbols at their worst window of a run that never stops
+        AlignmentSearch search = search_alignment(parameters, trained.pi_code, victim_levels(victim_period),
+                                                  patterns.far.levels, patterns.near.levels);
+        print("eye_worst_alignment_mv", search.worst_eye * 1e3);
+        print("worst_alignment_delay_ps", search.delay * 1e12);
+        print("worst_alignment_far_offset", search.far_offset);
+        print("worst_alignment_near_offset", search.near_offset);
         print("model_eye_cpu_s", own_cpu_seconds() - start);
         std::fflush(stdout);
     }

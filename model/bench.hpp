@@ -37,17 +37,6 @@ struct TrainedCodes {
 };
 TrainedCodes train(const Parameters& parameters, double aggressor_delay = 0);
 
-// Aggressor delay in [0, UI) that leaves the smallest worst eye at the
-// trained code, by shifting the aggressor pulses in steps of 1/64 UI
-struct DelaySweep {
-    double worst_delay = 0;
-    double worst_eye = 0;
-    double best_eye = 0;
-};
-DelaySweep sweep_aggressor_delay(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
-                                 const std::vector<int>& far, const std::vector<int>& near, long long first,
-                                 long long count);
-
 // Noise-free vertical eyes (volts) of the model on finite patterns that
 // start at time zero, over victim symbols first .. first + count - 1
 Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const std::vector<int>& victim,

@@ -127,6 +127,7 @@ EyeSamples data_samples(Lane& lane, int code, long long first, long long count) 
             double t = lane.sample_time(period, slice);
             long long symbol = lane.symbol_at(t);
             if (symbol < first || symbol >= first + count) continue;
+            result.times.push_back(t);
             result.values.push_back(lane.eye(t));
             result.levels.push_back(lane.level_at(t));
         }

@@ -69,9 +69,11 @@ struct Cursors {
 };
 Cursors cursors_at(const Pulse& pulse, double phase);
 
-// Noise-free data samples of a lane at a fixed code, each with the level of
-// the victim symbol it belongs to, over symbols first .. first + count - 1
+// Noise-free data samples of a lane at a fixed code, each with its instant
+// and the level of the victim symbol it belongs to, over symbols first ..
+// first + count - 1
 struct EyeSamples {
+    std::vector<double> times;
     std::vector<double> values;
     std::vector<int> levels;
 };

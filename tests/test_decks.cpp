@@ -1,5 +1,6 @@
 // Known answers for the shared deck writers and the deck runner
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <functional>
 #include <filesystem>
@@ -36,6 +37,22 @@ std::vector<double> pwl_times(const std::string& text, const std::string& name) 
     for (std::size_t i = 0; i + 1 < values.size(); i += 2)
         if (values[i] != "+") times.push_back(std::stod(values[i]));
     return times;
+}
+
+// Value of source name's PWL at time t, by linear interpolation
+double pwl_at(const std::string& text, const std::string& name, double t) {
+    auto start = text.find("V" + name + " ");
+    if (start == std::string::npos) throw std::runtime_error("no source " + name);
+    auto open = text.find("PWL(", start), close = text.find(')', open);
+    std::vector<double> points;
+    for (const std::string& word : words_of(text.substr(open + 4, close - open - 4)))
+        if (word != "+") points.push_back(std::stod(word));
+    for (std::size_t i = 2; i + 1 < points.size(); i += 2)
+        if (points[i] >= t) {
+            double fraction = (t - points[i - 2]) / (points[i] - points[i - 2]);
+            return points[i - 1] + fraction * (points[i + 1] - points[i - 1]);
+        }
+    throw std::runtime_error("time beyond the PWL of " + name);
 }
 
 std::string error_of(const std::function<void()>& body) {
@@ -168,6 +185,43 @@ TEST(decks_aggressors_start_after_their_delay) {
 
     CHECK_THROWS(transmitters(victim, Aggressors::running, -1e-12));
     CHECK_THROWS(transmitters({}, Aggressors::running, 0));
+}
+
+TEST(decks_aggressor_offsets_shift_their_data) {
+    // symbol k of a run from offset 5 is symbol k + 5 of a run from zero
+    std::string shifted = transmitters(victim_levels(8), Aggressors::running, 0, 10e-9, 5, 0);
+    std::string longer = transmitters(victim_levels(13), Aggressors::running, 0, 10e-9);
+    int moved = 0;
+    for (int k = 0; k < 8; ++k) {
+        double middle = 10e-9 + (k + 0.5) * 500e-12;
+        double a = pwl_at(shifted, "tx_a_p", middle);
+        CHECK_NEAR(a, pwl_at(longer, "tx_a_p", middle + 5 * 500e-12), 1e-9);
+        CHECK_NEAR(pwl_at(shifted, "tx_b_p", middle), pwl_at(longer, "tx_b_p", middle), 1e-9);
+        if (std::abs(a - pwl_at(longer, "tx_a_p", middle)) > 1e-3) ++moved;
+    }
+    CHECK(moved > 0);
+
+    std::string near = transmitters(victim_levels(8), Aggressors::running, 0, 10e-9, 0, 3);
+    for (int k = 0; k < 8; ++k) {
+        double middle = 10e-9 + (k + 0.5) * 500e-12;
+        CHECK_NEAR(pwl_at(near, "tx_b_n", middle), pwl_at(longer, "tx_b_n", middle + 3 * 500e-12), 1e-9);
+        CHECK_NEAR(pwl_at(near, "tx_a_n", middle), pwl_at(longer, "tx_a_n", middle), 1e-9);
+    }
+}
+
+TEST(decks_aggressor_offsets_wrap_at_the_period) {
+    auto far = far_aggressor_levels(2 * far_aggressor_period + 20);
+    auto near = near_aggressor_levels(near_aggressor_period + 20);
+    for (std::size_t k = 0; k < 20; ++k) {
+        CHECK(far[k + far_aggressor_period] == far[k]);
+        CHECK(near[k + near_aggressor_period] == near[k]);
+    }
+    CHECK(far_aggressor_levels(20, 7) == std::vector<int>(far.begin() + 7, far.begin() + 27));
+    CHECK(far_aggressor_levels(20, far_aggressor_period + 7) == far_aggressor_levels(20, 7));
+    CHECK(near_aggressor_levels(20, 2046) == std::vector<int>(near.begin() + 2046, near.begin() + 2066));
+    CHECK(far_aggressor_levels(20, 1) != far_aggressor_levels(20));
+    auto victim = victim_levels(victim_period + 4);
+    for (std::size_t k = 0; k < 4; ++k) CHECK(victim[k + victim_period] == victim[k]);
 }
 
 TEST(decks_quiet_aggressors_hold_the_common_mode) {

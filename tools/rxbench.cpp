@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "agreement.hpp"
+#include "alignment.hpp"
 #include "bench.hpp"
 #include "blocks.hpp"
 #include "compare.hpp"
@@ -41,8 +42,8 @@ constexpr int latency_symbols = 30 + 8 + 2;
 constexpr int pi_codes = 64;
 constexpr int dac_codes = 32;
 
-// The worst aggressor delay depends on the code and the code on the delay
-// it trained at, so we train again until the delay repeats
+// The worst aggressor alignment depends on the code and the code on the
+// delay it trained at, so we train again until the alignment repeats
 constexpr int training_rounds = 4;
 
 const char* slicer_names[8] = {"u0", "m0", "l0", "u180", "m180", "l180", "e90", "e270"};
@@ -54,6 +55,8 @@ struct Setup {
     std::string corner;
     int symbols = minimum_compared;
     std::optional<double> aggressor_delay;
+    std::optional<int> far_offset;
+    std::optional<int> near_offset;
     std::optional<int> pi_code;
     std::optional<int> dac_code;
     std::optional<std::array<int, 8>> trims;
@@ -64,6 +67,9 @@ struct Codes {
     int dac = 0;
     std::array<int, 8> trims{};  // signed trim codes
     double aggressor_delay = 0;
+    int far_offset = 0;          // aggressor symbols sent with the victim's first
+    int near_offset = 0;
+    double search_eye = 0;       // model's worst eye over every alignment searched
     double sample_delay = 0;     // victim pulse peak after the start of its symbol
     double threshold = 0;        // volts between vtp and vtn at the DAC code
     std::array<double, 4> clock_edges{};  // model's rising edge of each slice clock in the first period
@@ -87,11 +93,11 @@ std::map<std::string, double> run_bench(const Setup& setup, const fs::path& deck
 // eye-node differential
 Waveform run_front_end(const Setup& setup, const std::string& name, const std::string& title,
                        const std::vector<int>& victim, bool aggressors_run, bool cal_en, double stop,
-                       double aggressor_delay = 0) {
+                       const Codes& codes) {
     fs::path folder = setup.dir / name;
     fs::create_directories(folder);
-    write_text(folder / "tx.spice",
-               transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet, aggressor_delay));
+    write_text(folder / "tx.spice", transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet,
+                                                 codes.aggressor_delay, lead_in, codes.far_offset, codes.near_offset));
 
     std::ostringstream deck;
     deck << title << "\n"
@@ -130,18 +136,22 @@ model::Parameters lane_parameters(const Setup& setup) {
     return parameters;
 }
 
-// Codes from the logic on the model, and the aggressor delay that leaves the
-// smallest model eye on the lane's own patterns at the lane's code
+// Codes from the logic on the model, and the aggressor alignment (delay
+// and both pattern offsets) that leaves the smallest model eye on the lane's
+// symbols at the lane's code
 Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     std::vector<int> victim = victim_levels(setup.symbols);
-    std::vector<int> far = far_aggressor_levels(setup.symbols);
-    std::vector<int> near = near_aggressor_levels(setup.symbols);
+    std::vector<int> far_period = far_aggressor_levels(far_aggressor_period);
+    std::vector<int> near_period = near_aggressor_levels(near_aggressor_period);
     bool need_training = !(setup.pi_code && setup.dac_code && setup.trims);
 
     Codes codes;
     codes.aggressor_delay = setup.aggressor_delay.value_or(0);
-    double training = 0, sweeping = 0, lock_time = 0;
+    codes.far_offset = setup.far_offset.value_or(0);
+    codes.near_offset = setup.near_offset.value_or(0);
+    double training = 0, searching = 0, lock_time = 0;
     int round = 0, lock_losses = 0;
+    long long windows = 0;
     while (true) {
         ++round;
         double start = own_cpu_seconds();
@@ -160,11 +170,15 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
         if (setup.aggressor_delay) break;
 
         start = own_cpu_seconds();
-        model::DelaySweep sweep =
-            model::sweep_aggressor_delay(parameters, codes.pi, victim, far, near, 0, setup.symbols);
-        sweeping += own_cpu_seconds() - start;
-        bool repeated = std::fabs(sweep.worst_delay - codes.aggressor_delay) < 1e-13;
-        codes.aggressor_delay = sweep.worst_delay;
+        model::AlignmentSearch search = model::search_alignment(parameters, codes.pi, victim, far_period, near_period);
+        searching += own_cpu_seconds() - start;
+        windows += search.windows;
+        bool repeated = std::fabs(search.delay - codes.aggressor_delay) < 1e-13 &&
+                        search.far_offset == codes.far_offset && search.near_offset == codes.near_offset;
+        codes.aggressor_delay = search.delay;
+        codes.far_offset = search.far_offset;
+        codes.near_offset = search.near_offset;
+        codes.search_eye = search.worst_eye;
         if (repeated || !need_training || round == training_rounds) break;
     }
     if (need_training) {
@@ -173,7 +187,10 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     }
     print("training_rounds", round, "%.0f");
     print("training_cpu_s", training, "%.1f");
-    print("sweep_cpu_s", sweeping, "%.1f");
+    if (!setup.aggressor_delay) {
+        print("alignment_windows", static_cast<double>(windows), "%.0f");
+        print("alignment_search_cpu_s", searching, "%.1f");
+    }
 
     const auto& pulse = parameters.victim;
     codes.sample_delay = pulse_peak_time(pulse.volts, pulse.start, pulse.step);
@@ -188,7 +205,7 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
 // nodes must carry no data (design review, finding R5)
 double calibration_leak(const Setup& setup, const Codes& codes) {
     Waveform wave = run_front_end(setup, "calibration", "jaspra eye nodes with cal_en asserted", victim_levels(40),
-                                  true, true, lead_in + 20e-9, codes.aggressor_delay);
+                                  true, true, lead_in + 20e-9, codes);
     return peak_to_peak(wave, "eye", lead_in + 2e-9, wave.column("time").back());
 }
 
@@ -210,7 +227,8 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     fs::path folder = setup.dir / "lane";
     fs::create_directories(folder);
     std::vector<int> sent = victim_levels(setup.symbols);
-    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, codes.aggressor_delay));
+    write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, codes.aggressor_delay, lead_in,
+                                                 codes.far_offset, codes.near_offset));
 
     LaneResult result;
     result.stop = lead_in + codes.sample_delay + (setup.symbols + latency_symbols) * ui;
@@ -327,7 +345,8 @@ std::array<int, 8> parse_trims(const std::string& text) {
 
 const char* usage =
     "usage: rxbench model [--corner NAME] [--dir FOLDER]\n"
-    "       rxbench lane [--corner NAME] [--dir FOLDER] [--symbols N] [--aggressor-delay-ps T]\n"
+    "       rxbench lane [--corner NAME] [--dir FOLDER] [--symbols N]\n"
+    "                    [--aggressor-delay-ps T [--far-offset N] [--near-offset N]]\n"
     "                    [--pi-code N] [--dac-code N] [--trims t0,...,t7]";
 
 Setup parse_setup(int argc, char** argv) {
@@ -350,6 +369,8 @@ Setup parse_setup(int argc, char** argv) {
         else if (option == "--dir") given_dir = value;
         else if (lane && option == "--symbols") setup.symbols = whole_number(value, option);
         else if (lane && option == "--aggressor-delay-ps") setup.aggressor_delay = finite_number(value, option) * 1e-12;
+        else if (lane && option == "--far-offset") setup.far_offset = whole_number(value, option);
+        else if (lane && option == "--near-offset") setup.near_offset = whole_number(value, option);
         else if (lane && option == "--pi-code") setup.pi_code = whole_number(value, option);
         else if (lane && option == "--dac-code") setup.dac_code = whole_number(value, option);
         else if (lane && option == "--trims") setup.trims = parse_trims(value);
@@ -359,6 +380,12 @@ Setup parse_setup(int argc, char** argv) {
         throw std::runtime_error("--symbols must be at least " + std::to_string(minimum_compared));
     if (setup.aggressor_delay && !(*setup.aggressor_delay >= 0 && *setup.aggressor_delay < ui))
         throw std::runtime_error("--aggressor-delay-ps must lie within one UI, 0 to below 500");
+    if ((setup.far_offset || setup.near_offset) && !setup.aggressor_delay)
+        throw std::runtime_error("--far-offset and --near-offset go with --aggressor-delay-ps");
+    if (setup.far_offset && (*setup.far_offset < 0 || *setup.far_offset >= static_cast<int>(far_aggressor_period)))
+        throw std::runtime_error("--far-offset must lie in 0 to 510");
+    if (setup.near_offset && (*setup.near_offset < 0 || *setup.near_offset >= static_cast<int>(near_aggressor_period)))
+        throw std::runtime_error("--near-offset must lie in 0 to 2046");
     if (setup.pi_code && (*setup.pi_code < 0 || *setup.pi_code >= pi_codes))
         throw std::runtime_error("--pi-code must lie in 0 to 63");
     if (setup.dac_code && (*setup.dac_code < 0 || *setup.dac_code >= dac_codes))
@@ -386,6 +413,8 @@ int run_lane_bench(const Setup& setup) {
         print(code_name(std::string("trim_") + slicer_names[slicer], setup.trims.has_value()), codes.trims[slicer],
               "%.0f");
     print(code_name("aggressor_delay_ps", setup.aggressor_delay.has_value()), codes.aggressor_delay * 1e12, "%.1f");
+    print(code_name("far_offset", setup.aggressor_delay.has_value()), codes.far_offset, "%.0f");
+    print(code_name("near_offset", setup.aggressor_delay.has_value()), codes.near_offset, "%.0f");
     print("threshold_mv", codes.threshold * 1e3, "%.2f");
     print("pulse_peak_mv", *std::max_element(parameters.victim.volts.begin(), parameters.victim.volts.end()) * 1e3,
           "%.2f");
@@ -394,8 +423,10 @@ int run_lane_bench(const Setup& setup) {
 
     std::vector<int> victim = victim_levels(setup.symbols);
     Eyes predicted = model::model_eyes(parameters, codes.pi, codes.aggressor_delay, victim,
-                                       far_aggressor_levels(setup.symbols), near_aggressor_levels(setup.symbols), 0,
-                                       setup.symbols);
+                                       far_aggressor_levels(setup.symbols, codes.far_offset),
+                                       near_aggressor_levels(setup.symbols, codes.near_offset), 0, setup.symbols);
+    if (!setup.aggressor_delay && std::fabs(predicted.worst - codes.search_eye) > 1e-9)
+        throw std::runtime_error("the model eye on the lane's symbols is not the one the alignment search found");
     print("model_eye_upper_mv", predicted.upper * 1e3, "%.2f");
     print("model_eye_middle_mv", predicted.middle * 1e3, "%.2f");
     print("model_eye_lower_mv", predicted.lower * 1e3, "%.2f");

@@ -47,18 +47,25 @@ std::string wrapped(const std::string& line) {
     return text;
 }
 
-std::vector<int> pattern(int order, uint32_t seed, std::size_t count) {
-    return gray_pam4(prbs(order, seed, 2 * count));
+std::vector<int> pattern(int order, uint32_t seed, std::size_t count, std::size_t offset = 0) {
+    std::size_t skip = offset % ((std::size_t{1} << order) - 1);
+    std::vector<int> levels = gray_pam4(prbs(order, seed, 2 * (skip + count)));
+    levels.erase(levels.begin(), levels.begin() + skip);
+    return levels;
 }
 
 }  // namespace
 
 std::vector<int> victim_levels(std::size_t count) { return pattern(7, 0x7f, count); }
-std::vector<int> far_aggressor_levels(std::size_t count) { return pattern(9, 0x1ff, count); }
-std::vector<int> near_aggressor_levels(std::size_t count) { return pattern(11, 0x7ff, count); }
+std::vector<int> far_aggressor_levels(std::size_t count, std::size_t offset) {
+    return pattern(9, 0x1ff, count, offset);
+}
+std::vector<int> near_aggressor_levels(std::size_t count, std::size_t offset) {
+    return pattern(11, 0x7ff, count, offset);
+}
 
 std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, double aggressor_delay_s,
-                         double lead_in_s) {
+                         double lead_in_s, std::size_t far_offset, std::size_t near_offset) {
     if (victim.empty()) throw std::runtime_error("transmitters: no victim symbols");
     if (!(aggressor_delay_s >= 0) || !std::isfinite(aggressor_delay_s))
         throw std::runtime_error("transmitters: aggressor delay must be zero or positive");
@@ -79,9 +86,10 @@ std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, 
 
     Transmitter delayed = tx;
     delayed.lead_in_s = lead_in_s + aggressor_delay_s;
-    out << "* aggressors " << aggressor_delay_s * 1e12 << " ps behind the victim\n";
-    write_transmitter(out, "tx_a", "tx_ap", "tx_an", delayed, far_aggressor_levels(victim.size()));
-    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", delayed, near_aggressor_levels(victim.size()));
+    out << "* aggressors " << aggressor_delay_s * 1e12 << " ps behind the victim, from symbols " << far_offset
+        << " and " << near_offset << " of their patterns\n";
+    write_transmitter(out, "tx_a", "tx_ap", "tx_an", delayed, far_aggressor_levels(victim.size(), far_offset));
+    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", delayed, near_aggressor_levels(victim.size(), near_offset));
     return out.str();
 }
 

@@ -24,18 +24,24 @@ extern const Rails board_rails;  // vpwr and 0, straight from the bench source
 extern const Rails chip_rails;   // vpwr_rx and vgnd_rx, behind the package
 
 // Transmitter patterns: Gray PAM4 of PRBS7 (seed 0x7f), PRBS9 (0x1ff) and
-// PRBS11 (0x7ff), two bits a symbol
+// PRBS11 (0x7ff), two bits a symbol. Each repeats after 2^n - 1 symbols. An
+// aggressor offset k starts its pattern at symbol k, so that a run of the
+// lane can carry any window of the aggressors against the victim's start.
+constexpr std::size_t victim_period = 127;
+constexpr std::size_t far_aggressor_period = 511;
+constexpr std::size_t near_aggressor_period = 2047;
 std::vector<int> victim_levels(std::size_t count);
-std::vector<int> far_aggressor_levels(std::size_t count);
-std::vector<int> near_aggressor_levels(std::size_t count);
+std::vector<int> far_aggressor_levels(std::size_t count, std::size_t offset = 0);
+std::vector<int> near_aggressor_levels(std::size_t count, std::size_t offset = 0);
 
 // Include file with the three bench transmitters (tx_v, tx_a, tx_b). Every
 // transmitter holds its common mode through the lead-in. Running aggressors
-// send as many symbols as the victim and both start aggressor_delay_s after
-// it. Quiet aggressors hold the common mode for the whole run.
+// send as many symbols as the victim, from their pattern offsets, and both
+// start aggressor_delay_s after it. Quiet aggressors hold the common mode
+// for the whole run.
 enum class Aggressors { quiet, running };
 std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, double aggressor_delay_s,
-                         double lead_in_s = lane_lead_in);
+                         double lead_in_s = lane_lead_in, std::size_t far_offset = 0, std::size_t near_offset = 0);
 
 // Channel, supplies, bench phases and both aggressor receivers. The
 // transmitters come from transmitters_file in the run folder. With the

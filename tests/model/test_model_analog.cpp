@@ -5,6 +5,7 @@
 #include <sstream>
 #include <string>
 
+#include "alignment.hpp"
 #include "analog.hpp"
 #include "bench.hpp"
 #include "blocks.hpp"
@@ -201,37 +202,36 @@ TEST(model_window_bits) {
     CHECK(cal.eout == 0x55);
 }
 
-TEST(model_aggressor_sweep_finds_the_worst_delay) {
+TEST(model_alignment_search_finds_the_worst_delay) {
     // a narrow aggressor pulse whose peak lands on the victim's sample only
-    // at one delay; the sweep must find it whichever aggressor carries it
+    // at one delay; the search must find it whichever aggressor carries it
     Parameters p = ideal(0);
     Pulse spike;
     spike.step = ui / 64;
     spike.volts.assign(3 * 64, 0.0);
     for (int i = -2; i <= 2; ++i) spike.volts[64 + 40 + i] = 0.05 * (3 - std::abs(i)) / 3;
-    std::vector<int> victim = victim_levels(200);
-    std::vector<int> far = far_aggressor_levels(200), near = near_aggressor_levels(200);
+    std::vector<int> victim = victim_levels(180);
+    std::vector<int> far = far_aggressor_levels(7), near = near_aggressor_levels(11);
 
     // code 8 samples a quarter UI into every symbol
     p.far = spike;
-    DelaySweep from_far = sweep_aggressor_delay(p, 8, victim, far, near, 8, 180);
+    AlignmentSearch from_far = search_alignment(p, 8, victim, far, near);
     p.far = Pulse{};
     p.near = spike;
-    DelaySweep from_near = sweep_aggressor_delay(p, 8, victim, far, near, 8, 180);
-    for (const DelaySweep& sweep : {from_far, from_near}) {
+    AlignmentSearch from_near = search_alignment(p, 8, victim, far, near);
+    for (const AlignmentSearch& search : {from_far, from_near}) {
         // the spike peaks 104/64 UI after its launch and the sample lies 16/64
         // UI into the victim's symbol: delay = (16 - 104) mod 64 = 40 steps
-        CHECK_NEAR(sweep.worst_delay, 40 * ui / 64, 1e-15);
-        CHECK_NEAR(sweep.best_eye, 0.2, 1e-9);
-        CHECK(sweep.worst_eye < 0.2 - 0.02);
+        CHECK_NEAR(search.delay, 40 * ui / 64, 1e-15);
+        CHECK(search.worst_eye < 0.2 - 0.02);
     }
 
     // a second spike, larger and at another delay, takes over
     p.far = spike;
     for (auto& v : p.far.volts) v *= 2;
     std::rotate(p.far.volts.begin(), p.far.volts.begin() + 10, p.far.volts.end());
-    DelaySweep both = sweep_aggressor_delay(p, 8, victim, far, near, 8, 180);
-    CHECK_NEAR(both.worst_delay, 50 * ui / 64, 1e-15);
+    AlignmentSearch both = search_alignment(p, 8, victim, far, near);
+    CHECK_NEAR(both.delay, 50 * ui / 64, 1e-15);
 }
 
 TEST(model_block_figures) {

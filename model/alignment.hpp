@@ -1,0 +1,31 @@
+// Worst aggressor alignment for the lane bench's symbols
+#pragma once
+#include <vector>
+
+#include "analog.hpp"
+
+namespace jaspra::model {
+
+// The victim repeats every 127 symbols while the aggressors' patterns are
+// 511 and 2047 symbols long, so a run that never stops sends each victim
+// period against every pair of aggressor offsets once. The lane sends the
+// victim from its first symbol with the aggressors from far_offset and
+// near_offset of their patterns, aggressor_delay behind it.
+struct AlignmentSearch {
+    double delay = 0;
+    int far_offset = 0;
+    int near_offset = 0;
+    double worst_eye = 0;  // volts, worst of the three vertical eyes there
+    long long windows = 0;
+};
+
+// Noise-free search at one code over delays of k UI / delay_steps and
+// every pair of offsets, for the finite victim that starts at time zero and
+// aggressors that send as many symbols from their offsets. far_period and
+// near_period hold one period of each pattern. The first window met keeps
+// a tie.
+AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
+                                 const std::vector<int>& far_period, const std::vector<int>& near_period,
+                                 int delay_steps = 64);
+
+}  // namespace jaspra::model
