@@ -1,6 +1,6 @@
 # Lane bench
 
-Bench `lane` runs the whole receiver on transistors at the codes that the logic finds on the model. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner. It runs the block benches into the model's parameters, trains the Verilated logic on the model, finds the worst aggressor delay on the model, and then runs the transistor lane with both aggressors at those codes and that delay. The symbols that leave the demultiplexer are compared with those that were sent, and the transistor eye with the model's eye on the same symbols. Under `signoff` the program takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree where the netlist does not already define them (a drawn afe arrives in it). A deck that defines a subcircuit twice fails, because ngspice would keep the first definition and only warn. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
+Bench `lane` runs the whole receiver on transistors at the codes that the logic finds on the model. One program, `rxbench` (`tools/rxbench.cpp`), does it at one corner. It runs the block benches into the model's parameters, trains the Verilated logic on the model, finds the worst aggressor alignment on the model, and then runs the transistor lane with both aggressors at those codes and that alignment. The symbols that leave the demultiplexer are compared with those that were sent, and the transistor eye with the model's eye on the same symbols. Under `signoff` the program takes the corner's models from `$SIGNOFF_HEADER` and the leaf cells from `$SIGNOFF_NETLIST`, and adds `spice/afe.sp` and `spice/rx_top.sp` from the tree where the netlist does not already define them (a drawn afe arrives in it). A deck that defines a subcircuit twice fails, because ngspice would keep the first definition and only warn. Outside it (`make lane`) it uses `benches/corners/` and every file under `spice/`.
 
 The same program is bench `model` (`rxbench model`), which runs the block benches in its own folder and then the model's own figures, described in the model note. Both benches run the same block decks at one corner, each in its own folder, and neither reads the other's results.
 
@@ -8,16 +8,16 @@ The same program is bench `model` (`rxbench model`), which runs the block benche
 
 1. **Block benches.** The slicer, DAC, interpolator and clock-load benches, two front-end pulse transients and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. The first pulse transient holds the slicers in reset and only places the clocks of the second, which clocks them as in the lane, so that the eye nodes carry the load and charge of the evaluating input pairs (`doc/failures/model-clocked-slicer-load.md`). The model's pulses, and with them `pulse_peak_mv`, `pulse_peak_ps` and `sample_phase_error_ps`, come from the second. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
 2. **Training.** The Verilated `rx_logic` wakes up on the model with both aggressors running at a delay d. It calibrates, acquires, searches the threshold and tracks for 8,192 cycles after lock. The lane takes the code at which the tracking loop dwells most, the DAC code and the eight trims.
-3. **Aggressor delay.** At the trained code, the model's noise-free eye is worked out on the lane's own victim and aggressor patterns for 64 delays from 0 to 63/64 UI, by shifting the aggressor pulses (design review, finding E3). The delay that leaves the smallest worst eye is the lane's. Training starts at d = 0 and is repeated at the delay found until the delay comes back unchanged, at most four rounds, because the code can move with the crosstalk.
-4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and delay as the transistor lane. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code, moved by each buffer's shift under its real load from the clock-load bench.
-5. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit at the lane's delay, and the peak-to-peak eye-node differential that is left is printed (finding R5).
-6. **Lane.** 127 PRBS7 PAM4 symbols after a 6 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
+3. **Aggressor alignment.** The victim repeats every 127 symbols, the far-end aggressor every 511 and the near-end aggressor every 2,047. In a link that never stops, each period of the victim therefore meets every pair of aggressor offsets once, 127 × 511 × 2,047 symbols (66 ms) apart, and at any delay between the lanes. At the trained code, `model::search_alignment` works out the model's noise-free eye on the lane's 127 symbols for every delay from 0 to 63/64 UI and every pair of offsets, the symbol of each aggressor's pattern that is sent with the victim's first symbol (design review, findings E3 and E5). The aggressors start from silence with the victim, exactly as the transistor lane sends them. The window with the smallest worst eye is the lane's: its delay, `far_offset` and `near_offset`. Each aggressor's crosstalk at every sample is tabulated once a delay for all of its offsets, and a sample whose crosstalk range can never make it the lowest or highest of its level is skipped, so the 67 million windows take about 13 CPU-seconds. Training starts at d = 0 and is repeated at the delay found until the alignment comes back unchanged, at most four rounds, because the code can move with the crosstalk.
+4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and alignment as the transistor lane. The bench fails if the worst of them is not the eye that the search found. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code, moved by each buffer's shift under its real load from the clock-load bench.
+5. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit at the lane's alignment, and the peak-to-peak eye-node differential that is left is printed (finding R5).
+6. **Lane.** 127 PRBS7 PAM4 symbols after a 6 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors sent from their chosen offsets and both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
 7. **Comparison.** The 32-bit words are read 20 ps before every clk250 rising edge and decoded from the thermometer codes. Every sent symbol is compared, at the alignment with the fewest errors, and the bench fails if the run ended before the last one arrived. The eye takes exactly one sample a symbol, at the data slicer clock edge nearest its pulse peak, and fails otherwise. The model assigns its samples to symbols by the same rule.
 8. **Agreement.** `eye_model_error_pct` is |model worst eye - transistor worst eye| / transistor worst eye × 100. When the transistor eye is zero or negative the ratio says nothing about the model, so the bench prints no percentage and exits non-zero after printing every other figure.
 
 The model of this lane leaves out two of the stated values of bench `model`: the draw of slicer mismatch offsets and the CTLE signal-pair offset. The schematic lane simulates neither, and trims trained against that draw would put up to 19 mV of offset into slicers that do not have it. The trims therefore cancel only the slicer offset that the slicer bench measures. The stated CTLE noise, slicer noise and jitter stay on for training.
 
-For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed codes in slicer order u0 m0 l0 u180 m180 l180 e90 e270) and `--aggressor-delay-ps T` replace what the model would choose. A value given this way is printed with the prefix `override_` (for example `override_pi_code = 12`), so that a design run is not taken for a trained one. Training is skipped only when all three codes are given, and the sweep when the delay is given.
+For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed codes in slicer order u0 m0 l0 u180 m180 l180 e90 e270) and `--aggressor-delay-ps T` (with `--far-offset N` and `--near-offset N`, 0 when not given) replace what the model would choose. A value given this way is printed with the prefix `override_` (for example `override_pi_code = 12`), so that a design run is not taken for a trained one. Training is skipped only when all three codes are given, and the search when the delay is given.
 
 ## Figures
 
@@ -27,11 +27,12 @@ For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed code
 | `symbols_compared` | every sent symbol, 127 by default |
 | `alignment_runner_up_errors` | errors at the next best alignment, which shows that the alignment is unique |
 | `eye_upper_mv`, `eye_middle_mv`, `eye_lower_mv`, `eye_min_mv` | transistor vertical eyes at the eye nodes at the data slicers' own clock edges (ck0b and ck180b), over the compared symbols |
-| `model_eye_upper_mv` and the three like it | the model's eyes on the same symbols, codes and delay |
+| `model_eye_upper_mv` and the three like it | the model's eyes on the same symbols, codes and alignment |
 | `eye_model_error_pct` | the agreement of step 8 |
 | `pi_code`, `dac_code`, `trim_u0` to `trim_e270` | the codes that the logic trained on the model |
-| `aggressor_delay_ps` | the worst delay of step 3, which both aggressors run at |
-| `model_lock_time_us`, `model_training_lock_losses`, `training_rounds` | lock time of the last training, from the release of pd, the times lock was lost after it was first gained in that training, and the rounds of step 3 |
+| `aggressor_delay_ps`, `far_offset`, `near_offset` | the worst alignment of step 3: the delay that both aggressors run at and the first symbol of each aggressor's pattern |
+| `alignment_windows`, `alignment_search_cpu_s` | windows searched in step 3 over every round, and their CPU time |
+| `model_lock_time_us`, `model_training_lock_losses`, `training_rounds` | lock time of the last training, from the release of pd, the times lock was lost after it was first gained in that training, and the rounds of steps 2 and 3 |
 | `threshold_mv` | vtp - vtn at the DAC code, from the DAC bench |
 | `pulse_peak_mv`, `pulse_peak_ps` | peak of the victim's pulse at the eye nodes and its delay after the start of the symbol |
 | `sample_phase_error_ps` | ck0 sampling instant at the trained code less the nearest pulse peak |
@@ -42,7 +43,7 @@ For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed code
 | `lane_stop_ns` | the end of the transient |
 | `baseline_mv` | mean eye-node differential over the lead-in (finding R6) |
 | `cal_eye_pp_mv` | eye-node differential left with `cal_en` asserted while data and aggressors run (finding R5) |
-| `block_cpu_s` and one figure a block bench, `training_cpu_s`, `sweep_cpu_s`, `calibration_cpu_s`, `lane_cpu_s` | CPU seconds of each part (the lane transient with its netlist expansion) |
+| `block_cpu_s` and one figure a block bench, `training_cpu_s`, `alignment_search_cpu_s`, `calibration_cpu_s`, `lane_cpu_s` | CPU seconds of each part (the lane transient with its netlist expansion) |
 
 The eye is the vertical opening at one instant per symbol, taken from the transient with ngspice's devices, which are silent. A lane of 127 symbols shows that the data path carries data at that corner and proves no error rate.
 

@@ -110,7 +110,7 @@ Bench `model` prints these as `name = number`. The table comes from the sign-off
 | `eye_quiet_mv`, `eye_aggressors_mv` | 134.3, 70.7 | 102.0, 37.5 | 136.0, 67.6 | 116.0, 43.2 | |
 | `aggressor_cost_pct` | 47.4 | 63.2 | 50.3 | 62.7 | 15 (stretch) |
 
-The trained interpolator codes are 13, 8, 6 and 51 and the DAC codes 12, 12, 12 and 11, and h1/h0 at the trained phase is +3.3, +6.9, +3.3 and +4.3%. The eyes are noise free over 4,094 symbols, with the aggressors quiet or at their worst delay. The earlier table of this note, from commit 0ceffcd with the slicers held in reset in the pulse transient, had 3 and 3,258 symbol errors at slow_cold and fast, and the sign-off run of commit f908011 had none at typical, slow and fast and did not reach slow_cold.
+The trained interpolator codes are 13, 8, 6 and 51 and the DAC codes 12, 12, 12 and 11, and h1/h0 at the trained phase is +3.3, +6.9, +3.3 and +4.3%. The eyes are noise free over 4,094 symbols, with the aggressors quiet or at their worst delay. Bench `model` also prints `eye_worst_alignment_mv`, the worst eye of the lane bench's 127 symbols at the trained code over every aggressor alignment that a link which never stops meets: 64 delays and every pair of aggressor pattern offsets (`model::search_alignment`, described in the lane note), with the alignment as `worst_alignment_delay_ps`, `worst_alignment_far_offset` and `worst_alignment_near_offset`. The 4,094 symbols of `eye_aggressors_mv` hold only 32 of the 1,046,017 offset pairs at the victim's first symbol, so the search finds smaller eyes. The earlier table of this note, from commit 0ceffcd with the slicers held in reset in the pulse transient, had 3 and 3,258 symbol errors at slow_cold and fast, and the sign-off run of commit f908011 had none at typical, slow and fast and did not reach slow_cold.
 
 The block results of commit 0ceffcd, run through the logic before its lock detector counted decisions, gave no lock in the noise-free run at typical and slow_cold and left every other figure unchanged (slow and fast were not run with it). With either logic, the jitter-transfer peaking at slow_cold was 0.54 dB with the interpolator of commit 2a47f4f and 0.82 dB with that of commit 43bf352, whose phase per code differs by at most 2.3 ps (0.15 step). The figure therefore moves by about 0.3 dB for small changes of the phase table at this corner.
 
