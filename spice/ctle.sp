@@ -8,10 +8,20 @@ xrlp2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrln1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrln2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 
+* gate pole
+* 214 ohm into the gates, after the termination, and 20 fF plates across them: a pole near
+* 4.3 GHz (3.3 GHz at slow, 5.6 GHz at fast) that takes the near-end aggressor's fast edges and
+* the far-end share above 2 GHz. Less resistance with larger plates would be quieter, but it
+* took the slow eye below target.
+xrip inp gp vss sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrin inn gn vss sky130_fd_pr__res_high_po w=5.73 l=2.5
+xcg1 gp gn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcg2 gn gp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * signal pair, drains crossed so that outp follows inp
 * 80 um: gm 15.6 mS at 1.36 mA with vdsat near 0.1 V, which the headroom at slow needs
-xm1 xa inp sa vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm2 xb inn sb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm1 xa gp sa vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm2 xb gn sb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * cascodes on calb
 * They are off during calibration, so the pads then reach the eye nodes only through an off device.
@@ -24,16 +34,17 @@ xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.
 * 740 ohm: gm RS/2 near 5.5, DC gain -1.6 dB. The short tails' output resistance sits
 * across RS, so it is 2% longer than the 723 ohm that sets the same gain with long tails.
 xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.25
-* 17 x 17 um, 0.60 pF: zero near 380 MHz, so that with the output pole below the peak sits
-* near 1 GHz and not at 2 to 3 GHz, where the far-end crosstalk is strongest against the data
-xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* 17.3 x 17.3 um, 0.61 pF: zero near 370 MHz, so that with the output pole below the peak sits
+* near 1 GHz and not at 2 to 3 GHz. It is 3% larger than without the gate pole, to keep h1
+* small at fast, where that pole adds post-cursor.
+xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * output pole
-* Two 5.6 x 5.6 um plates across the eye nodes, one each way round so both nodes see the same
-* bottom plate: about 0.26 pF a side in differential mode. It cuts the front end above 1.5 GHz,
-* where only crosstalk is left, and its RC follows the zero over the corners.
-xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+* Two 5 x 5 um plates across the eye nodes, one each way round so both nodes see the same
+* bottom plate: about 0.21 pF a side in differential mode. The gate pole does the cut above
+* 3 GHz, so these plates can stay small and leave slow its gain at 1 to 2 GHz.
+xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * dummy pair at vcm
 * 80 um: a copy of the signal pair, so the eye nodes keep their common mode during calibration

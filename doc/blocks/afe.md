@@ -16,9 +16,9 @@ The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV dif
 
 ### CTLE
 
-The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. The degeneration RS (740 Ω at typical) and CS (0.60 pF, 17 × 17 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB. Two MIM plates of 5.6 × 5.6 µm sit across the eye nodes, one each way round, so that both nodes see the same bottom plate. In differential mode they add about 0.26 pF a side to the eye nodes.
+The CTLE is one nfet_01v8 pair (80 µm / 0.15 µm) with split tails. Each pad reaches its gate through a 214 Ω res_high_po strip (5.73 × 2.5 µm), after the termination, and two 3 × 3 µm MIM plates sit across the gates, one each way round. With the gate capacitance they make a pole near 4.3 GHz. The degeneration RS (740 Ω at typical) and CS (0.61 pF, 17.3 × 17.3 µm) sit between the two sources. The loads are two 800 Ω strips per side, 401 Ω in all. Each side carries 1.36 mA at typical, so the eye nodes sit 0.54 V below vdd. With gm near 15.6 mS, gm·RS/2 is about 5.5 and the DC gain is -1.6 dB. Two MIM plates of 5 × 5 µm sit across the eye nodes, one each way round, so that both nodes see the same bottom plate. In differential mode they add about 0.21 pF a side to the eye nodes.
 
-We set RS, CS and the output pole from the eyes at the eye nodes with both aggressors running, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel (design review, case E1). The second (700 Ω and 0.30 pF, no output capacitor) met the h1/h0 rule on the channel alone, but its gain peaked at 2 to 3 GHz, where only crosstalk is left, and the eye at the worst aggressor delay was -13 to 40 mV (`doc/failures/ctle-crosstalk-bandwidth.md`). The zero now sits near 380 MHz, and with the added output capacitance the gain peaks near Nyquist and falls above it. From the pads to the eye nodes at typical it is 5.2 dB at 1 GHz, 4.0 dB at 2 GHz, 0.0 dB at 4 GHz and -5.7 dB at 8 GHz, against 5.5, 7.1, 5.3 and 0.6 dB before (AC from the victim transmitter, schematic). The zero and the output pole are both RC products of the same res_high_po and MIM, so they move together over the corners. The rule is that h1 stays within ±10% of h0 at the phase that the logic trains. The crosstalk section below gives the eyes and cursors at that phase.
+We set RS, CS, the output pole and the gate pole from the eyes at the eye nodes with both aggressors running, not from a peaking figure. The first cut (850 Ω and 0.67 pF, 9.7 dB of peaking) over-equalized this channel (design review, case E1). The second (700 Ω and 0.30 pF, no output capacitor) met the h1/h0 rule on the channel alone, but its gain peaked at 2 to 3 GHz, where only crosstalk is left, and the eye at the worst aggressor delay was -13 to 40 mV (failure note "Crosstalk closed the eye behind a wide CTLE"). The third (0.60 pF and 5.6 µm output plates, no gate pole) left 38 to 72 mV at the worst delay and 21 to 57 mV at the worst aggressor alignment. The zero now sits near 370 MHz and the gain peaks near Nyquist. The gate pole cuts it above 3 GHz, and the output plates are smaller than before so that slow keeps its gain at 1 to 2 GHz. From the pads to the eye nodes at typical the gain is 5.9 dB at 1 GHz, 4.5 dB at 2 GHz, -1.7 dB at 4 GHz and -11.7 dB at 8 GHz, against 5.1, 4.0, 0.0 and -5.7 dB with the third cut (the circuit of `benches/ctle.sp`, read at each frequency, schematic). The zero, the output pole and the gate pole are all RC products of the same res_high_po and MIM, so they move together over the corners. The rule is that h1 stays within ±10% of h0 at the phase that the logic trains. The gate-pole section below gives the eyes and cursors at that phase.
 
 The tails are not copies of nbias. A copy of the fixed 20 µA reference drops I·R across a res_high_po load, and R moves by -16% to +20% over the corners, so the common mode would wander by more than the DAC headroom allows (`doc/failures/afe-ctle-cm-corners.md`). Instead, a reference inside the CTLE passes (vdd - vgs)/rg through a 12 kΩ res_high_po into eight 4/0.5 units, and 128 equal units per side mirror it (1:16, 10 µA a unit). The load drop is then a resistor ratio times (vdd - vgs), and the eye-node common mode stays at 0.69 to 0.72 of vdd over the corners. The tail units were doubled in number against the first cut and later halved in length. With ±400 mV at the pads, the tail under the low gate then has a vdsat of 75 mV at slow_cold, 126 mV at slow and 138 mV at ss, 125 °C and low passives, where the current is about 25% higher than at slow (`doc/failures/crossed-ctle-tail-headroom.md`). We halved L rather than adding units, because more units put their drain area on the sources, where it adds to CS. The shorter tails have a lower output resistance, which sits across RS, so RS is 2% longer than before to keep the DC gain.
 
@@ -32,9 +32,9 @@ For offset calibration, cal_en moves each tail from its signal-pair source to th
 
 Both aggressors reach the eye nodes through the same front end as the data, so the front end can only choose which frequencies it passes. The ratio of crosstalk to data at any one frequency is set by the channel. At the eye nodes the far-end aggressor a (PRBS9) is 22 dB below the victim at 1 GHz and 15 dB below it at 2 GHz, while the near-end aggressor b (PRBS11) reaches the eye nodes at -33 to -39 dB of its open-circuit swing everywhere from 0.5 to 8 GHz, because its 40 ps edges never pass the channel's loss. These ratios come from AC runs from each transmitter to the eye nodes (the pulse deck of the model with AC sources, schematic).
 
-We split each aggressor's eye-node pulse into frequency bands and took the peak-to-peak crosstalk that each band alone leaves at the phase of the best quiet eye, at its own worst delay. The bands do not add, but they show where the crosstalk sits. The figures are from the old front end (RS 700 Ω, CS 0.30 pF, no output capacitor) and the present one, at typical, schematic.
+We split each aggressor's eye-node pulse into frequency bands and took the peak-to-peak crosstalk that each band alone leaves at the phase of the best quiet eye, at its own worst delay. The bands do not add, but they show where the crosstalk sits. The figures are from the old front end (RS 700 Ω, CS 0.30 pF, no output capacitor) and the third cut (CS 0.60 pF, 5.6 µm output plates, no gate pole), at typical, schematic.
 
-| Band (GHz) | a, old | b, old | a, present | b, present |
+| Band (GHz) | a, old | b, old | a, third cut | b, third cut |
 |---|---|---|---|---|
 | 0 to 0.5 | 21.1 | 26.9 | 24.2 | 31.2 |
 | 0.5 to 1 | 51.5 | 31.9 | 51.9 | 32.7 |
@@ -45,24 +45,24 @@ We split each aggressor's eye-node pulse into frequency bands and took the peak-
 | above 4 | 5.6 | 13.0 | 2.9 | 6.8 |
 | whole pulse | 66.3 | 54.4 | 62.6 | 44.8 |
 
-The far-end aggressor dominates, and most of it lies between 0.5 and 1.5 GHz, inside the victim's own band. With the old front end each band from 1.5 to 4 GHz, where the CTLE had its most gain, still left 23 to 30 mV of it, and the present front end takes these bands down by about 40%. The near-end aggressor is smaller and spread from DC to beyond 4 GHz. The slow_cold figures have the same shape and are 20 to 25% larger. With both aggressors at one delay the crosstalk was 116 mV peak-to-peak at typical and 136 mV at slow_cold, and it is now 98 and 108 mV.
+The far-end aggressor dominates, and most of it lies between 0.5 and 1.5 GHz, inside the victim's own band. With the old front end each band from 1.5 to 4 GHz, where the CTLE had its most gain, still left 23 to 30 mV of it, and the third cut took these bands down by about 40%. The near-end aggressor is smaller and spread from DC to beyond 4 GHz. The slow_cold figures have the same shape and are 20 to 25% larger. With both aggressors at one delay the crosstalk was 116 mV peak-to-peak at typical and 136 mV at slow_cold, and 98 and 108 mV with the third cut.
 
 The eyes below are evaluated as the model does it. The eye-node pulses of the victim and both aggressors come from the model's pulse deck at each corner. The Verilated logic trains on the model, the aggressor delay is swept over one UI in steps of 1/64 UI, training is repeated at the worst delay, and the worst of the three vertical eyes is taken over 4,094 symbols, noise free. The slicer, DAC and interpolator figures that training needs come from earlier runs of their own benches at the same corner, not from this tree. On the old front end at slow_cold this reproduces the model bench's figures (138.5 and 22.5 mV at 218.8 ps, against 138.3 and 22.3 mV).
 
 | Corner | Trained code | h1/h0 | Quiet eye (mV) | Eye, aggressors at worst delay (mV) | Worst delay (ps) | Aggressor cost |
 |---|---|---|---|---|---|---|
 | typical, old | 8 | -0.011 | 127.4 | 39.0 | 218.8 | 69% |
-| typical | 11 | 0.001 | 148.8 | 73.5 | 250.0 | 51% |
+| typical, third cut | 11 | 0.001 | 148.8 | 73.5 | 250.0 | 51% |
 | slow, old | 0 | -0.063 | 146.2 | 39.6 | 226.6 | 73% |
-| slow | 4 | 0.049 | 114.5 | 47.1 | 289.1 | 59% |
+| slow, third cut | 4 | 0.049 | 114.5 | 47.1 | 289.1 | 59% |
 | slow_cold, old | 62 | -0.071 | 138.5 | 22.5 | 218.8 | 84% |
-| slow_cold | 2 | 0.009 | 151.7 | 74.6 | 250.0 | 51% |
+| slow_cold, third cut | 2 | 0.009 | 151.7 | 74.6 | 250.0 | 51% |
 | fast, old | 15 | 0.086 | 71.5 | -13.4 | 210.9 | 119% |
-| fast | 49 | 0.016 | 130.6 | 50.8 | 226.6 | 61% |
+| fast, third cut | 49 | 0.016 | 130.6 | 50.8 | 226.6 | 61% |
 
-At fast the present front end trained to code 49 with the aggressors at zero delay, and the logic lost lock when it was trained again at the worst delay, so the row gives code 49. At the phase of the best quiet eye the present eyes are 71.3, 66.2, 71.0 and 50.8 mV at typical, slow, slow_cold and fast. The slow corner is the tightest, because the logic trains it about 45 ps ahead of its best quiet eye, where h2 is -22 mV.
+At fast the third cut trained to code 49 with the aggressors at zero delay, and the logic lost lock when it was trained again at the worst delay, so the row gives code 49. At the phase of the best quiet eye the third cut's eyes are 71.3, 66.2, 71.0 and 50.8 mV at typical, slow, slow_cold and fast. The slow corner is the tightest, because the logic trains it about 45 ps ahead of its best quiet eye, where h2 is -22 mV.
 
-The model bench itself (`rxbench model` outside `signoff`, with the corner files of `benches/corners/` and every block of this tree, schematic) gives the same eyes where it was run:
+The model bench itself (`rxbench model` outside `signoff`, with the corner files of `benches/corners/` and every block of the tree of that time, schematic) gave the same eyes where it was run:
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
@@ -92,7 +92,48 @@ The figures above and the crosstalk eyes are from the CTLE before d8c59eb, whose
 
 The trained codes are unchanged. The eye at the worst delay moved by at most 5.3 mV (up at slow, down 2.1 mV at fast), and h1/h0 at the trained phase by at most 0.8 percentage points. The tails are the largest noise source of the CTLE, and the shorter units raised the front end's output noise by about 5% at typical (`doc/failures/crossed-ctle-tail-headroom.md`).
 
-The aggressor cost stays near 50 to 60%. The stretch limit of 15% cannot be met by any linear front end here, because the far-end aggressor's share between 0.5 and 1.5 GHz alone is about 50 mV peak-to-peak at typical against a quiet eye near 150 mV, and a filter that removes it removes the victim's own band with it.
+The aggressor cost stayed near 50 to 60% with the third cut and is 51 to 56% with the gate pole. The stretch limit of 15% cannot be met by any linear front end here, because the far-end aggressor's share between 0.5 and 1.5 GHz alone is about 50 mV peak-to-peak at typical against a quiet eye near 150 mV, and a filter that removes it removes the victim's own band with it.
+
+### Gate pole
+
+Above Nyquist the victim has little left, and the aggressors have a good deal. At the eye nodes of the third cut at typical, the victim's pulse keeps 6.5% of its energy above 1 GHz and 0.2% above 2 GHz, the far-end aggressor's 43% and 9.5%, and the near-end aggressor's 22% and 5.4%. Above 2 GHz fast has the most crosstalk (0.5%, 16% and 10%) and slow the least (0.1%, 6% and 2%). A single pole takes from each as follows at typical, for the victim's main cursor at the trained phase and each aggressor's peak-to-peak crosstalk at its own worst delay:
+
+| Pole | victim h0 | victim h1 (mV) | far-end crosstalk | near-end crosstalk | eye, 4,094 symbols (mV) |
+|---|---|---|---|---|---|
+| none | 268.1 mV | 8.5 | 61.1 mV | 41.9 mV | 71.6 |
+| 3 GHz | -4.8% | 23.6 | -9.1% | -10.1% | 69.1 |
+| 2 GHz | -9.4% | 36.4 | -15.4% | -17.5% | 56.4 |
+
+These come from the model's pulses of the third cut (`modelplots --corner typical` on commit 475e083, schematic) filtered by the pole. A pole alone costs the victim more than it takes from the aggressors, because it adds post-cursor, so it must come with a little more peaking, and it must sit well above Nyquist.
+
+The corners then pull apart. From fast to slow every RC of the kit's res_high_po and MIM grows by 1.8:1 (0.74 to 1.34 of typical for one strip and one plate), and the pair's gm falls by 2:1 (24.0, 15.7, 15.2 and 11.8 mS at fast, typical, slow_cold and slow). Fast therefore has the most gain above 2 GHz and wants a cut, while slow has the least and loses its eye to any cut that reaches 2 GHz there. Three attempts did not reach the target: a gate pole near 2.5 GHz (failure note "A gate pole with 4 µm plates closed the slow eye"), CS and the output plates alone (failure note "The zero and the output plates alone left the worst alignment short") and a resistor in series with CS (failure note "A resistor in series with CS did not make the CTLE track the corners").
+
+We kept a gate pole near 4.3 GHz: 214 Ω strips of res_high_po (5.73 × 2.5 µm) between the pads and the gates, after the termination, and two 3 × 3 µm plates (20 fF each) across the gates. From the pads to the gates it is 3 dB down at 4.3 GHz at typical, 3.3 GHz at slow, 3.6 GHz at slow_cold and 5.6 GHz at fast (AC, schematic). CS went from 17 to 17.3 µm to keep h1 small at fast, and the output plates from 5.6 to 5 µm to give slow back its gain at 1 to 2 GHz. The pole takes the near-end aggressor's fast edges and the far-end share above 2 GHz at fast and typical, and at slow it sits high enough to leave the victim alone. We chose the sizes from 13 front ends with fresh schematic pulses and about 30 more estimated from the pulses of the third cut, filtered by the ratio of the two front ends' AC responses from the victim transmitter to the eye nodes (on one design the estimate came within 2.5 mV of the eyes of its own pulses). Each was judged by the smallest of the two eyes with aggressors over the four corners.
+
+The design eyes of this section and of the three failure notes were evaluated like this: fresh pulses from the two pulse transients of bench `model` (as in commit 475e083) on the working tree with only the CTLE changed, every other block figure from `modelplots` at the same corner on commit 475e083, then the model of commit 677b596, which trains the logic, reads h1/h0 at the trained phase, takes the eye over 4,094 symbols at the worst of 64 delays (`eye_aggressors_mv`) and searches the worst aggressor alignment for the lane bench's 127 symbols (`eye_worst_alignment_mv`, model note). On the third cut this gives the figures of `modelplots` again. The table below gives the kept front end from bench `model` itself.
+
+| Figure | Bench, run | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| trained interpolator code, third cut | `modelplots`, 475e083 | 14 | 9 | 7 | 52 |
+| trained interpolator code, gate pole | `model` | 16 | 12 | 10 | 53 |
+| `h1_over_h0_pct`, third cut | design evaluation | +3.2 | +6.8 | +3.5 | +3.9 |
+| `h1_over_h0_pct`, gate pole | `model` | -1.2 | +1.7 | -1.7 | +0.4 |
+| `eye_quiet_mv`, third cut | `modelplots`, 475e083 | 135.4 | 102.8 | 134.3 | 118.5 |
+| `eye_quiet_mv`, gate pole | `model` | 150.5 | 133.1 | 148.1 | 132.8 |
+| `eye_aggressors_mv` (4,094 symbols), third cut | `modelplots`, 475e083 | 71.6 | 38.4 | 66.1 | 44.3 |
+| `eye_aggressors_mv` (4,094 symbols), gate pole | `model` | 74.0 | 64.5 | 64.6 | 63.0 |
+| `eye_worst_alignment_mv`, third cut | design evaluation | 57.2 | 21.1 | 47.4 | 36.9 |
+| `eye_worst_alignment_mv`, gate pole | `model` | 71.5 | 49.9 | 62.8 | 51.2 |
+| `noise_ctle_mv`, third cut | `modelplots`, 475e083 | 0.464 | 0.489 | 0.403 | 0.458 |
+| `noise_ctle_mv`, gate pole | `model` | 0.555 | 0.588 | 0.490 | 0.551 |
+| `return_loss_db`, third cut | `rl`, sign-off run of 7fb3328 | 26.9 | 19.5 | 22.5 | 20.7 |
+| `return_loss_db`, gate pole | `rl` | 24.7 | 19.3 | 21.8 | 20.1 |
+| headroom, smaller of pair and tail Vds - Vdsat (mV), third cut | `ctle_dc`, a4ae7cd | 136 | 74 | 86 | 200 |
+| headroom, smaller of pair and tail Vds - Vdsat (mV), gate pole | `ctle_dc` | 136 | 74 | 86 | 200 |
+
+Every figure in the table is schematic. The gate-pole rows come from the working tree of commit 3d0aaf3 with this CTLE: bench `model` as `rxbench model --corner C` built from commit 677b596 (outside `signoff`, corner files of `benches/corners/`), and `benches/run.sh` for `rl` and `ctle_dc`. The third-cut rows marked "design evaluation" are the model of commit 677b596 on the parameters that `modelplots` measured on 475e083. With the gate pole bench `model` counted no symbol error in 10⁶ symbols at each sign and no lock loss at any corner, and the noise-free limit cycle stayed at 0.5 step.
+
+The eye at the worst alignment rose by 14 to 29 mV at every corner, and the 4,094-symbol eye rose at every corner except slow_cold, where it fell by 1.5 mV. The quiet eye rose by 14 to 30 mV at every corner, because h1 at the trained phase fell to within 2% of h0. The DC operating point does not change, because the gate strips carry no current, so the headroom is that of the third cut to the millivolt. The return loss fell by up to 2.2 dB at typical and by 0.1 dB at slow, the worst corner, because the pads now see the gate capacitance through the strips. The CTLE's output noise rose by about 20%, from the strips' own thermal noise and the added gain at 1 to 2 GHz. With the slicer's 1 mV rms the total noise of the model note rises from 1.10 to 1.16 mV rms at slow, so 4.9 σ costs 0.2 mV more of each half-eye against the 29 mV that the alignment eye gained there. Extraction will add wiring capacitance to the eye nodes, which acts like larger output plates: that trades slow against fast, as the failure note on the output plates shows, and the alignment eyes of 49.9 and 51.2 mV at slow and fast leave about 10 mV for it.
 
 ### Bias
 
@@ -138,23 +179,21 @@ cm_ok is low whenever pd is high, whatever the eye nodes do. A cold start with t
 
 ## Results
 
-All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`. The ctle_pulse, rl and afe_cal rows come from commit d8c59eb, the ctle and ctle_dc rows from a4ae7cd, which differs from it only in giving the benches' slicers their own supply. The cm_window rows, except the wake-up time, are from the CTLE before 46189a7. The wake-up row is from the cm_window bench in its afe form on the cells of eb68628 (the tree of 7fb3328 with the 2 µm strips). Its thresholds do not depend on the CTLE (they were the same to 0.1 mV on 19da234 and d8c59eb at fast_hot_low), but its wake-up time does. At fast_hot_low cm_ok rose 58 ns after the release of pd on 19da234 and 44 ns on d8c59eb, most likely because the shorter tails load the reference with half the gate area.
+All numbers are schematic-level simulations, run from the project root with `benches/run.sh benches/NAME.sp CORNER RUNDIR`. The ctle_pulse, ctle, ctle_dc, afe_cal and rl rows come from the working tree of commit 3d0aaf3 with the gate pole, CS of 17.3 µm and 5 µm output plates of this note. The cm_window rows are from earlier trees, as follows, and the cm_window bench was run again with the gate pole only at slow, where it gave the same thresholds, eye-node load, current and wake-up time to 1 mV, 0.1 fF, 0.1 µA and 0.1 ns (57.36 ns). At typical it was stopped after its threshold sweep, which gave 1.0645 and 1.4265 V. The cm_window rows, except the wake-up time, are from the CTLE before 46189a7. The wake-up row is from the cm_window bench in its afe form on the cells of eb68628 (the tree of 7fb3328 with the 2 µm strips). Its thresholds do not depend on the CTLE (they were the same to 0.1 mV on 19da234 and d8c59eb at fast_hot_low), but its wake-up time does. At fast_hot_low cm_ok rose 58 ns after the release of pd on 19da234 and 44 ns on d8c59eb, most likely because the shorter tails load the reference with half the gate area.
 
 | Figure | Bench | typical | slow | slow_cold | fast | Target |
 |---|---|---|---|---|---|---|
-| h-1 at the pulse peak (mV) | ctle_pulse | 4.9 | 9.0 | 6.9 | 1.7 | |
-| h0 at the pulse peak, L (mV) | ctle_pulse | 276.0 | 316.0 | 318.0 | 236.1 | 250 to 320 at typical |
-| h1 at the pulse peak (mV) | ctle_pulse | -4.9 | 2.0 | -8.3 | 4.1 | |
-| h2 at the pulse peak (mV) | ctle_pulse | -6.5 | -20.8 | -17.0 | 3.4 | |
-| h1/h0 at the peak | ctle_pulse | -0.018 | 0.006 | -0.026 | 0.018 | |
-| h1/h0 at 1/8 UI early | ctle_pulse | 0.018 | 0.067 | 0.022 | 0.024 | |
-| h1/h0 at 1/8 UI late | ctle_pulse | -0.037 | -0.033 | -0.055 | 0.008 | |
-| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | 0.113 | 0.164 | 0.114 | 0.111 | |
-| width of that span (ps) | ctle_pulse | 250 | 227 | 234 | 281 | |
+| h-1 at the pulse peak (mV) | ctle_pulse | 3.4 | 9.4 | 6.3 | 0.3 | |
+| h0 at the pulse peak, L (mV) | ctle_pulse | 289.5 | 332.3 | 335.0 | 247.8 | 250 to 320 at typical |
+| h1 at the pulse peak (mV) | ctle_pulse | -14.8 | -10.6 | -22.0 | -5.5 | |
+| h2 at the pulse peak (mV) | ctle_pulse | -8.5 | -25.2 | -20.2 | 2.3 | |
+| h1/h0 at the peak | ctle_pulse | -0.051 | -0.032 | -0.066 | -0.022 | |
+| worst h1/h0 where h0 ≥ 0.9 of its peak | ctle_pulse | 0.082 | 0.122 | -0.110 | 0.064 | |
+| width of that span (ps) | ctle_pulse | 242 | 219 | 234 | 266 | |
 | ctle_dc_gain_db (pad to eye node, 1 MHz) | ctle | -1.59 | -1.66 | -1.38 | -1.29 | -3 to +1 |
-| frequency where the gain is 3 dB under its peak (GHz) | ctle | 2.88 | 2.05 | 2.47 | 4.41 | |
-| ctle_gain_1ghz_db | ctle | 5.11 | 4.80 | 5.69 | 4.96 | |
-| ctle_peak_db (1 GHz over DC) | ctle | 6.70 | 6.46 | 7.08 | 6.25 | |
+| frequency where the gain is 3 dB under its peak (GHz) | ctle | 2.53 | 1.85 | 2.16 | 3.66 | |
+| ctle_gain_1ghz_db | ctle | 5.89 | 5.61 | 6.54 | 5.60 | |
+| ctle_peak_db (1 GHz over DC) | ctle | 7.47 | 7.27 | 7.93 | 6.89 | |
 | pair Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 136 | 74 | 142 | 200 | ≥ 50 |
 | tail Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 154 | 96 | 86 | 233 | ≥ 50 |
 | cascode Vds - Vdsat, worst at ±400 mV (mV) | ctle_dc | 141 | 99 | 259 | 142 | |
@@ -165,15 +204,15 @@ All numbers are schematic-level simulations, run from the project root with `ben
 | cmref_error_mv (pads at rest) | ctle | -1.1 | 1.0 | -4.6 | -2.2 | |
 | ctle_supply_ma (CTLE, bias, iref) | ctle | 3.05 | 2.47 | 2.40 | 3.83 | about 3.3 (6 mW) |
 | ctle_cal_cm_shift_mv (pads at rest) | ctle | -2.3 | -1.6 | -2.3 | -2.6 | |
-| cal_leak_mv | afe_cal | 0.07 | 0.09 | 0.09 | 0.05 | a few mV |
-| cal_cm_shift_mv (with the square wave) | afe_cal | 2.9 | 8.7 | 8.6 | -0.3 | |
+| cal_leak_mv | afe_cal | 0.04 | 0.04 | 0.05 | 0.02 | a few mV |
+| cal_cm_shift_mv (with the square wave) | afe_cal | 2.0 | 6.7 | 6.9 | -0.8 | |
 | cm_window lower threshold (V) | cm_window | 1.065 | 1.013 | 1.010 | 1.118 | |
 | cm_window upper threshold (V) | cm_window | 1.427 | 1.354 | 1.377 | 1.501 | |
 | cm_window eye-node capacitance (fF) | cm_window | 3.5 | 4.3 | 4.3 | 2.7 | |
 | cm_window eye-node differential while cm_ok switches (µV) | cm_window | 0 | 0 | 0 | 0 | |
 | cm_window supply (µA) | cm_window | 11.1 | 9.7 | 8.9 | 12.9 | |
 | cm_ok rise after pd is released, vcm charged (ns) | cm_window | 51.2 | 57.4 | 61.4 | 44.8 | afe form of the bench on the 2 µm strips |
-| return_loss_db (10 MHz to 1 GHz) | rl | 26.9 | 19.5 | 22.5 | 20.7 | at least 10, budget 15 |
+| return_loss_db (10 MHz to 1 GHz) | rl | 24.7 | 19.3 | 21.8 | 20.1 | at least 10, budget 15 |
 
 At typical the CTLE and its bias take 5.5 mW, the centre tap 0.47 mW and cm_window 20 µW. The centre tap shares the afe's supply pin with the CTLE, so the ctle and ctle_dc benches read the divider's current in its top strip and take it out of ctle_supply_ma, which still counts the CTLE, its bias and iref. Before a4ae7cd the supply row also counted the eight slicers of the bench, whose latches can settle mid-rail in the operating point. They drew 0.25 mA at typical and 0.37 mA at fast, which is why earlier notes give 3.29 mA at typical. The CTLE's own current did not change with the tails (3.047 mA before and 3.054 mA after at typical, and within 1.1% at the other locked corners).
 
@@ -183,7 +222,7 @@ The DC sweep holds the pads at ±200 mV a side about vcm, as the coupling capaci
 
 cm_ok was high at the working point, and low both with pd high and at a cold start (pads at vss, pd low), at every corner. In the wake-up run pd falls at 20 ns with the pads at vcm. cm_ok rises 45 to 61 ns after the release, as the eye nodes fall through the upper threshold, and the common mode is within 1 mV of its working value at the end of the 400 ns run. The logic then waits for 64 cycles (256 ns) of cm_ok high before it calibrates. The differential figure is zero because the schematic is symmetric. Mismatch in the two sense strips would put a small share of any comparator kick on the eye nodes, and it has not been simulated.
 
-The afe_cal shift of 3 to 9 mV at typical, slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. It was -1.2 to 9.1 mV with the CTLE before 46189a7 and 5 to 15 mV before the tail change, and the cause of these moves has not been traced. With the pads at rest the shift is -1.6 to -2.6 mV at every corner (ctle_cal_cm_shift_mv).
+The afe_cal shift of 2 to 7 mV at typical, slow and slow_cold is a large-signal effect of the bench's square wave, which drives the pads straight from the source with unequalized 40 ps edges. It was 2.9 to 8.7 mV before the gate pole, -1.2 to 9.1 mV with the CTLE before 46189a7 and 5 to 15 mV before the tail change, and the cause of these moves has not been traced. The gate pole slows those edges at the pair, which may be why the shift fell. With the pads at rest the shift is -1.6 to -2.6 mV at every corner (ctle_cal_cm_shift_mv).
 
 ### Centre-tap strips
 
@@ -215,8 +254,10 @@ Every other res_high_po strip and MIM plate of the afe already has a size that a
 | ctle | xrlp1, xrlp2, xrln1, xrln2 | res_high_po_5p73 | 5.73 × 12.85 | 799.9 Ω |
 | ctle | xrs | res_high_po_2p85 | 2.85 × 5.25 | 740.6 Ω |
 | ctle | xrg | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |
-| ctle | xcs | cap_mim_m3_1 | 17 × 17 | |
-| ctle | xcf1, xcf2 | cap_mim_m3_1 | 5.6 × 5.6 | |
+| ctle | xrip, xrin | res_high_po_5p73 | 5.73 × 2.5 | 214.2 Ω |
+| ctle | xcs | cap_mim_m3_1 | 17.3 × 17.3 | |
+| ctle | xcf1, xcf2 | cap_mim_m3_1 | 5 × 5 | |
+| ctle | xcg1, xcg2 | cap_mim_m3_1 | 3 × 3 | |
 | ctle_bias | xrg1, xrg2 | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |
 | ctle_bias | xrc1 to xrc3 | res_high_po_5p73 | 5.73 × 12.85 | 799.9 Ω |
 | ctle_bias | xrc4 | res_high_po_5p73 | 5.73 × 8.92 | 577.5 Ω |
@@ -225,12 +266,14 @@ Every other res_high_po strip and MIM plate of the afe already has a size that a
 
 ## Not run
 
-- The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time. The lane and the model bench on the present cells are in the README (sign-off run of 7fb3328).
-- The cm_window, afe_cal and ctle_pulse benches with the 2.85 µm strips. They were run in their afe form on the 2 µm strips only.
-- The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 now reaches 0.11 to 0.16 on the early side, so a training rule that samples earlier than the present logic would see it.
+- The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time. The lane and the model bench in the README (sign-off run of 7fb3328) are for the third cut.
+- With the gate pole, the lane bench, the offset bench, the sign-off and the crossed corners were not run. The transistor lane has not yet confirmed the model's eyes of the gate-pole section, and bench `model` ran outside `signoff` with the corner files of `benches/corners/`.
+- cm_window with the gate pole at typical, slow_cold and fast. At slow it gave the earlier figures again.
+- The cm_window bench with the 2.85 µm strips at typical, slow_cold and fast.
+- The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 reaches 0.06 to 0.12 on the early side, and -0.11 at slow_cold, so a training rule that samples away from the present logic's phase would see it.
 - The lane at the crossed corners. Their block benches and the model bench are in `doc/crossed_corners.md`.
-- The output capacitors on layout. Their bottom plates add to the eye nodes, and layout parasitics at the sources will move the zero.
-- Mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out. The noise comes from the model bench's `.noise` deck, given above.
+- The output capacitors and the gate pole on layout. The output plates' bottom plates add to the eye nodes, layout parasitics at the sources will move the zero, and the gate strips' own capacitance and the gate wiring will move the gate pole.
+- Mismatch and the CTLE's own offset. Calibration sees the dummy pair, so the signal pair's offset is not calibrated out. The gate strips carry no DC current, so their mismatch adds no offset. The noise comes from the model bench's `.noise` deck, given above and in the gate-pole section.
 - Supply rejection, ESD robustness and the pad clamp curves for the IBIS file.
 - cm_window under mismatch, its response time, and its behaviour while vcm charges after a cold start (only the end points were run).
 - The cold start itself, with vcm charging the coupling capacitors over about 1 ms, was not run as a transient.
