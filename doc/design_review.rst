@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. E5 came from the model's long-pattern eyes. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ The architecture was read before any design work by reviewers who had only the s
      - moderate
      - The run lasts until every sampled symbol has left the demultiplexer, every sent symbol is compared and enters the eye, and each threshold's margin is printed.
      - Bench ``lane``: ``symbols_compared``, the eye over exactly one sample per symbol (``gather_eye`` fails otherwise), ``margin_*_mv``.
+   * - E5
+     - The victim repeats every 127 symbols while the aggressors' PRBS9 and PRBS11 do not, and the lane searched the aggressor delay on its own 127 symbols, where the aggressors always started at their first symbol. Over 4,094 symbols at the worst delay the model gave 71.6, 38.4, 66.1 and 44.3 mV at typical, slow, slow_cold and fast, so the slow eye that the specification asks for was not there, and the worst window over every alignment was 57.2, 21.1, 47.4 and 36.9 mV (model of commit 677b596 on the block figures of 475e083, schematic).
+     - serious
+     - The model searches the delay and both aggressors' pattern offsets over every window that a link which never stops meets (``model::search_alignment``), and the lane sends the aggressors from the offsets found. A pole at the CTLE's gates near 4.3 GHz, with CS and the output plates set again, raised the model's eye at the worst alignment to 71.5, 49.9, 62.8 and 51.2 mV (bench ``model`` on the working tree of 3d0aaf3 with the CTLE of 8a67418, schematic). Three attempts that fell short are recorded in the failure notes.
+     - Unit tests ``alignment_finds_a_planted_window``, ``alignment_matches_the_lane_model_everywhere``, ``decks_aggressor_offsets_shift_their_data``; bench ``lane`` prints ``aggressor_delay_ps``, ``far_offset`` and ``near_offset`` and fails when its model eye is not the search's; bench ``model`` prints ``eye_worst_alignment_mv``; rows ``eye``, ``lane_corners`` and ``model_agreement`` at that alignment. The extracted CTLE is judged in the layout work, not yet.
    * - T1
      - With vcm at 2/3 of the supply a long outer run put the CTLE tail into triode at ss and -40 °C.
      - serious

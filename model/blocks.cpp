@@ -29,7 +29,12 @@ constexpr double far_launch = 3e-9;
 constexpr double near_launch = 10.5e-9;
 constexpr double victim_launch = 18e-9;
 constexpr double pulse_span = 7e-9;
-constexpr double pulse_stop = 25.5e-9;
+
+// The victim's pulse is still about 1.6 mV 7 ns after launch and falls by only
+// 13 % a UI, so its tail is kept for 17 ns. Cut at 7 ns, the missing tail
+// left up to 6.6 mV of wander on the quiet samples at typical.
+constexpr double victim_span = 17e-9;
+constexpr double pulse_stop = victim_launch + victim_span + 0.5e-9;
 constexpr double lone_victim_launch = 3e-9;
 constexpr double lone_victim_stop = 10.5e-9;
 
@@ -129,10 +134,12 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
     Waveform wave = read_wrdata(table.string());
     const auto& time = wave.column("time");
     const auto& eye = wave.column("eye");
-    if (!aggressors) return {pulse_from_step(time, eye, lone_victim_launch, pulse_span), {}, {}};
-    return {pulse_from_step(time, eye, victim_launch, pulse_span), pulse_from_step(time, eye, far_launch, pulse_span),
-            pulse_from_step(time, eye, near_launch, pulse_span)};
+    if (!aggressors) return {clocked_pulse(time, eye, lone_victim_launch, pulse_span), {}, {}};
+    return {clocked_pulse(time, eye, victim_launch, victim_span), clocked_pulse(time, eye, far_launch, pulse_span),
+            clocked_pulse(time, eye, near_launch, pulse_span)};
 }
+
+}  // namespace
 
 // Steps of all three lanes in one transient. A pulse is the step less
 // itself one UI later, so the settled level of an earlier lane cancels.
@@ -141,18 +148,24 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
 // load the eye nodes while they evaluate and draw charge at every clock
 // edge, which at slow took 10 mV off the main cursor and added 11 mV to
 // the first post-cursor of the transistor lane.
-void measure_pulses(const BlockRun& block, Parameters& parameters, double* seconds) {
+PulseBench measure_pulses(const BlockRun& block, double* seconds) {
     StepPulses still = run_steps(block, "pulses_still", "jaspra eye-node step of the victim with the slicers in reset",
                                  front_end(false), false, seconds);
+    PulseBench bench;
     double peak_volts = *std::max_element(still.victim.volts.begin(), still.victim.volts.end());
-    double edge = victim_launch + balance_time(still.victim) + slice_clock_lead;
+    bench.clock_edge = balance_time(still.victim) + slice_clock_lead;
+    bench.threshold = 2 * peak_volts / 3;
 
-    StepPulses clocked = run_steps(block, "pulses", "jaspra eye-node steps of the victim and both aggressors",
-                                   clocked_front_end(edge, 2 * peak_volts / 3), true, seconds);
-    parameters.victim = clocked.victim;
-    parameters.far = clocked.far;
-    parameters.near = clocked.near;
+    StepPulses clocked =
+        run_steps(block, "pulses", "jaspra eye-node steps of the victim and both aggressors",
+                  clocked_front_end(victim_launch + bench.clock_edge, bench.threshold), true, seconds);
+    bench.victim = clocked.victim;
+    bench.far = clocked.far;
+    bench.near = clocked.near;
+    return bench;
 }
+
+namespace {
 
 // CTLE output noise over the whole front end, with KLU off because it breaks .noise
 void measure_noise(const BlockRun& block, Parameters& parameters, double* seconds) {
@@ -176,6 +189,33 @@ void measure_noise(const BlockRun& block, Parameters& parameters, double* second
 }
 
 }  // namespace
+
+Pulse clocked_pulse(const std::vector<double>& time, const std::vector<double>& volts, double launch, double span) {
+    if (time.size() != volts.size() || time.size() < 2) throw std::runtime_error("pulse: step waveform is empty");
+    for (std::size_t i = 1; i < time.size(); ++i)
+        if (!(time[i] >= time[i - 1])) throw std::runtime_error("pulse: step waveform time runs backwards");
+    for (double v : volts)
+        if (!std::isfinite(v)) throw std::runtime_error("pulse: step waveform holds a value that is not finite");
+    if (!(span > ui)) throw std::runtime_error("pulse: span must exceed one UI");
+    if (!(launch - ui >= time.front()) || !(launch + span <= time.back()))
+        throw std::runtime_error("pulse: step waveform does not cover one UI before launch to launch + span");
+
+    // linear between points, the later sample at a repeated time
+    auto at = [&](double t) {
+        std::size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        if (i == time.size()) return volts.back();
+        return volts[i - 1] + (volts[i] - volts[i - 1]) * (t - time[i - 1]) / (time[i] - time[i - 1]);
+    };
+
+    Pulse pulse;
+    pulse.step = ui / 64;
+    int points = static_cast<int>(std::floor(span / pulse.step + 1e-9)) + 1;
+    for (int i = 0; i < points; ++i) {
+        double t = launch + i * pulse.step;
+        pulse.volts.push_back(at(t) - at(t - ui));
+    }
+    return pulse;
+}
 
 double balance_time(const Pulse& pulse) {
     if (pulse.volts.size() < 2) throw std::runtime_error("pulses: no pulse to balance");
@@ -310,7 +350,10 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
         read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
     }));
     tasks.push_back(std::async(std::launch::async, [&] {
-        measure_pulses(block, parameters, &t.pulses);
+        PulseBench pulses = measure_pulses(block, &t.pulses);
+        parameters.victim = pulses.victim;
+        parameters.far = pulses.far;
+        parameters.near = pulses.near;
         read_clock_load(run(block, block.root / "benches/clock_load.sp", "clock_load", {}, 0, &t.clock_load),
                         parameters);
         read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "analog.hpp"
 
@@ -36,6 +37,13 @@ void read_dac(const std::map<std::string, double>& figures, Parameters& paramete
 void read_pi(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_clock_load(const std::map<std::string, double>& figures, Parameters& parameters);
 
+// Pulse of a lane stepped at launch, as the eye-node waveform less itself
+// one UI earlier, from launch to launch + span on a grid of 1/64 UI. The
+// clocked slicers leave a ripple of period UI/2 on the eye nodes, which this
+// cancels before launch as well as after it, where a flat baseline taken at
+// launch would leave the ripple in the pulse's first UI.
+Pulse clocked_pulse(const std::vector<double>& time, const std::vector<double>& volts, double launch, double span);
+
 // Time after launch, within half a UI of the peak, at which the pulse is the
 // same half a UI either side. Edge samples there balance, so the logic
 // trains its data sample close to it.
@@ -48,6 +56,15 @@ std::array<double, 4> slice_clock_delays(double data_edge);
 // Front end of the pulse transient with its slicers on bench clocks and
 // references, ck0b at data_edge and the outer slicers at +-threshold
 std::string clocked_front_end(double data_edge, double threshold, double idle_offset = 30e-3);
+
+// Pulses of the three lanes from the clocked front end, with the bench's
+// slice clock placement, so that a longer deck can clock its slicers alike
+struct PulseBench {
+    Pulse victim, far, near;
+    double clock_edge = 0;  // ck0b half-rail crossing after a victim launch, modulo one clock period
+    double threshold = 0;   // outer slicers at +-threshold
+};
+PulseBench measure_pulses(const BlockRun& block, double* seconds = nullptr);
 
 Parameters measure_parameters(const BlockRun& run, const Assumptions& assumptions, BlockTimes* times = nullptr);
 

@@ -38,3 +38,14 @@ $(MODEL_BUILD)/model_tests: $(MODEL_TEST_SRC) $(MODEL_LIB) $(VERILATED_LIB) $(BU
 # rxbench runs the model for benches model and lane, so it links the model too
 $(BUILD)/rxbench: tools/rxbench.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a measure/lib/*.hpp model/*.hpp
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) $< $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a -pthread -o $@
+
+# crosstalk sweep: the model against clocked front-end transients at several
+# aggressor delays at typical; not a sign-off bench
+$(BUILD)/xtalksweep: tools/xtalksweep.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a measure/lib/*.hpp model/*.hpp
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) $< $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a -pthread -o $@
+
+.PHONY: crosstalk-sweep
+crosstalk-sweep: $(BUILD)/xtalksweep
+	$(BUILD)/xtalksweep check
+	@mkdir -p build/xtalk/typical
+	$(BUILD)/xtalksweep run --corner typical --dir build/xtalk/typical | tee build/xtalk/typical/xtalksweep.out

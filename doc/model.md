@@ -17,7 +17,7 @@ Every parameter comes from a bench run by the same program at the same corner, t
 | clock-buffer shift under each slice's real load | `benches/clock_load.sp` | `clock_load_data_ps`, `clock_load_edge_ps` |
 | CTLE output noise | `.noise` of the same front end, 1 MHz to 10 GHz, without KLU | `ctle_noise_uv` |
 
-The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 3 ns, aggressor b at 10.5 ns and the victim at 18 ns. The first 3 ns let the clocked slicers settle from the operating point. A pulse is the step less itself one UI later, so the settled level of the lanes that stepped earlier cancels. We put the aggressors first because their tails are gone after a few UI, while the victim's low-frequency tail still moves by about 1.5 mV a UI 7 ns after its step. Each pulse is kept for 14 UI on a grid of 1/64 UI. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`). The two runs used to step all three lanes from 10 ns, and at typical the shorter runs moved h0 and h1 by under 0.01 mV and the model's eye with aggressors by 0.05 mV, for 108 instead of 163 CPU-seconds (`rxbench model --corner typical` on the working tree of e61a117, schematic). The interpolator units had numeric sizes in the second run and gave the same phase at every code to 0.01 ps.
+The pulse transient steps each transmitter from 0 V to +3 in turn: aggressor a at 3 ns, aggressor b at 10.5 ns and the victim at 18 ns. The first 3 ns let the clocked slicers settle from the operating point. A pulse is the eye-node waveform less itself one UI earlier, so the settled level of the lanes that stepped earlier cancels. So does the sawtooth of about 1.2 mV that the clocked slicers leave on the eye nodes, one drop at each slice clock edge, because the UI holds exactly two of its periods. A flat level taken at launch left that sawtooth in the first UI of every pulse, where the model reads an aggressor at a place that moves with the delay (failure note "The model's eye error moved with the aggressor delay"). We put the aggressors first because their tails are gone after a few UI, while the victim's pulse is still 1.6 mV 7 ns after its step and falls by only 13 % a UI. The aggressor pulses are kept for 14 UI and the victim's for 34 UI, where it is below 0.1 mV, on a grid of 1/64 UI, so the clocked run lasts 35.5 ns. The deck uses KLU with 1 TΩ shunts and a 10 ps step ceiling, like the lane; at a 2 ps ceiling it ran for minutes (see `doc/failures/model-pulse-transient-cost.md`). The two runs used to step all three lanes from 10 ns, and at typical the shorter runs moved h0 and h1 by under 0.01 mV and the model's eye with aggressors by 0.05 mV, for 108 instead of 163 CPU-seconds (`rxbench model --corner typical` on the working tree of e61a117, schematic). The interpolator units had numeric sizes in the second run and gave the same phase at every code to 0.01 ps. The longer victim pulse raised the two runs from 119 to 155 CPU-seconds at typical (`xtalksweep` on the working trees of 475e083 and 677b596, schematic, on a machine shared with other runs), and it makes each evaluation of the eye nodes about 1.5 times as long.
 
 The slicers must be clocked while the pulses are measured. An input pair that is evaluating loads the eye nodes and takes charge from them at its clock edge, and about four of the eight are evaluating at any time. With the slicers held in reset the model read the slow lane's eyes 23 to 31 mV high (failure note "The model's pulses left out the clocked slicers"). So the transient runs twice. The first run, with the slicers in reset and the aggressors quiet, steps the victim alone at 3 ns and only places the clocks of the second. The second run drives the slicers from ideal 1 GHz clocks with 70 ps ramps and 524 ps high, close to what the clock buffers deliver at slow, with ck90b a quarter period after ck0b and so on. Its ck0b crosses half-rail 30 ps after the balance point of the first run's victim pulse, the instant at which the pulse is the same half a UI either side. Edge samples balance there, and the logic trained its data sample 6 to 14 ps after that point at the four corners. The outer slicers switch at plus and minus two thirds of the peak, as the trained DAC roughly does, and the middle and edge slicers at +30 mV. Without that offset the balanced latches fall either way when the eye nodes sit at zero, and their kicks leave about 4 mV of noise on the small aggressor pulses. All three pulses come from the second run.
 
@@ -129,10 +129,32 @@ A receiver that does not lock is a result of the bench, not a failure of it. `tr
 | `sweep_aggressor_delay` | the aggressor delay in [0, UI) in steps of 1/64 UI that leaves the smallest worst eye at a code, from shifted pulses |
 | `model_eyes` | upper, middle, lower and worst vertical eyes, noise free, on the lane's own symbols at given codes and delay |
 
+## Crosstalk sweep
+
+`make crosstalk-sweep` holds the model's crosstalk to the circuit that its pulses come from, at aggressor delays over the whole UI. The program (`tools/xtalksweep.cpp`) measures the three pulses at typical as bench `model` does, in its own folder `build/xtalk/typical/`. It then runs the same front end (channel with the three bench transmitters, pads, `afe` and the eight slicers) on the lane's 127 PRBS7 symbols and four more, which give the last one its pre-cursor, once with the aggressors quiet and once at each of eight delays: 0, 62.5, 125, 250, 312.5, 328.1, 375 and 437.5 ps. The aggressors send PRBS9 and PRBS11 from their first symbols.
+
+The slicers are clocked and referenced as in the pulse transient (`clocked_front_end`). ck0b crosses half-rail 30 ps after the balance point of the reset pulse, counted from every other victim launch, so an aggressor that starts d later meets the same clocks d earlier, as it does in the lane. The transmitters start 6 ns into the run, a whole number of clock periods, and that first launch is the model's time zero. Symbol k is read at k UI + 1902.9 ps, both in the transient and in the model. That is 17 ps before the bench's ck0b edge and 13 ps after the balance point, where the logic trained its data sample in the lane at typical, and it stays clear of the kink after the edge. The transient's mean over its lead-in is taken off, and the model's patterns hold their last level after the end, as the transmitters do. We keep the pulse transient's clocks rather than placing them at the model's instants, because the sweep asks whether the sum of shifted pulses reproduces the circuit that they were measured on. Bench `lane` checks where the lane's own clocks land (`clock_offset_*`).
+
+The program prints the model's own worst delay and, at each delay, both worst eyes, their difference as `eye_model_error_pct` has it and the rms and largest difference of the 127 samples. `xtalksweep check` holds these measurements to known answers and runs first. In the two runs of the table below, on a machine shared with other simulations, one front-end transient of 72 ns took 267 to 367 CPU-seconds and the sweep 28 to 32 minutes on two threads. It is not a sign-off bench and CI does not run it.
+
+| Delay (ps) | front-end eye (mV) | model eye before (mV) | error before (%) | model eye after (mV) | error after (%) |
+|---|---|---|---|---|---|
+| quiet | 140.14 | 137.68 | 1.75 | 138.87 | 0.91 |
+| 0 | 129.65 | 130.58 | 0.72 | 129.86 | 0.16 |
+| 62.5 | 128.49 | 132.83 | 3.38 | 128.70 | 0.17 |
+| 125 | 128.17 | 132.49 | 3.38 | 128.17 | 0.00 |
+| 250 | 110.50 | 110.91 | 0.37 | 109.85 | 0.59 |
+| 312.5 | 101.68 | 102.41 | 0.72 | 101.34 | 0.33 |
+| 328.1 | 101.42 | 102.16 | 0.72 | 101.00 | 0.42 |
+| 375 | 106.55 | 108.11 | 1.47 | 106.30 | 0.23 |
+| 437.5 | 114.25 | 118.70 | 3.89 | 114.60 | 0.30 |
+
+All figures are schematic, at typical, with the CTLE of commit 677b596. "Before" is `xtalksweep run` on the working tree of 475e083 with the pulse code of that commit, "after" the same on the working tree of 677b596 with the pulses of this note. The front-end transients of the two runs were the same to the last digit, and the sample difference fell from 2.2 to 2.7 mV rms to 0.4 to 0.7 mV rms. The first run had 187.5 ps in place of 328.1 ps. Its model eye at 328.1 ps comes from its pulses on the second run's transient, and at 187.5 ps the front end gave 130.19 mV against 128.68 mV before and, from the second run's pulses, 129.64 mV after. The model's worst delay at this instant is 328.1 ps (101.00 mV).
+
 ## CPU time
 
 At typical the block benches took 30 s (slicer), 111 s (DAC), 335 s (interpolator), 59 s (pulses) and 15 s (noise), and the model itself about 22 s, 9.5 CPU-minutes in all. The model's share was 0.6 s for training, 2.9 s for the eyes and the aggressor sweep, 14 s for the two ppm runs, 1.4 s for the limit cycle and the noise-only cases and 2.6 s for jitter transfer. The interpolator bench, which also sweeps code steps, is most of it, and the bench as a whole is about twice its share of the sign-off's time. These figures predate the clocked pulse transient. With it, the two pulse runs took 158 and 162 CPU-seconds at slow and typical in `rxbench lane` on a copy of commit 19da234, against 35 and 37 s for the single run before, on a machine busy with other runs.
 
 ## Tests
 
-`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, eyes of a rectangular pulse with and without a 20% post-cursor, the aggressor sweep with the worst delay on either aggressor, slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that `train` returns these codes with no lock loss, that a noise-free lane locks at its first window and holds lock with the best phase at every tenth of a step between two codes, that a noise-only input never locks, and that windows reach the logic two cycles late.
+`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, the pulse of a clocked step whose ripple cancels where a flat level at launch keeps it, with garbled steps and steps that start too early, eyes of a rectangular pulse with and without a 20% post-cursor, the aggressor sweep with the worst delay on either aggressor, slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that `train` returns these codes with no lock loss, that a noise-free lane locks at its first window and holds lock with the best phase at every tenth of a step between two codes, that a noise-only input never locks, and that windows reach the logic two cycles late.
