@@ -44,8 +44,12 @@ $(BUILD)/rxbench: tools/rxbench.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libja
 $(BUILD)/xtalksweep: tools/xtalksweep.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a measure/lib/*.hpp model/*.hpp
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) $< $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a -pthread -o $@
 
-.PHONY: crosstalk-sweep
-crosstalk-sweep: $(BUILD)/xtalksweep
+.PHONY: crosstalk-sweep crosstalk-check
+crosstalk-check: $(BUILD)/xtalksweep
 	$(BUILD)/xtalksweep check
+
+test: crosstalk-check
+
+crosstalk-sweep: crosstalk-check
 	@mkdir -p build/xtalk/typical
 	$(BUILD)/xtalksweep run --corner typical --dir build/xtalk/typical | tee build/xtalk/typical/xtalksweep.out
