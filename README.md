@@ -78,7 +78,7 @@ The block figures below are not from the sign-off run. They come from the block 
 |---|---|---|
 | channel loss, NEXT, FEXT at 1 GHz | 10.0 dB, -35.0 dB, -32.0 dB | `benches/channel_ac.sp` |
 | channel pulse against the FFT of S21 | 0.03 mV worst difference | `benches/channel_pulse.sp`, `pulse_check` |
-| CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.1 dB, 276 mV | `benches/ctle.sp`, `benches/ctle_pulse.sp`, commit d8c59eb |
+| CTLE DC gain, gain at 1 GHz, outer level L | -1.6 dB, 5.9 dB, 276 mV | `benches/ctle.sp` on commit d8b1313 (gain), `benches/ctle_pulse.sp` on commit d8c59eb (L, before the gate pole) |
 | slicer trim range, LSB, decision time | ±74.0 mV, 2.39 mV, 215 ps | `benches/slicer.sp`, commit 0a914f1 |
 | DAC LSB, full scale | 14.1 mV, 437 mV | `benches/dac.sp`, commit 0a914f1 |
 | interpolator step, INL, DNL | 15.67 ps, 0.26, 0.19 steps | `benches/pi.sp`, slice of 73bd159 |
@@ -119,7 +119,7 @@ The project's sign-off is the `signoff` command that is installed on the machine
 
 | Bench | What it runs |
 |---|---|
-| `lane` | block benches at the corner, the logic trained on the model, the aggressor delay swept by superposition, then the transistor lane at the trained codes and the worst delay, and the comparison with the model |
+| `lane` | block benches at the corner, the logic trained on the model, the worst aggressor alignment (delay and both pattern offsets) searched by superposition, then the transistor lane at the trained codes and that alignment, and the comparison with the model |
 | `model` | block benches at the corner, then the model: wake-up, ±300 ppm for 10^6 symbols each, jitter transfer, the noise-free limit cycle, a noise-only input |
 | `offset` | 20 fixed-seed mismatch samples of the slicers and both CTLE pairs, the logic's calibration on the measured offsets, and the residual in normal operation |
 | `rl` | differential return loss at the pad, through `benches/run.sh` with the pads and `afe` |
@@ -134,12 +134,13 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | Command | What it does |
 |---|---|
 | `make all` | builds the measurement library, the bench programs, the Verilated logic and the model |
-| `make test` | the unit tests of the measurement code, the model and loop tests, the logic bench's own tests and the plot checks |
+| `make test` | the unit tests of the measurement code, the model and loop tests, the crosstalk sweep's checks, the logic bench's own tests and the plot checks |
 | `make rtl` | Verilator lint and Yosys synthesis of `rx_logic`, the Icarus reset test, the encoder check and the logic's unit tests |
 | `make logic-bench` | the logic bench around the model lane (about 15 CPU-seconds) |
 | `make channel` | checks the channel's loss and crosstalk at 1 GHz and its pulse against the FFT of S21 |
 | `make demux` | the demultiplexer bench at typical, stimulus generated from stated seeds |
 | `make lane` | the lane bench at typical outside the sign-off tool |
+| `make crosstalk-sweep` | the model against clocked front-end transients at eight aggressor delays at typical (about 30 minutes on two threads) |
 | `make model-plots` | the model's training trace and phase-margin scan at typical, drawn with gnuplot |
 | `benches/crossed.sh DECK...` | block benches at the crossed corners under `benches/corners/crossed/` |
 | `signoff sim signoff/jaspra.toml BENCH --corner typical` | one bench at one corner inside the sign-off tool |
@@ -159,7 +160,7 @@ The `make` commands need g++, make, ngspice 45, Verilator 5, Icarus Verilog, Yos
 | `model/` | the symbol-by-symbol model around the Verilated logic, and the loop analysis |
 | `logic/` | the logic bench's harness and its make rules |
 | `offset/` | the offset bench's deck, measurement and Verilated calibration harness |
-| `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `demuxgen`, `txgen`) |
+| `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `xtalksweep`, `demuxgen`, `txgen`) |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | block notes, the logic, model, loop, lane and offset notes, the crossed corners, the design review, design failures and plots |

@@ -135,7 +135,7 @@ A receiver that does not lock is a result of the bench, not a failure of it. `tr
 
 The slicers are clocked and referenced as in the pulse transient (`clocked_front_end`). ck0b crosses half-rail 30 ps after the balance point of the reset pulse, counted from every other victim launch, so an aggressor that starts d later meets the same clocks d earlier, as it does in the lane. The transmitters start 6 ns into the run, a whole number of clock periods, and that first launch is the model's time zero. Symbol k is read at k UI + 1902.9 ps, both in the transient and in the model. That is 17 ps before the bench's ck0b edge and 13 ps after the balance point, where the logic trained its data sample in the lane at typical, and it stays clear of the kink after the edge. The transient's mean over its lead-in is taken off, and the model's patterns hold their last level after the end, as the transmitters do. We keep the pulse transient's clocks rather than placing them at the model's instants, because the sweep asks whether the sum of shifted pulses reproduces the circuit that they were measured on. Bench `lane` checks where the lane's own clocks land (`clock_offset_*`).
 
-The program prints the model's own worst delay and, at each delay, both worst eyes, their difference as `eye_model_error_pct` has it and the rms and largest difference of the 127 samples. `xtalksweep check` holds these measurements to known answers and runs first. In the two runs of the table below, on a machine shared with other simulations, one front-end transient of 72 ns took 267 to 367 CPU-seconds and the sweep 28 to 32 minutes on two threads. It is not a sign-off bench and CI does not run it.
+The program prints the model's own worst delay and, at each delay, both worst eyes, their difference as `eye_model_error_pct` has it and the rms and largest difference of the 127 samples. `xtalksweep check` holds these measurements to known answers and runs first. In the two runs of the table below, on a machine shared with other simulations, one front-end transient of 72 ns took 267 to 367 CPU-seconds and the sweep 28 to 32 minutes on two threads. It is not a sign-off bench and CI runs only its checks.
 
 | Delay (ps) | front-end eye (mV) | model eye before (mV) | error before (%) | model eye after (mV) | error after (%) |
 |---|---|---|---|---|---|
@@ -151,10 +151,24 @@ The program prints the model's own worst delay and, at each delay, both worst ey
 
 All figures are schematic, at typical, with the CTLE of commit 677b596. "Before" is `xtalksweep run` on the working tree of 475e083 with the pulse code of that commit, "after" the same on the working tree of 677b596 with the pulses of this note. The front-end transients of the two runs were the same to the last digit, and the sample difference fell from 2.2 to 2.7 mV rms to 0.4 to 0.7 mV rms. The first run had 187.5 ps in place of 328.1 ps. Its model eye at 328.1 ps comes from its pulses on the second run's transient, and at 187.5 ps the front end gave 130.19 mV against 128.68 mV before and, from the second run's pulses, 129.64 mV after. The model's worst delay at this instant is 328.1 ps (101.00 mV).
 
+With the gate pole of the CTLE (front-end note), `make crosstalk-sweep` on a clean clone of commit d8b1313 gave the table below, on a machine busy with the sign-off run. The model holds to the front end within 1.67% at every delay, and the samples differ by 0.50 to 0.79 mV rms. The bench's ck0b edge falls at 1946.5 ps, and the symbols are read at 1929.5 ps. The model's worst delay at that instant is 257.8 ps (97.33 mV). One transient took 306 to 349 CPU-seconds.
+
+| Delay (ps) | front-end eye (mV) | model eye (mV) | error (%) | rms difference (mV) | largest difference (mV) |
+|---|---|---|---|---|---|
+| quiet | 148.89 | 148.81 | 0.05 | 0.50 | 1.12 |
+| 0 | 138.68 | 137.02 | 1.19 | 0.53 | 1.34 |
+| 62.5 | 138.83 | 137.32 | 1.08 | 0.58 | 1.52 |
+| 125 | 132.82 | 132.80 | 0.02 | 0.65 | 1.97 |
+| 250 | 99.09 | 97.44 | 1.67 | 0.79 | 2.60 |
+| 312.5 | 108.46 | 107.68 | 0.72 | 0.74 | 1.88 |
+| 328.1 | 113.06 | 112.36 | 0.62 | 0.66 | 1.73 |
+| 375 | 113.96 | 113.82 | 0.12 | 0.56 | 1.52 |
+| 437.5 | 121.56 | 121.98 | 0.34 | 0.59 | 1.64 |
+
 ## CPU time
 
 At typical the block benches took 30 s (slicer), 111 s (DAC), 335 s (interpolator), 59 s (pulses) and 15 s (noise), and the model itself about 22 s, 9.5 CPU-minutes in all. The model's share was 0.6 s for training, 2.9 s for the eyes and the aggressor sweep, 14 s for the two ppm runs, 1.4 s for the limit cycle and the noise-only cases and 2.6 s for jitter transfer. The interpolator bench, which also sweeps code steps, is most of it, and the bench as a whole is about twice its share of the sign-off's time. These figures predate the clocked pulse transient. With it, the two pulse runs took 158 and 162 CPU-seconds at slow and typical in `rxbench lane` on a copy of commit 19da234, against 35 and 37 s for the single run before, on a machine busy with other runs.
 
 ## Tests
 
-`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, the pulse of a clocked step whose ripple cancels where a flat level at launch keeps it, with garbled steps and steps that start too early, eyes of a rectangular pulse with and without a 20% post-cursor, the aggressor sweep with the worst delay on either aggressor, slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that `train` returns these codes with no lock loss, that a noise-free lane locks at its first window and holds lock with the best phase at every tenth of a step between two codes, that a noise-only input never locks, and that windows reach the logic two cycles late.
+`make model-test` (also run by `make test`) checks the model's own measurements against known answers: word unpacking, the symbol checker (errors, a slip, a stream that never aligns), lock-loss counting, the dwell code with ties in both orders, the limit-cycle range across the code wrap, cursors of a triangle pulse, the pulse from a first-order step, the pulse of a clocked step whose ripple cancels where a flat level at launch keeps it, with garbled steps and steps that start too early, eyes of a rectangular pulse with and without a 20% post-cursor, the alignment search (the worst delay on either aggressor, a planted worst window with the aggressors in both roles, every window of short patterns against the lane model, and bad patterns), slice decode of every code on every slice, trim and DAC decode, slicer switching points and the bits of one window, and the block figures with missing, garbled, swapped or non-monotonic inputs. With the Verilated logic it checks that a clean lane trains and locks with every slice at the logic's own code, no symbol errors, trims within one step and the threshold near 2L/3, that `train` returns these codes with no lock loss, that a noise-free lane locks at its first window and holds lock with the best phase at every tenth of a step between two codes, that a noise-only input never locks, and that windows reach the logic two cycles late.
