@@ -49,22 +49,24 @@ The eye is the vertical opening at one instant per symbol, taken from the transi
 
 ## Results
 
-These come from the sign-off run of commit 460af3e (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models).
+These come from the sign-off run of commit dcd7436 (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models), with both aggressors at the worst alignment of step 3.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| `pi_code`, `dac_code` | 14, 11 | 9, 12 | 7, 12 | 52, 11 |
-| `aggressor_delay_ps` | 320.3 | 406.2 | 328.1 | 250.0 |
-| `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| eyes upper, middle, lower (mV) | 115.1, 99.3, 112.0 | 100.8, 82.3, 101.9 | 115.9, 105.5, 125.8 | 80.3, 78.4, 80.1 |
-| model eyes upper, middle, lower (mV) | 114.4, 99.4, 112.2 | 101.8, 82.9, 106.5 | 115.9, 104.6, 124.5 | 81.6, 78.8, 80.7 |
-| `eye_model_error_pct` | 0.04 | 0.74 | 0.88 | 0.54 |
-| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | 0.3, 0.6, 0.4, 1.1 | 0.3, 0.2, -0.2, 0.2 | 0.3, 0.6, -0.2, 0.9 | 0.3, 0.7, 0.7, 0.8 |
-| `supply_ripple_mv` | 17.0 | 14.5 | 12.9 | 14.3 |
-| `energy_pj_per_bit` | 5.49 | 4.86 | 4.53 | 6.56 |
-| `cal_eye_pp_mv` | 0.01 | 0.06 | 0.01 | 0.00 |
-| `model_training_lock_losses` | 0 | 0 | 0 | 0 |
-| CPU-seconds: block benches, calibration check, lane transient | 306, 54, 1,061 | 291, 47, 998 | 316, 58, 1,025 | 338, 61, 1,279 |
+| `pi_code`, `dac_code` | 48, 12 | 12, 13 | 10, 13 | 53, 12 |
+| `aggressor_delay_ps`, `far_offset`, `near_offset` | 242.2, 280, 741 | 289.1, 56, 1196 | 265.6, 204, 612 | 242.2, 32, 743 |
+| `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 1 of 127 | 0 of 127 |
+| eyes upper, middle, lower (mV) | 127.6, 71.4, 108.7 | 117.5, 52.8, 87.3 | 65.1, 98.7, 137.6 | 50.2, 96.3, 93.1 |
+| model worst eye (mV) | 70.7 | 49.0 | 62.5 | 49.4 |
+| `eye_model_error_pct` | 0.86 | 7.28 | 4.02 | 1.50 |
+| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | -0.1, -0.3, 0.0, 0.2 | 0.8, 0.6, 0.1, 0.7 | 0.6, 0.4, 0.1, 0.7 | 0.0, 0.4, 0.4, 0.5 |
+| `supply_ripple_mv` | 17.0 | 15.2 | 13.6 | 15.2 |
+| `energy_pj_per_bit` | 5.35 | 4.85 | 4.54 | 6.61 |
+| `cal_eye_pp_mv` | 0.01 | 0.06 | 0.00 | 0.00 |
+| `model_training_lock_losses`, `training_rounds` | 0, 2 | 0, 2 | 0, 2 | 0, 2 |
+| CPU-seconds: block benches, alignment search, calibration check, lane transient | 575, 38.7, 108, 1,687 | 547, 26.8, 105, 1,507 | 608, 32.6, 111, 1,632 | 588, 35.9, 120, 1,975 |
+
+The error at slow_cold is on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with the DAC at 202.5 mV at that instant (`doc/failures/lane-slow-cold-upper-slicer.md`). The bench's `margin_*_mv` figures leave the slicer out, so they did not show it: `margin_upper_below_mv` was 11.3 mV there.
 
 In the sign-off run of commit ba2b5b5 the edge clocks landed 4 to 8 ps earlier than the model put them, and the data clocks within 2 ps, because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. The model now adds each buffer's shift under its real load from `benches/clock_load.sp` (see the model note), and every offset above is within 1.1 ps.
 

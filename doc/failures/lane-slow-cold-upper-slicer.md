@@ -4,6 +4,6 @@ In the sign-off run of commit d8b1313 (clean clone, schematic), the lane at slow
 
 The DAC gives 196.4 mV between vtp and vtn at code 13, and the slicer bench puts the upper slicer's switching point at about 1.08 times that, so the model expects the u0 slicer to switch near 213 mV, 28 mV above the sample that it took as a +3. The margin that the lane bench prints against the DAC volts alone was 11.3 mV, so the margin figures did not show the fault either, because they leave the slicer out.
 
-The cause is not found yet. The DAC note gives one candidate. When the clocks start, the slicers' gate charge kicks vtp and vtn, and at slow_cold the outputs recover with a time constant of more than 40 ns. With four slicers on the DAC the kickback bench saw 6.6 to 7.8 mV in the first nanosecond and a mean shift of 5.5 mV from 20 to 40 ns at slow_cold. The lane has eight slicers on the DAC's taps and starts its symbols 6 ns after its operating point, so symbol 30 is decided 21 ns into the run. The lane saves neither vtp nor vtn, so this run cannot tell how far they had moved. The next step is a lane run at slow_cold that saves both outputs and the u0 slicer's decision, to find how much of the 28 mV is the DAC and how much the slicer.
+The cause is not found yet, but it is not the DAC. The DAC note gives that candidate: when the clocks start, the slicers' gate charge kicks vtp and vtn, and at slow_cold the outputs recover with a time constant of more than 40 ns. We ran the lane deck of that run again at slow_cold through `benches/run.sh` (the project's corner file, outside `signoff`), saving vtp - vtn and both outputs of the u0 slicer. It made the same error on symbol 30, with the same sample of 185.16 mV. vtp - vtn started at 196.4 mV at the operating point, rose to a mean of 201 mV by 20 ns and held 202.5 mV at the ck0b edge of symbol 30 (22.96 ns), so the DAC moved the threshold up by 6 mV, not down. The u0 slicer's output went high for that symbol, so in the lane it switched at or below 185 mV with 202.5 mV on its threshold pair, at least 17 mV below the threshold itself and 34 mV below the model's 1.08 times it. The slicer bench measures that gain with the eye inputs driven from 350 Ω sources and one slicer, while in the lane three slicers evaluate on the same eye nodes at each data clock edge, behind the CTLE's outputs. The next step is a slicer bench that reproduces the lane's sources and history at that instant (the u0 slicer decided -339 mV two UI earlier) and finds where the switching point went.
 
 The error came with the worst alignment and the gate pole together: the search put one +1 symbol within 11 mV of the DAC threshold, which no earlier lane had done, and the gate pole moved the trained code from 7 to 10. Row `lane_corners` stands in `signoff/pending` with this figure.
