@@ -49,7 +49,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit dcd7
 
 The three eyes of the lane are 127.6, 71.4 and 108.7 mV (upper, middle, lower) at typical, 117.5, 52.8 and 87.3 mV at slow, 65.1, 98.7 and 137.6 mV at slow_cold and 50.2, 96.3 and 93.1 mV at fast. The trained interpolator codes are 48, 12, 10 and 53 and the DAC codes 12, 13, 13 and 12. The worst alignments are 242.2 ps with the far-end aggressor from symbol 280 and the near-end one from symbol 741 at typical, 289.1 ps, 56 and 1,196 at slow, 265.6 ps, 204 and 612 at slow_cold and 242.2 ps, 32 and 743 at fast. Each slice clock of the lane lands within -0.3 to +0.8 ps of the instant at which the model puts it. The supply ripple at `rx_top` is 13.6 to 17.0 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.54 to 6.61 pJ/bit over the corners. The model trained with no lock loss at any corner.
 
-The lane at slow_cold made one error. Symbol 30, a +1 sampled at 185.2 mV, came out as a +3, although the eye there is 65.1 mV and the model puts the upper slicer's switching point near 213 mV. A rerun of that deck that saved the DAC outputs showed vtp - vtn at 202.5 mV at that instant, so the slicer switched low, not the DAC. The cause is not found yet (`doc/failures/lane-slow-cold-upper-slicer.md`), and row `lane_corners` stands in `signoff/pending`.
+The lane at slow_cold made one error. Symbol 30, a +1 sampled at 185.2 mV, came out as a +3, although the eye there is 65.1 mV and the model puts the upper slicer's switching point near 213 mV. A rerun of that deck that saved the DAC outputs and the slicer's outputs showed vtp - vtn at 202.5 mV at that instant. The slicer, 17.5 mV under its threshold at the clock edge, was still undecided 160 ps later, while the eye nodes rose through the threshold 90 ps after the edge towards the next symbol, a +3. It decided on what came after the sample (`doc/failures/lane-slow-cold-upper-slicer.md`). No fix has been tried yet, and row `lane_corners` stands in `signoff/pending`.
 
 Before this run the lane judged the aggressors at one delay on its own 127 symbols, with both aggressors from the start of their patterns. On commit 677b596, with the CTLE of before and the worst alignment, the model's eye was 57.2, 21.1, 47.4 and 36.9 mV and the transistor lane at slow gave 22.8 mV, 0 errors and 7.4% agreement (`signoff sim` of bench `lane`, schematic). The pole at the CTLE's gates (front-end note, section "Gate pole", and design review, case E5) raised the eyes to those above.
 

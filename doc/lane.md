@@ -66,7 +66,7 @@ These come from the sign-off run of commit dcd7436 (`.ci/run` on a clean clone, 
 | `model_training_lock_losses`, `training_rounds` | 0, 2 | 0, 2 | 0, 2 | 0, 2 |
 | CPU-seconds: block benches, alignment search, calibration check, lane transient | 575, 38.7, 108, 1,687 | 547, 26.8, 105, 1,507 | 608, 32.6, 111, 1,632 | 588, 35.9, 120, 1,975 |
 
-The error at slow_cold is on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with the DAC at 202.5 mV at that instant (`doc/failures/lane-slow-cold-upper-slicer.md`). The bench's `margin_*_mv` figures leave the slicer out, so they did not show it: `margin_upper_below_mv` was 11.3 mV there.
+The error at slow_cold is on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with the DAC at 202.5 mV at that instant. The slicer was still undecided when the eye nodes rose through its threshold towards the next symbol 90 ps after the edge (`doc/failures/lane-slow-cold-upper-slicer.md`). The bench's `margin_*_mv` figures leave the slicer out, so they did not show it: `margin_upper_below_mv` was 11.3 mV there.
 
 In the sign-off run of commit ba2b5b5 the edge clocks landed 4 to 8 ps earlier than the model put them, and the data clocks within 2 ps, because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. The model now adds each buffer's shift under its real load from `benches/clock_load.sp` (see the model note), and every offset above is within 1.1 ps.
 
