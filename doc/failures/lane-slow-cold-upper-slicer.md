@@ -8,4 +8,6 @@ The cause is not the DAC but the slicer's aperture. The DAC note gives that cand
 
 So the cause is the slicer's aperture at slow_cold on a +1 symbol sampled close below the upper threshold and followed by a rising edge to +3, a combination that the worst-alignment search made and that no earlier lane had. The fix has not been tried. It can come from the slicer (a shorter integration at slow_cold), from the sampling phase (an earlier data sample, with the edge slicers kept at the crossing), or from the threshold (a DAC code set from the eye and not from 2L/3), and the model must then read each sample over the slicer's aperture rather than at the edge.
 
+Two runs with codes set by hand, outside `signoff` (`rxbench lane --corner slow_cold` with the alignment above and every trim at 0, on the tree of commit 4f66197, schematic), show which way a fix can go. They are design runs, not trained ones, and their figures carry the `override_` prefix. With the interpolator one code earlier (9) and DAC code 13, symbol 30 was again taken for a +3, with 17.4 mV of margin below the threshold and a 74.3 mV eye. With interpolator code 10 and DAC code 14 (211.5 mV), no symbol was in error, with 26.3 mV of margin below the threshold, 38.7 mV above it and a 65.0 mV eye. The threshold, one DAC step higher, clears the slicer's aperture here, and an earlier sample does not.
+
 The error came with the worst alignment and the gate pole together: the search put one +1 symbol within 11 mV of the DAC threshold, which no earlier lane had done, and the gate pole moved the trained code from 7 to 10. Row `lane_corners` stands in `signoff/pending` with this figure.
