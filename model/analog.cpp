@@ -17,16 +17,6 @@ double wrap_half_period(double delta) {
     return delta;
 }
 
-double interpolate(const std::vector<double>& time, const std::vector<double>& volts, double t) {
-    auto upper = std::upper_bound(time.begin(), time.end(), t);
-    if (upper == time.begin() || upper == time.end())
-        throw std::runtime_error("pulse: " + std::to_string(t) + " s lies outside the step waveform");
-    std::size_t i = upper - time.begin();
-    double span = time[i] - time[i - 1];
-    if (span <= 0) return volts[i];
-    return volts[i - 1] + (volts[i] - volts[i - 1]) * (t - time[i - 1]) / span;
-}
-
 }  // namespace
 
 double Pulse::at(double t) const {
@@ -36,31 +26,6 @@ double Pulse::at(double t) const {
     if (i + 1 >= volts.size()) return volts.back();
     double fraction = position - i;
     return volts[i] + (volts[i + 1] - volts[i]) * fraction;
-}
-
-Pulse pulse_from_step(const std::vector<double>& time, const std::vector<double>& volts, double launch,
-                      double span, double step) {
-    if (time.size() != volts.size() || time.size() < 2) throw std::runtime_error("pulse: step waveform is empty");
-    for (std::size_t i = 1; i < time.size(); ++i)
-        if (!(time[i] >= time[i - 1])) throw std::runtime_error("pulse: step waveform time runs backwards");
-    for (double v : volts)
-        if (!std::isfinite(v)) throw std::runtime_error("pulse: step waveform holds a value that is not finite");
-    if (!(span > ui) || !(step > 0)) throw std::runtime_error("pulse: span must exceed one UI");
-    if (launch <= time.front() || launch + span >= time.back())
-        throw std::runtime_error("pulse: step waveform does not cover launch to launch + span");
-
-    double baseline = interpolate(time, volts, launch);
-    auto step_at = [&](double t) { return t <= launch ? baseline : interpolate(time, volts, t); };
-
-    Pulse pulse;
-    pulse.start = 0;
-    pulse.step = step;
-    int points = static_cast<int>(std::floor(span / step)) + 1;
-    for (int i = 0; i < points; ++i) {
-        double t = launch + i * step;
-        pulse.volts.push_back(step_at(t) - step_at(t - ui));
-    }
-    return pulse;
 }
 
 double cursor(const Pulse& pulse, double phase, int k) { return pulse.at(phase + k * ui); }

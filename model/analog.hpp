@@ -29,11 +29,6 @@ struct Pulse {
     double end() const { return start + step * (volts.size() - 1); }
 };
 
-// Single-symbol pulse as the step less the step one UI later, with time
-// counted from launch; the step's value at launch is its baseline
-Pulse pulse_from_step(const std::vector<double>& time, const std::vector<double>& volts, double launch,
-                      double span, double step = ui / 64);
-
 // Cursor k of a pulse sampled at phase (seconds after launch): p(phase + k UI)
 double cursor(const Pulse& pulse, double phase, int k);
 

@@ -28,11 +28,11 @@ double ideal_pulse(double t) {
     return step(t) - step(t - ui);
 }
 
-void clocked_step(std::vector<double>& time, std::vector<double>& volts, double sign) {
+void clocked_step(std::vector<double>& time, std::vector<double>& volts, double sign, bool rippled = true) {
     for (double t = 0; t <= 8e-9; t += 1e-12) {
         time.push_back(t);
         double x = t - launch;
-        volts.push_back(0.05 + ripple(t) + sign * (x > 0 ? height * (1 - std::exp(-x / ui)) : 0.0));
+        volts.push_back(0.05 + (rippled ? ripple(t) : 0.0) + sign * (x > 0 ? height * (1 - std::exp(-x / ui)) : 0.0));
     }
 }
 
@@ -47,12 +47,12 @@ TEST(model_clocked_pulse_cancels_the_ripple) {
     CHECK_NEAR(pulse.at(2 * ui), peak / std::exp(1.0), 1e-4);
     CHECK_NEAR(pulse.end(), 4e-9, 1e-15);
 
-    // the first UI carries no ripple, where a baseline at launch leaves 0.7 mV of it
+    // The first UI carries no ripple. A baseline held from launch would
+    // leave the ripple less its value at launch there, about 0.7 mV.
     double clocked_worst = 0, flat_worst = 0;
-    Pulse flat = pulse_from_step(time, volts, launch, 4e-9);
     for (double t = 0; t < ui; t += ui / 64) {
         clocked_worst = std::max(clocked_worst, std::fabs(pulse.at(t) - ideal_pulse(t)));
-        flat_worst = std::max(flat_worst, std::fabs(flat.at(t) - ideal_pulse(t)));
+        flat_worst = std::max(flat_worst, std::fabs(ripple(launch + t) - ripple(launch)));
     }
     CHECK(clocked_worst < 2e-5);
     CHECK(flat_worst > 0.6e-3);
@@ -63,6 +63,18 @@ TEST(model_clocked_pulse_cancels_the_ripple) {
     Pulse down = clocked_pulse(time_down, volts_down, launch, 4e-9);
     CHECK_NEAR(down.at(ui), -peak, 1e-4);
     CHECK_NEAR(down.at(ui / 4), -ideal_pulse(ui / 4), 2e-5);
+}
+
+TEST(model_clocked_pulse_of_a_first_order_step) {
+    // tau = UI without ripple: the pulse is zero at launch, peaks one UI
+    // after it at A (1 - 1/e), and two UI after launch it is A (1 - 1/e) / e
+    std::vector<double> time, volts;
+    clocked_step(time, volts, 1, false);
+    Pulse pulse = clocked_pulse(time, volts, launch, 4e-9);
+    double peak = height * (1 - std::exp(-1.0));
+    CHECK_NEAR(pulse.at(ui), peak, 1e-4);
+    CHECK_NEAR(pulse.at(2 * ui), peak / std::exp(1.0), 1e-4);
+    CHECK_NEAR(pulse.at(0), 0.0, 1e-9);
 }
 
 TEST(model_clocked_pulse_refuses_bad_steps) {
@@ -80,6 +92,7 @@ TEST(model_clocked_pulse_refuses_bad_steps) {
 
     // the span runs past the end, or the step starts less than one UI into the waveform
     CHECK_THROWS(clocked_pulse(time, volts, launch, 6.5e-9));
+    CHECK_THROWS(clocked_pulse(time, volts, launch, 7e-9));
     CHECK_THROWS(clocked_pulse(time, volts, ui / 2, 4e-9));
     CHECK_THROWS(clocked_pulse(time, volts, launch, ui));
 }

@@ -63,32 +63,6 @@ TEST(model_pulse_interpolates_and_ends) {
     CHECK_NEAR(pulse.at(1e-9 + 21e-12), 0.0, 1e-12);
 }
 
-TEST(model_pulse_from_a_first_order_step) {
-    // tau = UI: the pulse peaks one UI after launch at A (1 - 1/e), and two
-    // UI after launch it is A (1 - 1/e) / e
-    std::vector<double> time, volts;
-    double launch = 2e-9, height = 0.3;
-    for (double t = 0; t <= 8e-9; t += 1e-12) {
-        time.push_back(t);
-        volts.push_back(0.05 + (t > launch ? height * (1 - std::exp(-(t - launch) / ui)) : 0.0));
-    }
-    Pulse pulse = pulse_from_step(time, volts, launch, 4e-9);
-    double peak = height * (1 - std::exp(-1.0));
-    CHECK_NEAR(pulse.at(ui), peak, 1e-4);
-    CHECK_NEAR(pulse.at(2 * ui), peak / std::exp(1.0), 1e-4);
-    CHECK_NEAR(pulse.at(0), 0.0, 1e-9);
-
-    // garbled: time runs backwards, a value is not finite, the span runs out
-    std::vector<double> backwards = time;
-    std::swap(backwards[100], backwards[101]);
-    CHECK_THROWS(pulse_from_step(backwards, volts, launch, 4e-9));
-    std::vector<double> broken = volts;
-    broken[3000] = std::nan("");
-    CHECK_THROWS(pulse_from_step(time, broken, launch, 4e-9));
-    CHECK_THROWS(pulse_from_step(time, volts, launch, 7e-9));
-    CHECK_THROWS(pulse_from_step({}, {}, launch, 4e-9));
-}
-
 TEST(model_eye_of_a_rectangular_pulse) {
     // each level sits at level/3 x 0.3 V, so every eye is 200 mV
     std::vector<int> victim = victim_levels(127);
