@@ -96,17 +96,6 @@ std::string quiet_transmitters() {
     return out.str();
 }
 
-std::string front_end_deck(const BlockRun& block, const std::string& title,
-                           const std::string& receiver = front_end(false)) {
-    Surroundings surroundings;
-    surroundings.root = block.root;
-    surroundings.clocks_run = false;
-    surroundings.package = false;
-    std::ostringstream deck;
-    deck << title << "\n" << lane_surroundings(surroundings) << "\n* receiver front end\n" << receiver;
-    return deck.str();
-}
-
 struct StepPulses {
     Pulse victim, far, near;
 };
@@ -117,18 +106,12 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
     fs::create_directories(folder);
     write_text(folder / "tx.spice", step_transmitters(aggressors));
     fs::path table = folder / "eye.txt";
-    double stop = aggressors ? pulse_stop : lone_victim_stop;
 
-    std::ostringstream deck;
-    deck << front_end_deck(block, title, receiver) << "\n"
-         << "* KLU with shunts and a 10 ps ceiling, as in the lane\n"
-         << ".options klu rshunt=1e12\n.tran 5p " << stop << " 0 10p\n"
-         << ".control\nset num_threads=1\nrun\n"
-         << "let eye = v(ep) - v(en)\n"
-         << "set wr_singlescale\nset wr_vecnames\n"
-         << "wrdata " << table.string() << " eye\n"
-         << ".endc\n.end\n";
-    write_text(folder / (name + ".sp"), deck.str());
+    EyeTransient transient;
+    transient.solver = "* KLU with shunts and a 10 ps ceiling, as in the lane\n.options klu rshunt=1e12\n";
+    transient.stop_s = aggressors ? pulse_stop : lone_victim_stop;
+    transient.eye_table = table;
+    write_text(folder / (name + ".sp"), front_end_transient(title, block.root, receiver, transient));
     run(block, folder / (name + ".sp"), name, {table.string()}, 0, seconds);
 
     Waveform wave = read_wrdata(table.string());
@@ -174,7 +157,7 @@ void measure_noise(const BlockRun& block, Parameters& parameters, double* second
     write_text(folder / "tx.spice", quiet_transmitters());
 
     std::ostringstream deck;
-    deck << front_end_deck(block, "jaspra eye-node noise") << "\n"
+    deck << front_end_deck("jaspra eye-node noise", block.root, front_end(false)) << "\n"
          << ".control\nset num_threads=1\n"
          << "noise v(ep,en) vtx_v_p dec 20 1meg 10g\n"
          << "setplot noise2\n"

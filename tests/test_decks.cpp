@@ -264,6 +264,30 @@ TEST(decks_front_end_is_the_slicerless_one_plus_eight_slicers) {
     CHECK(contains(bare, "xafe inp inn ep en iref vgnd_rx vpwr_rx cmref nbias vpwr_rx vgnd_rx afe"));
 }
 
+TEST(decks_front_end_transient_writes_the_eye_nodes) {
+    EyeTransient transient;
+    transient.solver = "* solver\n.options klu\n";
+    transient.step = "2p";
+    transient.stop_s = 26e-9;
+    transient.eye_table = "/runs/calibration/eye.txt";
+    std::string receiver = "xfront inp inn ep en front\n";
+    std::string head = front_end_deck("jaspra front end", "/nonexistent", receiver);
+    std::string deck = front_end_transient("jaspra front end", "/nonexistent", receiver, transient);
+    CHECK(head == "jaspra front end\n" + lane_surroundings(Surroundings{fs::path("/nonexistent"), false, false}) +
+                      "\n* receiver front end\n" + receiver);
+    CHECK(deck == head + "\n* solver\n.options klu\n.tran 2p 2.6e-08 0 10p\n.control\nset num_threads=1\nrun\n" +
+                      "let eye = v(ep) - v(en)\nset wr_singlescale\nset wr_vecnames\n" +
+                      "wrdata /runs/calibration/eye.txt eye\n.endc\n.end\n");
+
+    transient.stop_s = 0;
+    CHECK_THROWS(front_end_transient("jaspra front end", "/nonexistent", "", transient));
+    transient.stop_s = std::nan("");
+    CHECK_THROWS(front_end_transient("jaspra front end", "/nonexistent", "", transient));
+    transient.stop_s = 26e-9;
+    transient.eye_table.clear();
+    CHECK_THROWS(front_end_transient("jaspra front end", "/nonexistent", "", transient));
+}
+
 TEST(decks_window_past_end_found) {
     CHECK(window_past_end("vav = 5e-01 from=  5.0e-09 to=  8.0e-09\n", 10e-9).empty());
     CHECK(!window_past_end("vav = 5e-01 from=  5.0e-09 to=  1.0e-08\n", 10e-9).empty());

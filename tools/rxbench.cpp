@@ -99,18 +99,13 @@ Waveform run_front_end(const Setup& setup, const std::string& name, const std::s
     write_text(folder / "tx.spice", transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet,
                                                  codes.aggressor_delay, lead_in, codes.far_offset, codes.near_offset));
 
-    std::ostringstream deck;
-    deck << title << "\n"
-         << lane_surroundings(Surroundings{setup.root, false, false}) << "\n* receiver front end\n"
-         << front_end(cal_en, chip_rails) << "\n"
-         << "* a 10 ps ceiling keeps this deck near one CPU-minute, and KLU stops on its first step here\n"
-         << ".tran 2p " << stop << " 0 10p\n"
-         << ".control\nset num_threads=1\nrun\n"
-         << "let eye = v(ep) - v(en)\n"
-         << "set wr_singlescale\nset wr_vecnames\n"
-         << "wrdata " << (folder / "eye.txt").string() << " eye\n"
-         << ".endc\n.end\n";
-    write_text(folder / (name + ".sp"), deck.str());
+    EyeTransient transient;
+    transient.solver = "* a 10 ps ceiling keeps this deck near one CPU-minute, and KLU stops on its first step here\n";
+    transient.step = "2p";
+    transient.stop_s = stop;
+    transient.eye_table = folder / "eye.txt";
+    write_text(folder / (name + ".sp"),
+               front_end_transient(title, setup.root, front_end(cal_en, chip_rails), transient));
     run_bench(setup, folder / (name + ".sp"), name, {"eye.txt"}, stop);
     return read_wrdata((folder / "eye.txt").string());
 }

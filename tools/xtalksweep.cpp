@@ -171,18 +171,14 @@ Waveform run_front_end(const Setup& setup, const model::PulseBench& pulses, cons
     write_text(folder / "tx.spice",
                transmitters(victim, aggressors ? Aggressors::running : Aggressors::quiet, delay));
 
-    std::ostringstream deck;
-    deck << "jaspra front end, PRBS7 PAM4 with clocked slicers\n"
-         << lane_surroundings(Surroundings{setup.root, false, false}) << "\n* receiver front end\n"
-         << model::clocked_front_end(lead_in + pulses.clock_edge, pulses.threshold) << "\n"
-         << "* solver as in the pulse transient\n"
-         << ".options klu rshunt=1e12\n.tran 5p " << stop << " 0 10p\n"
-         << ".control\nset num_threads=1\nrun\n"
-         << "let eye = v(ep) - v(en)\n"
-         << "set wr_singlescale\nset wr_vecnames\n"
-         << "wrdata " << (folder / "eye.txt").string() << " eye\n"
-         << ".endc\n.end\n";
-    write_text(folder / (name + ".sp"), deck.str());
+    EyeTransient transient;
+    transient.solver = "* solver as in the pulse transient\n.options klu rshunt=1e12\n";
+    transient.stop_s = stop;
+    transient.eye_table = folder / "eye.txt";
+    write_text(folder / (name + ".sp"),
+               front_end_transient("jaspra front end, PRBS7 PAM4 with clocked slicers", setup.root,
+                                   model::clocked_front_end(lead_in + pulses.clock_edge, pulses.threshold),
+                                   transient));
     run_deck(folder / (name + ".sp"), DeckRun{setup.root, setup.corner, folder, {"eye.txt"}, stop}, seconds);
     return read_wrdata((folder / "eye.txt").string());
 }

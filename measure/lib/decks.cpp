@@ -171,6 +171,33 @@ std::string front_end(bool cal_en, const Rails& rails) {
     return deck.str();
 }
 
+std::string front_end_deck(const std::string& title, const fs::path& root, const std::string& receiver) {
+    Surroundings surroundings;
+    surroundings.root = root;
+    surroundings.clocks_run = false;
+    surroundings.package = false;
+    std::ostringstream deck;
+    deck << title << "\n" << lane_surroundings(surroundings) << "\n* receiver front end\n" << receiver;
+    return deck.str();
+}
+
+std::string front_end_transient(const std::string& title, const fs::path& root, const std::string& receiver,
+                                const EyeTransient& transient) {
+    if (!(transient.stop_s > 0) || !std::isfinite(transient.stop_s))
+        throw std::runtime_error("front_end_transient: the stop time must be positive");
+    if (transient.eye_table.empty()) throw std::runtime_error("front_end_transient: no eye table");
+
+    std::ostringstream deck;
+    deck << front_end_deck(title, root, receiver) << "\n"
+         << transient.solver << ".tran " << transient.step << " " << transient.stop_s << " 0 10p\n"
+         << ".control\nset num_threads=1\nrun\n"
+         << "let eye = v(ep) - v(en)\n"
+         << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << transient.eye_table.string() << " eye\n"
+         << ".endc\n.end\n";
+    return deck.str();
+}
+
 int trim_port_value(int signed_code) {
     if (signed_code < -31 || signed_code > 31)
         throw std::runtime_error("trim code " + std::to_string(signed_code) + " is outside -31 to +31");

@@ -64,6 +64,23 @@ std::string front_end(bool cal_en, const Rails& rails = board_rails);
 // The same without the slicers, for a deck that clocks its own
 std::string front_end_without_slicers(bool cal_en, const Rails& rails = board_rails);
 
+// Deck of the front end on its own: title, the lane's surroundings with
+// the clocks stopped and no package, then the receiver text (front_end or a
+// deck's own clocked variant)
+std::string front_end_deck(const std::string& title, const std::filesystem::path& root, const std::string& receiver);
+
+// front_end_deck with a transient that writes v(ep) - v(en) as column eye
+// of eye_table. solver holds the lines ahead of .tran (a comment, options),
+// and the step is ngspice text such as "5p"; the ceiling is 10 ps.
+struct EyeTransient {
+    std::string solver;
+    std::string step = "5p";
+    double stop_s = 0;
+    std::filesystem::path eye_table;
+};
+std::string front_end_transient(const std::string& title, const std::filesystem::path& root,
+                                const std::string& receiver, const EyeTransient& transient);
+
 // Six-bit trim port value for a signed trim code: +k is sign bit 1 and
 // magnitude k, -k is sign bit 0 and magnitude k. Throws beyond +-31.
 int trim_port_value(int signed_code);
