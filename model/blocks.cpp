@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <exception>
 #include <future>
 #include <sstream>
 #include <stdexcept>
@@ -12,6 +11,7 @@
 #include "decks.hpp"
 #include "pwl.hpp"
 #include "spice.hpp"
+#include "tasks.hpp"
 #include "waveform.hpp"
 
 namespace fs = std::filesystem;
@@ -344,16 +344,7 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
         measure_noise(block, parameters, &t.noise);
     }));
 
-    // every task is waited for before the first failure is passed on
-    std::exception_ptr failure;
-    for (auto& task : tasks) {
-        try {
-            task.get();
-        } catch (...) {
-            if (!failure) failure = std::current_exception();
-        }
-    }
-    if (failure) std::rethrow_exception(failure);
+    wait_for_all(tasks);
 
     for (int n = 0; n < slicer_count; ++n) parameters.offset[n] += assumptions.mismatch[n];
     parameters.slicer_noise_rms = assumptions.slicer_noise_rms;

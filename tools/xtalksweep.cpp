@@ -22,6 +22,7 @@
 #include "eye.hpp"
 #include "lane.hpp"
 #include "numbers.hpp"
+#include "tasks.hpp"
 #include "waveform.hpp"
 
 namespace fs = std::filesystem;
@@ -261,15 +262,7 @@ int run_sweep(const Setup& setup) {
     };
     std::vector<std::future<void>> workers;
     for (int w = 0; w < 2; ++w) workers.push_back(std::async(std::launch::async, worker));
-    std::exception_ptr failure;
-    for (auto& w : workers) {
-        try {
-            w.get();
-        } catch (...) {
-            if (!failure) failure = std::current_exception();
-        }
-    }
-    if (failure) std::rethrow_exception(failure);
+    wait_for_all(workers);
 
     std::printf("\n%-10s %16s %12s %10s %12s %12s %8s\n", "delay_ps", "front_end_eye_mv", "model_eye_mv", "error_pct",
                 "rms_diff_mv", "max_diff_mv", "cpu_s");
