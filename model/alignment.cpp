@@ -36,8 +36,7 @@ Groups group_by_level(const std::vector<int>& levels) {
 }
 
 // Crosstalk of one aggressor at every sample (rows, in level order) for
-// every offset of its pattern (columns, padded to a multiple of four so
-// that the loops over offsets have no remainder)
+// every offset of its pattern (columns)
 struct Table {
     std::size_t width = 0;
     std::vector<double> values;
@@ -48,7 +47,7 @@ Table crosstalk_table(const Pulse& pulse, const std::vector<double>& times, cons
                       const std::vector<int>& period, long long symbols) {
     long long length = static_cast<long long>(period.size());
     Table table;
-    table.width = (period.size() + 3) / 4 * 4;
+    table.width = period.size();
     table.values.assign(times.size() * table.width, 0.0);
     for (std::size_t sample = 0; sample < times.size(); ++sample) {
         double tau = times[groups.order[sample]] - delay;
@@ -94,7 +93,6 @@ AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, cons
         double delay = step * ui / delay_steps;
         Table far = crosstalk_table(parameters.far, samples.times, groups, delay, far_period, symbols);
         Table near = crosstalk_table(parameters.near, samples.times, groups, delay, near_period, symbols);
-        std::size_t width = near.width;
 
         // Range of each sample's near-end crosstalk over the offsets. A sample
         // whose lowest value stays above another sample's highest can never be
@@ -106,7 +104,7 @@ AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, cons
             near_high[sample] = *std::max_element(row, row + near_count);
         }
 
-        std::vector<double> low(4 * width), high(4 * width), eye(width), base(samples.times.size());
+        std::vector<double> low(4 * near_count), high(4 * near_count), eye(near_count), base(samples.times.size());
         for (std::size_t far_offset = 0; far_offset < far_count; ++far_offset) {
             for (std::size_t sample = 0; sample < base.size(); ++sample)
                 base[sample] = victim_part[sample] + far.row(sample)[far_offset];
@@ -116,30 +114,30 @@ AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, cons
                     low_bound = std::min(low_bound, base[sample] + near_high[sample]);
                     high_bound = std::max(high_bound, base[sample] + near_low[sample]);
                 }
-                double* lo = &low[g * width];
-                double* hi = &high[g * width];
-                std::fill(lo, lo + width, infinity);
-                std::fill(hi, hi + width, -infinity);
+                double* lo = &low[g * near_count];
+                double* hi = &high[g * near_count];
+                std::fill(lo, lo + near_count, infinity);
+                std::fill(hi, hi + near_count, -infinity);
                 for (std::size_t sample = groups.bounds[g]; sample < groups.bounds[g + 1]; ++sample) {
                     double value_low = base[sample] + near_low[sample];
                     double value_high = base[sample] + near_high[sample];
                     const double* extra = near.row(sample);
                     if (g > 0 && value_low <= low_bound)
-                        for (std::size_t k = 0; k < width; ++k) {
+                        for (std::size_t k = 0; k < near_count; ++k) {
                             double value = base[sample] + extra[k];
                             lo[k] = value < lo[k] ? value : lo[k];
                         }
                     if (g < 3 && value_high >= high_bound)
-                        for (std::size_t k = 0; k < width; ++k) {
+                        for (std::size_t k = 0; k < near_count; ++k) {
                             double value = base[sample] + extra[k];
                             hi[k] = value > hi[k] ? value : hi[k];
                         }
                 }
             }
-            for (std::size_t k = 0; k < width; ++k) {
-                double upper = low[3 * width + k] - high[2 * width + k];
-                double middle = low[2 * width + k] - high[width + k];
-                double lower = low[width + k] - high[k];
+            for (std::size_t k = 0; k < near_count; ++k) {
+                double upper = low[3 * near_count + k] - high[2 * near_count + k];
+                double middle = low[2 * near_count + k] - high[near_count + k];
+                double lower = low[near_count + k] - high[k];
                 double worst = upper < middle ? upper : middle;
                 eye[k] = lower < worst ? lower : worst;
             }
