@@ -6,7 +6,7 @@ At the aggressor delay that the lane bench picks, the model's worst eye at typic
 
 Two faults in how the pulses were taken from the step transient, neither of them in the crosstalk itself.
 
-The clocked slicers leave a sawtooth of about 1.2 mV peak to peak on the eye nodes, one drop at each of the four slice clock edges, so its period is a quarter of the clock period. `pulse_from_step` takes the step's value at launch as the level one UI earlier for the whole first UI, so every pulse carried that sawtooth, less its value at launch, in its first UI. The far-end pulse had 0.7 to 1.1 mV there, although its crosstalk only arrives after the channel's flight time of about 1.4 ns. A model sample reads each aggressor's first UI at its cursor -3, at a point that moves with the delay. The false cursor was therefore about 1.1 mV at delays of 0, 62.5, 187.5, 250 and 312.5 ps and about 0.3 mV at 125 and 375 ps. The transient's crosstalk (the run at a delay less the quiet run) differed from the model's by 1.0 mV rms at every delay. A fit of a correction pulse to that difference gave -1.07 mV at 125 and 375 ps after launch for both aggressors at every delay, and took the difference down to 0.3 mV rms.
+The clocked slicers leave a sawtooth of about 1.2 mV peak to peak on the eye nodes, one drop at each of the four slice clock edges, so its period is a quarter of the clock period. The pulse reader of the time (`pulse_from_step`, since merged into `clocked_pulse`) took the step's value at launch as the level one UI earlier for the whole first UI, so every pulse then carried that sawtooth, less its value at launch, in its first UI. The far-end pulse had 0.7 to 1.1 mV there, although its crosstalk only arrives after the channel's flight time of about 1.4 ns. A model sample reads each aggressor's first UI at its cursor -3, at a point that moves with the delay. The false cursor was therefore about 1.1 mV at delays of 0, 62.5, 187.5, 250 and 312.5 ps and about 0.3 mV at 125 and 375 ps. The transient's crosstalk (the run at a delay less the quiet run) differed from the model's by 1.0 mV rms at every delay. A fit of a correction pulse to that difference gave -1.07 mV at 125 and 375 ps after launch for both aggressors at every delay, and took the difference down to 0.3 mV rms.
 
 The victim's pulse was cut 7 ns after launch, where it was still 1.6 mV and fell by only 13 % a UI. The missing tail left a slow wander of up to 6.6 mV on the quiet samples. That error is the same on a symbol at every delay, but the worst eye falls on other symbols at each delay, so it also moved the eye error with the delay.
 
