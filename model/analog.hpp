@@ -46,8 +46,10 @@ struct Parameters {
     // Switching-point shift per trim code, for positive and for negative codes
     double trim_up = 0, trim_down = 0;
 
-    // Switching-point shift of an outer slicer per volt of vtp - vtn
+    // Switching-point shift of an outer slicer per volt of vtp - vtn, in place
+    // behind the front end and the DAC, and on the slicer bench's ideal sources
     double threshold_gain = 1;
+    double threshold_gain_bench = 1;
 
     std::array<double, dac_codes> dac_volts{};
 

@@ -49,6 +49,21 @@ constexpr double slice_clock_high = 524e-12;
 // drops right after it where the evaluating pairs take their charge.
 constexpr double slice_clock_lead = 30e-12;
 
+// Outer threshold in place: the DAC at code 14 on the eight clocked slicers
+// behind the front end, with the victim's transmitter ramping slowly so that
+// the eye nodes pass the upper threshold at every corner (about 145 to 340 mV
+// in 40 ns, 2.5 mV between the decisions of ck0b and ck180b)
+constexpr int in_place_code = 14;
+constexpr double in_place_release = 5e-9;
+constexpr double in_place_ramp_end = 45e-9;
+constexpr double in_place_stop = 45.5e-9;
+constexpr double in_place_ramp_from = 0.40;  // of the +3 level
+constexpr double in_place_ramp_to = 0.95;
+
+// A slicer's output is read this long after its clock edge, within the
+// evaluation half-cycle and after the slowest decision
+constexpr double decision_delay = 450e-12;
+
 std::string two_digits(int value) {
     char text[8];
     std::snprintf(text, sizeof text, "%02d", value);
@@ -93,6 +108,26 @@ std::string quiet_transmitters() {
                 << "Rtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " tx_" << lane << side
                 << " 50\n";
         }
+    return out.str();
+}
+
+// The victim ramps from one +3 fraction to another, the aggressors hold
+std::string ramp_transmitters() {
+    Transmitter tx;
+    double top = source_p_volts(tx, 3) - tx.common_mode_v;
+    std::ostringstream out;
+    for (const char* side : {"p", "n"}) {
+        double sign = side[0] == 'p' ? 1 : -1;
+        out << "Vtx_v_" << side << " tx_v_src_" << side << " 0 pwl(0 " << tx.common_mode_v << " "
+            << in_place_release << " " << tx.common_mode_v + sign * in_place_ramp_from * top << " " << in_place_ramp_end
+            << " " << tx.common_mode_v + sign * in_place_ramp_to * top << ")\n"
+            << "Rtx_v_" << side << " tx_v_src_" << side << " tx_v" << side << " " << transmitter_series_ohm << "\n";
+    }
+    for (const char* lane : {"a", "b"})
+        for (const char* side : {"p", "n"})
+            out << "Vtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " 0 dc " << tx.common_mode_v
+                << "\nRtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " tx_" << lane << side << " "
+                << transmitter_series_ohm << "\n";
     return out.str();
 }
 
@@ -228,14 +263,14 @@ std::array<double, 4> slice_clock_delays(double data_edge) {
     return delays;
 }
 
-std::string clocked_front_end(double data_edge, double threshold, double idle_offset) {
-    if (!(threshold > 0 && threshold < 0.6)) throw std::runtime_error("pulses: threshold is not between 0 and 0.6 V");
-    if (!(idle_offset > 0 && idle_offset < threshold)) throw std::runtime_error("pulses: bad idle offset");
+namespace {
 
+// Slice clocks with ck0b crossing half-rail at data_edge, and the eight
+// slicers as rx_top wires them, the outer ones on upper_p and upper_n and
+// the middle and edge ones on middle_p and middle_n
+std::string clocked_slicers(double data_edge, const std::string& upper_p, const std::string& upper_n,
+                            const std::string& middle_p, const std::string& middle_n) {
     std::ostringstream text;
-    text << front_end_without_slicers(false);
-
-    // slice clocks, ck0b at data_edge
     const char* clocks[4] = {"slice_ck0b", "slice_ck90b", "slice_ck180b", "slice_ck270b"};
     auto delays = slice_clock_delays(data_edge);
     for (int slice = 0; slice < 4; ++slice)
@@ -243,24 +278,16 @@ std::string clocked_front_end(double data_edge, double threshold, double idle_of
              << slice_clock_ramp << " " << slice_clock_ramp << " " << slice_clock_high - slice_clock_ramp << " "
              << clock_period << ")\n";
 
-    // Outer slicers switch at +-threshold as trained. The middle and edge
-    // slicers get a small offset, because at exactly zero input the symmetric
-    // latches resolve either way and their kicks put 4 mV of noise on the
-    // aggressor pulses.
-    text << "vthr_upper thr_p cmref dc " << threshold / 2 << "\n"
-         << "vthr_lower cmref thr_n dc " << threshold / 2 << "\n"
-         << "vidle_upper idle_p cmref dc " << idle_offset / 2 << "\n"
-         << "vidle_lower cmref idle_n dc " << idle_offset / 2 << "\n";
     struct Wiring {
         const char* name;
-        const char* refp;
-        const char* refn;
+        const std::string& refp;
+        const std::string& refn;
         int clock;
     };
-    const Wiring wiring[slicer_count] = {{"u0", "thr_p", "thr_n", 0},   {"m0", "idle_p", "idle_n", 0},
-                                         {"l0", "thr_n", "thr_p", 0},   {"u180", "thr_p", "thr_n", 2},
-                                         {"m180", "idle_p", "idle_n", 2}, {"l180", "thr_n", "thr_p", 2},
-                                         {"e90", "idle_p", "idle_n", 1},  {"e270", "idle_p", "idle_n", 3}};
+    const Wiring wiring[slicer_count] = {{"u0", upper_p, upper_n, 0},     {"m0", middle_p, middle_n, 0},
+                                         {"l0", upper_n, upper_p, 0},     {"u180", upper_p, upper_n, 2},
+                                         {"m180", middle_p, middle_n, 2}, {"l180", upper_n, upper_p, 2},
+                                         {"e90", middle_p, middle_n, 1},  {"e270", middle_p, middle_n, 3}};
     for (const auto& slicer : wiring) {
         text << "xs_" << slicer.name << " ep en " << slicer.refp << " " << slicer.refn << " " << clocks[slicer.clock]
              << " q_" << slicer.name << " qb_" << slicer.name;
@@ -268,6 +295,65 @@ std::string clocked_front_end(double data_edge, double threshold, double idle_of
         text << " vpwr 0 slicer\n";
     }
     return text.str();
+}
+
+}  // namespace
+
+std::string clocked_front_end(double data_edge, double threshold, double idle_offset) {
+    if (!(threshold > 0 && threshold < 0.6)) throw std::runtime_error("pulses: threshold is not between 0 and 0.6 V");
+    if (!(idle_offset > 0 && idle_offset < threshold)) throw std::runtime_error("pulses: bad idle offset");
+
+    // Outer slicers switch at +-threshold as trained. The middle and edge
+    // slicers get a small offset, because at exactly zero input the symmetric
+    // latches resolve either way and their kicks put 4 mV of noise on the
+    // aggressor pulses.
+    std::ostringstream text;
+    text << front_end_without_slicers(false)
+         << "vthr_upper thr_p cmref dc " << threshold / 2 << "\n"
+         << "vthr_lower cmref thr_n dc " << threshold / 2 << "\n"
+         << "vidle_upper idle_p cmref dc " << idle_offset / 2 << "\n"
+         << "vidle_lower cmref idle_n dc " << idle_offset / 2 << "\n"
+         << clocked_slicers(data_edge, "thr_p", "thr_n", "idle_p", "idle_n");
+    return text.str();
+}
+
+std::string dac_front_end(double data_edge, int dac_code, double release) {
+    if (dac_code < 0 || dac_code > 31) throw std::runtime_error("threshold in place: DAC code is not 0 to 31");
+    std::ostringstream text;
+    text << front_end_without_slicers(false) << "xdac";
+    for (int bit = 0; bit < 5; ++bit) text << " " << ((dac_code >> bit) & 1 ? "vpwr" : "0");
+    text << " nbias cmref vtp vtn vmid vpwr 0 dac\n"
+         << "cwire_vtp vtp 0 30f\ncwire_vtn vtn 0 30f\ncwire_vmid vmid 0 30f\n"
+         << settled_thresholds(release, board_rails, "")
+         << clocked_slicers(data_edge, "vtp", "vtn", "vmid", "vmid");
+    return text.str();
+}
+
+InPlaceThreshold flip_threshold(const Waveform& wave, const std::string& clock, const std::string& decision,
+                                double supply, double after) {
+    if (!(supply > 0)) throw std::runtime_error("threshold in place: bad supply");
+    const auto& time = wave.column("time");
+    double half = supply / 2;
+    std::vector<double> edges = rising_edges(wave, clock, half, after, time.back() - decision_delay);
+
+    // decisions on a rising eye: lows, then highs to the end
+    std::vector<bool> high;
+    for (double edge : edges) high.push_back(value_at(wave, decision, edge + decision_delay) > half);
+    std::size_t first_high = high.size();
+    while (first_high > 0 && high[first_high - 1]) --first_high;
+    if (first_high < 3 || high.size() - first_high < 3)
+        throw std::runtime_error("threshold in place: " + decision + " does not switch once, from three lows to three highs");
+    for (std::size_t k = 0; k < 3; ++k)
+        if (high[k]) throw std::runtime_error("threshold in place: " + decision + " starts high");
+
+    double low_edge = edges[first_high - 1], high_edge = edges[first_high];
+    double eye_low = value_at(wave, "eye", low_edge), eye_high = value_at(wave, "eye", high_edge);
+    if (!(eye_high > eye_low)) throw std::runtime_error("threshold in place: the eye does not rise at the switch");
+    InPlaceThreshold result;
+    result.eye = (eye_low + eye_high) / 2;
+    result.dac = (value_at(wave, "dac", low_edge) + value_at(wave, "dac", high_edge)) / 2;
+    if (!(result.dac > 0)) throw std::runtime_error("threshold in place: the DAC difference is not positive");
+    return result;
 }
 
 void read_slicer(const std::map<std::string, double>& figures, Parameters& parameters) {
@@ -278,6 +364,7 @@ void read_slicer(const std::map<std::string, double>& figures, Parameters& param
     parameters.trim_up = (up - offset) / 31;
     parameters.trim_down = (offset - down) / 31;
     parameters.threshold_gain = (at_150 - offset) / 0.150;
+    parameters.threshold_gain_bench = parameters.threshold_gain;
     if (!(parameters.trim_up > 0.2e-3 && parameters.trim_up < 10e-3) ||
         !(parameters.trim_down > 0.2e-3 && parameters.trim_down < 10e-3))
         throw std::runtime_error("slicer: trim step is not between 0.2 and 10 mV for both signs");
@@ -318,6 +405,42 @@ void read_clock_load(const std::map<std::string, double>& figures, Parameters& p
     parameters.clock_load = {data, edge, data, edge};
 }
 
+// The outer slicers' threshold as the lane sees it. Between the decisions,
+// the clock edges kick the eye nodes' common mode up by some 30 mV while the
+// DAC outputs, on 0.8 pF, hardly move, and the threshold pair then takes less
+// of the tail than the slicer bench's equal common modes give it. At
+// slow_cold that moved the switching point from 1.12 to about 0.97 times
+// vtp - vtn in the lane.
+double measure_threshold_gain(const BlockRun& block, double* seconds) {
+    fs::path folder = block.folder / "threshold";
+    fs::create_directories(folder);
+    write_text(folder / "tx.spice", ramp_transmitters());
+    fs::path table = folder / "threshold.txt";
+
+    std::ostringstream deck;
+    deck << front_end_deck("jaspra outer threshold in place, the eye ramping through it", block.root,
+                           dac_front_end(0.25e-9, in_place_code, in_place_release))
+         << "\n.options klu rshunt=1e12\n.tran 5p " << in_place_stop << " 0 10p\n"
+         << ".control\nset num_threads=1\nrun\n"
+         << "let eye = v(ep) - v(en)\nlet dac = v(vtp) - v(vtn)\n"
+         << "let ck0b = v(slice_ck0b)\nlet ck180b = v(slice_ck180b)\nlet q_u0 = v(q_u0)\nlet q_u180 = v(q_u180)\n"
+         << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << table.string() << " eye dac ck0b ck180b q_u0 q_u180\n"
+         << ".endc\n.end\n";
+    write_text(folder / "threshold.sp", deck.str());
+    run(block, folder / "threshold.sp", "threshold", {table.string()}, 0, seconds);
+
+    Waveform wave = read_wrdata(table.string());
+    double supply = *std::max_element(wave.column("ck0b").begin(), wave.column("ck0b").end());
+    double gain = 0;
+    for (auto [clock, decision] : {std::pair{"ck0b", "q_u0"}, std::pair{"ck180b", "q_u180"}}) {
+        InPlaceThreshold found = flip_threshold(wave, clock, decision, supply, in_place_release);
+        gain += found.eye / found.dac / 2;
+    }
+    if (!(gain > 0.5 && gain < 2)) throw std::runtime_error("threshold in place: gain is not between 0.5 and 2");
+    return gain;
+}
+
 Parameters measure_parameters(const BlockRun& block, const Assumptions& assumptions, BlockTimes* times) {
     BlockTimes local;
     BlockTimes& t = times ? *times : local;
@@ -328,9 +451,11 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     // interpolator deck takes about as long as all the others together, so it
     // runs beside them. More threads than that only crowd the machine while the
     // sign-off runs every corner at once. Each task fills its own fields.
+    double in_place_gain = 0;
     std::vector<std::future<void>> tasks;
     tasks.push_back(std::async(std::launch::async, [&] {
         read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
+        in_place_gain = measure_threshold_gain(block, &t.threshold);
     }));
     tasks.push_back(std::async(std::launch::async, [&] {
         PulseBench pulses = measure_pulses(block, &t.pulses);
@@ -345,6 +470,7 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     }));
 
     wait_for_all(tasks);
+    parameters.threshold_gain = in_place_gain;
 
     for (int n = 0; n < slicer_count; ++n) parameters.offset[n] += assumptions.mismatch[n];
     parameters.slicer_noise_rms = assumptions.slicer_noise_rms;

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "analog.hpp"
+#include "waveform.hpp"
 
 namespace jaspra::model {
 
@@ -27,8 +28,8 @@ struct BlockRun {
 
 // CPU seconds of each block bench, for the bench's own report
 struct BlockTimes {
-    double pulses = 0, noise = 0, slicer = 0, dac = 0, pi = 0, clock_load = 0;
-    double total() const { return pulses + noise + slicer + dac + pi + clock_load; }
+    double pulses = 0, noise = 0, slicer = 0, dac = 0, pi = 0, clock_load = 0, threshold = 0;
+    double total() const { return pulses + noise + slicer + dac + pi + clock_load + threshold; }
 };
 
 // The pieces, each from its own deck, so tests can feed them from files
@@ -56,6 +57,22 @@ std::array<double, 4> slice_clock_delays(double data_edge);
 // Front end of the pulse transient with its slicers on bench clocks and
 // references, ck0b at data_edge and the outer slicers at +-threshold
 std::string clocked_front_end(double data_edge, double threshold, double idle_offset = 30e-3);
+
+// Front end, DAC at dac_code and the eight slicers on bench clocks, wired
+// as in rx_top, with the DAC outputs held until release (settled_thresholds)
+std::string dac_front_end(double data_edge, int dac_code, double release);
+
+// Where a slicer on a slowly rising eye switches: the eye and the DAC
+// difference (columns eye and dac) midway between its last low decision
+// and the first of the highs that run to the end, each decision read 450 ps
+// after a rising half-supply crossing of clock later than after. Fails
+// unless three lows come first and three highs last, or if the eye falls.
+struct InPlaceThreshold {
+    double eye = 0;
+    double dac = 0;
+};
+InPlaceThreshold flip_threshold(const Waveform& wave, const std::string& clock, const std::string& decision,
+                                double supply, double after);
 
 // Pulses of the three lanes from the clocked front end, with the bench's
 // slice clock placement, so that a longer deck can clock its slicers alike

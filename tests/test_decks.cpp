@@ -253,6 +253,24 @@ TEST(decks_surroundings_package_and_rails) {
     CHECK(contains(direct, "vck0 s0 0 0"));
 }
 
+TEST(decks_settled_thresholds_hold_the_dac_outputs_until_release) {
+    std::string text = settled_thresholds(6e-9);
+    for (const char* node : {"vtp", "vtn", "vmid"}) {
+        std::string name = node;
+        CHECK(contains(text, "ssettle_" + name + " xrx." + name + " settle_" + name + " settle_control 0 settle_switch"));
+        CHECK(contains(text, "csettle_" + name + " settle_" + name + " vgnd_rx 1u"));
+    }
+    // closed (1) through the lead-in, open (0) from the release on
+    CHECK(contains(text, "pwl(0 1 5.9e-09 1 6e-09 0)"));
+    CHECK(contains(text, "vt=0.5"));
+    CHECK(contains(settled_thresholds(12e-9, board_rails), "csettle_vtn settle_vtn 0 1u"));
+
+    CHECK_THROWS(settled_thresholds(0));
+    CHECK_THROWS(settled_thresholds(-6e-9));
+    CHECK_THROWS(settled_thresholds(NAN));
+    CHECK_THROWS(settled_thresholds(2e-6));
+}
+
 TEST(decks_front_end_is_the_slicerless_one_plus_eight_slicers) {
     std::string whole = front_end(true, chip_rails);
     std::string bare = front_end_without_slicers(true, chip_rails);

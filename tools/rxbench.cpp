@@ -128,6 +128,7 @@ model::Parameters lane_parameters(const Setup& setup) {
     print("clock_load_cpu_s", times.clock_load, "%.0f");
     print("pulses_cpu_s", times.pulses, "%.0f");
     print("noise_cpu_s", times.noise, "%.0f");
+    print("threshold_cpu_s", times.threshold, "%.0f");
     return parameters;
 }
 
@@ -236,7 +237,7 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     std::ostringstream deck;
     deck << "jaspra lane, PRBS7 PAM4 with both aggressors\n"
          << lane_surroundings(Surroundings{setup.root, true, true}) << "\n* receiver\n"
-         << receiver_instance(receiver) << logic_loads(receiver.cm_ok_port) << "\n"
+         << receiver_instance(receiver) << logic_loads(receiver.cm_ok_port) << settled_thresholds(lead_in) << "\n"
          << "* KLU and a 20 ps ceiling on the step halve the run time, and the 1 Tohm shunts\n"
          << "* let the operating point converge at slow\n"
          << ".options klu rshunt=1e12\n.tran 5p " << result.stop << " 0 20p\n";
@@ -411,6 +412,8 @@ int run_lane_bench(const Setup& setup) {
     print(code_name("far_offset", setup.aggressor_delay.has_value()), codes.far_offset, "%.0f");
     print(code_name("near_offset", setup.aggressor_delay.has_value()), codes.near_offset, "%.0f");
     print("threshold_mv", codes.threshold * 1e3, "%.2f");
+    print("threshold_gain_in_place", parameters.threshold_gain, "%.4f");
+    print("threshold_gain_slicer_bench", parameters.threshold_gain_bench, "%.4f");
     print("pulse_peak_mv", *std::max_element(parameters.victim.volts.begin(), parameters.victim.volts.end()) * 1e3,
           "%.2f");
     print("pulse_peak_ps", codes.sample_delay * 1e12, "%.1f");

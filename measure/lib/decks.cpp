@@ -235,6 +235,21 @@ std::string receiver_instance(const ReceiverSettings& settings, const Rails& rai
     return wrapped(line.str()) + "\n";
 }
 
+std::string settled_thresholds(double release_s, const Rails& rails, const std::string& prefix) {
+    if (!(std::isfinite(release_s) && release_s > 1e-9 && release_s < 1e-6))
+        throw std::runtime_error("settled_thresholds: release time is not between 1 ns and 1 us");
+
+    std::ostringstream deck;
+    deck << "\n* thresholds settled as in a running lane, released at the end of the lead-in\n"
+         << ".model settle_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12\n"
+         << "vsettle settle_control 0 pwl(0 1 " << release_s - 100e-12 << " 1 " << release_s << " 0)\n";
+    for (const char* node : {"vtp", "vtn", "vmid"}) {
+        deck << "ssettle_" << node << " " << prefix << node << " settle_" << node << " settle_control 0 settle_switch\n"
+             << "csettle_" << node << " settle_" << node << " " << rails.ground << " 1u\n";
+    }
+    return deck.str();
+}
+
 std::string logic_loads(bool cm_ok_port, const Rails& rails) {
     std::ostringstream deck;
     deck << "\n* logic inputs\n";

@@ -103,6 +103,13 @@ std::string receiver_instance(const ReceiverSettings& settings, const Rails& rai
 // Input capacitance of the logic on every rx_top output
 std::string logic_loads(bool cm_ok_port, const Rails& rails = chip_rails);
 
+// Thresholds of a lane that has run for microseconds. When the clocks start,
+// the slicers' threshold gates take their mean charge from vtp, vtn and vmid,
+// and at slow_cold the DAC trees give it back with a time constant of some
+// 40 ns. These lines hold the three DAC outputs (xrx's by default) on 1 uF,
+// charged to the operating point, through switches that open at release_s.
+std::string settled_thresholds(double release_s, const Rails& rails = chip_rails, const std::string& prefix = "xrx.");
+
 // Runs deck through benches/run.sh at corner in folder and returns the
 // figures of its log (<deck stem>.log). The log and every listed output are
 // deleted first and every output must exist afterwards. Fails on a non-zero
