@@ -265,6 +265,8 @@ echo "pi_step_ps = $&stepps"
 echo "pi_inl_steps = $&inlmax"
 echo "pi_dnl_steps = $&dnlmax"
 echo "pi_duty_pct = $&dutymax"
+let dutymean = mean(duty)*100
+echo "pi_high_mean_pct = $&dutymean"
 echo "pi_power_uw = $&poweruw"
 let rampps = rampfall*1e12
 echo "clkbuf_edge_ps = $&edgeps"

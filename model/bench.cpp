@@ -271,6 +271,9 @@ int run_model_bench(const BenchSetup& setup) {
     print("model_clock_load_cpu_s", times.clock_load);
     print("model_pulses_cpu_s", times.pulses);
     print("model_noise_cpu_s", times.noise);
+    print("model_threshold_cpu_s", times.threshold);
+    print("model_threshold_gain_in_place", parameters.threshold_gain);
+    print("model_threshold_gain_slicer_bench", parameters.threshold_gain_bench);
     std::fflush(stdout);
     return run_model_figures(parameters);
 }

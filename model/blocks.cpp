@@ -268,14 +268,16 @@ namespace {
 // Slice clocks with ck0b crossing half-rail at data_edge, and the eight
 // slicers as rx_top wires them, the outer ones on upper_p and upper_n and
 // the middle and edge ones on middle_p and middle_n
-std::string clocked_slicers(double data_edge, const std::string& upper_p, const std::string& upper_n,
+std::string clocked_slicers(double data_edge, double high, const std::string& upper_p, const std::string& upper_n,
                             const std::string& middle_p, const std::string& middle_n) {
+    if (!(high > 2 * slice_clock_ramp && high < clock_period - 2 * slice_clock_ramp))
+        throw std::runtime_error("slice clocks: high time does not leave room for both ramps");
     std::ostringstream text;
     const char* clocks[4] = {"slice_ck0b", "slice_ck90b", "slice_ck180b", "slice_ck270b"};
     auto delays = slice_clock_delays(data_edge);
     for (int slice = 0; slice < 4; ++slice)
         text << "v" << clocks[slice] << " " << clocks[slice] << " 0 pulse(0 {vdd} " << delays[slice] << " "
-             << slice_clock_ramp << " " << slice_clock_ramp << " " << slice_clock_high - slice_clock_ramp << " "
+             << slice_clock_ramp << " " << slice_clock_ramp << " " << high - slice_clock_ramp << " "
              << clock_period << ")\n";
 
     struct Wiring {
@@ -313,11 +315,11 @@ std::string clocked_front_end(double data_edge, double threshold, double idle_of
          << "vthr_lower cmref thr_n dc " << threshold / 2 << "\n"
          << "vidle_upper idle_p cmref dc " << idle_offset / 2 << "\n"
          << "vidle_lower cmref idle_n dc " << idle_offset / 2 << "\n"
-         << clocked_slicers(data_edge, "thr_p", "thr_n", "idle_p", "idle_n");
+         << clocked_slicers(data_edge, slice_clock_high, "thr_p", "thr_n", "idle_p", "idle_n");
     return text.str();
 }
 
-std::string dac_front_end(double data_edge, int dac_code, double release) {
+std::string dac_front_end(double data_edge, double high, int dac_code, double release) {
     if (dac_code < 0 || dac_code > 31) throw std::runtime_error("threshold in place: DAC code is not 0 to 31");
     std::ostringstream text;
     text << front_end_without_slicers(false) << "xdac";
@@ -325,7 +327,7 @@ std::string dac_front_end(double data_edge, int dac_code, double release) {
     text << " nbias cmref vtp vtn vmid vpwr 0 dac\n"
          << "cwire_vtp vtp 0 30f\ncwire_vtn vtn 0 30f\ncwire_vmid vmid 0 30f\n"
          << settled_thresholds(release, board_rails, "")
-         << clocked_slicers(data_edge, "vtp", "vtn", "vmid", "vmid");
+         << clocked_slicers(data_edge, high, "vtp", "vtn", "vmid", "vmid");
     return text.str();
 }
 
@@ -381,6 +383,13 @@ void read_dac(const std::map<std::string, double>& figures, Parameters& paramete
     }
 }
 
+double read_clock_high(const std::map<std::string, double>& figures) {
+    double percent = figure(figures, "pi_high_mean_pct");
+    if (!(percent > 30 && percent < 70))
+        throw std::runtime_error("pi: mean high time is not between 30 and 70 % of the clock period");
+    return percent / 100 * clock_period;
+}
+
 void read_pi(const std::map<std::string, double>& figures, Parameters& parameters) {
     for (int code = 0; code < pi_codes; ++code) {
         parameters.pi_delay[code] = figure(figures, "pi_delay_ps_" + two_digits(code)) * 1e-12;
@@ -410,8 +419,11 @@ void read_clock_load(const std::map<std::string, double>& figures, Parameters& p
 // DAC outputs, on 0.8 pF, hardly move, and the threshold pair then takes less
 // of the tail than the slicer bench's equal common modes give it. At
 // slow_cold that moved the switching point from 1.12 to about 0.97 times
-// vtp - vtn in the lane.
-double measure_threshold_gain(const BlockRun& block, double* seconds) {
+// vtp - vtn in the lane. How far depends on where the other phase's reset
+// falls against the edge, so the slice clocks here are high for the mean
+// high time of the interpolator bench at the corner (45 % at slow_cold),
+// where the pulse decks use 524 ps.
+double measure_threshold_gain(const BlockRun& block, double clock_high, double* seconds) {
     fs::path folder = block.folder / "threshold";
     fs::create_directories(folder);
     write_text(folder / "tx.spice", ramp_transmitters());
@@ -419,7 +431,7 @@ double measure_threshold_gain(const BlockRun& block, double* seconds) {
 
     std::ostringstream deck;
     deck << front_end_deck("jaspra outer threshold in place, the eye ramping through it", block.root,
-                           dac_front_end(0.25e-9, in_place_code, in_place_release))
+                           dac_front_end(0.25e-9, clock_high, in_place_code, in_place_release))
          << "\n.options klu rshunt=1e12\n.tran 5p " << in_place_stop << " 0 10p\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(ep) - v(en)\nlet dac = v(vtp) - v(vtn)\n"
@@ -454,8 +466,9 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     double in_place_gain = 0;
     std::vector<std::future<void>> tasks;
     tasks.push_back(std::async(std::launch::async, [&] {
-        read_pi(run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi), parameters);
-        in_place_gain = measure_threshold_gain(block, &t.threshold);
+        auto pi_figures = run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi);
+        read_pi(pi_figures, parameters);
+        in_place_gain = measure_threshold_gain(block, read_clock_high(pi_figures), &t.threshold);
     }));
     tasks.push_back(std::async(std::launch::async, [&] {
         PulseBench pulses = measure_pulses(block, &t.pulses);

@@ -38,6 +38,10 @@ void read_dac(const std::map<std::string, double>& figures, Parameters& paramete
 void read_pi(const std::map<std::string, double>& figures, Parameters& parameters);
 void read_clock_load(const std::map<std::string, double>& figures, Parameters& parameters);
 
+// Mean high time of the buffered slice clock over the interpolator's codes
+// (pi_high_mean_pct of the interpolator bench), in seconds
+double read_clock_high(const std::map<std::string, double>& figures);
+
 // Pulse of a lane stepped at launch, as the eye-node waveform less itself
 // one UI earlier, from launch to launch + span on a grid of 1/64 UI. The
 // clocked slicers leave a ripple of period UI/2 on the eye nodes, which this
@@ -58,9 +62,10 @@ std::array<double, 4> slice_clock_delays(double data_edge);
 // references, ck0b at data_edge and the outer slicers at +-threshold
 std::string clocked_front_end(double data_edge, double threshold, double idle_offset = 30e-3);
 
-// Front end, DAC at dac_code and the eight slicers on bench clocks, wired
-// as in rx_top, with the DAC outputs held until release (settled_thresholds)
-std::string dac_front_end(double data_edge, int dac_code, double release);
+// Front end, DAC at dac_code and the eight slicers on bench clocks high for
+// high seconds, wired as in rx_top, with the DAC outputs held until release
+// (settled_thresholds)
+std::string dac_front_end(double data_edge, double high, int dac_code, double release);
 
 // Where a slicer on a slowly rising eye switches: the eye and the DAC
 // difference (columns eye and dac) midway between its last low decision

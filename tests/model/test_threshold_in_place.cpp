@@ -93,3 +93,28 @@ TEST(threshold_in_place_refuses_bad_traces) {
     CHECK_THROWS(flip_threshold(ramp(switching_at(16, 10)), "ck180", "q", supply, 0));
     CHECK_THROWS(flip_threshold(ramp(switching_at(16, 10)), "ck", "q", 0, 0));
 }
+
+TEST(threshold_in_place_clock_high_from_the_interpolator_bench) {
+    CHECK_NEAR(read_clock_high({{"pi_high_mean_pct", 45.1645}}), 451.645e-12, 1e-15);
+    CHECK_NEAR(read_clock_high({{"pi_high_mean_pct", 52.4}}), 524e-12, 1e-15);
+    CHECK_THROWS(read_clock_high({{"pi_duty_pct", 7.1}}));
+    CHECK_THROWS(read_clock_high({{"pi_high_mean_pct", 0.45}}));
+    CHECK_THROWS(read_clock_high({{"pi_high_mean_pct", 85}}));
+    CHECK_THROWS(read_clock_high({{"pi_high_mean_pct", NAN}}));
+}
+
+TEST(threshold_in_place_deck_wires_the_dac_and_clocks) {
+    std::string deck = dac_front_end(0.25e-9, 451.645e-12, 14, 5e-9);
+    // code 14 is 01110 from bit 0, the slicers on the DAC as rx_top wires them
+    CHECK(deck.find("xdac 0 vpwr vpwr vpwr 0 nbias cmref vtp vtn vmid vpwr 0 dac") != std::string::npos);
+    CHECK(deck.find("xs_u0 ep en vtp vtn slice_ck0b") != std::string::npos);
+    CHECK(deck.find("xs_l180 ep en vtn vtp slice_ck180b") != std::string::npos);
+    CHECK(deck.find("xs_m0 ep en vmid vmid slice_ck0b") != std::string::npos);
+    CHECK(deck.find("xs_e270 ep en vmid vmid slice_ck270b") != std::string::npos);
+    CHECK(deck.find("ssettle_vtp vtp settle_vtp") != std::string::npos);
+    // 451.6 ps high: the flat top is that less one 70 ps ramp
+    CHECK(deck.find("7e-11 7e-11 3.81645e-10 1e-09)") != std::string::npos);
+    CHECK_THROWS(dac_front_end(0.25e-9, 451.645e-12, 32, 5e-9));
+    CHECK_THROWS(dac_front_end(0.25e-9, 100e-12, 14, 5e-9));
+    CHECK_THROWS(dac_front_end(0.25e-9, 900e-12, 14, 5e-9));
+}
