@@ -94,7 +94,7 @@ The decision time stays under 300 ps at slow down to 1.15 V. The trim range at s
 
 The offset without mismatch is the bisection step, since the circuit is symmetric. The decision time runs from clk at half supply to the later of q and qb at half supply, for a 5 mV input of either sign after a decision of the other sign. The power is taken with q toggling every cycle, which is the worst case. The clock capacitance is the charge drawn through the rising half period divided by vdd.
 
-The threshold pair gives 167 mV instead of 150 mV at typical because the eye pair kicks its 350 ohm sources during evaluation while the threshold pair sits on 0.5 pF. The larger eye pair kicks harder than the first cut did (158 mV). The error behaves as a gain of about 1.11 on the eye input and is trained out with the DAC code.
+The threshold pair gives 167 mV instead of 150 mV at typical because the eye pair kicks its 350 ohm sources during evaluation while the threshold pair sits on 0.5 pF. The larger eye pair kicks harder than the first cut did (158 mV). The error behaves as a gain of about 1.11 on the eye input and is trained out with the DAC code. It depends on what drives the two pairs, so the model does not take it from this bench. In the lane the eight slicers sit on the CTLE's outputs, each rising slice clock kicks the eye nodes' common mode up by about 30 mV, and vtp and vtn sit on 0.8 pF. There the gain was about 0.97 at slow_cold, and the model takes it from an in-place transient of the front end, the DAC and the eight clocked slicers (model note, "Parameters from the block benches").
 
 ### Mismatch
 

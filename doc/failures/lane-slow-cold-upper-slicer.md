@@ -1,13 +1,37 @@
 # One symbol error at slow_cold at the worst aggressor alignment
 
-In the sign-off run of commit d8b1313 (clean clone, schematic), the lane at slow_cold made one error in 127 symbols. It ran at the worst aggressor alignment that the model found (265.6 ps, far-end offset 204, near-end offset 612) with the trained codes (interpolator 10, DAC 13, every trim 0). Symbol 30, a +1, came out as a +3. Its eye-node sample at the ck0b edge was 185.2 mV, and it stays between 185 and 188 mV for 30 ps after the edge, so the sample did not move under the slicer. The eye was open: 65.1 mV at the upper threshold, 98.7 and 137.6 mV at the others, and no other +1 symbol came above 162 mV. Typical and slow made no error in the same run.
+In the sign-off runs of commits d8b1313 and dcd7436 (clean clones, schematic), the lane at slow_cold made one error in 127 symbols. It ran at the worst aggressor alignment that the model found (265.6 ps, far-end offset 204, near-end offset 612) with the trained codes (interpolator 10, DAC 13, every trim 0). Symbol 30, a +1, came out as a +3. Its eye-node sample at the ck0b edge was 185.2 mV, the eye was open (65.1 mV at the upper threshold, 98.7 and 137.6 mV at the others), and no other +1 symbol came above 162 mV. Typical and slow made no error in the same runs.
 
-The DAC gives 196.4 mV between vtp and vtn at code 13, and the slicer bench puts the upper slicer's switching point at about 1.08 times that, so the model expects the u0 slicer to switch near 213 mV, 28 mV above the sample that it took as a +3. The margin that the lane bench prints against the DAC volts alone was 11.3 mV, so the margin figures did not show the fault either, because they leave the slicer out.
+The DAC gave 196.4 mV between vtp and vtn at code 13. The model put the upper slicer's switching point at its threshold gain times that, 1.12 × 196.4 = 220 mV, with the gain from the slicer bench. So the model expected 35 mV of margin where the lane had none.
 
-The cause is not the DAC but the slicer's aperture. The DAC note gives that candidate: when the clocks start, the slicers' gate charge kicks vtp and vtn, and at slow_cold the outputs recover with a time constant of more than 40 ns. We ran the lane deck of that run again at slow_cold through `benches/run.sh` (the project's corner file, outside `signoff`), saving vtp - vtn and both outputs of the u0 slicer. It made the same error on symbol 30, with the same sample of 185.16 mV. vtp - vtn started at 196.4 mV at the operating point, rose to a mean of 201 mV by 20 ns and held 202.5 mV at the ck0b edge of symbol 30 (22.96 ns), so the DAC moved the threshold up by 6 mV, not down. The u0 slicer's output went high for that symbol, so in the lane it switched at or below 185 mV with 202.5 mV on its threshold pair, at least 17 mV below the threshold itself and 34 mV below the model's 1.08 times it. The same rerun shows why. At the ck0b edge of symbol 30 the eye nodes were 17.5 mV below vtp - vtn, a small overdrive, and the slicer was still undecided 160 ps later (its output rose only after that). Meanwhile the eye nodes moved on towards symbol 31, a +3 at 332 mV: they crossed vtp - vtn 90 ps after the edge and were 29 mV above it at 160 ps, and the kickback of the three ck0b slicers took vtp - vtn down by 4 mV over the same time. A StrongARM with so little overdrive at slow_cold integrates its input for about 100 ps after the clock edge, so it decided on what came after the sample and not on the sample. The model and the lane bench both read the eye at the clock edge, so neither sees this. Symbol 26, 123 mV below the threshold, was decided correctly with the eye falling after the edge.
+## Cause
 
-So the cause is the slicer's aperture at slow_cold on a +1 symbol sampled close below the upper threshold and followed by a rising edge to +3, a combination that the worst-alignment search made and that no earlier lane had. The fix has not been tried. It can come from the slicer (a shorter integration at slow_cold), from the sampling phase (an earlier data sample, with the edge slicers kept at the crossing), or from the threshold (a DAC code set from the eye and not from 2L/3), and the model must then read each sample over the slicer's aperture rather than at the edge.
+The threshold pair and the eye pair of a slicer share one tail, so the switching point depends on the common modes of the two pairs and not only on vtp - vtn. In the lane they differ while the slicer decides. Each rising slice clock kicks the eye nodes' common mode up by about 30 mV for some 60 ps, while vtp and vtn, on 0.8 pF each, move by about 3 mV. The slicer bench drives both pairs from ideal sources at one common mode and gives a gain of 1.12 at slow_cold. In the lane the gain was about 0.97, so code 13 put the switching point near 191 mV, 6 mV above the sample.
 
-Two runs with codes set by hand, outside `signoff` (`rxbench lane --corner slow_cold` with the alignment above and every trim at 0, on the tree of commit 4f66197, schematic), show which way a fix can go. They are design runs, not trained ones, and their figures carry the `override_` prefix. With the interpolator one code earlier (9) and DAC code 13, symbol 30 was again taken for a +3, with 17.4 mV of margin below the threshold and a 74.3 mV eye. With interpolator code 10 and DAC code 14 (211.5 mV), no symbol was in error, with 26.3 mV of margin below the threshold, 38.7 mV above it and a 65.0 mV eye. The threshold, one DAC step higher, clears the slicer's aperture here, and an earlier sample does not.
+A start-up step made it worse. When the clocks start, the slicers' threshold gates take their mean charge from vtp, vtn and vmid, and at slow_cold the DAC trees give it back with a time constant of about 40 ns. Through the first 30 ns of symbols the thresholds' common mode sat 12 to 20 mV below its operating point, and 25 to 45 mV below the eye nodes' at the clock edges.
 
-The error came with the worst alignment and the gate pole together: the search put one +1 symbol within 11 mV of the DAC threshold, which no earlier lane had done, and the gate pole moved the trained code from 7 to 10. Row `lane_corners` stands in `signoff/pending` with this figure.
+The runs behind this, all at slow_cold with the alignment and codes above, outside `signoff` through `benches/run.sh` and the project's corner file, on the tree of commit 23356be, schematic:
+
+| Run | What it showed |
+|---|---|
+| the lane deck again, 26 ns, saving the DAC outputs and the u0 slicer's nodes | symbol 30 decided +3 again; eye common mode 35 to 50 mV above the thresholds' at every ck0b edge, also with no signal |
+| the same with vtp, vtn and vmid held on 1 µF through switches until 6 ns | thresholds' mean common mode 8 mV below the eye nodes' instead of 25 mV, and symbol 30 still decided +3 |
+| the u0 slicer alone, on the last run's ep, en, vtp, vtn and ck0b as ideal sources | decided +3, as in the lane; it switched 4.9 mV below the sample, at 0.97 times vtp - vtn |
+| the same with the eye nodes' common mode held at its mean | decided +1 |
+| the same with vtp and vtn riding on the eye nodes' common mode | decided +1 |
+| the slicer alone at equal common modes, the input 17.5 mV under the threshold at the edge and then rising as in the lane | switching point 2 mV lower than with a steady input, so the aperture costs little |
+
+Our first reading had been the slicer's aperture: with 17.5 mV of overdrive against vtp - vtn, it was still undecided 160 ps after the edge while the eye rose towards the next symbol, a +3. The last row shows that a slicer at equal common modes does not decide on what follows the sample. The slow decision came from the small real overdrive.
+
+## Fix
+
+The model now takes the outer slicers' threshold gain in place (model note, "Parameters from the block benches"): the DAC at code 14 on the eight clocked slicers behind the front end, its outputs held until 5 ns, with the eye nodes rising slowly through the threshold. The lane deck holds the three DAC outputs on 1 µF through bench switches until its lead-in ends, so that it starts as a link that has run for microseconds. The slicer itself is unchanged.
+
+| Attempt | Commit | In-place gain at slow_cold | Lane at slow_cold (`signoff sim ... lane --corner slow_cold`, schematic) |
+|---|---|---|---|
+| in-place deck with the pulse decks' slice clocks (524 ps high), lane deck with settled thresholds | 14cd120 | 1.078 | DAC code 13 again, 1 error (symbol 30), 10.8 mV of margin below the upper threshold against the DAC volts, eye 64.6 mV, model agreement 3.21 % |
+| slice clocks high for the interpolator bench's mean high time (45.2 %) | 0861384 | 0.981 | DAC code 15, no error, 41.0 mV of margin below the upper threshold and 23.6 mV above it against the DAC volts, eye 64.6 mV, model agreement 3.22 % |
+
+Bench `model` trained code 14 with the first attempt's gain, but bench `lane` trains without the stated mismatch draw and came back to 13. The second attempt cleared the error. Its margins are printed against vtp - vtn, so with the lane's gain of about 0.97 the switching point lies some 7 mV lower, about 34 mV above the highest +1 sample and 30 mV below the lowest +3 one. The first attempt's gain was still well above the lane's 0.97 because its bench clocks were high for 524 ps. In the slow_cold lane they are high for 456 ps, so the other phase's slicers go into reset 44 ps before the ck0b edge rather than 24 ps after it. The same deck rerun by hand with 456 ps of high time read 0.992.
+
+A slicer whose threshold does not depend on the common mode, or a kick on vtp and vtn that matches the eye nodes', would remove the cause rather than measure it. The pulse decks still clock the slicers for 524 ps at every corner.
