@@ -51,13 +51,13 @@ constexpr double slice_clock_lead = 30e-12;
 
 // Outer threshold in place: the DAC at code 14 on the eight clocked slicers
 // behind the front end, with the victim's transmitter ramping slowly so that
-// the eye nodes pass the upper threshold at every corner (about 145 to 340 mV
-// in 40 ns, 2.5 mV between the decisions of ck0b and ck180b)
+// the eye nodes pass the upper threshold wherever the DAC puts it (0 to about
+// 340 mV in 40 ns, 4 mV between the decisions of ck0b and ck180b)
 constexpr int in_place_code = 14;
 constexpr double in_place_release = 5e-9;
 constexpr double in_place_ramp_end = 45e-9;
 constexpr double in_place_stop = 45.5e-9;
-constexpr double in_place_ramp_from = 0.40;  // of the +3 level
+constexpr double in_place_ramp_from = 0;  // of the +3 level
 constexpr double in_place_ramp_to = 0.95;
 
 // A slicer's output is read this long after its clock edge, within the
