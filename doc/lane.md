@@ -49,24 +49,26 @@ The eye is the vertical opening at one instant per symbol, taken from the transi
 
 ## Results
 
-These come from the sign-off run of commit dcd7436 (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models), with both aggressors at the worst alignment of step 3.
+These come from the sign-off run of commit 181f129 (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models), with both aggressors at the worst alignment of step 3.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| `pi_code`, `dac_code` | 48, 12 | 12, 13 | 10, 13 | 53, 12 |
+| `pi_code`, `dac_code` | 48, 13 | 12, 13 | 10, 14 | 53, 13 |
+| `threshold_gain_in_place`, `threshold_gain_slicer_bench` | 1.064, 1.111 | 1.090, 1.083 | 0.993, 1.120 | 1.046, 1.137 |
 | `aggressor_delay_ps`, `far_offset`, `near_offset` | 242.2, 280, 741 | 289.1, 56, 1196 | 265.6, 204, 612 | 242.2, 32, 743 |
-| `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 1 of 127 | 0 of 127 |
-| eyes upper, middle, lower (mV) | 127.6, 71.4, 108.7 | 117.5, 52.8, 87.3 | 65.1, 98.7, 137.6 | 50.2, 96.3, 93.1 |
+| `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
+| eyes upper, middle, lower (mV) | 127.5, 71.5, 108.8 | 117.6, 52.9, 86.9 | 64.7, 98.7, 137.6 | 49.6, 96.4, 93.1 |
+| `margin_upper_below_mv`, `margin_upper_above_mv` | 60.8, 66.7 | 47.5, 70.1 | 26.1, 38.7 | 29.0, 20.6 |
 | model worst eye (mV) | 70.7 | 49.0 | 62.5 | 49.4 |
-| `eye_model_error_pct` | 0.86 | 7.28 | 4.02 | 1.50 |
+| `eye_model_error_pct` | 1.01 | 7.47 | 3.45 | 0.36 |
 | `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | -0.1, -0.3, 0.0, 0.2 | 0.8, 0.6, 0.1, 0.7 | 0.6, 0.4, 0.1, 0.7 | 0.0, 0.4, 0.4, 0.5 |
-| `supply_ripple_mv` | 17.0 | 15.2 | 13.6 | 15.2 |
-| `energy_pj_per_bit` | 5.35 | 4.85 | 4.54 | 6.61 |
+| `supply_ripple_mv` | 17.1 | 15.2 | 13.6 | 15.2 |
+| `energy_pj_per_bit` | 5.35 | 4.84 | 4.54 | 6.61 |
 | `cal_eye_pp_mv` | 0.01 | 0.06 | 0.00 | 0.00 |
 | `model_training_lock_losses`, `training_rounds` | 0, 2 | 0, 2 | 0, 2 | 0, 2 |
-| CPU-seconds: block benches, alignment search, calibration check, lane transient | 575, 38.7, 108, 1,687 | 547, 26.8, 105, 1,507 | 608, 32.6, 111, 1,632 | 588, 35.9, 120, 1,975 |
+| CPU-seconds: block benches (of them the threshold transient), alignment search, calibration check, lane transient | 462 (192), 15.5, 63, 1,142 | 429 (165), 11.1, 66, 1,034 | 459 (167), 11.2, 66, 1,119 | 496 (187), 14.2, 76, 1,390 |
 
-The error at slow_cold is on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with the DAC at 202.5 mV at that instant. The slicer was still undecided when the eye nodes rose through its threshold towards the next symbol 90 ps after the edge (`doc/failures/lane-slow-cold-upper-slicer.md`). The bench's `margin_*_mv` figures leave the slicer out, so they did not show it: `margin_upper_below_mv` was 11.3 mV there.
+The margins are taken against vtp - vtn and leave the slicer's threshold gain out. In the runs of d8b1313 and dcd7436 the lane made one error at slow_cold, on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with 11.3 mV of margin printed below the threshold. The model had trained the DAC with the slicer bench's gain of 1.12, where the slicer in the lane switched at about 0.97 times vtp - vtn (`doc/failures/lane-slow-cold-upper-slicer.md`). With the gain taken in place, training set code 14 there and the lane made no error.
 
 In the sign-off run of commit ba2b5b5 the edge clocks landed 4 to 8 ps earlier than the model put them, and the data clocks within 2 ps, because the interpolator bench loads every clock buffer with the same lumped capacitance, while in `rx_top` ck90b and ck270b each drive one slicer and ck0b and ck180b three. The model now adds each buffer's shift under its real load from `benches/clock_load.sp` (see the model note), and every offset above is within 1.1 ps.
 

@@ -32,6 +32,6 @@ The model now takes the outer slicers' threshold gain in place (model note, "Par
 | in-place deck with the pulse decks' slice clocks (524 ps high), lane deck with settled thresholds | 14cd120 | 1.078 | DAC code 13 again, 1 error (symbol 30), 10.8 mV of margin below the upper threshold against the DAC volts, eye 64.6 mV, model agreement 3.21 % |
 | slice clocks high for the interpolator bench's mean high time (45.2 %) | 0861384 | 0.981 | DAC code 15, no error, 41.0 mV of margin below the upper threshold and 23.6 mV above it against the DAC volts, eye 64.6 mV, model agreement 3.22 % |
 
-Bench `model` trained code 14 with the first attempt's gain, but bench `lane` trains without the stated mismatch draw and came back to 13. The second attempt cleared the error. Its margins are printed against vtp - vtn, so with the lane's gain of about 0.97 the switching point lies some 7 mV lower, about 34 mV above the highest +1 sample and 30 mV below the lowest +3 one. The first attempt's gain was still well above the lane's 0.97 because its bench clocks were high for 524 ps. In the slow_cold lane they are high for 456 ps, so the other phase's slicers go into reset 44 ps before the ck0b edge rather than 24 ps after it. The same deck rerun by hand with 456 ps of high time read 0.992.
+Bench `model` trained code 14 with the first attempt's gain, but bench `lane` trains without the stated mismatch draw and came back to 13. The second attempt cleared the error. In the clean-clone sign-off run of commit 181f129, where the in-place ramp starts from zero (`doc/failures/model-threshold-ramp-range.md`), the gain read 0.993, training set code 14, and the lane made no error at any corner, with 26.1 mV of margin below the upper threshold and 38.7 mV above it at slow_cold. Its margins are printed against vtp - vtn, so with the lane's gain of about 0.97 the switching point lies some 7 mV lower, about 34 mV above the highest +1 sample and 30 mV below the lowest +3 one. The first attempt's gain was still well above the lane's 0.97 because its bench clocks were high for 524 ps. In the slow_cold lane they are high for 456 ps, so the other phase's slicers go into reset 44 ps before the ck0b edge rather than 24 ps after it. The same deck rerun by hand with 456 ps of high time read 0.992.
 
 A slicer whose threshold does not depend on the common mode, or a kick on vtp and vtn that matches the eye nodes', would remove the cause rather than measure it. The pulse decks still clock the slicers for 524 ps at every corner.
