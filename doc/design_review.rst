@@ -106,7 +106,7 @@ The architecture was read before any design work by reviewers who had only the s
      - The victim repeats every 127 symbols while the aggressors' PRBS9 and PRBS11 do not, and the lane searched the aggressor delay on its own 127 symbols, where the aggressors always started at their first symbol. Over 4,094 symbols at the worst delay the model gave 71.6, 38.4, 66.1 and 44.3 mV at typical, slow, slow_cold and fast, so the slow eye that the specification asks for was not there, and the worst window over every alignment was 57.2, 21.1, 47.4 and 36.9 mV (model of commit 677b596 on the block figures of 475e083, schematic).
      - serious
      - The model searches the delay and both aggressors' pattern offsets over every window that a link which never stops meets (``model::search_alignment``), and the lane sends the aggressors from the offsets found. A pole at the CTLE's gates near 4.3 GHz, with CS and the output plates set again, raised the model's eye at the worst alignment to 71.5, 49.9, 62.8 and 51.2 mV (bench ``model`` on the working tree of 3d0aaf3 with the CTLE of 8a67418, schematic). Three attempts that fell short are recorded in the failure notes.
-     - Unit tests ``alignment_finds_a_planted_window``, ``alignment_matches_the_lane_model_everywhere``, ``decks_aggressor_offsets_shift_their_data``; bench ``lane`` prints ``aggressor_delay_ps``, ``far_offset`` and ``near_offset`` and fails when its model eye is not the search's; bench ``model`` prints ``eye_worst_alignment_mv``; rows ``eye``, ``lane_corners`` and ``model_agreement`` at that alignment. In the sign-off run of dcd7436 (clean clone, schematic) the transistor eyes there were 71.4, 52.8, 65.1 and 50.2 mV with the model within 0.9 to 7.3%, and slow_cold made one symbol error on a +1 sample 11 mV under the DAC threshold, which the upper slicer decided after the eye nodes had risen through its threshold towards the next symbol; it stands in ``signoff/pending``. The extracted CTLE is judged in the layout work, not yet.
+     - Unit tests ``alignment_finds_a_planted_window``, ``alignment_matches_the_lane_model_everywhere``, ``decks_aggressor_offsets_shift_their_data``; bench ``lane`` prints ``aggressor_delay_ps``, ``far_offset`` and ``near_offset`` and fails when its model eye is not the search's; bench ``model`` prints ``eye_worst_alignment_mv``; rows ``eye``, ``lane_corners`` and ``model_agreement`` at that alignment. In the sign-off run of dcd7436 (clean clone, schematic) the transistor eyes there were 71.4, 52.8, 65.1 and 50.2 mV with the model within 0.9 to 7.3%, and slow_cold made one symbol error on a +1 sample 11 mV under the DAC threshold, because the model had trained the DAC with the slicer bench's threshold gain and not the lane's. With the gain taken in place, the sign-off run of 181f129 (clean clone, schematic) made no error at any corner, with transistor eyes of 71.5, 52.9, 64.7 and 49.6 mV and the model within 0.4 to 7.5%. The extracted CTLE is judged in the layout work, not yet.
    * - T1
      - With vcm at 2/3 of the supply a long outer run put the CTLE tail into triode at ss and -40 °C.
      - serious

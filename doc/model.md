@@ -24,7 +24,7 @@ The slicers must be clocked while the pulses are measured. An input pair that is
 
 The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge, so the model must sample before that edge. In the lane the eye is read at the slice clock's own edge, before the charge is taken. With the edge at the pulse peak instead, fast trained 64 ps after it and the model read that lane's eyes 7.9 % low. A code whose instant falls more than 30 ps after the balance point still reads the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
 
-The outer slicers' threshold gain is taken in place, not from the slicer bench. In the lane every rising slice clock kicks the eye nodes' common mode up by about 30 mV for some 60 ps, while vtp and vtn, on 0.8 pF each, move by 3 mV. The eye pair then takes more of the tail than the threshold pair, and the slicer switches lower than the slicer bench, with equal common modes on ideal sources, predicts. At slow_cold the slicer bench gives a gain of 1.12, and the lane's u0 slicer, replayed alone on the lane's own ep, en, vtp, vtn and ck0b waveforms, switched at 0.97 times vtp - vtn. With the eye nodes' common mode held flat in the same replay, it decided the other way (failure note "One symbol error at slow_cold at the worst aggressor alignment"). The in-place deck is the clocked pulse deck with the DAC at code 14 in place of the ideal references, its three outputs held on 1 µF until 5 ns (as in the lane deck), and the victim's transmitter ramping from 0 to 0.95 of its +3 level between 5 and 45 ns, so that the eye nodes rise by about 8.5 mV a nanosecond through the upper threshold wherever the DAC puts it. A ramp from 0.40 of the level started above the threshold of the DAC of planted fault `dac_segment_length`, so the bench failed before the model could show the fault. Its slice clocks are high for the mean high time that the interpolator bench gives over the 64 codes at the corner (`pi_high_mean_pct`, 45.2 % at slow_cold), not for the pulse decks' 524 ps. The gain depends on where the other phase's slicers go into reset against the edge. With 524 ps of high time ck180b fell 24 ps after the ck0b edge, where in the slow_cold lane the clocks are high for 456 ps and it falls 44 ps before. The pulse decks still use 524 ps at every corner. The gain is the eye-node differential midway between the last low and the first lasting high decision of u0 and of u180, each divided by vtp - vtn there, averaged over the two. With 524 ps of high time the gain read 1.079 at slow_cold (`signoff sim ... model --corner slow_cold` on commit 14cd120, schematic) against the slicer bench's 1.12, and with 456 ps 0.992 (the same deck rerun by hand with only the high time changed). The deck costs about 140 to 170 CPU-seconds at slow_cold and runs after the interpolator bench, beside the pulse runs.
+The outer slicers' threshold gain is taken in place, not from the slicer bench. In the lane every rising slice clock kicks the eye nodes' common mode up by about 30 mV for some 60 ps, while vtp and vtn, on 0.8 pF each, move by 3 mV. The eye pair then takes more of the tail than the threshold pair, and the slicer switches lower than the slicer bench, with equal common modes on ideal sources, predicts. At slow_cold the slicer bench gives a gain of 1.12, and the lane's u0 slicer, replayed alone on the lane's own ep, en, vtp, vtn and ck0b waveforms, switched at 0.97 times vtp - vtn. With the eye nodes' common mode held flat in the same replay, it decided the other way (failure note "One symbol error at slow_cold at the worst aggressor alignment"). The in-place deck is the clocked pulse deck with the DAC at code 14 in place of the ideal references, its three outputs held on 1 µF until 5 ns (as in the lane deck), and the victim's transmitter ramping from 0 to 0.95 of its +3 level between 5 and 45 ns, so that the eye nodes rise by about 8.5 mV a nanosecond through the upper threshold wherever the DAC puts it. A ramp from 0.40 of the level started above the threshold of the DAC of planted fault `dac_segment_length`, so the bench failed before the model could show the fault. Its slice clocks are high for the mean high time that the interpolator bench gives over the 64 codes at the corner (`pi_high_mean_pct`, 45.2 % at slow_cold), not for the pulse decks' 524 ps. The gain depends on where the other phase's slicers go into reset against the edge. With 524 ps of high time ck180b fell 24 ps after the ck0b edge, where in the slow_cold lane the clocks are high for 456 ps and it falls 44 ps before. The pulse decks still use 524 ps at every corner. The gain is the eye-node differential midway between the last low and the first lasting high decision of u0 and of u180, each divided by vtp - vtn there, averaged over the two. With 524 ps of high time the gain read 1.079 at slow_cold (`signoff sim ... model --corner slow_cold` on commit 14cd120, schematic) against the slicer bench's 1.12, and with 456 ps 0.992 (the same deck rerun by hand with only the high time changed). In the sign-off run of 181f129 the deck cost 165 to 207 CPU-seconds a bench and corner. It runs after the interpolator bench, beside the pulse runs.
 
 The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
 

@@ -267,7 +267,7 @@ Every other res_high_po strip and MIM plate of the afe already has a size that a
 ## Not run
 
 - The eyes in the crosstalk section use the model's own evaluation on fresh eye-node pulses, but slicer, DAC and interpolator figures from earlier runs of their benches, and the interpolator slice was being changed at the time. The lane and the model bench of the sign-off run of 7fb3328 were for the third cut.
-- With the gate pole, the crossed corners were not run. The lane, the offset bench and the rest of the sign-off ran with it in the clean-clone run of dcd7436 (README): transistor eyes of 71.4, 52.8, 65.1 and 50.2 mV at the worst aggressor alignment, one symbol error at slow_cold from the upper slicer's aperture, a worst offset residual of 5.42 mV and return loss as in the table above.
+- With the gate pole, the crossed corners were not run. The lane, the offset bench and the rest of the sign-off ran with it in the clean-clone run of dcd7436 (README): transistor eyes of 71.4, 52.8, 65.1 and 50.2 mV at the worst aggressor alignment, one symbol error at slow_cold, which came from the model's threshold gain and went once the model took it in place (run of 181f129), a worst offset residual of 5.42 mV and return loss as in the table above.
 - cm_window with the gate pole at typical, slow_cold and fast. At slow it gave the earlier figures again.
 - The cm_window bench with the 2.85 µm strips at typical, slow_cold and fast.
 - The first post-cursor is held only at the trained phase. Over the whole span where h0 is within 10% of its peak, h1/h0 reaches 0.06 to 0.12 on the early side, and -0.11 at slow_cold, so a training rule that samples away from the present logic's phase would see it.
