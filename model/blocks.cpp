@@ -96,13 +96,13 @@ std::string step_transmitters(bool aggressors) {
     return out.str();
 }
 
-// Quiet transmitters as DC sources at their common mode, the victim's p side
-// also the .noise input
-std::string quiet_transmitters() {
+// Transmitters of the listed lanes held at their common mode as DC sources,
+// the victim's p side also the .noise input when ac_input is set
+std::string held_transmitters(const std::vector<std::string>& lanes, bool ac_input) {
     std::ostringstream out;
-    for (const char* lane : {"v", "a", "b"})
+    for (const std::string& lane : lanes)
         for (const char* side : {"p", "n"}) {
-            bool input = lane[0] == 'v' && side[0] == 'p';
+            bool input = ac_input && lane == "v" && side[0] == 'p';
             out << "Vtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " 0 dc 0.9"
                 << (input ? " ac 1" : "") << "\n"
                 << "Rtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " tx_" << lane << side
@@ -110,6 +110,8 @@ std::string quiet_transmitters() {
         }
     return out.str();
 }
+
+std::string quiet_transmitters() { return held_transmitters({"v", "a", "b"}, true); }
 
 // The victim ramps from one +3 fraction to another, the aggressors hold
 std::string ramp_transmitters() {
@@ -123,11 +125,7 @@ std::string ramp_transmitters() {
             << " " << tx.common_mode_v + sign * in_place_ramp_to * top << ")\n"
             << "Rtx_v_" << side << " tx_v_src_" << side << " tx_v" << side << " " << transmitter_series_ohm << "\n";
     }
-    for (const char* lane : {"a", "b"})
-        for (const char* side : {"p", "n"})
-            out << "Vtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " 0 dc " << tx.common_mode_v
-                << "\nRtx_" << lane << "_" << side << " tx_" << lane << "_src_" << side << " tx_" << lane << side << " "
-                << transmitter_series_ohm << "\n";
+    out << held_transmitters({"a", "b"}, false);
     return out.str();
 }
 
@@ -483,6 +481,7 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     }));
 
     wait_for_all(tasks);
+    // read_slicer left the bench's gain there; the lane's is the one in place
     parameters.threshold_gain = in_place_gain;
 
     for (int n = 0; n < slicer_count; ++n) parameters.offset[n] += assumptions.mismatch[n];
