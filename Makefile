@@ -55,6 +55,17 @@ channel: $(BUILD)/pulse_check
 	benches/run.sh benches/channel_pulse.sp typical build/channel/pulse > build/channel/pulse.log
 	$(BUILD)/pulse_check build/channel/pulse/channel_pulse_tran.txt build/channel/pulse/channel_pulse_ac.txt
 
+# drawn front end: Magic writes the GDS from the kit's generators
+.PHONY: layout
+layout: build/layout/afe.gds
+build/layout/afe.gds: layout/afe.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/afe.tcl \
+	  > build/layout/afe.log 2>&1 < /dev/null || { cat build/layout/afe.log; exit 1; }
+	@if grep -Eq '^Error|rror while|invalid command' build/layout/afe.log || [ ! -s $@ ]; then \
+	  cat build/layout/afe.log; echo "layout: magic did not write $@" >&2; rm -f $@; exit 1; fi
+
 # logic and model each keep their own rules
 -include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk doc/plots/plots.mk
 

@@ -19,8 +19,6 @@ xoffi iref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xoffn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 x 16 um, 0.53 pF: holds nbias against the tail and DAC drains
 xnbdecap nbias vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* bias line to the CTLE and DAC, wire estimate
-cwnb nbias vss 50f
 
 * replica tail reference
 * the CTLE reference at half scale: two rg strips in series, four of its 4/0.5 units, 40 uA
@@ -47,6 +45,4 @@ xrep cmref repg srep vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xrsw srep pdb trep vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.18 as=2.18 pd=15.58 ps=15.58
 * 16 units at 10 uA: one eighth of a tail, with the same short units so cmref follows their Vds
 xrtail trep gen vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
-* line to the DAC mid tap, wire estimate
-cwcm cmref vss 50f
 .ends ctle_bias

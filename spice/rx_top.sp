@@ -24,6 +24,10 @@ xafe inp inn ep en iref pd cal_en cmref nbias vdd vss afe
 cwire_ep ep vss 40f
 cwire_en en vss 40f
 
+* bias lines to the CTLE and DAC
+cwire_nbias nbias vss 50f
+cwire_cmref cmref vss 50f
+
 * common-mode window for the logic's wake-up
 xcmw ep en pd nbias cm_ok vdd vss cm_window
 cwire_cm_ok cm_ok vss 10f

@@ -19,3 +19,10 @@ model-plots: $(BUILD)/modelplots
 	doc/plots/training_trace.sh $(PLOTS_RUN)
 	doc/plots/margin_scan.sh $(PLOTS_RUN)
 test: plots-check
+
+# Layout picture
+PYTHON_EXE ?= python3
+
+.PHONY: afe-plot
+afe-plot: build/layout/afe.gds
+	$(PYTHON_EXE) doc/plots/afe_layout.py $< doc/plots/afe_layout.png

@@ -10,7 +10,7 @@ Each pad has two kit ESD diodes, 26 × 2 µm each (`sky130_fd_pr__diode_pw2nd_05
 
 The termination is six 300 Ω res_high_po strips per side, 5.73 µm wide so that each poly head is only 59 Ω. One side measures 50.0 Ω at typical, 59.3 Ω at slow and 42.0 Ω at fast, and this spread, not the pad capacitance, sets the worst return loss at slow and fast.
 
-The centre tap is seven equal 980 Ω strips (2.85 × 7.355 µm), two above the output and five below, so it sits at exactly 5/7 of vdd (1.286 V at typical, 1.221 V at 1.71 V). Its Thevenin resistance is 1.4 kΩ, as before, so the coupling capacitors still charge with a 0.29 ms time constant, and it draws 0.26 mA (0.47 mW). It has no power-down. A 20 pF MIM decap (11 plates of 30 × 30 µm) holds it to 8 Ω at 1 GHz. The differential return loss does not depend on this decap, because a balanced signal puts no current into the centre tap. The decap only sets the common-mode match.
+The centre tap is seven equal 980 Ω strips (2.85 × 7.355 µm), two above the output and five below, so it sits at exactly 5/7 of vdd (1.286 V at typical, 1.221 V at 1.71 V). Its Thevenin resistance is 1.4 kΩ, as before, so the coupling capacitors still charge with a 0.29 ms time constant, and it draws 0.26 mA (0.47 mW). It has no power-down. A 20 pF MIM decap (12 plates of 28.7 × 28.7 µm, drawn as a 6 × 2 array) holds it to 8 Ω at 1 GHz. The differential return loss does not depend on this decap, because a balanced signal puts no current into the centre tap. The decap only sets the common-mode match.
 
 The level 5/7 comes from the headroom of the CTLE. At 2/3 of vdd, a ±400 mV differential at the pads took the tail under the low gate 33 to 50 mV into triode at slow_cold and slow. A higher vcm helps the tails but lifts the sources of the pair, whose drains are held by the cascodes at vdd minus a cascode vgs. At 0.8 of vdd the gates would sit 147 mV higher than at 5/7 at 1.71 V, while the high-side pair device has only 75 mV to spare at slow. The details are in `doc/failures/afe-ctle-headroom.md`.
 
@@ -137,7 +137,7 @@ The eye at the worst alignment rose by 14 to 29 mV at every corner, and the 4,09
 
 ### Bias
 
-`ctle_bias` holds the reference diode that the DAC mirrors: a diode-connected nfet_01v8, W = 2 µm, L = 1 µm, one finger, carrying the bench's 20 µA at 0.87 V (typical). The bench current enters at `iref` and passes a switch into `nbias`. With pd asserted, `iref` and `nbias` are both pulled to vss and the 20 µA goes to vss. A 0.53 pF MIM decap and a 50 fF wire estimate sit on nbias.
+`ctle_bias` holds the reference diode that the DAC mirrors: a diode-connected nfet_01v8, W = 2 µm, L = 1 µm, one finger, carrying the bench's 20 µA at 0.87 V (typical). The bench current enters at `iref` and passes a switch into `nbias`. With pd asserted, `iref` and `nbias` are both pulled to vss and the 20 µA goes to vss. A 0.53 pF MIM decap sits on nbias, and `rx_top` adds 50 fF wire estimates on nbias and cmref.
 
 `cmref` is a one-eighth copy of a CTLE half circuit: about 3.2 kΩ of the CTLE's load strips in series, a 10 µm input device, a 7.5 µm steering switch and sixteen tail units, fed from its own half-size (vdd - vgs)/rg reference with four units. The last 200 Ω of the load string is a separate strip whose top end drives the replica gate. The gate then sits about 33 mV above cmref, as the CTLE pair's gates at vcm sit about 30 mV above the eye nodes at typical, so the replica's tail sees nearly the same Vds as the CTLE's. cmref follows the eye-node common mode within +1.0 to -4.6 mV at the locked corners with the pads at rest. The replica's tail sits 10 to 50 mV higher in Vds than the CTLE's there, and that sets most of the error at the cold corners. It has about 3 kΩ of source resistance and is off in power-down.
 
@@ -250,7 +250,7 @@ Every other res_high_po strip and MIM plate of the afe already has a size that a
 |---|---|---|---|---|
 | term | xrp1 to xrp6, xrn1 to xrn6 | res_high_po_5p73 | 5.73 × 4.02 | 300.2 Ω |
 | vcm | xrt1, xrt2, xrb1 to xrb5 | res_high_po_2p85 | 2.85 × 7.355 (was 2 × 5.05, no generator) | 980.1 Ω (was 1019.5 Ω) |
-| vcm | xcd, 11 plates | cap_mim_m3_1 | 30 × 30 | |
+| vcm | xcd, 12 plates | cap_mim_m3_1 | 28.7 × 28.7 (was 11 plates of 30 × 30) | |
 | ctle | xrlp1, xrlp2, xrln1, xrln2 | res_high_po_5p73 | 5.73 × 12.85 | 799.9 Ω |
 | ctle | xrs | res_high_po_2p85 | 2.85 × 5.25 | 740.6 Ω |
 | ctle | xrg | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |

@@ -1,6 +1,6 @@
 # Plots
 
-Every PNG here is redrawn by the script beside it, which names in its first lines what it reads. The scripts need gnuplot (Debian's `gnuplot-nox`), and CI does not draw them.
+Every PNG here is redrawn by the script beside it, which names in its first lines what it reads. The shell scripts need gnuplot (Debian's `gnuplot-nox`), `afe_layout.py` needs KLayout's Python module, and CI does not draw them.
 
 | Plot | Script | Made from |
 |---|---|---|
@@ -8,6 +8,7 @@ Every PNG here is redrawn by the script beside it, which names in its first line
 | `lane_eye_typical.png`, `lane_eye_slow_cold.png` | `lane_eye.sh` | bench `lane` of the sign-off run of commit 460af3e at typical and slow_cold (schematic) |
 | `training_trace.png` | `training_trace.sh` | `modelplots` at typical (model) |
 | `margin_scan.png` | `margin_scan.sh` | `modelplots` at typical (model) |
+| `afe_layout.png` | `afe_layout.py` | `build/layout/afe.gds`, which `make layout` writes from `layout/afe.tcl` (extracted layout view), drawn with KLayout's Python module by `make afe-plot` |
 
 ## Model plots
 
