@@ -66,6 +66,17 @@ build/layout/afe.gds: layout/afe.tcl
 	@if grep -Eq '^Error|rror while|invalid command' build/layout/afe.log || [ ! -s $@ ]; then \
 	  cat build/layout/afe.log; echo "layout: magic did not write $@" >&2; rm -f $@; exit 1; fi
 
+# the CTLE's gain on its schematic and on the drawn afe's extraction, at the four corners
+.PHONY: afe-compare
+afe-compare: build/layout/afe.gds
+	signoff extract signoff/afe.toml afe
+	@mkdir -p build/afe_compare
+	@for corner in typical slow slow_cold fast; do \
+	  benches/run.sh benches/ctle_gain.sp $$corner build/afe_compare/schematic/$$corner | grep '^ctle_gain' | sed "s/^/$$corner schematic /"; \
+	  AFE_NETLIST=build/extracted/afe.spice benches/run.sh benches/ctle_gain.sp $$corner build/afe_compare/extracted/$$corner \
+	    | grep '^ctle_gain' | sed "s/^/$$corner extracted /"; \
+	done | tee build/afe_compare/gains.txt
+
 # logic and model each keep their own rules
 -include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk doc/plots/plots.mk
 

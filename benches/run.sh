@@ -19,7 +19,7 @@ else
   printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$rundir/.spiceinit"
 fi
 
-# cells: the signoff netlist, else every block under spice/
+# cells: the signoff netlist, else every block under spice/, with the afe's extraction if given
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
   # Signoff lists leaf cells, so the levels above come from the tree, but only
   # where the netlist lacks them: a drawn afe arrives in it, and ngspice would
@@ -30,6 +30,17 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then
     if ! grep -qiE "^[[:space:]]*\.subckt[[:space:]]+$level([[:space:]]|$)" "$SIGNOFF_NETLIST"; then
       cat "$root/spice/$level.sp" >> "$cells"
     fi
+  done
+elif [ -n "${AFE_NETLIST:-}" ]; then
+  # the drawn afe's extraction in place of its five schematic files
+  cells=$rundir/netlist.spice
+  [ -s "$AFE_NETLIST" ] || { echo "run.sh: no extracted afe at $AFE_NETLIST" >&2; exit 1; }
+  cp "$AFE_NETLIST" "$cells"
+  for file in "$root"/spice/*.sp; do
+    case $(basename "$file") in
+      afe.sp|term.sp|vcm.sp|ctle_bias.sp|ctle.sp) ;;
+      *) cat "$file" >> "$cells" ;;
+    esac
   done
 else
   cells=$rundir/netlist.spice

@@ -163,6 +163,29 @@ TEST(spice_bench_runner_appends_only_missing_levels) {
     CHECK(definitions(folder + "/netlist.spice", "rx_top") == 1);
 }
 
+// outside the sign-off, an extracted afe replaces the front end's schematic files
+TEST(spice_bench_runner_takes_an_extracted_afe) {
+    Scratch scratch;
+    std::string folder = scratch.path + "/extracted";
+    setenv("SIGNOFF_HEADER", fs::absolute(case_file("runner_header.spice")).c_str(), 1);
+    setenv("AFE_NETLIST", fs::absolute(case_file("runner_cells_drawn_afe.spice")).c_str(), 1);
+    std::string command = "benches/run.sh " + case_file("runner_drawn_afe.sp") + " typical " + folder + " > " +
+                          folder + ".out 2>&1";
+    int status = std::system(command.c_str());
+    setenv("AFE_NETLIST", fs::absolute(case_file("missing.spice")).c_str(), 1);
+    int missing = std::system(("benches/run.sh " + case_file("runner_drawn_afe.sp") + " typical " + folder +
+                               "_missing > " + folder + "_missing.out 2>&1").c_str());
+    unsetenv("AFE_NETLIST");
+    unsetenv("SIGNOFF_HEADER");
+    CHECK(WIFEXITED(status) && WEXITSTATUS(status) == 0);
+    CHECK_NEAR(figure(read_figures(folder + "/runner_drawn_afe.log"), "current_ma"), 0.25, 1e-9);
+    CHECK(definitions(folder + "/netlist.spice", "afe") == 1);
+    CHECK(definitions(folder + "/netlist.spice", "ctle") == 0);
+    CHECK(definitions(folder + "/netlist.spice", "term") == 0);
+    CHECK(definitions(folder + "/netlist.spice", "slicer") == 1);
+    CHECK(WIFEXITED(missing) && WEXITSTATUS(missing) == 1);
+}
+
 TEST(spice_bench_runner_fails_on_a_subcircuit_defined_twice) {
     Scratch scratch;
     std::string folder = scratch.path + "/twice";
