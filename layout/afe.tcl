@@ -54,38 +54,39 @@ proc bus_y {buses net} {
     error "no bus for $net"
 }
 
-# Row of 2-finger 10 um units at L 0.15, pitch 1.8 um: source, drain, source columns,
-# gate contacts alternate bottom (finger 0) and top (finger 1).
-set U1 [gen sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 2 guard 0]
+# Row of single-finger 10 um units at L 0.15, pitch 1.2 um: source on the left, drain on the
+# right, gate contacts top and bottom. 10 um keeps the drawn fingers in the kit's model bin
+# of the schematic's 60 and 80 um devices; 5 um fingers fall in the next bin down.
+set U1 [gen sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 1 guard 0]
 proc u1row {y pattern nets sd top bottom} {
     global U1
     set n [string length $pattern]
-    set x0 [expr {-($n - 1) * 0.9}]
+    set x0 [expr {-($n - 1) * 0.6}]
     for {set i 0} {$i < $n} {incr i} {
         set u [string index $pattern $i]
-        set x [expr {$x0 + $i * 1.8}]
+        set x [expr {$x0 + $i * 1.2}]
         place $U1 $x $y
         if {$u eq "D"} {
-            R metal1 [expr {$x-0.595}] [expr {$y-4.7}] [expr {$x+0.595}] [expr {$y+4.7}]
+            R metal1 [expr {$x-0.335}] [expr {$y-7.3}] [expr {$x+0.335}] [expr {$y+7.3}]
             continue
         }
-        foreach dx {-0.48 0 0.48} which {s d s} {
+        foreach dx {-0.22 0.22} which {s d} {
             V1 [expr {$x+$dx}] [expr {$y + [bus_y $sd [term_net $nets $u $which]]}] 0.32 0.5
         }
         set g [term_net $nets $u g]
         set yt [expr {$y + [bus_y $top $g]}]
-        R metal1 [expr {$x+0.095}] [expr {$y+2.66}] [expr {$x+0.385}] $yt
-        V1 [expr {$x+0.24}] $yt
+        R metal1 [expr {$x-0.145}] [expr {$y+5.16}] [expr {$x+0.145}] $yt
+        V1 $x $yt
         set yb [expr {$y + [bus_y $bottom $g]}]
-        R metal1 [expr {$x-0.385}] [expr {$y-2.66}] [expr {$x-0.095}] $yb
-        V1 [expr {$x-0.24}] $yb
+        R metal1 [expr {$x-0.145}] [expr {$y-5.16}] [expr {$x+0.145}] $yb
+        V1 $x $yb
     }
-    set xl [expr {$x0 - 0.9}]
-    set xr [expr {-$x0 + 0.9}]
+    set xl [expr {$x0 - 0.6}]
+    set xr [expr {-$x0 + 0.6}]
     foreach {net by} $sd { R metal2 $xl [expr {$y+$by-0.3}] $xr [expr {$y+$by+0.3}] }
     foreach {net by} [concat $top $bottom] { R metal2 $xl [expr {$y+$by-0.2}] $xr [expr {$y+$by+0.2}] }
-    ptap [expr {$xl-0.6}] [expr {$xr+0.6}] [expr {$y+4.7}]
-    ptap [expr {$xl-0.6}] [expr {$xr+0.6}] [expr {$y-4.7}]
+    ptap [expr {$xl-0.6}] [expr {$xr+0.6}] [expr {$y+7.3}]
+    ptap [expr {$xl-0.6}] [expr {$xr+0.6}] [expr {$y-7.3}]
 }
 
 # Row of 4-finger 16 um units at L 0.5, pitch 3.8 um: columns source, drain, source, drain, source,
@@ -143,27 +144,27 @@ proc trunk {x y1 y2 taps {w 1.0}} {
 # ---------------------------------------------------------------- CTLE core
 # Rows share their tap strips. A and B are the two halves; each row reads the same
 # from both ends, so every device's centroid is the row centre.
-set yK 0.0
-set yM -9.4
-set yP -18.8
-set yS -28.2
-set yD -37.6
+set yK 23.4
+set yM 8.8
+set yP -5.8
+set yS -20.4
+set yD -35.0
 
 # cascodes, 6 units a side
 u1row $yK DABBAABBAABBAD {A {xa outn calb} B {xb outp calb}} \
-    {outn -1.8 xa -0.6 xb 0.6 outp 1.8} {calb 3.3} {calb -3.3}
+    {outn -3.6 xa -1.2 xb 1.2 outp 3.6} {calb 5.8} {calb -5.8}
 # dummy pair at vcm, 8 units a side
 u1row $yM DABBAABBAABBAABBAD {A {da outn vcm} B {db outp vcm}} \
-    {outn -1.8 da -0.6 db 0.6 outp 1.8} {vcm 3.3} {vcm -3.3}
+    {outn -3.6 da -1.2 db 1.2 outp 3.6} {vcm 5.8} {vcm -5.8}
 # signal pair, 8 units a side; each gate has one near and one far bus
 u1row $yP DABBAABBAABBAABBAD {A {sa xa gp} B {sb xb gn}} \
-    {sa -1.8 xa -0.6 xb 0.6 sb 1.8} {gp 3.3 gn 4.1} {gn -3.3 gp -4.1}
+    {sa -3.6 xa -1.2 xb 1.2 sb 3.6} {gp 5.8 gn 6.6} {gn -5.8 gp -6.6}
 # tail steering to the signal pair
 u1row $yS DABBAABBAABBAD {A {ta sa calb} B {tb sb calb}} \
-    {ta -1.8 sa -0.6 sb 0.6 tb 1.8} {calb 3.3} {calb -3.3}
+    {ta -3.6 sa -1.2 sb 1.2 tb 3.6} {calb 5.8} {calb -5.8}
 # tail steering to the dummy pair
 u1row $yD DABBAABBAABBAD {A {ta da cal_en} B {tb db cal_en}} \
-    {ta -1.8 da -0.6 db 0.6 tb 1.8} {cal_en 3.3} {cal_en -3.3}
+    {ta -3.6 da -1.2 db 1.2 tb 3.6} {cal_en 5.8} {cal_en -5.8}
 
 # split tails, 32 units a side, rows alternate so the two halves share one centroid;
 # the reference diode sits in the middle row
@@ -182,7 +183,7 @@ u3row $yT2 DBAABBAABBAABBAABD $tails {tb -1.3 vss 0 ta 1.3} 0
 u3row $yT3 DABBAABBAABBAABBAD $tails {ta -1.3 vss 0 tb 1.3} 0
 
 # loads: four 800 ohm strips P N N P with a dummy strip at each end, all tops on vdd
-set yL 14.77
+set yL [expr {$yK + 17.37}]
 set loads [gen sky130_fd_pr__res_high_po_5p73 w 5.73 l 12.85 nx 6 viagl 100 viagr 100]
 place $loads 0 $yL
 R metal1 -18.37 [expr {$yL+7.5}] 18.37 [expr {$yL+8.445}]
@@ -195,26 +196,26 @@ R metal2 -23.3 [expr {$yOutn-0.25}] 23.3 [expr {$yOutn+0.25}]
 foreach x {-9.315 9.315} { V1 $x $yOutp 0.6 0.4 }
 foreach x {-3.105 3.105} { V1 $x $yOutn 0.6 0.4 }
 
-# trunks: A half at negative x, B half mirrored
+# trunks: A half at negative x, B half mirrored, 0.8 um wide on a 1.2 um pitch
 foreach s {-1 1} {
     set yOut [expr {$s < 0 ? $yOutn : $yOutp}]
-    trunk [expr {1.5*$s}] [expr {$yM-2.2}] [expr {$yOut+0.25}] [list [expr {$yK+1.8*$s}] 0.5 [expr {$yM+1.8*$s}] 0.5 $yOut 0.5]
-    trunk [expr {3.0*$s}] [expr {$yP-1.0}] [expr {$yK+1.0}] [list [expr {$yK+0.6*$s}] 0.5 [expr {$yP+0.6*$s}] 0.5]
-    trunk [expr {4.5*$s}] [expr {$yD-1.0}] [expr {$yM+1.0}] [list [expr {$yM+0.6*$s}] 0.5 [expr {$yD+0.6*$s}] 0.5]
-    trunk [expr {6.0*$s}] [expr {$yCS+10.25}] [expr {$yP+2.2}] [list [expr {$yP+1.8*$s}] 0.5 [expr {$yS+0.6*$s}] 0.5]
-    foreach x {7.5 9.0} {
-        trunk [expr {$x*$s}] [expr {$yT3-1.6}] [expr {$yS+2.2}] [list [expr {$yS+1.8*$s}] 0.5 [expr {$yD+1.8*$s}] 0.5 \
-            [expr {$yT0+1.3*$s}] 0.5 [expr {$yT1-1.3*$s}] 0.5 [expr {$yT2-1.3*$s}] 0.5 [expr {$yT3+1.3*$s}] 0.5]
+    trunk [expr {1.2*$s}] [expr {$yM-4.0}] [expr {$yOut+0.25}] [list [expr {$yK+3.6*$s}] 0.5 [expr {$yM+3.6*$s}] 0.5 $yOut 0.5] 0.8
+    trunk [expr {2.4*$s}] [expr {$yP-1.6}] [expr {$yK+1.6}] [list [expr {$yK+1.2*$s}] 0.5 [expr {$yP+1.2*$s}] 0.5] 0.8
+    trunk [expr {3.6*$s}] [expr {$yD-1.6}] [expr {$yM+1.6}] [list [expr {$yM+1.2*$s}] 0.5 [expr {$yD+1.2*$s}] 0.5] 0.8
+    trunk [expr {4.8*$s}] [expr {$yCS+10.25}] [expr {$yP+4.0}] [list [expr {$yP+3.6*$s}] 0.5 [expr {$yS+1.2*$s}] 0.5] 0.8
+    foreach x {6.0 7.2} {
+        trunk [expr {$x*$s}] [expr {$yT3-1.6}] [expr {$yS+4.0}] [list [expr {$yS+3.6*$s}] 0.5 [expr {$yD+3.6*$s}] 0.5 \
+            [expr {$yT0+1.3*$s}] 0.5 [expr {$yT1-1.3*$s}] 0.5 [expr {$yT2-1.3*$s}] 0.5 [expr {$yT3+1.3*$s}] 0.5] 0.8
     }
 }
-trunk 0 [expr {$yS-3.6}] [expr {$yK+3.6}] [list [expr {$yK+3.3}] 0.4 [expr {$yK-3.3}] 0.4 [expr {$yS+3.3}] 0.4 [expr {$yS-3.3}] 0.4]
+trunk 0 [expr {$yS-6.0}] [expr {$yK+6.0}] [list [expr {$yK+5.8}] 0.4 [expr {$yK-5.8}] 0.4 [expr {$yS+5.8}] 0.4 [expr {$yS-5.8}] 0.4] 0.8
 trunk 0 [expr {$yT3+2.0}] [expr {$yT0+3.0}] [list [expr {$yG-1.3}] 0.5]
 
 # output pole: one plate each way round, mirrored, so both eye nodes see one bottom plate.
 # Each plate sits so that its bottom-plate strip stays 18.6 to 19.1 um from the axis.
 set wCF 4.2
 set cf [gen sky130_fd_pr__cap_mim_m3_1 w $wCF l $wCF]
-set yCF 14.0
+set yCF [expr {$yL - 0.77}]
 set xCF [expr {19.5 + $wCF/2.0}]
 place $cf [expr {-$xCF}] $yCF
 place $cf $xCF $yCF h
@@ -232,8 +233,8 @@ foreach s {-1 1} {
 set rgate [gen sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.5 nx 1]
 set wCG 2.4
 set cg [gen sky130_fd_pr__cap_mim_m3_1 w $wCG l $wCG]
-set yRG -19.0
-set yCG -11.0
+set yRG [expr {$yP - 0.2}]
+set yCG [expr {$yP + 10.0}]
 # bottom-plate strip kept 23.43 to 23.91 um from the axis
 set xCG [expr {23.91 + 0.73 - $wCG/2.0 - 1.64}]
 place $rgate -27 $yRG
@@ -242,12 +243,12 @@ place $cg [expr {-$xCG}] $yCG h
 place $cg $xCG $yCG
 foreach s {-1 1} {
     # gate bus of this side: the near top bus on the left is gp, the far one gn
-    set gnear [expr {$yP+3.3}]
-    set gfar [expr {$yP+3.9}]
-    set own_bottom [expr {$s < 0 ? $yP-3.9 : $yP-3.3}]
-    R metal2 [expr {16.2*$s}] [expr {$gnear-0.2}] [expr {($s < 0 ? 18.0 : 23.9)*$s}] [expr {$gnear+0.2}]
-    R metal2 [expr {16.2*$s}] [expr {$gfar-0.2}] [expr {($s < 0 ? 23.9 : 18.0)*$s}] [expr {$gfar+0.2}]
-    R metal2 [expr {16.2*$s}] [expr {$own_bottom-0.2}] [expr {18.0*$s}] [expr {$own_bottom+0.2}]
+    set gnear [expr {$yP+5.8}]
+    set gfar [expr {$yP+6.6}]
+    set own_bottom [expr {$s < 0 ? $yP-6.6 : $yP-5.8}]
+    R metal2 [expr {10.8*$s}] [expr {$gnear-0.2}] [expr {($s < 0 ? 18.0 : 23.9)*$s}] [expr {$gnear+0.2}]
+    R metal2 [expr {10.8*$s}] [expr {$gfar-0.2}] [expr {($s < 0 ? 23.9 : 18.0)*$s}] [expr {$gfar+0.2}]
+    R metal2 [expr {10.8*$s}] [expr {$own_bottom-0.2}] [expr {18.0*$s}] [expr {$own_bottom+0.2}]
     set own_top [expr {$s < 0 ? $gnear : $gfar}]
     set other_top [expr {$s < 0 ? $gfar : $gnear}]
     trunk [expr {17.6*$s}] [expr {$own_bottom-0.2}] [expr {$yCG+0.25}] [list $own_top 0.4 $own_bottom 0.4] 0.5
@@ -264,7 +265,7 @@ foreach s {-1 1} {
 
 # termination: six strips a side, turned so the pad ends face outwards, pads joined by bars
 set rterm [gen sky130_fd_pr__res_high_po_5p73 w 5.73 l 4.02 nx 6]
-set yTerm -5.0
+set yTerm [expr {$yP + 11.2}]
 foreach s {-1 1} {
     place $rterm [expr {42.0*$s}] $yTerm 90
     R metal1 [expr {44.5*$s}] [expr {$yTerm-18.37}] [expr {45.5*$s}] [expr {$yTerm+18.37}]
@@ -274,8 +275,8 @@ foreach s {-1 1} {
     R metal3 [expr {45.0*$s}] [expr {$yRG+2.0}] [expr {27.0*$s}] [expr {$yRG+2.5}]
     V12 [expr {27.0*$s}] [expr {$yRG+2.25}]
     # centre tap to the dummy pair's gates
-    foreach yb [list [expr {$yM+3.3}] [expr {$yM-3.3}]] {
-        R metal2 [expr {16.2*$s}] [expr {$yb-0.2}] [expr {39.3*$s}] [expr {$yb+0.2}]
+    foreach yb [list [expr {$yM+5.8}] [expr {$yM-5.8}]] {
+        R metal2 [expr {10.8*$s}] [expr {$yb-0.2}] [expr {39.3*$s}] [expr {$yb+0.2}]
         V1 [expr {39.0*$s}] $yb 0.6 0.4
     }
 }
@@ -288,12 +289,12 @@ set cs [gen sky130_fd_pr__cap_mim_m3_1 w $wCS l $wCS]
 place $cs 0 $yCS
 foreach s {-1 1} {
     V12 [expr {3.62*$s}] $yRS
-    R metal3 [expr {3.4*$s}] [expr {$yRS-0.25}] [expr {6.5*$s}] [expr {$yRS+0.25}]
-    V3 [expr {6.0*$s}] [expr {$yCS+10.5}]
+    R metal3 [expr {3.4*$s}] [expr {$yRS-0.25}] [expr {5.2*$s}] [expr {$yRS+0.25}]
+    V3 [expr {4.8*$s}] [expr {$yCS+10.5}]
 }
 set xCSb [expr {-0.73 + $wCS/2.0 + 1.4}]
-R metal4 -6.25 [expr {$yCS+10.75}] -5.75 [expr {$yCS+$wCS/2.0-0.5}]
-R metal4 5.75 [expr {$yCS+10.75}] [expr {$xCSb+0.24}] [expr {$yCS+10.25}]
+R metal4 -5.05 [expr {$yCS+10.75}] -4.55 [expr {$yCS+$wCS/2.0-0.5}]
+R metal4 4.55 [expr {$yCS+10.75}] [expr {$xCSb+0.24}] [expr {$yCS+10.25}]
 R metal4 [expr {$xCSb-0.24}] [expr {$yCS+10.75}] [expr {$xCSb+0.24}] $yCS
 
 # ---------------------------------------------------------------- small devices
@@ -385,8 +386,8 @@ tracks $nspan $nup $ndown {calb -56.0 gen 55.5 det -62.0 pdb -68.0 nbias -64.0 i
 tracks $pspan $pup $pdown {calb -56.0 rgtop 53.0 det -62.0 pdb -68.0 nbias -64.0 iref -70.0 rgtop_b 58.0
     g:cal_en -58.0 g:det -62.0 g:vss -72.0 g:pd -66.0}
 proc riser {x y1 y2 taps} { trunk $x $y1 $y2 [concat {*}[lmap t $taps {list $t 0.4}]] 0.5 }
-riser -56.0 -121.3 -31.3 {-31.5 -103.4 -121.1}
-riser -58.0 -147.2 -34.1 {-34.3 -40.9 -115.0 -147.0}
+riser -56.0 -121.3 [expr {$yS-5.6}] [list [expr {$yS-5.8}] -103.4 -121.1]
+riser -58.0 -147.2 [expr {$yD+6.0}] [list [expr {$yD+5.8}] [expr {$yD-5.8}] -115.0 -147.0]
 riser -62.0 -147.8 -102.0 {-102.2 -115.6 -122.3 -147.6}
 riser -64.0 -123.7 -99.75 {-101.0 -116.2 -123.5}
 riser -66.0 -149.0 -116.6 {-116.8 -148.8}
@@ -395,8 +396,8 @@ riser -70.0 -124.3 -100.2 {-100.4 -124.1}
 riser -72.0 -148.4 -118.6 {-148.2}
 V12 -72.0 -118.8
 # calibration lines out of the core rows
-R metal2 -56.25 [expr {$yS-3.5}] -12.6 [expr {$yS-3.1}]
-foreach yb [list [expr {$yD+3.3}] [expr {$yD-3.3}]] { R metal2 -58.25 [expr {$yb-0.2}] -12.6 [expr {$yb+0.2}] }
+R metal2 -56.25 [expr {$yS-6.0}] -8.4 [expr {$yS-5.6}]
+foreach yb [list [expr {$yD+5.8}] [expr {$yD-5.8}]] { R metal2 -58.25 [expr {$yb-0.2}] -8.4 [expr {$yb+0.2}] }
 # replica tail and its diode to the bias nfets
 riser -33.0 -98.2 [expr {$yB-1.1}] [list [expr {$yB-1.3}] -98.0]
 riser -35.0 -100.0 [expr {$yB+1.5}] [list [expr {$yB+1.3}] -99.8]
@@ -435,7 +436,7 @@ riser 55.5 -103.0 [expr {$yG-1.1}] [list [expr {$yG-1.3}] -102.8]
 R metal2 7.6 [expr {$yG-1.6}] 55.75 [expr {$yG-1.0}]
 
 # vdd spine
-R metal4 49.75 -149.85 50.25 23.0
+R metal4 49.75 -149.85 50.25 [expr {$yL+8.22}]
 V12 10.0 [expr {$yL+7.97}]
 R metal3 10.0 [expr {$yL+7.72}] 50.25 [expr {$yL+8.22}]
 V3 50.0 [expr {$yL+7.97}]
@@ -461,8 +462,8 @@ ptap 26.0 34.0 -146.2
 R metal1 29.79 -146.2 30.19 [expr {$ydiv-4.9}]
 
 # vcm: the left centre-tap bar down to the divider and the decap
-V12 -39.0 -23.0
-R metal3 -39.25 -159.0 -38.75 -23.0
+V12 -39.0 [expr {$yTerm-18.1}]
+R metal3 -39.25 -159.0 -38.75 [expr {$yTerm-18.1}]
 R metal3 -39.25 -131.25 15.0 -130.75
 R metal3 14.75 -133.05 15.25 -130.75
 V12 15.0 [expr {$ydiv+4.9}]
