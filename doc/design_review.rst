@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. E5 came from the model's long-pattern eyes. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. E5 came from the model's long-pattern eyes. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7, and the extraction of the drawn front end added X1 and X2. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ The architecture was read before any design work by reviewers who had only the s
      - The kit's generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and the vcm divider's strips were 2 µm wide, so they could not come from a generator and a hand-drawn strip would fail LVS.
      - moderate
      - The seven strips are 2.85 µm wide, their length set again for 980 Ω, so vcm stays at 5/7 of the supply behind 1.4 kΩ. Every other strip and plate of the afe already has a generator's width.
-     - ``benches/ctle_dc.sp``, ``benches/ctle.sp`` and ``benches/rl.sp`` at the four corners on eb68628 and 7fb3328 (schematic): vcm 1.2857, 1.2214, 1.2214 and 1.3500 V both times, and the CTLE's DC gain, the eye-node common mode and return loss unchanged (block note of the front end, section Centre-tap strips). One strip measures 980.1 Ω at typical. LVS of the drawn afe is part of the layout work and not run yet.
+     - ``benches/ctle_dc.sp``, ``benches/ctle.sp`` and ``benches/rl.sp`` at the four corners on eb68628 and 7fb3328 (schematic): vcm 1.2857, 1.2214, 1.2214 and 1.3500 V both times, and the CTLE's DC gain, the eye-node common mode and return loss unchanged (block note of the front end, section Centre-tap strips). One strip measures 980.1 Ω at typical. LVS of the drawn afe matches the 2.85 µm strips (``signoff run signoff/afe.toml``).
    * - V6
      - An AMI test that calls GetWave once at 64 samples a UI passes a wrapper that drops part of a word at each block end, or that ignores Init's sample interval.
      - moderate
@@ -182,3 +182,13 @@ The architecture was read before any design work by reviewers who had only the s
      - moderate
      - The parameter file names its corner and Init refuses another, and the AMI eye is also printed against the model's eye on the same symbols.
      - Not yet covered: the AMI library and its wrong-corner test are not built.
+   * - X1
+     - The first draw of the afe coupled ep to en by 19 fF, gp to gn by 11 fF and sa to sb by 36 fF, and put 69 fF of wiring on each eye node. At fast its extracted CTLE lost 1.6 dB at 2 GHz and 3 dB at 4 GHz against the schematic (``benches/ctle_gain.sp``'s deck on a draw that was not committed).
+     - moderate
+     - The eye-node buses moved to the outer edges of their rows and the lines under the loads apart, and the output-pole plates, the gate-pole plates and CS shrink (5 to 4.2 µm, 3 to 2.4 µm, 17.3 to 16.8 µm) in the schematic and the layout together, so that the plates and the wiring across each pair of nodes add up to the schematic's capacitance.
+     - ``make afe-compare`` (gain of schematic and extraction at four corners, block note of the front end, section Layout); rows ``eye``, ``lane_corners`` and ``model_agreement`` on the extracted afe; ``doc/failures/afe-layout-eye-node-coupling.md``.
+   * - X2
+     - The kit's nfet_01v8 models are binned by width, with a bin edge at 7 µm for L = 0.15 µm. Drawn as 5 µm fingers, the 60 and 80 µm devices of the CTLE core were simulated in another bin than in the schematic: DC gain -0.5 dB at fast and +0.15 to +0.25 dB elsewhere, and a model eye of 38.4 mV at slow_cold at the worst alignment (bench ``lane`` on 3701b24, extracted), below row ``eye``.
+     - serious
+     - The core rows are drawn from single 10 µm fingers, in the schematic's bin and with its drain and source areas (eab4910).
+     - ``make afe-compare`` (the extracted DC gain equals the schematic's at every corner); bench ``model`` on eab4910: 64.1 mV at typical and 56.4 mV at slow_cold at the worst alignment; ``doc/failures/afe-layout-finger-bin.md``.

@@ -1,6 +1,6 @@
 # Jaspra
 
-Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card links, in SKY130 at 1.8 V ±5% from -40 to 125 °C. A 100 Ω termination feeds one source-degenerated CTLE, whose outputs (the eye nodes) go straight to six StrongARM data slicers at three thresholds and two edge slicers. A resistor-ladder DAC sets the outer thresholds, four CMOS interpolators place the sampling clocks in 64 steps, and a transistor 1:4 demultiplexer hands 32 bits at 250 MHz to the logic. The logic (`rx_logic`, SystemVerilog) decodes the words, recovers the clock with a bang-bang tracking loop, calibrates the slicer offsets, searches the outer level and sets the thresholds, and checks PRBS7. The analog lane is hand-written SPICE on the PDK's devices, and a symbol-by-symbol C++ model clocks the Verilated logic with parameters that block benches measure at each corner.
+Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card links, in SKY130 at 1.8 V ±5% from -40 to 125 °C. A 100 Ω termination feeds one source-degenerated CTLE, whose outputs (the eye nodes) go straight to six StrongARM data slicers at three thresholds and two edge slicers. A resistor-ladder DAC sets the outer thresholds, four CMOS interpolators place the sampling clocks in 64 steps, and a transistor 1:4 demultiplexer hands 32 bits at 250 MHz to the logic. The logic (`rx_logic`, SystemVerilog) decodes the words, recovers the clock with a bang-bang tracking loop, calibrates the slicer offsets, searches the outer level and sets the thresholds, and checks PRBS7. The analog lane is hand-written SPICE on the PDK's devices. Its front end (`afe`: termination, centre tap, CTLE and bias) is drawn in Magic from the kit's generators, and every bench simulates its extraction. A symbol-by-symbol C++ model clocks the Verilated logic with parameters that block benches measure at each corner.
 
 ```
  bench TX (PRBS7 Gray PAM4)        aggressors: PRBS9 far end, PRBS11 near end
@@ -123,7 +123,7 @@ The logic's ports, registers, status codes and training sequence are in `doc/log
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command that is installed on the machine (read `signoff help`). The project needs it, and it is not part of this repository. `signoff run signoff/jaspra.toml` runs the benches at the four corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. The configuration keeps a copy of the locked limits (`signoff/jaspra.limits.toml`, and `signoff/afe.limits.toml` for the drawn front end that comes later), and `signoff lock` compares them with the lock.
+The project's sign-off is the `signoff` command that is installed on the machine (read `signoff help`). The project needs it, and it is not part of this repository. `signoff run signoff/jaspra.toml` runs the benches at the four corners of the specification and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list. Two configurations are signed off. `signoff/jaspra.toml` (kind models) holds every row of the specification and lists the drawn `afe` with its layout, so the benches simulate the afe that signoff extracts from `build/layout/afe.gds`, with the other cells as schematics. `signoff/afe.toml` (kind analog) holds the drawn afe alone: zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against its five schematic files, and row `afe_return_loss` on the extracted netlist at every corner (bench `afe_rl`, the return loss into the afe with 200 fF of pad capacitance a side). Each configuration includes its copy of the locked limits (`signoff/jaspra.limits.toml`, `signoff/afe.limits.toml`), and `signoff lock` compares them with the lock.
 
 | Bench | What it runs |
 |---|---|
@@ -133,7 +133,7 @@ The project's sign-off is the `signoff` command that is installed on the machine
 | `rl` | differential return loss at the pad, through `benches/run.sh` with the pads and `afe` |
 | `logic` | the self-checking logic bench around a model lane with stated parameters, and the Icarus reset test |
 
-Three planted faults are caught by the sign-off, each a patch under `tests/faults/` applied to a copy, and each in a cell that stays schematic once the front end is drawn: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `esd_pad_cap_unit` (the pad metal estimate of the ESD cell entered as 76 pF in place of 76 fF, caught by bench `rl`) and `dac_segment_length` (every DAC ladder segment drawn 0.228 µm long in place of 2.28 µm, so the DAC's full scale falls below the outer level and the receiver never locks, caught by the ±300 ppm errors of bench `model`).
+Four planted faults are caught by the sign-off, each a patch under `tests/faults/` applied to a copy. `afe_tail_strap`, in `signoff/afe.toml`, moves the first tail row's gate via stack onto the trunk of one tail node, a slip of one coordinate in `layout/afe.tcl`, and LVS catches it. The other three sit in cells that stay schematic: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `esd_pad_cap_unit` (the pad metal estimate of the ESD cell entered as 76 pF in place of 76 fF, caught by bench `rl`) and `dac_segment_length` (every DAC ladder segment drawn 0.228 µm long in place of 2.28 µm, so the DAC's full scale falls below the outer level and the receiver never locks, caught by the ±300 ppm errors of bench `model`).
 
 Every bench that holds the front end places the pads (`esd`) and `afe`, never `term`, `vcm`, `ctle_bias` or `ctle` by name. Under the sign-off, `benches/run.sh` and the offset bench add `spice/afe.sp` and `spice/rx_top.sp` only where `$SIGNOFF_NETLIST` does not already define them, so that a drawn afe in the netlist is the one simulated. A deck that defines a subcircuit twice fails its runner, because ngspice would keep the first definition with only a warning and exit 0.
 
@@ -145,6 +145,9 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | `make test` | the unit tests of the measurement code, the model and loop tests, the crosstalk sweep's checks, the logic bench's own tests and the plot checks |
 | `make rtl` | Verilator lint and Yosys synthesis of `rx_logic`, the Icarus reset test, the encoder check and the logic's unit tests |
 | `make logic-bench` | the logic bench around the model lane (about 15 CPU-seconds) |
+| `make layout` | draws the afe in Magic from `layout/afe.tcl` into `build/layout/afe.gds` (a few seconds) |
+| `make afe-compare` | extracts the afe and runs the CTLE's gain on its schematic and its extraction at the four corners |
+| `make afe-plot` | draws `doc/plots/afe_layout.png` from the GDS with KLayout's Python module |
 | `make channel` | checks the channel's loss and crosstalk at 1 GHz and its pulse against the FFT of S21 |
 | `make demux` | the demultiplexer bench at typical, stimulus generated from stated seeds |
 | `make lane` | the lane bench at typical outside the sign-off tool |
@@ -154,13 +157,14 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | `signoff sim signoff/jaspra.toml BENCH --corner typical` | one bench at one corner inside the sign-off tool |
 | `signoff run signoff/jaspra.toml` | the whole sign-off, every bench at every corner |
 
-The `make` commands need g++, make, ngspice 45, Verilator 5, Icarus Verilog, Yosys with its built-in `read_slang`, and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs the Debian packages that are missing. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`); CI does not draw them.
+The `make` commands need g++, make, ngspice 45, Magic 8.3, Verilator 5, Icarus Verilog, Yosys with its built-in `read_slang`, and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs the Debian packages that are missing. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`) or, for the layout, KLayout's Python module (`$PYTHON_EXE`); CI does not draw them.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `rx_top` |
+| `layout/` | the Magic script that draws the afe |
 | `rtl/` | `rx_logic` and its modules, one a file, with their make rules |
 | `channel/` | the coupled RLGC channel and its pulse check |
 | `benches/` | block benches, the return-loss deck, corner files (locked and crossed) and the bench runners |
@@ -170,5 +174,5 @@ The `make` commands need g++, make, ngspice 45, Verilator 5, Icarus Verilog, Yos
 | `offset/` | the offset bench's deck, measurement and Verilated calibration harness |
 | `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `xtalksweep`, `demuxgen`, `txgen`) |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | block notes, the logic, model, loop, lane and offset notes, the crossed corners, the design review, design failures and plots |
