@@ -213,7 +213,7 @@ trunk 0 [expr {$yT3+2.0}] [expr {$yT0+3.0}] [list [expr {$yG-1.3}] 0.5]
 
 # output pole: one plate each way round, mirrored, so both eye nodes see one bottom plate.
 # Each plate sits so that its bottom-plate strip stays 18.6 to 19.1 um from the axis.
-set wCF 4.2
+set wCF 3.7
 set cf [gen sky130_fd_pr__cap_mim_m3_1 w $wCF l $wCF]
 set yCF [expr {$yL - 0.77}]
 set xCF [expr {19.5 + $wCF/2.0}]
@@ -231,7 +231,7 @@ foreach s {-1 1} {
 
 # gate pole: 214 ohm strips from the pads, plates across the gates
 set rgate [gen sky130_fd_pr__res_high_po_5p73 w 5.73 l 2.5 nx 1]
-set wCG 2.4
+set wCG 2.3
 set cg [gen sky130_fd_pr__cap_mim_m3_1 w $wCG l $wCG]
 set yRG [expr {$yP - 0.2}]
 set yCG [expr {$yP + 10.0}]
@@ -284,7 +284,7 @@ foreach s {-1 1} {
 # degeneration strip across the source trunks, zero capacitor below it
 set rs [gen sky130_fd_pr__res_high_po_2p85 w 2.85 l 5.25 nx 1]
 place $rs 0 $yRS 90
-set wCS 16.8
+set wCS 15.8
 set cs [gen sky130_fd_pr__cap_mim_m3_1 w $wCS l $wCS]
 place $cs 0 $yCS
 foreach s {-1 1} {

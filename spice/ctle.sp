@@ -15,8 +15,8 @@ xrln2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 * took the slow eye below target.
 xrip inp gp vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 xrin inn gn vss sky130_fd_pr__res_high_po w=5.73 l=2.5
-xcg1 gp gn sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
-xcg2 gn gp sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
+xcg1 gp gn sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+xcg2 gn gp sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 
 * signal pair, drains crossed so that outp follows inp
 * 80 um: gm 15.6 mS at 1.36 mA with vdsat near 0.1 V, which the headroom at slow needs
@@ -37,14 +37,14 @@ xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.25
 * 17.3 x 17.3 um, 0.61 pF: zero near 370 MHz, so that with the output pole below the peak sits
 * near 1 GHz and not at 2 to 3 GHz. It is 3% larger than without the gate pole, to keep h1
 * small at fast, where that pole adds post-cursor.
-xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * output pole
 * Two 5 x 5 um plates across the eye nodes, one each way round so both nodes see the same
 * bottom plate: about 0.21 pF a side in differential mode. The gate pole does the cut above
 * 3 GHz, so these plates can stay small and leave slow its gain at 1 to 2 GHz.
-xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
-xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * dummy pair at vcm
 * 80 um: a copy of the signal pair, so the eye nodes keep their common mode during calibration
