@@ -185,10 +185,10 @@ The architecture was read before any design work by reviewers who had only the s
    * - X1
      - The first draw of the afe coupled ep to en by 19 fF, gp to gn by 11 fF and sa to sb by 36 fF, and put 69 fF of wiring on each eye node. At fast its extracted CTLE lost 1.6 dB at 2 GHz and 3 dB at 4 GHz against the schematic (``benches/ctle_gain.sp``'s deck on a draw that was not committed).
      - moderate
-     - The eye-node buses moved to the outer edges of their rows and the lines under the loads apart, and the output-pole plates, the gate-pole plates and CS shrink (5 to 4.2 µm, 3 to 2.4 µm, 17.3 to 16.8 µm) in the schematic and the layout together, so that the plates and the wiring across each pair of nodes add up to the schematic's capacitance.
+     - The eye-node buses moved to the outer edges of their rows and the lines under the loads apart, and the output-pole plates, the gate-pole plates and CS shrink in the schematic and the layout together (5 to 3.7 µm, 3 to 2.3 µm, 17.3 to 15.8 µm in the end), so that the extracted CTLE has the gain of the schematic from before the layout.
      - ``make afe-compare`` (gain of schematic and extraction at four corners, block note of the front end, section Layout); rows ``eye``, ``lane_corners`` and ``model_agreement`` on the extracted afe; ``doc/failures/afe-layout-eye-node-coupling.md``.
    * - X2
      - The kit's nfet_01v8 models are binned by width, with a bin edge at 7 µm for L = 0.15 µm. Drawn as 5 µm fingers, the 60 and 80 µm devices of the CTLE core were simulated in another bin than in the schematic: DC gain -0.5 dB at fast and +0.15 to +0.25 dB elsewhere, and a model eye of 38.4 mV at slow_cold at the worst alignment (bench ``lane`` on 3701b24, extracted), below row ``eye``.
      - serious
-     - The core rows are drawn from single 10 µm fingers, in the schematic's bin and with its drain and source areas (eab4910).
-     - ``make afe-compare`` (the extracted DC gain equals the schematic's at every corner); bench ``model`` on eab4910: 64.1 mV at typical and 56.4 mV at slow_cold at the worst alignment; ``doc/failures/afe-layout-finger-bin.md``.
+     - The core rows are drawn from single 10 µm fingers, in the schematic's bin and with its drain and source areas (eab4910), and the plates and CS are set again on that extraction (fdb647a: 3.7 µm, 2.3 µm, 15.8 µm).
+     - ``make afe-compare`` (the extracted DC gain equals the schematic's at every corner, and the gain to 4 GHz follows the schematic from before the layout within 0.3 dB); rows ``eye``, ``lane_corners`` and ``model_agreement`` on the extracted afe; ``doc/failures/afe-layout-finger-bin.md``.

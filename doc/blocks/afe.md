@@ -255,9 +255,9 @@ Every other res_high_po strip and MIM plate of the afe already has a size that a
 | ctle | xrs | res_high_po_2p85 | 2.85 × 5.25 | 740.6 Ω |
 | ctle | xrg | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |
 | ctle | xrip, xrin | res_high_po_5p73 | 5.73 × 2.5 | 214.2 Ω |
-| ctle | xcs | cap_mim_m3_1 | 16.8 × 16.8 (17.3 × 17.3 before the layout) | |
-| ctle | xcf1, xcf2 | cap_mim_m3_1 | 4.2 × 4.2 (5 × 5 before the layout) | |
-| ctle | xcg1, xcg2 | cap_mim_m3_1 | 2.4 × 2.4 (3 × 3 before the layout) | |
+| ctle | xcs | cap_mim_m3_1 | 15.8 × 15.8 (17.3 × 17.3 before the layout) | |
+| ctle | xcf1, xcf2 | cap_mim_m3_1 | 3.7 × 3.7 (5 × 5 before the layout) | |
+| ctle | xcg1, xcg2 | cap_mim_m3_1 | 2.3 × 2.3 (3 × 3 before the layout) | |
 | ctle_bias | xrg1, xrg2 | res_high_po_0p69 | 0.69 × 24.4 | 12.01 kΩ |
 | ctle_bias | xrc1 to xrc3 | res_high_po_5p73 | 5.73 × 12.85 | 799.9 Ω |
 | ctle_bias | xrc4 | res_high_po_5p73 | 5.73 × 8.92 | 577.5 Ω |
@@ -266,7 +266,7 @@ Every other res_high_po strip and MIM plate of the afe already has a size that a
 
 ## Layout
 
-`layout/afe.tcl` draws the cell in Magic from the kit's own generators and wires it by hand, with every coordinate written in the script. `make layout` runs it and writes `build/layout/afe.gds`, and `make afe-plot` draws `doc/plots/afe_layout.png` from that GDS. The cell is 194.1 × 272.5 µm (52,894 µm², signoff's `afe.area_um2`, commit eab4910). `signoff run signoff/afe.toml` passes it: no error in the kit's KLayout deck or in Magic's full rules, an LVS match against the five schematic files, and `afe_return_loss` met at every corner on the extracted netlist.
+`layout/afe.tcl` draws the cell in Magic from the kit's own generators and wires it by hand, with every coordinate written in the script. `make layout` runs it and writes `build/layout/afe.gds`, and `make afe-plot` draws `doc/plots/afe_layout.png` from that GDS. The cell is 194.1 × 272.5 µm (52,894 µm², signoff's `afe.area_um2`, commit fdb647a). `signoff run signoff/afe.toml` passes it: no error in the kit's KLayout deck or in Magic's full rules, an LVS match against the five schematic files, and `afe_return_loss` met at every corner on the extracted netlist.
 
 ### Floorplan
 
@@ -281,34 +281,42 @@ Each row carries its source and drain nets on metal2 buses over the diffusion an
 
 ### What extraction changed
 
-The first draw coupled the two eye nodes, the two gates and the two sources more than the schematic's plates allowed for (`doc/failures/afe-layout-eye-node-coupling.md`). We moved the eye-node buses apart and shrank the three capacitors that sit across the same pairs of nodes: the output-pole plates from 5 to 4.2 µm, the gate-pole plates from 3 to 2.4 µm and CS from 17.3 to 16.8 µm. The schematic carries the new sizes, so LVS still compares them. The first committed draw then had the CTLE's DC gain off by -0.5 to +0.25 dB, because its 5 µm fingers fell in another model bin, and its model eye at slow_cold was 38.4 mV. The present draw, with 10 µm fingers, has the schematic's DC gain at every corner.
+The plates and CS were first sized for the schematic alone, and the drawn wiring adds capacitance across the same pairs of nodes and from each node to ground. We set them again on the extraction of the drawn core, so that the extracted CTLE has the gain that the schematic had before the layout, which is what the eyes were tuned on: the output-pole plates from 5 to 3.7 µm, the gate-pole plates from 3 to 2.3 µm and CS from 17.3 to 15.8 µm. The schematic carries the new sizes, so LVS still compares them, and the schematic alone now has more gain above 1 GHz than the extraction. It took three attempts, each with its own failure note:
 
-The table gives the CTLE's gain from the pads to the eye nodes in dB (`make afe-compare` on commit eab4910, which runs `benches/ctle_gain.sp` on the schematic and, with `AFE_NETLIST`, on `signoff extract`'s netlist of the same tree). The schematic rows have the new plate sizes. Before the layout, the schematic gave 5.89 dB at 1 GHz and 4.51 dB at 2 GHz at typical.
+1. The first draw coupled the two eye nodes, the two gates and the two sources more than the plates allowed for (`doc/failures/afe-layout-eye-node-coupling.md`). The buses moved apart and the plates shrank by the coupling alone (4.2 µm, 2.4 µm and 16.8 µm).
+2. That draw (3701b24) drew the core from 5 µm fingers, which the kit's models put in another width bin than the schematic's 60 and 80 µm devices. Its model eye at slow_cold was 38.4 mV (`doc/failures/afe-layout-finger-bin.md`).
+3. Redrawn from 10 µm fingers (eab4910), the extraction had the schematic's DC gain but 0.3 to 0.8 dB less gain from 2 to 4 GHz than before the layout, because the plates did not yet take up the wiring to ground, and 0.2 to 0.45 dB more at 0.5 GHz. Bench `lane` on that tree (`signoff sim`, stopped after training) gave model eyes at the worst alignment of 64.2, 32.1, 56.4 and 56.7 mV at typical, slow, slow_cold and fast. The slow middle eye was below the 40 mV of row `eye`. The present sizes (fdb647a) take up all of the wiring.
+
+The table gives the CTLE's gain from the pads to the eye nodes in dB (`make afe-compare` on commit fdb647a, which runs `benches/ctle_gain.sp` on the schematic and, with `AFE_NETLIST`, on `signoff extract`'s netlist of the same tree). The last row of each corner is the schematic of commit 35bde39, from before the layout (CS 17.3 µm, 5 µm and 3 µm plates), on the same deck with that commit's `spice/` files.
 
 | Corner | Netlist | DC | 0.5 GHz | 1 GHz | 2 GHz | 3 GHz | 4 GHz | 8 GHz |
 |---|---|---|---|---|---|---|---|---|
-| typical | schematic | -1.59 | 3.84 | 6.37 | 5.69 | 3.07 | 0.22 | -9.34 |
-| typical | extracted | -1.59 | 4.14 | 6.03 | 4.21 | 0.86 | -2.47 | -13.00 |
-| slow | schematic | -1.66 | 5.04 | 6.40 | 3.64 | -0.13 | -3.64 | -14.30 |
-| slow | extracted | -1.66 | 5.06 | 5.62 | 1.79 | -2.60 | -6.53 | -18.18 |
-| slow_cold | schematic | -1.38 | 5.13 | 7.23 | 5.56 | 2.28 | -1.00 | -11.30 |
-| slow_cold | extracted | -1.38 | 5.27 | 6.66 | 3.90 | -0.04 | -3.74 | -14.90 |
-| fast | schematic | -1.29 | 2.71 | 5.83 | 7.14 | 6.08 | 4.25 | -3.69 |
-| fast | extracted | -1.29 | 3.21 | 5.96 | 6.26 | 4.38 | 1.94 | -7.15 |
+| typical | schematic | -1.59 | 3.51 | 6.26 | 6.04 | 3.68 | 0.97 | -8.41 |
+| typical | extracted | -1.59 | 3.84 | 5.99 | 4.58 | 1.44 | -1.80 | -12.20 |
+| typical | schematic before the layout | -1.59 | 3.80 | 5.89 | 4.51 | 1.47 | -1.68 | -11.72 |
+| slow | schematic | -1.66 | 4.77 | 6.50 | 4.22 | 0.66 | -2.76 | -13.29 |
+| slow | extracted | -1.66 | 4.84 | 5.77 | 2.35 | -1.89 | -5.75 | -17.31 |
+| slow | schematic before the layout | -1.66 | 4.84 | 5.61 | 2.11 | -2.07 | -5.85 | -16.92 |
+| slow_cold | schematic | -1.38 | 4.82 | 7.24 | 6.07 | 3.04 | -0.13 | -10.29 |
+| slow_cold | extracted | -1.38 | 5.01 | 6.72 | 4.40 | 0.65 | -2.96 | -14.02 |
+| slow_cold | schematic before the layout | -1.38 | 5.00 | 6.54 | 4.11 | 0.38 | -3.19 | -13.92 |
+| fast | schematic | -1.29 | 2.38 | 5.55 | 7.20 | 6.41 | 4.77 | -2.87 |
+| fast | extracted | -1.29 | 2.90 | 5.76 | 6.38 | 4.74 | 2.44 | -6.44 |
+| fast | schematic before the layout | -1.29 | 2.76 | 5.60 | 6.35 | 4.87 | 2.73 | -5.81 |
 
-Up to 1 GHz the extracted CTLE has the schematic's gain within 0.6 dB, and above 2 GHz, where only crosstalk is left, it rolls off sooner. Against the schematic that the lane ran before the layout (CS 17.3 µm, 5 µm and 3 µm plates) the extracted gain at typical is 0.3 dB higher at 0.5 GHz and 0.3 to 0.8 dB lower from 2 to 4 GHz. The eyes that matter are those of the lane at the worst aggressor alignment, given in the README for the run that made them.
+Up to 4 GHz the extraction follows the schematic from before the layout within 0.3 dB at every corner. The eyes that matter are those of the lane at the worst aggressor alignment, given in the README for the run that made them.
 
-Extracted wiring capacitance (signoff's pex, commit eab4910, 2,352 fF in all):
+Extracted wiring capacitance (signoff's pex, commit fdb647a, 2,347 fF in all):
 
 | Net | Wiring (fF) | Of it to the other half (fF) |
 |---|---|---|
-| ep, en | 78.9, 78.9 | 13.2 |
-| gp, gn (`xctle_gp`, `xctle_gn`) | 25.6, 25.2 | 7.8 |
-| sa, sb | 101.2, 111.5 | 29.4 |
+| ep, en | 77.9, 77.9 | 12.4 |
+| gp, gn (`xctle_gp`, `xctle_gn`) | 25.5, 25.1 | 7.7 |
+| sa, sb | 98.2, 107.2 | 26.5 |
 | xa, xb | 60.9, 60.7 | |
 | inp, inn | 12.4, 12.6 | |
 
-The eye nodes agree to 0.1 fF. The sources differ by 10 fF because sb reaches the bottom plate of CS by a longer metal4 path than sa reaches its top plate. That is under 2% of CS on one side. The planted layout fault `afe_tail_strap` (`tests/faults/afe_tail_strap.patch`) moves the first tail row's gate via stack onto the trunk of tb, a slip of one coordinate, and LVS catches it.
+The eye nodes agree to 0.1 fF. The sources differ by 9 fF because sb reaches the bottom plate of CS by a longer metal4 path than sa reaches its top plate. That is under 2% of CS on one side. The planted layout fault `afe_tail_strap` (`tests/faults/afe_tail_strap.patch`) moves the first tail row's gate via stack onto the trunk of tb, a slip of one coordinate, and LVS catches it.
 
 ## Not run
 
