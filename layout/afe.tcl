@@ -1,7 +1,6 @@
 # Jaspra afe: termination, centre tap, CTLE and its bias, drawn from the kit's device generators
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/afe.tcl
 set out build/layout
-if {[info exists env(AFE_OUT)]} { set out $env(AFE_OUT) }
 file mkdir $out
 snap internal
 drc off

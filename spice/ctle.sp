@@ -9,10 +9,11 @@ xrln1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 xrln2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 
 * gate pole
-* 214 ohm into the gates, after the termination, and 20 fF plates across them: a pole near
+* 214 ohm into the gates, after the termination, and plates across them: a pole near
 * 4.3 GHz (3.3 GHz at slow, 5.6 GHz at fast) that takes the near-end aggressor's fast edges and
 * the far-end share above 2 GHz. Less resistance with larger plates would be quieter, but it
-* took the slow eye below target.
+* took the slow eye below target. The plates were 3 um before the layout; at 2.3 um they and
+* the drawn gate wiring give the pole of the 3 um plates alone.
 xrip inp gp vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 xrin inn gn vss sky130_fd_pr__res_high_po w=5.73 l=2.5
 xcg1 gp gn sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
@@ -34,15 +35,18 @@ xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.
 * 740 ohm: gm RS/2 near 5.5, DC gain -1.6 dB. The short tails' output resistance sits
 * across RS, so it is 2% longer than the 723 ohm that sets the same gain with long tails.
 xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.25
-* 17.3 x 17.3 um, 0.61 pF: zero near 370 MHz, so that with the output pole below the peak sits
-* near 1 GHz and not at 2 to 3 GHz. It is 3% larger than without the gate pole, to keep h1
-* small at fast, where that pole adds post-cursor.
+* 15.8 um, which with the drawn source wiring gives the zero of the 17.3 um plate (0.61 pF)
+* before the layout: near 370 MHz, so that with the output pole below the peak sits near 1 GHz
+* and not at 2 to 3 GHz.
+* It is 3% larger than without the gate pole, to keep h1 small at fast, where that pole adds
+* post-cursor.
 xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * output pole
-* Two 5 x 5 um plates across the eye nodes, one each way round so both nodes see the same
-* bottom plate: about 0.21 pF a side in differential mode. The gate pole does the cut above
-* 3 GHz, so these plates can stay small and leave slow its gain at 1 to 2 GHz.
+* Two plates across the eye nodes, one each way round so both nodes see the same bottom
+* plate. 3.7 um with the drawn eye-node wiring loads the eye nodes as the 5 um plates alone did
+* before the layout, about 0.21 pF a side in differential mode. The gate pole does the cut above 3 GHz, so these plates
+* can stay small and leave slow its gain at 1 to 2 GHz.
 xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
