@@ -151,7 +151,7 @@ The architecture was read before any design work by reviewers who had only the s
      - The runners wrote the sign-off netlist ahead of ``spice/afe.sp``, and ngspice keeps the first of two subcircuits of one name with only a warning. Once the afe is extracted, faults ``ctle_cs_size`` and ``term_strip_width`` would patch files that no simulation reads, and ``benches/rl.sp``, which placed ``term``, ``vcm``, ``ctle_bias`` and ``ctle`` itself, would stay on the schematic.
      - serious
      - Every bench with the front end places ``esd`` and ``afe``. ``benches/run.sh`` and the offset bench add ``afe`` and ``rx_top`` from the tree only where the netlist lacks them, and every runner fails on ngspice's redefinition warning. Bench ``rl`` runs through ``benches/run.sh``. The circuit faults moved to cells that stay schematic: ``esd_pad_cap_unit`` (the ESD cell's pad metal estimate entered in pF, bench ``rl``) and ``dac_segment_length`` (DAC ladder segments a tenth as long, bench ``model``).
-     - Unit tests ``spice_bench_runner_appends_only_missing_levels`` and ``spice_bench_runner_fails_on_a_subcircuit_defined_twice`` (cases in ``tests/cases/``); the clean-clone sign-off runs of 7fb3328 and 8513c7c, with both circuit faults and the logic fault caught at every corner of their rows. The run with the afe extracted is part of the layout work and not done yet.
+     - Unit tests ``spice_bench_runner_appends_only_missing_levels`` and ``spice_bench_runner_fails_on_a_subcircuit_defined_twice`` (cases in ``tests/cases/``); the clean-clone sign-off runs of 7fb3328 and 8513c7c, with both circuit faults and the logic fault caught at every corner of their rows, and that of 55d0766 with the afe extracted: all three caught again, return loss on the extracted afe, and the layout fault ``afe_tail_strap`` caught by LVS.
    * - V2
      - The lane carries about 200 UI while the logic locks after 13 µs, so an AMI run on the lane's patterns alone would decide every symbol before calibration.
      - serious
@@ -166,7 +166,7 @@ The architecture was read before any design work by reviewers who had only the s
      - Magic extracts the afe flat, so its tail, reference and replica arrays add about 280 MOSFETs, about 9 % more lane transient and a third more offset deck a corner.
      - moderate
      - The extracted lane is timed on a short run at slow first, the CPU of each bench is recorded schematic against extracted, and the cost is cut where it lands, never by dropping a corner or a row.
-     - Not yet covered: the afe is not drawn. The schematic CPU per bench is in the README.
+     - Partly covered. The CPU of each bench, schematic (181f129) against extracted (55d0766), is in the README. The extracted afe has 427 MOSFETs where the schematic had 32 instances, and it cost more than this case predicted: the lane transient a third more, the front-end decks 50 to 90% more and a sample of the offset bench about three times as much. The extracted lane was not timed on a short run first, and the cost is not cut yet (``signoff-cpu`` and ``offset-cost`` in ``signoff/pending``).
    * - V5
      - The kit's generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 µm, and the vcm divider's strips were 2 µm wide, so they could not come from a generator and a hand-drawn strip would fail LVS.
      - moderate

@@ -20,65 +20,65 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 181f129 with an empty HOME (`signoff run signoff/jaspra.toml`, every bench at every corner), on an otherwise idle 8-core machine. An earlier clean-clone run of 23702b3 gave the same lane results, with DAC code 15 at slow_cold, but ended SIGNOFF FAIL because planted fault `dac_segment_length` stopped bench `model` before it printed its row (`doc/failures/model-threshold-ramp-range.md`). The lane figures are schematic-level ngspice simulations of the transistor lane with estimated wire loads, because no block is drawn yet. The model figures come from the symbol-by-symbol model, with parameters from schematic block benches that each bench runs itself at the same corner, and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols at the codes that the logic trained on the model, with both aggressors at the worst alignment that the model found for those symbols: the delay and the symbol of each aggressor's pattern that is sent with the victim's first, searched over every window that a link which never stops meets (lane note, step 3). Every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. The run ended SIGNOFF OPEN (exit 0): every row below was met except the three rows of the OpenROAD flow and row `ami_agreement`, which stand in `signoff/pending`, and all three planted faults were caught at every corner of their rows.
+The figures below come from one run of `.ci/run` on a clean clone of commit 55d0766 with an empty HOME (`signoff run` on both configurations, every bench at every corner), on an otherwise idle 8-core machine. The front end (`afe`) is simulated from signoff's extraction of its drawn layout (capacitance only), and every other cell from its schematic with estimated wire loads, so the lane figures are marked "extracted afe". The model figures come from the symbol-by-symbol model, with parameters from block benches that each bench runs itself at the same corner on the same netlists, and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols at the codes that the logic trained on the model, with both aggressors at the worst alignment that the model found for those symbols: the delay and the symbol of each aggressor's pattern that is sent with the victim's first, searched over every window that a link which never stops meets (lane note, step 3). Every symbol is compared. That shows that the data path carries data at the corner and proves no error rate. `signoff/afe.toml` ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and `afe_return_loss` of 24.4, 19.4, 21.8 and 19.8 dB at typical, slow, slow_cold and fast on the extracted afe. `signoff/jaspra.toml` ended SIGNOFF OPEN (exit 0): every row below was met except the three rows of the OpenROAD flow and row `ami_agreement`, which stand in `signoff/pending`. All four planted faults were caught at every corner of their rows.
 
 | Row of the specification | Limit | typical | slow | slow_cold | fast | From | Status |
 |---|---|---|---|---|---|---|---|
-| `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | schematic | met |
-| `lane_corners`: symbol errors at every corner | 0 | 0 | 0 | 0 | 0 | schematic | met |
-| `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | 127 | 127 | schematic | met |
-| `eye`: worst of three vertical eyes, at the worst aggressor alignment | ≥ 40 mV | 71.5 | 52.9 | 64.7 | 49.6 | schematic | met |
-| model eye on the same symbols and alignment | | 70.7 | 49.0 | 62.5 | 49.4 | model | |
-| model eye over 4,094 symbols at the worst delay (`eye_aggressors_mv`) | | 73.6 | 68.1 | 64.3 | 65.0 | model | |
-| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.35 | | | | schematic | met |
-| `model_agreement`: model eye against transistor eye | ≤ 20% | 1.01 | 7.47 | 3.45 | 0.36 | model and schematic | met |
+| `lane_typical`: symbol errors, aggressors active | 0 | 0 | | | | extracted afe | met |
+| `lane_corners`: symbol errors at every corner | 0 | 0 | 0 | 0 | 0 | extracted afe | met |
+| `lane_symbols`: symbols compared | ≥ 127 | 127 | 127 | 127 | 127 | extracted afe | met |
+| `eye`: worst of three vertical eyes, at the worst aggressor alignment | ≥ 40 mV | 66.5 | 61.1 | 59.8 | 51.1 | extracted afe | met |
+| model eye on the same symbols and alignment | | 64.7 | 56.8 | 56.9 | 51.1 | model, extracted afe | |
+| model eye over 4,094 symbols at the worst delay (`eye_aggressors_mv`) | | 67.3 | 74.5 | 58.7 | 63.7 | model, extracted afe | |
+| `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.42 | | | | extracted afe | met |
+| `model_agreement`: model eye against transistor eye | ≤ 20% | 2.75 | 7.08 | 4.90 | 0.05 | model and extracted afe | met |
 | `ami_agreement`: AMI eye against transistor eye | ≤ 20% | | | | | | not built |
-| `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 24.7 | 19.3 | 21.8 | 20.1 | schematic | met |
-| `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 5.42 | | | | schematic | met |
-| `trim_range`: smaller sign, eight slicers | ≥ 40 mV | 66.1 | 55.7 | 42.3 | 77.6 | schematic | met |
+| `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 24.4 | 19.2 | 21.6 | 20.0 | extracted afe | met |
+| `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 4.97 | | | | extracted afe | met |
+| `trim_range`: smaller sign, eight slicers | ≥ 40 mV | 65.7 | 54.5 | 42.3 | 77.6 | extracted afe | met |
 | `ppm_errors`: ±300 ppm, 10^6 symbols each | 0 | 0 | 0 | 0 | 0 | model | met |
 | `ppm_lock`: lock losses at ±300 ppm | 0 | 0 | 0 | 0 | 0 | model | met |
 | `ppm_symbols`: symbols at each sign | ≥ 10^6 | 10^6 | 10^6 | 10^6 | 10^6 | model | met |
-| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.04 | 0.00 | 0.00 | 0.00 | model | met |
+| `jtf_peaking`: 0.1 UIpp, both delays | ≤ 1 dB | 0.00 | 0.11 | 0.00 | 0.33 | model | met |
 | `limit_cycle`: noise-free, peak | ≤ 2 steps | 0.5 | 0.5 | 0.5 | 0.5 | model | met |
 | `false_lock`: lock on a noise-only input | 0 | 0 | 0 | 0 | 0 | model | met |
-| `lock_time` (stretch): from the release of pd | ≤ 20 µs | 13.5 | 13.8 | 14.3 | 13.8 | model | printed |
-| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 51.0 | 48.8 | 56.4 | 51.5 | model | printed |
+| `lock_time` (stretch): from the release of pd | ≤ 20 µs | 13.8 | 13.8 | 14.6 | 13.8 | model | printed |
+| `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 53.2 | 47.4 | 59.2 | 53.4 | model | printed |
 | `logic_bench`, `logic_checks`, `logic_reset` | 0, ≥ 1, 0 | 0, 263, 0 | | | | RTL on a stated model lane | met |
 | `flow_setup`, `flow_hold`, `flow_violations` | | | | | | | not built |
 
-The three eyes of the lane are 127.5, 71.5 and 108.8 mV (upper, middle, lower) at typical, 117.6, 52.9 and 86.9 mV at slow, 64.7, 98.7 and 137.6 mV at slow_cold and 49.6, 96.4 and 93.1 mV at fast. The trained interpolator codes are 48, 12, 10 and 53 and the DAC codes 13, 13, 14 and 13. The worst alignments are 242.2 ps with the far-end aggressor from symbol 280 and the near-end one from symbol 741 at typical, 289.1 ps, 56 and 1,196 at slow, 265.6 ps, 204 and 612 at slow_cold and 242.2 ps, 32 and 743 at fast. Each slice clock of the lane lands within -0.3 to +0.8 ps of the instant at which the model puts it. The supply ripple at `rx_top` is 13.6 to 17.1 mV through the package (case T6), the eye-node differential with `cal_en` asserted while data and both aggressors run is at most 0.06 mV (case R5), and the energy is 4.54 to 6.61 pJ/bit over the corners. The model trained with no lock loss at any corner.
+The three eyes of the lane are 66.5, 97.1 and 122.5 mV (upper, middle, lower) at typical, 125.2, 61.1 and 89.9 mV at slow, 59.8, 99.6 and 136.9 mV at slow_cold and 51.1, 101.9 and 95.9 mV at fast. The worst alignments are 250.0 ps with the far-end aggressor from symbol 204 and the near-end one from symbol 612 at typical, 289.1 ps, 56 and 1,196 at slow, 257.8 ps, 204 and 612 at slow_cold and 242.2 ps, 32 and 743 at fast. The supply ripple at `rx_top` is 13.6 to 17.5 mV through the package (case T6), and the energy is 4.54 to 6.61 pJ/bit over the corners. With `cal_en` asserted while data and both aggressors run, the eye-node differential is 1.42 to 1.51 mV peak to peak (case R5), against at most 0.06 mV on the schematic: in calibration the off cascodes no longer isolate the eye nodes alone, because the drawn eye-node buses couple about 12 fF more to the far pair drain than to the near one, and the pair's drains carry the pads' edges through its gate-drain capacitance. That is under one trim step (2.4 mV) and rides on 64 decisions a calibration step. The model trained with no lock loss at any corner.
 
-In the runs of d8b1313 and dcd7436 the lane at slow_cold made one error: symbol 30, a +1 sampled at 185.2 mV, came out as a +3. The outer slicers' threshold depends on the common modes of the eye pair and the threshold pair, and in the lane each rising slice clock kicks the eye nodes' common mode up by about 30 mV while vtp and vtn, on 0.8 pF, hardly move. The upper slicer there switched at about 0.97 times vtp - vtn, where the model had trained the DAC with the slicer bench's 1.12. The model now takes the gain from an in-place transient of the front end, the DAC and the eight clocked slicers, clocked for the interpolator's own high time at the corner, and the lane deck starts with the DAC outputs settled (`doc/failures/lane-slow-cold-upper-slicer.md`). The gains in place are 1.064, 1.090, 0.993 and 1.046 at typical, slow, slow_cold and fast, against the slicer bench's 1.111, 1.083, 1.120 and 1.137, and training now sets DAC code 14 at slow_cold where it set 13.
+The layout moved these figures, and three attempts are in the front-end note (section Layout) and its failure notes. The schematic before the layout (clean-clone run of 181f129) gave transistor eyes of 71.5, 52.9, 64.7 and 49.6 mV, model eyes of 70.7, 49.0, 62.5 and 49.4 mV, 1.01 to 7.47% agreement, a residual offset of 5.42 mV and return loss of 24.7, 19.3, 21.8 and 20.1 dB. The first committed draw (3701b24), with 5 µm fingers in another model bin than the schematic's devices, gave model eyes of 50.3, 49.8, 38.4 and 54.3 mV, and the next (eab4910), with 10 µm fingers and the plates not yet set on the extraction, 64.2, 32.1, 56.4 and 56.7 mV (`signoff sim` of bench `lane`, stopped after training, extracted afe). The plates and CS of the present draw are set so that the extracted CTLE follows the schematic's gain from before the layout within 0.3 dB up to 4 GHz.
 
-Before this run the lane judged the aggressors at one delay on its own 127 symbols, with both aggressors from the start of their patterns. On commit 677b596, with the CTLE of before and the worst alignment, the model's eye was 57.2, 21.1, 47.4 and 36.9 mV and the transistor lane at slow gave 22.8 mV, 0 errors and 7.4% agreement (`signoff sim` of bench `lane`, schematic). The pole at the CTLE's gates (front-end note, section "Gate pole", and design review, case E5) raised the eyes to those above.
+In the runs of d8b1313 and dcd7436, on the schematic, the lane at slow_cold made one error, from the outer slicers' threshold gain in the lane, which the model now takes from an in-place transient of the front end, the DAC and the eight clocked slicers (`doc/failures/lane-slow-cold-upper-slicer.md`). The gains in place are 1.046, 1.072, 0.993 and 1.047 at typical, slow, slow_cold and fast in this run.
 
 ## CPU time
 
 Every bench now runs its own block decks in its own folder, and nothing keeps simulation results between runs, so bench `model` and its planted fault simulate the blocks again at every corner. The deck cache that let bench `model` read bench `lane`'s block runs is gone (`doc/failures/lane-shared-block-runs.md`). To pay for that, the interpolator units have numeric sizes, the pulse runs start their steps 7 ns earlier and the victim-only run that places the clocks is a third as long, the interpolator bench runs only four codes of quadrants 2 and 3 and takes the rest from their mirror in quadrants 0 and 1, and the lane's lead-in is 6 ns in place of 10 ns. Each bench's block decks run on two threads, the interpolator deck beside the others.
 
-| CPU-seconds, or as stated | 460af3e, with the deck cache | eb68628, with the deck cache | 8513c7c | dcd7436 | 181f129, this tree |
-|---|---|---|---|---|---|
-| machine | 8 cores, otherwise idle | 8 slower cores | 8 cores (AMD EPYC, KVM), one or two other simulations beside the run for most of it | the same machine, one other simulation for the first 35 minutes | 8 cores, otherwise idle |
-| bench `lane`, block decks a corner | 291 to 338 | not recorded | 577 to 683 | 547 to 608 | 429 to 496, with the threshold transient |
-| of them the interpolator bench | 106 to 122 | not recorded | 271 to 295 | 190 to 222 | 93 to 99 |
-| of them the clock-load bench | 44 to 58 | not recorded | 88 to 104 | 74 to 97 | 41 to 52 |
-| of them the two pulse runs | not recorded | not recorded | 145 to 154 | 159 to 166, with the victim's pulse 17 ns long | 91 to 95 |
-| of them the in-place threshold transient | | | | | 165 to 192 |
-| bench `lane`, alignment search, every round | | | | 26.8 to 38.7 | 11.1 to 15.5 |
-| bench `lane`, calibration check | 47 to 61 | not recorded | 102 to 127 | 105 to 120 | 63 to 76 |
-| bench `lane`, lane transient | 998 to 1,279 | 1,924 to over 2,400 | 1,657 to 1,962 | 1,507 to 1,975 | 1,034 to 1,390 |
-| bench `model`, block decks a corner | 0, read from the cache | 0, read from the cache | 607 to 723 | 488 to 600 | 506 to 594 |
-| bench `offset`, a mismatch sample | 23.3 to 31.9 | not recorded | 60.1 to 77.7 | 51.8 to 64.1 | 24.8 to 35.9 |
-| bench `model` under fault `dac_segment_length`, block decks a corner | cache partly shared (fault `ctle_cs_size`) | cache partly shared | 393 to 451 | 446 to 553 | 322 to 432 |
-| sign-off rows, wall time | 28 minutes | 59 minutes | 49.5 minutes | 46.6 minutes | 32.8 minutes |
-| planted faults, wall time | 9.9 minutes | 19 minutes | 9.0 minutes | 13.0 minutes | 7.7 minutes |
-| whole `.ci/run`, wall time | 39.6 minutes | 83 minutes | 62.2 minutes | 63.0 minutes | 43.0 minutes |
-| whole `.ci/run`, CPU | 131.3 CPU-minutes | 279 CPU-minutes | 278.2 CPU-minutes | 262.6 CPU-minutes | 195.4 CPU-minutes |
+| CPU-seconds, or as stated | 460af3e, with the deck cache | eb68628, with the deck cache | 8513c7c | dcd7436 | 181f129 | 55d0766, extracted afe, this tree |
+|---|---|---|---|---|---|---|
+| machine | 8 cores, otherwise idle | 8 slower cores | 8 cores (AMD EPYC, KVM), one or two other simulations beside the run for most of it | the same machine, one other simulation for the first 35 minutes | 8 cores, otherwise idle | 8 cores, otherwise idle |
+| bench `lane`, block decks a corner | 291 to 338 | not recorded | 577 to 683 | 547 to 608 | 429 to 496, with the threshold transient | 817 to 950 |
+| of them the interpolator bench | 106 to 122 | not recorded | 271 to 295 | 190 to 222 | 93 to 99 | 138 to 149 |
+| of them the clock-load bench | 44 to 58 | not recorded | 88 to 104 | 74 to 97 | 41 to 52 | 63 to 81 |
+| of them the two pulse runs | not recorded | not recorded | 145 to 154 | 159 to 166, with the victim's pulse 17 ns long | 91 to 95 | 215 to 230 |
+| of them the in-place threshold transient | | | | | 165 to 192 | 307 to 362 |
+| bench `lane`, alignment search, every round | | | | 26.8 to 38.7 | 11.1 to 15.5 | 9.7 to 17.1 |
+| bench `lane`, calibration check | 47 to 61 | not recorded | 102 to 127 | 105 to 120 | 63 to 76 | 132 to 138 |
+| bench `lane`, lane transient | 998 to 1,279 | 1,924 to over 2,400 | 1,657 to 1,962 | 1,507 to 1,975 | 1,034 to 1,390 | 1,409 to 1,855 |
+| bench `model`, block decks a corner | 0, read from the cache | 0, read from the cache | 607 to 723 | 488 to 600 | 506 to 594 | 783 to 967 |
+| bench `offset`, a mismatch sample | 23.3 to 31.9 | not recorded | 60.1 to 77.7 | 51.8 to 64.1 | 24.8 to 35.9 | 75.0 to 97.9 |
+| bench `model` under fault `dac_segment_length`, block decks a corner | cache partly shared (fault `ctle_cs_size`) | cache partly shared | 393 to 451 | 446 to 553 | 322 to 432 | 581 to 697 |
+| sign-off rows, wall time | 28 minutes | 59 minutes | 49.5 minutes | 46.6 minutes | 32.8 minutes | 48.6 minutes |
+| planted faults, wall time | 9.9 minutes | 19 minutes | 9.0 minutes | 13.0 minutes | 7.7 minutes | 12.7 minutes |
+| whole `.ci/run`, wall time | 39.6 minutes | 83 minutes | 62.2 minutes | 63.0 minutes | 43.0 minutes | 64.5 minutes |
+| whole `.ci/run`, CPU | 131.3 CPU-minutes | 279 CPU-minutes | 278.2 CPU-minutes | 262.6 CPU-minutes | 195.4 CPU-minutes | 321.6 CPU-minutes |
 
 The CPU figures are user and system time. The whole-run figure is that of `.ci/run` and every process it waited for, the build and unit tests included. The runs of 460af3e and eb68628 were made on other machines and are taken from their records, so the columns compare the work and not the machines. The machine of 8513c7c and dcd7436 is slower than that of 460af3e and a little faster than that of eb68628: the same interpolator bench at typical, run on it with a few other simulations beside it, took 292 CPU-seconds on eb68628 against 106 to 122 in the run of 460af3e. On that machine, each cheaper block deck was also timed against the deck it replaced, at typical and outside the sign-off: the interpolator bench 188 against 292 CPU-seconds, the pulse runs 108 against 163 and the clock-load bench 68 against 85 (`doc/failures/lane-shared-block-runs.md`). The first clean-clone run, of 7fb3328, ran five block decks at once in each bench, which put about 40 ngspice runs on the 8 cores while the corners started, and took 302.7 CPU-minutes and 71.6 minutes with block decks of 599 to 735 CPU-seconds a corner.
 
-The whole run is over its budget of 100 CPU-minutes and its aim of 30 minutes of wall time, and `signoff-cpu` stays in `signoff/pending`. Without the cache the block decks run twelve times at four corners, and the four lane transients alone cost about 65 to 85 CPU-minutes on the machine of 460af3e. Scaled by the lane transients, the run of 8513c7c would cost about 165 to 180 CPU-minutes there. The run of dcd7436 adds the alignment search and longer pulse runs, and took 262.6 CPU-minutes with fewer other runs beside it. The run of 181f129 adds the in-place threshold transient, 165 to 207 CPU-seconds for each bench and corner, and took 195.4 CPU-minutes and 43.0 minutes on an otherwise idle machine, whose cores ran the same decks faster than those of dcd7436 (the interpolator bench 93 to 99 CPU-seconds against 190 to 222). `doc/failures/ci-cpu-budget.md` gives the attempts and where the time goes. The longest chain is now bench `lane` at fast: its block decks on two threads (about 300 s), the calibration check and its lane transient, then the planted faults.
+The whole run is over its budget of 100 CPU-minutes and its aim of 30 minutes of wall time, and `signoff-cpu` stays in `signoff/pending`. Without the cache the block decks run twelve times at four corners, and the four lane transients alone cost about 65 to 85 CPU-minutes on the machine of 460af3e. Scaled by the lane transients, the run of 8513c7c would cost about 165 to 180 CPU-minutes there. The run of dcd7436 adds the alignment search and longer pulse runs, and took 262.6 CPU-minutes with fewer other runs beside it. The run of 181f129 adds the in-place threshold transient, 165 to 207 CPU-seconds for each bench and corner, and took 195.4 CPU-minutes and 43.0 minutes on an otherwise idle machine, whose cores ran the same decks faster than those of dcd7436 (the interpolator bench 93 to 99 CPU-seconds against 190 to 222). The run of 55d0766 simulates the drawn afe from its extraction, in which each of the afe's fingers is its own device: 427 MOSFETs where the schematic had 32 instances with their multipliers, and 259 wiring capacitors. The lane transient rose by about a third (1,409 to 1,855 CPU-seconds), the small front-end decks by 50 to 90%, and a sample of the offset bench, which is mostly the front end, about threefold, so the whole run took 321.6 CPU-minutes and 64.5 minutes. `doc/failures/ci-cpu-budget.md` gives the attempts and where the time goes. The longest chain is bench `lane` at fast, 48.5 minutes of wall time in this run against its time-out of 70 minutes: its block decks on two threads, the calibration check and its lane transient, then the planted faults.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
@@ -95,9 +95,9 @@ The block figures below are not from the sign-off run. They come from the block 
 
 Each block note under `doc/blocks/` gives these at every corner, with what was not run. The short block benches were also run at seven crossed corners outside the sign-off (`doc/crossed_corners.md`). The CTLE tail now keeps its headroom at ss with low passives (4/0.5 µm tail units, commit d8c59eb), and the hot ff crossing meets the h1/h0 rule at the trained phase on the present CTLE. The interpolator's code-step bench, with fine launches around the end of the latch pulse, passes at the four corners of the specification and at all seven crossings on the slice of 73bd159 (worst excess 0.35 step).
 
-The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` and `doc/plots/lane_eye_slow_cold.png` are the eye-node waveforms of the transistor lane in the sign-off run of 460af3e, folded on the ck0 sampling edge, with the trained thresholds (schematic). The run of 7fb3328 gave the same codes and eyes within 0.2 mV, and the plots were not drawn again.
+The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` and `doc/plots/lane_eye_slow_cold.png` are the eye-node waveforms of the transistor lane in the sign-off run of 460af3e, folded on the ck0 sampling edge, with the trained thresholds (schematic). The run of 7fb3328 gave the same codes and eyes within 0.2 mV, and the plots were not drawn again; they predate the gate pole and the drawn afe. `doc/plots/afe_layout.png` is the drawn afe of commit fdb647a (`make afe-plot`), and the front-end note, section Layout, gives its floorplan, matching and what extraction changed.
 
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The layout of the `afe` cell, the OpenROAD flow, the IBIS-AMI views, the datasheet and the layout fault are not built yet. Of what is built, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its CPU and wall-time budgets. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Of what is built, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its CPU and wall-time budgets. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Ports of rx_top
 
