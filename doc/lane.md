@@ -49,24 +49,26 @@ The eye is the vertical opening at one instant per symbol, taken from the transi
 
 ## Results
 
-These come from the sign-off run of commit 181f129 (`.ci/run` on a clean clone, schematic with estimated wire loads, the sign-off's corner models), with both aggressors at the worst alignment of step 3.
+These come from the sign-off run of commit 55d0766 (`.ci/run` on a clean clone, the sign-off's corner models), with both aggressors at the worst alignment of step 3. The afe is signoff's extraction of its drawn layout, and every other cell its schematic with estimated wire loads. The figures of 181f129, on the schematic afe, are in the README.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| `pi_code`, `dac_code` | 48, 13 | 12, 13 | 10, 14 | 53, 13 |
-| `threshold_gain_in_place`, `threshold_gain_slicer_bench` | 1.064, 1.111 | 1.090, 1.083 | 0.993, 1.120 | 1.046, 1.137 |
-| `aggressor_delay_ps`, `far_offset`, `near_offset` | 242.2, 280, 741 | 289.1, 56, 1196 | 265.6, 204, 612 | 242.2, 32, 743 |
+| `pi_code`, `dac_code` | 49, 13 | 12, 13 | 10, 14 | 53, 13 |
+| `threshold_gain_in_place`, `threshold_gain_slicer_bench` | 1.046, 1.111 | 1.072, 1.083 | 0.993, 1.120 | 1.047, 1.137 |
+| `aggressor_delay_ps`, `far_offset`, `near_offset` | 250.0, 204, 612 | 289.1, 56, 1196 | 257.8, 204, 612 | 242.2, 32, 743 |
 | `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| eyes upper, middle, lower (mV) | 127.5, 71.5, 108.8 | 117.6, 52.9, 86.9 | 64.7, 98.7, 137.6 | 49.6, 96.4, 93.1 |
-| `margin_upper_below_mv`, `margin_upper_above_mv` | 60.8, 66.7 | 47.5, 70.1 | 26.1, 38.7 | 29.0, 20.6 |
-| model worst eye (mV) | 70.7 | 49.0 | 62.5 | 49.4 |
-| `eye_model_error_pct` | 1.01 | 7.47 | 3.45 | 0.36 |
-| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | -0.1, -0.3, 0.0, 0.2 | 0.8, 0.6, 0.1, 0.7 | 0.6, 0.4, 0.1, 0.7 | 0.0, 0.4, 0.4, 0.5 |
-| `supply_ripple_mv` | 17.1 | 15.2 | 13.6 | 15.2 |
-| `energy_pj_per_bit` | 5.35 | 4.84 | 4.54 | 6.61 |
-| `cal_eye_pp_mv` | 0.01 | 0.06 | 0.00 | 0.00 |
+| eyes upper, middle, lower (mV) | 66.5, 97.1, 122.5 | 125.2, 61.1, 89.9 | 59.8, 99.6, 136.9 | 51.1, 101.9, 95.9 |
+| `margin_upper_below_mv`, `margin_upper_above_mv` | 27.9, 38.6 | 50.9, 74.3 | 22.7, 37.1 | 28.6, 22.6 |
+| model worst eye (mV) | 64.7 | 56.8 | 56.9 | 51.1 |
+| `eye_model_error_pct` | 2.75 | 7.08 | 4.90 | 0.05 |
+| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | 0.6, -0.1, 0.7, 0.3 | 0.8, 0.6, 0.1, 0.6 | 0.6, 0.4, 0.1, 0.7 | 0.0, 0.4, 0.4, 0.5 |
+| `supply_ripple_mv` | 17.5 | 15.3 | 13.6 | 15.2 |
+| `energy_pj_per_bit` | 5.42 | 4.85 | 4.54 | 6.61 |
+| `cal_eye_pp_mv` | 1.51 | 1.43 | 1.51 | 1.42 |
 | `model_training_lock_losses`, `training_rounds` | 0, 2 | 0, 2 | 0, 2 | 0, 2 |
-| CPU-seconds: block benches (of them the threshold transient), alignment search, calibration check, lane transient | 462 (192), 15.5, 63, 1,142 | 429 (165), 11.1, 66, 1,034 | 459 (167), 11.2, 66, 1,119 | 496 (187), 14.2, 76, 1,390 |
+| CPU-seconds: block benches (of them the threshold transient), alignment search, calibration check, lane transient | 890 (362), 16.3, 136, 1,571 | 817 (309), 9.7, 138, 1,409 | 894 (307), 12.0, 138, 1,546 | 950 (341), 17.1, 132, 1,855 |
+
+`cal_eye_pp_mv` rose from at most 0.06 mV on the schematic to about 1.5 mV on the extracted afe. The drawn eye-node buses couple about 12 fF more to the far signal-pair drain than to the near one, and with the cascodes off the pair's drains still carry the pads' edges through its gate-drain capacitance. That is under one trim step and rides on the 64 decisions of each calibration step.
 
 The margins are taken against vtp - vtn and leave the slicer's threshold gain out. In the runs of d8b1313 and dcd7436 the lane made one error at slow_cold, on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with 11.3 mV of margin printed below the threshold. The model had trained the DAC with the slicer bench's gain of 1.12, where the slicer in the lane switched at about 0.97 times vtp - vtn (`doc/failures/lane-slow-cold-upper-slicer.md`). With the gain taken in place, training set code 14 there and the lane made no error.
 
