@@ -47,7 +47,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 55d0
 | `logic_bench`, `logic_checks`, `logic_reset` | 0, ≥ 1, 0 | 0, 263, 0 | | | | RTL on a stated model lane | met |
 | `flow_setup`, `flow_hold`, `flow_violations` | | | | | | | not built |
 
-The three eyes of the lane are 66.5, 97.1 and 122.5 mV (upper, middle, lower) at typical, 125.2, 61.1 and 89.9 mV at slow, 59.8, 99.6 and 136.9 mV at slow_cold and 51.1, 101.9 and 95.9 mV at fast. The worst alignments are 250.0 ps with the far-end aggressor from symbol 204 and the near-end one from symbol 612 at typical, 289.1 ps, 56 and 1,196 at slow, 257.8 ps, 204 and 612 at slow_cold and 242.2 ps, 32 and 743 at fast. The supply ripple at `rx_top` is 13.6 to 17.5 mV through the package (case T6), and the energy is 4.54 to 6.61 pJ/bit over the corners. With `cal_en` asserted while data and both aggressors run, the eye-node differential is 1.42 to 1.51 mV peak to peak (case R5), against at most 0.06 mV on the schematic: in calibration the off cascodes no longer isolate the eye nodes alone, because the drawn eye-node buses couple about 12 fF more to the far pair drain than to the near one, and the pair's drains carry the pads' edges through its gate-drain capacitance. That is under one trim step (2.4 mV) and rides on 64 decisions a calibration step. The model trained with no lock loss at any corner.
+The three eyes of the lane are 66.5, 97.1 and 122.5 mV (upper, middle, lower) at typical, 125.2, 61.1 and 89.9 mV at slow, 59.8, 99.6 and 136.9 mV at slow_cold and 51.1, 101.9 and 95.9 mV at fast. The worst alignments are 250.0 ps with the far-end aggressor from symbol 204 and the near-end one from symbol 612 at typical, 289.1 ps, 56 and 1,196 at slow, 257.8 ps, 204 and 612 at slow_cold and 242.2 ps, 32 and 743 at fast. The supply ripple at `rx_top` is 13.6 to 17.5 mV through the package (case T6), and the energy is 4.54 to 6.61 pJ/bit over the corners. With `cal_en` asserted while data and both aggressors run, the eye-node differential is 1.42 to 1.51 mV peak to peak (case R5), against at most 0.06 mV on the schematic: in calibration the off cascodes no longer isolate the eye nodes alone, because each drawn eye node couples about 12 fF more to the signal-pair drain of its own half than to that of the other half, and the pair's drains carry the pads' edges through its gate-drain capacitance. That is under one trim step (2.4 mV) and rides on 64 decisions a calibration step. The model trained with no lock loss at any corner.
 
 The layout moved these figures, and three attempts are in the front-end note (section Layout) and its failure notes. The schematic before the layout (clean-clone run of 181f129) gave transistor eyes of 71.5, 52.9, 64.7 and 49.6 mV, model eyes of 70.7, 49.0, 62.5 and 49.4 mV, 1.01 to 7.47% agreement, a residual offset of 5.42 mV and return loss of 24.7, 19.3, 21.8 and 20.1 dB. The first committed draw (3701b24), with 5 µm fingers in another model bin than the schematic's devices, gave model eyes of 50.3, 49.8, 38.4 and 54.3 mV, and the next (eab4910), with 10 µm fingers and the plates not yet set on the extraction, 64.2, 32.1, 56.4 and 56.7 mV (`signoff sim` of bench `lane`, stopped after training, extracted afe). The plates and CS of the present draw are set so that the extracted CTLE follows the schematic's gain from before the layout within 0.3 dB up to 4 GHz.
 

@@ -68,7 +68,7 @@ These come from the sign-off run of commit 55d0766 (`.ci/run` on a clean clone, 
 | `model_training_lock_losses`, `training_rounds` | 0, 2 | 0, 2 | 0, 2 | 0, 2 |
 | CPU-seconds: block benches (of them the threshold transient), alignment search, calibration check, lane transient | 890 (362), 16.3, 136, 1,571 | 817 (309), 9.7, 138, 1,409 | 894 (307), 12.0, 138, 1,546 | 950 (341), 17.1, 132, 1,855 |
 
-`cal_eye_pp_mv` rose from at most 0.06 mV on the schematic to about 1.5 mV on the extracted afe. The drawn eye-node buses couple about 12 fF more to the far signal-pair drain than to the near one, and with the cascodes off the pair's drains still carry the pads' edges through its gate-drain capacitance. That is under one trim step and rides on the 64 decisions of each calibration step.
+`cal_eye_pp_mv` rose from at most 0.06 mV on the schematic to about 1.5 mV on the extracted afe. Each drawn eye node couples about 12 fF more to the signal-pair drain of its own half than to that of the other half, and with the cascodes off the pair's drains still carry the pads' edges through its gate-drain capacitance. That is under one trim step and rides on the 64 decisions of each calibration step.
 
 The margins are taken against vtp - vtn and leave the slicer's threshold gain out. In the runs of d8b1313 and dcd7436 the lane made one error at slow_cold, on symbol 30, a +1 sampled at 185.2 mV that the upper ck0 slicer took for a +3, with 11.3 mV of margin printed below the threshold. The model had trained the DAC with the slicer bench's gain of 1.12, where the slicer in the lane switched at about 0.97 times vtp - vtn (`doc/failures/lane-slow-cold-upper-slicer.md`). With the gain taken in place, training set code 14 there and the lane made no error.
 
