@@ -37,16 +37,15 @@ xkb outp calb xb vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.
 xrs sa sb vss sky130_fd_pr__res_high_po w=2.85 l=5.25
 * 15.8 um, which with the drawn source wiring gives the zero of the 17.3 um plate (0.61 pF)
 * before the layout: near 370 MHz, so that with the output pole below the peak sits near 1 GHz
-* and not at 2 to 3 GHz.
-* It is 3% larger than without the gate pole, to keep h1 small at fast, where that pole adds
-* post-cursor.
+* and not at 2 to 3 GHz. That plate was 3% larger than without the gate pole, to keep h1 small
+* at fast, where that pole adds post-cursor.
 xcs sa sb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * output pole
 * Two plates across the eye nodes, one each way round so both nodes see the same bottom
-* plate. 3.7 um with the drawn eye-node wiring loads the eye nodes as the 5 um plates alone did
-* before the layout, about 0.21 pF a side in differential mode. The gate pole does the cut above 3 GHz, so these plates
-* can stay small and leave slow its gain at 1 to 2 GHz.
+* plate. 3.7 um with the drawn eye-node wiring loads the eye nodes as the 5 um plates alone
+* did before the layout, about 0.21 pF a side in differential mode. The gate pole does the cut
+* above 3 GHz, so these plates can stay small and leave slow its gain at 1 to 2 GHz.
 xcf1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xcf2 outn outp sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 

@@ -11,7 +11,8 @@ xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
 xrb4 b3 b4 vss sky130_fd_pr__res_high_po w=2.85 l=7.355
 xrb5 b4 vss vss sky130_fd_pr__res_high_po w=2.85 l=7.355
 
-* decap, twelve plates of 28.7 x 28.7 um in a 6 x 2 array, 20 pF as before: 8 ohm at 1 GHz, corner at 5.7 MHz with the divider.
+* decap, twelve plates of 28.7 x 28.7 um in a 6 x 2 array, 20 pF: 8 ohm at 1 GHz, corner at
+* 5.7 MHz with the divider.
 * The differential termination never sees this node, so the decap only sets the common-mode match.
 xcd out vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=12
 .ends vcm
