@@ -44,20 +44,22 @@ struct Table {
 };
 
 Table crosstalk_table(const Pulse& pulse, const std::vector<double>& times, const Groups& groups, double delay,
-                      const std::vector<int>& period, long long symbols) {
+                      const std::vector<int>& period, long long run_in, long long symbols) {
     long long length = static_cast<long long>(period.size());
     Table table;
     table.width = period.size();
     table.values.assign(times.size() * table.width, 0.0);
     for (std::size_t sample = 0; sample < times.size(); ++sample) {
         double tau = times[groups.order[sample]] - delay;
-        long long first = std::max(0LL, static_cast<long long>(std::floor((tau - pulse.end()) / ui)) - 1);
+        long long first = std::max(-run_in, static_cast<long long>(std::floor((tau - pulse.end()) / ui)) - 1);
         long long last = std::min(symbols - 1, static_cast<long long>(std::ceil((tau - pulse.start) / ui)) + 1);
         double* row = &table.values[sample * table.width];
         for (long long j = first; j <= last; ++j) {
             double weight = pulse.at(tau - j * ui) / 3.0;
             if (weight == 0) continue;
-            for (long long offset = 0; offset < length; ++offset) row[offset] += weight * period[(j + offset) % length];
+            long long shift = (j % length + length) % length;
+            for (long long offset = 0; offset < length; ++offset)
+                row[offset] += weight * period[(shift + offset) % length];
         }
     }
     return table;
@@ -67,19 +69,22 @@ Table crosstalk_table(const Pulse& pulse, const std::vector<double>& times, cons
 
 AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
                                  const std::vector<int>& far_period, const std::vector<int>& near_period,
-                                 int delay_steps) {
+                                 int delay_steps, const RunIn& run_in) {
     if (victim.empty() || far_period.empty() || near_period.empty())
         throw std::runtime_error("alignment: a pattern is empty");
     if (delay_steps < 1) throw std::runtime_error("alignment: no delay to search");
-    for (const auto* pattern : {&far_period, &near_period})
+    if (run_in.aggressor < 0) throw std::runtime_error("alignment: the aggressor run-in is negative");
+    for (const auto* pattern : {&far_period, &near_period, &run_in.victim})
         for (int level : *pattern)
             if (level != -3 && level != -1 && level != 1 && level != 3)
-                throw std::runtime_error("alignment: an aggressor symbol is not a PAM4 level");
+                throw std::runtime_error("alignment: a symbol of an aggressor or of the run-in is not a PAM4 level");
 
     Conditions quiet;
     quiet.noise = false;
     quiet.aggressors_on = false;
-    Lane lane(parameters, quiet, {victim, false}, {}, {});
+    Pattern sent{run_in.victim, false, -static_cast<long long>(run_in.victim.size())};
+    sent.levels.insert(sent.levels.end(), victim.begin(), victim.end());
+    Lane lane(parameters, quiet, sent, {}, {});
     long long symbols = static_cast<long long>(victim.size());
     EyeSamples samples = data_samples(lane, pi_code, 0, symbols);
     Groups groups = group_by_level(samples.levels);
@@ -91,8 +96,9 @@ AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, cons
     std::size_t far_count = far_period.size(), near_count = near_period.size();
     for (int step = 0; step < delay_steps; ++step) {
         double delay = step * ui / delay_steps;
-        Table far = crosstalk_table(parameters.far, samples.times, groups, delay, far_period, symbols);
-        Table near = crosstalk_table(parameters.near, samples.times, groups, delay, near_period, symbols);
+        Table far = crosstalk_table(parameters.far, samples.times, groups, delay, far_period, run_in.aggressor, symbols);
+        Table near =
+            crosstalk_table(parameters.near, samples.times, groups, delay, near_period, run_in.aggressor, symbols);
 
         // Range of each sample's near-end crosstalk over the offsets. A sample
         // whose lowest value stays above another sample's highest can never be

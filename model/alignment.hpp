@@ -19,13 +19,20 @@ struct AlignmentSearch {
     long long windows = 0;
 };
 
+// Symbols sent ahead of the compared window: the victim's, oldest first,
+// and how many symbols of its pattern each aggressor sends before its offset
+struct RunIn {
+    std::vector<int> victim;
+    int aggressor = 0;
+};
+
 // Noise-free search at one code over delays of k UI / delay_steps and
-// every pair of offsets, for the finite victim that starts at time zero and
-// aggressors that send as many symbols from their offsets. far_period and
-// near_period hold one period of each pattern. The first window met keeps
-// a tie.
+// every pair of offsets, for the finite victim whose symbol 0 starts at
+// time zero and aggressors that send as many symbols from their offsets,
+// each after its run-in. far_period and near_period hold one period of each
+// pattern. The first window met keeps a tie.
 AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
                                  const std::vector<int>& far_period, const std::vector<int>& near_period,
-                                 int delay_steps = 64);
+                                 int delay_steps = 64, const RunIn& run_in = {});
 
 }  // namespace jaspra::model

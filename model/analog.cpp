@@ -33,8 +33,9 @@ double cursor(const Pulse& pulse, double phase, int k) { return pulse.at(phase +
 int Pattern::at(long long j) const {
     if (levels.empty()) return 0;
     long long n = static_cast<long long>(levels.size());
-    if (periodic) return levels[((j % n) + n) % n];
-    return j >= 0 && j < n ? levels[j] : 0;
+    long long k = j - first;
+    if (periodic) return levels[((k % n) + n) % n];
+    return k >= 0 && k < n ? levels[k] : 0;
 }
 
 Lane::Lane(const Parameters& parameters, const Conditions& conditions, Pattern victim, Pattern far, Pattern near)

@@ -70,10 +70,12 @@ struct Parameters {
     double ctle_offset = 0;
 };
 
-// Periodic pattern (a PRBS sent forever) or a finite one (zero outside)
+// Periodic pattern (a PRBS sent forever) or a finite one (zero outside).
+// levels[0] is symbol first, which a run-in puts before zero.
 struct Pattern {
     std::vector<int> levels;
     bool periodic = true;
+    long long first = 0;
     int at(long long j) const;
 };
 

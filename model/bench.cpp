@@ -251,12 +251,24 @@ Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_dela
                 const std::vector<int>& far, const std::vector<int>& near, long long first, long long count) {
     if (first < 0 || first + count > static_cast<long long>(victim.size()))
         throw std::runtime_error("model: eye symbols lie outside the victim pattern");
+    return model_eyes(parameters, pi_code, aggressor_delay, Pattern{victim, false}, Pattern{far, false},
+                      Pattern{near, false}, first, count)
+        .eyes;
+}
+
+ModelEyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const Pattern& victim,
+                     const Pattern& far, const Pattern& near, long long first, long long count) {
+    if (!victim.periodic && (first < victim.first || first + count > victim.first + static_cast<long long>(victim.levels.size())))
+        throw std::runtime_error("model: eye symbols lie outside the victim pattern");
     Conditions conditions;
     conditions.noise = false;
     conditions.aggressor_delay = aggressor_delay;
-    Lane lane(parameters, conditions, {victim, false}, {far, false}, {near, false});
-    EyeSamples samples = data_samples(lane, pi_code, first, count);
-    return vertical_eyes(samples.values, samples.levels);
+    Lane lane(parameters, conditions, victim, far, near);
+    ModelEyes result;
+    result.samples = data_samples(lane, pi_code, first, count);
+    result.eyes = vertical_eyes(result.samples.values, result.samples.levels);
+    result.edges = eye_edges(result.samples.values, result.samples.levels);
+    return result;
 }
 
 int run_model_bench(const BenchSetup& setup) {
@@ -348,9 +360,11 @@ int run_model_figures(const Parameters& parameters) {
         print("aggressor_delay_ps", worst_delay * 1e12);
         print("aggressor_cost_pct", 100 * (1 - worst / quiet_eye));
 
-        // the lane bench's 127 symbols at their worst window of a run that never stops
+        // the lane bench's 127 symbols after its run-in, at their worst window of a run that never stops
+        LaneSymbols sent = lane_symbols(victim_period, 0, 0);
+        RunIn run_in{{sent.victim.begin(), sent.victim.begin() + victim_run_in}, aggressor_run_in};
         AlignmentSearch search = search_alignment(parameters, trained.pi_code, victim_levels(victim_period),
-                                                  patterns.far.levels, patterns.near.levels);
+                                                  patterns.far.levels, patterns.near.levels, 64, run_in);
         print("eye_worst_alignment_mv", search.worst_eye * 1e3);
         print("worst_alignment_delay_ps", search.delay * 1e12);
         print("worst_alignment_far_offset", search.far_offset);

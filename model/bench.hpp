@@ -8,6 +8,7 @@
 #include "analog.hpp"
 #include "blocks.hpp"
 #include "eye.hpp"
+#include "measures.hpp"
 
 namespace jaspra::model {
 
@@ -41,5 +42,15 @@ TrainedCodes train(const Parameters& parameters, double aggressor_delay = 0);
 // start at time zero, over victim symbols first .. first + count - 1
 Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const std::vector<int>& victim,
                 const std::vector<int>& far, const std::vector<int>& near, long long first, long long count);
+
+// The same on patterns of any kind, which the samples and the symbols that
+// set each eye come with
+struct ModelEyes {
+    Eyes eyes{};
+    EyeSamples samples;
+    EyeEdges edges{};
+};
+ModelEyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const Pattern& victim,
+                     const Pattern& far, const Pattern& near, long long first, long long count);
 
 }  // namespace jaspra::model

@@ -130,6 +130,7 @@ EyeSamples data_samples(Lane& lane, int code, long long first, long long count) 
             result.times.push_back(t);
             result.values.push_back(lane.eye(t));
             result.levels.push_back(lane.level_at(t));
+            result.symbols.push_back(symbol);
         }
     }
     return result;

@@ -69,13 +69,14 @@ struct Cursors {
 };
 Cursors cursors_at(const Pulse& pulse, double phase);
 
-// Noise-free data samples of a lane at a fixed code, each with its instant
-// and the level of the victim symbol it belongs to, over symbols first ..
-// first + count - 1
+// Noise-free data samples of a lane at a fixed code, each with its instant,
+// the victim symbol it belongs to and that symbol's level, over symbols
+// first .. first + count - 1
 struct EyeSamples {
     std::vector<double> times;
     std::vector<double> values;
     std::vector<int> levels;
+    std::vector<long long> symbols;
 };
 EyeSamples data_samples(Lane& lane, int code, long long first, long long count);
 

@@ -107,3 +107,27 @@ TEST(eye_rejects_garbled_input) {
     CHECK_THROWS(outer_level(samples, {3, 1, 1, -3}));
     CHECK_THROWS(outer_level({0.3}, {3}));
 }
+
+TEST(eye_edges_name_the_samples_that_set_each_eye) {
+    // +3 at 0.28 and 0.33, +1 at 0.12 and 0.07, -1 at -0.09 and -0.13, -3 at -0.31 and -0.26
+    std::vector<double> samples = {0.28, 0.33, 0.12, 0.07, -0.09, -0.13, -0.31, -0.26};
+    std::vector<int> levels = {3, 3, 1, 1, -1, -1, -3, -3};
+    EyeEdges edges = eye_edges(samples, levels);
+    CHECK(edges.upper.above == 0 && edges.upper.below == 2);
+    CHECK(edges.middle.above == 3 && edges.middle.below == 4);
+    CHECK(edges.lower.above == 5 && edges.lower.below == 7);
+
+    // the same values in the other order within each level
+    std::vector<double> swapped = {0.33, 0.28, 0.07, 0.12, -0.13, -0.09, -0.26, -0.31};
+    EyeEdges other = eye_edges(swapped, levels);
+    CHECK(other.upper.above == 1 && other.upper.below == 3);
+    CHECK(other.middle.above == 2 && other.middle.below == 5);
+    CHECK(other.lower.above == 4 && other.lower.below == 6);
+
+    // a tie goes to the first sample met
+    CHECK(eye_edges({0.3, 0.3, 0.1, -0.1, -0.3}, {3, 3, 1, -1, -3}).upper.above == 0);
+
+    CHECK_THROWS(eye_edges(samples, {3, 3, 1, 1, -1, -1, -3}));
+    CHECK_THROWS(eye_edges({0.3, 0.1, -0.1}, {3, 1, -1}));
+    CHECK_THROWS(eye_edges({0.3, 0.1, NAN, -0.3}, {3, 1, -1, -3}));
+}

@@ -190,6 +190,12 @@ TEST(eye_gathers_one_sample_a_symbol) {
     }
     // ck0b edges give the even symbols first, in order
     CHECK(samples.levels[0] == 3 && samples.levels[1] == 1 && samples.levels[5] == -1);
+    CHECK(samples.symbols[0] == 0 && samples.symbols[1] == 2 && samples.symbols[4] == 8 && samples.symbols[5] == 1);
+
+    // each at its own clock edge, the symbol's peak: 10 ns + k UI + 720 ps
+    CHECK(samples.instants.size() == sent.size() && samples.symbols.size() == sent.size());
+    for (std::size_t i = 0; i < samples.instants.size(); ++i)
+        CHECK(std::fabs(samples.instants[i] - (10e-9 + samples.symbols[i] * ui + 720e-12)) < 6e-12);
 }
 
 TEST(eye_gathering_fails_on_a_missing_or_doubled_sample) {

@@ -24,6 +24,7 @@
 #include "eye.hpp"
 #include "interpolator.hpp"
 #include "lane.hpp"
+#include "phase_scan.hpp"
 #include "waveform.hpp"
 
 namespace fs = std::filesystem;
@@ -34,7 +35,7 @@ namespace {
 constexpr double ui = 500e-12;
 constexpr double clock_period = 2 * ui;
 constexpr double bit_rate = 2 / ui;
-constexpr double lead_in = lane_lead_in;
+constexpr double lead_in = lane_lead_in;  // the lane's symbol 0, after the quiet part and the run-in
 constexpr int minimum_compared = 127;
 
 // Sampling to demultiplexer output, plus one word and two symbols of margin
@@ -97,7 +98,8 @@ Waveform run_front_end(const Setup& setup, const std::string& name, const std::s
     fs::path folder = setup.dir / name;
     fs::create_directories(folder);
     write_text(folder / "tx.spice", transmitters(victim, aggressors_run ? Aggressors::running : Aggressors::quiet,
-                                                 codes.aggressor_delay, lead_in, codes.far_offset, codes.near_offset));
+                                                 codes.aggressor_delay, lane_quiet, codes.far_offset,
+                                                 codes.near_offset));
 
     EyeTransient transient;
     transient.solver = "* a 10 ps ceiling keeps this deck near one CPU-minute, and KLU stops on its first step here\n";
@@ -139,6 +141,8 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     std::vector<int> victim = victim_levels(setup.symbols);
     std::vector<int> far_period = far_aggressor_levels(far_aggressor_period);
     std::vector<int> near_period = near_aggressor_levels(near_aggressor_period);
+    LaneSymbols sent = lane_symbols(setup.symbols, 0, 0);
+    model::RunIn run_in{{sent.victim.begin(), sent.victim.begin() + victim_run_in}, aggressor_run_in};
     bool need_training = !(setup.pi_code && setup.dac_code && setup.trims);
 
     Codes codes;
@@ -166,7 +170,8 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
         if (setup.aggressor_delay) break;
 
         start = own_cpu_seconds();
-        model::AlignmentSearch search = model::search_alignment(parameters, codes.pi, victim, far_period, near_period);
+        model::AlignmentSearch search =
+            model::search_alignment(parameters, codes.pi, victim, far_period, near_period, 64, run_in);
         searching += own_cpu_seconds() - start;
         windows += search.windows;
         bool repeated = std::fabs(search.delay - codes.aggressor_delay) < 1e-13 &&
@@ -201,13 +206,36 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
 // nodes must carry no data (design review, finding R5)
 double calibration_leak(const Setup& setup, const Codes& codes) {
     Waveform wave = run_front_end(setup, "calibration", "jaspra eye nodes with cal_en asserted", victim_levels(40),
-                                  true, true, lead_in + 20e-9, codes);
-    return peak_to_peak(wave, "eye", lead_in + 2e-9, wave.column("time").back());
+                                  true, true, lane_quiet + 20e-9, codes);
+    return peak_to_peak(wave, "eye", lane_quiet + 2e-9, wave.column("time").back());
+}
+
+// Compared symbols that set each eye: the lowest of the level above and
+// the highest of the level below, upper, middle and lower
+using Setters = std::array<std::array<long long, 2>, 3>;
+
+template <typename Symbol>
+Setters setters_of(const EyeEdges& edges, const std::vector<Symbol>& symbols) {
+    Setters setters{};
+    const EyeEdge* eyes[3] = {&edges.upper, &edges.middle, &edges.lower};
+    for (int eye = 0; eye < 3; ++eye)
+        setters[eye] = {static_cast<long long>(symbols.at(eyes[eye]->above)),
+                        static_cast<long long>(symbols.at(eyes[eye]->below))};
+    return setters;
+}
+
+void print_setters(const std::string& prefix, const Setters& setters) {
+    const char* eyes[3] = {"upper", "middle", "lower"};
+    for (int eye = 0; eye < 3; ++eye) {
+        print(prefix + eyes[eye] + "_symbol_above", static_cast<double>(setters[eye][0]), "%.0f");
+        print(prefix + eyes[eye] + "_symbol_below", static_cast<double>(setters[eye][1]), "%.0f");
+    }
 }
 
 struct LaneResult {
     Alignment alignment{};
     Eyes eyes{};
+    Setters setters{};
     Margins margins{};
     double baseline = 0;
     double energy_per_bit = 0;
@@ -224,7 +252,7 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     fs::create_directories(folder);
     std::vector<int> sent = victim_levels(setup.symbols);
     write_text(folder / "tx.spice", transmitters(sent, Aggressors::running, codes.aggressor_delay, lead_in,
-                                                 codes.far_offset, codes.near_offset));
+                                                 codes.far_offset, codes.near_offset, Start::run_in));
 
     LaneResult result;
     result.stop = lead_in + codes.sample_delay + (setup.symbols + latency_symbols) * ui;
@@ -271,14 +299,17 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
 
     Waveform wave = read_wrdata((folder / "lane.txt").string());
     double half = mean(wave, "rail", 2e-9, lead_in) / 2;
-    result.baseline = lead_in_baseline(wave, "eye", lead_in);
+    result.baseline = lead_in_baseline(wave, "eye", lane_quiet);
 
     // every sent symbol must have left the demultiplexer before the stop
-    Words words = read_words(wave, half, lead_in - 4e-9);
+    Words words = read_words(wave, half, lane_settling);
     result.alignment = align_every_symbol(words.levels, sent);
     for (std::size_t k = 0; k < sent.size(); ++k)
         if (words.levels[k + result.alignment.shift] == 0) ++result.bubbles;
     print("lane_stop_ns", result.stop * 1e9, "%.2f");
+    print("run_in_victim_symbols", victim_run_in, "%.0f");
+    print("run_in_aggressor_symbols", aggressor_run_in, "%.0f");
+    print("first_compared_ns", lead_in * 1e9, "%.2f");
     print("baseline_mv", result.baseline * 1e3);
     print("symbol_errors", result.alignment.errors, "%.0f");
     print("symbols_compared", result.alignment.compared, "%.0f");
@@ -301,8 +332,16 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     // eye and margins at the data slicers' own clock edges, one sample a symbol
     EyeSamples samples = gather_eye(wave, {"ck0b", "ck180b"}, half, "eye", lead_in, codes.sample_delay, ui, sent);
     result.eyes = vertical_eyes(samples.values, samples.levels);
+    result.setters = setters_of(eye_edges(samples.values, samples.levels), samples.symbols);
     result.margins = threshold_margins(samples.values, samples.levels, codes.threshold);
     result.eye_samples = static_cast<int>(samples.values.size());
+
+    // eyes and margins with every sampling instant moved by up to half a UI, in interpolator steps
+    std::ofstream scan(folder / "phase_scan.txt");
+    write_phase_scan(scan, phase_scan(wave, "eye", samples.instants, samples.levels, codes.threshold,
+                                      -16 * clock_period / pi_codes, 16 * clock_period / pi_codes,
+                                      clock_period / pi_codes));
+    if (!scan) throw std::runtime_error("lane: cannot write the phase scan");
 
     // folded eye for the plot, two UI wide, ck0 sampling instant at zero
     std::ofstream fold(folder / "eye_fold.txt");
@@ -419,16 +458,25 @@ int run_lane_bench(const Setup& setup) {
     print("pulse_peak_ps", codes.sample_delay * 1e12, "%.1f");
     print("sample_phase_error_ps", std::remainder(codes.clock_edges[0] - codes.sample_delay, ui) * 1e12, "%.1f");
 
-    std::vector<int> victim = victim_levels(setup.symbols);
-    Eyes predicted = model::model_eyes(parameters, codes.pi, codes.aggressor_delay, victim,
-                                       far_aggressor_levels(setup.symbols, codes.far_offset),
-                                       near_aggressor_levels(setup.symbols, codes.near_offset), 0, setup.symbols);
+    // the model on the lane's symbols, run-in included
+    LaneSymbols sent = lane_symbols(setup.symbols, codes.far_offset, codes.near_offset);
+    long long victim_first = -static_cast<long long>(victim_run_in);
+    long long aggressor_first = -static_cast<long long>(aggressor_run_in);
+    for (const model::Pulse* pulse : {&parameters.far, &parameters.near})
+        if (pulse->end() > (aggressor_run_in + 1) * ui)
+            throw std::runtime_error("an aggressor pulse outlasts the run-in");
+    if (parameters.victim.end() > (victim_run_in + 1) * ui) throw std::runtime_error("the victim pulse outlasts the run-in");
+    model::ModelEyes model = model::model_eyes(parameters, codes.pi, codes.aggressor_delay,
+                                               {sent.victim, false, victim_first}, {sent.far, false, aggressor_first},
+                                               {sent.near, false, aggressor_first}, 0, setup.symbols);
+    const Eyes& predicted = model.eyes;
     if (!setup.aggressor_delay && std::fabs(predicted.worst - codes.search_eye) > 1e-9)
         throw std::runtime_error("the model eye on the lane's symbols is not the one the alignment search found");
     print("model_eye_upper_mv", predicted.upper * 1e3, "%.2f");
     print("model_eye_middle_mv", predicted.middle * 1e3, "%.2f");
     print("model_eye_lower_mv", predicted.lower * 1e3, "%.2f");
     print("model_eye_min_mv", predicted.worst * 1e3, "%.2f");
+    print_setters("model_eye_", setters_of(model.edges, model.samples.symbols));
 
     double cpu_before = child_cpu_seconds();
     double leak = calibration_leak(setup, codes);
@@ -441,6 +489,7 @@ int run_lane_bench(const Setup& setup) {
     print("eye_lower_mv", lane.eyes.lower * 1e3, "%.2f");
     print("eye_min_mv", lane.eyes.worst * 1e3, "%.2f");
     print("eye_samples", lane.eye_samples, "%.0f");
+    print_setters("eye_", lane.setters);
     print("margin_upper_above_mv", lane.margins.upper.above * 1e3, "%.2f");
     print("margin_upper_below_mv", lane.margins.upper.below * 1e3, "%.2f");
     print("margin_middle_above_mv", lane.margins.middle.above * 1e3, "%.2f");

@@ -31,7 +31,7 @@ using namespace jaspra;
 namespace {
 
 constexpr double ui = model::ui;
-constexpr double lead_in = lane_lead_in;
+constexpr double lead_in = lane_quiet;
 constexpr int minimum_symbols = 127;
 
 // Symbols sent after the last compared one, so that its pre-cursor is data

@@ -64,16 +64,43 @@ std::vector<int> near_aggressor_levels(std::size_t count, std::size_t offset) {
     return pattern(11, 0x7ff, count, offset);
 }
 
+LaneSymbols lane_symbols(std::size_t count, std::size_t far_offset, std::size_t near_offset) {
+    if (count == 0) throw std::runtime_error("lane symbols: no symbols to compare");
+    LaneSymbols symbols;
+    std::vector<int> period = victim_levels(victim_period);
+    symbols.victim.assign(period.end() - victim_run_in, period.end());
+    std::vector<int> compared = victim_levels(count);
+    symbols.victim.insert(symbols.victim.end(), compared.begin(), compared.end());
+
+    // offsets wrap, so the run-in of offset k starts at k - run_in modulo the period
+    symbols.far = far_aggressor_levels(aggressor_run_in + count,
+                                       far_offset % far_aggressor_period + far_aggressor_period - aggressor_run_in);
+    symbols.near = near_aggressor_levels(aggressor_run_in + count,
+                                         near_offset % near_aggressor_period + near_aggressor_period - aggressor_run_in);
+    return symbols;
+}
+
 std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, double aggressor_delay_s,
-                         double lead_in_s, std::size_t far_offset, std::size_t near_offset) {
+                         double lead_in_s, std::size_t far_offset, std::size_t near_offset, Start start) {
     if (victim.empty()) throw std::runtime_error("transmitters: no victim symbols");
     if (!(aggressor_delay_s >= 0) || !std::isfinite(aggressor_delay_s))
         throw std::runtime_error("transmitters: aggressor delay must be zero or positive");
 
+    bool run_in = start == Start::run_in;
+    LaneSymbols symbols;
+    if (run_in) {
+        if (victim != victim_levels(victim.size()))
+            throw std::runtime_error("transmitters: a run-in needs the victim's own pattern from its symbol 0");
+        if (!(lead_in_s - victim_run_in * lane_ui >= lane_settling))
+            throw std::runtime_error("transmitters: the run-in leaves no quiet settling before it");
+        symbols = lane_symbols(victim.size(), far_offset, near_offset);
+    }
+
     std::ostringstream out;
     Transmitter tx;
-    tx.lead_in_s = lead_in_s;
-    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, victim);
+    tx.lead_in_s = run_in ? lead_in_s - victim_run_in * lane_ui : lead_in_s;
+    if (run_in) out << "* run-in: " << victim_run_in << " victim and " << aggressor_run_in << " aggressor symbols\n";
+    write_transmitter(out, "tx_v", "tx_vp", "tx_vn", tx, run_in ? symbols.victim : victim);
 
     if (aggressors == Aggressors::quiet) {
         // A lead-in of one second holds the common mode through any run.
@@ -85,11 +112,13 @@ std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, 
     }
 
     Transmitter delayed = tx;
-    delayed.lead_in_s = lead_in_s + aggressor_delay_s;
+    delayed.lead_in_s = lead_in_s + aggressor_delay_s - (run_in ? aggressor_run_in * lane_ui : 0);
     out << "* aggressors " << aggressor_delay_s * 1e12 << " ps behind the victim, from symbols " << far_offset
         << " and " << near_offset << " of their patterns\n";
-    write_transmitter(out, "tx_a", "tx_ap", "tx_an", delayed, far_aggressor_levels(victim.size(), far_offset));
-    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", delayed, near_aggressor_levels(victim.size(), near_offset));
+    write_transmitter(out, "tx_a", "tx_ap", "tx_an", delayed,
+                      run_in ? symbols.far : far_aggressor_levels(victim.size(), far_offset));
+    write_transmitter(out, "tx_b", "tx_bp", "tx_bn", delayed,
+                      run_in ? symbols.near : near_aggressor_levels(victim.size(), near_offset));
     return out.str();
 }
 

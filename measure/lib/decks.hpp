@@ -9,9 +9,21 @@
 namespace jaspra {
 
 constexpr double lane_ui = 500e-12;
-// The clocks run through the lead-in, so it costs as much as data: 6 ns
-// leaves 4 ns after the 2 ns settling for the baseline and the first words.
-constexpr double lane_lead_in = 6e-9;
+
+// The lane's lead-in is a quiet part, in which every transmitter holds its
+// common mode, and a run-in. The clocks run through both, so the quiet part
+// costs as much as data: 4 ns leaves 2 ns after the 2 ns settling for the
+// baseline.
+constexpr double lane_settling = 2e-9;
+constexpr double lane_quiet = 4e-9;
+
+// In the run-in each transmitter sends the symbols of its pattern that
+// precede the compared window, as many as the model keeps of its pulse (17
+// ns of the victim's, 7 ns of an aggressor's), so that the first compared
+// symbols carry all of their ISI and crosstalk as in a running link.
+constexpr std::size_t victim_run_in = 34;
+constexpr std::size_t aggressor_run_in = 14;
+constexpr double lane_lead_in = lane_quiet + victim_run_in * lane_ui;
 
 // Node names of one supply domain. The supply net is never called vdd:
 // ngspice 45 turns a node named like a parameter into "{vdd}" on an instance
@@ -34,14 +46,26 @@ std::vector<int> victim_levels(std::size_t count);
 std::vector<int> far_aggressor_levels(std::size_t count, std::size_t offset = 0);
 std::vector<int> near_aggressor_levels(std::size_t count, std::size_t offset = 0);
 
-// Include file with the three bench transmitters (tx_v, tx_a, tx_b). Every
-// transmitter holds its common mode through the lead-in. Running aggressors
-// send as many symbols as the victim, from their pattern offsets, and both
-// start aggressor_delay_s after it. Quiet aggressors hold the common mode
-// for the whole run.
+// Symbols of the lane with its run-in: the victim from symbol
+// -victim_run_in of its pattern (the end of its period), each aggressor from
+// aggressor_run_in symbols before its offset, then count symbols of each
+struct LaneSymbols {
+    std::vector<int> victim, far, near;
+};
+LaneSymbols lane_symbols(std::size_t count, std::size_t far_offset, std::size_t near_offset);
+
+// Include file with the three bench transmitters (tx_v, tx_a, tx_b). The
+// victim's symbol 0 starts at lead_in_s. Running aggressors send as many
+// symbols as the victim, from their pattern offsets, and both start
+// aggressor_delay_s after it. Quiet aggressors hold the common mode for the
+// whole run. With a silent start every transmitter holds its common mode
+// until its first symbol; with a run-in each sends its run-in symbols of
+// lane_symbols just before, which needs the victim's own pattern.
 enum class Aggressors { quiet, running };
+enum class Start { silent, run_in };
 std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, double aggressor_delay_s,
-                         double lead_in_s = lane_lead_in, std::size_t far_offset = 0, std::size_t near_offset = 0);
+                         double lead_in_s = lane_quiet, std::size_t far_offset = 0, std::size_t near_offset = 0,
+                         Start start = Start::silent);
 
 // Channel, supplies, bench phases and both aggressor receivers. The
 // transmitters come from transmitters_file in the run folder. With the

@@ -13,6 +13,7 @@ namespace {
 struct Spread {
     double low = std::numeric_limits<double>::infinity();
     double high = -std::numeric_limits<double>::infinity();
+    std::size_t lowest = 0, highest = 0;
     double sum = 0;
     int count = 0;
 };
@@ -31,8 +32,14 @@ std::vector<Spread> spread_by_level(const std::vector<double>& samples, const st
         if (!std::isfinite(samples[i])) throw std::runtime_error("eye: sample " + std::to_string(i) + " is not finite");
 
         Spread& s = spread[(level + 3) / 2];
-        s.low = std::min(s.low, samples[i]);
-        s.high = std::max(s.high, samples[i]);
+        if (samples[i] < s.low) {
+            s.low = samples[i];
+            s.lowest = i;
+        }
+        if (samples[i] > s.high) {
+            s.high = samples[i];
+            s.highest = i;
+        }
         s.sum += samples[i];
         ++s.count;
     }
@@ -54,6 +61,13 @@ Eyes vertical_eyes(const std::vector<double>& samples, const std::vector<int>& l
     eyes.lower = spread[1].low - spread[0].high;
     eyes.worst = std::min({eyes.upper, eyes.middle, eyes.lower});
     return eyes;
+}
+
+EyeEdges eye_edges(const std::vector<double>& samples, const std::vector<int>& levels) {
+    auto spread = spread_by_level(samples, levels);
+    return {{spread[3].lowest, spread[2].highest},
+            {spread[2].lowest, spread[1].highest},
+            {spread[1].lowest, spread[0].highest}};
 }
 
 double outer_level(const std::vector<double>& samples, const std::vector<int>& levels) {

@@ -78,6 +78,8 @@ EyeSamples gather_eye(const Waveform& wave, const std::vector<std::string>& cloc
             ++count[symbol];
             samples.values.push_back(value_at(wave, eye, edge));
             samples.levels.push_back(sent[symbol]);
+            samples.instants.push_back(edge);
+            samples.symbols.push_back(static_cast<int>(symbol));
         }
     }
     for (std::size_t symbol = 0; symbol < sent.size(); ++symbol)

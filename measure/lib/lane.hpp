@@ -36,13 +36,15 @@ struct Words {
 };
 Words read_words(const Waveform& wave, double threshold, double from);
 
-// Eye-node value at every rising edge of the data-slicer clocks. An edge
-// belongs to the symbol whose pulse peak (first_symbol + k ui + peak_delay)
-// lies nearest; edges of symbols outside sent are skipped. Throws unless
-// every sent symbol has exactly one sample.
+// Eye-node value at every rising edge of the data-slicer clocks, with the
+// edge and the symbol it belongs to: the one whose pulse peak (first_symbol
+// + k ui + peak_delay) lies nearest. Edges of symbols outside sent are
+// skipped. Throws unless every sent symbol has exactly one sample.
 struct EyeSamples {
     std::vector<double> values;
     std::vector<int> levels;
+    std::vector<double> instants;
+    std::vector<int> symbols;
 };
 EyeSamples gather_eye(const Waveform& wave, const std::vector<std::string>& clocks, double clock_threshold,
                       const std::string& eye, double first_symbol, double peak_delay, double ui,

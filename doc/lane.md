@@ -8,10 +8,10 @@ The same program is bench `model` (`rxbench model`), which runs the block benche
 
 1. **Block benches.** The slicer, DAC, interpolator and clock-load benches, two front-end pulse transients, the in-place threshold transient and the `.noise` run give the model's parameters at the corner, exactly as in bench `model`. The first pulse transient holds the slicers in reset and only places the clocks of the second, which clocks them as in the lane, so that the eye nodes carry the load and charge of the evaluating input pairs (`doc/failures/model-clocked-slicer-load.md`). The model's pulses, and with them `pulse_peak_mv`, `pulse_peak_ps` and `sample_phase_error_ps`, come from the second. No block bench runs twice, and the lane takes its pulse peak, DAC volts and phase per code from these runs.
 2. **Training.** The Verilated `rx_logic` wakes up on the model with both aggressors running at a delay d. It calibrates, acquires, searches the threshold and tracks for 8,192 cycles after lock. The lane takes the code at which the tracking loop dwells most, the DAC code and the eight trims.
-3. **Aggressor alignment.** The victim repeats every 127 symbols, the far-end aggressor every 511 and the near-end aggressor every 2,047. In a link that never stops, each period of the victim therefore meets every pair of aggressor offsets once, 127 × 511 × 2,047 symbols (66 ms) apart, and at any delay between the lanes. At the trained code, `model::search_alignment` works out the model's noise-free eye on the lane's 127 symbols for every delay from 0 to 63/64 UI and every pair of offsets, the symbol of each aggressor's pattern that is sent with the victim's first symbol (design review, findings E3 and E5). The aggressors start from silence with the victim, exactly as the transistor lane sends them. The window with the smallest worst eye is the lane's: its delay, `far_offset` and `near_offset`. Each aggressor's crosstalk at every sample is tabulated once a delay for all of its offsets, and a sample whose crosstalk range can never make it the lowest or highest of its level is skipped, so the 67 million windows take about 13 CPU-seconds. Training starts at d = 0 and is repeated at the delay found until the alignment comes back unchanged, at most four rounds, because the code can move with the crosstalk.
-4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, codes and alignment as the transistor lane. The bench fails if the worst of them is not the eye that the search found. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code, moved by each buffer's shift under its real load from the clock-load bench.
+3. **Aggressor alignment.** The victim repeats every 127 symbols, the far-end aggressor every 511 and the near-end aggressor every 2,047. In a link that never stops, each period of the victim therefore meets every pair of aggressor offsets once, 127 × 511 × 2,047 symbols (66 ms) apart, and at any delay between the lanes. At the trained code, `model::search_alignment` works out the model's noise-free eye on the lane's 127 symbols for every delay from 0 to 63/64 UI and every pair of offsets, the symbol of each aggressor's pattern that is sent with the victim's first symbol (design review, findings E3 and E5). Each lane sends its run-in first, exactly as the transistor lane sends it (step 6), so the search sums every symbol that the model's pulses reach back to. The window with the smallest worst eye is the lane's: its delay, `far_offset` and `near_offset`. Each aggressor's crosstalk at every sample is tabulated once a delay for all of its offsets, and a sample whose crosstalk range can never make it the lowest or highest of its level is skipped, so the 67 million windows take about 13 CPU-seconds. Training starts at d = 0 and is repeated at the delay found until the alignment comes back unchanged, at most four rounds, because the code can move with the crosstalk.
+4. **Model eyes.** The model's upper, middle and lower eyes, noise free, on the same symbols, run-in, codes and alignment as the transistor lane. The bench fails if the worst of them is not the eye that the search found, or if a pulse of the model outlasts its run-in. The model samples at the ck0 and ck180 crossings that the interpolator bench gives for the code, moved by each buffer's shift under its real load from the clock-load bench.
 5. **Calibration check.** The front end runs with `cal_en` asserted while the victim and both aggressors transmit at the lane's alignment, and the peak-to-peak eye-node differential that is left is printed (finding R5).
-6. **Lane.** 127 PRBS7 PAM4 symbols after a 6 ns lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors sent from their chosen offsets and both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The three DAC outputs (vtp, vtn, vmid) ride on 1 µF through bench switches until the lead-in ends. When the clocks start, the slicers' threshold gates take their mean charge from those nets, and at slow_cold the DAC trees give it back with a time constant of about 40 ns, so without the switches the thresholds' common mode sat 12 to 20 mV low through the first 30 ns of symbols. A link that has run for microseconds has no such step. The switches are in the deck only, never in `rx_top`. The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
+6. **Lane.** 127 PRBS7 PAM4 symbols after a lead-in, with the PRBS9 far-end and PRBS11 near-end aggressors sent from their chosen offsets and both delayed by the chosen delay, through the coupled channel into `rx_top` with every block on transistors. The supply reaches `rx_top` through the package model (two 1 nH, 0.1 Ω bond wires a supply and 1 pF a pad). The lead-in has a quiet part of 4 ns, in which every transmitter holds its common mode so that the operating point settles (2 ns) and the baseline is taken (2 ns), and a run-in. In the run-in each transmitter sends the symbols of its pattern that come before the compared window, as many as the model keeps of its pulse: the victim the last 34 symbols of its period, 17 ns before symbol 0, and each aggressor the 14 symbols before its offset. Without it the first 34 compared symbols lacked part of their own ISI and the first 14 part of the crosstalk, states that a running link never reaches, and in the sign-off run of 35bde39 the worst eye at every corner was set by one of them (design review, case V10). Only the 127 symbols after the run-in are compared and enter the eye. The three DAC outputs (vtp, vtn, vmid) ride on 1 µF through bench switches until symbol 0. When the clocks start, the slicers' threshold gates take their mean charge from those nets, and at slow_cold the DAC trees give it back with a time constant of about 40 ns, so without the switches the thresholds' common mode sat 12 to 20 mV low through the first 30 ns of symbols. A link that has run for microseconds has no such step. The switches are in the deck only, never in `rx_top`. The run lasts until the last symbol has left the demultiplexer: lead-in, pulse peak, the symbols, 30 symbols of latency, one word and two symbols of margin (finding E4).
 7. **Comparison.** The 32-bit words are read 20 ps before every clk250 rising edge and decoded from the thermometer codes. Every sent symbol is compared, at the alignment with the fewest errors, and the bench fails if the run ended before the last one arrived. The eye takes exactly one sample a symbol, at the data slicer clock edge nearest its pulse peak, and fails otherwise. The model assigns its samples to symbols by the same rule.
 8. **Agreement.** `eye_model_error_pct` is |model worst eye - transistor worst eye| / transistor worst eye × 100. When the transistor eye is zero or negative the ratio says nothing about the model, so the bench prints no percentage and exits non-zero after printing every other figure.
 
@@ -27,7 +27,10 @@ For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed code
 | `symbols_compared` | every sent symbol, 127 by default |
 | `alignment_runner_up_errors` | errors at the next best alignment, which shows that the alignment is unique |
 | `eye_upper_mv`, `eye_middle_mv`, `eye_lower_mv`, `eye_min_mv` | transistor vertical eyes at the eye nodes at the data slicers' own clock edges (ck0b and ck180b), over the compared symbols |
+| `eye_upper_symbol_above`, `eye_upper_symbol_below` and the four like them | the compared symbols (0 to 126) that set each transistor eye: the lowest sample of the level above and the highest of the level below |
 | `model_eye_upper_mv` and the three like it | the model's eyes on the same symbols, codes and alignment |
+| `model_eye_upper_symbol_above` and the five like it | the compared symbols that set each of the model's eyes |
+| `run_in_victim_symbols`, `run_in_aggressor_symbols`, `first_compared_ns` | the run-in of step 6 and the start of symbol 0 |
 | `eye_model_error_pct` | the agreement of step 8 |
 | `pi_code`, `dac_code`, `trim_u0` to `trim_e270` | the codes that the logic trained on the model |
 | `aggressor_delay_ps`, `far_offset`, `near_offset` | the worst alignment of step 3: the delay that both aggressors run at and the first symbol of each aggressor's pattern |
@@ -41,9 +44,11 @@ For design work, `--pi-code N`, `--dac-code N`, `--trims t0,...,t7` (signed code
 | `supply_ripple_mv` | peak-to-peak of `vpwr_rx - vgnd_rx` at `rx_top` during the compared symbols |
 | `margin_upper_above_mv` and the five like it | for each decision level (+T, 0, -T with T from the DAC bench), the nearest sample of the levels above and below it, negative when a symbol is on the wrong side. Slicer offsets and trims are not in T. |
 | `lane_stop_ns` | the end of the transient |
-| `baseline_mv` | mean eye-node differential over the lead-in (finding R6) |
+| `baseline_mv` | mean eye-node differential over the quiet part of the lead-in, after 2 ns of settling (finding R6) |
 | `cal_eye_pp_mv` | eye-node differential left with `cal_en` asserted while data and aggressors run (finding R5) |
 | `block_cpu_s` and one figure a block bench, `training_cpu_s`, `alignment_search_cpu_s`, `calibration_cpu_s`, `lane_cpu_s` | CPU seconds of each part (the lane transient with its netlist expansion) |
+
+Two tables are left in the run's `lane/` folder for the plots: `eye_fold.txt`, the eye-node differential over the compared symbols folded on the ck0 sampling edge, and `phase_scan.txt`, the three eyes and six margins with every data-slicer clock edge moved by -16 to +16 interpolator steps (`doc/plots/lane_eye.sh` and `doc/plots/lane_margin_scan.sh` draw them).
 
 The eye is the vertical opening at one instant per symbol, taken from the transient with ngspice's devices, which are silent. A lane of 127 symbols shows that the data path carries data at that corner and proves no error rate.
 
