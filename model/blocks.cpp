@@ -50,15 +50,34 @@ constexpr double slice_clock_high = 524e-12;
 constexpr double slice_clock_lead = 30e-12;
 
 // Outer threshold in place: the DAC at code 14 on the eight clocked slicers
-// behind the front end, with the victim's transmitter ramping slowly so that
-// the eye nodes pass the upper threshold wherever the DAC puts it (0 to about
-// 340 mV in 40 ns, 4 mV between the decisions of ck0b and ck180b)
+// behind the front end, with the victim's transmitter ramping slowly through
+// the upper threshold (0.95 of the +3 level in 40 ns, 7 to 8 mV of eye a ns,
+// 4 mV between the decisions of ck0b and ck180b). The ramp starts at the
+// release, but the run covers only a window around the switching point.
 constexpr int in_place_code = 14;
 constexpr double in_place_release = 5e-9;
-constexpr double in_place_ramp_end = 45e-9;
-constexpr double in_place_stop = 45.5e-9;
-constexpr double in_place_ramp_from = 0;  // of the +3 level
-constexpr double in_place_ramp_to = 0.95;
+constexpr double in_place_slope = 0.95 / 40e-9;  // of the +3 level a second
+
+// The window spans eye levels of 0.9 to 1.2 times the DAC's code 14 step,
+// placed from the victim pulse to within about 1 %. Per clock, the gain in
+// place was 0.98 to 1.08 on the extracted front end, and the slicer bench,
+// which lacks the clocks' kick, gives up to 1.14.
+constexpr double in_place_gain_low = 0.9;
+constexpr double in_place_gain_high = 1.2;
+
+// Rather than ramp up from zero, the transmitter steps within the first ns to
+// the level the ramp has at the release and holds it until then. The eye
+// creeps up to the ramp with a time constant of about 3.3 ns, 0.45 mV short
+// 12 ns in, where the window opens, and 0.2 mV at 14 ns, both small against
+// the 8 mV between one clock's decisions. A flip reads the eye at two such
+// decisions, so the ramp moves by whole clock periods only: the edges then
+// sample the eye where they would on the ramp from zero, and where the window
+// lands does not move the reading.
+constexpr double in_place_rise = 1e-9;
+constexpr double in_place_settle = 12e-9;
+
+// three decisions of the later clock past the window's top
+constexpr double in_place_tail = 3.5e-9;
 
 // A slicer's output is read this long after its clock edge, within the
 // evaluation half-cycle and after the slowest decision
@@ -113,16 +132,20 @@ std::string held_transmitters(const std::vector<std::string>& lanes, bool ac_inp
 
 std::string quiet_transmitters() { return held_transmitters({"v", "a", "b"}, true); }
 
-// The victim ramps from one +3 fraction to another, the aggressors hold
-std::string ramp_transmitters() {
+// The victim steps within the first ns to a fraction of the +3 level, holds it
+// until knee and then ramps on at in_place_slope; the aggressors hold
+std::string ramp_transmitters(double held, double knee, double stop) {
     Transmitter tx;
     double top = source_p_volts(tx, 3) - tx.common_mode_v;
+    double to = held + in_place_slope * (stop - knee);
     std::ostringstream out;
+    out.precision(9);
     for (const char* side : {"p", "n"}) {
         double sign = side[0] == 'p' ? 1 : -1;
-        out << "Vtx_v_" << side << " tx_v_src_" << side << " 0 pwl(0 " << tx.common_mode_v << " "
-            << in_place_release << " " << tx.common_mode_v + sign * in_place_ramp_from * top << " " << in_place_ramp_end
-            << " " << tx.common_mode_v + sign * in_place_ramp_to * top << ")\n"
+        double cm = tx.common_mode_v;
+        out << "Vtx_v_" << side << " tx_v_src_" << side << " 0 pwl(0 " << cm << " " << in_place_rise << " "
+            << cm + sign * held * top << " " << knee << " " << cm + sign * held * top << " " << stop << " "
+            << cm + sign * to * top << ")\n"
             << "Rtx_v_" << side << " tx_v_src_" << side << " tx_v" << side << " " << transmitter_series_ohm << "\n";
     }
     out << held_transmitters({"a", "b"}, false);
@@ -421,16 +444,49 @@ void read_clock_load(const std::map<std::string, double>& figures, Parameters& p
 // falls against the edge, so the slice clocks here are high for the mean
 // high time of the interpolator bench at the corner (45 % at slow_cold),
 // where the pulse decks use 524 ps.
-double measure_threshold_gain(const BlockRun& block, double clock_high, double* seconds) {
+double measure_threshold_gain(const BlockRun& block, double clock_high, double dac_volts, const Pulse& victim,
+                              double* seconds) {
+    if (!(dac_volts > 0)) throw std::runtime_error("threshold in place: the DAC step is not positive");
+
+    // eye volts a +3 level, the mean of the pulse's sums one UI apart, and
+    // the eye's delay behind the transmitter, the pulse's centroid less half a UI
+    double area = 0, moment = 0;
+    for (std::size_t i = 0; i < victim.volts.size(); ++i) {
+        area += victim.volts[i];
+        moment += victim.volts[i] * (victim.start + i * victim.step);
+    }
+    double level_gain = area * victim.step / ui;
+    double lag = moment / area - ui / 2;
+    if (!(level_gain > 0.05 && level_gain < 1))
+        throw std::runtime_error("threshold in place: the victim's settled step is not between 50 mV and 1 V");
+    if (!(lag > 0 && lag < 5e-9))
+        throw std::runtime_error("threshold in place: the victim pulse's delay is not between 0 and 5 ns");
+
+    // when the ramp from zero at the release reaches gain times the DAC step
+    auto ramp_time = [&](double gain) {
+        return in_place_release + lag + gain * dac_volts / (level_gain * in_place_slope);
+    };
+
+    // the ramp earlier by whole clock periods, the window opening after the settling
+    double shift = std::floor((ramp_time(in_place_gain_low) - in_place_settle) / clock_period) * clock_period;
+    double stop = ramp_time(in_place_gain_high) - shift + in_place_tail;
+
+    // A DAC step too low to leave the settling before the window, as with a
+    // broken ladder, starts the ramp from zero after the release instead.
+    double knee = std::max(in_place_release, in_place_release - shift);
+    double held = std::max(shift, 0.0) * in_place_slope;
+    if (!(held + in_place_slope * (stop - knee) < 1))
+        throw std::runtime_error("threshold in place: the window runs past the +3 level");
+
     fs::path folder = block.folder / "threshold";
     fs::create_directories(folder);
-    write_text(folder / "tx.spice", ramp_transmitters());
+    write_text(folder / "tx.spice", ramp_transmitters(held, knee, stop));
     fs::path table = folder / "threshold.txt";
 
     std::ostringstream deck;
     deck << front_end_deck("jaspra outer threshold in place, the eye ramping through it", block.root,
                            dac_front_end(0.25e-9, clock_high, in_place_code, in_place_release))
-         << "\n.options klu rshunt=1e12\n.tran 5p " << in_place_stop << " 0 10p\n"
+         << "\n.options klu rshunt=1e12\n.tran 5p " << stop << " 0 10p\n"
          << ".control\nset num_threads=1\nrun\n"
          << "let eye = v(ep) - v(en)\nlet dac = v(vtp) - v(vtn)\n"
          << "let ck0b = v(slice_ck0b)\nlet ck180b = v(slice_ck180b)\nlet q_u0 = v(q_u0)\nlet q_u180 = v(q_u180)\n"
@@ -440,11 +496,16 @@ double measure_threshold_gain(const BlockRun& block, double clock_high, double* 
     write_text(folder / "threshold.sp", deck.str());
     run(block, folder / "threshold.sp", "threshold", {table.string()}, 0, seconds);
 
+    // Below the window the eye may still be settling from the step, so a
+    // flip there fails rather than give a number.
     Waveform wave = read_wrdata(table.string());
     double supply = *std::max_element(wave.column("ck0b").begin(), wave.column("ck0b").end());
     double gain = 0;
     for (auto [clock, decision] : {std::pair{"ck0b", "q_u0"}, std::pair{"ck180b", "q_u180"}}) {
         InPlaceThreshold found = flip_threshold(wave, clock, decision, supply, in_place_release);
+        if (!(found.eye >= in_place_gain_low * dac_volts && found.eye <= in_place_gain_high * dac_volts))
+            throw std::runtime_error("threshold in place: " + std::string(decision) + " switches at " +
+                                     std::to_string(found.eye / dac_volts) + " times the DAC step, outside the window");
         gain += found.eye / found.dac / 2;
     }
     if (!(gain > 0.5 && gain < 2)) throw std::runtime_error("threshold in place: gain is not between 0.5 and 2");
@@ -457,25 +518,40 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
     Parameters parameters;
     parameters.corner = block.corner;
 
-    // The decks are independent, each in its own folder with one ngspice. The
-    // interpolator deck takes about as long as all the others together, so it
-    // runs beside them. More threads than that only crowd the machine while the
-    // sign-off runs every corner at once. Each task fills its own fields.
+    // Each deck runs in its own folder with one ngspice, on two threads: more
+    // only crowd the machine while the sign-off runs every corner at once. The
+    // threshold transient needs the interpolator's clocks, the DAC step and
+    // the victim pulse, so it follows the pulses on one thread and waits there
+    // for the interpolator and DAC decks, which lead the other. Each task
+    // fills its own fields.
+    double clock_high = 0;
     double in_place_gain = 0;
+    std::promise<void> dac_read;
+    std::future<void> dac_ready = dac_read.get_future();
     std::vector<std::future<void>> tasks;
-    tasks.push_back(std::async(std::launch::async, [&] {
-        auto pi_figures = run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi);
-        read_pi(pi_figures, parameters);
-        in_place_gain = measure_threshold_gain(block, read_clock_high(pi_figures), &t.threshold);
-    }));
     tasks.push_back(std::async(std::launch::async, [&] {
         PulseBench pulses = measure_pulses(block, &t.pulses);
         parameters.victim = pulses.victim;
         parameters.far = pulses.far;
         parameters.near = pulses.near;
+        dac_ready.get();
+        in_place_gain = measure_threshold_gain(block, clock_high, parameters.dac_volts[in_place_code],
+                                               parameters.victim, &t.threshold);
+    }));
+    tasks.push_back(std::async(std::launch::async, [&] {
+        // A failure here must still end the threshold's wait, or the other thread hangs.
+        try {
+            auto pi_figures = run(block, block.root / "benches/pi.sp", "pi", {}, 0, &t.pi);
+            read_pi(pi_figures, parameters);
+            clock_high = read_clock_high(pi_figures);
+            read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);
+            dac_read.set_value();
+        } catch (...) {
+            dac_read.set_exception(std::current_exception());
+            throw;
+        }
         read_clock_load(run(block, block.root / "benches/clock_load.sp", "clock_load", {}, 0, &t.clock_load),
                         parameters);
-        read_dac(run(block, block.root / "benches/dac.sp", "dac", {}, 0, &t.dac), parameters);
         read_slicer(run(block, block.root / "benches/slicer.sp", "slicer", {}, 0, &t.slicer), parameters);
         measure_noise(block, parameters, &t.noise);
     }));

@@ -85,4 +85,4 @@ The first lane of this bench, on commit 5a67964, made 56 errors in 127 symbols a
 
 The kit's MOSFET models make netlist expansion slow (see `doc/failures/lane-netlist-expansion.md`), so only the lane transient carries the full `rx_top`. The block benches, the calibration check and the model together cost about a third to a half of the lane transient.
 
-Bench `lane` and bench `model` characterise the same blocks at each corner with the same decks, each bench in its own folder. The block decks are independent except the in-place threshold transient, which takes its clocks' high time from the interpolator deck. So `model::measure_parameters` runs them on two threads, the interpolator deck and then the threshold transient on one and the other six in turn on the other. Five threads, one a deck, were tried first, but with every corner of benches `lane` and `model` starting at once they put about 40 ngspice runs on 8 cores, and the block decks cost 4 to 8 % more CPU time in the crowd (`doc/failures/ci-cpu-budget.md`). Each run's CPU time is read from its own child process, so the block figures that the benches print are those of their own decks (`doc/failures/lane-shared-block-runs.md`).
+Bench `lane` and bench `model` characterise the same blocks at each corner with the same decks, each bench in its own folder. The block decks are independent except the in-place threshold transient, which takes its clocks' high time from the interpolator deck and its window from the DAC deck and the victim pulse. So `model::measure_parameters` runs them on two threads, the pulse runs and then the threshold transient on one, and the interpolator, DAC, clock-load, slicer and noise decks in turn on the other. Five threads, one a deck, were tried first, but with every corner of benches `lane` and `model` starting at once they put about 40 ngspice runs on 8 cores, and the block decks cost 4 to 8 % more CPU time in the crowd (`doc/failures/ci-cpu-budget.md`). Each run's CPU time is read from its own child process, so the block figures that the benches print are those of their own decks (`doc/failures/lane-shared-block-runs.md`).

@@ -24,7 +24,9 @@ The slicers must be clocked while the pulses are measured. An input pair that is
 
 The clocked pulse has a kink just after each ck0b edge of the bench, where the newly evaluating pairs take their charge, so the model must sample before that edge. In the lane the eye is read at the slice clock's own edge, before the charge is taken. With the edge at the pulse peak instead, fast trained 64 ps after it and the model read that lane's eyes 7.9 % low. A code whose instant falls more than 30 ps after the balance point still reads the eye low. The `.noise` run keeps every slicer in reset, because an AC analysis cannot clock them.
 
-The outer slicers' threshold gain is taken in place, not from the slicer bench. In the lane every rising slice clock kicks the eye nodes' common mode up by about 30 mV for some 60 ps, while vtp and vtn, on 0.8 pF each, move by 3 mV. The eye pair then takes more of the tail than the threshold pair, and the slicer switches lower than the slicer bench, with equal common modes on ideal sources, predicts. At slow_cold the slicer bench gives a gain of 1.12, and the lane's u0 slicer, replayed alone on the lane's own ep, en, vtp, vtn and ck0b waveforms, switched at 0.97 times vtp - vtn. With the eye nodes' common mode held flat in the same replay, it decided the other way (failure note "One symbol error at slow_cold at the worst aggressor alignment"). The in-place deck is the clocked pulse deck with the DAC at code 14 in place of the ideal references, its three outputs held on 1 µF until 5 ns (as in the lane deck), and the victim's transmitter ramping from 0 to 0.95 of its +3 level between 5 and 45 ns, so that the eye nodes rise by about 8.5 mV a nanosecond through the upper threshold wherever the DAC puts it. A ramp from 0.40 of the level started above the threshold of the DAC of planted fault `dac_segment_length`, so the bench failed before the model could show the fault. Its slice clocks are high for the mean high time that the interpolator bench gives over the 64 codes at the corner (`pi_high_mean_pct`, 45.2 % at slow_cold), not for the pulse decks' 524 ps. The gain depends on where the other phase's slicers go into reset against the edge. With 524 ps of high time ck180b fell 24 ps after the ck0b edge, where in the slow_cold lane the clocks are high for 456 ps and it falls 44 ps before. The pulse decks still use 524 ps at every corner. The gain is the eye-node differential midway between the last low and the first lasting high decision of u0 and of u180, each divided by vtp - vtn there, averaged over the two. With 524 ps of high time the gain read 1.079 at slow_cold (`signoff sim ... model --corner slow_cold` on commit 14cd120, schematic) against the slicer bench's 1.12, and with 456 ps 0.992 (the same deck rerun by hand with only the high time changed). In the sign-off run of 181f129 the deck cost 165 to 207 CPU-seconds a bench and corner. It runs after the interpolator bench, beside the pulse runs.
+The outer slicers' threshold gain is taken in place, not from the slicer bench. In the lane every rising slice clock kicks the eye nodes' common mode up by about 30 mV for some 60 ps, while vtp and vtn, on 0.8 pF each, move by 3 mV. The eye pair then takes more of the tail than the threshold pair, and the slicer switches lower than the slicer bench, with equal common modes on ideal sources, predicts. At slow_cold the slicer bench gives a gain of 1.12, and the lane's u0 slicer, replayed alone on the lane's own ep, en, vtp, vtn and ck0b waveforms, switched at 0.97 times vtp - vtn. With the eye nodes' common mode held flat in the same replay, it decided the other way (failure note "One symbol error at slow_cold at the worst aggressor alignment"). The in-place deck is the clocked pulse deck with the DAC at code 14 in place of the ideal references, its three outputs held on 1 µF until 5 ns (as in the lane deck), and the victim's transmitter ramping at 0.95 of its +3 level in 40 ns, so that the eye nodes rise by about 8.5 mV a nanosecond through the upper threshold. A ramp from 0.40 of the level started above the threshold of the DAC of planted fault `dac_segment_length`, so the bench failed before the model could show the fault. Its slice clocks are high for the mean high time that the interpolator bench gives over the 64 codes at the corner (`pi_high_mean_pct`, 45.2 % at slow_cold), not for the pulse decks' 524 ps. The gain depends on where the other phase's slicers go into reset against the edge. With 524 ps of high time ck180b fell 24 ps after the ck0b edge, where in the slow_cold lane the clocks are high for 456 ps and it falls 44 ps before. The pulse decks still use 524 ps at every corner. The gain is the eye-node differential midway between the last low and the first lasting high decision of u0 and of u180, each divided by vtp - vtn there, averaged over the two. With 524 ps of high time the gain read 1.079 at slow_cold (`signoff sim ... model --corner slow_cold` on commit 14cd120, schematic) against the slicer bench's 1.12, and with 456 ps 0.992 (the same deck rerun by hand with only the high time changed). In the sign-off run of 181f129 the deck cost 165 to 207 CPU-seconds a bench and corner, and 307 to 362 on the extracted afe in that of 55d0766, with the ramp running from 0 at 5 ns to 0.95 of the level at 45 ns.
+
+The deck now covers only a window around the switching point that the DAC bench predicts for code 14: eye levels of 0.9 to 1.2 times its vtp - vtn, wide enough for the in-place gain per clock of 0.98 to 1.08 on the extracted afe and the slicer bench's 1.14. The victim pulse places the window. Its area over one UI gives the eye level per +3 level, and its centroid less half a UI the eye's delay behind the transmitter. The ramp has the same slope but starts earlier by a whole number of clock periods: the transmitter steps within the first nanosecond to the level that the ramp from zero has at 5 ns, holds it there, and ramps on, so that the window opens at least 12 ns after the step, when the eye is within 0.45 mV of the ramp from zero. A flip reads the eye at two decisions of one clock about 8 mV apart, and with the shift in whole periods the edges sample the eye where they did on the full ramp. The deck fails when a slicer flips outside the window. The gain read 1.0459, 1.0724, 0.9924 and 1.0463 at typical, slow, slow_cold and fast against 1.0460, 1.0719, 0.9934 and 1.0466 on the full ramp of the sign-off run of 55d0766 (extracted afe, the window's decks run by hand on the DAC and pulse figures of that run), within 0.11 %, and the deck runs 23.5 to 24.5 ns in place of 45.5 ns, about half the time points. Under the planted fault `dac_segment_length` code 14 falls to 86 to 94 mV, the window follows it and the deck still gives a gain. The deck runs on the thread of the pulse runs, after them, and waits there for the interpolator and DAC benches, which lead the other thread.
 
 The interpolator's delay runs from the ck0 bench crossing at 125 ps to the buffered slice clock, so it holds the clock buffer and its load. The model samples the eye nodes at that crossing, which is also where the lane bench takes its transistor eye.
 
