@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. E5 came from the model's long-pattern eyes. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7, and the extraction of the drawn front end added X1 and X2. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
+The architecture was read before any design work by reviewers who had only the specification and the architecture, and who worked concrete cases through it by hand and at update level. A second reading of the architecture added cases S1 to S5, and a reading of the first lane added E1 to E4 and T1 to T6. E5 came from the model's long-pattern eyes. L1 and M1 were found while building the logic and the model. A third reading, of the plan for the drawn front end and the views, added V1 to V7, and the extraction of the drawn front end added X1 and X2. A reading of the lane as a running link added V8 to V10. Each row below gives the failing case, its severity, what we did about it, and the run or test that covers it now. Rows whose part is not built yet say so and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,18 @@ The architecture was read before any design work by reviewers who had only the s
      - serious
      - The core rows are drawn from single 10 µm fingers, in the schematic's bin and with its drain and source areas (eab4910), and the plates and CS are set again on that extraction (fdb647a: 3.7 µm, 2.3 µm, 15.8 µm).
      - ``make afe-compare`` (the extracted DC gain equals the schematic's at every corner, and the gain to 4 GHz follows the schematic from before the layout within 0.3 dB); rows ``eye``, ``lane_corners`` and ``model_agreement`` on the extracted afe; ``doc/failures/afe-layout-finger-bin.md``.
+   * - V8
+     - Bench ``lane`` had a 70-minute time-out, and its chain at fast (block decks, calibration check, a transient of about 1,400 CPU-seconds) took most of the sign-off's 32.8 minutes on 181f129. On cores half as fast, with the extracted afe adding to the transient and a third or more to the small front-end decks, the bench would time out, and rows ``eye``, ``lane_corners``, ``model_agreement`` and ``ami_agreement`` would fail with it: SIGNOFF FAIL, not OPEN.
+     - serious
+     - Every bench has a time-out of at least twice its slowest corner's wall time in the clean-clone run (bench ``lane`` 120 minutes, ``model`` 30). The in-place threshold transient covers only a window around the switching point that the DAC bench predicts, with the gain unchanged within 0.11 % at every corner (model note, section on the threshold in place). The run-in's transient is paid inside bench ``lane``, whose quiet lead-in went from 6 to 4 ns.
+     - The README's table of bench wall times (slowest corner against each time-out, clean-clone sign-off run of c8610fa: bench ``lane`` 36.8 minutes at fast, ``model`` 7.1) and its CPU table, the extracted afe before (55d0766) against after. The whole run stays over its CPU budget, and ``signoff-cpu`` stays in ``signoff/pending``. The extracted lane was not timed on a short run before it was listed (case V4).
+   * - V9
+     - The plan had AMI_Init take the trained codes and the aggressor delay, while the lane runs the delay and both aggressors' pattern offsets. A library built to the plan sends the aggressors from offset 0. That window is near the model's long-pattern eye (68.1 mV at slow and 65.0 mV at fast on 181f129) against transistor eyes of 52.9 and 49.6 mV, 29 to 31 % apart with a 20 % limit.
+     - serious
+     - AMI_Init takes both pattern offsets beside the delay, and bench ``lane`` passes all three.
+     - Not yet covered: the AMI library is not built, and row ``ami_agreement`` stands in ``signoff/pending``. An AMI case at offsets (0, 0) that must give another eye than the lane's alignment is to come with it.
+   * - V10
+     - The lane's transmitters sat at their common mode until the first compared symbol, and the search and the model's eye assumed the same silence. The victim's pulse lasts 34 UI and the aggressors' 14 UI, so symbols 0 to 33 lacked part of their own ISI and symbols 0 to 13 part of the crosstalk, states that a running link never reaches. In the clean-clone sign-off run of 35bde39 (schematic) the worst eye at every corner was set by a symbol among 0 to 33, while over symbols 34 to 126 the worst eyes were 88.2, 99.9, 98.5 and 93.3 mV.
+     - serious
+     - A run-in. After a quiet part of 4 ns each transmitter sends the symbols of its pattern that precede the compared window, as many as the model keeps of its pulse: the victim's last 34 symbols of its period and each aggressor's 14 symbols before its offset. The alignment search and the model's eye include it, and only the 127 symbols after it are compared. The bench prints the compared symbols that set each eye, for the transistors and the model.
+     - Model tests ``run_in_gives_the_eye_of_a_running_link`` (a long-tailed pulse gives the eye of patterns sent forever, a silent start another), ``run_in_search_matches_the_model_everywhere`` and ``run_in_of_the_deck_is_what_the_search_assumed`` (the deck's transmitters read back symbol by symbol give the eye that the search found). Rows ``eye``, ``lane_corners`` and ``model_agreement`` at every corner on the extracted afe in the clean-clone sign-off run of c8610fa: 0 errors, worst eyes of 61.8, 62.9, 59.4 and 52.8 mV, the model within 0.26 to 8.26 %, and the same two symbols setting the worst eye in the model and the transistors at every corner (lane note, section Results).

@@ -54,24 +54,29 @@ The eye is the vertical opening at one instant per symbol, taken from the transi
 
 ## Results
 
-These come from the sign-off run of commit 55d0766 (`.ci/run` on a clean clone, the sign-off's corner models), with both aggressors at the worst alignment of step 3. The afe is signoff's extraction of its drawn layout, and every other cell its schematic with estimated wire loads. The figures of 181f129, on the schematic afe, are in the README.
+These come from the sign-off run of commit c8610fa (`.ci/run` on a clean clone, the sign-off's corner models), with both aggressors at the worst alignment of step 3 and the run-in of step 6. The afe is signoff's extraction of its drawn layout, and every other cell its schematic with estimated wire loads. The figures of 55d0766, before the run-in, and of 181f129, on the schematic afe, are in the README.
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | `pi_code`, `dac_code` | 49, 13 | 12, 13 | 10, 14 | 53, 13 |
-| `threshold_gain_in_place`, `threshold_gain_slicer_bench` | 1.046, 1.111 | 1.072, 1.083 | 0.993, 1.120 | 1.047, 1.137 |
-| `aggressor_delay_ps`, `far_offset`, `near_offset` | 250.0, 204, 612 | 289.1, 56, 1196 | 257.8, 204, 612 | 242.2, 32, 743 |
+| `threshold_gain_in_place`, `threshold_gain_slicer_bench` | 1.046, 1.111 | 1.072, 1.083 | 0.992, 1.120 | 1.046, 1.137 |
+| `aggressor_delay_ps`, `far_offset`, `near_offset` | 257.8, 478, 442 | 289.1, 56, 1196 | 257.8, 204, 612 | 242.2, 32, 743 |
 | `symbol_errors` of `symbols_compared` | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 |
-| eyes upper, middle, lower (mV) | 66.5, 97.1, 122.5 | 125.2, 61.1, 89.9 | 59.8, 99.6, 136.9 | 51.1, 101.9, 95.9 |
-| `margin_upper_below_mv`, `margin_upper_above_mv` | 27.9, 38.6 | 50.9, 74.3 | 22.7, 37.1 | 28.6, 22.6 |
-| model worst eye (mV) | 64.7 | 56.8 | 56.9 | 51.1 |
-| `eye_model_error_pct` | 2.75 | 7.08 | 4.90 | 0.05 |
-| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | 0.6, -0.1, 0.7, 0.3 | 0.8, 0.6, 0.1, 0.6 | 0.6, 0.4, 0.1, 0.7 | 0.0, 0.4, 0.4, 0.5 |
-| `supply_ripple_mv` | 17.5 | 15.3 | 13.6 | 15.2 |
-| `energy_pj_per_bit` | 5.42 | 4.85 | 4.54 | 6.61 |
-| `cal_eye_pp_mv` | 1.51 | 1.43 | 1.51 | 1.42 |
+| eyes upper, middle, lower (mV) | 117.2, 113.6, 61.8 | 124.7, 62.9, 91.1 | 59.4, 99.0, 136.1 | 52.8, 101.9, 95.7 |
+| compared symbols that set the worst eye, above and below | 78, 2 (lower) | 12, 99 (middle) | 23, 30 (upper) | 10, 26 (upper) |
+| `margin_upper_below_mv`, `margin_upper_above_mv` | 57.5, 59.7 | 50.7, 74.0 | 21.4, 38.0 | 28.7, 24.1 |
+| model eyes upper, middle, lower (mV) | 118.3, 114.8, 63.5 | 124.4, 57.7, 90.7 | 56.9, 98.6, 138.9 | 52.7, 103.7, 95.8 |
+| `eye_model_error_pct` | 2.64 | 8.26 | 4.22 | 0.26 |
+| `clock_offset` ck0b, ck90b, ck180b, ck270b (ps) | 0.7, -0.1, 0.7, 0.4 | 0.8, 0.6, 0.1, 0.7 | 0.6, 0.4, 0.2, 0.7 | 0.0, 0.4, 0.4, 0.5 |
+| `supply_ripple_mv` | 17.3 | 15.2 | 14.0 | 15.9 |
+| `energy_pj_per_bit` | 5.43 | 4.85 | 4.54 | 6.61 |
+| `cal_eye_pp_mv` | 1.45 | 1.43 | 1.51 | 1.42 |
 | `model_training_lock_losses`, `training_rounds` | 0, 2 | 0, 2 | 0, 2 | 0, 2 |
-| CPU-seconds: block benches (of them the threshold transient), alignment search, calibration check, lane transient | 890 (362), 16.3, 136, 1,571 | 817 (309), 9.7, 138, 1,409 | 894 (307), 12.0, 138, 1,546 | 950 (341), 17.1, 132, 1,855 |
+| CPU-seconds: block benches (of them the threshold transient), alignment search, calibration check, lane transient | 519 (126), 12.7, 69, 1,368 | 478 (109), 7.5, 76, 1,261 | 528 (107), 8.2, 80, 1,383 | 568 (128), 12.1, 63, 1,589 |
+
+The model's worst eye is set by the same two symbols as the transistor eye at every corner. In the run of 55d0766, without the run-in, the worst eyes were 66.5, 61.1, 59.8 and 51.1 mV. The run-in took 4.7 mV off the worst eye at typical, where the search now finds another window, and moved it by +1.8, -0.4 and +1.7 mV at slow, slow_cold and fast, whose windows stayed. The worst eye is still set by a symbol among 0 to 33 at slow, slow_cold and fast, but with the run-in that symbol carries the tails of every symbol before it, as in a link that has run for a long time. `eye_model_error_pct` at slow rose from 7.08 to 8.26%.
+
+At slow the phase scan (`lane/phase_scan.txt`, drawn in `doc/plots/lane_margin_scan_slow.png`) keeps the worst eye open from -78 to +109 ps about the data-slicer clock edges and at 40 mV or more from -31 to +78 ps. Its largest value, 72.1 mV, lies 31 ps after the trained edge, where the trained edge gives 62.9 mV.
 
 `cal_eye_pp_mv` rose from at most 0.06 mV on the schematic to about 1.5 mV on the extracted afe. Each drawn eye node couples about 12 fF more to the signal-pair drain of its own half than to that of the other half, and with the cascodes off the pair's drains still carry the pads' edges through its gate-drain capacitance. That is under one trim step and rides on the 64 decisions of each calibration step.
 

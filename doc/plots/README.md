@@ -5,8 +5,8 @@ Every PNG here is redrawn by the script beside it, which names in its first line
 | Plot | Script | Made from |
 |---|---|---|
 | `channel_loss.png` | `channel_loss.sh` | `benches/channel_ac.sp` at typical |
-| `lane_eye_typical.png`, `lane_eye_slow_cold.png` | `lane_eye.sh` | bench `lane` of the sign-off run of commit 460af3e at typical and slow_cold (schematic) |
-| `lane_margin_scan_CORNER.png`, none drawn yet | `lane_margin_scan.sh` | `lane/phase_scan.txt` of a lane run |
+| `lane_eye_typical.png`, `lane_eye_slow.png` | `lane_eye.sh` | bench `lane` of the clean-clone sign-off run of commit c8610fa at typical and slow (extracted afe) |
+| `lane_margin_scan_slow.png` | `lane_margin_scan.sh` | `lane/phase_scan.txt` of bench `lane` in the same run at slow (extracted afe) |
 | `training_trace.png` | `training_trace.sh` | `modelplots` at typical (model) |
 | `margin_scan.png` | `margin_scan.sh` | `modelplots` at typical (model) |
 | `afe_layout.png` | `afe_layout.py` | `build/layout/afe.gds`, which `make layout` writes from `layout/afe.tcl` (extracted layout view), drawn with KLayout's Python module by `make afe-plot` |
@@ -15,7 +15,7 @@ Every PNG here is redrawn by the script beside it, which names in its first line
 
 Both lane scripts take a run folder, the corner, a label that names the run and the front end it had, as in `doc/plots/lane_eye.sh build/signoff/jaspra/spec/lane/typical typical "clean-clone sign-off run of 55d0766" extracted`. The folder is that of `rxbench lane` or of the sign-off's bench `lane`, the front end is `schematic` or `extracted`, and the title carries the corner, the label and the front end. Each script stops with a message when an argument, a file or a column is missing.
 
-`lane_eye.sh` draws the eye-node waveform folded on the ck0 sampling edge (`lane/eye_fold.txt`) with the trained thresholds (`threshold_mv` in `rxbench.out` or `command.log`). `lane_margin_scan.sh` draws `lane/phase_scan.txt`, which `write_phase_scan` (`measure/lib/phase_scan.hpp`) writes: the three vertical eyes and the six threshold margins against the offset of every sampling instant from the data slicers' clock edges, in ps. Each margin is the distance from the decision level to the nearest sample of the levels above or below it, so a negative one is a wrong decision. The two PNGs of 460af3e were drawn before the script took a label and still have the old title.
+`lane_eye.sh` draws the eye-node waveform folded on the ck0 sampling edge (`lane/eye_fold.txt`) with the trained thresholds (`threshold_mv` in `rxbench.out` or `command.log`). `lane_margin_scan.sh` draws `lane/phase_scan.txt`, which `write_phase_scan` (`measure/lib/phase_scan.hpp`) writes: the three vertical eyes and the six threshold margins against the offset of every sampling instant from the data slicers' clock edges, in ps. Each margin is the distance from the decision level to the nearest sample of the levels above or below it, so a negative one is a wrong decision.
 
 ## Model plots
 
