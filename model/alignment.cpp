@@ -6,6 +6,7 @@
 #include <limits>
 #include <stdexcept>
 
+#include "decks.hpp"
 #include "measures.hpp"
 
 namespace jaspra::model {
@@ -66,6 +67,16 @@ Table crosstalk_table(const Pulse& pulse, const std::vector<double>& times, cons
 }
 
 }  // namespace
+
+RunIn lane_run_in(const Parameters& parameters) {
+    for (const Pulse* pulse : {&parameters.far, &parameters.near})
+        if (pulse->end() > (aggressor_run_in + 1) * ui)
+            throw std::runtime_error("alignment: an aggressor pulse outlasts the run-in");
+    if (parameters.victim.end() > (victim_run_in + 1) * ui)
+        throw std::runtime_error("alignment: the victim pulse outlasts the run-in");
+    LaneSymbols sent = lane_symbols(1, 0, 0);
+    return {{sent.victim.begin(), sent.victim.begin() + victim_run_in}, static_cast<int>(aggressor_run_in)};
+}
 
 AlignmentSearch search_alignment(const Parameters& parameters, int pi_code, const std::vector<int>& victim,
                                  const std::vector<int>& far_period, const std::vector<int>& near_period,

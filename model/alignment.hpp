@@ -26,6 +26,11 @@ struct RunIn {
     int aggressor = 0;
 };
 
+// The lane bench's run-in (the victim's last symbols of its period and
+// the aggressors' count) for the model's pulses. Throws when a pulse outlasts
+// it, since the search would then leave out part of a tail.
+RunIn lane_run_in(const Parameters& parameters);
+
 // Noise-free search at one code over delays of k UI / delay_steps and
 // every pair of offsets, for the finite victim whose symbol 0 starts at
 // time zero and aggressors that send as many symbols from their offsets,

@@ -258,7 +258,8 @@ Eyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_dela
 
 ModelEyes model_eyes(const Parameters& parameters, int pi_code, double aggressor_delay, const Pattern& victim,
                      const Pattern& far, const Pattern& near, long long first, long long count) {
-    if (!victim.periodic && (first < victim.first || first + count > victim.first + static_cast<long long>(victim.levels.size())))
+    long long end = victim.first + static_cast<long long>(victim.levels.size());
+    if (!victim.periodic && (first < victim.first || first + count > end))
         throw std::runtime_error("model: eye symbols lie outside the victim pattern");
     Conditions conditions;
     conditions.noise = false;
@@ -361,10 +362,9 @@ int run_model_figures(const Parameters& parameters) {
         print("aggressor_cost_pct", 100 * (1 - worst / quiet_eye));
 
         // the lane bench's 127 symbols after its run-in, at their worst window of a run that never stops
-        LaneSymbols sent = lane_symbols(victim_period, 0, 0);
-        RunIn run_in{{sent.victim.begin(), sent.victim.begin() + victim_run_in}, aggressor_run_in};
         AlignmentSearch search = search_alignment(parameters, trained.pi_code, victim_levels(victim_period),
-                                                  patterns.far.levels, patterns.near.levels, 64, run_in);
+                                                  patterns.far.levels, patterns.near.levels, 64,
+                                                  lane_run_in(parameters));
         print("eye_worst_alignment_mv", search.worst_eye * 1e3);
         print("worst_alignment_delay_ps", search.delay * 1e12);
         print("worst_alignment_far_offset", search.far_offset);

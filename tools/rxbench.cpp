@@ -141,8 +141,7 @@ Codes choose_codes(const Setup& setup, const model::Parameters& parameters) {
     std::vector<int> victim = victim_levels(setup.symbols);
     std::vector<int> far_period = far_aggressor_levels(far_aggressor_period);
     std::vector<int> near_period = near_aggressor_levels(near_aggressor_period);
-    LaneSymbols sent = lane_symbols(setup.symbols, 0, 0);
-    model::RunIn run_in{{sent.victim.begin(), sent.victim.begin() + victim_run_in}, aggressor_run_in};
+    model::RunIn run_in = model::lane_run_in(parameters);
     bool need_training = !(setup.pi_code && setup.dac_code && setup.trims);
 
     Codes codes;
@@ -462,10 +461,6 @@ int run_lane_bench(const Setup& setup) {
     LaneSymbols sent = lane_symbols(setup.symbols, codes.far_offset, codes.near_offset);
     long long victim_first = -static_cast<long long>(victim_run_in);
     long long aggressor_first = -static_cast<long long>(aggressor_run_in);
-    for (const model::Pulse* pulse : {&parameters.far, &parameters.near})
-        if (pulse->end() > (aggressor_run_in + 1) * ui)
-            throw std::runtime_error("an aggressor pulse outlasts the run-in");
-    if (parameters.victim.end() > (victim_run_in + 1) * ui) throw std::runtime_error("the victim pulse outlasts the run-in");
     model::ModelEyes model = model::model_eyes(parameters, codes.pi, codes.aggressor_delay,
                                                {sent.victim, false, victim_first}, {sent.far, false, aggressor_first},
                                                {sent.near, false, aggressor_first}, 0, setup.symbols);

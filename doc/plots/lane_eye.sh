@@ -6,16 +6,8 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 
 # arguments
-[ $# -eq 4 ] || { echo "usage: lane_eye.sh RUN_FOLDER CORNER LABEL schematic|extracted" >&2; exit 1; }
-run=$1
-corner=$2
-label=$3
-front_end=$4
-[[ $corner =~ ^[a-z0-9_]+$ ]] || { echo "lane_eye.sh: '$corner' is not a corner name" >&2; exit 1; }
-[[ -n $label && $label != *[\"\\]* ]] \
-  || { echo "lane_eye.sh: the run label is empty or holds a quote or backslash" >&2; exit 1; }
-[[ $front_end == schematic || $front_end == extracted ]] \
-  || { echo "lane_eye.sh: the front end is '$front_end', not schematic or extracted" >&2; exit 1; }
+source "$here/lane_args.sh"
+lane_plot_args lane_eye.sh "$@"
 
 # folded eye, every row two numbers under its header
 fold=$run/lane/eye_fold.txt

@@ -225,3 +225,19 @@ TEST(run_in_deck_refuses_what_it_cannot_send) {
     std::string quiet = transmitters(victim_levels(127), Aggressors::quiet, 0, lane_lead_in, 0, 0, Start::run_in);
     CHECK(level_sent(quiet, "tx_a_p", lane_lead_in) == 0 && level_sent(quiet, "tx_v_p", lane_lead_in - 34 * ui) != 0);
 }
+
+TEST(run_in_of_the_lane_covers_the_model_pulses) {
+    Parameters p = long_lane();
+    RunIn run_in = lane_run_in(p);
+    std::vector<int> victim = victim_levels(victim_period);
+    CHECK(run_in.victim == std::vector<int>(victim.end() - 34, victim.end()));
+    CHECK(run_in.aggressor == 14);
+
+    // a victim tail and an aggressor tail two UI past the run-in
+    Parameters longer = p;
+    longer.victim.volts.resize(longer.victim.volts.size() + 128, 1e-4);
+    CHECK_THROWS(lane_run_in(longer));
+    longer = p;
+    longer.near.volts.resize(longer.near.volts.size() + 128, 1e-4);
+    CHECK_THROWS(lane_run_in(longer));
+}

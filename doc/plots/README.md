@@ -13,7 +13,7 @@ Every PNG here is redrawn by the script beside it, which names in its first line
 
 ## Lane plots
 
-Both lane scripts take a run folder, the corner, a label that names the run and the front end it had, as in `doc/plots/lane_eye.sh build/signoff/jaspra/spec/lane/typical typical "clean-clone sign-off run of 55d0766" extracted`. The folder is that of `rxbench lane` or of the sign-off's bench `lane`, the front end is `schematic` or `extracted`, and the title carries the corner, the label and the front end. Each script stops with a message when an argument, a file or a column is missing.
+Both lane scripts take a run folder, the corner, a label that names the run and the front end it had, as in `doc/plots/lane_eye.sh build/signoff/jaspra/spec/lane/typical typical "clean-clone sign-off run of 55d0766" extracted`. The folder is that of `rxbench lane` or of the sign-off's bench `lane`, the front end is `schematic` or `extracted`, and the title carries the corner, the label and the front end. Both take their arguments through `lane_args.sh`, and each stops with a message when an argument, a file or a column is missing.
 
 `lane_eye.sh` draws the eye-node waveform folded on the ck0 sampling edge (`lane/eye_fold.txt`) with the trained thresholds (`threshold_mv` in `rxbench.out` or `command.log`). `lane_margin_scan.sh` draws `lane/phase_scan.txt`, which `write_phase_scan` (`measure/lib/phase_scan.hpp`) writes: the three vertical eyes and the six threshold margins against the offset of every sampling instant from the data slicers' clock edges, in ps. Each margin is the distance from the decision level to the nearest sample of the levels above or below it, so a negative one is a wrong decision.
 
