@@ -93,7 +93,7 @@ Each bench's time-out is at least twice the wall time of its slowest corner in t
 | `logic` | 0.1 minutes (no corners) | 5 | 0.2 minutes | 30, signoff's default |
 | `afe_rl` (`signoff/afe.toml`) | 0.03 minutes | 5 | 0.03 minutes | 30, signoff's default |
 
-Under the planted faults bench `model` took at most 2.7 minutes (`dac_segment_length`, which stops training early), `rl` 0.06 minutes and `logic` 0.09 minutes. The wall times are read from each run folder's first file and its finished log.
+A second clean-clone run, of 8c47b7c, which moves the lane's run-in into one model function and changes no deck, gave the same eyes, errors and agreement at every corner in 38.7 minutes and 174.5 CPU-minutes, with bench `lane` at fast 30.2 minutes and the same unchanged decks again faster, so the machine's speed varies by a third between runs and the figures above are those of c8610fa. Under the planted faults of the run of c8610fa bench `model` took at most 2.7 minutes (`dac_segment_length`, which stops training early), `rl` 0.06 minutes and `logic` 0.09 minutes. The wall times are read from each run folder's first file and its finished log.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
