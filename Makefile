@@ -78,7 +78,7 @@ afe-compare: build/layout/afe.gds
 	done | tee build/afe_compare/gains.txt
 
 # logic and model each keep their own rules
--include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk doc/plots/plots.mk
+-include rtl/rtl.mk model/model.mk logic/logic.mk offset/offset.mk doc/plots/plots.mk ibis/ibis.mk ami/ami.mk
 
 # demultiplexer bench at typical, stimulus generated from stated seeds
 .PHONY: demux
@@ -86,3 +86,13 @@ demux: $(BUILD)/demuxgen
 	@mkdir -p build/demux/typical
 	$(BUILD)/demuxgen --dir build/demux/typical
 	benches/run.sh benches/demux.sp typical build/demux/typical | tee build/demux/typical/demux.out
+
+# pyibis-ami for the IBIS and AMI tests, in a virtual environment of the build
+VENV := build/venv
+.PHONY: venv
+venv: $(VENV)/installed
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q pyibis-ami==10.1.0
+	touch $@

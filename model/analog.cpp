@@ -38,15 +38,17 @@ int Pattern::at(long long j) const {
     return k >= 0 && k < n ? levels[k] : 0;
 }
 
-Lane::Lane(const Parameters& parameters, const Conditions& conditions, Pattern victim, Pattern far, Pattern near)
+Lane::Lane(const Parameters& parameters, const Conditions& conditions, Pattern victim, Pattern far, Pattern near,
+           const EyeSource* source)
     : parameters_(parameters),
       conditions_(conditions),
       victim_(std::move(victim)),
       far_(std::move(far)),
       near_(std::move(near)),
+      source_(source),
       ui_tx_(ui * (1 + conditions.ppm * 1e-6)),
       random_(conditions.seed) {
-    if (parameters_.victim.volts.empty()) throw std::runtime_error("model: no victim pulse");
+    if (!source_ && parameters_.victim.volts.empty()) throw std::runtime_error("model: no victim pulse");
 }
 
 double Lane::launch_time(long long j) const {
@@ -71,6 +73,7 @@ double Lane::lane_sum(const Pulse& pulse, const Pattern& pattern, double t, doub
 }
 
 double Lane::eye(double t) const {
+    if (source_) return source_->at(t);
     double sum = 0;
     if (conditions_.victim_on) sum += lane_sum(parameters_.victim, victim_, t, 0);
     if (conditions_.aggressors_on) {

@@ -40,6 +40,13 @@ struct Parameters {
     // victim, far-end aggressor a (PRBS9), near-end aggressor b (PRBS11)
     Pulse victim, far, near;
 
+    // The same launches at the pads, and the eye-node pulse of a one-UI,
+    // one-volt differential pulse driven onto the pads: the channel and the
+    // CTLE of the IBIS-AMI views. Bench lane measures ctle; it is empty
+    // elsewhere.
+    Pulse victim_pad, far_pad, near_pad;
+    Pulse ctle;
+
     // Switching point of each slicer at zero trim and zero threshold
     std::array<double, slicer_count> offset{};
 
@@ -107,9 +114,18 @@ struct Window {
     uint8_t eout = 0;
 };
 
+// Eye-node differential from elsewhere, such as the AMI library's
+// equalized input, in place of the pulses and patterns
+class EyeSource {
+public:
+    virtual ~EyeSource() = default;
+    virtual double at(double t) const = 0;
+};
+
 class Lane {
 public:
-    Lane(const Parameters& parameters, const Conditions& conditions, Pattern victim, Pattern far, Pattern near);
+    Lane(const Parameters& parameters, const Conditions& conditions, Pattern victim, Pattern far, Pattern near,
+         const EyeSource* source = nullptr);
 
     // Eye-node differential at time t without noise
     double eye(double t) const;
@@ -147,6 +163,7 @@ private:
     Parameters parameters_;
     Conditions conditions_;
     Pattern victim_, far_, near_;
+    const EyeSource* source_ = nullptr;
     double ui_tx_;
     std::array<int, 4> codes_{};
     std::array<double, 4> unwrapped_{};

@@ -154,6 +154,7 @@ std::string ramp_transmitters(double held, double knee, double stop) {
 
 struct StepPulses {
     Pulse victim, far, near;
+    Pulse victim_pad, far_pad, near_pad;
 };
 
 StepPulses run_steps(const BlockRun& block, const std::string& name, const std::string& title,
@@ -167,15 +168,35 @@ StepPulses run_steps(const BlockRun& block, const std::string& name, const std::
     transient.solver = "* KLU with shunts and a 10 ps ceiling, as in the lane\n.options klu rshunt=1e12\n";
     transient.stop_s = aggressors ? pulse_stop : lone_victim_stop;
     transient.eye_table = table;
+    transient.pad = aggressors;
     write_text(folder / (name + ".sp"), front_end_transient(title, block.root, receiver, transient));
     run(block, folder / (name + ".sp"), name, {table.string()}, 0, seconds);
 
     Waveform wave = read_wrdata(table.string());
     const auto& time = wave.column("time");
     const auto& eye = wave.column("eye");
-    if (!aggressors) return {clocked_pulse(time, eye, lone_victim_launch, pulse_span), {}, {}};
+    if (!aggressors) return {clocked_pulse(time, eye, lone_victim_launch, pulse_span), {}, {}, {}, {}, {}};
+    const auto& pad = wave.column("pad");
     return {clocked_pulse(time, eye, victim_launch, victim_span), clocked_pulse(time, eye, far_launch, pulse_span),
-            clocked_pulse(time, eye, near_launch, pulse_span)};
+            clocked_pulse(time, eye, near_launch, pulse_span),  clocked_pulse(time, pad, victim_launch, victim_span),
+            clocked_pulse(time, pad, far_launch, pulse_span),   clocked_pulse(time, pad, near_launch, pulse_span)};
+}
+
+// Differential step at the pads, through 100 nF so that they keep the
+// afe's own bias
+constexpr double ctle_step_volts = 0.2;
+constexpr double ctle_step_edge = 10e-12;
+
+std::string pad_step_sources(double launch) {
+    std::ostringstream out;
+    out.precision(12);
+    for (const char* side : {"p", "n"}) {
+        double volts = (side[0] == 'p' ? 0.5 : -0.5) * ctle_step_volts;
+        out << "vpad_" << side << " pad_src_" << side << " 0 pwl(0 0 " << launch - ctle_step_edge / 2 << " 0 "
+            << launch + ctle_step_edge / 2 << " " << volts << ")\n"
+            << "cpad_" << side << " pad_src_" << side << " in" << side << " 100n\n";
+    }
+    return out.str();
 }
 
 }  // namespace
@@ -201,7 +222,76 @@ PulseBench measure_pulses(const BlockRun& block, double* seconds) {
     bench.victim = clocked.victim;
     bench.far = clocked.far;
     bench.near = clocked.near;
+    bench.victim_pad = clocked.victim_pad;
+    bench.far_pad = clocked.far_pad;
+    bench.near_pad = clocked.near_pad;
+    if (block.views) bench.ctle = measure_ctle_pulse(block, bench.clock_edge, bench.threshold, seconds);
     return bench;
+}
+
+Pulse measure_ctle_pulse(const BlockRun& block, double clock_edge, double threshold, double* seconds) {
+    std::string name = "ctle_pulse";
+    fs::path folder = block.folder / name;
+    fs::create_directories(folder);
+    write_text(folder / "tx.spice", pad_step_sources(victim_launch));
+    fs::path table = folder / "eye.txt";
+
+    EyeTransient transient;
+    transient.solver = "* KLU with shunts and a 10 ps ceiling, as in the pulse run\n.options klu rshunt=1e12\n";
+    transient.stop_s = pulse_stop;
+    transient.eye_table = table;
+    transient.pad = true;
+    write_text(folder / (name + ".sp"),
+               front_end_transient("jaspra eye-node step of a step driven onto the pads", block.root,
+                                   clocked_front_end(victim_launch + clock_edge, threshold), transient, false));
+    run(block, folder / (name + ".sp"), name, {table.string()}, 0, seconds);
+
+    Waveform wave = read_wrdata(table.string());
+    const auto& time = wave.column("time");
+
+    // the pads must carry the step as driven, or the coupling has gone wrong
+    Pulse pad = clocked_pulse(time, wave.column("pad"), victim_launch, victim_span);
+    double pad_peak = *std::max_element(pad.volts.begin(), pad.volts.end());
+    if (!(std::fabs(pad_peak / ctle_step_volts - 1) < 0.02))
+        throw std::runtime_error("ctle pulse: the pads carry " + std::to_string(pad_peak) + " V of a " +
+                                 std::to_string(ctle_step_volts) + " V step");
+
+    Pulse pulse = clocked_pulse(time, wave.column("eye"), victim_launch, victim_span);
+    for (double& v : pulse.volts) v /= ctle_step_volts;
+    return without_kick_ripple(pulse);
+}
+
+Pulse without_kick_ripple(const Pulse& pulse, double late_span) {
+    int per_ui = static_cast<int>(std::lround(ui / pulse.step));
+    if (per_ui < 8 || std::fabs(per_ui * pulse.step - ui) > 1e-6 * ui)
+        throw std::runtime_error("kick ripple: the pulse's step does not divide the UI");
+    long n = static_cast<long>(pulse.volts.size());
+    long late = static_cast<long>(std::floor(late_span / ui + 1e-9)) * per_ui;
+    if (late < per_ui || n < late + 2 * per_ui) throw std::runtime_error("kick ripple: the pulse is too short");
+
+    std::vector<double> step(n);
+    for (long i = 0; i < n; ++i) step[i] = pulse.volts[i] + (i >= per_ui ? step[i - per_ui] : 0.0);
+
+    // ripple of the late step about each UI's own mean
+    long start = n - late;
+    std::vector<double> ripple(per_ui, 0.0);
+    long cycles = late / per_ui;
+    for (long c = 0; c < cycles; ++c) {
+        double mean = 0;
+        for (int k = 0; k < per_ui; ++k) mean += step[start + c * per_ui + k];
+        mean /= per_ui;
+        for (int k = 0; k < per_ui; ++k) ripple[k] += (step[start + c * per_ui + k] - mean) / cycles;
+    }
+
+    Pulse clean = pulse;
+    std::vector<double> smooth(n);
+    for (long i = 0; i < n; ++i) {
+        double weight = std::clamp((i - per_ui / 4.0) / (0.75 * per_ui), 0.0, 1.0);
+        long phase = ((i - start) % per_ui + per_ui) % per_ui;
+        smooth[i] = step[i] - weight * ripple[phase];
+        clean.volts[i] = smooth[i] - (i >= per_ui ? smooth[i - per_ui] : 0.0);
+    }
+    return clean;
 }
 
 namespace {
@@ -534,6 +624,10 @@ Parameters measure_parameters(const BlockRun& block, const Assumptions& assumpti
         parameters.victim = pulses.victim;
         parameters.far = pulses.far;
         parameters.near = pulses.near;
+        parameters.victim_pad = pulses.victim_pad;
+        parameters.far_pad = pulses.far_pad;
+        parameters.near_pad = pulses.near_pad;
+        parameters.ctle = pulses.ctle;
         dac_ready.get();
         in_place_gain = measure_threshold_gain(block, clock_high, parameters.dac_volts[in_place_code],
                                                parameters.victim, &t.threshold);

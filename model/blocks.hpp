@@ -24,6 +24,7 @@ struct BlockRun {
     std::filesystem::path root;
     std::filesystem::path folder;
     std::string corner;
+    bool views = false;  // also the pad-driven CTLE pulse of the IBIS-AMI views
 };
 
 // CPU seconds of each block bench, for the bench's own report
@@ -83,10 +84,27 @@ InPlaceThreshold flip_threshold(const Waveform& wave, const std::string& clock, 
 // slice clock placement, so that a longer deck can clock its slicers alike
 struct PulseBench {
     Pulse victim, far, near;
+    Pulse victim_pad, far_pad, near_pad;
+    Pulse ctle;  // with BlockRun::views only
     double clock_edge = 0;  // ck0b half-rail crossing after a victim launch, modulo one clock period
     double threshold = 0;   // outer slicers at +-threshold
 };
 PulseBench measure_pulses(const BlockRun& block, double* seconds = nullptr);
+
+// A clocked pulse's first UI carries the change of the slicers' kick ripple
+// between the eye's level before the launch and after it, so a step built
+// by adding the pulse up keeps that ripple for ever, and a kernel cut from
+// it jumps where it ends. The ripple of one UI's period is averaged over
+// the last late_span of the step, where the step is flat, and taken out of
+// the step from UI/4 after launch on (in full from one UI). Returns the
+// pulse of that step. Throws on a pulse shorter than late_span plus 2 UI.
+Pulse without_kick_ripple(const Pulse& pulse, double late_span = 8e-9);
+
+// Pads driven through 100 nF from a differential step of pad_volts at
+// launch with a 10 ps edge, in place of the channel, with the clocked
+// slicers of the pulse run. The eye-node pulse per volt, cut at span,
+// without the kick ripple.
+Pulse measure_ctle_pulse(const BlockRun& block, double clock_edge, double threshold, double* seconds = nullptr);
 
 Parameters measure_parameters(const BlockRun& run, const Assumptions& assumptions, BlockTimes* times = nullptr);
 

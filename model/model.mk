@@ -36,8 +36,10 @@ $(MODEL_BUILD)/model_tests: $(MODEL_TEST_SRC) $(MODEL_LIB) $(VERILATED_LIB) $(BU
 	  $(BUILD)/libjaspra.a -pthread -o $@
 
 # rxbench runs the model for benches model and lane, so it links the model too
-$(BUILD)/rxbench: tools/rxbench.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a measure/lib/*.hpp model/*.hpp
-	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) $< $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a -pthread -o $@
+# and writes the AMI library's corner file
+$(BUILD)/rxbench: tools/rxbench.cpp ami/corner_data.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a measure/lib/*.hpp model/*.hpp ami/*.hpp
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) -Iami tools/rxbench.cpp ami/corner_data.cpp $(MODEL_LIB) $(VERILATED_LIB) \
+	  $(BUILD)/libjaspra.a -pthread -o $@
 
 # crosstalk sweep: the model against clocked front-end transients at several
 # aggressor delays at typical; not a sign-off bench

@@ -37,6 +37,9 @@ public:
     const Controls& controls() const { return controls_; }
     Lane& lane() { return lane_; }
 
+    // Decisions of the window that the last cycle sampled
+    const Window& last_window() const { return pipeline_.back(); }
+
 private:
     Logic& logic_;
     Lane& lane_;

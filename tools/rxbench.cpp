@@ -15,9 +15,11 @@
 
 #include "agreement.hpp"
 #include "alignment.hpp"
+#include "ami_run.hpp"
 #include "bench.hpp"
 #include "blocks.hpp"
 #include "compare.hpp"
+#include "corner_data.hpp"
 #include "cpu_time.hpp"
 #include "decks.hpp"
 #include "numbers.hpp"
@@ -121,8 +123,9 @@ model::Parameters lane_parameters(const Setup& setup) {
     assumptions.mismatch.fill(0);
     assumptions.ctle_offset = 0;
     model::BlockTimes times;
-    model::Parameters parameters =
-        model::measure_parameters(model::BlockRun{setup.root, setup.dir, setup.corner}, assumptions, &times);
+    model::BlockRun block{setup.root, setup.dir, setup.corner};
+    block.views = true;
+    model::Parameters parameters = model::measure_parameters(block, assumptions, &times);
     print("block_cpu_s", times.total(), "%.0f");
     print("slicer_cpu_s", times.slicer, "%.0f");
     print("dac_cpu_s", times.dac, "%.0f");
@@ -362,6 +365,145 @@ LaneResult run_lane(const Setup& setup, const Codes& codes) {
     return result;
 }
 
+// The AMI library run by pyibis-ami on the lane's channel at the pads:
+// the lane's symbols at its codes and alignment, the same at aggressor
+// offsets (0, 0), and a PRBS7 preamble on which the library trains itself
+constexpr int ami_samples_per_ui = 64;
+constexpr int ami_training_samples_per_ui = 32;
+constexpr std::size_t ami_training_symbols = 96000;  // 48 us
+constexpr int ami_tail_symbols = 48;                  // quiet, so the last symbols get sampled
+constexpr int ami_dwell_limit = 2;                    // steps from the model's code
+
+struct AmiViews {
+    AmiEye lane;
+    Eyes zero_offsets{};
+    bool locked = false;
+    long long lock_cycle = -1;
+    int dwell_code = -1;
+    int dwell_steps = 0;
+    double cpu_seconds = 0;
+    std::vector<std::string> faults;  // each keeps row ami_agreement from a figure
+};
+
+std::string quoted(const std::string& text) { return "\"" + text + "\""; }
+
+void write_ami_parameters(const fs::path& path, const Setup& setup, const fs::path& corner_file, const Codes* codes,
+                          const Codes& alignment, int far_offset, int near_offset, bool run_in, bool noise) {
+    const char* trim_names[8] = {"u0", "m0", "l0", "u180", "m180", "l180", "e90", "e270"};
+    std::ostringstream out;
+    out.precision(12);
+    out << "Corner " << quoted(setup.corner) << "\n"
+        << "Corner_Data " << quoted(corner_file.string()) << "\n"
+        << "PI_Code " << (codes ? codes->pi : -1) << "\n"
+        << "DAC_Code " << (codes ? codes->dac : -1) << "\n";
+    for (int n = 0; n < 8; ++n) out << "Trim_" << trim_names[n] << " " << (codes ? codes->trims[n] : 0) << "\n";
+    out << "Aggressor_Delay " << alignment.aggressor_delay << "\n"
+        << "Far_Offset " << far_offset << "\n"
+        << "Near_Offset " << near_offset << "\n"
+        << "Victim_Run_In " << (run_in ? victim_run_in : 0) << "\n"
+        << "Aggressor_Run_In " << (run_in ? aggressor_run_in : 0) << "\n"
+        << "Noise " << (noise ? 1 : 0) << "\n"
+        << "Seed 1\n"
+        << "Report_Samples " << (noise ? 0 : 1) << "\n";
+    write_text(path, out.str());
+}
+
+void write_levels(const fs::path& path, const std::vector<int>& levels) {
+    std::ostringstream out;
+    for (int level : levels) out << level << "\n";
+    write_text(path, out.str());
+}
+
+AmiRun run_ami(const Setup& setup, const fs::path& folder, const std::string& name, const fs::path& symbols,
+               int samples_per_ui) {
+    fs::path out = folder / (name + ".txt");
+    fs::path log = folder / (name + ".log");
+    fs::remove(out);
+    std::ostringstream command;
+    command << "'" << (setup.root / "build/venv/bin/python").string() << "' '" << (setup.root / "ami/run_ami.py").string()
+            << "' --library '" << (setup.root / "build/ami/jaspra_ami.so").string() << "' --ami '"
+            << (setup.root / "ami/jaspra.ami").string() << "' --parameters '" << (folder / (name + ".parameters")).string()
+            << "' --impulse '" << (folder / "impulse.txt").string() << "' --symbols '" << symbols.string()
+            << "' --samples-per-ui " << samples_per_ui << " --out '" << out.string() << "' > '" << log.string()
+            << "' 2>&1";
+    int status = std::system(command.str().c_str());
+    if (status != 0) {
+        std::ifstream text(log);
+        std::stringstream reason;
+        reason << text.rdbuf();
+        throw std::runtime_error("AMI run " + name + " failed: " + reason.str());
+    }
+    return read_ami_run(out.string());
+}
+
+AmiViews run_ami_views(const Setup& setup, const model::Parameters& parameters, const Codes& codes,
+                       const LaneSymbols& sent, const std::vector<int>& compared) {
+    fs::path folder = setup.dir / "ami";
+    fs::create_directories(folder);
+    double cpu_before = child_cpu_seconds();
+
+    // the corner's blocks, and the channel at the pads as an impulse matrix
+    fs::path corner_file = folder / (setup.corner + ".corner");
+    std::ofstream corner(corner_file);
+    ami::write_corner_data(corner, parameters);
+    corner.close();
+    if (!corner) throw std::runtime_error("AMI: cannot write " + corner_file.string());
+
+    std::size_t rows = parameters.victim_pad.volts.size() + ami_samples_per_ui;
+    auto columns = impulse_columns({parameters.victim_pad.volts, parameters.far_pad.volts, parameters.near_pad.volts},
+                                   ami_samples_per_ui, rows);
+    std::ostringstream impulse;
+    impulse.precision(12);
+    impulse << "interval " << parameters.victim_pad.step << "\n";
+    for (std::size_t n = 0; n < rows; ++n) impulse << columns[0][n] << " " << columns[1][n] << " " << columns[2][n] << "\n";
+    write_text(folder / "impulse.txt", impulse.str());
+
+    // the lane's symbols with the run-in, then a quiet tail
+    std::vector<int> levels = sent.victim;
+    levels.insert(levels.end(), ami_tail_symbols, 0);
+    write_levels(folder / "lane_symbols.txt", levels);
+    write_ami_parameters(folder / "lane.parameters", setup, corner_file, &codes, codes, codes.far_offset,
+                         codes.near_offset, true, false);
+    AmiViews views;
+    views.lane = ami_eye(run_ami(setup, folder, "lane", folder / "lane_symbols.txt", ami_samples_per_ui), compared,
+                         codes.sample_delay, victim_run_in, ui);
+
+    // another window of the aggressors must give another eye
+    int far = 0, near = 0;
+    if (codes.far_offset == 0 && codes.near_offset == 0) far = 255, near = 1023;
+    write_ami_parameters(folder / "offsets.parameters", setup, corner_file, &codes, codes, far, near, true, false);
+    views.zero_offsets = ami_eye(run_ami(setup, folder, "offsets", folder / "lane_symbols.txt", ami_samples_per_ui),
+                                 compared, codes.sample_delay, victim_run_in, ui)
+                             .eyes;
+    if (std::fabs(views.zero_offsets.worst - views.lane.eyes.worst) < 1e-6)
+        views.faults.push_back("the eye at aggressor offsets (" + std::to_string(far) + ", " + std::to_string(near) +
+                               ") equals the lane alignment's, so the offsets do not reach the library");
+
+    // training on a PRBS7 preamble, with noise
+    write_levels(folder / "training_symbols.txt", victim_levels(ami_training_symbols));
+    write_ami_parameters(folder / "training.parameters", setup, corner_file, nullptr, codes, codes.far_offset,
+                         codes.near_offset, false, true);
+    AmiRun training = run_ami(setup, folder, "training", folder / "training_symbols.txt", ami_training_samples_per_ui);
+    auto figure = [&](const std::string& key) {
+        auto found = training.figures.find(key);
+        if (found == training.figures.end()) throw std::runtime_error("AMI training run gave no " + key);
+        return found->second;
+    };
+    views.locked = figure("lock") == 1;
+    views.lock_cycle = figure("lock_cycle");
+    if (!views.locked || views.lock_cycle < 0) {
+        views.faults.push_back("the library did not hold lock at the end of its preamble");
+    } else {
+        views.dwell_code = static_cast<int>(figure("dwell_code"));
+        views.dwell_steps = code_distance(views.dwell_code, codes.pi);
+        if (views.dwell_steps > ami_dwell_limit)
+            views.faults.push_back("the library dwells " + std::to_string(views.dwell_steps) +
+                                   " steps from the model's code");
+    }
+    views.cpu_seconds = child_cpu_seconds() - cpu_before;
+    return views;
+}
+
 std::array<int, 8> parse_trims(const std::string& text) {
     std::array<int, 8> trims{};
     std::istringstream fields(text);
@@ -473,6 +615,31 @@ int run_lane_bench(const Setup& setup) {
     print("model_eye_min_mv", predicted.worst * 1e3, "%.2f");
     print_setters("model_eye_", setters_of(model.edges, model.samples.symbols));
 
+    // the AMI library on the same symbols; a failure here keeps only row
+    // ami_agreement from its figure
+    std::optional<AmiViews> views;
+    try {
+        views = run_ami_views(setup, parameters, codes, sent, victim_levels(setup.symbols));
+        print("ami_eye_upper_mv", views->lane.eyes.upper * 1e3, "%.2f");
+        print("ami_eye_middle_mv", views->lane.eyes.middle * 1e3, "%.2f");
+        print("ami_eye_lower_mv", views->lane.eyes.lower * 1e3, "%.2f");
+        print("ami_eye_min_mv", views->lane.eyes.worst * 1e3, "%.2f");
+        print("ami_symbol_errors", views->lane.errors, "%.0f");
+        print("ami_model_error_pct", eye_model_error_pct(views->lane.eyes.worst, predicted.worst), "%.2f");
+        print("ami_eye_other_offsets_mv", views->zero_offsets.worst * 1e3, "%.2f");
+        print("ami_training_lock", views->locked, "%.0f");
+        if (views->lock_cycle >= 0) print("ami_lock_time_us", views->lock_cycle * 4 * clock_period * 1e6, "%.2f");
+        if (views->dwell_code >= 0) {
+            print("ami_dwell_code", views->dwell_code, "%.0f");
+            print("ami_dwell_steps_from_model", views->dwell_steps, "%.0f");
+        }
+        print("ami_cpu_s", views->cpu_seconds, "%.1f");
+        for (const std::string& fault : views->faults) std::fprintf(stderr, "rxbench: AMI: %s\n", fault.c_str());
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "rxbench: AMI: %s\n", error.what());
+        views.reset();
+    }
+
     double cpu_before = child_cpu_seconds();
     double leak = calibration_leak(setup, codes);
     print("cal_eye_pp_mv", leak * 1e3, "%.2f");
@@ -497,6 +664,8 @@ int run_lane_bench(const Setup& setup) {
 
     // last, so that a closed transistor eye still leaves every other figure
     print("eye_model_error_pct", eye_model_error_pct(predicted.worst, lane.eyes.worst), "%.2f");
+    if (views && views->faults.empty())
+        print("ami_eye_error_pct", eye_model_error_pct(views->lane.eyes.worst, lane.eyes.worst), "%.2f");
     return 0;
 }
 

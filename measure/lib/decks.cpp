@@ -124,8 +124,8 @@ std::string transmitters(const std::vector<int>& victim, Aggressors aggressors, 
 
 std::string lane_surroundings(const Surroundings& surroundings) {
     std::ostringstream deck;
-    deck << ".include $ROOT/channel/channel.sp\n"
-         << ".include " << surroundings.transmitters_file << "\n\n";
+    if (surroundings.channel) deck << ".include $ROOT/channel/channel.sp\n";
+    deck << ".include " << surroundings.transmitters_file << "\n\n";
 
     deck << "* supply and bench reference\n"
          << "vsup vpwr 0 {vdd}\n"
@@ -163,6 +163,7 @@ std::string lane_surroundings(const Surroundings& surroundings) {
     }
     for (const char* phase : phases) deck << "rck" << phase << " s" << phase << " ck" << phase << " 50\n";
 
+    if (!surroundings.channel) return deck.str();
     deck << "\n* channel: victim and neighbour a from the far end, neighbour b from the near end\n"
          << "xch tx_vp tx_vn inp inn tx_ap tx_an a_rxp a_rxn b_rxp b_rxn tx_bp tx_bn channel\n\n"
          << "* aggressor receivers, 50 ohm a side with a 200 fF pad\n"
@@ -200,9 +201,11 @@ std::string front_end(bool cal_en, const Rails& rails) {
     return deck.str();
 }
 
-std::string front_end_deck(const std::string& title, const fs::path& root, const std::string& receiver) {
+std::string front_end_deck(const std::string& title, const fs::path& root, const std::string& receiver,
+                           bool channel) {
     Surroundings surroundings;
     surroundings.root = root;
+    surroundings.channel = channel;
     surroundings.clocks_run = false;
     surroundings.package = false;
     std::ostringstream deck;
@@ -211,18 +214,19 @@ std::string front_end_deck(const std::string& title, const fs::path& root, const
 }
 
 std::string front_end_transient(const std::string& title, const fs::path& root, const std::string& receiver,
-                                const EyeTransient& transient) {
+                                const EyeTransient& transient, bool channel) {
     if (!(transient.stop_s > 0) || !std::isfinite(transient.stop_s))
         throw std::runtime_error("front_end_transient: the stop time must be positive");
     if (transient.eye_table.empty()) throw std::runtime_error("front_end_transient: no eye table");
 
     std::ostringstream deck;
-    deck << front_end_deck(title, root, receiver) << "\n"
+    deck << front_end_deck(title, root, receiver, channel) << "\n"
          << transient.solver << ".tran " << transient.step << " " << transient.stop_s << " 0 10p\n"
          << ".control\nset num_threads=1\nrun\n"
-         << "let eye = v(ep) - v(en)\n"
-         << "set wr_singlescale\nset wr_vecnames\n"
-         << "wrdata " << transient.eye_table.string() << " eye\n"
+         << "let eye = v(ep) - v(en)\n";
+    if (transient.pad) deck << "let pad = v(inp) - v(inn)\n";
+    deck << "set wr_singlescale\nset wr_vecnames\n"
+         << "wrdata " << transient.eye_table.string() << " eye" << (transient.pad ? " pad" : "") << "\n"
          << ".endc\n.end\n";
     return deck.str();
 }

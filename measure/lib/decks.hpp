@@ -78,6 +78,9 @@ struct Surroundings {
     bool clocks_run = true;
     bool package = true;
     std::string transmitters_file = "tx.spice";
+    // Without the channel the transmitters file drives the pads inp and inn
+    // itself, and the aggressor receivers are left out
+    bool channel = true;
 };
 std::string lane_surroundings(const Surroundings& surroundings);
 
@@ -91,19 +94,22 @@ std::string front_end_without_slicers(bool cal_en, const Rails& rails = board_ra
 // Deck of the front end on its own: title, the lane's surroundings with
 // the clocks stopped and no package, then the receiver text (front_end or a
 // deck's own clocked variant)
-std::string front_end_deck(const std::string& title, const std::filesystem::path& root, const std::string& receiver);
+std::string front_end_deck(const std::string& title, const std::filesystem::path& root, const std::string& receiver,
+                           bool channel = true);
 
 // front_end_deck with a transient that writes v(ep) - v(en) as column eye
-// of eye_table. solver holds the lines ahead of .tran (a comment, options),
-// and the step is ngspice text such as "5p"; the ceiling is 10 ps.
+// of eye_table, and with pad set v(inp) - v(inn) as column pad. solver
+// holds the lines ahead of .tran (a comment, options), and the step is
+// ngspice text such as "5p"; the ceiling is 10 ps.
 struct EyeTransient {
     std::string solver;
     std::string step = "5p";
     double stop_s = 0;
     std::filesystem::path eye_table;
+    bool pad = false;
 };
 std::string front_end_transient(const std::string& title, const std::filesystem::path& root,
-                                const std::string& receiver, const EyeTransient& transient);
+                                const std::string& receiver, const EyeTransient& transient, bool channel = true);
 
 // Six-bit trim port value for a signed trim code: +k is sign bit 1 and
 // magnitude k, -k is sign bit 0 and magnitude k. Throws beyond +-31.
