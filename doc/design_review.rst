@@ -156,12 +156,12 @@ The architecture was read before any design work by reviewers who had only the s
      - The lane carries about 200 UI while the logic locks after 13 µs, so an AMI run on the lane's patterns alone would decide every symbol before calibration.
      - serious
      - AMI_Init takes the trained codes and the aggressor delay and replays the lane's codes on its 127 symbols, and a second run with a preamble of at least 40 µs must lock and dwell within ±2 steps of the model's code.
-     - Not yet covered: the AMI library is not built, and row ``ami_agreement`` stands in ``signoff/pending``.
+     - Bench ``lane`` replays the lane's codes and alignment on its 127 symbols with their run-in, then runs the library on 48 µs of PRBS7 with noise and no codes, and prints ``ami_training_lock``, ``ami_lock_time_us``, ``ami_dwell_code`` and ``ami_dwell_steps_from_model``. A run that does not hold lock or dwells more than two steps from the model's code leaves ``ami_eye_error_pct`` out, so row ``ami_agreement`` fails. ``make ami-test`` case "training locks and dwells within 2 steps of the model's code".
    * - V3
      - The transistor eye exists only inside bench ``lane``. A separate AMI test would either rerun the lane (about 28 CPU-minutes a corner) or judge a committed, stale eye.
      - serious
      - Bench ``lane`` runs pyibis-ami after its transient and prints ``ami_eye_error_pct``, held by locked row ``ami_agreement`` (20 %) at every corner.
-     - Not yet covered: row ``ami_agreement`` is locked and stands in ``signoff/pending`` until the AMI library prints it.
+     - Row ``ami_agreement`` at every corner, from bench ``lane``'s own runs of the library (AMI library note).
    * - V4
      - Magic extracts the afe flat, so its tail, reference and replica arrays add about 280 MOSFETs, about 9 % more lane transient and a third more offset deck a corner.
      - moderate
@@ -176,12 +176,12 @@ The architecture was read before any design work by reviewers who had only the s
      - An AMI test that calls GetWave once at 64 samples a UI passes a wrapper that drops part of a word at each block end, or that ignores Init's sample interval.
      - moderate
      - GetWave keeps its state between calls, and the test runs the same case in 1,000-sample blocks and at 32 and 64 samples a UI and requires the same decisions.
-     - Not yet covered: the AMI library and its tests are not built.
+     - ``make ami-test`` cases with 1,000-sample blocks and at 32 samples a UI, each against one block at 64 (same decisions, values within 0.011 mV), and unit test ``ami_view_block_size_does_not_change_decisions`` with blocks of 64, 77 and 1,000 samples.
    * - V7
      - The model and the transistors agree within 1 % while the corners' eyes differ by 6 %, so a library that loads the wrong corner's CTLE still passes a 20 % bar.
      - moderate
      - The parameter file names its corner and Init refuses another, and the AMI eye is also printed against the model's eye on the same symbols.
-     - Not yet covered: the AMI library and its wrong-corner test are not built.
+     - ``make ami-test`` case "a slow Corner with a typical corner file is refused" and unit test ``ami_view_refuses_another_corner_and_a_bad_matrix``; bench ``lane`` prints ``ami_model_error_pct`` beside ``ami_eye_error_pct``.
    * - X1
      - The first draw of the afe coupled ep to en by 19 fF, gp to gn by 11 fF and sa to sb by 36 fF, and put 69 fF of wiring on each eye node. At fast its extracted CTLE lost 1.6 dB at 2 GHz and 3 dB at 4 GHz against the schematic (``benches/ctle_gain.sp``'s deck on a draw that was not committed).
      - moderate
@@ -201,7 +201,7 @@ The architecture was read before any design work by reviewers who had only the s
      - The plan had AMI_Init take the trained codes and the aggressor delay, while the lane runs the delay and both aggressors' pattern offsets. A library built to the plan sends the aggressors from offset 0. That window is near the model's long-pattern eye (68.1 mV at slow and 65.0 mV at fast on 181f129) against transistor eyes of 52.9 and 49.6 mV, 29 to 31 % apart with a 20 % limit.
      - serious
      - AMI_Init takes both pattern offsets beside the delay, and bench ``lane`` passes all three.
-     - Not yet covered: the AMI library is not built, and row ``ami_agreement`` stands in ``signoff/pending``. An AMI case at offsets (0, 0) that must give another eye than the lane's alignment is to come with it.
+     - Bench ``lane`` passes the delay, both offsets and both run-ins, runs the library again at offsets (0, 0) and prints ``ami_eye_other_offsets_mv``; an equal eye leaves ``ami_eye_error_pct`` out. Unit test ``ami_view_agrees_with_the_model_on_the_lane_symbols`` (the library's samples equal the model's within 1 µV on the lane's symbols at offsets 478 and 442, and move by over 10 mV at offset 0), ``make ami-test`` case "aggressor offsets (0, 0) give other samples than (478, 442)", and row ``ami_agreement``.
    * - V10
      - The lane's transmitters sat at their common mode until the first compared symbol, and the search and the model's eye assumed the same silence. The victim's pulse lasts 34 UI and the aggressors' 14 UI, so symbols 0 to 33 lacked part of their own ISI and symbols 0 to 13 part of the crosstalk, states that a running link never reaches. In the clean-clone sign-off run of 35bde39 (schematic) the worst eye at every corner was set by a symbol among 0 to 33, while over symbols 34 to 126 the worst eyes were 88.2, 99.9, 98.5 and 93.3 mV.
      - serious

@@ -142,7 +142,7 @@ The project's sign-off is the `signoff` command that is installed on the machine
 
 | Bench | What it runs |
 |---|---|
-| `lane` | block benches at the corner, the logic trained on the model, the worst aggressor alignment (delay and both pattern offsets) searched by superposition, then the transistor lane at the trained codes and that alignment, 127 symbols after a run-in of each transmitter's pattern, and the comparison with the model |
+| `lane` | block benches at the corner with the CTLE's response to a pulse driven onto the pads, the logic trained on the model, the worst aggressor alignment (delay and both pattern offsets) searched by superposition, the AMI library through pyibis-ami on the lane's channel, symbols, codes and alignment, then the transistor lane at the trained codes and that alignment, 127 symbols after a run-in of each transmitter's pattern, and the comparison with the model and the AMI library |
 | `model` | block benches at the corner, then the model: wake-up, ±300 ppm for 10^6 symbols each, jitter transfer, the noise-free limit cycle, a noise-only input |
 | `offset` | 20 fixed-seed mismatch samples of the slicers and both CTLE pairs, the logic's calibration on the measured offsets, and the residual in normal operation |
 | `rl` | differential return loss at the pad, through `benches/run.sh` with the pads and `afe` |
@@ -168,11 +168,15 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | `make lane` | the lane bench at typical outside the sign-off tool |
 | `make crosstalk-sweep` | the model against clocked front-end transients at eight aggressor delays at typical (about 30 minutes on two threads) |
 | `make model-plots` | the model's training trace and phase-margin scan at typical, drawn with gnuplot |
+| `make ami` | the AMI library `build/ami/jaspra_ami.so`, the model and the Verilated logic built position-independent |
+| `make venv` | a virtual environment in `build/venv` with pyibis-ami 10.1.0 from PyPI |
+| `make ami-test` | the AMI library through pyibis-ami on cases that the model's own code writes |
+| `build/bin/datasheet RUN "NAME" doc/datasheet.md` | rewrites the specification's rows in the datasheet from a sign-off run's folder, such as `build/signoff/jaspra` |
 | `benches/crossed.sh DECK...` | block benches at the crossed corners under `benches/corners/crossed/` |
 | `signoff sim signoff/jaspra.toml BENCH --corner typical` | one bench at one corner inside the sign-off tool |
 | `signoff run signoff/jaspra.toml` | the whole sign-off, every bench at every corner |
 
-The `make` commands need g++, make, ngspice 45, Magic 8.3, Verilator 5, Icarus Verilog, Yosys with its built-in `read_slang`, and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs the Debian packages that are missing. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`) or, for the layout, KLayout's Python module (`$PYTHON_EXE`); CI does not draw them.
+The `make` commands need g++, make, ngspice 45, Magic 8.3, Verilator 5, Icarus Verilog, Yosys with its built-in `read_slang`, Python 3 with its `venv` module, and the sky130A PDK under `$PDK_ROOT`; `.ci/run` installs the Debian packages that are missing and pyibis-ami into `build/venv`, from which bench `lane` runs the AMI library. The plots in `doc/plots/` are redrawn by the scripts beside them, which need gnuplot (Debian's `gnuplot-nox`) or, for the layout, KLayout's Python module (`$PYTHON_EXE`); CI does not draw them.
 
 ## Layout of the tree
 
@@ -187,7 +191,8 @@ The `make` commands need g++, make, ngspice 45, Magic 8.3, Verilator 5, Icarus V
 | `model/` | the symbol-by-symbol model around the Verilated logic, and the loop analysis |
 | `logic/` | the logic bench's harness and its make rules |
 | `offset/` | the offset bench's deck, measurement and Verilated calibration harness |
-| `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `xtalksweep`, `demuxgen`, `txgen`) |
-| `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, and the planted faults in `tests/faults/` |
+| `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `xtalksweep`, `demuxgen`, `txgen`) and the datasheet's row generator (`datasheet`) |
+| `ami/` | the AMI library around the model, its parameter file `jaspra.ami` and the pyibis-ami driver `run_ami.py` |
+| `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, the AMI library's in `tests/ami/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | block notes, the logic, model, loop, lane and offset notes, the crossed corners, the design review, design failures and plots |
+| `doc/` | the datasheet, block notes, the logic, model, loop, lane, offset and AMI notes, the crossed corners, the design review, design failures and plots |
