@@ -171,6 +171,9 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | `make ami` | the AMI library `build/ami/jaspra_ami.so`, the model and the Verilated logic built position-independent |
 | `make venv` | a virtual environment in `build/venv` with pyibis-ami 10.1.0 from PyPI |
 | `make ami-test` | the AMI library through pyibis-ami on cases that the model's own code writes |
+| `make ibis` | generates the IBIS file again into `build/ibis` from ngspice runs of the pads on the extracted afe, and fails unless it equals `ibis/jaspra.ibs` |
+| `make ibis-write` | writes `ibis/jaspra.ibs` |
+| `make ibis-test` | reads the IBIS file with pyibis-ami and compares the return loss it implies with bench `rl` at typical, slow and fast, within 0.5 dB |
 | `build/bin/datasheet RUN "NAME" doc/datasheet.md` | rewrites the specification's rows in the datasheet from a sign-off run's folder, such as `build/signoff/jaspra` |
 | `benches/crossed.sh DECK...` | block benches at the crossed corners under `benches/corners/crossed/` |
 | `signoff sim signoff/jaspra.toml BENCH --corner typical` | one bench at one corner inside the sign-off tool |
@@ -192,6 +195,7 @@ The `make` commands need g++, make, ngspice 45, Magic 8.3, Verilator 5, Icarus V
 | `logic/` | the logic bench's harness and its make rules |
 | `offset/` | the offset bench's deck, measurement and Verilated calibration harness |
 | `tools/` | the bench programs (`rxbench`, `logicbench`, `offsetbench`, `modelplots`, `xtalksweep`, `demuxgen`, `txgen`) and the datasheet's row generator (`datasheet`) |
+| `ibis/` | the IBIS file `jaspra.ibs`, its generator, the pyibis-ami read-back script and the return-loss comparison |
 | `ami/` | the AMI library around the model, its parameter file `jaspra.ami` and the pyibis-ami driver `run_ami.py` |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, the AMI library's in `tests/ami/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
