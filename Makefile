@@ -30,7 +30,8 @@ $(BUILD)/%: channel/%.cpp $(BUILD)/libjaspra.a measure/lib/*.hpp
 $(BUILD)/unit_tests: $(TEST_SRC) $(BUILD)/libjaspra.a tests/check.hpp measure/lib/*.hpp
 	$(CXX) $(CXXFLAGS) -Imeasure/lib -Itests $(TEST_SRC) $(BUILD)/libjaspra.a -o $@
 
-test: $(BUILD)/unit_tests
+# the flow report's tests run the program itself
+test: $(BUILD)/unit_tests $(BUILD)/flowreport
 	$(BUILD)/unit_tests
 
 clean:

@@ -147,6 +147,7 @@ The project's sign-off is the `signoff` command that is installed on the machine
 | `offset` | 20 fixed-seed mismatch samples of the slicers and both CTLE pairs, the logic's calibration on the measured offsets, and the residual in normal operation |
 | `rl` | differential return loss at the pad, through `benches/run.sh` with the pads and `afe` |
 | `logic` | the self-checking logic bench around a model lane with stated parameters, and the Icarus reset test |
+| `flow` | `rx_logic` through the stock OpenROAD flow on sky130hd (`flow/run.sh`), slow and fast Liberty with a 5% derate, and the slacks and router violations from the flow's own reports (`doc/flow.md`) |
 
 Four planted faults are caught by the sign-off, each a patch under `tests/faults/` applied to a copy. `afe_tail_strap`, in `signoff/afe.toml`, moves the first tail row's gate via stack onto the trunk of one tail node, a slip of one coordinate in `layout/afe.tcl`, and LVS catches it. The other three sit in cells that stay schematic: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `esd_pad_cap_unit` (the pad metal estimate of the ESD cell entered as 76 pF in place of 76 fF, caught by bench `rl`) and `dac_segment_length` (every DAC ladder segment drawn 0.228 µm long in place of 2.28 µm, so the DAC's full scale falls below the outer level and the receiver never locks, caught by the ±300 ppm errors of bench `model`).
 
@@ -176,6 +177,7 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | `make ibis-test` | reads the IBIS file with pyibis-ami and compares the return loss it implies with bench `rl` at typical, slow and fast, within 0.5 dB |
 | `build/bin/datasheet RUN "NAME" doc/datasheet.md` | rewrites the specification's rows in the datasheet from a sign-off run's folder, such as `build/signoff/jaspra` |
 | `benches/crossed.sh DECK...` | block benches at the crossed corners under `benches/corners/crossed/` |
+| `flow/run.sh build/flow` | `rx_logic` through the stock OpenROAD flow into `build/flow`, then its figures (about 27 minutes on 2 cores) |
 | `signoff sim signoff/jaspra.toml BENCH --corner typical` | one bench at one corner inside the sign-off tool |
 | `signoff run signoff/jaspra.toml` | the whole sign-off, every bench at every corner |
 
@@ -198,5 +200,6 @@ The `make` commands need g++, make, ngspice 45, Magic 8.3, Verilator 5, Icarus V
 | `ibis/` | the IBIS file `jaspra.ibs`, its generator, the pyibis-ami read-back script and the return-loss comparison |
 | `ami/` | the AMI library around the model, its parameter file `jaspra.ami` and the pyibis-ami driver `run_ami.py` |
 | `tests/` | unit tests, with their inputs in `tests/cases/`, the logic's tests in `tests/rtl/`, the model's in `tests/model/`, the AMI library's in `tests/ami/`, and the planted faults in `tests/faults/` |
+| `flow/` | the OpenROAD flow's configuration, constraints, per-corner slack script and runner |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, block notes, the logic, model, loop, lane, offset and AMI notes, the crossed corners, the design review, design failures and plots |

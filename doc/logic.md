@@ -142,4 +142,4 @@ Hold freezes the phase and the integral. Force code loads the phase with the for
 | `make encoder-check` | the 72 controls of every code and of reset against `interpolator_controls` | `encoder_mismatches = 0` |
 | `make rtl-tests` | unit tests below, each printing `N passed, M failed` | 0 failed in all four |
 
-The unit tests are `tests/rtl/tb_offset_cal.sv` (known offsets of both signs, whole steps and out of range, trims within one step, flags), `tb_threshold_search.sv` (known L between codes, on a code, on a linear ramp and with Gaussian noise, trained code within ±0.5 step of 2L/3, and no crossing), `tb_lock_detector.sv` (the detector with the phase detector and the loop filter, whose code sets the tracking votes ten cycles later: exact counts and decisions of a fixed word, clean PAM4 locks, sharp crossings 0.2 step above a code lock with the votes beyond S/8, and late sampling, swapped edges, a quiet line with one-sign offsets and noise do not) and `tb_power_down.sv` (a whole wake-up on a behavioural front end, pd in every step with the clock stopped, the register block kept, restart, and the power-up, calibration and search failures). No timing of the logic has been run yet.
+The unit tests are `tests/rtl/tb_offset_cal.sv` (known offsets of both signs, whole steps and out of range, trims within one step, flags), `tb_threshold_search.sv` (known L between codes, on a code, on a linear ramp and with Gaussian noise, trained code within ±0.5 step of 2L/3, and no crossing), `tb_lock_detector.sv` (the detector with the phase detector and the loop filter, whose code sets the tracking votes ten cycles later: exact counts and decisions of a fixed word, clean PAM4 locks, sharp crossings 0.2 step above a code lock with the votes beyond S/8, and late sampling, swapped edges, a quiet line with one-sign offsets and noise do not) and `tb_power_down.sv` (a whole wake-up on a behavioural front end, pd in every step with the clock stopped, the register block kept, restart, and the power-up, calibration and search failures). The logic's timing through the stock OpenROAD flow is in the flow note (`doc/flow.md`): routed with no violation and with hold met at both corners, it misses setup by 6.07 ns at the slow corner.
