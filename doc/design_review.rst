@@ -156,12 +156,12 @@ The architecture was read before any design work by reviewers who had only the s
      - The lane carries about 200 UI while the logic locks after 13 µs, so an AMI run on the lane's patterns alone would decide every symbol before calibration.
      - serious
      - AMI_Init takes the trained codes and the aggressor delay and replays the lane's codes on its 127 symbols, and a second run with a preamble of at least 40 µs must lock and dwell within ±2 steps of the model's code.
-     - Bench ``lane`` replays the lane's codes and alignment on its 127 symbols with their run-in, then runs the library on 48 µs of PRBS7 with noise and no codes, and prints ``ami_training_lock``, ``ami_lock_time_us``, ``ami_dwell_code`` and ``ami_dwell_steps_from_model``. A run that does not hold lock or dwells more than two steps from the model's code leaves ``ami_eye_error_pct`` out, so row ``ami_agreement`` fails. ``make ami-test`` case "training locks and dwells within 2 steps of the model's code".
+     - Bench ``lane`` replays the lane's codes and alignment on its 127 symbols with their run-in, then runs the library on 48 µs of PRBS7 with noise and no codes, and prints ``ami_training_lock``, ``ami_lock_time_us``, ``ami_dwell_code`` and ``ami_dwell_steps_from_model``. A run that does not hold lock or dwells more than two steps from the model's code leaves ``ami_eye_error_pct`` out, so row ``ami_agreement`` fails. ``make ami-test`` case "training locks and dwells within 2 steps of the model's code". In the clean-clone sign-off run of cb7f056 the library locked 13.50 to 14.30 µs into its preamble and dwelt at the model's code at every corner.
    * - V3
      - The transistor eye exists only inside bench ``lane``. A separate AMI test would either rerun the lane (about 28 CPU-minutes a corner) or judge a committed, stale eye.
      - serious
      - Bench ``lane`` runs pyibis-ami after its transient and prints ``ami_eye_error_pct``, held by locked row ``ami_agreement`` (20 %) at every corner.
-     - Row ``ami_agreement`` at every corner, from bench ``lane``'s own runs of the library (AMI library note).
+     - Row ``ami_agreement`` at every corner, from bench ``lane``'s own runs of the library (AMI library note): 7.49, 6.05, 1.37 and 3.54 % at typical, slow, slow_cold and fast in the clean-clone sign-off run of cb7f056, extracted afe.
    * - V4
      - Magic extracts the afe flat, so its tail, reference and replica arrays add about 280 MOSFETs, about 9 % more lane transient and a third more offset deck a corner.
      - moderate
@@ -195,13 +195,13 @@ The architecture was read before any design work by reviewers who had only the s
    * - V8
      - Bench ``lane`` had a 70-minute time-out, and its chain at fast (block decks, calibration check, a transient of about 1,400 CPU-seconds) took most of the sign-off's 32.8 minutes on 181f129. On cores half as fast, with the extracted afe adding to the transient and a third or more to the small front-end decks, the bench would time out, and rows ``eye``, ``lane_corners``, ``model_agreement`` and ``ami_agreement`` would fail with it: SIGNOFF FAIL, not OPEN.
      - serious
-     - Every bench has a time-out of at least twice its slowest corner's wall time in the clean-clone run (bench ``lane`` 120 minutes, ``model`` 30). The in-place threshold transient covers only a window around the switching point that the DAC bench predicts, with the gain unchanged within 0.11 % at every corner (model note, section on the threshold in place). The run-in's transient is paid inside bench ``lane``, whose quiet lead-in went from 6 to 4 ns.
+     - Every bench has a time-out of at least twice its slowest corner's wall time in the clean-clone run (bench ``lane`` 120 minutes, ``model`` 30, and ``flow`` 62 against its 30.1 minutes in the clean-clone run of cb7f056). The in-place threshold transient covers only a window around the switching point that the DAC bench predicts, with the gain unchanged within 0.11 % at every corner (model note, section on the threshold in place). The run-in's transient is paid inside bench ``lane``, whose quiet lead-in went from 6 to 4 ns.
      - The README's table of bench wall times (slowest corner against each time-out, clean-clone sign-off run of c8610fa: bench ``lane`` 36.8 minutes at fast, ``model`` 7.1) and its CPU table, the extracted afe before (55d0766) against after. The whole run stays over its CPU budget, and ``signoff-cpu`` stays in ``signoff/pending``. The extracted lane was not timed on a short run before it was listed (case V4).
    * - V9
      - The plan had AMI_Init take the trained codes and the aggressor delay, while the lane runs the delay and both aggressors' pattern offsets. A library built to the plan sends the aggressors from offset 0. That window is near the model's long-pattern eye (68.1 mV at slow and 65.0 mV at fast on 181f129) against transistor eyes of 52.9 and 49.6 mV, 29 to 31 % apart with a 20 % limit.
      - serious
      - AMI_Init takes both pattern offsets beside the delay, and bench ``lane`` passes all three.
-     - Bench ``lane`` passes the delay, both offsets and both run-ins, runs the library again at offsets (0, 0) and prints ``ami_eye_other_offsets_mv``; an equal eye leaves ``ami_eye_error_pct`` out. Unit test ``ami_view_agrees_with_the_model_on_the_lane_symbols`` (the library's samples equal the model's within 1 µV on the lane's symbols at offsets 478 and 442, and move by over 10 mV at offset 0), ``make ami-test`` case "aggressor offsets (0, 0) give other samples than (478, 442)", and row ``ami_agreement``.
+     - Bench ``lane`` passes the delay, both offsets and both run-ins, runs the library again at offsets (0, 0) and prints ``ami_eye_other_offsets_mv``; an equal eye leaves ``ami_eye_error_pct`` out. Unit test ``ami_view_agrees_with_the_model_on_the_lane_symbols`` (the library's samples equal the model's within 1 µV on the lane's symbols at offsets 478 and 442, and move by over 10 mV at offset 0), ``make ami-test`` case "aggressor offsets (0, 0) give other samples than (478, 442)", and row ``ami_agreement``. In the clean-clone sign-off run of cb7f056 the eye at offsets (0, 0) was 93.7 to 109.3 mV against 54.7 to 66.5 mV at the lane's alignment.
    * - V10
      - The lane's transmitters sat at their common mode until the first compared symbol, and the search and the model's eye assumed the same silence. The victim's pulse lasts 34 UI and the aggressors' 14 UI, so symbols 0 to 33 lacked part of their own ISI and symbols 0 to 13 part of the crosstalk, states that a running link never reaches. In the clean-clone sign-off run of 35bde39 (schematic) the worst eye at every corner was set by a symbol among 0 to 33, while over symbols 34 to 126 the worst eyes were 88.2, 99.9, 98.5 and 93.3 mV.
      - serious

@@ -20,7 +20,7 @@ Jaspra is a half-rate PAM4 receiver lane at 2 GBd (4 Gb/s) for card-to-card link
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit c8610fa with an empty HOME (`signoff run` on both configurations, every bench at every corner), on an otherwise idle 8-core machine. The front end (`afe`) is simulated from signoff's extraction of its drawn layout (capacitance only), and every other cell from its schematic with estimated wire loads, so the lane figures are marked "extracted afe". The model figures come from the symbol-by-symbol model, with parameters from block benches that each bench runs itself at the same corner on the same netlists, and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols at the codes that the logic trained on the model, with both aggressors at the worst alignment that the model found for those symbols: the delay and the symbol of each aggressor's pattern that is sent with the victim's first, searched over every window that a link which never stops meets (lane note, step 3). Each transmitter sends a run-in ahead of them, the symbols of its pattern that come before the compared window, so that the first compared symbols carry all of their ISI and crosstalk (lane note, step 6). Every symbol after the run-in is compared. That shows that the data path carries data at the corner and proves no error rate. `signoff/afe.toml` ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and `afe_return_loss` of 24.4, 19.4, 21.8 and 19.8 dB at typical, slow, slow_cold and fast on the extracted afe. `signoff/jaspra.toml` ended SIGNOFF OPEN (exit 0): every row below was met except the three rows of the OpenROAD flow and row `ami_agreement`, which stand in `signoff/pending`. All four planted faults were caught at every corner of their rows.
+The figures below come from one run of `.ci/run` on a clean clone of commit cb7f056 with an empty HOME (`signoff run` on both configurations, every bench at every corner), on an otherwise idle 8-core machine. Its lane decks are those of c8610fa, whose clean-clone run gave the same lane figures at every corner. The front end (`afe`) is simulated from signoff's extraction of its drawn layout (capacitance only), and every other cell from its schematic with estimated wire loads, so the lane figures are marked "extracted afe". The model figures come from the symbol-by-symbol model, with parameters from block benches that each bench runs itself at the same corner on the same netlists, and the stated noise and jitter of `doc/model.md` (CTLE noise from `.noise`, 1 mV rms of slicer noise, 2 ps rms of jitter). The lane carries 127 PRBS7 symbols at the codes that the logic trained on the model, with both aggressors at the worst alignment that the model found for those symbols: the delay and the symbol of each aggressor's pattern that is sent with the victim's first, searched over every window that a link which never stops meets (lane note, step 3). Each transmitter sends a run-in ahead of them, the symbols of its pattern that come before the compared window, so that the first compared symbols carry all of their ISI and crosstalk (lane note, step 6). Every symbol after the run-in is compared. That shows that the data path carries data at the corner and proves no error rate. `signoff/afe.toml` ended SIGNOFF PASS: no DRC error in the kit's KLayout deck or Magic's full rules, an LVS match, and `afe_return_loss` of 24.4, 19.4, 21.8 and 19.8 dB at typical, slow, slow_cold and fast on the extracted afe. `signoff/jaspra.toml` ended SIGNOFF OPEN (exit 0): every row below was met except `flow_setup`, which stands in `signoff/pending`. All four planted faults were caught at every corner of their rows. The same CI run regenerated `ibis/jaspra.ibs` byte for byte and held its return loss within 0.3 dB of bench `rl` (IBIS note), and ran the AMI library's tests through pyibis-ami (AMI note).
 
 | Row of the specification | Limit | typical | slow | slow_cold | fast | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,8 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c861
 | model eye over 4,094 symbols at the worst delay (`eye_aggressors_mv`) | | 67.3 | 74.5 | 58.7 | 63.7 | model, extracted afe | |
 | `energy`: analog blocks, clocks, demultiplexer | ≤ 9 pJ/bit | 5.43 | | | | extracted afe | met |
 | `model_agreement`: model eye against transistor eye | ≤ 20% | 2.64 | 8.26 | 4.22 | 0.26 | model and extracted afe | met |
-| `ami_agreement`: AMI eye against transistor eye | ≤ 20% | | | | | | not built |
+| `ami_agreement`: AMI eye against transistor eye | ≤ 20% | 7.49 | 6.05 | 1.37 | 3.54 | AMI library and extracted afe | met |
+| AMI eye on the same symbols, codes and alignment | | 66.5 | 59.1 | 60.2 | 54.7 | AMI library, extracted afe | |
 | `return_loss`: differential, 10 MHz to 1 GHz | ≥ 10 dB | 24.4 | 19.2 | 21.6 | 20.0 | extracted afe | met |
 | `offset`: residual after trim, 20 mismatch samples | ≤ 10 mV | 4.97 | | | | extracted afe | met |
 | `trim_range`: smaller sign, eight slicers | ≥ 40 mV | 65.7 | 54.5 | 42.3 | 77.6 | extracted afe | met |
@@ -45,7 +46,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit c861
 | `lock_time` (stretch): from the release of pd | ≤ 20 µs | 13.8 | 13.8 | 14.6 | 13.8 | model | printed |
 | `aggressor_cost` (stretch): eye lost to the aggressors | ≤ 15% | 53.2 | 47.4 | 59.2 | 53.4 | model | printed |
 | `logic_bench`, `logic_checks`, `logic_reset` | 0, ≥ 1, 0 | 0, 263, 0 | | | | RTL on a stated model lane | met |
-| `flow_setup`, `flow_hold`, `flow_violations` | | | | | | | not built |
+| `flow_setup`: worst setup slack, slow and fast Liberty, 5% derate | ≥ 0 ns | -6.07 | | | | routed logic | missed |
+| `flow_hold`: worst hold slack | ≥ 0 ns | 0.056 | | | | routed logic | met |
+| `flow_violations`: detailed-routing violations | 0 | 0 | | | | routed logic | met |
 
 The three eyes of the lane are 117.2, 113.6 and 61.8 mV (upper, middle, lower) at typical, 124.7, 62.9 and 91.1 mV at slow, 59.4, 99.0 and 136.1 mV at slow_cold and 52.8, 101.9 and 95.7 mV at fast. The worst alignments are 257.8 ps with the far-end aggressor from symbol 478 and the near-end one from symbol 442 at typical, 289.1 ps, 56 and 1,196 at slow, 257.8 ps, 204 and 612 at slow_cold and 242.2 ps, 32 and 743 at fast. The worst eye is set by compared symbols 78 and 2 at typical (lower eye), 12 and 99 at slow (middle), 23 and 30 at slow_cold (upper) and 10 and 26 at fast (upper), the same symbols in the model's eye, and with the run-in each of them carries the full tails of the symbols before it. The supply ripple at `rx_top` is 14.0 to 17.3 mV through the package (case T6), and the energy is 4.54 to 6.61 pJ/bit over the corners. With `cal_en` asserted while data and both aggressors run, the eye-node differential is 1.42 to 1.51 mV peak to peak (case R5), against at most 0.06 mV on the schematic: in calibration the off cascodes no longer isolate the eye nodes alone, because each drawn eye node couples about 12 fF more to the signal-pair drain of its own half than to that of the other half, and the pair's drains carry the pads' edges through its gate-drain capacitance. That is under one trim step (2.4 mV) and rides on 64 decisions a calibration step. The model trained with no lock loss at any corner.
 
@@ -53,28 +56,30 @@ The run-in moved the eyes by -4.7 to +1.8 mV against the run of 55d0766, whose t
 
 In the runs of d8b1313 and dcd7436, on the schematic, the lane at slow_cold made one error, from the outer slicers' threshold gain in the lane, which the model now takes from an in-place transient of the front end, the DAC and the eight clocked slicers (`doc/failures/lane-slow-cold-upper-slicer.md`). The gains in place are 1.046, 1.072, 0.992 and 1.046 at typical, slow, slow_cold and fast in this run.
 
+The AMI library, run by pyibis-ami inside bench `lane` on the lane's own channel at the pads, symbols, codes, aggressor delay and both pattern offsets, gives an eye 1.37 to 7.49% from the transistors and 2.41 to 5.85% from the model on the same symbols. At aggressor offsets (0, 0) its eye is 93.7 to 109.3 mV, and on 48 µs of PRBS7 with noise it trains itself, locks 13.50 to 14.30 µs in and dwells at the model's code at every corner (AMI note, `doc/ami.md`). The routed logic has 15,278 cells and no routing violation and meets hold at both corners and setup at the fast one, but it misses setup by 6.07 ns at the slow Liberty corner. The fix is a pipeline stage in the RTL, which is not made yet (flow note, `doc/flow.md`, and `doc/failures/flow-slow-corner-setup.md`).
+
 ## CPU time
 
 Every bench now runs its own block decks in its own folder, and nothing keeps simulation results between runs, so bench `model` and its planted fault simulate the blocks again at every corner. The deck cache that let bench `model` read bench `lane`'s block runs is gone (`doc/failures/lane-shared-block-runs.md`). To pay for that, the interpolator units have numeric sizes, the pulse runs start their steps 7 ns earlier and the victim-only run that places the clocks is a third as long, the interpolator bench runs only four codes of quadrants 2 and 3 and takes the rest from their mirror in quadrants 0 and 1, and the lane's lead-in went from 10 to 6 ns (its quiet part is 4 ns now, before the run-in). Each bench's block decks run on two threads, the interpolator deck beside the others.
 
-| CPU-seconds, or as stated | 460af3e, with the deck cache | eb68628, with the deck cache | 8513c7c | dcd7436 | 181f129 | 55d0766, extracted afe | c8610fa, run-in and threshold window, this tree |
-|---|---|---|---|---|---|---|---|
-| machine | 8 cores, otherwise idle | 8 slower cores | 8 cores (AMD EPYC, KVM), one or two other simulations beside the run for most of it | the same machine, one other simulation for the first 35 minutes | 8 cores, otherwise idle | 8 cores, otherwise idle | 8 cores, otherwise idle |
-| bench `lane`, block decks a corner | 291 to 338 | not recorded | 577 to 683 | 547 to 608 | 429 to 496, with the threshold transient | 817 to 950 | 478 to 568 |
-| of them the interpolator bench | 106 to 122 | not recorded | 271 to 295 | 190 to 222 | 93 to 99 | 138 to 149 | 112 to 123 |
-| of them the clock-load bench | 44 to 58 | not recorded | 88 to 104 | 74 to 97 | 41 to 52 | 63 to 81 | 41 to 47 |
-| of them the two pulse runs | not recorded | not recorded | 145 to 154 | 159 to 166, with the victim's pulse 17 ns long | 91 to 95 | 215 to 230 | 162 to 177 |
-| of them the in-place threshold transient | | | | | 165 to 192 | 307 to 362 | 107 to 128, the window only |
-| bench `lane`, alignment search, every round | | | | 26.8 to 38.7 | 11.1 to 15.5 | 9.7 to 17.1 | 7.5 to 12.7 |
-| bench `lane`, calibration check | 47 to 61 | not recorded | 102 to 127 | 105 to 120 | 63 to 76 | 132 to 138 | 63 to 80 |
-| bench `lane`, lane transient | 998 to 1,279 | 1,924 to over 2,400 | 1,657 to 1,962 | 1,507 to 1,975 | 1,034 to 1,390 | 1,409 to 1,855 | 1,261 to 1,589, with the run-in |
-| bench `model`, block decks a corner | 0, read from the cache | 0, read from the cache | 607 to 723 | 488 to 600 | 506 to 594 | 783 to 967 | 457 to 541 |
-| bench `offset`, a mismatch sample | 23.3 to 31.9 | not recorded | 60.1 to 77.7 | 51.8 to 64.1 | 24.8 to 35.9 | 75.0 to 97.9 | 47.3 to 72.0 |
-| bench `model` under fault `dac_segment_length`, block decks a corner | cache partly shared (fault `ctle_cs_size`) | cache partly shared | 393 to 451 | 446 to 553 | 322 to 432 | 581 to 697 | 237 to 288 |
-| sign-off rows, wall time | 28 minutes | 59 minutes | 49.5 minutes | 46.6 minutes | 32.8 minutes | 48.6 minutes | 36.8 minutes |
-| planted faults, wall time | 9.9 minutes | 19 minutes | 9.0 minutes | 13.0 minutes | 7.7 minutes | 12.7 minutes | 5.1 minutes |
-| whole `.ci/run`, wall time | 39.6 minutes | 83 minutes | 62.2 minutes | 63.0 minutes | 43.0 minutes | 64.5 minutes | 44.6 minutes |
-| whole `.ci/run`, CPU | 131.3 CPU-minutes | 279 CPU-minutes | 278.2 CPU-minutes | 262.6 CPU-minutes | 195.4 CPU-minutes | 321.6 CPU-minutes | 214.6 CPU-minutes |
+| CPU-seconds, or as stated | 460af3e, with the deck cache | eb68628, with the deck cache | 8513c7c | dcd7436 | 181f129 | 55d0766, extracted afe | c8610fa, run-in and threshold window | cb7f056, the AMI views and the flow, this tree |
+|---|---|---|---|---|---|---|---|---|
+| machine | 8 cores, otherwise idle | 8 slower cores | 8 cores (AMD EPYC, KVM), one or two other simulations beside the run for most of it | the same machine, one other simulation for the first 35 minutes | 8 cores, otherwise idle | 8 cores, otherwise idle | 8 cores, otherwise idle | 8 cores, otherwise idle |
+| bench `lane`, block decks a corner | 291 to 338 | not recorded | 577 to 683 | 547 to 608 | 429 to 496, with the threshold transient | 817 to 950 | 478 to 568 | 453 to 517, with the CTLE's pad-driven pulse |
+| of them the interpolator bench | 106 to 122 | not recorded | 271 to 295 | 190 to 222 | 93 to 99 | 138 to 149 | 112 to 123 | 78 to 90 |
+| of them the clock-load bench | 44 to 58 | not recorded | 88 to 104 | 74 to 97 | 41 to 52 | 63 to 81 | 41 to 47 | 33 to 41 |
+| of them the two pulse runs | not recorded | not recorded | 145 to 154 | 159 to 166, with the victim's pulse 17 ns long | 91 to 95 | 215 to 230 | 162 to 177 | 201 to 212, with the pad-driven CTLE run as the third |
+| of them the in-place threshold transient | | | | | 165 to 192 | 307 to 362 | 107 to 128, the window only | 86 to 106 |
+| bench `lane`, alignment search, every round | | | | 26.8 to 38.7 | 11.1 to 15.5 | 9.7 to 17.1 | 7.5 to 12.7 | 6.8 to 9.6 |
+| bench `lane`, calibration check | 47 to 61 | not recorded | 102 to 127 | 105 to 120 | 63 to 76 | 132 to 138 | 63 to 80 | 54 to 70 |
+| bench `lane`, lane transient | 998 to 1,279 | 1,924 to over 2,400 | 1,657 to 1,962 | 1,507 to 1,975 | 1,034 to 1,390 | 1,409 to 1,855 | 1,261 to 1,589, with the run-in | 1,039 to 1,363 |
+| bench `model`, block decks a corner | 0, read from the cache | 0, read from the cache | 607 to 723 | 488 to 600 | 506 to 594 | 783 to 967 | 457 to 541 | 359 to 432 |
+| bench `offset`, a mismatch sample | 23.3 to 31.9 | not recorded | 60.1 to 77.7 | 51.8 to 64.1 | 24.8 to 35.9 | 75.0 to 97.9 | 47.3 to 72.0 | 39.1 to 54.1 |
+| bench `model` under fault `dac_segment_length`, block decks a corner | cache partly shared (fault `ctle_cs_size`) | cache partly shared | 393 to 451 | 446 to 553 | 322 to 432 | 581 to 697 | 237 to 288 | 262 to 352 |
+| sign-off rows, wall time | 28 minutes | 59 minutes | 49.5 minutes | 46.6 minutes | 32.8 minutes | 48.6 minutes | 36.8 minutes | 41.5 minutes, the flow's 30.1 beside the lanes |
+| planted faults, wall time | 9.9 minutes | 19 minutes | 9.0 minutes | 13.0 minutes | 7.7 minutes | 12.7 minutes | 5.1 minutes | 6.6 minutes |
+| whole `.ci/run`, wall time | 39.6 minutes | 83 minutes | 62.2 minutes | 63.0 minutes | 43.0 minutes | 64.5 minutes | 44.6 minutes | 52.6 minutes |
+| whole `.ci/run`, CPU | 131.3 CPU-minutes | 279 CPU-minutes | 278.2 CPU-minutes | 262.6 CPU-minutes | 195.4 CPU-minutes | 321.6 CPU-minutes | 214.6 CPU-minutes | 247.4 CPU-minutes |
 
 The CPU figures are user and system time. The whole-run figure is that of `.ci/run` and every process it waited for, the build and unit tests included. The runs of 460af3e and eb68628 were made on other machines and are taken from their records, so the columns compare the work and not the machines. The machine of 8513c7c and dcd7436 is slower than that of 460af3e and a little faster than that of eb68628: the same interpolator bench at typical, run on it with a few other simulations beside it, took 292 CPU-seconds on eb68628 against 106 to 122 in the run of 460af3e. On that machine, each cheaper block deck was also timed against the deck it replaced, at typical and outside the sign-off: the interpolator bench 188 against 292 CPU-seconds, the pulse runs 108 against 163 and the clock-load bench 68 against 85 (`doc/failures/lane-shared-block-runs.md`). The first clean-clone run, of 7fb3328, ran five block decks at once in each bench, which put about 40 ngspice runs on the 8 cores while the corners started, and took 302.7 CPU-minutes and 71.6 minutes with block decks of 599 to 735 CPU-seconds a corner.
 
@@ -82,18 +87,23 @@ The whole run is over its budget of 100 CPU-minutes and its aim of 30 minutes of
 
 The run of c8610fa adds the lane's run-in, which lengthens the lane transient from 91.5 to 106.5 ns, and cuts the in-place threshold transient to a window around the switching point that the DAC bench predicts, 23.5 to 24.5 ns in place of 45.5 ns and about half the time points (model note). The quiet part of the lane's lead-in went from 6 to 4 ns to pay for part of the run-in inside bench `lane`, and the calibration check's lead-in with it. Block decks that did not change ran 20 to 40% faster than in the run of 55d0766 on the same machine (the pulse runs 162 to 177 CPU-seconds against 215 to 230, the clock-load bench 41 to 47 against 63 to 81), so part of the drop in every figure of that column is the machine's and not the tree's. Against the unchanged decks the threshold transient fell to about two fifths and the lane transient grew by about a tenth. The whole run took 214.6 CPU-minutes and 44.6 minutes.
 
-Each bench's time-out is at least twice the wall time of its slowest corner in the clean-clone run of c8610fa, so that the run holds on cores half as fast:
+The run of cb7f056 adds bench `flow`, which took 30.1 minutes and 55.6 CPU-minutes beside the lanes, the CTLE's pad-driven pulse in each bench `lane` (the pulse runs took 201 to 212 CPU-seconds against 162 to 177), the three AMI runs in each bench `lane` (4.4 to 5.1 CPU-seconds with Python), and, ahead of the sign-off, `make ibis` with a fresh extraction, `make ibis-test` and `make ami-test`. The whole run took 247.4 CPU-minutes and 52.6 minutes, against 214.6 and 44.6 for c8610fa.
 
-| Bench | Slowest corner, wall time in the run of c8610fa | Time-out (`minutes`) | Slowest corner in the run of 55d0766 | Time-out then |
+Each bench's time-out is at least twice the wall time of its slowest corner in a clean-clone run, so that the run holds on cores half as fast:
+
+| Bench | Slowest corner, wall time in the run of cb7f056 | Time-out (`minutes`) | Slowest corner in the run of c8610fa | Time-out then |
 |---|---|---|---|---|
-| `lane` | 36.8 minutes (fast) | 120 | 48.5 minutes (fast) | 70 |
-| `model` | 7.1 minutes (typical) | 30 | 11.9 minutes (typical) | 20 |
-| `offset` | 1.9 minutes (mismatch sample 1 at typical) | 6 | 2.5 minutes (sample 12) | 6 |
-| `rl` | 0.1 minutes (slow_cold) | 5 | 0.2 minutes (fast) | 5 |
-| `logic` | 0.1 minutes (no corners) | 5 | 0.2 minutes | 30, signoff's default |
-| `afe_rl` (`signoff/afe.toml`) | 0.03 minutes | 5 | 0.03 minutes | 30, signoff's default |
+| `lane` | 32.0 minutes (fast) | 120 | 36.8 minutes (fast) | 120 |
+| `flow` | 30.1 minutes (no corners) | 62 | | |
+| `model` | 5.5 minutes (typical) | 30 | 7.1 minutes (typical) | 30 |
+| `offset` | 1.3 minutes (mismatch sample 3 at typical) | 6 | 1.9 minutes (sample 1) | 6 |
+| `rl` | 0.1 minutes (fast) | 5 | 0.1 minutes (slow_cold) | 5 |
+| `logic` | 0.1 minutes (no corners) | 5 | 0.1 minutes | 5 |
+| `afe_rl` (`signoff/afe.toml`) | 0.1 minutes | 5 | 0.03 minutes | 5 |
 
-A second clean-clone run, of 8c47b7c, which moves the lane's run-in into one model function and changes no deck, gave the same eyes, errors and agreement at every corner in 38.7 minutes and 174.5 CPU-minutes, with bench `lane` at fast 30.2 minutes and the same unchanged decks again faster, so the machine's speed varies by a third between runs and the figures above are those of c8610fa. Under the planted faults of the run of c8610fa bench `model` took at most 2.7 minutes (`dac_segment_length`, which stops training early), `rl` 0.06 minutes and `logic` 0.09 minutes. The wall times are read from each run folder's first file and its finished log.
+Bench `flow` ran with a time-out of 56 minutes in that run, twice its 27.7 minutes under `signoff sim` with other work on the machine, and the 62 minutes above are twice its wall time in the clean-clone run. No other file changed with it.
+
+A second clean-clone run, of 8c47b7c, which moves the lane's run-in into one model function and changes no deck, gave the same eyes, errors and agreement at every corner in 38.7 minutes and 174.5 CPU-minutes, with bench `lane` at fast 30.2 minutes and the same unchanged decks again faster, so the machine's speed varies by a third between runs, and the c8610fa columns above are that run's. Under the planted faults of the run of c8610fa bench `model` took at most 2.7 minutes (`dac_segment_length`, which stops training early), `rl` 0.06 minutes and `logic` 0.09 minutes. The wall times are read from each run folder's first file and its finished log.
 
 The block figures below are not from the sign-off run. They come from the block benches, run at typical through `benches/run.sh` while the blocks were designed (schematic, estimated wire loads), except the channel figures, which `make channel` reproduces in every CI run.
 
@@ -112,7 +122,7 @@ Each block note under `doc/blocks/` gives these at every corner, with what was n
 
 The channel's loss and crosstalk are plotted in `doc/plots/channel_loss.png`. The model's training trace and phase-margin scan at typical are in `doc/plots/training_trace.png` and `doc/plots/margin_scan.png` (`make model-plots`, see `doc/plots/README.md`, model). `doc/plots/lane_eye_typical.png` and `doc/plots/lane_eye_slow.png` are the eye-node waveforms of the transistor lane in the clean-clone sign-off run of c8610fa, folded on the ck0 sampling edge over the compared symbols, with the trained thresholds (extracted afe). `doc/plots/lane_margin_scan_slow.png` is the phase-margin scan of the same lane at slow: the three eyes and six threshold margins with every data-slicer clock edge moved by up to 16 interpolator steps either way. At slow the worst eye stays open from -78 to +109 ps about the trained edges, and is 40 mV or more from -31 to +78 ps, with its peak of 72.1 mV at +31 ps. `doc/plots/afe_layout.png` is the drawn afe of commit fdb647a (`make afe-plot`), and the front-end note, section Layout, gives its floorplan, matching and what extraction changed.
 
-Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. The OpenROAD flow, the IBIS-AMI views and the datasheet are not built yet. Of what is built, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its CPU and wall-time budgets. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints after every run. Every part of the specification is built. Row `flow_setup` is open until the logic's long paths are pipelined. Of the rest, the interpolator's duty cycle at the slow corners, its buffer edges and its power are open, the offset bench is above its CPU budget, and the whole run is over its CPU and wall-time budgets. The findings of the design review and what covers each are in `doc/design_review.rst`, and the design failures met on the way, with their causes and fixes, are in `doc/failures/`.
 
 ## Ports of rx_top
 

@@ -39,4 +39,19 @@ After the transistor lane the bench prints `ami_eye_error_pct`, the AMI eye agai
 
 ## Results
 
-The first run of the whole chain was `signoff sim` of bench `lane` at typical on the working tree before 448948e (extracted afe). With the kick ripple left in, the AMI eye was 52.7 mV against the model's 63.5 mV. With it taken out, the same run's files give 118.7, 115.9 and 66.5 mV (upper, middle, lower) against the model's 118.3, 114.8 and 63.5 mV. The library locked 13.77 µs into its preamble, as the model did, and dwelt at code 49, the model's code. The figures of every corner are in the README and the datasheet, from the clean-clone sign-off run.
+| Figure, clean-clone sign-off run of cb7f056 | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| AMI eye, upper, middle, lower (mV) | 118.7, 115.9, 66.5 | 125.0, 59.1, 92.3 | 60.2, 99.8, 139.5 | 54.7, 103.7, 96.2 |
+| model eye on the same symbols (mV) | 63.5 | 57.7 | 56.9 | 52.7 |
+| transistor eye, extracted afe (mV) | 61.8 | 62.9 | 59.4 | 52.8 |
+| `ami_eye_error_pct`, against the transistors | 7.49 | 6.05 | 1.37 | 3.54 |
+| `ami_model_error_pct`, against the model | 4.73 | 2.41 | 5.85 | 3.81 |
+| AMI symbol errors | 0 | 0 | 0 | 0 |
+| AMI eye at aggressor offsets (0, 0) (mV) | 94.6 | 109.3 | 93.7 | 95.0 |
+| self-trained lock (µs into the preamble) | 13.77 | 13.77 | 14.30 | 13.50 |
+| self-trained dwell code, and the model's | 49, 49 | 12, 12 | 10, 10 | 53, 53 |
+| CPU of the three runs, with Python (s) | 4.4 | 4.7 | 4.9 | 5.1 |
+
+The AMI eye is set by the same eye as the transistors' and the model's at every corner (lower at typical, middle at slow, upper at slow_cold and fast). The library's eye-node waveform is the pads' waveform through the CTLE's own response, where the model adds up eye-node pulses measured with the channel in place. At typical the two agree within 1% on the victim's main cursor and within 0.2 mV rms on the crosstalk pulses (kick-ripple failure note). We have not analysed the rest of the 2.41 to 5.85% between them. At aggressor offsets (0, 0) the eye is 42 to 85% larger than at the lane's alignment, which is the window that a library without the offsets would have judged (design review, case V9).
+
+The first run of the whole chain, `signoff sim` of bench `lane` at typical on the working tree before 448948e, left the kick ripple in the CTLE's step and gave an AMI eye of 52.7 mV against the model's 63.5 mV (`doc/failures/ami-kick-ripple.md`).

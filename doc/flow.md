@@ -52,7 +52,7 @@ The core is square at 30% utilisation of the synthesised cells, with the platfor
 
 ## Results
 
-The figures below come from the flow run of the working tree on 2026-12-21, from the routed layout as the flow's own OpenRCX extracted it, timed by the flow's final report with the 5% derate.
+The figures below come from bench `flow` in the clean-clone sign-off run of cb7f056, from the routed layout as the flow's own OpenRCX extracted it, timed by the flow's final report with the 5% derate. The runs of the same files by hand and under `signoff sim` on the working tree before that commit gave the same figures to the last digit.
 
 | Figure | Slow (ss_100C_1v60) | Fast (ff_n40C_1v95) |
 |---|---|---|
@@ -71,7 +71,7 @@ The figures below come from the flow run of the working tree on 2026-12-21, from
 
 Setup fails at the slow corner by about 6 ns, on the loop filter's integral update, the PRBS checker's error count and the threshold search's arithmetic. No setting of the flow closes that gap, and the RTL needs pipelining (`doc/failures/flow-slow-corner-setup.md`). Until then the bench prints the negative slack and the row flow_setup stays open. Hold is met at both corners, after the register port's minimum input delay was set from the chip's launch (`doc/failures/flow-register-port-hold.md`). The detailed router reached 0 violations after eight iterations (5,564 after the first), and again in each of its two runs after an antenna repair.
 
-The run took 26 min 44 s of wall time and 49.7 CPU-minutes on 2 cores of an 8-core machine shared with other work, and 1.5 GB of memory at most. Detailed routing took 16 minutes of it, global routing with its timing repair 6 and the clock tree 2. The same flow run as bench `flow` under `signoff sim` gave exactly the same figures in 27 min 44 s and 51.5 CPU-minutes, and the bench allows 56 minutes.
+The run by hand took 26 min 44 s of wall time and 49.7 CPU-minutes on 2 cores of an 8-core machine shared with other work, and 1.5 GB of memory at most. Detailed routing took 16 minutes of it, global routing with its timing repair 6 and the clock tree 2. The same flow run as bench `flow` under `signoff sim` took 27 min 44 s and 51.5 CPU-minutes, and in the clean-clone sign-off run of cb7f056, beside the four lanes, 30 min 9 s and 55.6 CPU-minutes. The bench allows 62 minutes, twice the latter.
 
 ## Figures
 

@@ -40,7 +40,7 @@ C_comp is Im(Y)/(2πf) at 1 GHz, with Y the admittance of one pad in the differe
 | slow | 396.2 fF | 421.4 fF | 16.783 mS | 16.936 mS | 377.0 fF |
 | fast | 334.5 fF | 348.5 fF | 23.807 mS | 23.829 mS | 301.3 fF |
 
-These come from the working tree on 2026-12-21, on the extracted afe, and the last column from the same tree with the afe schematic. The extraction adds about 47 fF a side, and the clamp tables are the same on both netlists.
+These come from `make ibis` in the clean-clone CI run of cb7f056, on the extracted afe, and the last column from the working tree of that day with the afe schematic. The extraction adds about 47 fF a side, and the clamp tables are the same on both netlists.
 
 The IBIS rules put the smallest C_comp in the min column and the largest in the max column, whatever corner they come from. Here the slow corner has the most capacitance and fast the least, so `C_comp` reads 386.2, 348.5 and 421.4 fF and `[C Comp Corner]` gives the same values by corner (386.2, 421.4 and 348.5 fF). A tool without `[C Comp Corner]` usually pairs the largest value with the slow, weak tables, which is right for this pad. `ibisgen` stops if a change to the design breaks that order.
 
@@ -62,6 +62,6 @@ The bar comes from what the file cannot hold. It gives each pad one conductance 
 | slow | min | 1.2214 V | 59.58 Ω | 421.4 fF | 18.94 dB | 19.23 dB | -0.29 dB |
 | fast | max | 1.3500 V | 42.00 Ω | 348.5 fF | 19.99 dB | 19.95 dB | +0.03 dB |
 
-These come from the working tree on 2026-12-21, on the extracted afe. The slow corner differs most because its termination (59.6 Ω) is furthest from 50 Ω and its conductance climbs most (0.9%). On that tree `make ibis` took 71 to 77 s of wall time (about 2 CPU-minutes on two cores) and `make ibis-test` 9 to 11 s.
+These come from `make ibis-test` in the clean-clone CI run of cb7f056, on the extracted afe. The slow corner differs most because its termination (59.6 Ω) is furthest from 50 Ω and its conductance climbs most (0.9%). On that tree `make ibis` took 71 to 77 s of wall time (about 2 CPU-minutes on two cores) and `make ibis-test` 9 to 11 s.
 
 `make test` runs the known-answer tests of the pad model (`tests/test_ibis.cpp`, cases in `tests/cases/ibis_*`). A 50 Ω side with no capacitance reflects nothing, 50 Ω with 200 fF at 1 GHz gives 30.061 dB (|Γ| = 0.0628/|2 + j0.0628|), 60 Ω gives 20.828 dB and 40 Ω 19.085 dB. A negative capacitance is refused, because |Γ| cannot see its sign. Synthetic tables with a different termination in each column and 200 Ω to Vcc in `[POWER Clamp]` give the bias and conductance worked by hand, which catches a table read at the pin voltage or at the typical Vcc. A doubled C_comp fails the comparison by 6 dB, the slow and fast corners must take the largest and smallest C_comp, and a missing, empty, garbled, cut-off or miscounted input fails.
