@@ -159,6 +159,8 @@ The project's sign-off is the `signoff` command that is installed on the machine
 | `logic` | the self-checking logic bench around a model lane with stated parameters, and the Icarus reset test |
 | `flow` | `rx_logic` through the stock OpenROAD flow on sky130hd (`flow/run.sh`), slow and fast Liberty with a 5% derate, and the slacks and router violations from the flow's own reports (`doc/flow.md`) |
 
+A release is judged by `signoff run signoff/NAME.toml --release`, on which nothing may be open. It was run once on each configuration, on the clean clone of cb7f056 after its CI run, with the same build. `signoff/afe.toml` ended SIGNOFF PASS. `signoff/jaspra.toml` ended SIGNOFF FAIL (exit 1, 48.0 minutes): 21 of 22 rows met, all three planted faults caught, and row `flow_setup` failed at -6.07 ns, because a release takes no pending row. No release is cut until the logic closes timing.
+
 Four planted faults are caught by the sign-off, each a patch under `tests/faults/` applied to a copy. `afe_tail_strap`, in `signoff/afe.toml`, moves the first tail row's gate via stack onto the trunk of one tail node, a slip of one coordinate in `layout/afe.tcl`, and LVS catches it. The other three sit in cells that stay schematic: `logic_search_bracket` (the threshold search brackets the crossing one code late, caught by bench `logic`), `esd_pad_cap_unit` (the pad metal estimate of the ESD cell entered as 76 pF in place of 76 fF, caught by bench `rl`) and `dac_segment_length` (every DAC ladder segment drawn 0.228 µm long in place of 2.28 µm, so the DAC's full scale falls below the outer level and the receiver never locks, caught by the ±300 ppm errors of bench `model`).
 
 Every bench that holds the front end places the pads (`esd`) and `afe`, never `term`, `vcm`, `ctle_bias` or `ctle` by name. Under the sign-off, `benches/run.sh` and the offset bench add `spice/afe.sp` and `spice/rx_top.sp` only where `$SIGNOFF_NETLIST` does not already define them, so that a drawn afe in the netlist is the one simulated. A deck that defines a subcircuit twice fails its runner, because ngspice would keep the first definition with only a warning and exit 0.
