@@ -170,7 +170,7 @@ Every bench that holds the front end places the pads (`esd`) and `afe`, never `t
 | Command | What it does |
 |---|---|
 | `make all` | builds the measurement library, the bench programs, the Verilated logic and the model |
-| `make test` | the unit tests of the measurement code, the model and loop tests, the crosstalk sweep's checks, the logic bench's own tests and the plot checks |
+| `make test` | the unit tests of the measurement code (the IBIS comparison, the flow report and the datasheet generator among them), the model and loop tests, the AMI library's unit tests, the crosstalk sweep's checks, the logic bench's own tests and the plot checks |
 | `make rtl` | Verilator lint and Yosys synthesis of `rx_logic`, the Icarus reset test, the encoder check and the logic's unit tests |
 | `make logic-bench` | the logic bench around the model lane (about 15 CPU-seconds) |
 | `make layout` | draws the afe in Magic from `layout/afe.tcl` into `build/layout/afe.gds` (a few seconds) |
