@@ -26,13 +26,13 @@ $(AMI_LIBRARY): $(AMI_PIC_OBJ) $(AMI_VDIR)/Vrx_logic__ALL.a $(AMI_VDIR)/libveril
 	$(CXX) -shared -Wl,--no-undefined -o $@ $(AMI_PIC_OBJ) $(AMI_VDIR)/Vrx_logic__ALL.a $(AMI_VDIR)/libverilated.a -pthread
 
 # test inputs for the library, written by the model's own code
-$(AMI_BUILD)/ami_cases: tests/ami/ami_cases.cpp ami/corner_data.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a ami/*.hpp
+$(AMI_BUILD)/ami_cases: tests/ami/ami_cases.cpp tests/ami/clean_lane.hpp ami/corner_data.cpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a ami/*.hpp
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) -Iami tests/ami/ami_cases.cpp ami/corner_data.cpp $(MODEL_LIB) $(VERILATED_LIB) \
 	  $(BUILD)/libjaspra.a -pthread -o $@
 
 # unit tests of the library's own code, on the model's objects
 AMI_TEST_SRC := $(wildcard tests/ami/test_*.cpp) tests/main.cpp
-$(AMI_BUILD)/ami_tests: $(AMI_TEST_SRC) $(AMI_VIEW_SRC) ami/*.hpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a tests/check.hpp
+$(AMI_BUILD)/ami_tests: $(AMI_TEST_SRC) tests/ami/clean_lane.hpp $(AMI_VIEW_SRC) ami/*.hpp $(MODEL_LIB) $(VERILATED_LIB) $(BUILD)/libjaspra.a tests/check.hpp
 	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDE) -Iami -Itests $(AMI_TEST_SRC) $(AMI_VIEW_SRC) $(MODEL_LIB) $(VERILATED_LIB) \
 	  $(BUILD)/libjaspra.a -pthread -o $@
 

@@ -7,6 +7,7 @@
 #include "ami_run.hpp"
 #include "bench.hpp"
 #include "check.hpp"
+#include "clean_lane.hpp"
 #include "corner_data.hpp"
 #include "decks.hpp"
 #include "settings.hpp"
@@ -14,10 +15,11 @@
 
 using namespace jaspra;
 using namespace jaspra::model;
+using jaspra::ami_tests::per_ui;
+using jaspra::ami_tests::triangle;
 
 namespace {
 
-constexpr int per_ui = 64;
 
 template <typename F>
 bool throws(F f) {
@@ -30,23 +32,9 @@ bool throws(F f) {
 }
 
 Parameters clean_corner() {
-    Parameters p;
-    p.corner = "typical";
-    for (int c = 0; c < pi_codes; ++c) p.pi_delay[c] = 200e-12 + c * pi_step;
-    for (int c = 0; c < dac_codes; ++c) p.dac_volts[c] = c * 0.014;
-    p.trim_up = p.trim_down = 2.35e-3;
-    p.offset = {9.4e-3, -13.1e-3, 4.2e-3, -6.7e-3, 16.8e-3, -2.5e-3, 11.3e-3, -19.2e-3};
-    p.ctle.step = ui / per_ui;
-    for (int i = 0; i <= 4 * per_ui; ++i) p.ctle.volts.push_back(i < per_ui ? 1.0 : 0.0);
+    Parameters p = ami_tests::clean_corner("typical");
+    p.ctle = ami_tests::rect_ctle(1.0, 4);
     return p;
-}
-
-std::vector<double> triangle(double peak, int delay_samples, int uis) {
-    std::vector<double> volts(uis * per_ui + 1, 0.0);
-    for (int i = 0; i <= 2 * per_ui; ++i)
-        if (delay_samples + i < static_cast<int>(volts.size()))
-            volts[delay_samples + i] = peak * (per_ui - std::abs(i - per_ui)) / per_ui;
-    return volts;
 }
 
 std::vector<double> matrix(const std::vector<std::vector<double>>& pulses, std::size_t rows) {
