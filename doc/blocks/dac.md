@@ -15,7 +15,7 @@ Any difference between the top and bottom currents has to come out of cmref, whi
 
 The cmref current is 0.1 µA at typical and at most 0.25 µA over the corners. The whole DAC draws 37 µA (67 µW at typical), half in the ladder and half in the pfet reference branch. When ctle_bias pulls nbias to vss, all four mirror devices turn off and the DAC draws only leakage (0.014 nA at typical, 0.6 nA at slow). The ladder then floats to cmref, so vtp, vtn and vmid all sit at cmref.
 
-The LSB follows the segment resistance over the corners (12.19 mV at fast to 15.63 mV at slow). At fast, full scale is 378 mV, which is 1.2 L for an outer level of up to 315 mV. At slow_cold the LSB is only 12.77 mV because `ctle_bias` delivers 17% less reference current there (`doc/failures/dac-slow-cold-current.md`). With the full 20 µA it would be about 15.5 mV.
+The LSB follows the segment resistance over the corners (12.19 mV at fast to 15.63 mV at slow). At fast, full scale is 378 mV, which is 1.2 L for an outer level of up to 315 mV. At slow_cold the LSB is 15.11 mV.
 
 ### Switch trees
 
@@ -57,20 +57,22 @@ The upper slicers take refp = vtp and refn = vtn, the lower slicers take them cr
 
 | Figure | Bench | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| LSB (least squares), mV | dac | 14.11 | 15.63 | 12.77 | 12.19 |
-| Full scale, code 31, mV | dac | 437.4 | 484.6 | 395.9 | 377.8 |
+| LSB (least squares), mV | dac | 14.11 | 15.63 | 15.11 | 12.19 |
+| Full scale, code 31, mV | dac | 437.4 | 484.6 | 468.4 | 377.8 |
 | INL, DNL, LSB | dac | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | vmid - cmref, worst code, mV | dac | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| cmref from ctle_bias, V | dac | 1.255 | 1.188 | 1.228 | 1.316 |
-| cmref current, µA | dac | 0.09 | 0.01 | 0.15 | 0.11 |
-| Top headroom, mV | dac | 327 | 280 | 285 | 386 |
-| Supply current, µA | dac | 36.8 | 34.6 | 30.1 | 37.7 |
+| cmref from ctle_bias, V | dac | 1.255 | 1.188 | 1.232 | 1.316 |
+| cmref current, µA | dac | 0.09 | 0.01 | 0.20 | 0.11 |
+| Top headroom, mV | dac | 327 | 280 | 245 | 386 |
+| Supply current, µA | dac | 36.8 | 34.6 | 35.6 | 37.7 |
 | Supply current with pd high, nA | dac | 0.014 | 0.59 | 0.012 | 0.013 |
 | Full-scale settling to 0.5 LSB, ns | dac_settle | 102 | 110 | 860.5 | 75.5 |
 | Peak kickback on vtp - vtn, mV | dac_kick | 7.4 | 7.8 | 7.8 | 6.6 |
 | Mean shift of vtp - vtn, 20 to 40 ns, mV | dac_kick | 1.7 | 1.1 | 5.5 | 2.2 |
 
-The top headroom meets the 200 mV budget at every corner, 280 mV at slow, where ctle_bias now puts cmref at 1.188 V. Full scale at fast covers 1.2 L for L up to 315 mV. The INL and DNL come from ideal matching, since no mismatch was simulated.
+The slow_cold figures of bench `dac` come from one run of `benches/run.sh benches/dac.sp slow_cold` on the tree of 591f580 (schematic), with the reference pass switch of `ctle_bias` a transmission gate. The typical, slow and fast figures of bench `dac` come from an earlier schematic run of the same bench, from before that switch was a transmission gate.
+
+The top headroom meets the 200 mV budget at every corner, with 245 mV at slow_cold and 280 mV at slow, where ctle_bias puts cmref at 1.188 V. Full scale at fast covers 1.2 L for L up to 315 mV. The INL and DNL come from ideal matching, since no mismatch was simulated.
 
 The static bench costs 28 to 41 CPU-seconds a corner at slow and typical and 68 to 84 at slow_cold and fast, against about 3 CPU-minutes before the settling run moved out. About 27 s of it is the netlist expansion of the eight slicers, and the bench without them takes 5 s. The rest is the DC sweep, in which ngspice falls back on gmin stepping at 8 of the 33 operating points at slow, 20 at typical, 29 at slow_cold and all 33 at fast. Neither a higher iteration limit nor a shunt on every node avoided it. `dac_settle` takes 83 to 103 CPU-seconds and `dac_kick` 67 to 81 CPU-seconds a corner. These times were taken on a machine busy with other runs.
 
